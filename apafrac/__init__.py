@@ -1,0 +1,1 @@
+"""apafrac: fractional-N clock PLL, SG13G2."""

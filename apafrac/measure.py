@@ -1,0 +1,84 @@
+"""Waveform measurements: crossings, frequency, frequency error and supply power."""
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+def read_table(path, columns=None):
+    """Columns of an ngspice wrdata file (x y pairs per vector) as float arrays."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"waveform file missing: {path}")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasureError(f"garbled waveform file {path}: {error}") from error
+    if data.size == 0 or data.shape[0] < 2:
+        raise MeasureError(f"waveform file {path} holds no samples")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"waveform file {path} holds non-finite values")
+    if columns is not None and data.shape[1] < columns:
+        raise MeasureError(f"waveform file {path} has {data.shape[1]} columns, expected {columns}")
+    return [data[:, k] for k in range(data.shape[1])]
+
+
+def _checked(t, v):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
+        raise MeasureError("time and value must be equal-length vectors of two samples or more")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise MeasureError("waveform holds non-finite values")
+    if np.any(np.diff(t) < 0):
+        raise MeasureError("time does not increase")
+    return t, v
+
+
+def crossings(t, v, level, edge="rise"):
+    """Times where v passes level, linearly interpolated between samples."""
+    if edge not in ("rise", "fall"):
+        raise MeasureError(f"edge must be 'rise' or 'fall', not {edge!r}")
+    t, v = _checked(t, v)
+    above = v >= level
+    if edge == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    v0, v1 = v[index], v[index + 1]
+    t0, t1 = t[index], t[index + 1]
+    share = (level - v0) / (v1 - v0)
+    return t0 + share * (t1 - t0)
+
+
+def frequency(t, v, level, start=None, stop=None):
+    """Mean frequency from the rising crossings inside [start, stop]."""
+    edges = crossings(t, v, level, "rise")
+    if start is not None:
+        edges = edges[edges >= start]
+    if stop is not None:
+        edges = edges[edges <= stop]
+    if edges.size < 3:
+        raise MeasureError(f"too few rising crossings of {level} in the window ({edges.size})")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+def ppm(value, target):
+    if not np.isfinite(value) or not np.isfinite(target) or target == 0:
+        raise MeasureError(f"cannot take ppm of {value} against {target}")
+    return (value - target) / target * 1e6
+
+
+def mean_power(t, current, vdd, start, stop):
+    """Mean supply power over [start, stop]; current is drawn from the supply (positive)."""
+    t, current = _checked(t, current)
+    if not stop > start:
+        raise MeasureError(f"empty power window {start} to {stop}")
+    if start < t[0] or stop > t[-1]:
+        raise MeasureError(f"power window {start} to {stop} lies outside the run {t[0]} to {t[-1]}")
+    grid = np.concatenate(([start], t[(t > start) & (t < stop)], [stop]))
+    sampled = np.interp(grid, t, current)
+    return float(vdd * np.trapezoid(sampled, grid) / (stop - start))

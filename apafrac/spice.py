@@ -1,0 +1,143 @@
+"""Deck assembly and ngspice runs for the benches."""
+import os
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "apafrac.limits.toml"
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+MODELS = KIT / "libs.tech" / "ngspice" / "models"
+OSDI = KIT / "libs.tech" / "ngspice" / "osdi"
+STDCELL = KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+
+BLOCKS = ["bias", "pfd", "pump", "loop_filter", "vco_tank", "vco_amp", "coil",
+          "div2_quad", "cml2cmos", "mmd_cml23", "mmd_tspc23", "out_gate"]
+LEVELS = ["mmd", "pll_core"]
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
+
+
+class SimError(RuntimeError):
+    pass
+
+
+def corners():
+    if not LIMITS.is_file():
+        raise SimError(f"limits file missing: {LIMITS}")
+    table = tomllib.loads(LIMITS.read_text())
+    return {c["name"]: c for c in table["corner"]}
+
+
+def corner(name):
+    table = corners()
+    if name not in table:
+        raise SimError(f"unknown corner '{name}', expected one of {sorted(table)}")
+    return table[name]
+
+
+def header(name):
+    """Model and temperature lines of a corner, as signoff writes them."""
+    given = os.environ.get("SIGNOFF_HEADER")
+    if given and os.environ.get("SIGNOFF_CORNER", name) == name:
+        return Path(given).read_text()
+    spec = corner(name)
+    process = spec.get("process", "tt")
+    res = {"wcs": "res_wcs", "bcs": "res_bcs"}.get(spec.get("res"), "res_typ")
+    cap = {"wcs": "cap_wcs", "bcs": "cap_bcs"}.get(spec.get("cap"), "cap_typ")
+    hbt = {"wcs": "hbt_wcs", "bcs": "hbt_bcs"}.get(spec.get("hbt"), "hbt_typ")
+    lines = [f"* {name}",
+             f".lib {MODELS}/cornerMOSlv.lib mos_{process}",
+             f".lib {MODELS}/cornerMOShv.lib mos_{process}",
+             f".lib {MODELS}/cornerRES.lib {res}",
+             f".lib {MODELS}/cornerCAP.lib {cap}",
+             f".lib {MODELS}/cornerHBT.lib {hbt}",
+             f".lib {MODELS}/cornerDIO.lib dio_{process}",
+             f".temp {spec['temp']}",
+             f".param vdd={spec['vdd']}"]
+    return "\n".join(lines) + "\n"
+
+
+def netlist(blocks=None):
+    """Block subcircuits: signoff's netlist when given, else the project's files."""
+    given = os.environ.get("SIGNOFF_NETLIST")
+    if given:
+        return Path(given).read_text()
+    names = BLOCKS if blocks is None else blocks
+    text = []
+    for block in names:
+        path = ROOT / "circuits" / f"{block}.spice"
+        if not path.is_file():
+            raise SimError(f"block netlist missing: {path}")
+        text.append(path.read_text())
+    return "\n".join(text)
+
+
+def levels(names=LEVELS):
+    return "".join(f".include {ROOT / 'circuits' / (n + '.spice')}\n" for n in names)
+
+
+def spiceinit(folder):
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
+    for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar"):
+        lines.append(f"osdi {OSDI / (name + '.osdi')}")
+    Path(folder, ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def run(deck, folder, name="deck", timeout=None):
+    """Run one deck in batch mode in its own folder; return printed figures and the log."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
+                              text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as error:
+        raise SimError(f"{name}: ngspice timed out after {timeout} s") from error
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    bad = [line for line in log.splitlines()
+           if re.search(r"\berror\b|could not find|singular matrix|timestep too small", line, re.I)
+           and "ngspice-" not in line]
+    if done.returncode != 0 or bad:
+        tail = "\n".join(bad[:5] or log.splitlines()[-10:])
+        raise SimError(f"{name}: ngspice failed (exit {done.returncode}) in {folder}:\n{tail}")
+    return figures(log), log
+
+
+def figures(log):
+    found = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found[match.group(1).lower()] = float(match.group(2))
+    return found
+
+
+def main():
+    import argparse
+    parser = argparse.ArgumentParser(description="Run a hand-written deck at a corner.")
+    parser.add_argument("deck", help="deck body: a title line, then stimulus and analyses")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--run", default=None, help="run folder (default build/run/DECK/CORNER)")
+    parser.add_argument("--blocks", default=None, help="comma-separated blocks to include")
+    args = parser.parse_args()
+    body = Path(args.deck).read_text()
+    title, _, rest = body.partition("\n")
+    blocks = [b for b in args.blocks.split(",") if b] if args.blocks is not None else None
+    deck = (title + "\n" + header(args.corner) + f".include {STDCELL}\n"
+            + netlist(blocks) + "\n" + rest)
+    folder = args.run or ROOT / "build" / "run" / Path(args.deck).stem / args.corner
+    try:
+        found, _ = run(deck, folder, Path(args.deck).stem)
+    except SimError as error:
+        raise SystemExit(str(error))
+    for key, value in found.items():
+        print(f"{key} = {value:g}")
+
+
+if __name__ == "__main__":
+    main()

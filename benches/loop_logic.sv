@@ -1,0 +1,54 @@
+// Logic that acts during the loop run, wrapped for d_cosim in ngspice.
+`timescale 1ps / 1ps
+
+module loop_logic #(
+    parameter int FRAC = 10066330,  // 0.6 * 2^24
+    parameter int NINT = 24
+) (
+    input  wire [4:0] din,   // fdiv, ref, rst_n, lock_ok, tune_ok
+    output wire [5:0] dout   // p[3:0], lock, gate_en
+);
+
+    // REGISTER VALUES
+    // +FRAC=<int> and +NINT=<int> on the vvp command line (d_cosim sim_args) override the
+    // parameters, so one build serves every target frequency.
+    reg [23:0] frac = FRAC[23:0];
+    reg [4:0]  nint = NINT[4:0];
+
+    initial begin
+        void'($value$plusargs("FRAC=%d", frac));
+        void'($value$plusargs("NINT=%d", nint));
+        $display("loop_logic: FRAC = %0d, NINT = %0d", frac, nint);
+    end
+
+    wire fdiv    = din[4];
+    wire ref_clk = din[3];
+    wire rst_n   = din[2];
+    wire lock_ok = din[1];
+    wire tune_ok = din[0];
+
+    wire [3:0] p;
+    wire       lock, gate_en;
+
+    mash111 mash (
+        .fdiv  (fdiv),
+        .rst_n (rst_n),
+        .frac  (frac),
+        .nint  (nint),
+        .p     (p)
+    );
+
+    // lor_detect is not part of this top yet, so loss of reference stays low
+    lock_detect detect (
+        .ref_clk (ref_clk),
+        .rst_n   (rst_n),
+        .lock_ok (lock_ok),
+        .tune_ok (tune_ok),
+        .lor     (1'b0),
+        .lock    (lock),
+        .gate_en (gate_en)
+    );
+
+    assign dout = {p, lock, gate_en};
+
+endmodule

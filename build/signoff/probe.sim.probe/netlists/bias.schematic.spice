@@ -1,0 +1,4 @@
+* bias
+.subckt bias vdd vss en
+R1 en vss 1k
+.ends bias
