@@ -1,4 +1,0 @@
-* bias
-.subckt bias vdd vss en
-R1 en vss 1k
-.ends bias
