@@ -14,8 +14,9 @@ STDCELL = KIT / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 
 BLOCKS = ["bias", "pfd", "pump", "loop_filter", "vco_tank", "vco_amp", "coil",
           "div2_quad", "cml2cmos", "mmd_cml23", "mmd_tspc23", "out_gate"]
-LEVELS = ["mmd", "pll_core"]
+LEVELS = ["mmd", "pll_loop", "pll_core"]
 
+REVERSAL = re.compile(r"time reversal \(([-+0-9.eE]+)->([-+0-9.eE]+)\)")
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 
 
@@ -85,8 +86,13 @@ def spiceinit(folder):
     Path(folder, ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def run(deck, folder, name="deck", timeout=None):
-    """Run one deck in batch mode in its own folder; return printed figures and the log."""
+def run(deck, folder, name="deck", timeout=None, reversal_limit=None):
+    """Run one deck in batch mode in its own folder; return printed figures and the log.
+
+    The Icarus shim of d_cosim cannot step back when ngspice rejects a time step, and says
+    so as a time reversal. With reversal_limit (s) such reversals are counted and the largest
+    is returned as the figure cosim_reversal_ps, provided none exceeds the limit.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
@@ -99,13 +105,24 @@ def run(deck, folder, name="deck", timeout=None):
         raise SimError(f"{name}: ngspice timed out after {timeout} s") from error
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
+    reversals = [float(a) - float(b) for a, b in REVERSAL.findall(log)]
     bad = [line for line in log.splitlines()
-           if re.search(r"\berror\b|could not find|singular matrix|timestep too small", line, re.I)
-           and "ngspice-" not in line]
+           if re.search(r"\berror\b|could not find|singular matrix|timestep too small|"
+                        r"mismatched xspice|unable to open", line, re.I)
+           and "ngspice-" not in line and not line.startswith("Circuit:")
+           and not (reversal_limit is not None and REVERSAL.search(line))]
     if done.returncode != 0 or bad:
         tail = "\n".join(bad[:5] or log.splitlines()[-10:])
         raise SimError(f"{name}: ngspice failed (exit {done.returncode}) in {folder}:\n{tail}")
-    return figures(log), log
+    found = figures(log)
+    if reversal_limit is not None:
+        worst = max(reversals, default=0.0)
+        if worst > reversal_limit:
+            raise SimError(f"{name}: d_cosim time reversal of {worst * 1e12:.1f} ps exceeds "
+                           f"{reversal_limit * 1e12:.1f} ps")
+        found["cosim_reversals"] = float(len(reversals))
+        found["cosim_reversal_ps"] = worst * 1e12
+    return found, log
 
 
 def figures(log):

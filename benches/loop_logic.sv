@@ -10,14 +10,14 @@ module loop_logic #(
 );
 
     // REGISTER VALUES
-    // +FRAC=<int> and +NINT=<int> on the vvp command line (d_cosim sim_args) override the
-    // parameters, so one build serves every target frequency.
+    // +frac=<int> and +nint=<int> after the image in d_cosim sim_args override the parameters.
+    // They are lower case because ngspice folds every string of a .model line.
     reg [23:0] frac = FRAC[23:0];
     reg [4:0]  nint = NINT[4:0];
 
     initial begin
-        void'($value$plusargs("FRAC=%d", frac));
-        void'($value$plusargs("NINT=%d", nint));
+        void'($value$plusargs("frac=%d", frac));
+        void'($value$plusargs("nint=%d", nint));
         $display("loop_logic: FRAC = %0d, NINT = %0d", frac, nint);
     end
 

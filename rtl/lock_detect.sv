@@ -17,7 +17,8 @@ module lock_detect (
     // LOSS OF REFERENCE HOLD
     // lor sets the hold flops at once and clears every counting flop through them. The hold
     // then needs two rising edges of ref to let go, so release waits for ref to come back
-    // and the counting flops leave reset in step with it.
+    // and the counting flops leave reset in step with it. The gate in front of the
+    // asynchronous set can only glitch towards clearing, which is the safe side.
     wire      hold_set_n = rst_n & ~lor;
     reg [1:0] hold;
 
@@ -71,8 +72,8 @@ module lock_detect (
     end
 
     // GATE ENABLE
-    // The gate opens with the lock flag for now. A register enable can be ANDed in here
-    // later without touching the loss-of-reference path.
+    // The gate enable is the lock flag itself, so the outputs open on lock and close with
+    // it, on loss of reference too.
     assign gate_en = lock;
 
 endmodule

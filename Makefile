@@ -1,0 +1,25 @@
+PYTHON ?= python3
+CORNER ?= typical
+BLOCK ?= vco
+RUN ?= build/run
+
+corner = $(strip $(if $(filter typical tt,$(CORNER)),tt,$(if $(filter slow ss,$(CORNER)),ss,$(if $(filter fast ff,$(CORNER)),ff,$(error unknown corner '$(CORNER)': use typical, slow or fast (tt, ss, ff))))))
+
+.PHONY: loop bench test plot clean
+
+loop:
+	$(PYTHON) benches/loop.py --corner $(corner) --run $(RUN)/loop/$(corner)
+
+bench:
+	@test -f benches/$(BLOCK).py || { echo "no bench named '$(BLOCK)' (have: $(basename $(notdir $(wildcard benches/*.py))))" >&2; exit 2; }
+	$(PYTHON) benches/$(BLOCK).py --corner $(corner) --run $(RUN)/$(BLOCK)/$(corner)
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+plot:
+	@test -f $(RUN)/loop/$(corner)/settle/settle.txt || { echo "run 'make loop CORNER=$(CORNER)' first" >&2; exit 2; }
+	$(PYTHON) scripts/plot_lock.py --run $(RUN)/loop/$(corner) --out doc/lock_transient_$(corner).png
+
+clean:
+	rm -rf build

@@ -1,0 +1,422 @@
+#!/usr/bin/env python3
+"""Closed-loop bench: settling run with fitted oscillator and dividers, then the transistor loop."""
+import argparse
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from apafrac import loop, measure, oscillator, rtlsim, spice  # noqa: E402
+
+BENCHES = Path(__file__).resolve().parent
+F_REF = 125e6
+PERIOD = 1 / F_REF
+NINT = 24
+FRAC = 10066330  # round(0.6 * 2^24), so the output is 3.075 GHz
+# code 10 gives 112.5 uA, which delivers the nominal 100 uA near lock because C2 ripple
+# costs the UP source about 11 % of its charge
+TRIM_CODE = 10
+LEAD = 1.4e-9  # first comparison: 1.0 ns offset lead plus the 0.4 ns phase error
+SETTLE_STOP = 2.5e-6
+WINDOW = 1.0e-6
+MODULUS_DELAY = 2.0e-9  # p is read this long after each fdiv edge
+FIT_POINTS = [0.10, 0.20, 0.30, 0.40, 0.50, 0.60, 0.70, 0.80, 0.90, 1.00, 1.10]
+BAND_VTUNE = 0.6
+START_STOP = 40e-9  # limit of the start-up run, which stops at the first divider edge
+LATE = 1.0  # a source edge that never comes, s
+TRANSISTOR_CYCLES = 10
+POWER_CYCLES = 5
+ENABLE_AHEAD = 0.3e-9
+# the Icarus shim cannot step back; a reversal under a third of the 3 GHz period moves an
+# edge seen by the logic by that much and can neither drop nor repeat one
+REVERSAL_LIMIT = 100e-12
+VTUNE_PIN = "150f"  # estimated varactor and wire load on vtune
+DIVIDER_ROUT = 300  # divider output resistance seen by the output phases
+# rshunt gives the operating point a path at every node (TSPC and latch nodes float in DC);
+# xtrtol keeps the truncation-error tolerance that the d_cosim instance would otherwise cut to 1
+OPTIONS = ".option rshunt=1e10 xtrtol=7\n"
+
+
+class LoopError(RuntimeError):
+    pass
+
+
+def target_out():
+    return F_REF * (NINT + FRAC / 2**24)
+
+
+# BLOCK FITS
+
+def choose_band(corner, f_vco, folder):
+    """Band whose mid-tune frequency is nearest the target, found as the sequencer would."""
+    low, high = 0, oscillator.BANDS - 1
+    seen = {}
+
+    def mid(code):
+        if code not in seen:
+            seen[code] = oscillator.tune_curve(corner, code, [BAND_VTUNE],
+                                               Path(folder) / f"band{code:02d}")[0]
+        return seen[code]
+
+    # frequency falls as the band code rises
+    while low < high:
+        code = (low + high) // 2
+        if mid(code) > f_vco:
+            low = code + 1
+        else:
+            high = code
+    candidates = [c for c in (low - 1, low) if 0 <= c < oscillator.BANDS]
+    return min(candidates, key=lambda c: abs(mid(c) - f_vco)), seen
+
+
+def start_voltage(vtunes, frequencies, f_vco):
+    volts = np.asarray(vtunes, dtype=float)
+    values = np.asarray(frequencies, dtype=float)
+    if np.any(np.diff(values) <= 0):
+        raise LoopError(f"tuning curve is not monotonic: {list(values)}")
+    if not values[0] < f_vco < values[-1]:
+        raise LoopError(f"target {f_vco / 1e9:.4f} GHz lies outside the band's fitted range "
+                        f"{values[0] / 1e9:.4f} to {values[-1] / 1e9:.4f} GHz")
+    return float(np.interp(f_vco, values, volts))
+
+
+# DECK PIECES
+
+def controls(band, trim):
+    lines = ["* STATIC CONTROLS"]
+    for k in range(4):
+        lines.append(f"rband{k} band{k} {'vdda' if band >> k & 1 else 'vss'} 10")
+    for k in range(5):
+        lines.append(f"rtrim{k} trim{k} {'vdda' if trim >> k & 1 else 'vss'} 10")
+    lines.append("rpreset preset vss 10")
+    return "\n".join(lines) + "\n"
+
+
+def supplies():
+    return ("* SUPPLIES\n"
+            "vvdda vdda 0 {vdd}\n"
+            "vvdd vdd 0 {vdd}\n"
+            "vvss vss 0 0\n")
+
+
+def reference(first_edge):
+    """125 MHz reference through 50 ohm and a kit buffer, low until its first edge."""
+    return ("* REFERENCE\n"
+            f"vrefsrc ref_src vss pulse(0 {{vdd}} {first_edge:.6e} 50p 50p "
+            f"{PERIOD / 2 - 50e-12:.6e} {PERIOD:.6e})\n"
+            "rrefsrc ref_src ref_drv 50\n"
+            "xrefbuf ref ref_drv vdd vss sg13g2_buf_2\n"
+            "* RESET OF THE LOGIC\n"
+            "vrstsrc rst_src vss pwl(0 0 1n 0 1.05n {vdd})\n"
+            "rrstsrc rst_src rstn 50\n")
+
+
+def enable(at):
+    return ("* ENABLE\n"
+            f"vensrc en_src vss pwl(0 0 {at:.6e} 0 {at + 50e-12:.6e} {{vdd}})\n"
+            "rensrc en_src en_drv 50\n"
+            "xenbuf pump_en en_drv vdd vss sg13g2_buf_1\n"
+            "rbias_en bias_en vdda 10\n")
+
+
+def logic(folder):
+    """MASH and lock detection in d_cosim; the image sits in the run folder, named relatively,
+    because ngspice lower-cases the path."""
+    image = rtlsim.build("loop_logic", folder, parameters={"FRAC": FRAC, "NINT": NINT})
+    return ("* LOOP LOGIC IN D_COSIM\n"
+            f'.param loop_logic_vvp="{image.name}"\n' + rtlsim.FRAGMENT.read_text())
+
+
+def fitted_logic(folder):
+    """The loop logic with the fitted divider in the same image, clocked by the fitted oscillator.
+
+    ngspice runs one Icarus image per deck, so the divider joins the logic's image, and the
+    logic fragment gains the oscillator clock as its first input and fdiv as its last output.
+    """
+    sources = rtlsim.LOOP_LOGIC + [BENCHES / "mmd_model.sv", BENCHES / "settle_logic.sv"]
+    image = Path(folder).resolve() / "settle_logic.vvp"
+    rtlsim.compile_image(sources, "settle_logic", image)
+    text = logic_fragment()
+    edits = [("Aloop_logic [ll_fdiv_d", "Aloop_logic [clk_out ll_fdiv_d"),
+             ("ll_lock_d ll_gate_en_d] loop_logic_cosim", "ll_lock_d ll_gate_en_d fdiv_d] loop_logic_cosim")]
+    for old, new in edits:
+        if text.count(old) != 1:
+            raise LoopError(f"loop logic fragment changed shape, cannot find '{old}'")
+        text = text.replace(old, new)
+    return ("* LOOP LOGIC AND FITTED DIVIDER IN D_COSIM\n"
+            f'.param loop_logic_vvp="{image.name}"\n' + text
+            + "afb [fdiv_d] [fdiv_drv] fit_out\n"
+            ".model fit_out dac_bridge(out_low=0 out_high={vdd} t_rise=30p t_fall=30p)\n"
+            "xfdivbuf fdiv fdiv_drv vdd vss sg13g2_buf_2\n")
+
+
+def logic_fragment():
+    if not rtlsim.FRAGMENT.is_file():
+        raise LoopError(f"loop logic fragment missing: {rtlsim.FRAGMENT}")
+    return rtlsim.FRAGMENT.read_text()
+
+
+def settling_deck(corner, fit, band, vstart, first_edge, stop, folder):
+    vtunes, frequencies = fit
+    cntl = " ".join(f"{v:.4f}" for v in vtunes)
+    freq = " ".join(f"{f / 2:.6e}" for f in frequencies)
+    return (
+        "* apafrac loop settling run\n"
+        + spice.header(corner)
+        + f".include {spice.STDCELL}\n"
+        + spice.netlist()
+        + supplies()
+        + reference(first_edge)
+        + "renable en vdda 10\n"
+        + controls(band, TRIM_CODE)
+        + "* BIAS, PHASE DETECTOR, PUMP AND FILTER ON TRANSISTORS\n"
+        "xbias en ibg_cp ibg_vco ibg_cml ibg_mmd vmid vvar0 vvar1 vvar2 vdda vss bias\n"
+        "xpfd ref fdiv up upb dn dnb lock_ok vdda vss pfd\n"
+        "xpump up upb dn dnb ibg_cp trim0 trim1 trim2 trim3 trim4 en preset vmid vctrl tune_ok "
+        "vdda vss pump\n"
+        "xfilter vctrl vtune vdda vss loop_filter\n"
+        "* bias currents of the fitted blocks, into diode loads like their inputs\n"
+        "xload_vco ibg_vco ibg_vco vss vss sg13_lv_nmos w=4u l=0.5u as=2e-12 ad=2e-12 ps=9u pd=9u\n"
+        "xload_cml ibg_cml ibg_cml vss vss sg13_lv_nmos w=4u l=0.5u as=2e-12 ad=2e-12 ps=9u pd=9u\n"
+        "xload_mmd ibg_mmd ibg_mmd vss vss sg13_lv_nmos w=4u l=0.5u as=2e-12 ad=2e-12 ps=9u pd=9u\n"
+        f"Cw_vtune_pin vtune vss {VTUNE_PIN}\n"
+        "* OSCILLATOR, DIVIDE-BY-2 AND MMD, FITTED AT THIS CORNER\n"
+        "aosc vtune clk_out osc_fit\n"
+        f".model osc_fit d_osc(cntl_array=[{cntl}] freq_array=[{freq}] duty_cycle=0.5\n"
+        "+ init_phase=0 rise_delay=1e-12 fall_delay=1e-12)\n"
+        + fitted_logic(folder)
+        + f".ic v(vctrl)={vstart:.5f} v(vtune)={vstart:.5f} v(xfilter.nz)={vstart:.5f}\n"
+        + OPTIONS
+        + ".control\n"
+        f"tran 1n {stop:.6e} 0 100p\n"
+        "set wr_singlescale\n"
+        "rusage traniter tranpoints\n"
+        "wrdata settle.txt v(fdiv) v(p0) v(p1) v(p2) v(p3) v(lock) v(vctrl) v(vtune) v(ref) "
+        "v(tune_ok) v(lock_ok)\n"
+        "quit\n"
+        ".endc\n.end\n")
+
+
+def transistor_deck(corner, band, vstart, first_edge, stop, folder):
+    """The loop path on transistors with the logic in d_cosim; the output phases are loads."""
+    if first_edge is None:
+        # wait for fdiv low, then stop at its first rising edge
+        vdd = vdd_of(corner)
+        start = (f"stop when v(fdiv) < {0.3 * vdd:.4f}\n"
+                 f"tran {oscillator.STEP:.4e} {stop:.9e}\n"
+                 "delete all\n"
+                 f"stop when v(fdiv) > {0.7 * vdd:.4f}\n"
+                 "resume\n")
+    else:
+        start = f"tran {oscillator.STEP:.4e} {stop:.9e}\n"
+    return (
+        "* apafrac loop on transistors\n"
+        + spice.header(corner)
+        + f".include {spice.STDCELL}\n"
+        + spice.netlist()
+        + spice.levels()
+        + supplies()
+        + reference(LATE if first_edge is None else first_edge)
+        + enable(LATE if first_edge is None else first_edge - ENABLE_AHEAD)
+        + controls(band, TRIM_CODE)
+        + "* LOOP\n"
+        "xloop ref bias_en pump_en preset band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4\n"
+        "+ p0 p1 p2 p3 fdiv lock_ok tune_ok vtune ip in qp qn vdda vss pll_loop\n"
+        "* two output phases on each divider output, as the estimated input of two cml2cmos\n"
+        "Cphase_ip ip vss 30f\nCphase_in in vss 30f\nCphase_qp qp vss 30f\nCphase_qn qn vss 30f\n"
+        + logic(folder)
+        + f".ic v(xloop.vctrl)={vstart:.5f} v(vtune)={vstart:.5f} "
+        f"v(xloop.xfilter.nz)={vstart:.5f}\n"
+        f"+ v(xloop.outp)={{vdd+{oscillator.KICK / 2}}} v(xloop.outn)={{vdd-{oscillator.KICK / 2}}}\n"
+        + OPTIONS
+        + ".control\n"
+        + start
+        + "rusage traniter tranpoints\n"
+        "set wr_singlescale\n"
+        "wrdata core.txt v(fdiv) v(p0) v(p1) v(p2) v(p3) v(ip) v(in) v(xloop.vctrl) v(ref) "
+        "i(vvdda)\n"
+        "quit\n"
+        ".endc\n.end\n")
+
+
+def phase_deck(corner, common, amplitude, stop):
+    """One output phase (cml2cmos and gate, 40 fF) driven like a divider output, for its power."""
+    f_out = target_out()
+    return (
+        "* apafrac output phase power\n"
+        + spice.header(corner)
+        + f".include {spice.STDCELL}\n"
+        + spice.netlist(["cml2cmos", "out_gate"])
+        + spice.levels(["pll_core"])
+        + supplies()
+        + "* DIVIDER OUTPUT, THROUGH ITS LOAD RESISTANCE\n"
+        f"vsp sp vss sin({common:.4f} {amplitude:.4f} {f_out:.6e})\n"
+        f"vsn sn vss sin({common:.4f} {-amplitude:.4f} {f_out:.6e})\n"
+        f"rsp sp ip {DIVIDER_ROUT}\nrsn sn in {DIVIDER_ROUT}\n"
+        "ren en vdd 10\n"
+        "xphase ip in en q vdda vss out_phase\n"
+        "cload q vss 40f\n"
+        + OPTIONS
+        + ".control\n"
+        f"tran {oscillator.STEP:.4e} {stop:.9e}\n"
+        "set wr_singlescale\n"
+        "wrdata phase.txt v(q) i(vvdda)\n"
+        "quit\n"
+        ".endc\n.end\n")
+
+
+# RUNS
+
+def settle(corner, fit, band, vstart, folder):
+    probe = Path(folder) / "settle_probe"
+    spice.run(settling_deck(corner, fit, band, vstart, 1.0, 12e-9, probe), probe, "probe",
+              reversal_limit=REVERSAL_LIMIT)
+    t, fdiv, *_ = measure.read_table(probe / "settle.txt")
+    first = measure.crossings(t, fdiv, vdd_of(corner) / 2)
+    if first.size == 0:
+        raise LoopError("no divider edge in the settling probe run")
+    first_edge = first[0] - LEAD
+    stop = first_edge + SETTLE_STOP
+    run = Path(folder) / "settle"
+    found, _ = spice.run(settling_deck(corner, fit, band, vstart, first_edge, stop, run), run, "settle",
+                         reversal_limit=REVERSAL_LIMIT)
+    columns = measure.read_table(run / "settle.txt", columns=12)
+    return first_edge, stop, columns, found
+
+
+def vdd_of(corner):
+    return oscillator.supply(spice.header(corner))
+
+
+def analyse_settling(corner, stop, columns):
+    t, fdiv, p0, p1, p2, p3, lock, vctrl, vtune, ref, tune_ok, lock_ok = columns
+    half = vdd_of(corner) / 2
+    edges = measure.crossings(t, fdiv, half)
+    edges = edges[edges + MODULUS_DELAY < t[-1]]
+    counts = loop.moduli(edges, t, [p0, p1, p2, p3], half, MODULUS_DELAY)
+    f_out = loop.divided_frequency(edges, counts, stop - WINDOW, stop)
+    lock_high = measure.crossings(t, lock, half)
+    return {
+        "freq_error_ppm": measure.ppm(f_out, target_out()),
+        "lock_flag": loop.held_high(t, lock, half, stop - WINDOW, stop),
+        "settle_lock_rise_us": (lock_high[0] * 1e6) if lock_high.size else -1.0,
+        "settle_vtune_v": float(np.mean(vtune[t > stop - WINDOW])),
+    }
+
+
+def transistor(corner, band, vstart, folder):
+    """Start-up until the first divider edge, then the same deck with the reference placed."""
+    probe = Path(folder) / "core_probe"
+    spice.run(transistor_deck(corner, band, vstart, None, START_STOP, probe), probe, "probe",
+              reversal_limit=REVERSAL_LIMIT)
+    t, fdiv, *_ = measure.read_table(probe / "core.txt")
+    edges = measure.crossings(t, fdiv, vdd_of(corner) / 2)
+    if edges.size == 0:
+        raise LoopError(f"the transistor divider gave no edge in {START_STOP * 1e9:.0f} ns")
+    first_edge = edges[0] - LEAD
+    stop = first_edge + TRANSISTOR_CYCLES * PERIOD + 1e-9
+    run = Path(folder) / "core"
+    found, _ = spice.run(transistor_deck(corner, band, vstart, first_edge, stop, run), run, "core",
+                         reversal_limit=REVERSAL_LIMIT)
+    columns = measure.read_table(run / "core.txt", columns=11)
+    return first_edge, stop, columns, found
+
+
+def analyse_transistor(corner, first_edge, stop, columns):
+    t, fdiv, p0, p1, p2, p3, ip, in_, vctrl, ref, current = columns
+    vdd = vdd_of(corner)
+    half = vdd / 2
+    edges = measure.crossings(t, fdiv, half)
+    edges = edges[(edges > first_edge) & (edges + MODULUS_DELAY < t[-1])]
+    counts = loop.moduli(edges, t, [p0, p1, p2, p3], half, MODULUS_DELAY)
+    clock = measure.crossings(t, ip - in_, 0.0)
+    ref_edges = measure.crossings(t, ref, half)
+    power_start = stop - POWER_CYCLES * PERIOD
+    inside = t > power_start
+    return {
+        "core_count_errors": loop.count_errors(clock, edges, counts),
+        "core_cycles_checked": edges.size - 1,
+        "core_vctrl_drift_uv": 1e6 * loop.drift_per_cycle(t, vctrl, ref_edges, 0.2e-9),
+        "core_power_mw": 1e3 * measure.mean_power(t, -current, vdd, power_start, stop),
+        "divider_common_v": float(np.mean(ip[inside])),
+        "divider_amplitude_v": float((np.max(ip[inside]) - np.min(ip[inside])) / 2),
+    }
+
+
+def output_power(corner, common, amplitude, folder):
+    """Mean supply power of one output phase over its last 20 cycles."""
+    stop = 60 / target_out()
+    run = Path(folder) / "phase"
+    spice.run(phase_deck(corner, common, amplitude, stop), run, "phase")
+    t, q, current = measure.read_table(run / "phase.txt", columns=3)
+    if measure.crossings(t, q, vdd_of(corner) / 2).size < 10:
+        raise LoopError("the output phase does not toggle in its power run")
+    return measure.mean_power(t, -current, vdd_of(corner), stop - 20 / target_out(), stop)
+
+
+def fits(corner, folder):
+    """Band and tuning curve of the transistor oscillator at this corner, as the sequencer finds."""
+    f_vco = 2 * target_out()
+    band, _ = choose_band(corner, f_vco, folder / "fit")
+    frequencies = oscillator.tune_curve(corner, band, FIT_POINTS, folder / "fit" / "curve")
+    vstart = start_voltage(FIT_POINTS, frequencies, f_vco)
+    slopes = np.diff(frequencies) / np.diff(FIT_POINTS)
+    kvco = float(np.interp(vstart, np.add(FIT_POINTS[1:], FIT_POINTS[:-1]) / 2, slopes))
+    return band, frequencies, vstart, kvco
+
+
+def report(title, figures):
+    print(title)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Closed-loop bench at one corner.")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--run", default=os.environ.get("SIGNOFF_DIR"))
+    args = parser.parse_args()
+    folder = Path(args.run or spice.ROOT / "build" / "run" / "loop" / args.corner).resolve()
+    try:
+        spice.corner(args.corner)
+        folder.mkdir(parents=True, exist_ok=True)
+        band, frequencies, vstart, kvco = fits(args.corner, folder)
+        report(f"* fit at {args.corner}: oscillator deck on transistors, band {band}",
+               {"band": band, "vtune_start_v": vstart, "kvco_fit_mhz_v": kvco / 1e6})
+
+        # the settling run and the transistor run share nothing, so they run side by side
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            settling = pool.submit(settle, args.corner, (FIT_POINTS, frequencies), band, vstart,
+                                   folder)
+            core = pool.submit(transistor, args.corner, band, vstart, folder)
+            _, stop, columns, found = settling.result()
+            first_edge, core_stop, core_columns, core_found = core.result()
+
+        figures = analyse_settling(args.corner, stop, columns)
+        figures["settle_cosim_reversal_ps"] = found["cosim_reversal_ps"]
+        report("* freq_error_ppm and lock_flag: settling run with bias, PFD, pump and filter on "
+               "transistors, oscillator and dividers fitted at this corner, logic in d_cosim",
+               figures)
+
+        figures = analyse_transistor(args.corner, first_edge, core_stop, core_columns)
+        figures["core_cosim_reversal_ps"] = core_found["cosim_reversal_ps"]
+        phase = output_power(args.corner, figures["divider_common_v"],
+                             figures["divider_amplitude_v"], folder)
+        figures["output_phase_mw"] = 1e3 * phase
+        figures["power_mw"] = figures["core_power_mw"] + 4e3 * phase
+        report(f"* core_* and power_mw: {TRANSISTOR_CYCLES} reference cycles of the loop on "
+               "transistors, started in lock with a 0.4 ns phase error; power_mw adds four "
+               "output phases on transistors driven at the divider's measured levels", figures)
+    except (LoopError, spice.SimError, measure.MeasureError, rtlsim.RtlError,
+            oscillator.OscillatorError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,60 @@
+bias power-up from zero state
+* SUPPLY AND ENABLE
+VDD vdd 0 pwl(0 0 50n {vdd})
+VSS vss 0 0
+Ren vdd en 10k
+Cen en 0 20f
+
+XB en ibg_cp ibg_vco ibg_cml ibg_mmd vmid vvar0 vvar1 vvar2 vdd vss bias
+
+* LOADS
+Vcp ibg_cp 0 0.3
+Vvco ibg_vco 0 0.35
+Vcml ibg_cml 0 0.6
+Vmmd ibg_mmd 0 0.6
+Cmid vmid 0 2p
+Imid vmid 0 pwl(0 0 2.2u 0 2.22u 30u 2.6u 30u 2.62u -30u 3u -30u)
+
+.control
+set num_threads=1
+tran 0.1n 3u uic
+let icp = i(Vcp)
+let ivco = i(Vvco)
+let icml = i(Vcml)
+let immd = i(Vmmd)
+meas tran icp_final avg icp from=1.8u to=2u
+meas tran ivco_final avg ivco from=1.8u to=2u
+meas tran icml_final avg icml from=1.8u to=2u
+meas tran immd_final avg immd from=1.8u to=2u
+meas tran vmid_final avg v(vmid) from=1.8u to=2u
+meas tran vvar0_final avg v(vvar0) from=1.8u to=2u
+meas tran vvar1_final avg v(vvar1) from=1.8u to=2u
+meas tran idd_final avg i(VDD) from=1.8u to=2u
+let err = abs(ivco/ivco_final - 1)
+let late = time gt 50n
+let bad = (err gt 0.01) * late
+let bias_settle_ns = (vecmax(time*bad) - 50n)*1e9
+meas tran vdd_final avg v(vdd) from=1.8u to=2u
+let bias_power_mw = -idd_final*vdd_final*1e3
+meas tran vmid_sink avg v(vmid) from=2.5u to=2.6u
+meas tran vmid_source avg v(vmid) from=2.9u to=3u
+let vmid_sink_shift_mv = (vmid_sink - vmid_final)*1e3
+let vmid_source_shift_mv = (vmid_source - vmid_final)*1e3
+let ibg_cp_ua = icp_final*1e6
+let ibg_vco_ua = ivco_final*1e6
+let ibg_cml_ua = icml_final*1e6
+let ibg_mmd_ua = immd_final*1e6
+print bias_settle_ns
+print bias_power_mw
+print ibg_cp_ua
+print ibg_vco_ua
+print ibg_cml_ua
+print ibg_mmd_ua
+print vmid_final
+print vmid_sink_shift_mv
+print vmid_source_shift_mv
+print vvar0_final
+print vvar1_final
+wrdata bias_wave.txt ivco v(vmid)
+.endc
+.end

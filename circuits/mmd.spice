@@ -1,0 +1,69 @@
+.subckt mmd inp inn p0 p1 p2 p3 ibias fdiv vdd vss
+
+* CELL CHAIN
+* N = 16 + 8 p3 + 4 p2 + 2 p1 + p0. Counted in input periods after fdiv rises, the cells take
+* p0 and p1 at 4 to 4.6, p2 at 5 to 8 and p3 at 5.4 to 10.4, later when a faster cell has
+* swallowed. p must therefore settle within 4 input periods (1.27 ns at 3.15 GHz) after fdiv
+* rises and hold to the end of the cycle.
+xcell0 inp inn p0 mod1d mod0 q1p q1n ibias vdd vss mmd_cml23
+* Cell 1 clocks on the falling edge of Q1 of cell 0, so modin of cell 0 has two input periods to settle.
+xcvt1 q1n q1p clk1 vdd vss cml2cmos
+xcell1 clk1 p1 mod2 mod1 clk2 vdd vss mmd_tspc23
+* Cell 0 takes modin in its slave latch, which opens half an input period after the clk1 edge
+* that moves mod1. Two inverters keep mod1 from arriving inside that half period at ff.
+XMm1 mod1b mod1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; about 20 ps at ff and 40 ps at ss
+XMm2 mod1b mod1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMm3 mod1d mod1b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; drives the modin switch of cell 0
+XMm4 mod1d mod1b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xcell2 clk2 p2 mod3 mod2 clk3 vdd vss mmd_tspc23
+xcell3 clk3 p3 vdd mod3 last vdd vss mmd_tspc23
+
+* RETIME
+* mod3 rises at a fixed place in the cycle, before the cells take p.
+* It is taken on clk1, two input periods after the clk1 edge that started the ripple to it,
+* and then on the input clock, so fdiv rises a fixed converter and flop delay after an input
+* edge. The ripple through three cells must stay below two input periods at every corner.
+xcvt2 inp inn clkr vdd vss cml2cmos
+XMa1 xa mod3 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; two PMOS in series
+XMa2 aa clk1 xa vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMa3 aa mod3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMa4 ba clk1 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMa5 ba aa ya vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; precharged node falls first
+XMa6 ya clk1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMa7 early ba vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; drives the next flop or the output buffer
+XMa8 early clk1 za vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; weak against the precharged node, small dip
+XMa9 za ba vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* clkr is delayed by two inverters to centre the early edge between two of its edges at every corner.
+XMr1 clkrb clkr vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMr2 clkrb clkr vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMr3 clkd clkrb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMr4 clkd clkrb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMb1 xb early vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; two PMOS in series
+XMb2 ab clkd xb vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMb3 ab early vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMb4 bb clkd vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMb5 bb ab yb vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; precharged node falls first
+XMb6 yb clkd vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMb7 late bb vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; drives the next flop or the output buffer
+XMb8 late clkd zb vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; weak against the precharged node, small dip
+XMb9 zb bb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMo1 lateb late vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; low threshold, so the dips of late on clkr edges never pass
+XMo2 lateb late vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMo3 fdiv lateb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; drives the phase detector and the loop logic clock
+XMo4 fdiv lateb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* WIRE LOADS
+Cw_q1p q1p vss 5f
+Cw_q1n q1n vss 5f
+Cw_clk1 clk1 vss 4f
+Cw_clk2 clk2 vss 3f
+Cw_clk3 clk3 vss 3f
+Cw_mod1 mod1 vss 3f
+Cw_mod1d mod1d vss 3f
+Cw_mod2 mod2 vss 3f
+Cw_mod3 mod3 vss 4f
+Cw_clkr clkr vss 3f
+Cw_clkd clkd vss 2f
+Cw_early early vss 2f
+Cw_late late vss 2f
+.ends mmd

@@ -1,0 +1,106 @@
+.subckt pump up upb dn dnb iref trim0 trim1 trim2 trim3 trim4 en preset vmid vctrl tune_ok vdd vss
+
+* REFERENCE AND TRIM DAC
+* The DAC runs at Icp/4, one unit (1.5625 uA) per trim LSB and eight for the 50 uA base. XMDC, gated
+* from vmid, holds the DAC drains near the iref pin voltage, because the lv NMOS units otherwise copy
+* 16 % high at the PMOS diode voltage.
+XMREF iref iref vss vss sg13_lv_nmos w=2u l=2u ng=1 m=16 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 25 uA over 16 units
+XMBASE ndac iref vss vss sg13_lv_nmos w=2u l=2u ng=1 m=8 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 12.5 uA, Icp 50 uA at code 0
+XMT0 nt0 iref vss vss sg13_lv_nmos w=2u l=2u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 6.25 uA of Icp
+XMT1 nt1 iref vss vss sg13_lv_nmos w=2u l=2u ng=1 m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 12.5 uA of Icp
+XMT2 nt2 iref vss vss sg13_lv_nmos w=2u l=2u ng=1 m=4 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 25 uA of Icp
+XMT3 nt3 iref vss vss sg13_lv_nmos w=2u l=2u ng=1 m=8 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 50 uA of Icp
+XMT4 nt4 iref vss vss sg13_lv_nmos w=2u l=2u ng=1 m=16 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; MSB, 100 uA of Icp
+XST0 ndac trim0 nt0 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; drop under 5 mV at 25 uA
+XST1 ndac trim1 nt1 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; same switch on every bit
+XST2 ndac trim2 nt2 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; same switch on every bit
+XST3 ndac trim3 nt3 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; same switch on every bit
+XST4 ndac trim4 nt4 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; same switch on every bit
+XMEN vp en ncas vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; carries up to 61 uA
+XMDC ncas vmid ndac vss sg13_lv_nmos w=20u l=0.5u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u  ; holds ndac near the iref pin voltage
+
+* PMOS MIRROR
+* The UP source runs at low density for headroom near vdd, and at 0.5 um length because its drain
+* capacitance follows vctrl through every UP pulse and takes charge that should reach the filter.
+XMOFF vp en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; parks the PMOS mirror off while en is low
+XMPD vp vp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1 m=4 as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; Icp/4, diode of the PMOS mirror
+XMPU su vp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1 m=16 as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; Icp, wide for headroom, short to keep su light
+XMPF vn vp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1 m=4 as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; Icp/4 into the NMOS side
+
+* NMOS MIRROR
+* The sinks are cascoded, because a plain lv NMOS changes its current by 15 to 30 % over vctrl 0.25 to 0.95 V.
+XMCBP vcn vp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 m=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u  ; Icp/32 for the cascode bias
+XMCBN vcn vcn vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; sets the sinks' drains near 150 mV
+XMNDC vn vcn nr vss sg13_lv_nmos w=8u l=0.5u ng=1 m=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; cascode at the density of XMDNC
+XMND nr vn vss vss sg13_lv_nmos w=8.35u l=1u ng=1 m=2 as=2.84p ad=2.84p ps=17.38u pd=17.38u  ; Icp/4, 4 % wide to cancel the higher Vds of XMPF
+XMDN nd vn vss vss sg13_lv_nmos w=8u l=1u ng=1 m=8 as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; Icp
+XMDNC sd vcn nd vss sg13_lv_nmos w=8u l=0.5u ng=1 m=8 as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; cascode, 8 units like XMDN
+XMOF no vn vss vss sg13_lv_nmos w=8u l=1u ng=1 m=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; Icp/8 offset
+XMOFC vctrl vcn no vss sg13_lv_nmos w=8u l=0.5u ng=1 m=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; cascode, keeps the offset flat over vctrl
+
+* STEERING SWITCHES
+* The UP switches sit in their own well tied to su, which keeps them on at vctrl 0.2 V.
+XSUV vctrl upb su su sg13_lv_pmos w=16u l=0.13u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u  ; 20 mV at 244 uA
+XSUD dump up su su sg13_lv_pmos w=16u l=0.13u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u  ; matches XSUV
+XSDV vctrl dn sd vss sg13_lv_nmos w=16u l=0.13u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u  ; under 20 mV at 244 uA
+XSDD dump dnb sd vss sg13_lv_nmos w=16u l=0.13u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u  ; matches XSDV
+
+* DUMP BUFFER
+* Two 5-transistor followers share the output so the input range covers 0.2 to 1.0 V.
+XBN1 bna vctrl btn vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; NMOS pair, covers vctrl above 0.4 V
+XBN2 dump dump btn vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; matches XBN1
+XBP3 bna bna vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; mirror load
+XBP4 dump bna vdd vdd sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; matches XBP3
+XBNT btn vn vss vss sg13_lv_nmos w=8u l=1u ng=1 m=4 as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; Icp/2
+XBP6 bpa vctrl btp btp sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; well at source for headroom
+XBP7 dump dump btp btp sg13_lv_pmos w=8u l=0.5u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; matches XBP6
+XBN8 bpa bpa vss vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; mirror load
+XBN9 dump bpa vss vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; matches XBN8
+XBPT btp vp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1 m=8 as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; Icp/2
+XCD dump vss cap_cmim w=51.6u l=51.6u  ; 4 pF holds dump through the UP pulse
+
+* PRESET
+XMPR vctrl preset vmid vss sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; about 0.5 kohm, small next to R1
+
+* TUNING WINDOW
+* Thresholds are vdd/6 and 5 vdd/6 from one rppd string, so they follow the supply and not the sheet resistance.
+XRT vdd vhi vss rppd w=0.5u l=78u  ; 40 kohm, one sixth of the string
+XRM vhi vlo vss rppd w=0.5u l=312u  ; 160 kohm, 5 uA through the string
+XRB vlo vss vss rppd w=0.5u l=78u  ; 40 kohm, one sixth of the string
+
+* low comparator, tune_ok is valid while en is high
+XCLT clt vp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 m=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u  ; Icp/32
+XCL1 cla vctrl clt clt sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; PMOS pair, works at 0.2 V input
+XCL2 clo vlo clt clt sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; matches XCL1
+XCL3 cla cla vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; mirror load, long for gain
+XCL4 clo cla vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; matches XCL3
+XCL5 below_lo clo vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; second stage, swamps the Icp/32 load
+XCL6 below_lo vp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 m=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u  ; Icp/32 load
+
+* high comparator
+XCHT cht iref vss vss sg13_lv_nmos w=2u l=2u ng=1 m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 3.1 uA
+XCH1 cha vhi cht vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; NMOS pair, works at 1.0 V input
+XCH2 cho vctrl cht vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; matches XCH1
+XCH3 cha cha vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; mirror load
+XCH4 cho cha vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; matches XCH3
+XCH5 above_hi cho vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; beats the load at 1.14 V
+XCH6 above_hi iref vss vss sg13_lv_nmos w=2u l=2u ng=1 m=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; 3.1 uA load
+
+XTW tune_ok below_lo above_hi vdd vss sg13g2_nor2_1
+
+* WIRE LOADS
+Cw_iref iref vss 10f
+Cw_ndac ndac vss 5f
+Cw_ncas ncas vss 2f
+Cw_vp vp vss 10f
+Cw_vn vn vss 10f
+Cw_vcn vcn vss 3f
+Cw_su su vss 5f
+Cw_sd sd vss 5f
+Cw_dump dump vss 5f
+Cw_vctrl vctrl vss 15f
+Cw_vmid vmid vss 10f
+Cw_vhi vhi vss 2f
+Cw_vlo vlo vss 2f
+Cw_tune_ok tune_ok vss 5f
+.ends

@@ -1,0 +1,61 @@
+.subckt vco_tank outp outn vtune band0 band1 band2 band3 itail vvar0 vvar1 vvar2 vdd vss
+
+* CROSS-COUPLED PAIR
+XM1 outp outn tail vss sg13_lv_nmos w=144u l=0.13u ng=48 as=28.26p ad=27.36p ps=168.8u pd=162.2u ; wide for gm/Id at full tail, start-up gain above 2 at ss and 125 C
+XM2 outn outp tail vss sg13_lv_nmos w=144u l=0.13u ng=48 as=28.26p ad=27.36p ps=168.8u pd=162.2u ; wide for gm/Id at full tail, start-up gain above 2 at ss and 125 C
+
+* TAIL MIRROR
+XM3 tail itail vss vss sg13_lv_nmos w=160u l=0.13u ng=32 as=31.9p ad=30.4p ps=182.8u pd=172.2u ; 32 x the itail reference, short for a fast amplitude loop
+XM4 itail itail vss vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; mirror input, about 240 uA at full tail
+
+* VARACTOR GROUPS
+XCV0p outp gate0p cap_cmim w=11.7u l=11.7u ; twice the varactor's largest C, so the gate swings about 0.3 V and stays under 1.32 V
+XRV0p gate0p vvar0 vss rppd w=0.5u l=7.8u ; 4 kohm, gate bias settles in 1.5 ns
+XMV0p vtune gate0p vtune vss sg13_lv_nmos w=25u l=0.25u ng=25 rfmode=1 as=4.9p ad=4.9p ps=35.8u pd=35.8u ; low group, holds Kvco from vtune 0.25 to 0.5 V
+XCV0n outn gate0n cap_cmim w=11.7u l=11.7u ; twice the varactor's largest C, so the gate swings about 0.3 V and stays under 1.32 V
+XRV0n gate0n vvar0 vss rppd w=0.5u l=7.8u ; 4 kohm, gate bias settles in 1.5 ns
+XMV0n vtune gate0n vtune vss sg13_lv_nmos w=25u l=0.25u ng=25 rfmode=1 as=4.9p ad=4.9p ps=35.8u pd=35.8u ; low group, holds Kvco from vtune 0.25 to 0.5 V
+XCV1p outp gate1p cap_cmim w=9u l=9u ; twice the varactor's largest C, so the gate swings about 0.3 V and stays under 1.32 V
+XRV1p gate1p vvar1 vss rppd w=0.5u l=19.5u ; 10 kohm, gate bias settles in 1.5 ns
+XMV1p vtune gate1p vtune vss sg13_lv_nmos w=14u l=0.25u ng=14 rfmode=1 as=2.96p ad=2.66p ps=21.92u pd=19.32u ; fills the dip between the low and top groups
+XCV1n outn gate1n cap_cmim w=9u l=9u ; twice the varactor's largest C, so the gate swings about 0.3 V and stays under 1.32 V
+XRV1n gate1n vvar1 vss rppd w=0.5u l=19.5u ; 10 kohm, gate bias settles in 1.5 ns
+XMV1n vtune gate1n vtune vss sg13_lv_nmos w=14u l=0.25u ng=14 rfmode=1 as=2.96p ad=2.66p ps=21.92u pd=19.32u ; fills the dip between the low and top groups
+XCV2p outp gate2p cap_cmim w=13.2u l=13.2u ; twice the varactor's largest C, so the gate swings about 0.3 V and stays under 1.32 V
+XRV2p gate2p vvar2 vss rppd w=0.5u l=5.6u ; 3 kohm, gate bias settles in 1.5 ns
+XMV2p vtune gate2p vtune vss sg13_lv_nmos w=30u l=0.25u ng=30 rfmode=1 as=6p ad=5.7p ps=44u pd=41.4u ; top group, covers vtune 0.5 to 0.95 V
+XCV2n outn gate2n cap_cmim w=13.2u l=13.2u ; twice the varactor's largest C, so the gate swings about 0.3 V and stays under 1.32 V
+XRV2n gate2n vvar2 vss rppd w=0.5u l=5.6u ; 3 kohm, gate bias settles in 1.5 ns
+XMV2n vtune gate2n vtune vss sg13_lv_nmos w=30u l=0.25u ng=30 rfmode=1 as=6p ad=5.7p ps=44u pd=41.4u ; top group, covers vtune 0.5 to 0.95 V
+
+* SWITCHED BANK
+XCB0p outp bank0p cap_cmim w=4.17u l=4.17u ; LSB, 47 MHz a step
+XRB0p bank0p vss vss rppd w=0.5u l=77u ; 40 kohm, holds the open bank at ground
+XCB0n outn bank0n cap_cmim w=4.17u l=4.17u ; LSB, 47 MHz a step
+XRB0n bank0n vss vss rppd w=0.5u l=77u ; 40 kohm, holds the open bank at ground
+XMB0 bank0p band0 bank0n vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u ; on-state Q near 25
+XCB1p outp bank1p cap_cmim w=5.9u l=5.9u ; 2 x LSB
+XRB1p bank1p vss vss rppd w=0.5u l=77u ; 40 kohm, holds the open bank at ground
+XCB1n outn bank1n cap_cmim w=5.9u l=5.9u ; 2 x LSB
+XRB1n bank1n vss vss rppd w=0.5u l=77u ; 40 kohm, holds the open bank at ground
+XMB1 bank1p band1 bank1n vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u ; scaled with its capacitor
+XCB2p outp bank2p cap_cmim w=8.35u l=8.35u ; 4 x LSB
+XRB2p bank2p vss vss rppd w=0.5u l=77u ; 40 kohm, holds the open bank at ground
+XCB2n outn bank2n cap_cmim w=8.35u l=8.35u ; 4 x LSB
+XRB2n bank2n vss vss rppd w=0.5u l=77u ; 40 kohm, holds the open bank at ground
+XMB2 bank2p band2 bank2n vss sg13_lv_nmos w=32u l=0.13u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u ; scaled with its capacitor
+XCB3p outp bank3p cap_cmim w=11.71u l=11.71u ; 8 x LSB
+XRB3p bank3p vss vss rppd w=0.5u l=77u ; 40 kohm, holds the open bank at ground
+XCB3n outn bank3n cap_cmim w=11.71u l=11.71u ; 8 x LSB
+XRB3n bank3n vss vss rppd w=0.5u l=77u ; 40 kohm, holds the open bank at ground
+XMB3 bank3p band3 bank3n vss sg13_lv_nmos w=64u l=0.13u ng=32 as=12.76p ad=12.16p ps=80.76u pd=76.16u ; scaled with its capacitor
+
+* FIXED CAPACITANCE
+XCF outp outn cap_cmim w=13.14u l=13.14u ; centres the bands on 6.17 GHz with the divider's input on the tank
+
+* WIRE LOADS
+Cw_outp outp vss 10f
+Cw_outn outn vss 10f
+Cw_vtune vtune vss 5f
+Cw_tail tail vss 5f
+.ends

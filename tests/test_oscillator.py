@@ -1,0 +1,205 @@
+import numpy as np
+import pytest
+
+from apafrac import oscillator as osc
+from apafrac.oscillator import OscillatorError
+
+NETLIST = """.subckt vco_amp outp outn iref itail vdd vss
+XMN0 iref iref vss vss sg13_lv_nmos w=1u l=0.5u ng=1
++ as=1p ad=1p ps=1u pd=1u ; diode
+XCR outp rect cap_cmim w=6u l=6u
+.ends
+.subckt vco_tank outp outn vtune band0 band1 band2 band3 itail vvar0 vvar1 vvar2 vdd vss
+XM1 outp outn tail vss sg13_lv_nmos w=1u l=0.13u
+XM2 outn outp tail vss sg13_lv_nmos w=1u l=0.13u
+* XM9 outp outn tail vss sg13_lv_nmos
+.ends
+"""
+
+
+def test_overlap_known_answer():
+    # band 0 spans 6.30-6.45, band 1 spans 6.20-6.35: 50 MHz shared of a 150 MHz span
+    curves = {0: [6.30e9, 6.38e9, 6.45e9], 1: [6.20e9, 6.28e9, 6.35e9]}
+    assert osc.overlap_pct(curves) == pytest.approx(100 * 0.05 / 0.15)
+
+
+def test_overlap_picks_least_pair_in_either_order():
+    good = [6.20e9, 6.35e9]
+    tight = [6.33e9, 6.48e9]  # 20 MHz shared with good
+    loose = [6.10e9, 6.25e9]  # 50 MHz shared with good
+    first = osc.overlap_pct({0: tight, 1: good, 2: loose})
+    second = osc.overlap_pct({0: loose, 1: good, 2: tight})
+    assert first == pytest.approx(100 * 0.02 / 0.15)
+    assert second == pytest.approx(first)
+
+
+def test_overlap_uses_smaller_span_in_either_order():
+    wide = [6.00e9, 6.20e9]
+    narrow = [6.15e9, 6.25e9]
+    assert osc.overlap_pct({0: wide, 1: narrow}) == pytest.approx(50.0)
+    assert osc.overlap_pct({0: narrow, 1: wide}) == pytest.approx(50.0)
+
+
+def test_overlap_gap_is_negative():
+    assert osc.overlap_pct({0: [6.3e9, 6.4e9], 1: [6.1e9, 6.2e9]}) == pytest.approx(-100.0)
+
+
+@pytest.mark.parametrize("curves", [
+    {0: [6.3e9, 6.4e9]},
+    {0: [6.3e9, 6.4e9], 2: [6.2e9, 6.35e9]},
+    {0: [6.3e9, float("nan")], 1: [6.2e9, 6.35e9]},
+    {0: [6.3e9], 1: [6.2e9, 6.35e9]},
+    {0: [6.3e9, 6.3e9], 1: [6.2e9, 6.35e9]},
+])
+def test_overlap_rejects_bad_curves(curves):
+    with pytest.raises(OscillatorError):
+        osc.overlap_pct(curves)
+
+
+def test_slopes_and_average_gain():
+    volts = [0.25, 0.6, 0.95]
+    freqs = [6.0e9, 6.07e9, 6.14e9]
+    assert osc.slopes(volts, freqs) == pytest.approx([200.0, 200.0])
+    assert osc.average_gain(volts, freqs) == pytest.approx(200.0)
+    assert osc.average_gain(volts, freqs[::-1]) == pytest.approx(-200.0)
+
+
+def test_slopes_reject_bad_points():
+    with pytest.raises(OscillatorError):
+        osc.slopes([0.6, 0.25], [6.0e9, 6.1e9])
+    with pytest.raises(OscillatorError):
+        osc.slopes([0.25], [6.0e9])
+    with pytest.raises(OscillatorError):
+        osc.average_gain([0.25, 0.6], [6.0e9, 6.1e9])
+
+
+def test_device_voltage_finds_worst_pair_either_way():
+    t = np.linspace(0, 1e-9, 101)
+    wave = {"d": 1.2 + 0.4 * np.sin(2e10 * t), "g": 1.2 - 0.4 * np.sin(2e10 * t),
+            "s": np.full_like(t, 1.0), "x": np.full_like(t, 0.5), "vss": np.zeros_like(t)}
+    value, where = osc.device_voltage(wave, [("m1", "d", "g", "s"), ("m2", "x", "vss", "vss")])
+    assert value == pytest.approx(np.max(np.abs(wave["d"] - wave["g"])))
+    assert where == "m1 gd"
+    flipped = dict(wave, d=wave["g"], g=wave["d"])
+    value, where = osc.device_voltage(flipped, [("m2", "x", "vss", "vss"), ("m1", "d", "g", "s")])
+    assert value == pytest.approx(np.max(np.abs(wave["d"] - wave["g"])))
+    assert where == "m1 gd"
+
+
+def test_device_voltage_missing_node_fails():
+    with pytest.raises(OscillatorError):
+        osc.device_voltage({"d": np.zeros(3)}, [("m1", "d", "g", "s")])
+
+
+def test_netlist_parsing():
+    found = osc.devices(NETLIST, "vco_amp")
+    assert found == [("xmn0", "iref", "iref", "vss")]
+    assert [d[0] for d in osc.devices(NETLIST, "vco_tank")] == ["xm1", "xm2"]
+    probes = dict((p[0], p[1:]) for p in osc.probes(NETLIST))
+    assert probes["xtank.xm1"] == ("outp", "outn", "xtank.tail")
+    assert probes["xamp.xmn0"] == ("ibg_vco", "ibg_vco", "vss")
+    with pytest.raises(OscillatorError):
+        osc.devices(NETLIST, "coil")
+
+
+def test_supply_from_header():
+    assert osc.supply("* ss\n.temp 125\n.param vdd=1.14\n") == pytest.approx(1.14)
+    with pytest.raises(OscillatorError):
+        osc.supply("* no supply here\n")
+
+
+def test_schedule_windows_end_each_step():
+    points, windows, stop = osc.schedule([0.25, 0.3, 0.35], settle=8e-9, dwell=2e-9)
+    assert stop == pytest.approx(12e-9)
+    assert [w[1] for w in windows] == pytest.approx([8e-9, 10e-9, 12e-9])
+    assert points[0] == (0.0, 0.25)
+    with pytest.raises(OscillatorError):
+        osc.schedule([])
+
+
+def test_loop_gain_figure(tmp_path):
+    # parallel tank 300 ohm, 1 nH, 0.67 pF, with -gm/2 = -1/120 S from the pair
+    f = np.linspace(4.5e9, 8e9, 801)
+    w = 2 * np.pi * f
+    gm = 2 / 120
+    y = 1 / 300 - gm / 2 + 1j * (w * 0.67e-12 - 1 / (w * 1e-9))
+    z = 1 / y
+    path = tmp_path / "gain.txt"
+    np.savetxt(path, np.column_stack([f, z.real, f, z.imag]))
+    gain, rp, resonance = osc.loop_gain_figure(path, gm)
+    assert gain == pytest.approx(2.5, rel=1e-3)
+    assert rp == pytest.approx(300, rel=1e-3)
+    assert resonance == pytest.approx(1 / (2 * np.pi * np.sqrt(0.67e-21)), rel=1e-3)
+
+
+def test_loop_gain_figure_garbled(tmp_path):
+    path = tmp_path / "gain.txt"
+    path.write_text("1 2 3\nnot numbers\n")
+    with pytest.raises(Exception):
+        osc.loop_gain_figure(path, 0.02)
+    with pytest.raises(Exception):
+        osc.loop_gain_figure(tmp_path / "missing.txt", 0.02)
+
+
+def test_flatness_known_curve():
+    # 200 MHz/V from 0.25 to 0.6 V, then 100 MHz/V: average 150, local -33 % and +33 %
+    volts = [0.25, 0.6, 0.95]
+    freqs = [6.0e9, 6.07e9, 6.105e9]
+    low, high = osc.flatness(volts, freqs)
+    assert low == pytest.approx(100 * (100 / 150 - 1))
+    assert high == pytest.approx(100 * (200 / 150 - 1))
+    steep_last = [6.0e9, 6.035e9, 6.105e9]
+    assert osc.flatness(volts, steep_last) == pytest.approx((low, high))
+
+
+def test_flatness_ignores_points_outside_range():
+    volts = [0.1, 0.25, 0.6, 0.95, 1.1]
+    freqs = [5.0e9, 6.0e9, 6.07e9, 6.14e9, 7.0e9]
+    assert osc.flatness(volts, freqs) == pytest.approx((0.0, 0.0))
+
+
+def test_flatness_rejects_falling_curve():
+    with pytest.raises(OscillatorError):
+        osc.flatness([0.25, 0.6, 0.95], [6.14e9, 6.07e9, 6.0e9])
+
+
+def growing(t, final=0.8, start=0.02, rate=5e9, f=6e9):
+    amplitude = np.minimum(final, start * np.exp(rate * t))
+    return amplitude * np.sin(2 * np.pi * f * t)
+
+
+def test_startup_time_of_known_envelope():
+    t = np.linspace(0, 3e-9, 30001)
+    ends, peaks = osc.envelope(t, growing(t), 1 / 6e9)
+    assert peaks[-1] == pytest.approx(0.8, rel=1e-3)
+    # 0.02 exp(5e9 t) reaches 0.72 V at ln(36) / 5e9 = 0.717 ns
+    expected = np.log(0.72 / 0.02) / 5e9
+    assert osc.startup_time(ends, peaks, 0.8) == pytest.approx(expected, abs=1 / 6e9)
+    slower = growing(t, rate=2.5e9)
+    ends, peaks = osc.envelope(t, slower, 1 / 6e9)
+    assert osc.startup_time(ends, peaks, 0.8) == pytest.approx(2 * expected, abs=1 / 6e9)
+
+
+def test_startup_time_fails_without_growth():
+    t = np.linspace(0, 3e-9, 30001)
+    ends, peaks = osc.envelope(t, 0.02 * np.exp(-1e9 * t) * np.sin(2 * np.pi * 6e9 * t), 1 / 6e9)
+    with pytest.raises(OscillatorError):
+        osc.startup_time(ends, peaks, 0.8)
+    with pytest.raises(OscillatorError):
+        osc.startup_time(ends, peaks, 0.0)
+    with pytest.raises(OscillatorError):
+        osc.envelope(t, np.full(3, 0.1), 1 / 6e9)
+    with pytest.raises(OscillatorError):
+        osc.envelope(t, growing(t), 1e-6)
+
+
+def test_oscillator_loads_the_real_divider():
+    text = osc.oscillator()
+    assert "div2_quad" in osc.BLOCKS
+    line = next(l for l in text.splitlines() if l.startswith("XDIV"))
+    assert line.split()[1:4] == ["outp", "outn", "ibg_cml"]
+    assert line.split()[-1] == "div2_quad"
+    for cap in ("Cmmd_ip", "Cmmd_in", "Cretime_ip", "Cretime_in",
+                "Ccvt_ip", "Ccvt_in", "Ccvt_qp", "Ccvt_qn"):
+        assert cap + " " in text
+    assert "Rload_cml" not in text

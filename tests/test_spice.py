@@ -1,0 +1,32 @@
+import pytest
+
+from apafrac import spice
+
+
+def test_figures_read_name_equals_number_lines():
+    log = "Circuit: * deck\nfreq_error_ppm = -3.25\n  lock_flag = 1\nNote: x = y\npower_mw=19.5e0\n"
+    found = spice.figures(log)
+    assert found == {"freq_error_ppm": -3.25, "lock_flag": 1.0, "power_mw": 19.5}
+
+
+def test_time_reversals_are_parsed_in_seconds():
+    line = "Error: time reversal (2.15344e-07->2.153388352e-07) in Icarus Shim VPI!"
+    (later, earlier), = spice.REVERSAL.findall(line)
+    assert float(later) - float(earlier) == pytest.approx(5.1648e-12, rel=1e-3)
+
+
+def test_corner_header_follows_the_limits_file():
+    text = spice.header("ss")
+    assert "mos_ss" in text and "res_wcs" in text and "hbt_wcs" in text
+    assert ".temp 125" in text and "vdd=1.14" in text
+    text = spice.header("ff")
+    assert "mos_ff" in text and "cap_bcs" in text and ".temp -40" in text
+
+
+def test_unknown_corner_and_missing_block_fail(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(spice.SimError, match="unknown corner"):
+        spice.header("nokit")
+    with pytest.raises(spice.SimError, match="missing"):
+        spice.netlist(["no_such_block"])

@@ -1,0 +1,73 @@
+# Design notes
+
+Each entry is a failure met while building the design, with its cause and the fix.
+
+## Oscillator and bias
+
+- **Top varactor group could not hold Kvco at vtune 0.95 V.** Its gate needs about 1.45 V, above
+  vdd. With the gate bias at vdd the ff gate-source voltage reached 1.37 V. We bias it at
+  0.96·vdd from a divider and accept a lower Kvco at the top of the range.
+- **Bandgap found a false operating point.** Both core nodes sat at 0.43 V with the bipolars off.
+  The start-up device was released by any core current. A third npn now senses the collector
+  current of Q1 and releases the start-up only then.
+- **Full tail current too low at ss (loop gain 1.83).** The long tail device was close to triode
+  and the pair ran at low gm/Id. Fixed with a wider pair (now 144 µm) and a short 32:1 mirror.
+- **Swing overshot at start-up.** The amplitude loop went through three mirrors, then a 1 pF
+  filter on the tail gate added a pole of about 0.5 ns while the swing grows by e in about 0.1 ns
+  at ff and −40 °C, so devices saw 1.41 V. The rectifier now sinks from the tail reference
+  directly and the filter is gone. The whole-run maximum is 1.311 V at ff.
+- **Worst device was the top varactor, not the pair.** Its gate carries vvar2 plus about 0.34 V
+  of coupled swing. Halving the coupling capacitors cut that to about 0.3 V.
+- **Real divider load pulled the bands down about 0.35 GHz.** The divider input adds about 36 fF
+  per side. The fixed capacitor was reduced to re-centre the bands.
+- **vmid moved ±95 mV for a 30 µA load.** The buffer now has a 100 µA tail and a wider pair
+  (±38 mV).
+- **Kvco falls at the top of vtune** (−27 % at tt, −53 % at ss in the last 50 mV). Body effect
+  holds the top group's transition near 0.6 V and raising its bias breaks the 1.32 V limit. No
+  fix yet.
+- **A small kick is not small.** The operating point is solved with the 20 mV kick held, so the
+  coil carries about 6 mA through its series resistance at t = 0. The start-up time is therefore
+  optimistic; the peak device voltage was the same with a 2 mV kick.
+
+## Phase detector, pump and filter
+
+- **Icp 15 % high.** The NMOS DAC units sat at 0.65 V drain against a 0.31 V reference diode.
+  A cascode from vmid holds the DAC drains near the reference (now +7/−4 %).
+- **DN current moved 15 to 30 % over vctrl.** Plain sinks have low output resistance even at
+  4 µm. DN and the offset sink are now cascoded (flat to about 2 %).
+- **UP lost 25 to 35 % of its charge in the filter bench.** The UP source's drain capacitance
+  must follow the ripple on the 1.85 pF C2. A shorter source halved the loss. About 11 % is still
+  lost near lock, so the loop bench uses trim code 10 for the nominal charge.
+- **Dump node drooped 0.12 V.** Buffer tails of Icp/2 and a 1 pF dump capacitor could not hold
+  it. The dump capacitor is now 4 pF.
+- **lock_ok missed a 0.5 ns feedback lead at ss.** DN's clock-to-Q of 0.39 ns let DN rise only
+  0.1 ns before ref. The DN latch is now closed through a delay cell on ref.
+- **Floating PMOS mirror gate with the pump disabled** gave a singular matrix at ff. A pull-up
+  now holds it.
+
+## Logic and co-simulation
+
+- **Plusargs through d_cosim were ignored.** ngspice lower-cases every string on a `.model` and
+  `.param` line. The plusargs are lower case, and image paths are relative to the run folder.
+- **An unreadable d_cosim image let the run continue with dead logic, or hang.** The bench checks
+  the image before the run.
+- **Two Icarus images in one deck crashed.** ngspice runs one Icarus image per process, so the
+  fitted divider of the settling run shares the logic's image.
+- **Icarus received 3 GHz clock edges out of order with 1 ns time steps.** The shim advances only
+  at analog time points, so the settling run caps the step at 100 ps.
+- **Time reversals in the Icarus shim.** When ngspice rejects a time step, events already given
+  to Icarus cannot be taken back. The bench counts them and fails any larger than 100 ps, which
+  is under a third of the 3 GHz period and so can move an edge but not drop or repeat one.
+
+## Loop
+
+- **The whole loop on transistors does not fit the run time.** PSP devices cost about 11 µs per
+  device per Newton iteration here. The 3 µs loop at 3 ps steps with about 600 devices is some
+  four hours a corner. The loop bench therefore runs the settling run with the oscillator and
+  dividers fitted at the corner, and ten reference cycles on transistors started in lock.
+- **The operating point of the whole loop did not converge.** gmin and source stepping failed,
+  and the pseudo-transient ran for over 20 minutes, because TSPC and latch nodes float in DC.
+  `rshunt=1e10` gives every node a path and the operating point takes seconds. It leaks 60 pA
+  from vctrl, under a millionth of the pump current.
+- **The d_cosim instance cut trtol to 1**, which doubled the time points of the transistor run.
+  `xtrtol=7` keeps the usual tolerance.
