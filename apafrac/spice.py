@@ -106,10 +106,11 @@ def run(deck, folder, name="deck", timeout=None, reversal_limit=None):
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     reversals = [float(a) - float(b) for a, b in REVERSAL.findall(log)]
+    title = deck.partition("\n")[0].strip()
     bad = [line for line in log.splitlines()
            if re.search(r"\berror\b|could not find|singular matrix|timestep too small|"
                         r"mismatched xspice|unable to open", line, re.I)
-           and "ngspice-" not in line and not line.startswith("Circuit:")
+           and "ngspice-" not in line and not (title and title in line)
            and not (reversal_limit is not None and REVERSAL.search(line))]
     if done.returncode != 0 or bad:
         tail = "\n".join(bad[:5] or log.splitlines()[-10:])

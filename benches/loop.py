@@ -20,7 +20,8 @@ FRAC = 10066330  # round(0.6 * 2^24), so the output is 3.075 GHz
 # code 10 gives 112.5 uA, which delivers the nominal 100 uA near lock because C2 ripple
 # costs the UP source about 11 % of its charge
 TRIM_CODE = 10
-LEAD = 1.4e-9  # first comparison: 1.0 ns offset lead plus the 0.4 ns phase error
+LEAD = 1.5e-9  # 1.1 ns equilibrium lead plus the 0.4 ns phase error, less about 0.1 ns of
+# reference buffer, between the reference source and the first divider edge
 SETTLE_STOP = 2.5e-6
 WINDOW = 1.0e-6
 MODULUS_DELAY = 2.0e-9  # p is read this long after each fdiv edge
@@ -237,7 +238,7 @@ def transistor_deck(corner, band, vstart, first_edge, stop, folder):
         + start
         + "rusage traniter tranpoints\n"
         "set wr_singlescale\n"
-        "wrdata core.txt v(fdiv) v(p0) v(p1) v(p2) v(p3) v(ip) v(in) v(xloop.vctrl) v(ref) "
+        "wrdata core.txt v(fdiv) v(p0) v(p1) v(p2) v(p3) v(ip) v(in) v(xloop.xfilter.nz) v(ref) "
         "i(vvdda)\n"
         "quit\n"
         ".endc\n.end\n")
@@ -300,11 +301,14 @@ def analyse_settling(corner, stop, columns):
     counts = loop.moduli(edges, t, [p0, p1, p2, p3], half, MODULUS_DELAY)
     f_out = loop.divided_frequency(edges, counts, stop - WINDOW, stop)
     lock_high = measure.crossings(t, lock, half)
+    ref_edges, lag = lags(t, ref, fdiv, half)
+    window = ref_edges > stop - WINDOW
     return {
         "freq_error_ppm": measure.ppm(f_out, target_out()),
-        "lock_flag": loop.held_high(t, lock, half, stop - WINDOW, stop),
+        "settle_lock_flag": loop.held_high(t, lock, half, stop - WINDOW, stop),
         "settle_lock_rise_us": (lock_high[0] * 1e6) if lock_high.size else -1.0,
         "settle_vtune_v": float(np.mean(vtune[t > stop - WINDOW])),
+        "settle_mean_lag_ns": 1e9 * float(np.mean(lag[window])),
     }
 
 
@@ -326,21 +330,45 @@ def transistor(corner, band, vstart, folder):
     return first_edge, stop, columns, found
 
 
-def analyse_transistor(corner, first_edge, stop, columns):
-    t, fdiv, p0, p1, p2, p3, ip, in_, vctrl, ref, current = columns
+def lags(t, ref, fdiv, level):
+    """Lag of each fdiv rising edge behind the reference edge before it."""
+    ref_edges = measure.crossings(t, ref, level)
+    fdiv_edges = measure.crossings(t, fdiv, level)
+    pairs = []
+    for edge in ref_edges:
+        after = fdiv_edges[(fdiv_edges > edge - PERIOD / 4) & (fdiv_edges < edge + 3 * PERIOD / 4)]
+        if after.size:
+            pairs.append((edge, after[0] - edge))
+    if len(pairs) < 3:
+        raise LoopError("fewer than three reference and divider edge pairs")
+    return np.array(pairs).T
+
+
+def analyse_transistor(corner, first_edge, stop, columns, equilibrium):
+    """Count of every divider cycle, and the sign of the filter's correction.
+
+    The correction is right when the charge on C1 moves the way that brings the mean lag of
+    fdiv behind ref back to the settling run's equilibrium lag.
+    """
+    t, fdiv, p0, p1, p2, p3, ip, in_, hold, ref, current = columns
     vdd = vdd_of(corner)
     half = vdd / 2
     edges = measure.crossings(t, fdiv, half)
     edges = edges[(edges > first_edge) & (edges + MODULUS_DELAY < t[-1])]
     counts = loop.moduli(edges, t, [p0, p1, p2, p3], half, MODULUS_DELAY)
     clock = measure.crossings(t, ip - in_, 0.0)
-    ref_edges = measure.crossings(t, ref, half)
+    ref_edges, lag = lags(t, ref, fdiv, half)
+    drift = loop.drift_per_cycle(t, hold, ref_edges, 0.2e-9)
+    excess = float(np.mean(lag) - equilibrium)
     power_start = stop - POWER_CYCLES * PERIOD
     inside = t > power_start
     return {
         "core_count_errors": loop.count_errors(clock, edges, counts),
         "core_cycles_checked": edges.size - 1,
-        "core_vctrl_drift_uv": 1e6 * loop.drift_per_cycle(t, vctrl, ref_edges, 0.2e-9),
+        "core_mean_lag_ns": 1e9 * float(np.mean(lag)),
+        "core_excess_lag_ns": 1e9 * excess,
+        "core_c1_drift_uv": 1e6 * drift,
+        "core_correction": 1.0 if drift * excess > 0 else -1.0,
         "core_power_mw": 1e3 * measure.mean_power(t, -current, vdd, power_start, stop),
         "divider_common_v": float(np.mean(ip[inside])),
         "divider_amplitude_v": float((np.max(ip[inside]) - np.min(ip[inside])) / 2),
@@ -396,13 +424,14 @@ def main():
             _, stop, columns, found = settling.result()
             first_edge, core_stop, core_columns, core_found = core.result()
 
-        figures = analyse_settling(args.corner, stop, columns)
-        figures["settle_cosim_reversal_ps"] = found["cosim_reversal_ps"]
-        report("* freq_error_ppm and lock_flag: settling run with bias, PFD, pump and filter on "
+        settled = analyse_settling(args.corner, stop, columns)
+        settled["settle_cosim_reversal_ps"] = found["cosim_reversal_ps"]
+        report("* freq_error_ppm and settle_*: settling run with bias, PFD, pump and filter on "
                "transistors, oscillator and dividers fitted at this corner, logic in d_cosim",
-               figures)
+               settled)
 
-        figures = analyse_transistor(args.corner, first_edge, core_stop, core_columns)
+        figures = analyse_transistor(args.corner, first_edge, core_stop, core_columns,
+                                     settled["settle_mean_lag_ns"] * 1e-9)
         figures["core_cosim_reversal_ps"] = core_found["cosim_reversal_ps"]
         phase = output_power(args.corner, figures["divider_common_v"],
                              figures["divider_amplitude_v"], folder)
@@ -411,6 +440,11 @@ def main():
         report(f"* core_* and power_mw: {TRANSISTOR_CYCLES} reference cycles of the loop on "
                "transistors, started in lock with a 0.4 ns phase error; power_mw adds four "
                "output phases on transistors driven at the divider's measured levels", figures)
+        held = (settled["settle_lock_flag"] == 1 and figures["core_count_errors"] == 0
+                and figures["core_correction"] > 0)
+        report("* lock_flag: the settling run holds the lock flag over its last microsecond and "
+               "the transistor run counts every cycle right and corrects with the right sign",
+               {"lock_flag": 1 if held else 0})
     except (LoopError, spice.SimError, measure.MeasureError, rtlsim.RtlError,
             oscillator.OscillatorError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)

@@ -5,16 +5,10 @@
 * p0 and p1 at 4 to 4.6, p2 at 5 to 8 and p3 at 5.4 to 10.4, later when a faster cell has
 * swallowed. p must therefore settle within 4 input periods (1.27 ns at 3.15 GHz) after fdiv
 * rises and hold to the end of the cycle.
-xcell0 inp inn p0 mod1d mod0 q1p q1n ibias vdd vss mmd_cml23
+xcell0 inp inn p0 mod1 mod0 q1p q1n ibias vdd vss mmd_cml23
 * Cell 1 clocks on the falling edge of Q1 of cell 0, so modin of cell 0 has two input periods to settle.
 xcvt1 q1n q1p clk1 vdd vss cml2cmos
 xcell1 clk1 p1 mod2 mod1 clk2 vdd vss mmd_tspc23
-* Cell 0 takes modin in its slave latch, which opens half an input period after the clk1 edge
-* that moves mod1. Two inverters keep mod1 from arriving inside that half period at ff.
-XMm1 mod1b mod1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; about 20 ps at ff and 40 ps at ss
-XMm2 mod1b mod1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMm3 mod1d mod1b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; drives the modin switch of cell 0
-XMm4 mod1d mod1b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcell2 clk2 p2 mod3 mod2 clk3 vdd vss mmd_tspc23
 xcell3 clk3 p3 vdd mod3 last vdd vss mmd_tspc23
 
@@ -59,7 +53,6 @@ Cw_clk1 clk1 vss 4f
 Cw_clk2 clk2 vss 3f
 Cw_clk3 clk3 vss 3f
 Cw_mod1 mod1 vss 3f
-Cw_mod1d mod1d vss 3f
 Cw_mod2 mod2 vss 3f
 Cw_mod3 mod3 vss 4f
 Cw_clkr clkr vss 3f
