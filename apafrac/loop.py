@@ -1,6 +1,7 @@
 """Loop measurements from the divider, reference and control waveforms."""
 import numpy as np
 
+from apafrac import measure
 from apafrac.measure import MeasureError, crossings
 
 MODULUS_BASE = 16
@@ -85,3 +86,41 @@ def drift_per_cycle(t, v, edges, before):
 
 def edges_of(t, v, level):
     return crossings(t, v, level, "rise")
+
+
+def lags(t, ref, fdiv, level, period):
+    """Lag of each fdiv rising edge behind the reference edge before it."""
+    ref_edges = measure.crossings(t, ref, level)
+    fdiv_edges = measure.crossings(t, fdiv, level)
+    pairs = []
+    for edge in ref_edges:
+        after = fdiv_edges[(fdiv_edges > edge - period / 4) & (fdiv_edges < edge + 3 * period / 4)]
+        if after.size:
+            pairs.append((edge, after[0] - edge))
+    if len(pairs) < 3:
+        raise MeasureError("fewer than three reference and divider edge pairs")
+    return np.array(pairs).T
+
+
+def edge_errors(lag_times, lag, edges, counts, t, vtune, fit, ref_period):
+    """Divider cycles whose lag step disagrees with the fitted oscillator by a quarter period.
+
+    From one reference edge to the next the lag grows by N/f_out less the reference period.
+    A clock edge lost or repeated on the way to the fitted divider shows as a whole output
+    period of residual.
+    """
+    vtunes, frequencies = fit
+    f_out = np.interp(vtune, vtunes, np.asarray(frequencies) / 2)
+    errors = 0
+    for k in range(lag.size - 1):
+        start = lag_times[k] + lag[k]
+        index = np.nonzero(np.abs(edges - start) < 1e-12)[0]
+        if index.size == 0 or index[0] >= counts.size:
+            continue
+        inside = (t >= start) & (t <= lag_times[k + 1] + lag[k + 1])
+        if np.count_nonzero(inside) < 2:
+            continue
+        span = counts[index[0]] / float(np.mean(f_out[inside]))
+        residual = (lag[k + 1] - lag[k]) - (span - ref_period)
+        errors += int(abs(residual) > 0.25 / float(np.mean(f_out[inside])))
+    return errors

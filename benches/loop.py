@@ -22,7 +22,7 @@ FRAC = 10066330  # round(0.6 * 2^24), so the output is 3.075 GHz
 TRIM_CODE = 10
 LEAD = 1.5e-9  # 1.1 ns equilibrium lead plus the 0.4 ns phase error, less about 0.1 ns of
 # reference buffer, between the reference source and the first divider edge
-SETTLE_STOP = 2.5e-6
+SETTLE_STOP = 3.0e-6
 WINDOW = 1.0e-6
 MODULUS_DELAY = 2.0e-9  # p is read this long after each fdiv edge
 FIT_POINTS = [0.10, 0.20, 0.30, 0.40, 0.50, 0.60, 0.70, 0.80, 0.90, 1.00, 1.10]
@@ -36,10 +36,11 @@ ENABLE_AHEAD = 0.3e-9
 # edge seen by the logic by that much and can neither drop nor repeat one
 REVERSAL_LIMIT = 100e-12
 VTUNE_PIN = "150f"  # estimated varactor and wire load on vtune
-DIVIDER_ROUT = 300  # divider output resistance seen by the output phases
-# rshunt gives the operating point a path at every node (TSPC and latch nodes float in DC);
-# xtrtol keeps the truncation-error tolerance that the d_cosim instance would otherwise cut to 1
-OPTIONS = ".option rshunt=1e10 xtrtol=7\n"
+# rshunt gives the operating point a path at every node (TSPC and latch nodes float in DC)
+OPTIONS = ".option rshunt=1e10\n"
+# the transistor run keeps the usual truncation-error tolerance, which d_cosim would cut to 1;
+# the settling run may not, because the fitted divider in Icarus then lost a 3 GHz edge
+CORE_OPTIONS = ".option rshunt=1e10 xtrtol=7\n"
 
 
 class LoopError(RuntimeError):
@@ -161,6 +162,14 @@ def logic_fragment():
     return rtlsim.FRAGMENT.read_text()
 
 
+def pfd_reset(path):
+    """The PFD starts with UP and DN low, as the sequencer leaves it at loop close; its DC
+    state is otherwise arbitrary and a DN left high discharges the filter before the first
+    reference edge."""
+    nodes = ("upn", "dnn", "upre", "dnre")
+    return ".ic " + " ".join(f"v({path}.{node})={{vdd}}" for node in nodes) + "\n"
+
+
 def settling_deck(corner, fit, band, vstart, first_edge, stop, folder):
     vtunes, frequencies = fit
     cntl = " ".join(f"{v:.4f}" for v in vtunes)
@@ -191,6 +200,7 @@ def settling_deck(corner, fit, band, vstart, first_edge, stop, folder):
         "+ init_phase=0 rise_delay=1e-12 fall_delay=1e-12)\n"
         + fitted_logic(folder)
         + f".ic v(vctrl)={vstart:.5f} v(vtune)={vstart:.5f} v(xfilter.nz)={vstart:.5f}\n"
+        + pfd_reset("xpfd")
         + OPTIONS
         + ".control\n"
         f"tran 1n {stop:.6e} 0 100p\n"
@@ -203,7 +213,7 @@ def settling_deck(corner, fit, band, vstart, first_edge, stop, folder):
 
 
 def transistor_deck(corner, band, vstart, first_edge, stop, folder):
-    """The loop path on transistors with the logic in d_cosim; the output phases are loads."""
+    """Every analog block on transistors with the logic in d_cosim; the output phases run."""
     if first_edge is None:
         # wait for fdiv low, then stop at its first rising edge
         vdd = vdd_of(corner)
@@ -224,48 +234,25 @@ def transistor_deck(corner, band, vstart, first_edge, stop, folder):
         + reference(LATE if first_edge is None else first_edge)
         + enable(LATE if first_edge is None else first_edge - ENABLE_AHEAD)
         + controls(band, TRIM_CODE)
-        + "* LOOP\n"
-        "xloop ref bias_en pump_en preset band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4\n"
-        "+ p0 p1 p2 p3 fdiv lock_ok tune_ok vtune ip in qp qn vdda vss pll_loop\n"
-        "* two output phases on each divider output, as the estimated input of two cml2cmos\n"
-        "Cphase_ip ip vss 30f\nCphase_in in vss 30f\nCphase_qp qp vss 30f\nCphase_qn qn vss 30f\n"
+        + "* CORE\n"
+        "* the output gates are held open, as after lock, so the power counts every phase\n"
+        "rgate_en out_en vdda 10\n"
+        "xcore ref bias_en pump_en preset band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4\n"
+        "+ p0 p1 p2 p3 out_en fdiv lock_ok tune_ok vtune ck0 ck90 ck180 ck270 vdda vss pll_core\n"
+        "cload0 ck0 vss 40f\ncload90 ck90 vss 40f\ncload180 ck180 vss 40f\ncload270 ck270 vss 40f\n"
         + logic(folder)
-        + f".ic v(xloop.vctrl)={vstart:.5f} v(vtune)={vstart:.5f} "
-        f"v(xloop.xfilter.nz)={vstart:.5f}\n"
-        f"+ v(xloop.outp)={{vdd+{oscillator.KICK / 2}}} v(xloop.outn)={{vdd-{oscillator.KICK / 2}}}\n"
-        + OPTIONS
+        + f".ic v(xcore.xloop.vctrl)={vstart:.5f} v(vtune)={vstart:.5f} "
+        f"v(xcore.xloop.xfilter.nz)={vstart:.5f}\n"
+        f"+ v(xcore.xloop.outp)={{vdd+{oscillator.KICK / 2}}} "
+        f"v(xcore.xloop.outn)={{vdd-{oscillator.KICK / 2}}}\n"
+        + pfd_reset("xcore.xloop.xpfd")
+        + CORE_OPTIONS
         + ".control\n"
         + start
         + "rusage traniter tranpoints\n"
         "set wr_singlescale\n"
-        "wrdata core.txt v(fdiv) v(p0) v(p1) v(p2) v(p3) v(ip) v(in) v(xloop.xfilter.nz) v(ref) "
-        "i(vvdda)\n"
-        "quit\n"
-        ".endc\n.end\n")
-
-
-def phase_deck(corner, common, amplitude, stop):
-    """One output phase (cml2cmos and gate, 40 fF) driven like a divider output, for its power."""
-    f_out = target_out()
-    return (
-        "* apafrac output phase power\n"
-        + spice.header(corner)
-        + f".include {spice.STDCELL}\n"
-        + spice.netlist(["cml2cmos", "out_gate"])
-        + spice.levels(["pll_core"])
-        + supplies()
-        + "* DIVIDER OUTPUT, THROUGH ITS LOAD RESISTANCE\n"
-        f"vsp sp vss sin({common:.4f} {amplitude:.4f} {f_out:.6e})\n"
-        f"vsn sn vss sin({common:.4f} {-amplitude:.4f} {f_out:.6e})\n"
-        f"rsp sp ip {DIVIDER_ROUT}\nrsn sn in {DIVIDER_ROUT}\n"
-        "ren en vdd 10\n"
-        "xphase ip in en q vdda vss out_phase\n"
-        "cload q vss 40f\n"
-        + OPTIONS
-        + ".control\n"
-        f"tran {oscillator.STEP:.4e} {stop:.9e}\n"
-        "set wr_singlescale\n"
-        "wrdata phase.txt v(q) i(vvdda)\n"
+        "wrdata core.txt v(fdiv) v(p0) v(p1) v(p2) v(p3) v(xcore.ip) v(xcore.in) "
+        "v(xcore.xloop.xfilter.nz) v(ref) i(vvdda) v(ck0)\n"
         "quit\n"
         ".endc\n.end\n")
 
@@ -293,7 +280,7 @@ def vdd_of(corner):
     return oscillator.supply(spice.header(corner))
 
 
-def analyse_settling(corner, stop, columns):
+def analyse_settling(corner, stop, columns, fit):
     t, fdiv, p0, p1, p2, p3, lock, vctrl, vtune, ref, tune_ok, lock_ok = columns
     half = vdd_of(corner) / 2
     edges = measure.crossings(t, fdiv, half)
@@ -301,7 +288,7 @@ def analyse_settling(corner, stop, columns):
     counts = loop.moduli(edges, t, [p0, p1, p2, p3], half, MODULUS_DELAY)
     f_out = loop.divided_frequency(edges, counts, stop - WINDOW, stop)
     lock_high = measure.crossings(t, lock, half)
-    ref_edges, lag = lags(t, ref, fdiv, half)
+    ref_edges, lag = loop.lags(t, ref, fdiv, half, PERIOD)
     window = ref_edges > stop - WINDOW
     return {
         "freq_error_ppm": measure.ppm(f_out, target_out()),
@@ -309,6 +296,7 @@ def analyse_settling(corner, stop, columns):
         "settle_lock_rise_us": (lock_high[0] * 1e6) if lock_high.size else -1.0,
         "settle_vtune_v": float(np.mean(vtune[t > stop - WINDOW])),
         "settle_mean_lag_ns": 1e9 * float(np.mean(lag[window])),
+        "settle_edge_errors": loop.edge_errors(ref_edges, lag, edges, counts, t, vtune, fit, PERIOD),
     }
 
 
@@ -326,22 +314,8 @@ def transistor(corner, band, vstart, folder):
     run = Path(folder) / "core"
     found, _ = spice.run(transistor_deck(corner, band, vstart, first_edge, stop, run), run, "core",
                          reversal_limit=REVERSAL_LIMIT)
-    columns = measure.read_table(run / "core.txt", columns=11)
+    columns = measure.read_table(run / "core.txt", columns=12)
     return first_edge, stop, columns, found
-
-
-def lags(t, ref, fdiv, level):
-    """Lag of each fdiv rising edge behind the reference edge before it."""
-    ref_edges = measure.crossings(t, ref, level)
-    fdiv_edges = measure.crossings(t, fdiv, level)
-    pairs = []
-    for edge in ref_edges:
-        after = fdiv_edges[(fdiv_edges > edge - PERIOD / 4) & (fdiv_edges < edge + 3 * PERIOD / 4)]
-        if after.size:
-            pairs.append((edge, after[0] - edge))
-    if len(pairs) < 3:
-        raise LoopError("fewer than three reference and divider edge pairs")
-    return np.array(pairs).T
 
 
 def analyse_transistor(corner, first_edge, stop, columns, equilibrium):
@@ -350,18 +324,17 @@ def analyse_transistor(corner, first_edge, stop, columns, equilibrium):
     The correction is right when the charge on C1 moves the way that brings the mean lag of
     fdiv behind ref back to the settling run's equilibrium lag.
     """
-    t, fdiv, p0, p1, p2, p3, ip, in_, hold, ref, current = columns
+    t, fdiv, p0, p1, p2, p3, ip, in_, hold, ref, current, ck0 = columns
     vdd = vdd_of(corner)
     half = vdd / 2
     edges = measure.crossings(t, fdiv, half)
     edges = edges[(edges > first_edge) & (edges + MODULUS_DELAY < t[-1])]
     counts = loop.moduli(edges, t, [p0, p1, p2, p3], half, MODULUS_DELAY)
     clock = measure.crossings(t, ip - in_, 0.0)
-    ref_edges, lag = lags(t, ref, fdiv, half)
+    ref_edges, lag = loop.lags(t, ref, fdiv, half, PERIOD)
     drift = loop.drift_per_cycle(t, hold, ref_edges, 0.2e-9)
     excess = float(np.mean(lag) - equilibrium)
-    power_start = stop - POWER_CYCLES * PERIOD
-    inside = t > power_start
+    power_start = t[-1] - POWER_CYCLES * PERIOD
     return {
         "core_count_errors": loop.count_errors(clock, edges, counts),
         "core_cycles_checked": edges.size - 1,
@@ -369,21 +342,9 @@ def analyse_transistor(corner, first_edge, stop, columns, equilibrium):
         "core_excess_lag_ns": 1e9 * excess,
         "core_c1_drift_uv": 1e6 * drift,
         "core_correction": 1.0 if drift * excess > 0 else -1.0,
-        "core_power_mw": 1e3 * measure.mean_power(t, -current, vdd, power_start, stop),
-        "divider_common_v": float(np.mean(ip[inside])),
-        "divider_amplitude_v": float((np.max(ip[inside]) - np.min(ip[inside])) / 2),
+        "core_out_ghz": 1e-9 * measure.frequency(t, ck0, half, power_start, t[-1]),
+        "power_mw": 1e3 * measure.mean_power(t, -current, vdd, power_start, t[-1]),
     }
-
-
-def output_power(corner, common, amplitude, folder):
-    """Mean supply power of one output phase over its last 20 cycles."""
-    stop = 60 / target_out()
-    run = Path(folder) / "phase"
-    spice.run(phase_deck(corner, common, amplitude, stop), run, "phase")
-    t, q, current = measure.read_table(run / "phase.txt", columns=3)
-    if measure.crossings(t, q, vdd_of(corner) / 2).size < 10:
-        raise LoopError("the output phase does not toggle in its power run")
-    return measure.mean_power(t, -current, vdd_of(corner), stop - 20 / target_out(), stop)
 
 
 def fits(corner, folder):
@@ -424,7 +385,7 @@ def main():
             _, stop, columns, found = settling.result()
             first_edge, core_stop, core_columns, core_found = core.result()
 
-        settled = analyse_settling(args.corner, stop, columns)
+        settled = analyse_settling(args.corner, stop, columns, (FIT_POINTS, frequencies))
         settled["settle_cosim_reversal_ps"] = found["cosim_reversal_ps"]
         report("* freq_error_ppm and settle_*: settling run with bias, PFD, pump and filter on "
                "transistors, oscillator and dividers fitted at this corner, logic in d_cosim",
@@ -433,17 +394,14 @@ def main():
         figures = analyse_transistor(args.corner, first_edge, core_stop, core_columns,
                                      settled["settle_mean_lag_ns"] * 1e-9)
         figures["core_cosim_reversal_ps"] = core_found["cosim_reversal_ps"]
-        phase = output_power(args.corner, figures["divider_common_v"],
-                             figures["divider_amplitude_v"], folder)
-        figures["output_phase_mw"] = 1e3 * phase
-        figures["power_mw"] = figures["core_power_mw"] + 4e3 * phase
-        report(f"* core_* and power_mw: {TRANSISTOR_CYCLES} reference cycles of the loop on "
-               "transistors, started in lock with a 0.4 ns phase error; power_mw adds four "
-               "output phases on transistors driven at the divider's measured levels", figures)
-        held = (settled["settle_lock_flag"] == 1 and figures["core_count_errors"] == 0
-                and figures["core_correction"] > 0)
-        report("* lock_flag: the settling run holds the lock flag over its last microsecond and "
-               "the transistor run counts every cycle right and corrects with the right sign",
+        report(f"* core_* and power_mw: {TRANSISTOR_CYCLES} reference cycles of the whole core on "
+               "transistors with its four output phases running, started in lock with a 0.4 ns "
+               "phase error", figures)
+        held = (settled["settle_lock_flag"] == 1 and settled["settle_edge_errors"] == 0
+                and figures["core_count_errors"] == 0 and figures["core_correction"] > 0)
+        report("* lock_flag: the settling run holds the lock flag over its last microsecond with "
+               "no lost divider edge, and the transistor run counts every cycle right and "
+               "corrects with the right sign",
                {"lock_flag": 1 if held else 0})
     except (LoopError, spice.SimError, measure.MeasureError, rtlsim.RtlError,
             oscillator.OscillatorError) as error:

@@ -84,3 +84,42 @@ def test_drift_sign_follows_the_control_voltage():
     assert drift_per_cycle(t, falling, edges, 0.1e-9) == pytest.approx(-0.8e-3, rel=1e-6)
     with pytest.raises(MeasureError):
         drift_per_cycle(t, rising, edges[:2], 0.1e-9)
+
+
+def fitted_record(counts, f_out, lost_at=None, period=8e-9, lead=1.0e-9):
+    """Reference and fdiv square waves of a divider counting a clock of f_out."""
+    edges = 20e-9 + np.concatenate(([0.0], np.cumsum(np.asarray(counts) / f_out)))
+    if lost_at is not None:
+        edges[lost_at:] += 1 / f_out
+    refs = edges[0] - lead + period * np.arange(len(counts) + 1)
+    t = np.arange(0, edges[-1] + 4e-9, 5e-12)
+
+    def pulses(starts, width):
+        wave = np.zeros_like(t)
+        for start in starts:
+            rise = np.clip((t - start) / 20e-12 + 0.5, 0, 1)
+            fall = np.clip((t - start - width) / 20e-12 + 0.5, 0, 1)
+            wave += 1.2 * (rise - fall)
+        return wave
+
+    return t, pulses(refs, 4e-9), pulses(edges, 2e-9), edges
+
+
+def test_lags_and_lost_edges():
+    from apafrac.loop import edge_errors, lags
+    f_out = 3.0e9
+    counts = [24, 24, 24, 24, 24, 24]
+    t, ref, fdiv, _ = fitted_record(counts, f_out)
+    times, lag = lags(t, ref, fdiv, 0.6, 8e-9)
+    assert lag[0] == pytest.approx(1.0e-9, abs=6e-12)
+    assert np.allclose(np.diff(lag), 0, atol=6e-12)
+    edges = times + lag
+    vtune = np.full_like(t, 0.6)
+    fit = ([0.2, 1.0], [6.0e9, 6.0e9])
+    assert edge_errors(times, lag, edges, np.array(counts + [24]), t, vtune, fit, 8e-9) == 0
+    t, ref, fdiv, _ = fitted_record(counts, f_out, lost_at=3)
+    vtune = np.full_like(t, 0.6)
+    times, lag = lags(t, ref, fdiv, 0.6, 8e-9)
+    assert edge_errors(times, lag, times + lag, np.array(counts + [24]), t, vtune, fit, 8e-9) == 1
+    with pytest.raises(MeasureError):
+        lags(t[:100], ref[:100], fdiv[:100], 0.6, 8e-9)

@@ -45,6 +45,38 @@ Each entry is a failure met while building the design, with its cause and the fi
 - **Floating PMOS mirror gate with the pump disabled** gave a singular matrix at ff. A pull-up
   now holds it.
 
+- **The first PFD cost 146 transistors** in kit flip-flops and delay cells, the largest block
+  of the loop run. It was redrawn as two TSPC flip-flops with a NAND reset and C2MOS lock_ok
+  stages, 66 transistors.
+- **Output skew of 50 ps between up and upb.** upb had one more, small, inverter. A larger
+  inverter and a cross-coupled pair on each output pair bring it under 15 ps at ss.
+- **False UP pulses with ref parked high at ff, 125 °C and 1.14 V.** The dynamic node leaked up
+  within 1 µs. A weak keeper switched by ref holds it.
+- **lock_ok read DN too late**, so a 0.4 ns lead gave a half level at ss. The lock stage now
+  reads DN two gates earlier.
+
+## Dividers and output gate
+
+- **First divider load was 690 Ω and RC-limited.** The rppd squares were miscounted; the load is
+  now 340 Ω.
+- **Tailless latches stuck in a symmetric state at ss**, with a hold-loop gain of about 1. The
+  latches have tails again.
+- **Divider swing collapsed at 6.3 GHz and ss** with 16 µm devices at 60 µA/µm. Now 24 µm and
+  1.5 mA per latch.
+- **The CML to CMOS converter had gain below 1 at 3 GHz at ss.** Its trip point sat near
+  threshold. The input stage is now 3 µm/6 µm.
+- **modin raced the TSPC evaluation** and produced false modout pulses. An output inverter makes
+  the next cell clock on Q1 rising, and cell 1 now clocks on Q1 falling.
+- **The three-cell ripple (630 to 820 ps at ss) sat at two input periods.** Faster cells bring it
+  to 570 ps, and the retime takes two flops.
+- **The first MMD cell loaded the divider with 61 fF per side.** It is now AC-coupled (27 fF).
+- **The MMD drops every p0 swallow at ff with a 3.0 GHz input.** At ff modin reaches the first
+  cell about 170 ps after the edge that moves it, inside the 167 ps window. A delay on modin
+  mended ff and broke ss. This is open; the fix is a shorter converter delay to the first cell's
+  clock at ss or a different read of modin.
+- **The output gate's shortest pulse is 40.9 % at ss.** The synchroniser latch was too slow and
+  has been enlarged; widening the AND made it worse.
+
 ## Logic and co-simulation
 
 - **Plusargs through d_cosim were ignored.** ngspice lower-cases every string on a `.model` and
@@ -70,4 +102,11 @@ Each entry is a failure met while building the design, with its cause and the fi
   `rshunt=1e10` gives every node a path and the operating point takes seconds. It leaks 60 pA
   from vctrl, under a millionth of the pump current.
 - **The d_cosim instance cut trtol to 1**, which doubled the time points of the transistor run.
-  `xtrtol=7` keeps the usual tolerance.
+  `xtrtol=7` keeps the usual tolerance there.
+- **With `xtrtol=7` the settling run lost one 3 GHz edge on its way to the fitted divider** at
+  590 ns, a 325 ps phase step that the loop was still recovering from at the end of the run
+  (−67 ppm). The settling run keeps trtol at 1, and its analysis now checks every divider cycle
+  against the fitted oscillator, so a lost edge fails the lock flag.
+- **The bias npn's self-heating node received NaN** in the loop's operating point, and the
+  transistor run later stopped with a time step too small on the start-up sense transistor.
+  Self-heating is off on the bandgap's three npn, which carry 25 µA or less.

@@ -1,0 +1,81 @@
+# apafrac
+
+apafrac is a fractional-N clock PLL for the clock and strobe timing of a DRAM interface PHY in
+IHP SG13G2 at 1.2 V. An NMOS cross-coupled LC oscillator runs at 6.0 to 6.3 GHz and a CML
+divide-by-2 gives the PHY quadrature clocks at 3.0 to 3.15 GHz. The loop compares the 3 GHz
+I clock, divided by a multi-modulus divider that a third-order MASH swings over 21 to 29, with a
+125 MHz reference, and closes at about 1.5 MHz.
+
+The loop holds its bandwidth over bands and corners with a per-band pump trim. The pump current
+is a bandgap voltage over rppd, the same resistor as the filter's R1. The varactors sit in three
+groups biased at different gate voltages, and an amplitude loop holds the swing near 0.8 V peak.
+A constant offset sink of Icp/8 keeps every comparison on the UP-first side of the PFD, and the
+divider output is retimed by the 3 GHz clock.
+
+```
+ ref ──► PFD ──► pump ──► loop filter ──vtune──► vco_tank + coil ──► div2_quad ──► out_gate ──► ck0/90/180/270
+ 125M    ▲ lock_ok  ▲ trim[4:0], preset      band[3:0] ▲                │ I 3.0-3.15 GHz
+         │          │ tune_ok                          │                ▼
+         └── fdiv ◄─┴── retime ◄── 3 x tspc23 ◄── cml23 (2/3)  ◄────────┘   N = 16..31
+                      p[3:0] ◄── MASH 1-1-1 (fdiv clock) ◄── lock_detect (ref clock)
+ vco_amp: peak detector on the tank sets the tail     bias: bandgap currents, vmid, varactor biases
+```
+
+## Results
+
+Every figure below comes from the schematic (no block is drawn yet). The loop figures come from
+the loop bench, `make loop`, which runs two decks at a corner because the whole loop on PSP
+transistors for 3 µs would take hours (see `doc/design_notes.md`):
+
+- the settling run: bias, PFD, pump and filter on transistors, the oscillator and dividers
+  behavioural and fitted to the transistor oscillator at that corner, the MASH and lock
+  detector in Icarus through d_cosim, 2.5 µs from a preset band, vtune and trim with a 0.4 ns
+  phase error;
+- the transistor run: every block of the loop on transistors with the same logic, ten
+  reference cycles started in lock, checking that each divider cycle counts its modulus and
+  that the filter corrects with the right sign.
+
+| Figure | tt | ss | ff | Limit | Run |
+|---|---|---|---|---|---|
+RESULTS_TABLE
+
+Rows that are not met or not built yet are listed, with their reasons, in `signoff/pending`.
+
+## Getting started
+
+A fresh machine with the IHP SG13G2 kit in `$PDK_ROOT`, ngspice 45 and Icarus Verilog 13 needs
+the Python packages, then runs the loop at a corner:
+
+```
+python3 -m pip install -r requirements.txt
+make loop CORNER=typical
+```
+
+The unit tests of the measurements, the logic (in Icarus) and the loop filter run with:
+
+```
+make test
+```
+
+Other targets: `make bench BLOCK=vco CORNER=slow` sweeps every band at a corner, `make bench
+BLOCK=startup CORNER=fast` gives the start-up loop gain, and `make plot` draws the lock transient
+of the last `make loop` run.
+
+## Sign-off
+
+The project needs the `signoff` command, which judges every row of the specification in
+`signoff/apafrac.toml` against the locked limits in `signoff/apafrac.limits.toml`. Only a last
+line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
+pending list. `.ci/run` installs the Python packages, runs `make test`, prints the pending list
+and runs `signoff run` on each configuration.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `circuits/` | one SPICE subcircuit per block, and the levels `mmd`, `pll_loop`, `pll_core` |
+| `rtl/` | `mash111.sv`, `lock_detect.sv` |
+| `benches/` | the signoff benches (`vco.py`, `startup.py`, `loop.py`) and block decks |
+| `apafrac/` | deck runner, measurements, oscillator and loop-filter helpers, MASH model |
+| `tests/` | pytest tests and the Icarus testbenches |
+| `doc/` | design review, design notes, plots |
