@@ -31,7 +31,6 @@ START_STOP = 40e-9  # limit of the start-up run, which stops at the first divide
 LATE = 1.0  # a source edge that never comes, s
 TRANSISTOR_CYCLES = 10
 POWER_CYCLES = 5
-ENABLE_AHEAD = 0.3e-9
 # the Icarus shim cannot step back; a reversal under a third of the 3 GHz period moves an
 # edge seen by the logic by that much and can neither drop nor repeat one
 REVERSAL_LIMIT = 100e-12
@@ -117,14 +116,6 @@ def reference(first_edge):
             "rrstsrc rst_src rstn 50\n")
 
 
-def enable(at):
-    return ("* ENABLE\n"
-            f"vensrc en_src vss pwl(0 0 {at:.6e} 0 {at + 50e-12:.6e} {{vdd}})\n"
-            "rensrc en_src en_drv 50\n"
-            "xenbuf pump_en en_drv vdd vss sg13g2_buf_1\n"
-            "rbias_en bias_en vdda 10\n")
-
-
 def logic(folder):
     """MASH and lock detection in d_cosim; the image sits in the run folder, named relatively,
     because ngspice lower-cases the path."""
@@ -163,11 +154,14 @@ def logic_fragment():
 
 
 def pfd_reset(path):
-    """The PFD starts with UP and DN low, as the sequencer leaves it at loop close; its DC
-    state is otherwise arbitrary and a DN left high discharges the filter before the first
-    reference edge."""
-    nodes = ("upn", "dnn", "upre", "dnre")
-    return ".ic " + " ".join(f"v({path}.{node})={{vdd}}" for node in nodes) + "\n"
+    """The PFD starts in its reset state, as the sequencer leaves it at loop close.
+
+    Its DC state is otherwise arbitrary, and a DN left high discharges the filter before the
+    first reference edge. After a reset the precharge nodes are low and the outputs low, which
+    holds whether the clock inputs start high or low.
+    """
+    levels = {"upn": "{vdd}", "dnn": "{vdd}", "upre": "0", "dnre": "0"}
+    return ".ic " + " ".join(f"v({path}.{node})={level}" for node, level in levels.items()) + "\n"
 
 
 def settling_deck(corner, fit, band, vstart, first_edge, stop, folder):
@@ -232,7 +226,8 @@ def transistor_deck(corner, band, vstart, first_edge, stop, folder):
         + spice.levels()
         + supplies()
         + reference(LATE if first_edge is None else first_edge)
-        + enable(LATE if first_edge is None else first_edge - ENABLE_AHEAD)
+        + "* the pump runs from the start, as in the settling run; the PFD starts reset\n"
+        "rbias_en bias_en vdda 10\nrpump_en pump_en vdda 10\n"
         + controls(band, TRIM_CODE)
         + "* CORE\n"
         "* the output gates are held open, as after lock, so the power counts every phase\n"

@@ -5,7 +5,15 @@
 * p0 and p1 at 4 to 4.6, p2 at 5 to 8 and p3 at 5.4 to 10.4, later when a faster cell has
 * swallowed. p must therefore settle within 4 input periods (1.27 ns at 3.15 GHz) after fdiv
 * rises and hold to the end of the cycle.
-xcell0 inp inn p0 mod1 mod0 q1p q1n ibias vdd vss mmd_cml23
+xcell0 inp inn p0 mod1d mod0 q1p q1n ibias vdd vss mmd_cml23
+* Two skewed inverters delay the falling edge of modin of cell 0 and pass its rising edge
+* fast. modin must fall after the slave of cell 0 closes, half an input period after the edge
+* that moves it, which the bare path misses at ff and 3.0 GHz, and it must rise early enough
+* for the slave to swing at ss and 3.15 GHz.
+XMm1 mod1b mod1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; fast fall of mod1b
+XMm2 mod1b mod1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; slow rise of mod1b
+XMm3 mod1d mod1b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; slow fall of modin
+XMm4 mod1d mod1b vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; fast rise of modin
 * Cell 1 clocks on the falling edge of Q1 of cell 0, so modin of cell 0 has two input periods to settle.
 xcvt1 q1n q1p clk1 vdd vss cml2cmos
 xcell1 clk1 p1 mod2 mod1 clk2 vdd vss mmd_tspc23
@@ -53,6 +61,8 @@ Cw_clk1 clk1 vss 4f
 Cw_clk2 clk2 vss 3f
 Cw_clk3 clk3 vss 3f
 Cw_mod1 mod1 vss 3f
+Cw_mod1b mod1b vss 2f
+Cw_mod1d mod1d vss 2f
 Cw_mod2 mod2 vss 3f
 Cw_mod3 mod3 vss 4f
 Cw_clkr clkr vss 3f

@@ -71,9 +71,14 @@ Each entry is a failure met while building the design, with its cause and the fi
   to 570 ps, and the retime takes two flops.
 - **The first MMD cell loaded the divider with 61 fF per side.** It is now AC-coupled (27 fF).
 - **The MMD drops every p0 swallow at ff with a 3.0 GHz input.** At ff modin reaches the first
-  cell about 170 ps after the edge that moves it, inside the 167 ps window. A delay on modin
-  mended ff and broke ss. This is open; the fix is a shorter converter delay to the first cell's
-  clock at ss or a different read of modin.
+  cell about 170 ps after the edge that moves it, inside the 167 ps window. An even delay on
+  modin mended ff and broke ss at 3.15 GHz. Two skewed inverters that delay only its falling
+  edge give no error at ff and 3.0 GHz or at ss and 3.15 GHz on the bench's source model, with
+  only 26 ps of margin at ss.
+- **With the real div2_quad at tt and 3.075 GHz every odd modulus divides by N+1.** The first
+  cell swallows twice. Its clock from the real divider swings about ±0.24 V differential, well
+  below the ±0.4 V of the bench's source model, and its latch phases probably overlap. This is
+  open; the loop bench's transistor run shows it as one wrong cycle in nine.
 - **The output gate's shortest pulse is 40.9 % at ss.** The synchroniser latch was too slow and
   has been enlarged; widening the AND made it worse.
 
@@ -101,6 +106,10 @@ Each entry is a failure met while building the design, with its cause and the fi
   and the pseudo-transient ran for over 20 minutes, because TSPC and latch nodes float in DC.
   `rshunt=1e10` gives every node a path and the operating point takes seconds. It leaks 60 pA
   from vctrl, under a millionth of the pump current.
+- **The PFD's DC state had DN high at ff**, which discharged the filter by 0.3 V before the first
+  reference edge, and the divider's output can be high in DC so that a PFD forced to a
+  precharged state captured it at once. Both loop runs start the PFD in its reset state (the
+  precharge nodes low, the outputs low), as the sequencer leaves it at loop close.
 - **The d_cosim instance cut trtol to 1**, which doubled the time points of the transistor run.
   `xtrtol=7` keeps the usual tolerance there.
 - **With `xtrtol=7` the settling run lost one 3 GHz edge on its way to the fitted divider** at
