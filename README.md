@@ -49,7 +49,15 @@ transistors for 3 µs would take hours (see `doc/design_notes.md`):
 | Largest thin-oxide voltage, start-up included (V) | 1.235 | 1.173 | 1.311 | ≤ 1.32 | vco bench (schematic) |
 | Start-up loop gain, worst band, at −40 / 125 °C | 4.38 / 2.71 | 3.71 / 2.30 | 5.16 / 3.19 | ≥ 2 | startup bench (schematic) |
 
-Rows that are not met or not built yet are listed, with their reasons, in `signoff/pending`.
+The divider count error of the transistor run comes from the MMD's first cell (see
+`doc/design_notes.md`), so the lock flag on transistors is still open. Rows that are not met
+or not built yet are listed, with their reasons, in `signoff/pending`.
+
+![Lock transient](doc/lock_transient_tt.png)
+
+The lock transient above is the settling run of `make loop CORNER=typical` (schematic, with
+the oscillator and dividers fitted at typical), drawn by `make plot`. The lag of fdiv behind
+the reference takes one of several values in each cycle because the MASH moves the modulus.
 
 ## Getting started
 
