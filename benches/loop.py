@@ -31,6 +31,7 @@ START_STOP = 40e-9  # limit of the start-up run, which stops at the first divide
 LATE = 1.0  # a source edge that never comes, s
 TRANSISTOR_CYCLES = 10
 POWER_CYCLES = 5
+MIN_EXCESS = 0.1e-9  # a smaller mean phase error leaves the sign of the correction undecided
 # the Icarus shim cannot step back; a reversal under a third of the 3 GHz period moves an
 # edge seen by the logic by that much and can neither drop nor repeat one
 REVERSAL_LIMIT = 100e-12
@@ -316,30 +317,45 @@ def transistor(corner, band, vstart, folder):
 def analyse_transistor(corner, first_edge, stop, columns, equilibrium):
     """Count of every divider cycle, and the sign of the filter's correction.
 
-    The correction is right when the charge on C1 moves the way that brings the mean lag of
-    fdiv behind ref back to the settling run's equilibrium lag.
+    A divider cycle that never came counts as a wrong one. The correction is right when the
+    charge on C1 moves the way that brings the mean lag of fdiv behind ref back to the
+    settling run's equilibrium lag; with fewer than three edge pairs, or a mean phase error
+    under MIN_EXCESS, it is undecided (0).
     """
     t, fdiv, p0, p1, p2, p3, ip, in_, hold, ref, current, ck0 = columns
     vdd = vdd_of(corner)
     half = vdd / 2
     edges = measure.crossings(t, fdiv, half)
     edges = edges[(edges > first_edge) & (edges + MODULUS_DELAY < t[-1])]
-    counts = loop.moduli(edges, t, [p0, p1, p2, p3], half, MODULUS_DELAY)
     clock = measure.crossings(t, ip - in_, 0.0)
-    ref_edges, lag = loop.lags(t, ref, fdiv, half, PERIOD)
-    drift = loop.drift_per_cycle(t, hold, ref_edges, 0.2e-9)
-    excess = float(np.mean(lag) - equilibrium)
+    ref_edges = measure.crossings(t, ref, half)
+    expected = max(0, ref_edges.size - 2)
+    errors = max(0, expected - max(0, edges.size - 1))
+    if edges.size >= 2:
+        counts = loop.moduli(edges, t, [p0, p1, p2, p3], half, MODULUS_DELAY)
+        errors += loop.count_errors(clock, edges, counts)
+    figures = {"core_count_errors": errors, "core_cycles_checked": expected}
+    try:
+        lag_edges, lag = loop.lags(t, ref, fdiv, half, PERIOD)
+    except measure.MeasureError:
+        figures["core_correction"] = 0.0
+    else:
+        drift = loop.drift_per_cycle(t, hold, lag_edges, 0.2e-9)
+        excess = float(np.mean(lag) - equilibrium)
+        figures.update({
+            "core_mean_lag_ns": 1e9 * float(np.mean(lag)),
+            "core_excess_lag_ns": 1e9 * excess,
+            "core_c1_drift_uv": 1e6 * drift,
+            "core_correction": (0.0 if abs(excess) < MIN_EXCESS
+                                else 1.0 if drift * excess > 0 else -1.0),
+        })
     power_start = t[-1] - POWER_CYCLES * PERIOD
-    return {
-        "core_count_errors": loop.count_errors(clock, edges, counts),
-        "core_cycles_checked": edges.size - 1,
-        "core_mean_lag_ns": 1e9 * float(np.mean(lag)),
-        "core_excess_lag_ns": 1e9 * excess,
-        "core_c1_drift_uv": 1e6 * drift,
-        "core_correction": 1.0 if drift * excess > 0 else -1.0,
-        "core_out_ghz": 1e-9 * measure.frequency(t, ck0, half, power_start, t[-1]),
-        "power_mw": 1e3 * measure.mean_power(t, -current, vdd, power_start, t[-1]),
-    }
+    try:
+        figures["core_out_ghz"] = 1e-9 * measure.frequency(t, ck0, half, power_start, t[-1])
+    except measure.MeasureError:
+        figures["core_out_ghz"] = 0.0  # ck0 did not toggle
+    figures["power_mw"] = 1e3 * measure.mean_power(t, -current, vdd, power_start, t[-1])
+    return figures
 
 
 def fits(corner, folder):

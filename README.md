@@ -37,10 +37,10 @@ transistors for 3 µs would take hours (see `doc/design_notes.md`):
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| Frequency error, last µs of the settling run (ppm) | −4.5 | −4.0 | −4.7 | ±10 | loop bench, settling run (schematic, fitted oscillator and dividers) |
+| Frequency error, last µs of the settling run (ppm) | −4.6 | −3.9 | −4.6 | ±10 | loop bench, settling run (schematic, fitted oscillator and dividers) |
 | Lock flag held over the last µs of the settling run | 1 | 1 | 1 | 1 | loop bench, settling run |
-| Divider cycles counted wrong in ten transistor cycles | 1 of 9 | — | 1 of 9 | 0 | loop bench, transistor run (schematic) |
-| Supply power of the core, output phases running (mW) | 14.3 | — | 17.4 | 35 at tt | loop bench, transistor run (schematic) |
+| Divider cycles counted wrong in ten transistor cycles | 1 of 9 | 9 of 9 | 1 of 9 | 0 | loop bench, transistor run (schematic) |
+| Supply power of the core, output phases running (mW) | 14.3 | 10.9 (outputs stopped) | 17.5 | 35 at tt | loop bench, transistor run (schematic) |
 | Lowest frequency, band 15 (GHz) | 5.719 | 5.567 | 5.843 | ≤ 6.0 | vco bench (schematic) |
 | Highest frequency, band 0 (GHz) | 6.593 | 6.483 | 6.659 | ≥ 6.3 | vco bench (schematic) |
 | Least band overlap (%) | 62.6 | 61.3 | 62.8 | ≥ 10 | vco bench (schematic) |
@@ -49,7 +49,8 @@ transistors for 3 µs would take hours (see `doc/design_notes.md`):
 | Largest thin-oxide voltage, start-up included (V) | 1.235 | 1.173 | 1.311 | ≤ 1.32 | vco bench (schematic) |
 | Start-up loop gain, worst band, at −40 / 125 °C | 4.38 / 2.71 | 3.71 / 2.30 | 5.16 / 3.19 | ≥ 2 | startup bench (schematic) |
 
-The divider count error of the transistor run comes from the MMD's first cell (see
+The divider count errors of the transistor run come from the MMD's first cell at tt and ff and
+from the divide-by-2's output swing at ss, where the MMD and the output phases stop (see
 `doc/design_notes.md`), so the lock flag on transistors is still open. Rows that are not met
 or not built yet are listed, with their reasons, in `signoff/pending`.
 

@@ -82,6 +82,11 @@ Each entry is a failure met while building the design, with its cause and the fi
 - **The output gate's shortest pulse is 40.9 % at ss.** The synchroniser latch was too slow and
   has been enlarged; widening the AND made it worse.
 
+- **At ss the divider chain stops in the whole core.** With the MMD and four converters on its
+  outputs the divide-by-2 swings too little at ss; the MMD gave 2 fdiv edges in ten reference
+  cycles and ck0 did not toggle in the loop bench's transistor run. The block benches drove
+  the MMD from a stronger source model and missed it. This is open.
+
 ## Logic and co-simulation
 
 - **Plusargs through d_cosim were ignored.** ngspice lower-cases every string on a `.model` and
