@@ -23,7 +23,8 @@ Plan review
        loop crossed at 0.33 MHz with 33° of margin and 5.9 dB of peaking.
      - fatal
      - Bandwidth is the −3 dB point of the jitter transfer. R1 14.3 kΩ, C1 74 pF, C2 1.85 pF,
-       R3 20 kΩ, C3 1.4 pF give 1.47 MHz and 1.28 dB with the measured 205 MHz/V.
+       R3 20 kΩ, C3 1.4 pF with the Kvco measured on our tank (222 MHz/V, band 8, tt) and 100 µA
+       of delivered pump charge give 1.59 MHz, 1.24 dB and 57° (``apafrac/loopfilter.py``).
      - ``tests/test_loopfilter.py`` checks Z(s) against a hand-worked value and the nominal
        bandwidth. The bandwidth rows over bands and corners wait for the loop model.
    * - R2
