@@ -37,17 +37,23 @@ transistors for 3 µs would take hours (see `doc/design_notes.md`):
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| Frequency error, last µs of the settling run (ppm) | −4.6 | −3.9 | −4.6 | ±10 | loop bench, settling run (schematic, fitted oscillator and dividers) |
+| Frequency error, last µs of the settling run (ppm) | −4.56 | −3.94 | −4.63 | ±10 | loop bench, settling run (schematic, fitted oscillator and dividers) |
 | Lock flag held over the last µs of the settling run | 1 | 1 | 1 | 1 | loop bench, settling run |
 | Divider cycles counted wrong in ten transistor cycles | 1 of 9 | 9 of 9 | 1 of 9 | 0 | loop bench, transistor run (schematic) |
-| Supply power of the core, output phases running (mW) | 14.3 | 10.9 (outputs stopped) | 17.5 | 35 at tt | loop bench, transistor run (schematic) |
+| Sign of the filter's correction | right | undecided | undecided | right | loop bench, transistor run (schematic) |
+| Supply power of the core, output phases running (mW) | 14.26 | 10.85 (outputs stopped) | 17.50 | 35 at tt | loop bench, transistor run (schematic) |
 | Lowest frequency, band 15 (GHz) | 5.719 | 5.567 | 5.843 | ≤ 6.0 | vco bench (schematic) |
-| Highest frequency, band 0 (GHz) | 6.593 | 6.483 | 6.659 | ≥ 6.3 | vco bench (schematic) |
-| Least band overlap (%) | 62.6 | 61.3 | 62.8 | ≥ 10 | vco bench (schematic) |
+| Highest frequency, band 0 (GHz) | 6.593 | 6.483 | 6.658 | ≥ 6.3 | vco bench (schematic) |
+| Least band overlap (%) | 62.6 | 61.2 | 62.8 | ≥ 10 | vco bench (schematic) |
 | Kvco, band 8, 0.25 to 0.95 V (MHz/V) | 222 | 218 | 218 | | vco bench (schematic) |
-| Local Kvco over bands 0, 8, 15 in 50 mV steps (MHz/V) | 139–306 | 88–318 | 154–295 | | vco bench (schematic) |
+| Local Kvco over bands 0, 8, 15 in 50 mV steps (MHz/V) | 139–306 | 87–318 | 154–294 | | vco bench (schematic) |
 | Largest thin-oxide voltage, start-up included (V) | 1.235 | 1.173 | 1.311 | ≤ 1.32 | vco bench (schematic) |
-| Start-up loop gain, worst band, at −40 / 125 °C | 4.38 / 2.71 | 3.71 / 2.30 | 5.16 / 3.19 | ≥ 2 | startup bench (schematic) |
+| Start-up loop gain, worst band, at −40 / 125 °C | 4.38 / 2.71 | 3.71 / 2.30 | 5.16 / 3.20 | ≥ 2 | startup bench (schematic) |
+
+Every figure in the table is from the `signoff run` of `.ci/run` on this revision, whose benches
+are the scripts above (`make loop`, `make bench BLOCK=vco`, `make bench BLOCK=startup` run the
+same code by hand). The correction sign is undecided where the transistor run's mean phase
+error stayed under 0.1 ns (ff) or the divider gave too few edges (ss).
 
 The divider count errors of the transistor run come from the MMD's first cell at tt and ff and
 from the divide-by-2's output swing at ss, where the MMD and the output phases stop (see
