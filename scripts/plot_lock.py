@@ -4,27 +4,9 @@ import argparse
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from apafrac import measure  # noqa: E402
-
-
-def phase_error(t, ref, fdiv, level):
-    """Lag of each fdiv rising edge behind the reference edge before it, in ns."""
-    ref_edges = measure.crossings(t, ref, level)
-    fdiv_edges = measure.crossings(t, fdiv, level)
-    times, lags = [], []
-    for edge in ref_edges:
-        after = fdiv_edges[(fdiv_edges > edge - 2e-9) & (fdiv_edges < edge + 6e-9)]
-        if after.size:
-            times.append(edge)
-            lags.append(after[0] - edge)
-    if not times:
-        raise measure.MeasureError("no reference and divider edge pairs found")
-    return np.array(times), np.array(lags)
-
+from apafrac import loop, measure  # noqa: E402
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
@@ -39,7 +21,7 @@ def main():
 
     path = Path(args.run) / "settle" / "settle.txt"
     t, fdiv, _, _, _, _, lock, vctrl, vtune, ref, _, _ = measure.read_table(path, columns=12)
-    times, lags = phase_error(t, ref, fdiv, args.vdd / 2)
+    times, lags = loop.lags(t, ref, fdiv, args.vdd / 2, 8e-9)
 
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.4, 4.2), sharex=True)
     upper.plot(t * 1e6, vtune, lw=0.8, label="vtune")
@@ -56,7 +38,6 @@ def main():
     figure.tight_layout()
     figure.savefig(args.out, dpi=90)
     print(f"wrote {args.out}")
-
 
 if __name__ == "__main__":
     main()
