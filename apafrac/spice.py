@@ -106,7 +106,9 @@ def run(deck, folder, name="deck", timeout=None, reversal_limit=None):
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     reversals = [float(a) - float(b) for a, b in REVERSAL.findall(log)]
+    # ngspice echoes the title line; a title that is only a comment mark must not hide errors
     title = deck.partition("\n")[0].strip()
+    title = title if len(title.strip("* ")) > 3 else ""
     bad = [line for line in log.splitlines()
            if re.search(r"\berror\b|could not find|singular matrix|timestep too small|"
                         r"mismatched xspice|unable to open", line, re.I)
