@@ -1,4 +1,3 @@
-"""Waveform measurements: crossings, frequency, frequency error and supply power."""
 from pathlib import Path
 
 import numpy as np
@@ -8,8 +7,11 @@ class MeasureError(ValueError):
     pass
 
 
-def read_table(path, columns=None):
-    """Columns of an ngspice wrdata file (x y pairs per vector) as float arrays."""
+def read_table(path, columns=None, stop=None):
+    """Columns of an ngspice wrdata file (x y pairs per vector) as float arrays.
+
+    With stop (s), the record must reach that time, so a run that ended early fails here.
+    """
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"waveform file missing: {path}")
@@ -23,6 +25,9 @@ def read_table(path, columns=None):
         raise MeasureError(f"waveform file {path} holds non-finite values")
     if columns is not None and data.shape[1] < columns:
         raise MeasureError(f"waveform file {path} has {data.shape[1]} columns, expected {columns}")
+    if stop is not None and data[-1, 0] < stop * (1 - 1e-6):
+        raise MeasureError(f"waveform file {path} ends at {data[-1, 0]:.6g} s, before the "
+                           f"planned stop at {stop:.6g} s")
     return [data[:, k] for k in range(data.shape[1])]
 
 

@@ -83,3 +83,18 @@ def test_read_table_columns(tmp_path):
     t, v, _, w = read_table(path, columns=4)
     assert v[1] == pytest.approx(0.7)
     assert w[0] == pytest.approx(1.0)
+
+
+def test_record_cut_short_of_the_planned_stop_fails(tmp_path):
+    path = tmp_path / "cut.txt"
+    path.write_text("0 0.1\n1e-9 0.2\n2e-9 0.3\n")
+    assert read_table(path, 2, stop=2e-9)[0][-1] == 2e-9
+    with pytest.raises(MeasureError, match="planned stop"):
+        read_table(path, 2, stop=3e-9)
+
+
+def test_record_cut_inside_a_line_fails(tmp_path):
+    path = tmp_path / "cut.txt"
+    path.write_text("0 0.1 0 1.0\n1e-9 0.2 1e-9 1.1\n2e-9 0.3 2e-9\n")
+    with pytest.raises(MeasureError, match="garbled"):
+        read_table(path, 4, stop=2e-9)
