@@ -1,1 +1,0 @@
-"""apafrac: fractional-N clock PLL, SG13G2."""

@@ -1,4 +1,3 @@
-"""Deck assembly and ngspice runs for the benches."""
 import os
 import re
 import subprocess
@@ -106,14 +105,7 @@ def run(deck, folder, name="deck", timeout=None, reversal_limit=None):
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     reversals = [float(a) - float(b) for a, b in REVERSAL.findall(log)]
-    # ngspice echoes the title line; a title that is only a comment mark must not hide errors
-    title = deck.partition("\n")[0].strip()
-    title = title if len(title.strip("* ")) > 3 else ""
-    bad = [line for line in log.splitlines()
-           if re.search(r"\berror\b|could not find|singular matrix|timestep too small|"
-                        r"mismatched xspice|unable to open", line, re.I)
-           and "ngspice-" not in line and not (title and title in line)
-           and not (reversal_limit is not None and REVERSAL.search(line))]
+    bad = errors(log, deck.partition("\n")[0], reversal_limit is not None)
     if done.returncode != 0 or bad:
         tail = "\n".join(bad[:5] or log.splitlines()[-10:])
         raise SimError(f"{name}: ngspice failed (exit {done.returncode}) in {folder}:\n{tail}")
@@ -126,6 +118,16 @@ def run(deck, folder, name="deck", timeout=None, reversal_limit=None):
         found["cosim_reversals"] = float(len(reversals))
         found["cosim_reversal_ps"] = worst * 1e12
     return found, log
+
+
+def errors(log, title, reversals_allowed=False):
+    # ngspice echoes the title alone and as "Circuit: title"; only those exact echoes pass
+    echoes = {title.strip().lower(), "circuit: " + title.strip().lower()}
+    return [line for line in log.splitlines()
+            if re.search(r"\berror\b|could not find|singular matrix|timestep too small|"
+                         r"mismatched xspice|unable to open", line, re.I)
+            and "ngspice-" not in line and line.strip().lower() not in echoes
+            and not (reversals_allowed and REVERSAL.search(line))]
 
 
 def figures(log):

@@ -30,3 +30,24 @@ def test_unknown_corner_and_missing_block_fail(monkeypatch):
         spice.header("nokit")
     with pytest.raises(spice.SimError, match="missing"):
         spice.netlist(["no_such_block"])
+
+
+def test_error_line_holding_the_title_is_kept():
+    title = "Error amplifier check deck"
+    log = ("Circuit: error amplifier check deck\n"
+           "Error: error amplifier check deck: could not find model nch\n"
+           "v(a) = 1.0\n")
+    bad = spice.errors(log, title)
+    assert bad == ["Error: error amplifier check deck: could not find model nch"]
+
+
+def test_title_echo_alone_is_not_an_error():
+    assert spice.errors("Circuit: error amplifier check deck\nv(a) = 1\n",
+                        "Error amplifier check deck") == []
+    assert spice.errors("Circuit: *\nError: singular matrix\n", "*") == ["Error: singular matrix"]
+
+
+def test_time_reversal_is_an_error_unless_allowed():
+    line = "Error: time reversal (2.15344e-07->2.153388352e-07) in Icarus Shim VPI!"
+    assert spice.errors(line, "deck") == [line]
+    assert spice.errors(line, "deck", reversals_allowed=True) == []
