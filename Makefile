@@ -19,7 +19,7 @@ test:
 
 plot:
 	@test -f $(RUN)/loop/$(corner)/settle/settle.txt || { echo "run 'make loop CORNER=$(CORNER)' first" >&2; exit 2; }
-	$(PYTHON) scripts/plot_lock.py --run $(RUN)/loop/$(corner) --out doc/lock_transient_$(corner).png
+	$(PYTHON) scripts/plot_lock.py --run $(RUN)/loop/$(corner) --out $(RUN)/plot/lock_transient_$(corner).png
 
 clean:
 	rm -rf build
