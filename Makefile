@@ -2,10 +2,11 @@ PYTHON ?= python3
 CORNER ?= typical
 BLOCK ?= vco
 RUN ?= build/run
+JOBS ?= 2
 
 corner = $(strip $(if $(filter typical tt,$(CORNER)),tt,$(if $(filter slow ss,$(CORNER)),ss,$(if $(filter fast ff,$(CORNER)),ff,$(error unknown corner '$(CORNER)': use typical, slow or fast (tt, ss, ff))))))
 
-.PHONY: loop bench test plot clean
+.PHONY: loop bench test plot crossings clean
 
 loop:
 	$(PYTHON) benches/loop.py --corner $(corner) --run $(RUN)/loop/$(corner)
@@ -20,6 +21,9 @@ test:
 plot:
 	@test -f $(RUN)/loop/$(corner)/settle/settle.txt || { echo "run 'make loop CORNER=$(CORNER)' first" >&2; exit 2; }
 	$(PYTHON) scripts/plot_lock.py --run $(RUN)/loop/$(corner) --out $(RUN)/plot/lock_transient_$(corner).png
+
+crossings:
+	$(PYTHON) scripts/crossings.py --run $(RUN)/crossings --jobs $(JOBS)
 
 clean:
 	rm -rf build

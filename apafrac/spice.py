@@ -30,11 +30,28 @@ def corners():
     return {c["name"]: c for c in table["corner"]}
 
 
+# CROSSINGS
+# Corners that the specification's ranges allow beyond the three sign-off corners. They are run
+# once by make crossings and never by the sign-off.
+CROSSINGS = {
+    "ss_cold": {"name": "ss_cold", "process": "ss", "vdd": 1.14, "temp": -40,
+                "res": "wcs", "cap": "wcs", "hbt": "wcs"},
+    "ff_hot_low": {"name": "ff_hot_low", "process": "ff", "vdd": 1.14, "temp": 125,
+                   "res": "bcs", "cap": "bcs", "hbt": "bcs"},
+    "ss_passive_bcs": {"name": "ss_passive_bcs", "process": "ss", "vdd": 1.14, "temp": 125,
+                       "res": "bcs", "cap": "bcs", "hbt": "bcs"},
+    "ff_passive_wcs": {"name": "ff_passive_wcs", "process": "ff", "vdd": 1.26, "temp": -40,
+                       "res": "wcs", "cap": "wcs", "hbt": "wcs"},
+}
+
+
 def corner(name):
     table = corners()
-    if name not in table:
-        raise SimError(f"unknown corner '{name}', expected one of {sorted(table)}")
-    return table[name]
+    if name in table:
+        return table[name]
+    if name in CROSSINGS:
+        return CROSSINGS[name]
+    raise SimError(f"unknown corner '{name}', expected one of {sorted(table) + sorted(CROSSINGS)}")
 
 
 def header(name):

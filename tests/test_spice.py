@@ -51,3 +51,13 @@ def test_time_reversal_is_an_error_unless_allowed():
     line = "Error: time reversal (2.15344e-07->2.153388352e-07) in Icarus Shim VPI!"
     assert spice.errors(line, "deck") == [line]
     assert spice.errors(line, "deck", reversals_allowed=True) == []
+
+
+def test_crossing_corners_have_their_own_headers(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    text = spice.header("ss_cold")
+    assert "mos_ss" in text and ".temp -40" in text and "vdd=1.14" in text and "res_wcs" in text
+    text = spice.header("ff_hot_low")
+    assert "mos_ff" in text and ".temp 125" in text and "vdd=1.14" in text and "cap_bcs" in text
+    assert "res_bcs" in spice.header("ss_passive_bcs") and "mos_ss" in spice.header("ss_passive_bcs")
+    assert "res_wcs" in spice.header("ff_passive_wcs") and "mos_ff" in spice.header("ff_passive_wcs")
