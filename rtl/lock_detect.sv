@@ -6,7 +6,7 @@ module lock_detect (
     input  wire rst_n,
     input  wire lock_ok,  // from the PFD, settled half a cycle before the rising edge
     input  wire tune_ok,  // from the pump window comparators, asynchronous
-    input  wire lor,      // loss of reference, asynchronous
+    input  wire lor,      // loss of reference, open loop or failed calibration, asynchronous
     output reg  lock,
     output wire gate_en
 );
