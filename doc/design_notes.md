@@ -87,6 +87,17 @@ Each entry is a failure met while building the design, with its cause and the fi
   cycles and ck0 did not toggle in the loop bench's transistor run. The block benches drove
   the MMD from a stronger source model and missed it. This is open.
 
+- **The saturated clock pair of the first MMD cell does not fit at ss.** The lv NMOS needs 0.6 to
+  0.7 V of gate-source voltage at usable current densities, so load, data, clock and tail with
+  a 0.4 V swing exceed 1.14 V at 3 GHz. Lowering the clock common mode until the clock pairs
+  saturate starves the tail mirror, and the cell stops dividing at ss. This is open.
+- **A passive common-mode shift lost the clock.** The 12 µm clock gates take about 20 fF each, so
+  a resistor and capacitor shift passed only 0.55 to 0.66 of the swing. Source followers shifted
+  too far (0.55 to 0.65 V), leaving the tail node at or below ground. A mirror-clocked version
+  was too slow, because the diode node's pole sits near 3 GHz. The cell now has its own
+  DC-coupled clock pair whose loads hang from a common-mode resistor, which divides every modulus
+  right at tt and ff on the MMD bench and still miscounts at ss.
+
 ## Logic and co-simulation
 
 - **Plusargs through d_cosim were ignored.** ngspice lower-cases every string on a `.model` and
@@ -124,3 +135,16 @@ Each entry is a failure met while building the design, with its cause and the fi
 - **The bias npn's self-heating node received NaN** in the loop's operating point, and the
   transistor run later stopped with a time step too small on the start-up sense transistor.
   Self-heating is off on the bandgap's three npn, which carry 25 µA or less.
+
+## Loop logic
+
+- **`cal_fail` fired while the loop pulled in.** A whole reference period of UP lifts vctrl by
+  about 0.3 V on C2 and trips the window comparators for a moment. `cal_fail` now needs
+  `tune_ok` low for 64 reference cycles in a row.
+- **Loss of reference railed vctrl.** `tune_ok` fell and set `cal_fail`, so the loop never
+  relocked once ref returned. `lor` now sets the preset and the PFD reset at once, without
+  waiting for a ref edge, and the sequencer closes the loop again two ref edges after `lor`
+  clears.
+- **Icarus 13 cannot read the trim table.** It has no unpacked array parameters, so the image
+  builder gives Icarus a copy of `trim_table.svh` with the arrays as initialised variables.
+  Verilator and synthesis read the header unchanged.
