@@ -12,16 +12,23 @@ BLOCKS = ["vco_tank", "vco_amp", "coil", "bias", "div2_quad"]
 THIN_OXIDE = ("sg13_lv_nmos", "sg13_lv_pmos")
 BANDS = 16
 MID_BAND = 8
-VTUNE_LOW, VTUNE_MID, VTUNE_HIGH = 0.25, 0.6, 0.95
+# Lock window. Above 0.75 V the top group runs out of gate drive at ss and Kvco falls away.
+VTUNE_LOW, VTUNE_MID, VTUNE_HIGH = 0.25, 0.5, 0.75
+COUNT_HZ = 15.625e6  # one calibration count of VCO frequency
+TANK_NETS = ["outp", "outn", "vtune", "band0", "band1", "band2", "band3", "itail", "vvar0", "vvar1",
+             "vvar2", "vdd", "vss"]
 
 STEP = 3.03e-12  # 50 steps a cycle at 6.6 GHz
 # The bias point is solved with the kick held, so the coil also starts with the matching DC
 # current (20 mV over about 3 ohm), which is worth roughly ten times the kick in stored energy.
 KICK = 0.02  # differential initial condition, V
 SETTLE = 8e-9  # start-up and amplitude loop before the first window
-DWELL = 2e-9  # time at each later vtune step
+# The varactor gates follow a vtune step through their bias resistors (about 1 ns), and a
+# 2 ns step read their tail as a change of Kvco.
+DWELL = 3e-9  # time at each later vtune step
 WINDOW = 1.2e-9  # measured tail of every step
 EDGE = 50e-12  # vtune step edge
+STOP_AC = 8e9  # top of the tank admittance sweep
 
 
 class OscillatorError(RuntimeError):
@@ -114,8 +121,7 @@ def ports(netlist_text, subckt):
 def probes(netlist_text):
     """Per transistor of tank and amplifier, its three top-level node names."""
     connections = {
-        "vco_tank": ("xtank", ["outp", "outn", "vtune", "band0", "band1", "band2", "band3", "itail",
-                               "vvar0", "vvar1", "vvar2", "vdd", "vss"]),
+        "vco_tank": ("xtank", TANK_NETS),
         "vco_amp": ("xamp", ["outp", "outn", "ibg_vco", "itail", "vdd", "vss"]),
     }
     found = []
@@ -179,22 +185,23 @@ Ctune vtune vss 1.4p
 set num_threads=1
 {f"set temp={temp}" if temp is not None else ""}
 tran {STEP:.4g} {stop:.6g} 0 {STEP:.4g}
-wrdata {name}.txt {" ".join(f"v({n})" for n in saved)} i(VDD) i(VDDB) i(VDDD)
+wrdata {name}.txt {" ".join(f"v({n})" for n in saved)} i(VDD) i(VDDB) i(VDDD) i(Vtune)
 .endc
 .end
 """
     return text, saved, windows
 
 
-def analyse(path, saved, windows, vtunes, device_nodes):
+def analyse(path, saved, windows, vtunes, device_nodes, gates=()):
     """Frequencies, swings and the worst thin-oxide voltage from one staircase run."""
-    columns = measure.read_table(path, columns=2 * (len(saved) + 3))
+    columns = measure.read_table(path, columns=2 * (len(saved) + 4), stop=windows[-1][1])
     time = columns[0]
     wave = {name: columns[2 * k + 1] for k, name in enumerate(saved)}
     wave["vss"] = np.zeros_like(time)
     supply_current = -columns[2 * len(saved) + 1]
     bias_current = -columns[2 * len(saved) + 3]
     divider_current = -columns[2 * len(saved) + 5]
+    tune_current = -columns[2 * len(saved) + 7]
     differential = wave["outp"] - wave["outn"]
     frequencies, swings = [], []
     for start, stop in windows:
@@ -206,12 +213,16 @@ def analyse(path, saved, windows, vtunes, device_nodes):
     worst_steady = device_voltage({k: v[steady] for k, v in wave.items()}, device_nodes)
     start, stop = windows[0]
     first = (time >= start) & (time <= stop)
-    return {"vtunes": list(vtunes), "frequencies": frequencies, "swings": swings,
-            "device_v": worst[0], "device": worst[1], "device_v_steady": worst_steady[0],
-            "device_steady": worst_steady[1],
-            "supply_current": float(np.mean(supply_current[first])),
-            "bias_current": float(np.mean(bias_current[first])),
-            "divider_current": float(np.mean(divider_current[first]))}
+    result = {"vtunes": list(vtunes), "frequencies": frequencies, "swings": swings,
+              "device_v": worst[0], "device": worst[1], "device_v_steady": worst_steady[0],
+              "device_steady": worst_steady[1],
+              "supply_current": float(np.mean(supply_current[first])),
+              "bias_current": float(np.mean(bias_current[first])),
+              "divider_current": float(np.mean(divider_current[first])),
+              "tune_charges": step_charges(time, tune_current, windows)}
+    if gates:
+        result["gate_bulk_v"] = gate_bulk_voltage(wave, gates)
+    return result
 
 
 def device_voltage(wave, device_nodes):
@@ -229,13 +240,71 @@ def device_voltage(wave, device_nodes):
     return best
 
 
+def varactor_gates(netlist_text):
+    """Gate and bulk of every varactor (rfmode=1) in the tank, as top-level node names."""
+    outside = dict(zip(ports(netlist_text, "vco_tank"), TANK_NETS))
+    inside, found = False, []
+    for line in _logical_lines(netlist_text):
+        words = line.lower().split()
+        if words[0] == ".subckt":
+            inside = len(words) > 1 and words[1] == "vco_tank"
+            continue
+        if words[0].startswith(".ends"):
+            inside = False
+            continue
+        if inside and len(words) > 5 and words[5] == "sg13_lv_nmos" and "rfmode=1" in words:
+            gate, bulk = (outside.get(n, f"xtank.{n}") for n in (words[2], words[4]))
+            found.append((f"xtank.{words[0]}", gate, bulk))
+    if not found:
+        raise OscillatorError("no varactors (rfmode=1) found in vco_tank")
+    return found
+
+
+def gate_bulk_voltage(wave, gates):
+    """Largest |Vgb| of the varactors over time, for information beside the device check."""
+    if not gates:
+        raise OscillatorError("no varactors to check")
+    values = []
+    for name, gate, bulk in gates:
+        if gate not in wave or bulk not in wave:
+            raise OscillatorError(f"node of varactor {name} was not saved")
+        values.append(float(np.max(np.abs(wave[gate] - wave[bulk]))))
+    return max(values)
+
+
+def step_charges(time, current, windows):
+    """Charge through the vtune source from each step's edge to the end of its window."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    starts = [windows[0][0]] + [stop for _, stop in windows[:-1]]
+    charges = []
+    for start, (_, stop) in zip(starts, windows):
+        inside = (time >= start) & (time <= stop)
+        if np.count_nonzero(inside) < 2:
+            raise OscillatorError(f"no samples between {start:.3g} and {stop:.3g} s")
+        charges.append(float(np.trapezoid(current[inside], time[inside])))
+    return charges
+
+
+def pin_capacitance(vtunes, charges, outside=0.0):
+    """vtune pin capacitance of each step from the charge the step took, less what is outside."""
+    volts = np.asarray(vtunes, dtype=float)
+    if volts.size < 2 or len(charges) != volts.size:
+        raise OscillatorError("pin capacitance needs a charge for every vtune point")
+    steps = np.diff(volts)
+    if np.any(np.abs(steps) < 1e-3):
+        raise OscillatorError("pin capacitance needs a vtune change at every step")
+    return np.asarray(charges[1:], dtype=float) / steps - outside
+
+
 def run_band(corner, band, vtunes, folder, temp=None):
     header_text = spice.header(corner)
     netlist_text = spice.netlist(BLOCKS)
     name = f"osc_b{band}"
     text, saved, windows = deck(header_text, netlist_text, band, vtunes, temp, name)
     spice.run(text, folder, name)
-    result = analyse(Path(folder) / f"{name}.txt", saved, windows, vtunes, probes(netlist_text))
+    result = analyse(Path(folder) / f"{name}.txt", saved, windows, vtunes, probes(netlist_text),
+                     varactor_gates(netlist_text))
     result.update(band=band, corner=corner, vdd=supply(header_text))
     return result
 
@@ -279,7 +348,7 @@ def run_startup(corner, band, vtune, folder, temp=None, kick=KICK, stop=10e-9, p
     spice.run(text, folder, name)
     path = Path(folder) / f"{name}.txt"
     result = analyse(path, saved, windows, [vtune], probes(netlist_text))
-    columns = measure.read_table(path, columns=4)
+    columns = measure.read_table(path, columns=4, stop=windows[-1][1])
     ends, peaks = envelope(columns[0], columns[1] - columns[3], period)
     result["final_swing"] = result["swings"][0]
     result["growth"] = float(peaks[0])
@@ -361,6 +430,39 @@ def flatness(vtunes, frequencies, low=VTUNE_LOW, high=VTUNE_HIGH):
     return float(share.min()), float(share.max())
 
 
+def window_slopes(vtunes, frequencies, low=VTUNE_LOW, high=VTUNE_HIGH):
+    """Local Kvco (MHz/V) between neighbouring points inside the lock window."""
+    volts = np.asarray(vtunes, dtype=float)
+    inside = (volts >= low - 1e-9) & (volts <= high + 1e-9)
+    if np.count_nonzero(inside) < 2:
+        raise OscillatorError(f"no two vtune points between {low} and {high} V")
+    return slopes(volts[inside], np.asarray(frequencies, dtype=float)[inside])
+
+
+def band_steps(mid_frequencies):
+    """Frequency steps (Hz) between neighbouring bands at one vtune, band 0 first."""
+    values = np.asarray(mid_frequencies, dtype=float)
+    if values.size != BANDS or not np.all(np.isfinite(values)):
+        raise OscillatorError(f"band steps need {BANDS} finite frequencies")
+    steps = values[:-1] - values[1:]
+    if np.any(steps <= 0):
+        raise OscillatorError("band frequency does not fall with every code")
+    return steps
+
+
+def reach_margin(kvco_least, step_largest, low=VTUNE_LOW, high=VTUNE_HIGH, count=COUNT_HZ):
+    """Margin (%) of the half window times the least Kvco over the search residual.
+
+    The nearest-band search leaves the target within half the largest step plus one count of
+    the chosen band's frequency at mid-window.
+    """
+    if not kvco_least > 0 or not step_largest > 0:
+        raise OscillatorError(f"reach needs a positive Kvco and step, got {kvco_least}, "
+                              f"{step_largest}")
+    reach = 0.5 * (high - low) * kvco_least * 1e6
+    return 100.0 * (reach / (0.5 * step_largest + count) - 1.0)
+
+
 def average_gain(vtunes, frequencies, low=VTUNE_LOW, high=VTUNE_HIGH):
     """Average Kvco (MHz/V) between two vtunes of a curve."""
     volts = list(np.round(np.asarray(vtunes, dtype=float), 6))
@@ -400,7 +502,7 @@ op
 let gm_pair = ({gm}) / 2
 let tail_ma = -i(VDD) * 1e3
 print gm_pair tail_ma
-ac lin 801 4.5e9 8e9
+ac lin 801 4.5e9 {STOP_AC:.6g}
 let zd = v(outp) - v(outn)
 wrdata {name}.txt real(zd) imag(zd)
 .endc
@@ -411,7 +513,7 @@ wrdata {name}.txt real(zd) imag(zd)
 
 def loop_gain_figure(path, gm_pair):
     """(gm/2)/G_tank at the frequency where the tank admittance is real."""
-    columns = measure.read_table(path, columns=4)
+    columns = measure.read_table(path, columns=4, stop=STOP_AC)
     frequency, real, imag = columns[0], columns[1], columns[3]
     admittance = 1.0 / (real + 1j * imag)
     susceptance = admittance.imag

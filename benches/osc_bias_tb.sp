@@ -1,6 +1,6 @@
 bias power-up from zero state
 * SUPPLY AND ENABLE
-VDD vdd 0 pwl(0 0 50n {vdd})
+VDD vdd 0 dc {vdd} ac 1 pwl(0 0 50n {vdd})
 VSS vss 0 0
 Ren vdd en 10k
 Cen en 0 20f
@@ -13,6 +13,10 @@ Vvco ibg_vco 0 0.35
 Vcml ibg_cml 0 0.6
 Vmmd ibg_mmd 0 0.6
 Cmid vmid 0 2p
+* the tank's decoupling on the varactor group biases
+Cvar0 vvar0 0 8p
+Cvar1 vvar1 0 8p
+Cvar2 vvar2 0 8p
 Imid vmid 0 pwl(0 0 2.2u 0 2.22u 30u 2.6u 30u 2.62u -30u 3u -30u)
 
 .control
@@ -29,11 +33,15 @@ meas tran immd_final avg immd from=1.8u to=2u
 meas tran vmid_final avg v(vmid) from=1.8u to=2u
 meas tran vvar0_final avg v(vvar0) from=1.8u to=2u
 meas tran vvar1_final avg v(vvar1) from=1.8u to=2u
+meas tran vvar2_final avg v(vvar2) from=1.8u to=2u
 meas tran idd_final avg i(VDD) from=1.8u to=2u
 let err = abs(ivco/ivco_final - 1)
 let late = time gt 50n
 let bad = (err gt 0.01) * late
 let bias_settle_ns = (vecmax(time*bad) - 50n)*1e9
+let vvar_err = abs(v(vvar0)/vvar0_final - 1) + abs(v(vvar1)/vvar1_final - 1) + abs(v(vvar2)/vvar2_final - 1)
+let vvar_bad = (vvar_err gt 0.01) * late
+let vvar_settle_ns = (vecmax(time*vvar_bad) - 50n)*1e9
 meas tran vdd_final avg v(vdd) from=1.8u to=2u
 let bias_power_mw = -idd_final*vdd_final*1e3
 meas tran vmid_sink avg v(vmid) from=2.5u to=2.6u
@@ -55,6 +63,20 @@ print vmid_sink_shift_mv
 print vmid_source_shift_mv
 print vvar0_final
 print vvar1_final
-wrdata bias_wave.txt ivco v(vmid)
+print vvar2_final
+print vvar_settle_ns
+wrdata bias_wave.txt ivco v(vmid) v(vvar0) v(vvar1) v(vvar2)
+* supply ripple into the group biases, settled bias point with en held high
+alter VDD dc = $&vdd_final
+op
+ac dec 20 10 100meg
+let low0 = vdb(vvar0)[0] - 3
+let low1 = vdb(vvar1)[0] - 3
+let low2 = vdb(vvar2)[0] - 3
+meas ac vvar0_corner_hz when vdb(vvar0)=$&low0 fall=1
+meas ac vvar1_corner_hz when vdb(vvar1)=$&low1 fall=1
+meas ac vvar2_corner_hz when vdb(vvar2)=$&low2 fall=1
+meas ac vvar0_ripple_1m_db find vdb(vvar0) at=1meg
+meas ac vvar2_ripple_1m_db find vdb(vvar2) at=1meg
 .endc
 .end

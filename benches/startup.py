@@ -39,10 +39,12 @@ def main():
     folder = Path(args.run) / "startup" / args.corner / label
     started = time.time()
 
+    # One folder a run, because each run rewrites its folder's .spiceinit as ngspice starts.
     try:
         with ThreadPoolExecutor(max_workers=oscillator.jobs()) as pool:
             gains = list(pool.map(
-                lambda case: oscillator.loop_gain(args.corner, *case, folder / "gain", temp),
+                lambda case: oscillator.loop_gain(args.corner, *case,
+                                                  folder / "gain" / f"b{case[0]}_{case[1]:g}", temp),
                 CASES))
         worst_case, worst = min(zip(CASES, gains), key=lambda pair: pair[1]["gain"])
         band, vtune = worst_case

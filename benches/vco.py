@@ -1,18 +1,52 @@
 #!/usr/bin/env python3
-"""Oscillator bench: band coverage, overlap, tuning gain, swing and device voltage at one corner."""
+"""Oscillator bench: band coverage, overlap, band steps, tuning gain, swing and device voltage at one corner."""
 import argparse
 import os
+import re
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from apafrac import measure, oscillator, spice  # noqa: E402
 
-COARSE = [oscillator.VTUNE_LOW, oscillator.VTUNE_MID, oscillator.VTUNE_HIGH]
-FINE = [round(0.25 + 0.05 * k, 3) for k in range(15)]
+LOW, MID, HIGH = oscillator.VTUNE_LOW, oscillator.VTUNE_MID, oscillator.VTUNE_HIGH
+# Every band starts settled at mid-window, so the band steps are read without a vtune history.
+# The fine staircase holds its first point for two steps, because the jump from mid-window
+# takes longer to settle than a 50 mV step.
+COARSE = [MID, LOW, HIGH]
+FINE = [MID, LOW] + [round(0.25 + 0.05 * k, 3) for k in range(15)]
+LEAD = 2  # points before the fine staircase
 FINE_BANDS = (0, oscillator.MID_BAND, oscillator.BANDS - 1)
+PUSH = 0.03  # supply offset either side for the pushing runs, V
+TUNE_OUTSIDE = 1.4e-12  # the bench's C3 on the vtune pin
+
+
+def pushed(header_text, offset):
+    vdd = oscillator.supply(header_text)
+    return re.sub(r"(\bvdd\s*=\s*\{?\s*)[0-9.eE+-]+", lambda m: f"{m.group(1)}{vdd + offset:.6g}",
+                  header_text, count=1)
+
+
+def pushing(corner, folder):
+    """Mid-band frequency at mid-window with every supply moved, MHz per V."""
+    header_text = spice.header(corner)
+    netlist_text = spice.netlist(oscillator.BLOCKS)
+
+    def one(offset):
+        name = "push_hi" if offset > 0 else "push_lo"
+        text, saved, windows = oscillator.deck(pushed(header_text, offset), netlist_text,
+                                               oscillator.MID_BAND, [MID], None, name)
+        spice.run(text, Path(folder) / name, name)
+        found = oscillator.analyse(Path(folder) / name / f"{name}.txt", saved, windows, [MID],
+                                   oscillator.probes(netlist_text))
+        return found["frequencies"][0]
+
+    with ThreadPoolExecutor(max_workers=oscillator.jobs()) as pool:
+        high, low = pool.map(one, (PUSH, -PUSH))
+    return (high - low) / (2 * PUSH) / 1e6
 
 
 def main():
@@ -29,48 +63,68 @@ def main():
     cases = [(band, FINE if band in FINE_BANDS else COARSE) for band in range(oscillator.BANDS)]
     try:
         results = oscillator.sweep(args.corner, cases, folder)
-        curves = {}
+        push = pushing(args.corner, folder / "push")
+        curves, mids, windows = {}, [], {}
         for result in results:
-            by_vtune = dict(zip(result["vtunes"], result["frequencies"]))
-            curves[result["band"]] = [by_vtune[v] for v in COARSE]
-        mid = next(r for r in results if r["band"] == oscillator.MID_BAND)
+            by_vtune = dict(zip(result["vtunes"][1:], result["frequencies"][1:]))
+            curves[result["band"]] = [result["frequencies"][0] if v == MID else by_vtune[v]
+                                      for v in (LOW, MID, HIGH)]
+            mids.append(result["frequencies"][0])
+            if result["band"] in FINE_BANDS:
+                windows[result["band"]] = (result["vtunes"][LEAD:], result["frequencies"][LEAD:])
+        mid_vtunes, mid_frequencies = windows[oscillator.MID_BAND]
         edges = {b: oscillator.band_edges(c) for b, c in curves.items()}
+        local = {b: oscillator.window_slopes(*w) for b, w in windows.items()}
+        spread = [oscillator.flatness(*w) for w in windows.values()]
+        steps = oscillator.band_steps(mids) / 1e6
+        least = min(float(s.min()) for s in local.values())
+        mid_result = next(r for r in results if r["band"] == oscillator.MID_BAND)
+        pin = oscillator.pin_capacitance(mid_result["vtunes"][LEAD:],
+                                         mid_result["tune_charges"][LEAD:], TUNE_OUTSIDE)
+        pin = pin[[v <= HIGH + 1e-9 for v in mid_result["vtunes"][LEAD + 1:]]]
         figures = {
             "f_low_ghz": curves[oscillator.BANDS - 1][0] / 1e9,
             "f_high_ghz": curves[0][-1] / 1e9,
             "overlap_pct": oscillator.overlap_pct(curves),
             "max_device_v": max(r["device_v"] for r in results),
             "max_device_steady_v": max(r["device_v_steady"] for r in results),
+            "varactor_gate_bulk_v": max(r["gate_bulk_v"] for r in results),
             "swing_v": sum(sum(r["swings"]) for r in results) / sum(len(r["swings"]) for r in results),
             "swing_min_v": min(min(r["swings"]) for r in results),
             "swing_max_v": max(max(r["swings"]) for r in results),
-            "kvco_mhz_v": oscillator.average_gain(mid["vtunes"], mid["frequencies"]),
+            "kvco_mhz_v": oscillator.average_gain(mid_vtunes, mid_frequencies),
+            "kvco_mid_mhz_v": oscillator.average_gain(mid_vtunes, mid_frequencies,
+                                                      MID - 0.05, MID + 0.05),
+            "kvco_local_min_mhz_v": least,
+            "kvco_local_max_mhz_v": max(float(s.max()) for s in local.values()),
+            "kvco_flat_low_pct": min(low for low, _ in spread),
+            "kvco_flat_high_pct": max(high for _, high in spread),
             "band_min_span_mhz": min(high - low for low, high in edges.values()) / 1e6,
+            "band_step_max_mhz": float(steps.max()),
+            "band_step_min_mhz": float(steps.min()),
+            "reach_margin_pct": oscillator.reach_margin(least, float(steps.max()) * 1e6),
+            "vtune_pin_min_pf": float(pin.min()) * 1e12,
+            "vtune_pin_max_pf": float(pin.max()) * 1e12,
+            "supply_pushing_mhz_v": push,
+            "core_power_mw": mid_result["supply_current"] * mid_result["vdd"] * 1e3,
+            "bias_power_mw": mid_result["bias_current"] * mid_result["vdd"] * 1e3,
+            "divider_power_mw": mid_result["divider_current"] * mid_result["vdd"] * 1e3,
         }
-        local = [oscillator.slopes(r["vtunes"], r["frequencies"]) for r in results
-                 if r["band"] in FINE_BANDS]
-        figures["kvco_local_min_mhz_v"] = min(float(s.min()) for s in local)
-        figures["kvco_local_max_mhz_v"] = max(float(s.max()) for s in local)
-        spread = [oscillator.flatness(r["vtunes"], r["frequencies"]) for r in results
-                  if r["band"] in FINE_BANDS]
-        figures["kvco_flat_low_pct"] = min(low for low, _ in spread)
-        figures["kvco_flat_high_pct"] = max(high for _, high in spread)
-        figures["core_power_mw"] = mid["supply_current"] * mid["vdd"] * 1e3
-        figures["bias_power_mw"] = mid["bias_current"] * mid["vdd"] * 1e3
-        figures["divider_power_mw"] = mid["divider_current"] * mid["vdd"] * 1e3
     except (spice.SimError, measure.MeasureError, oscillator.OscillatorError) as error:
         print(f"vco bench failed: {error}", file=sys.stderr)
         return 1
 
     worst = max(results, key=lambda r: r["device_v"])
-    print(f"# worst device {worst['device']} in band {worst['band']}, start-up included")
+    print(f"# lock window {LOW} to {HIGH} V, vtune preset {MID} V")
+    print("# max_device_v counts gate-source, gate-drain and drain-source of every thin-oxide "
+          "device in tank and amplifier, start-up included; varactor_gate_bulk_v is for information")
+    print(f"# worst device {worst['device']} in band {worst['band']}")
+    for band, values in local.items():
+        print(f"# band {band:2d} local Kvco MHz/V: " + " ".join(f"{k:.0f}" for k in values))
+    print("# band steps MHz at mid-window: " + " ".join(f"{s:.1f}" for s in steps))
     for result in results:
-        if result["band"] in FINE_BANDS:
-            local = oscillator.slopes(result["vtunes"], result["frequencies"])
-            print(f"# band {result['band']:2d} local Kvco MHz/V: " + " ".join(f"{k:.0f}" for k in local))
-    for result in results:
-        text = " ".join(f"{f / 1e9:.4f}" for f in result["frequencies"])
-        print(f"# band {result['band']:2d} GHz at vtune {result['vtunes'][0]}..{result['vtunes'][-1]}: {text}")
+        text = " ".join(f"{v}:{f / 1e9:.4f}" for v, f in zip(result["vtunes"], result["frequencies"]))
+        print(f"# band {result['band']:2d} vtune:GHz {text}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print(f"run_time_s = {time.time() - started:.1f}")

@@ -1,4 +1,4 @@
-oscillator at band 8 and vtune 0.6 V from a 20 mV differential start
+oscillator at band 8 and vtune 0.5 V from a 20 mV differential start
 * SUPPLIES, ENABLE AND BAND 8
 VDD vdd 0 {vdd}
 VDDB vddb 0 {vdd}
@@ -12,7 +12,7 @@ Vband3 bandset3 0 {vdd}
 Rband3 bandset3 band3 1k
 
 * TUNING INPUT, C3 ON THE PIN
-Vtune tuneset 0 0.6
+Vtune tuneset 0 0.5
 Rtune tuneset vtune 200
 Ctune vtune vss 1.4p
 

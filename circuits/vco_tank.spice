@@ -9,49 +9,57 @@ XM3 tail itail vss vss sg13_lv_nmos w=160u l=0.13u ng=32 as=31.9p ad=30.4p ps=18
 XM4 itail itail vss vss sg13_lv_nmos w=5u l=0.13u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; mirror input, about 240 uA at full tail
 
 * VARACTOR GROUPS
-XCV0p outp gate0p cap_cmim w=11.7u l=11.7u ; twice the varactor's largest C, so the gate swings about 0.3 V and stays under 1.32 V
-XRV0p gate0p vvar0 vss rppd w=0.5u l=7.8u ; 4 kohm, gate bias settles in 1.5 ns
-XMV0p vtune gate0p vtune vss sg13_lv_nmos w=25u l=0.25u ng=25 rfmode=1 as=4.9p ad=4.9p ps=35.8u pd=35.8u ; low group, holds Kvco from vtune 0.25 to 0.5 V
-XCV0n outn gate0n cap_cmim w=11.7u l=11.7u ; twice the varactor's largest C, so the gate swings about 0.3 V and stays under 1.32 V
-XRV0n gate0n vvar0 vss rppd w=0.5u l=7.8u ; 4 kohm, gate bias settles in 1.5 ns
-XMV0n vtune gate0n vtune vss sg13_lv_nmos w=25u l=0.25u ng=25 rfmode=1 as=4.9p ad=4.9p ps=35.8u pd=35.8u ; low group, holds Kvco from vtune 0.25 to 0.5 V
-XCV1p outp gate1p cap_cmim w=9u l=9u ; twice the varactor's largest C, so the gate swings about 0.3 V and stays under 1.32 V
-XRV1p gate1p vvar1 vss rppd w=0.5u l=19.5u ; 10 kohm, gate bias settles in 1.5 ns
-XMV1p vtune gate1p vtune vss sg13_lv_nmos w=14u l=0.25u ng=14 rfmode=1 as=2.96p ad=2.66p ps=21.92u pd=19.32u ; fills the dip between the low and top groups
-XCV1n outn gate1n cap_cmim w=9u l=9u ; twice the varactor's largest C, so the gate swings about 0.3 V and stays under 1.32 V
-XRV1n gate1n vvar1 vss rppd w=0.5u l=19.5u ; 10 kohm, gate bias settles in 1.5 ns
-XMV1n vtune gate1n vtune vss sg13_lv_nmos w=14u l=0.25u ng=14 rfmode=1 as=2.96p ad=2.66p ps=21.92u pd=19.32u ; fills the dip between the low and top groups
-XCV2p outp gate2p cap_cmim w=13.2u l=13.2u ; twice the varactor's largest C, so the gate swings about 0.3 V and stays under 1.32 V
-XRV2p gate2p vvar2 vss rppd w=0.5u l=5.6u ; 3 kohm, gate bias settles in 1.5 ns
-XMV2p vtune gate2p vtune vss sg13_lv_nmos w=30u l=0.25u ng=30 rfmode=1 as=6p ad=5.7p ps=44u pd=41.4u ; top group, covers vtune 0.5 to 0.95 V
-XCV2n outn gate2n cap_cmim w=13.2u l=13.2u ; twice the varactor's largest C, so the gate swings about 0.3 V and stays under 1.32 V
-XRV2n gate2n vvar2 vss rppd w=0.5u l=5.6u ; 3 kohm, gate bias settles in 1.5 ns
-XMV2n vtune gate2n vtune vss sg13_lv_nmos w=30u l=0.25u ng=30 rfmode=1 as=6p ad=5.7p ps=44u pd=41.4u ; top group, covers vtune 0.5 to 0.95 V
+* The gate resistors keep every gate node near 1 ns, so a vtune step settles within a few ns.
+XCV0p outp gate0p cap_cmim w=13.3u l=13.3u ; twice the varactor's largest C, so the gate swings about 0.3 V and stays under 1.32 V
+XRV0p gate0p vvar0 vss rppd w=0.5u l=4.6u ; 2.5 kohm
+XMV0p vtune gate0p vtune vss sg13_lv_nmos w=32u l=0.25u ng=32 rfmode=1 as=6.4p ad=6.1p ps=46.9u pd=44.2u ; low group, holds Kvco from vtune 0.25 to 0.5 V
+XCV0n outn gate0n cap_cmim w=13.3u l=13.3u ; twice the varactor's largest C, so the gate swings about 0.3 V and stays under 1.32 V
+XRV0n gate0n vvar0 vss rppd w=0.5u l=4.6u ; 2.5 kohm
+XMV0n vtune gate0n vtune vss sg13_lv_nmos w=32u l=0.25u ng=32 rfmode=1 as=6.4p ad=6.1p ps=46.9u pd=44.2u ; low group, holds Kvco from vtune 0.25 to 0.5 V
+XCV1p outp gate1p cap_cmim w=4.8u l=4.8u ; twice the varactor's largest C
+XRV1p gate1p vvar1 vss rppd w=0.5u l=19.5u ; 10 kohm
+XMV1p vtune gate1p vtune vss sg13_lv_nmos w=4u l=0.25u ng=4 rfmode=1 as=1.06p ad=0.76p ps=7.06u pd=4.76u ; small middle group, fills the step between the others
+XCV1n outn gate1n cap_cmim w=4.8u l=4.8u ; twice the varactor's largest C
+XRV1n gate1n vvar1 vss rppd w=0.5u l=19.5u ; 10 kohm
+XMV1n vtune gate1n vtune vss sg13_lv_nmos w=4u l=0.25u ng=4 rfmode=1 as=1.06p ad=0.76p ps=7.06u pd=4.76u ; small middle group, fills the step between the others
+XCV2p outp gate2p cap_cmim w=13.7u l=13.7u ; twice the varactor's largest C, so the gate swings about 0.3 V and stays under 1.32 V
+XRV2p gate2p vvar2 vss rppd w=0.5u l=4.6u ; 2.5 kohm
+XMV2p vtune gate2p vtune vss sg13_lv_nmos w=32u l=0.25u ng=32 rfmode=1 as=6.4p ad=6.1p ps=46.9u pd=44.2u ; top group, covers vtune 0.5 to 0.75 V
+XCV2n outn gate2n cap_cmim w=13.7u l=13.7u ; twice the varactor's largest C, so the gate swings about 0.3 V and stays under 1.32 V
+XRV2n gate2n vvar2 vss rppd w=0.5u l=4.6u ; 2.5 kohm
+XMV2n vtune gate2n vtune vss sg13_lv_nmos w=32u l=0.25u ng=32 rfmode=1 as=6.4p ad=6.1p ps=46.9u pd=44.2u ; top group, covers vtune 0.5 to 0.75 V
+
+* GROUP BIAS DECOUPLING
+XCD0 vvar0 vss cap_cmim w=73u l=73u ; 8 pF, corner 0.7 to 2.7 kHz with the bias output's megohms
+XCD1 vvar1 vss cap_cmim w=73u l=73u ; 8 pF, as XCD0
+XCD2 vvar2 vss cap_cmim w=73u l=73u ; 8 pF, as XCD0
 
 * SWITCHED BANK
-XCB0p outp bank0p cap_cmim w=4.17u l=4.17u ; LSB, 47 MHz a step
+* The upper bits are smaller than the area ratio gives. They are sized from the measured steps,
+* because with their switches they changed the frequency 9 to 23 % more than binary.
+XCB0p outp bank0p cap_cmim w=3.85u l=3.85u ; LSB, 40 MHz a step at mid band
 XRB0p bank0p vss vss rppd w=0.5u l=77u ; 40 kohm, holds the open bank at ground
-XCB0n outn bank0n cap_cmim w=4.17u l=4.17u ; LSB, 47 MHz a step
+XCB0n outn bank0n cap_cmim w=3.85u l=3.85u ; LSB, 40 MHz a step at mid band
 XRB0n bank0n vss vss rppd w=0.5u l=77u ; 40 kohm, holds the open bank at ground
 XMB0 bank0p band0 bank0n vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u ; on-state Q near 25
-XCB1p outp bank1p cap_cmim w=5.9u l=5.9u ; 2 x LSB
+XCB1p outp bank1p cap_cmim w=5.32u l=5.32u ; 2 x LSB in step
 XRB1p bank1p vss vss rppd w=0.5u l=77u ; 40 kohm, holds the open bank at ground
-XCB1n outn bank1n cap_cmim w=5.9u l=5.9u ; 2 x LSB
+XCB1n outn bank1n cap_cmim w=5.32u l=5.32u ; 2 x LSB in step
 XRB1n bank1n vss vss rppd w=0.5u l=77u ; 40 kohm, holds the open bank at ground
 XMB1 bank1p band1 bank1n vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u ; scaled with its capacitor
-XCB2p outp bank2p cap_cmim w=8.35u l=8.35u ; 4 x LSB
+XCB2p outp bank2p cap_cmim w=7.41u l=7.41u ; 4 x LSB in step
 XRB2p bank2p vss vss rppd w=0.5u l=77u ; 40 kohm, holds the open bank at ground
-XCB2n outn bank2n cap_cmim w=8.35u l=8.35u ; 4 x LSB
+XCB2n outn bank2n cap_cmim w=7.41u l=7.41u ; 4 x LSB in step
 XRB2n bank2n vss vss rppd w=0.5u l=77u ; 40 kohm, holds the open bank at ground
 XMB2 bank2p band2 bank2n vss sg13_lv_nmos w=32u l=0.13u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u ; scaled with its capacitor
-XCB3p outp bank3p cap_cmim w=11.71u l=11.71u ; 8 x LSB
+XCB3p outp bank3p cap_cmim w=10.43u l=10.43u ; 8 x LSB in step
 XRB3p bank3p vss vss rppd w=0.5u l=77u ; 40 kohm, holds the open bank at ground
-XCB3n outn bank3n cap_cmim w=11.71u l=11.71u ; 8 x LSB
+XCB3n outn bank3n cap_cmim w=10.43u l=10.43u ; 8 x LSB in step
 XRB3n bank3n vss vss rppd w=0.5u l=77u ; 40 kohm, holds the open bank at ground
 XMB3 bank3p band3 bank3n vss sg13_lv_nmos w=64u l=0.13u ng=32 as=12.76p ad=12.16p ps=80.76u pd=76.16u ; scaled with its capacitor
 
 * FIXED CAPACITANCE
-XCF outp outn cap_cmim w=13.14u l=13.14u ; centres the bands on 6.17 GHz with the divider's input on the tank
+XCF outp outn cap_cmim w=13.7u l=13.7u ; centres the bands on 6.15 GHz with the divider's input on the tank
 
 * WIRE LOADS
 Cw_outp outp vss 10f

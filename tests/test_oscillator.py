@@ -12,6 +12,8 @@ XCR outp rect cap_cmim w=6u l=6u
 .subckt vco_tank outp outn vtune band0 band1 band2 band3 itail vvar0 vvar1 vvar2 vdd vss
 XM1 outp outn tail vss sg13_lv_nmos w=1u l=0.13u
 XM2 outn outp tail vss sg13_lv_nmos w=1u l=0.13u
+XMV0p vtune gate0p vtune vss sg13_lv_nmos w=2u l=0.25u rfmode=1
+XMV2n vtune vvar2 vtune vss sg13_lv_nmos w=2u l=0.25u rfmode=1
 * XM9 outp outn tail vss sg13_lv_nmos
 .ends
 """
@@ -60,8 +62,8 @@ def test_slopes_and_average_gain():
     volts = [0.25, 0.6, 0.95]
     freqs = [6.0e9, 6.07e9, 6.14e9]
     assert osc.slopes(volts, freqs) == pytest.approx([200.0, 200.0])
-    assert osc.average_gain(volts, freqs) == pytest.approx(200.0)
-    assert osc.average_gain(volts, freqs[::-1]) == pytest.approx(-200.0)
+    assert osc.average_gain(volts, freqs, 0.25, 0.95) == pytest.approx(200.0)
+    assert osc.average_gain(volts, freqs[::-1], 0.25, 0.95) == pytest.approx(-200.0)
 
 
 def test_slopes_reject_bad_points():
@@ -70,7 +72,7 @@ def test_slopes_reject_bad_points():
     with pytest.raises(OscillatorError):
         osc.slopes([0.25], [6.0e9])
     with pytest.raises(OscillatorError):
-        osc.average_gain([0.25, 0.6], [6.0e9, 6.1e9])
+        osc.average_gain([0.25, 0.6], [6.0e9, 6.1e9], 0.25, 0.95)
 
 
 def test_device_voltage_finds_worst_pair_either_way():
@@ -94,7 +96,7 @@ def test_device_voltage_missing_node_fails():
 def test_netlist_parsing():
     found = osc.devices(NETLIST, "vco_amp")
     assert found == [("xmn0", "iref", "iref", "vss")]
-    assert [d[0] for d in osc.devices(NETLIST, "vco_tank")] == ["xm1", "xm2"]
+    assert [d[0] for d in osc.devices(NETLIST, "vco_tank")] == ["xm1", "xm2", "xmv0p", "xmv2n"]
     probes = dict((p[0], p[1:]) for p in osc.probes(NETLIST))
     assert probes["xtank.xm1"] == ("outp", "outn", "xtank.tail")
     assert probes["xamp.xmn0"] == ("ibg_vco", "ibg_vco", "vss")
@@ -145,22 +147,22 @@ def test_flatness_known_curve():
     # 200 MHz/V from 0.25 to 0.6 V, then 100 MHz/V: average 150, local -33 % and +33 %
     volts = [0.25, 0.6, 0.95]
     freqs = [6.0e9, 6.07e9, 6.105e9]
-    low, high = osc.flatness(volts, freqs)
+    low, high = osc.flatness(volts, freqs, 0.25, 0.95)
     assert low == pytest.approx(100 * (100 / 150 - 1))
     assert high == pytest.approx(100 * (200 / 150 - 1))
     steep_last = [6.0e9, 6.035e9, 6.105e9]
-    assert osc.flatness(volts, steep_last) == pytest.approx((low, high))
+    assert osc.flatness(volts, steep_last, 0.25, 0.95) == pytest.approx((low, high))
 
 
 def test_flatness_ignores_points_outside_range():
     volts = [0.1, 0.25, 0.6, 0.95, 1.1]
     freqs = [5.0e9, 6.0e9, 6.07e9, 6.14e9, 7.0e9]
-    assert osc.flatness(volts, freqs) == pytest.approx((0.0, 0.0))
+    assert osc.flatness(volts, freqs, 0.25, 0.95) == pytest.approx((0.0, 0.0))
 
 
 def test_flatness_rejects_falling_curve():
     with pytest.raises(OscillatorError):
-        osc.flatness([0.25, 0.6, 0.95], [6.14e9, 6.07e9, 6.0e9])
+        osc.flatness([0.25, 0.6, 0.95], [6.14e9, 6.07e9, 6.0e9], 0.25, 0.95)
 
 
 def growing(t, final=0.8, start=0.02, rate=5e9, f=6e9):
@@ -203,3 +205,73 @@ def test_oscillator_loads_the_real_divider():
                 "Ccvt_ip", "Ccvt_in", "Ccvt_qp", "Ccvt_qn"):
         assert cap + " " in text
     assert "Rload_cml" not in text
+
+
+def test_varactor_gates_map_to_top_level():
+    assert osc.varactor_gates(NETLIST) == [("xtank.xmv0p", "xtank.gate0p", "vss"),
+                                           ("xtank.xmv2n", "vvar2", "vss")]
+
+
+def test_gate_bulk_voltage_takes_largest_either_sign():
+    wave = {"g1": np.array([0.2, 1.4, 0.9]), "g2": np.array([-1.5, 0.1, 0.0]),
+            "vss": np.zeros(3)}
+    assert osc.gate_bulk_voltage(wave, [("a", "g1", "vss"), ("b", "g2", "vss")]) == pytest.approx(1.5)
+    assert osc.gate_bulk_voltage(wave, [("b", "g2", "vss"), ("a", "g1", "vss")]) == pytest.approx(1.5)
+    with pytest.raises(OscillatorError):
+        osc.gate_bulk_voltage(wave, [("c", "g3", "vss")])
+    with pytest.raises(OscillatorError):
+        osc.gate_bulk_voltage(wave, [])
+    with pytest.raises(OscillatorError):
+        osc.varactor_gates(NETLIST.replace("rfmode=1", ""))
+
+
+def test_window_slopes_keep_inside_points():
+    volts = [0.2, 0.25, 0.5, 0.75, 0.9]
+    freqs = [5.9e9, 6.0e9, 6.05e9, 6.06e9, 6.2e9]
+    assert osc.window_slopes(volts, freqs, 0.25, 0.75) == pytest.approx([200.0, 40.0])
+    with pytest.raises(OscillatorError):
+        osc.window_slopes(volts, freqs, 0.3, 0.45)
+
+
+def test_band_steps_known_and_falling():
+    freqs = [6.5e9 - 40e6 * k - (5e6 if k > 7 else 0) for k in range(16)]
+    steps = osc.band_steps(freqs)
+    assert steps[0] == pytest.approx(40e6)
+    assert steps[7] == pytest.approx(45e6)
+    assert steps.max() == pytest.approx(45e6)
+    with pytest.raises(OscillatorError):
+        osc.band_steps(freqs[::-1])
+    with pytest.raises(OscillatorError):
+        osc.band_steps(freqs[:15])
+    with pytest.raises(OscillatorError):
+        osc.band_steps(freqs[:15] + [float("nan")])
+
+
+def test_reach_margin_known_answer():
+    # half window 0.25 V at 200 MHz/V reaches 50 MHz; 48 MHz step gives 24 + 15.625 MHz
+    assert osc.reach_margin(200.0, 48e6, 0.25, 0.75) == pytest.approx(100 * (50 / 39.625 - 1))
+    assert osc.reach_margin(100.0, 48e6, 0.25, 0.75) < 0
+    with pytest.raises(OscillatorError):
+        osc.reach_margin(-200.0, 48e6)
+    with pytest.raises(OscillatorError):
+        osc.reach_margin(200.0, 0.0)
+
+
+def test_step_charges_and_pin_capacitance():
+    # 1 pF charged by 50 mV steps through 200 ohm, sampled finely
+    windows = [(1e-9, 2e-9), (3e-9, 4e-9), (5e-9, 6e-9)]
+    levels = [0.25, 0.30, 0.40]
+    t = np.linspace(0, 6e-9, 60001)
+    current = np.zeros_like(t)
+    for (_, stop), (_, _), step in zip(windows[:-1], windows[1:], np.diff(levels)):
+        on = t > stop
+        current[on] += step / 200 * np.exp(-(t[on] - stop) / 0.2e-9)
+    charges = osc.step_charges(t, current, windows)
+    assert charges[1] == pytest.approx(0.05e-12, rel=1e-2)
+    assert charges[2] == pytest.approx(0.10e-12, rel=1e-2)
+    pin = osc.pin_capacitance(levels, charges, outside=0.4e-12)
+    assert pin == pytest.approx([0.6e-12, 0.6e-12], rel=2e-2)
+    with pytest.raises(OscillatorError):
+        osc.pin_capacitance(levels[:2], charges)
+    with pytest.raises(OscillatorError):
+        osc.pin_capacitance([0.25, 0.25, 0.3], charges)
