@@ -99,7 +99,14 @@ def spiceinit(folder):
     lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue"]
     for name in ("psp103", "psp103_nqs", "r3_cmc", "mosvar"):
         lines.append(f"osdi {OSDI / (name + '.osdi')}")
-    Path(folder, ".spiceinit").write_text("\n".join(lines) + "\n")
+    text = "\n".join(lines) + "\n"
+    path = Path(folder, ".spiceinit")
+    if path.is_file() and path.read_text() == text:
+        return
+    # written whole by rename, so an ngspice starting in the same folder never reads half a file
+    partial = path.with_name(f".spiceinit.{os.getpid()}")
+    partial.write_text(text)
+    os.replace(partial, path)
 
 
 def run(deck, folder, name="deck", timeout=None, reversal_limit=None):

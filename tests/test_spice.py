@@ -61,3 +61,13 @@ def test_crossing_corners_have_their_own_headers(monkeypatch):
     assert "mos_ff" in text and ".temp 125" in text and "vdd=1.14" in text and "cap_bcs" in text
     assert "res_bcs" in spice.header("ss_passive_bcs") and "mos_ss" in spice.header("ss_passive_bcs")
     assert "res_wcs" in spice.header("ff_passive_wcs") and "mos_ff" in spice.header("ff_passive_wcs")
+
+
+def test_spiceinit_loads_the_models_on_one_thread(tmp_path):
+    spice.spiceinit(tmp_path)
+    text = (tmp_path / ".spiceinit").read_text()
+    assert "set num_threads=1" in text and "psp103.osdi" in text
+    stamp = (tmp_path / ".spiceinit").stat().st_mtime_ns
+    spice.spiceinit(tmp_path)
+    assert (tmp_path / ".spiceinit").stat().st_mtime_ns == stamp
+    assert sorted(p.name for p in tmp_path.iterdir()) == [".spiceinit"]
