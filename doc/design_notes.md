@@ -29,6 +29,32 @@ Each entry is a failure met while building the design, with its cause and the fi
   coil carries about 6 mA through its series resistance at t = 0. The start-up time is therefore
   optimistic; the peak device voltage was the same with a 2 mV kick.
 
+- **The bench read gate-bias settling as Kvco.** The varactor gate nodes settled in 1.2 to 2 ns,
+  and 2 ns vtune steps counted that settling as tuning gain. Most of the 28 to 66 MHz spread of
+  bank steps came from it; settled, the old bank stepped 38 to 59 MHz at tt. The gate nodes now
+  settle in about 1 ns, each vtune point dwells 3 ns, every band starts settled at mid-window,
+  and the first fine point is held for two steps.
+- **The top group cannot hold Kvco above about 0.8 V at ss.** Its bias is at most 0.96·vdd
+  (1.09 V at ss), and its Kvco falls to 73 % of peak by 0.8 to 0.85 V. The lock window is now
+  0.25 to 0.75 V with vmid at 0.5 V, and local Kvco stays within −11 to +7 % of the window mean
+  at every corner.
+- **A first window of 0.25 to 0.8 V missed at ss** (flatness −16 %, reach margin 9 %). The
+  narrower window needed smaller bank steps (LSB 15 % smaller) and 7 % more varactor.
+- **Fixed lower biases against a vdd-tracking top group** gave a −18 % dip at ff and a bump at
+  ss. Every group bias is now a share of vdd from one string, so the groups move together.
+- **Decoupling the group biases needs megohms**, which rppd would make millimetres long. Long
+  PMOS in triode give them, with 8 pF at each tank pin (corners 0.7 to 2.7 kHz). A pulse of
+  about 0.5 µs after enable shorts the biases to the string, so they settle to 1 % within the
+  bias wait instead of 0.3 ms.
+- **Two runs sharing a folder failed with "Unknown model type".** The deck runner rewrote
+  `.spiceinit` while another ngspice was starting there. It now writes the file whole by rename
+  and only when it changes, and every bench run has its own folder.
+- **Gate-to-bulk overstates a depleted varactor's oxide stress.** In depletion the gate-to-bulk
+  voltage divides between the oxide and the depletion layer, so the oxide sees that voltage less
+  the surface potential. In inversion the surface is tied to the channel at vtune, so gate to
+  source is what the oxide sees, and that is what `max_device_v` counts. The bench prints
+  `varactor_gate_bulk_v` beside it for information.
+
 ## Phase detector, pump and filter
 
 - **Icp 15 % high.** The NMOS DAC units sat at 0.65 V drain against a 0.31 V reference diode.
