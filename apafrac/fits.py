@@ -1,0 +1,301 @@
+from pathlib import Path
+
+import numpy as np
+
+from apafrac import measure, model, oscillator, spice
+
+F_REF = 125e6
+VTUNES = [round(0.2 + 0.05 * k, 3) for k in range(17)]
+PUMP_STEPS = 24  # vctrl points from 0 to vdd
+PIN_VTUNES = [round(0.2 + 0.1 * k, 3) for k in range(9)]
+PIN_FREQUENCY = 10e6  # near the R3-C3 pole, where C3 sets the phase margin
+PIN_BAND = 8
+WINDOW_STEP = 2e-3
+FILTER_POINTS = (1e3, 1e9, 20)  # .ac start, stop and points a decade
+PUMP_BLOCKS = ["bias", "pump"]
+FILTER_BLOCKS = ["loop_filter"]
+
+
+class FitError(RuntimeError):
+    pass
+
+
+# TUNING CURVES
+
+def tuning_curves(corner, folder, bands=range(model.BANDS)):
+    """Frequency (Hz) of every band over VTUNES, one oscillator run at a time."""
+    curves = []
+    _, _, stop = oscillator.schedule(VTUNES)
+    for band in bands:
+        run = Path(folder) / f"band{band:02d}"
+        curves.append(oscillator.tune_curve(corner, band, VTUNES, run))
+        measure.read_table(run / f"osc_b{band}.txt", stop=stop)
+    curves = np.asarray(curves, dtype=float)
+    if np.any(np.diff(curves, axis=1) <= 0):
+        worst = int(np.argmin(np.diff(curves, axis=1).min(axis=1)))
+        raise FitError(f"tuning curve of band {worst} does not rise with vtune")
+    return curves
+
+
+# PUMP
+
+def pump_grid(vdd):
+    return np.linspace(0.0, vdd, PUMP_STEPS + 1)
+
+
+def _bits(code, vdd):
+    return [vdd if code >> bit & 1 else 0.0 for bit in range(5)]
+
+
+def pump_deck(header_text, netlist_text, vdd):
+    """UP, DN and neither into a held vctrl at every trim code, the pump disabled, and the
+    tune window."""
+    step = vdd / PUMP_STEPS
+    states = {"none": (0, 0), "up": (1, 0), "dn": (0, 1)}
+    lines = []
+    for code in range(model.CODES):
+        for bit, level in enumerate(_bits(code, vdd)):
+            lines.append(f"alter Vt{bit} dc = {level}")
+        for state, (up, dn) in states.items():
+            lines += [f"alter Vup dc = {vdd * up}", f"alter Vupb dc = {vdd * (1 - up)}",
+                      f"alter Vdn dc = {vdd * dn}", f"alter Vdnb dc = {vdd * (1 - dn)}",
+                      f"dc Vctrl 0 {vdd:.6g} {step:.6g}",
+                      f"wrdata pump_{state}_{code:02d}.txt i(Vctrl)"]
+    trims = " ".join(f"Vt{bit} trim{bit} 0 0\n" for bit in range(5))
+    return f"""pump currents over vctrl and trim code
+{header_text}
+.include {spice.STDCELL}
+{netlist_text}
+* SUPPLIES
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+
+* BIAS BLOCK, enabled, its other outputs into diode-like loads
+Ven_bias en 0 {vdd}
+XBIAS en iref ibg_vco ibg_cml ibg_mmd vmid vvar0 vvar1 vvar2 vdd vss bias
+Rload_vco ibg_vco vss 12k
+Rload_cml ibg_cml vss 12k
+Rload_mmd ibg_mmd vss 12k
+Cload_vmid vmid vss 2p
+
+* PUMP CONTROLS through 100 ohm, as from the PFD's drivers
+Vup up_src 0 0
+Vupb upb_src 0 {vdd}
+Vdn dn_src 0 0
+Vdnb dnb_src 0 {vdd}
+Rup up_src up 100
+Rupb upb_src upb 100
+Rdn dn_src dn 100
+Rdnb dnb_src dnb 100
+{trims}Vpen pen_src 0 {vdd}
+Rpen pen_src pen 100
+Vpre preset 0 0
+
+* HELD OUTPUT
+Vctrl vctrl 0 0.6
+XP up upb dn dnb iref trim0 trim1 trim2 trim3 trim4 pen preset vmid vctrl tune_ok vdd vss pump
+
+* rshunt keeps the operating point solvable through the rppd string and a disabled mirror
+.options rshunt=1e12
+.control
+op
+print v(vmid)
+let vmid_v = v(vmid)
+print vmid_v
+{chr(10).join(lines)}
+alter Vt0 dc = 0
+alter Vt1 dc = 0
+alter Vt2 dc = 0
+alter Vt3 dc = {vdd}
+alter Vt4 dc = 0
+alter Vup dc = 0
+alter Vupb dc = {vdd}
+alter Vdn dc = 0
+alter Vdnb dc = {vdd}
+dc Vctrl 0 {vdd:.6g} {WINDOW_STEP:.6g}
+wrdata pump_window.txt v(tune_ok)
+alter Vpen dc = 0
+dc Vctrl 0 {vdd:.6g} {step:.6g}
+wrdata pump_off.txt i(Vctrl)
+.endc
+.end
+"""
+
+
+def pump_tables(corner, folder):
+    """(grid, up, dn, sink, leak, vmid, tune_low, tune_high) from one DC run at the corner."""
+    header_text = spice.header(corner)
+    vdd = oscillator.supply(header_text)
+    folder = Path(folder)
+    found, log = spice.run(pump_deck(header_text, spice.netlist(PUMP_BLOCKS), vdd), folder, "pump")
+    if "vmid_v" not in found:
+        raise FitError("pump run printed no vmid")
+    grid = pump_grid(vdd)
+    current = {}
+    for state in ("none", "up", "dn"):
+        rows = []
+        for code in range(model.CODES):
+            x, y = measure.read_table(folder / f"pump_{state}_{code:02d}.txt", columns=2, stop=vdd)
+            rows.append(_on_grid(x, y, grid, f"pump_{state}_{code:02d}"))
+        current[state] = np.array(rows)
+    x, y = measure.read_table(folder / "pump_off.txt", columns=2, stop=vdd)
+    off = _on_grid(x, y, grid, "pump_off")
+    vmid = found["vmid_v"]
+    leak = -float(np.interp(vmid, grid, off))
+    up = current["up"] - current["none"]
+    dn = current["none"] - current["dn"]
+    sink = -current["none"] - leak
+    x, flag = measure.read_table(folder / "pump_window.txt", columns=2, stop=vdd)
+    tune_low, tune_high = window(x, flag, vdd)
+    return grid, up, dn, sink, leak, vmid, tune_low, tune_high
+
+
+def _on_grid(x, y, grid, name):
+    if x.size != grid.size or np.max(np.abs(x - grid)) > 1e-6:
+        raise FitError(f"{name}: sweep points do not match the vctrl grid")
+    return y
+
+
+def window(vctrl, flag, vdd):
+    """Rising and falling thresholds of tune_ok over a vctrl sweep."""
+    rises = measure.crossings(vctrl, flag, vdd / 2, "rise")
+    falls = measure.crossings(vctrl, flag, vdd / 2, "fall")
+    if rises.size != 1 or falls.size != 1 or not rises[0] < falls[0]:
+        raise FitError(f"tune_ok does not make one window over vctrl (rises {rises}, falls {falls})")
+    return float(rises[0]), float(falls[0])
+
+
+# VTUNE PIN
+
+def pin_deck(header_text, netlist_text, vdd):
+    bits = "".join(f"Vband{b} band{b} 0 {vdd if (PIN_BAND >> b) & 1 else 0}\n" for b in range(4))
+    points = []
+    for k, vtune in enumerate(PIN_VTUNES):
+        points += [f"alter Vtune dc = {vtune}", "op",
+                   f"ac lin 1 {PIN_FREQUENCY:.6g} {PIN_FREQUENCY:.6g}",
+                   f"let pin{k} = -imag(i(Vtune)) / (2 * pi * {PIN_FREQUENCY:.6g})",
+                   f"print pin{k}"]
+    return f"""vtune pin capacitance of the biased tank
+{header_text}
+{netlist_text}
+VDD vdd 0 {vdd}
+VSS vss 0 0
+Ren vdd en 10k
+{bits}Vtune vtune 0 dc 0.6 ac 1
+{oscillator.oscillator()}
+.control
+{chr(10).join(points)}
+.endc
+.end
+"""
+
+
+def pin_capacitance(corner, folder):
+    header_text = spice.header(corner)
+    vdd = oscillator.supply(header_text)
+    found, _ = spice.run(pin_deck(header_text, spice.netlist(oscillator.BLOCKS), vdd), folder, "pin")
+    values = []
+    for k in range(len(PIN_VTUNES)):
+        name = f"pin{k}"
+        if name not in found:
+            raise FitError(f"pin run printed no {name}")
+        values.append(found[name])
+    values = np.array(values)
+    if np.any(values <= 0) or np.any(values > 20e-12):
+        raise FitError(f"implausible vtune pin capacitance {values}")
+    return np.array(PIN_VTUNES), values
+
+
+# LOOP FILTER
+
+def filter_deck(header_text, netlist_text, vdd, vmid=0.6):
+    start, stop, points = FILTER_POINTS
+    return f"""loop filter admittance and transfer
+{header_text}
+{netlist_text}
+VDD vdd 0 {vdd}
+VSS vss 0 0
+Vdrive vctrl 0 dc {vmid} ac 1
+XF vctrl vtune vdd vss loop_filter
+.control
+ac dec {points} {start:.6g} {stop:.6g}
+wrdata filter.txt v(vtune) v(xf.nz) i(Vdrive)
+.endc
+.end
+"""
+
+
+def filter_values(corner, folder):
+    """R1, C1, C2, R3, C3 fitted to the filter's own .ac at the corner."""
+    header_text = spice.header(corner)
+    vdd = oscillator.supply(header_text)
+    folder = Path(folder)
+    spice.run(filter_deck(header_text, spice.netlist(FILTER_BLOCKS), vdd), folder, "filter")
+    return fit_filter(*_complex_columns(folder / "filter.txt"))
+
+
+def _complex_columns(path):
+    """Frequency and the three complex vectors of an .ac wrdata file (x, re, im per vector)."""
+    columns = measure.read_table(path, columns=9, stop=FILTER_POINTS[1])
+    frequency = columns[0]
+    vtune = columns[1] + 1j * columns[2]
+    nz = columns[4] + 1j * columns[5]
+    current = columns[7] + 1j * columns[8]
+    return frequency, vtune, nz, current
+
+
+def fit_filter(frequency, vtune, nz, current):
+    """Element values from the .ac of the filter driven at vctrl by 1 V.
+
+    The two internal ratios give the time constants R1 C1 and R3 C3, and with those fixed the
+    input admittance is linear in C1, C2 and C3.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    omega = 2 * np.pi * frequency
+    admittance = -np.asarray(current)
+    tau1 = _time_constant(omega, np.asarray(nz), "R1 C1")
+    tau3 = _time_constant(omega, np.asarray(vtune), "R3 C3")
+    s = 1j * omega
+    basis = np.stack([s / (1 + s * tau1), s, s / (1 + s * tau3)], axis=1)
+    weight = 1 / np.abs(admittance)
+    matrix = np.concatenate([(basis * weight[:, None]).real, (basis * weight[:, None]).imag])
+    rhs = np.concatenate([(admittance * weight).real, (admittance * weight).imag])
+    (c1, c2, c3), *_ = np.linalg.lstsq(matrix, rhs, rcond=None)
+    if min(c1, c2, c3) <= 0:
+        raise FitError(f"filter fit gave a non-positive capacitance: {c1}, {c2}, {c3}")
+    model_y = basis @ np.array([c1, c2, c3])
+    misfit = float(np.max(np.abs(model_y / admittance - 1)))
+    if misfit > 0.05:
+        raise FitError(f"filter admittance departs from the R1-C1, C2, R3-C3 network by {misfit:.1%}")
+    return {"r1": tau1 / c1, "c1": c1, "c2": c2, "r3": tau3 / c3, "c3": c3}
+
+
+def _time_constant(omega, ratio, name):
+    """tau of a first-order low pass from the points near its pole."""
+    magnitude = np.abs(ratio)
+    inside = (magnitude > 0.2) & (magnitude < 0.95)
+    if np.count_nonzero(inside) < 3:
+        raise FitError(f"the {name} pole lies outside the .ac sweep")
+    values = np.sqrt(1 / magnitude[inside] ** 2 - 1) / omega[inside]
+    return float(np.median(values))
+
+
+# THE WHOLE FIT
+
+def block_fit(corner, folder):
+    """Every block measurement at the corner, as a model.Fit."""
+    folder = Path(folder)
+    curves = tuning_curves(corner, folder / "vco")
+    grid, up, dn, sink, leak, vmid, tune_low, tune_high = pump_tables(corner, folder / "pump")
+    pin_vtune, pin_c = pin_capacitance(corner, folder / "pin")
+    elements = filter_values(corner, folder / "filter")
+    c3 = elements["c3"] + float(np.interp(vmid, pin_vtune, pin_c))
+    icp_up = np.array([np.interp(vmid, grid, row) for row in up])
+    icp_dn = np.array([np.interp(vmid, grid, row) for row in dn])
+    icp_sink = np.array([np.interp(vmid, grid, row) for row in sink])
+    offset = float(np.median(icp_sink / (0.5 * (icp_up + icp_dn))))
+    return model.check(model.Fit(
+        vtune=np.array(VTUNES), freq=curves, icp_up=icp_up, icp_dn=icp_dn, offset=offset,
+        leak=leak, r1=elements["r1"], c1=elements["c1"], c2=elements["c2"], r3=elements["r3"],
+        c3=c3, vmid=vmid, tune_low=tune_low, tune_high=tune_high, f_ref=F_REF, vctrl=grid,
+        up=up, dn=dn, sink=sink, pin_vtune=pin_vtune, pin_c=pin_c, corner=corner))

@@ -1,0 +1,113 @@
+#!/usr/bin/env python3
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from apafrac import fits, loopfilter, mash, measure, model, oscillator, spice  # noqa: E402
+
+TRIM_TABLE = spice.ROOT / "rtl" / "trim_table.svh"
+F_LOW, F_HIGH = 6.0e9, 6.3e9  # VCO range of the targets
+# FRAC 0.37 is the bring-up case; the others reach the ends of the range and a band edge
+LOCK_TARGETS = [(24, 0.37), (24, 0.02), (24, 0.6), (25, 0.18)]
+SPUR_TARGETS = [(24, 0.37), (24, 0.6), (24, 0.02), (24, 0.503), (25, 0.005)]
+START_PHASES = [0.0, 5.0, 11.0, 16.0, 21.0, 27.0]  # VCO cycles at cold start, so the
+# first comparison after close falls UP-first and DN-first
+
+
+def cpu_time():
+    """CPU seconds of this process and of the simulator runs it has waited for."""
+    used = os.times()
+    return used.user + used.system + used.children_user + used.children_system
+
+
+def lock_time(fit, codes, edges, nint, fraction):
+    """Worst cold start over START_PHASES at one target: its time and a note."""
+    frac = mash.frac_code(fraction)
+    trim = codes[model.table_band(edges, nint, frac)]
+    worst, note = -1.0, ""
+    for phase in START_PHASES:
+        result = model.startup(fit, nint, frac, trim, initial_phase=phase)
+        done = max(result.lock, result.settled)
+        if not math.isfinite(done) or not math.isnan(result.cal_fail):
+            # no lock: the figure is the end of the run, past any limit
+            done = float(result.run.time[-1])
+        if done > worst:
+            worst = done
+            note = (f"N {nint + fraction:.3f} worst of {len(START_PHASES)} start phases at "
+                    f"{phase}: band {result.band} counts {result.counts} trim {trim} close "
+                    f"{result.close * 1e6:.2f} us lock {result.lock * 1e6:.2f} us settled "
+                    f"{result.settled * 1e6:.2f} us cal_fail {result.cal_fail * 1e6:.2f} us")
+    return worst, note
+
+
+def spur(fit, codes, edges, nint, fraction):
+    frac = mash.frac_code(fraction)
+    band, _ = model.search(fit, nint, frac)
+    trim = codes[model.table_band(edges, nint, frac)]
+    return model.fractional_spur(fit, band, trim, nint, frac)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Block fits at a corner, then the loop model.")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--run", default=os.environ.get("SIGNOFF_DIR"),
+                        help="run folder (default $SIGNOFF_DIR)")
+    args = parser.parse_args()
+    if not args.run:
+        parser.error("give --run or set SIGNOFF_DIR")
+    folder = Path(args.run) / "model" / args.corner
+    started = cpu_time()
+
+    try:
+        spice.corner(args.corner)
+        codes, edges = model.read_trim_table(TRIM_TABLE)
+        fit = fits.block_fit(args.corner, folder / "fit")
+        gains = model.band_gains(fit, codes, edges, F_LOW, F_HIGH)
+        lock = [lock_time(fit, codes, edges, *target) for target in LOCK_TARGETS]
+        spurs = [spur(fit, codes, edges, *target) for target in SPUR_TARGETS]
+    except (spice.SimError, measure.MeasureError, oscillator.OscillatorError, fits.FitError,
+            model.ModelError, loopfilter.LoopError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        return 1
+
+    print(f"* model at {args.corner}: block fits on transistors (schematic), loop from the "
+          "discrete-time model")
+    print(f"# filter R1 {fit.r1 / 1e3:.2f} k C1 {fit.c1 * 1e12:.2f} p C2 {fit.c2 * 1e12:.3f} p "
+          f"R3 {fit.r3 / 1e3:.2f} k C3 {fit.c3 * 1e12:.3f} p with the pin at vmid")
+    print(f"# pump Icp up {fit.icp_up[0] * 1e6:.1f} to {fit.icp_up[-1] * 1e6:.1f} uA, "
+          f"offset {fit.offset:.4f} of Icp, leak {fit.leak * 1e9:.2f} nA, tune window "
+          f"{fit.tune_low:.3f} to {fit.tune_high:.3f} V, vmid {fit.vmid:.3f} V")
+    print(f"# trim table {codes}")
+    for gain in gains:
+        print(f"# band {gain.band:2d} vtune {gain.vtune_low:.3f}..{gain.vtune_high:.3f} V "
+              f"Kvco {gain.kvco_min / 1e6:.0f}..{gain.kvco_max / 1e6:.0f} MHz/V trim "
+              f"{list(gain.trims)} bw {gain.bw_min / 1e6:.3f}..{gain.bw_max / 1e6:.3f} MHz "
+              f"peaking {gain.peaking_db:.2f} dB")
+    for _, note in lock:
+        print(f"# {note}")
+    for (nint, fraction), (level, offset) in zip(SPUR_TARGETS, spurs):
+        print(f"# spur N {nint + fraction:.3f}: {level:.1f} dBc at {offset / 1e6:.3f} MHz, "
+              "largest bin, noise included")
+
+    figures = {
+        "bw_min_mhz": min(g.bw_min for g in gains) / 1e6,
+        "bw_max_mhz": max(g.bw_max for g in gains) / 1e6,
+        "peaking_db": max(g.peaking_db for g in gains),
+        "lock_time_us": max(t for t, _ in lock) * 1e6,
+        "frac_spur_dbc": max(level for level, _ in spurs),
+        "kvco_min_mhz_v": min(g.kvco_min for g in gains) / 1e6,
+        "kvco_max_mhz_v": max(g.kvco_max for g in gains) / 1e6,
+        "vtune_pin_max_pf": float(fit.pin_c.max()) * 1e12,
+        "cpu_time_s": cpu_time() - started,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,347 @@
+import importlib.util
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy import integrate, signal
+
+from apafrac import fits, loopfilter, mash, model
+from apafrac.model import Fit, ModelError
+
+F_REF = 125e6
+COUNT = 2 * 16 * F_REF / 256  # VCO Hz per window count, 15.625 MHz
+
+
+def synthetic(kvco=207e6, step=47e6, top=6.55e9, icp_scale=1.0, steps=None):
+    """Straight tuning curves with mid-tune frequencies falling by `step` per band, and a pump
+    of 50 uA + 6.25 uA a code whose UP source collapses in the top 0.1 V."""
+    vtune = np.round(np.arange(0.2, 1.0001, 0.05), 3)
+    if steps is None:
+        steps = [step] * 15
+    mids = top - np.concatenate(([0.0], np.cumsum(steps)))
+    freq = np.array([mid + kvco * (vtune - 0.6) for mid in mids])
+    icp = (50e-6 + 6.25e-6 * np.arange(32)) * icp_scale
+    grid = np.round(np.linspace(0.0, 1.2, 13), 3)
+    headroom = np.clip((1.2 - grid) / 0.1, 0.0, 1.0)
+    up = icp[:, None] * headroom[None, :]
+    dn = np.repeat(icp[:, None], grid.size, axis=1)
+    return Fit(vtune=vtune, freq=freq, icp_up=icp, icp_dn=icp.copy(), offset=0.125, leak=0.0,
+               r1=14.3e3, c1=74e-12, c2=1.85e-12, r3=20e3, c3=1.4e-12, vmid=0.6, tune_low=0.2,
+               tune_high=1.0, f_ref=F_REF, vctrl=grid, up=up, dn=dn, sink=dn / 8)
+
+
+# FILTER UPDATE
+
+def continuous(fit, state, pieces):
+    """The filter's differential equations through constant-current pieces, by solve_ivp."""
+    g1, g3 = 1 / fit.r1, 1 / fit.r3
+
+    def slope(_, v, current):
+        v1, v2, v3 = v
+        return [g1 * (v2 - v1) / fit.c1,
+                (current - g1 * (v2 - v1) - g3 * (v2 - v3)) / fit.c2,
+                g3 * (v2 - v3) / fit.c3]
+
+    v = np.asarray(state, dtype=float)
+    for duration, current in pieces:
+        v = integrate.solve_ivp(slope, (0, duration), v, args=(current,), method="Radau",
+                                rtol=1e-11, atol=1e-14).y[:, -1]
+    return v
+
+
+@pytest.mark.parametrize("up_s, dn_s", [(2e-9, 0.5e-9), (0.5e-9, 2e-9), (1e-9, 1e-9), (0.0, 3e-9)])
+def test_filter_step_against_the_continuous_solution(up_s, dn_s):
+    fit = synthetic()
+    trim = 8  # 100 uA both ways, offset sink 12.5 uA
+    icp = 100e-6
+    state = [0.58, 0.61, 0.60]
+    period = 8e-9
+    edges = sorted({0.0, up_s, dn_s, period})
+    pieces = [(b - a, icp * (a < up_s) - icp * (a < dn_s) - icp / 8) for a, b in zip(edges[:-1], edges[1:])]
+    want = continuous(fit, state, pieces)
+    got = model.filter_step(fit, state, up_s, dn_s, trim, period)
+    assert got == pytest.approx(want, abs=2e-7)
+    # charge on the three capacitors moves by the pump's net charge
+    charge = np.dot([fit.c1, fit.c2, fit.c3], got - np.array(state))
+    assert charge == pytest.approx(icp * (up_s - dn_s) - icp / 8 * period, abs=1e-18)
+
+
+def test_filter_step_moves_vctrl_the_right_way():
+    fit = synthetic()
+    up_first = model.filter_step(fit, [0.6] * 3, 3e-9, 0.2e-9, 8, 8e-9)
+    dn_first = model.filter_step(fit, [0.6] * 3, 0.2e-9, 3e-9, 8, 8e-9)
+    assert up_first[1] > 0.6 > dn_first[1]
+    with pytest.raises(ModelError):
+        model.filter_step(fit, [0.6] * 3, 9e-9, 0.0, 8, 8e-9)
+    with pytest.raises(ModelError):
+        model.filter_step(fit, [0.6] * 3, 1e-9, 0.0, 32, 8e-9)
+
+
+# PHASE STEP AGAINST THE CLOSED-LOOP TRANSFER
+
+def error_response(fit, icp, kvco, n, times):
+    """Phase error after a unit step, from E = s^2 P / (s^2 P + K (1 + s tau1))."""
+    tau1, tau3 = fit.r1 * fit.c1, fit.r3 * fit.c3
+    p = np.polyadd(fit.c2 * np.polymul([tau1, 1], [tau3, 1]),
+                   np.polyadd(fit.c1 * np.array([tau3, 1]), fit.c3 * np.array([tau1, 1])))
+    gain = icp * kvco / n
+    numerator = np.polymul(p, [1, 0, 0])
+    denominator = np.polyadd(numerator, gain * np.array([tau1, 1]))
+    _, response = signal.step(signal.lti(numerator, denominator), T=times)
+    return response
+
+
+def test_phase_step_settles_with_the_hand_worked_loop():
+    # Icp 100 uA, Kvco 207 MHz/V, N 48: the hand-worked loop of the filter tests, 1.48 MHz
+    fit = synthetic(top=6.0e9 + 8 * 47e6)
+    step = 0.4e-9
+    response = model.phase_step(fit, 8, 8, 24, 0, step, 300)
+    want = step * error_response(fit, 100e-6, 207e6, 48.0, response.time)
+    assert response.error[0] == pytest.approx(step, rel=1e-6)
+    assert np.max(np.abs(response.error - want)) < 0.08 * step
+    assert loopfilter.bandwidth(100e-6, 207e6, 48.0) == pytest.approx(1.5e6, rel=0.03)
+
+
+@pytest.mark.parametrize("change", [dict(icp_scale=2.0), dict(icp_scale=0.5), dict(kvco=414e6),
+                                    dict(kvco=103.5e6)])
+def test_phase_step_catches_a_factor_of_two(change):
+    fit = synthetic(top=6.0e9 + 8 * 47e6, **change)
+    step = 0.4e-9
+    response = model.phase_step(fit, 8, 8, 24, 0, step, 300)
+    want = step * error_response(synthetic(), 100e-6, 207e6, 48.0, response.time)
+    assert np.max(np.abs(response.error - want)) > 0.15 * step
+
+
+def test_equilibrium_lead_is_the_offset_over_icp():
+    fit = synthetic()
+    assert model.equilibrium_lead(fit, 8, 0.6) == pytest.approx(1e-9, rel=1e-9)
+
+
+# BAND SEARCH
+
+def nearest(fit, f_vco):
+    mids = [float(model.vco_frequency(fit, band, fit.vmid)) for band in range(16)]
+    return int(np.argmin([abs(m - f_vco) for m in mids])), mids
+
+
+def registers(f_vco):
+    n = f_vco / (2 * F_REF)
+    nint = int(n)
+    return nint, mash.frac_code(n - nint)
+
+
+PHASES = (0.0, 7.3, 21.9)
+
+
+@pytest.mark.parametrize("band", [4, 7, 9, 12])
+@pytest.mark.parametrize("offset", [2e6, 6e6, -2e6, -6e6])
+def test_search_picks_the_nearest_band_near_a_mid_tune(band, offset):
+    # within half a count of a mid-tune the window count cannot tip the decision
+    fit = synthetic(step=47e6, top=6.55e9)
+    f_vco = float(model.vco_frequency(fit, band, 0.6)) + offset
+    nint, frac = registers(f_vco)
+    assert nearest(fit, f_vco)[0] == band
+    assert model.search(fit, nint, frac)[0] == band
+    for phase in PHASES:
+        assert model.startup(fit, nint, frac, 8, after=0, initial_phase=phase).band == band
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: a count is 15.6 MHz, so a target 10 to "
+                   "15 MHz above a mid-tune can end on the band above at some window phases")
+def test_search_picks_the_nearest_band_up_to_15_mhz_above_a_mid_tune():
+    # the band above sits 3.008 counts higher, 0.9 of a count past a whole count
+    fit = synthetic(step=47e6, top=6.562e9)
+    for band in (4, 7, 9, 12):
+        for offset in (10e6, 15e6):
+            f_vco = float(model.vco_frequency(fit, band, 0.6)) + offset
+            nint, frac = registers(f_vco)
+            for phase in PHASES + (3.1, 11.7, 17.0, 26.4):
+                assert model.startup(fit, nint, frac, 8, after=0, initial_phase=phase).band == band
+
+
+@pytest.mark.parametrize("steps", [[47e6] * 15, [66e6, 28e6] * 7 + [47e6],
+                                   [28e6, 66e6] * 7 + [47e6]])
+def test_search_at_band_edges_lands_within_half_a_step_and_a_count(steps):
+    # uneven steps in both orders: a wide step above a narrow one, and the reverse
+    fit = synthetic(steps=steps, top=6.55e9)
+    for band in range(3, 13):
+        upper = float(model.vco_frequency(fit, band, 0.6))
+        lower = float(model.vco_frequency(fit, band + 1, 0.6))
+        for share in (0.3, 0.5, 0.7):
+            f_vco = lower + share * (upper - lower)
+            nint, frac = registers(f_vco)
+            if not 24 <= nint <= 26:
+                continue
+            for phase in PHASES:
+                chosen = model.startup(fit, nint, frac, 8, after=0, initial_phase=phase).band
+                _, mids = nearest(fit, f_vco)
+                assert chosen in (band, band + 1)
+                assert abs(mids[chosen] - f_vco) <= 0.5 * (upper - lower) + COUNT
+
+
+# CALIBRATION FAILURE
+
+@pytest.mark.parametrize("beyond", [5e6, 10e6, 25e6, 40e6, 50e6])
+def test_target_out_of_reach_fails_calibration_and_never_locks(beyond):
+    fit = synthetic(top=6.15e9)
+    f_vco = float(model.vco_frequency(fit, 0, 1.0)) + beyond
+    nint, frac = registers(f_vco)
+    result = model.startup(fit, nint, frac, 8)
+    assert math.isfinite(result.cal_fail)
+    assert math.isnan(result.lock)
+    assert not result.flag.any()
+
+
+def test_reachable_target_locks_without_cal_fail():
+    fit = synthetic()
+    result = model.startup(fit, 24, mash.frac_code(0.37), 8)
+    assert math.isnan(result.cal_fail)
+    assert result.close < result.lock < 20e-6
+    assert result.settled < 20e-6
+    assert abs(model.frequency_error_ppm(result.run, 2 * F_REF * 24.37, 1 / F_REF)[-1]) < 10
+
+
+# LOCK FLAG
+
+def test_lock_flag_needs_64_good_cycles_and_four_misses():
+    good = np.ones(200, dtype=bool)
+    flag = model.lock_flag(good, good)
+    # lock_ok is sampled an edge late and tune_ok passes two flops
+    assert not flag[64] and flag[65]
+    good[100:103] = False
+    assert model.lock_flag(good, np.ones(200, dtype=bool))[110]
+    good[100:104] = False
+    assert not model.lock_flag(good, np.ones(200, dtype=bool))[110]
+    short = np.ones(200, dtype=bool)
+    short[60] = False
+    assert not model.lock_flag(short, np.ones(200, dtype=bool))[120]
+
+
+# SPUR MEASUREMENT
+
+@pytest.mark.parametrize("amplitude, dbc", [(0.02, -40.0), (0.002, -60.0), (0.004, -54.0)])
+def test_spur_of_a_known_tone(amplitude, dbc):
+    n = 1 << 14
+    k = np.arange(n)
+    phase = amplitude * np.sin(2 * np.pi * 0.0371 * k) + 1e-3 * k
+    level, offset = model.spur_dbc(phase, F_REF)
+    assert level == pytest.approx(dbc, abs=0.2)
+    assert offset == pytest.approx(0.0371 * F_REF, rel=2e-3)
+
+
+def test_spur_takes_the_larger_tone_in_both_orders():
+    n = 1 << 14
+    k = np.arange(n)
+    a = 0.004 * np.sin(2 * np.pi * 0.011 * k)
+    b = 0.001 * np.sin(2 * np.pi * 0.23 * k)
+    assert model.spur_dbc(a + b, F_REF)[1] == pytest.approx(0.011 * F_REF, rel=1e-2)
+    a = 0.001 * np.sin(2 * np.pi * 0.011 * k)
+    b = 0.004 * np.sin(2 * np.pi * 0.23 * k)
+    assert model.spur_dbc(a + b, F_REF)[1] == pytest.approx(0.23 * F_REF, rel=1e-2)
+    with pytest.raises(ModelError):
+        model.spur_dbc([0.0] * 10, F_REF)
+    with pytest.raises(ModelError):
+        model.spur_dbc(np.full(1000, np.nan), F_REF)
+
+
+# GARBLED OR MISSING FIT
+
+@pytest.mark.parametrize("field, bad", [
+    ("freq", None), ("freq", np.zeros((15, 17))), ("icp_up", np.full(32, np.nan)),
+    ("icp_dn", np.zeros(31)), ("r1", -1.0), ("c2", 0.0), ("c3", "1p"), ("f_ref", math.inf),
+    ("vmid", 1.5), ("offset", None), ("leak", math.nan), ("vtune", np.zeros(17)),
+    ("up", np.zeros((32, 5))), ("sink", None),
+])
+def test_garbled_fit_raises(field, bad):
+    fit = synthetic()._replace(**{field: bad})
+    with pytest.raises(ModelError):
+        model.check(fit)
+    with pytest.raises(ModelError):
+        model.filter_step(fit, [0.6] * 3, 1e-9, 1e-9, 8, 8e-9)
+
+
+def test_missing_fit_raises():
+    with pytest.raises(ModelError):
+        model.check(None)
+    with pytest.raises(ModelError):
+        model.check({"vtune": [0.2, 0.3]})
+    with pytest.raises(TypeError):
+        Fit(vtune=np.zeros(3))
+
+
+def test_nominal_fit_is_whole():
+    fit = model.nominal()
+    assert fit.corner == "tt"
+    assert 5.5e9 < model.vco_frequency(fit, 8, fit.vmid) < 6.8e9
+    assert 40e-6 < fit.icp_up[0] < 60e-6 < fit.icp_up[-1]
+    assert fit.tune_low < fit.vmid < fit.tune_high
+
+
+def test_trim_table_header_round_trip(tmp_path):
+    fit = synthetic()
+    codes, edges = model.design_trim(fit)
+    assert len(codes) == 16 and len(edges) == 15
+    assert all(0 <= c < 32 for c in codes)
+    script_path = Path(__file__).resolve().parent.parent / "scripts" / "trim_table.py"
+    spec = importlib.util.spec_from_file_location("trim_table", script_path)
+    script = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(script)
+    path = tmp_path / "trim_table.svh"
+    path.write_text(script.header_text(codes, edges))
+    read_codes, read_edges = model.read_trim_table(path)
+    assert read_codes == codes
+    assert read_edges == pytest.approx(edges, abs=1 / 16)
+    path.write_text(script.header_text(codes, edges).replace("5'd", "5'x"))
+    with pytest.raises(ModelError):
+        model.read_trim_table(path)
+    with pytest.raises(ModelError):
+        model.read_trim_table(tmp_path / "missing.svh")
+
+
+def test_table_band_from_the_registers():
+    edges = [400.0 - 3 * k for k in range(15)]
+    assert model.table_band(edges, 25, 0) == 0  # 400 counts, on the top edge
+    assert model.table_band(edges, 24, mash.frac_code(0.6)) == 3  # 393.6 counts
+    assert model.table_band(edges, 22, 0) == 15
+
+
+# BLOCK FIT MEASUREMENTS
+
+def network(frequency, r1=14.3e3, c1=74e-12, c2=1.85e-12, r3=20e3, c3=1.4e-12):
+    """vtune, nz and the source current of the filter driven by 1 V at vctrl."""
+    s = 2j * np.pi * np.asarray(frequency)
+    admittance = s * c2 + s * c1 / (1 + s * r1 * c1) + s * c3 / (1 + s * r3 * c3)
+    return 1 / (1 + s * r3 * c3), 1 / (1 + s * r1 * c1), -admittance
+
+
+def test_filter_fit_recovers_a_known_network():
+    frequency = np.logspace(3, 9, 121)
+    values = fits.fit_filter(frequency, *network(frequency))
+    assert values["r1"] == pytest.approx(14.3e3, rel=1e-3)
+    assert values["c1"] == pytest.approx(74e-12, rel=1e-3)
+    assert values["c2"] == pytest.approx(1.85e-12, rel=1e-3)
+    assert values["r3"] == pytest.approx(20e3, rel=1e-3)
+    assert values["c3"] == pytest.approx(1.4e-12, rel=1e-3)
+    decade = fits.fit_filter(frequency, *network(frequency, c1=7.4e-12))
+    assert decade["c1"] == pytest.approx(7.4e-12, rel=1e-3)
+
+
+def test_filter_fit_rejects_another_network():
+    frequency = np.logspace(3, 9, 121)
+    vtune, nz, current = network(frequency)
+    with pytest.raises(fits.FitError):
+        fits.fit_filter(frequency, vtune, nz, current * (1 + 0.5 * (frequency > 1e6)))
+    with pytest.raises(fits.FitError):
+        fits.fit_filter(frequency[:20], *[x[:20] for x in network(frequency)])
+
+
+def test_tune_window_thresholds_and_a_garbled_flag():
+    vctrl = np.linspace(0, 1.2, 601)
+    flag = np.where((vctrl > 0.2) & (vctrl < 1.0), 1.2, 0.0)
+    low, high = fits.window(vctrl, flag, 1.2)
+    assert low == pytest.approx(0.2, abs=3e-3) and high == pytest.approx(1.0, abs=3e-3)
+    with pytest.raises(fits.FitError):
+        fits.window(vctrl, 1.2 - flag, 1.2)
+    with pytest.raises(fits.FitError):
+        fits.window(vctrl, np.zeros_like(vctrl), 1.2)
