@@ -1,10 +1,20 @@
 .subckt div2_quad inp inn ibias ip in qp qn vdd vss
 
+* The latches see only each other and their own buffer: I (ip, in) is the master latch
+* through a CML buffer, Q (qp, qn) the slave latch through another, so Q lags I by 90
+* degrees. The Q buffer's dummy of the feedback divider's load (a first cell and a retime
+* converter) sits a level above, in pll_loop, beside the real ones.
+
 * BIAS
-XM1 ibias ibias vss vss sg13_lv_nmos w=4u l=0.26u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; unit of the tail mirror
-XRt vdd vcb vss rppd w=0.5u l=20u ; clock bias at 0.75 vdd keeps the tail out of triode at the clock crossing
+XRt vdd vcb vss rppd w=0.5u l=20u ; clock bias at 0.75 vdd
 XRb vcb vss vss rppd w=0.5u l=60u
 XCb vcb vss cap_cmim w=10u l=10u ; holds vcb against the second harmonic
+* The mirror unit works at the tails' drain voltage: the bias current passes a replica of a
+* clock device, gate at vcb, before the unit, so the unit's drain (0.22 V at ss, 0.25 V at tt,
+* 0.30 V at ff) sits where the latch tails' drains do on average (0.18, 0.24, 0.30 V) and not
+* at its own gate (0.47 V). The latch tails then carry 1.18 mA at tt for 1.19 mA asked.
+XMr ibias vcb xr vss sg13_lv_nmos w=2.5u l=0.13u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u ; sized so xr sits at the tails' mean drain voltage
+XM1 xr ibias vss vss sg13_lv_nmos w=4u l=0.26u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; unit of the tail mirrors, 50 uA
 
 * CLOCK COUPLING
 XCp inp ckp cap_cmim w=12u l=12u ; passes most of the tank swing to the clock gates
@@ -12,45 +22,47 @@ XCn inn ckn cap_cmim w=12u l=12u
 XRp vcb ckp vss rppd w=0.5u l=40u
 XRn vcb ckn vss rppd w=0.5u l=40u
 
-* M LATCH
-XRmp vdd ip vss rppd w=4.0u l=5.0u ; 340 ohm, I*R near 0.5 V at 1.5 mA
-XRmn vdd in vss rppd w=4.0u l=5.0u
-XMm1 in qn stm vss sg13_lv_nmos w=24u l=0.13u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u ; low current density, full steer with 0.3 V in
-XMm2 ip qp stm vss sg13_lv_nmos w=24u l=0.13u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
-XMm3 in ip shm vss sg13_lv_nmos w=24u l=0.13u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u ; hold loop gain near two at ss
-XMm4 ip in shm vss sg13_lv_nmos w=24u l=0.13u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
-XMm5 stm ckp tlm vss sg13_lv_nmos w=24u l=0.13u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u ; wide, so the tail node stays up at the clock crossing
-XMm6 shm ckn tlm vss sg13_lv_nmos w=24u l=0.13u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
-XMm7 tlm ibias vss vss sg13_lv_nmos w=120u l=0.26u ng=30 as=24p ad=22.8p ps=140u pd=131.4u ; 30 fingers of the bias diode
+* M LATCH, 1.2 mA
+XRmp vdd mp vss rppd w=4u l=5.6u ; 377 ohm
+XRmn vdd mn vss rppd w=4u l=5.6u
+XMm1 mn sn stm vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; low current density: the stack keeps its headroom at ss
+XMm2 mp sp stm vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+XMm3 mn mp shm vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; 8 um pairs stop dividing at ss
+XMm4 mp mn shm vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+XMm5 stm ckp tlm vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+XMm6 shm ckn tlm vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+XMm7 tlm ibias vss vss sg13_lv_nmos w=96u l=0.26u ng=24 as=19.44p ad=18.24p ps=113.72u pd=105.12u ; 24 units
 
-* S LATCH
-XRsp vdd qp vss rppd w=4.0u l=5.0u ; 340 ohm, I*R near 0.5 V at 1.5 mA
-XRsn vdd qn vss rppd w=4.0u l=5.0u
-XMs1 qn ip sts vss sg13_lv_nmos w=24u l=0.13u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u ; low current density, full steer with 0.3 V in
-XMs2 qp in sts vss sg13_lv_nmos w=24u l=0.13u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
-XMs3 qn qp shs vss sg13_lv_nmos w=24u l=0.13u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u ; hold loop gain near two at ss
-XMs4 qp qn shs vss sg13_lv_nmos w=24u l=0.13u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
-XMs5 sts ckn tls vss sg13_lv_nmos w=24u l=0.13u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u ; wide, so the tail node stays up at the clock crossing
-XMs6 shs ckp tls vss sg13_lv_nmos w=24u l=0.13u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
-XMs7 tls ibias vss vss sg13_lv_nmos w=120u l=0.26u ng=30 as=24p ad=22.8p ps=140u pd=131.4u ; 30 fingers of the bias diode
+* S LATCH, 1.2 mA
+XRsp vdd sp vss rppd w=4u l=5.6u ; 377 ohm
+XRsn vdd sn vss rppd w=4u l=5.6u
+XMs1 sn mp sts vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+XMs2 sp mn sts vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+XMs3 sn sp shs vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+XMs4 sp sn shs vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+XMs5 sts ckn tls vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+XMs6 shs ckp tls vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+XMs7 tls ibias vss vss sg13_lv_nmos w=96u l=0.26u ng=24 as=19.44p ad=18.24p ps=113.72u pd=105.12u ; 24 units
 
-* Q DUMMY LOAD
-* I also clocks the first cell of the feedback divider and its retime converter. Q carries
-* the same gates, so that the two phases see the same load.
-XMd1 vss qp vss vss sg13_lv_nmos w=23u l=0.13u ng=4 as=6.095p ad=4.37p ps=36.62u pd=24.52u ; stands for the clock input of the first cell, trimmed on the quadrature bench
-XMd2 vss qn vss vss sg13_lv_nmos w=23u l=0.13u ng=4 as=6.095p ad=4.37p ps=36.62u pd=24.52u
-XCd1 qp dga cap_cmim w=6u l=6u ; input of the retime converter
-XCd2 qn dgb cap_cmim w=6u l=6u
-XRd1 dga dxa vss rppd w=0.5u l=40u
-XRd2 dgb dxb vss rppd w=0.5u l=40u
-XMd3 dxa dga vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMd4 dxa dga vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XMd5 dxb dgb vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMd6 dxb dgb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XCd3 dxa vss cap_cmim w=2u l=2u ; gate of the converter output stage
-XCd4 dxb vss cap_cmim w=2u l=2u
+* I BUFFER, 1 mA
+XRip vdd ip vss rppd w=4u l=6.3u ; 423 ohm
+XRin vdd in vss rppd w=4u l=6.3u
+XMi1 in mp tbi vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; with 8 um the buffers' offsets gave most of the quadrature error at ss
+XMi2 ip mn tbi vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+XMi3 tbi ibias vss vss sg13_lv_nmos w=72u l=0.26u ng=18 as=14.88p ad=13.68p ps=87.44u pd=78.84u ; 18 units: its drain sits 0.1 V above the replica, where a unit carries 9% more
+
+* Q BUFFER, 1 mA
+XRqp vdd qp vss rppd w=4u l=6.3u ; 423 ohm
+XRqn vdd qn vss rppd w=4u l=6.3u
+XMq1 qn sp tbq vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+XMq2 qp sn tbq vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+XMq3 tbq ibias vss vss sg13_lv_nmos w=72u l=0.26u ng=18 as=14.88p ad=13.68p ps=87.44u pd=78.84u ; 18 units
 
 * WIRE LOADS
+Cw_mp mp vss 3f
+Cw_mn mn vss 3f
+Cw_sp sp vss 3f
+Cw_sn sn vss 3f
 Cw_ip ip vss 4f
 Cw_in in vss 4f
 Cw_qp qp vss 4f
