@@ -124,6 +124,26 @@ Each entry is a failure met while building the design, with its cause and the fi
   DC-coupled clock pair whose loads hang from a common-mode resistor, which divides every modulus
   right at tt and ff on the MMD bench and still miscounts at ss.
 
+- **The loaded divide-by-2 stopped the chain at ss.** The latches drove the MMD, four converters
+  and the Q dummy directly. Each phase now goes out through its own 1 mA CML buffer, so the
+  latches see only each other; the buffers swing at least ±319 mV at ss under the real loads,
+  against ±172 mV before.
+- **8 µm latch and buffer pairs were too small.** 8 µm latch pairs stop dividing at ss, and 8 µm
+  buffer pairs gave most of the quadrature error through their offsets. Both are 16 µm.
+- **The tail mirrors gave 1.29 mA instead of 1.5 mA.** The unit worked at its own gate voltage
+  (0.47 V) while the tails sat near 0.24 V. The bias current now passes a replica of a clock
+  device before the unit, so the unit's drain sits within 0.04 V of the tails' mean drain.
+- **An unbiased Q dummy cost 1.2° of quadrature.** With its bias pin at ground the dummy first
+  cell loads Q differently from the live cell on I. The bias gives 100 µA to ibg_mmd, so the
+  cell and the dummy each draw their own 50 µA unit.
+- **A DC-coupled converter chain gave 38 % duty at ss.** The converter now has two AC-coupled,
+  self-biased stages with weak cross-coupled inverters joining the two sides, then two DC-coupled
+  stages to the rails.
+- **A plain `.ic` on the tank gave a false 0.7° of quadrature.** It charged the clock coupling
+  capacitors unequally, and the offset decayed over 5 ns, inside the measuring window.
+- **`rshunt=1e10` loads the varactor biases.** They are fed through pseudo-resistors of about
+  16 MΩ, so the shunt moved vvar0 by 9 mV. Decks that need `rshunt` use 1e12 or more.
+
 ## Logic and co-simulation
 
 - **Plusargs through d_cosim were ignored.** ngspice lower-cases every string on a `.model` and
