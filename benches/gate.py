@@ -1,0 +1,411 @@
+#!/usr/bin/env python3
+import argparse
+import os
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from apafrac import measure, oscillator, spice  # noqa: E402
+
+BLOCKS = ["vco_tank", "vco_amp", "coil", "bias", "div2_quad", "cml2cmos", "mmd_cml23",
+          "mmd_tspc23", "out_gate"]
+LOOP_ONLY = ("xpfd", "xpump", "xfilter", "cw_ref")  # the loop around the clock path
+CLOCK_PATH = ("xbias", "xcoil", "xtank", "xamp", "xdiv2", "xmmd")
+PHASES = ("ck0", "ck90", "ck180", "ck270")
+
+STEP = 3e-12
+SETTLE = 5.5e-9  # tank start-up and amplitude loop before the first event
+PERIOD_CYCLES = 8  # clock periods averaged for the event placement
+LOOKBACK = 3.0e-9  # start of that average, before the first event
+MAX_PERIOD = 0.36e-9  # a 2.8 GHz clock, below the lowest band
+REANCHOR = 0.15e-9  # stop this long before a slot to find the latest clock edge
+EDGE = 50e-12  # event clock edges
+EVENT_HIGH = 0.5e-9
+SLOT = 1.4e-9  # one enable event, the synchroniser latency and a few full pulses
+EVENTS = 8  # enable events, asserted and deasserted in turn
+BAND_DWELL = 1.5e-9
+LOR_HOLD = 0.6e-9
+TAIL = 1.2e-9
+VTUNE = oscillator.VTUNE_HIGH  # top of the lock window, where band 0 gives 3.15 GHz or more
+MODULUS = 24
+LATENCY_CYCLES = 6  # en edge to the first or last pulse at q
+RUNT = 0.25  # an excursion past this share of vdd from a rail counts as a pulse
+PHASE_GAP = 1.5 / 16  # widest gap allowed between enable phases of one polarity
+
+
+class GateError(RuntimeError):
+    pass
+
+
+# SCHEDULE
+
+def slots():
+    """Start of every event slot; the last enable, the band steps and LOR follow the toggles."""
+    toggles = [SETTLE + 0.3e-9 + k * SLOT for k in range(EVENTS + 1)]
+    band_one = toggles[-1] + SLOT
+    band_two = band_one + BAND_DWELL
+    lor = band_two + BAND_DWELL
+    return toggles, band_one, band_two, lor, lor + LOR_HOLD + TAIL
+
+
+def target_phases():
+    """Phase of every toggle against ck0; with the other three clocks 16 phases a polarity."""
+    pairs = EVENTS // 2
+    return [((k // 2) + (0.5 if k % 2 else 0.0)) / (4 * pairs) for k in range(EVENTS)] + [0.37]
+
+
+# DECK
+
+def _logical(text):
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";")[0].rstrip()
+        if line.lstrip().startswith("+") and lines:
+            lines[-1] += " " + line.lstrip()[1:].strip()
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line.strip())
+    return lines
+
+
+def _subckt(lines, name):
+    inside, found = False, []
+    for line in lines:
+        words = line.lower().split()
+        if words[0] == ".subckt" and words[1] == name:
+            inside = True
+        if inside:
+            found.append(line)
+            if words[0].startswith(".ends"):
+                return found
+    raise GateError(f"subcircuit {name} missing")
+
+
+def chain():
+    """Oscillator, quadrature divider, MMD and the four output phases, as the core connects them."""
+    loop_text = (spice.ROOT / "circuits" / "pll_loop.spice").read_text()
+    core_text = (spice.ROOT / "circuits" / "pll_core.spice").read_text()
+    loop_lines = _subckt(_logical(loop_text), "pll_loop")
+    core_lines = _logical(core_text)
+    parts = [line for line in loop_lines[1:-1] if line.split()[0].lower() not in LOOP_ONLY]
+    missing = set(CLOCK_PATH) - {line.split()[0].lower() for line in parts}
+    if missing:
+        raise GateError(f"pll_loop lacks {sorted(missing)}")
+    phases = [line for line in _subckt(core_lines, "pll_core") if line.lower().startswith("xphase")]
+    if len(phases) != 4:
+        raise GateError(f"pll_core has {len(phases)} output phases, expected 4")
+    extra = [line for line in phases if line.split()[-1].lower() != "out_phase"]
+    if extra:
+        raise GateError(f"unexpected output phase cell: {extra[0]}")
+    return ("\n".join(parts) + "\n" + "\n".join(phases) + "\n\n"
+            + "\n".join(_subckt(core_lines, "out_phase")) + "\n")
+
+
+def pwl(points):
+    return " ".join(f"{t:.6g} {v}" for t, v in points)
+
+
+def deck(corner):
+    vdd = oscillator.supply(spice.header(corner))
+    toggles, band_one, band_two, lor, stop = slots()
+    edge = EDGE
+    p_bits = MODULUS - 16
+    band0 = [(0, 0), (band_one, 0), (band_one + edge, "{vdd}"), (band_two, "{vdd}"),
+             (band_two + edge, 0)]
+    band1 = [(0, 0), (band_two, 0), (band_two + edge, "{vdd}")]
+    reset = [(0, 0), (1e-9, 0), (1e-9 + edge, "{vdd}"), (lor, "{vdd}"), (lor + edge, 0),
+             (lor + LOR_HOLD, 0), (lor + LOR_HOLD + edge, "{vdd}")]
+    lines = [
+        "* gate: output gates on the real clock path",
+        spice.header(corner),
+        f".include {spice.STDCELL}",
+        spice.netlist(BLOCKS),
+        spice.levels(["mmd"]),
+        "* SUPPLY",
+        "VDD vdd 0 {vdd}",
+        "VSS vss 0 0",
+        "Rbias_en vdd bias_en 10",
+        "",
+        "* CHAIN",
+        chain(),
+        "* LOADS OUTSIDE THE CHAIN",
+        "Rload_cp ibg_cp vss 12k",
+        "Cload_vmid vmid vss 2p",
+        "Cfb fdiv vss 5f",
+        *[f"Cload_{name} {name} vss 40f" for name in PHASES],
+        "",
+        "* TUNING INPUT",
+        f"Vtune tuneset 0 {VTUNE}",
+        "Rtune tuneset vtune 200",
+        "Ctune vtune vss 1.4p",
+        "",
+        "* MODULUS",
+        *[f"Rp{k} p{k} {'vdd' if p_bits >> k & 1 else 'vss'} 1k" for k in range(4)],
+        "",
+        "* BAND REGISTER",
+        f"Vband0 bandset0 0 pwl({pwl(band0)})",
+        f"Vband1 bandset1 0 pwl({pwl(band1)})",
+        "Xband0 band0 bandset0 vdd vss sg13g2_buf_2",
+        "Xband1 band1 bandset1 vdd vss sg13g2_buf_2",
+        "Rband2 band2 vss 1k",
+        "Rband3 band3 vss 1k",
+        "",
+        "* ENABLE",
+        "* The lock flop toggles on every event clock and is cleared asynchronously, as by loss",
+        "* of reference; its buffer drives the four enable pins.",
+        "Vevent eventset 0 pwl(0 0)",
+        "Revent eventset event 50",
+        f"Vreset resetset 0 pwl({pwl(reset)})",
+        "Rreset resetset reset 50",
+        "Xlock lock lockb event lockb reset vdd vss sg13g2_dfrbp_1",
+        "Xenable gate_en lock vdd vss sg13g2_buf_2",
+        "Cw_gate_en gate_en vss 8f",
+        "",
+        f".ic v(outp)={vdd + oscillator.KICK / 2:.6g} v(outn)={vdd - oscillator.KICK / 2:.6g}",
+        "* rshunt gives every node a DC path, which the operating point needs at one corner or",
+        "* another as the bias block changes.",
+        ".option method=trap rshunt=1e10",
+        ".control",
+        "set num_threads=1",
+        *placement(vdd, toggles, stop),
+        "resume",
+        "rusage traniter tranpoints",
+        "set wr_singlescale",
+        "wrdata gate.txt v(gate_en) " + " ".join(f"v({n})" for n in PHASES)
+        + " " + " ".join(f"v(xphase{n[2:]}.ck)" for n in PHASES) + " v(band0) v(band1) v(reset)",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", stop
+
+
+def placement(vdd, toggles, stop):
+    """Control lines that run the transient and place each event clock at its phase of ck0.
+
+    The run stops before each slot and counts the phase from the latest edge of ck0, so a
+    slow drift of the oscillator cannot pile up into a phase error.
+    """
+    half = f"{vdd / 2:.4f}"
+    points = 8 * len(toggles) + 2
+    lines = [f"stop when time > {SETTLE:.6g}",
+             f"tran {STEP:.4g} {stop:.6g} 0 {STEP:.4g}",
+             "delete all",
+             f"meas tran first when v(xphase0.ck)={half} rise=1 td={SETTLE - LOOKBACK:.6g}",
+             f"meas tran last when v(xphase0.ck)={half} rise={PERIOD_CYCLES + 1} "
+             f"td={SETTLE - LOOKBACK:.6g}",
+             f"let period = (last - first) / {PERIOD_CYCLES}",
+             f"let wave = vector({points})"]
+    lines += [f"let wave[{k}] = {stop + 1e-9 + k * 1e-12:.6g}" if k % 2 == 0 else f"let wave[{k}] = 0"
+              for k in range(points)]
+    lines += ["let wave[0] = 0"]
+    for k, (slot, phase) in enumerate(zip(toggles, target_phases())):
+        look = slot - REANCHOR
+        if k:
+            lines += [f"stop when time > {look:.6g}", "resume", "delete all"]
+        lines += [f"meas tran edge when v(xphase0.ck)={half} rise=1 td={look - 2 * MAX_PERIOD:.6g}",
+                  f"let cycles = ceil(({slot:.6g} - edge) / period - {phase})",
+                  f"let rise = edge + (cycles + {phase}) * period",
+                  f"let wave[{8 * k + 2}] = rise", f"let wave[{8 * k + 3}] = 0",
+                  f"let wave[{8 * k + 4}] = rise + {EDGE:.3g}", f"let wave[{8 * k + 5}] = {vdd}",
+                  f"let wave[{8 * k + 6}] = rise + {EVENT_HIGH:.3g}", f"let wave[{8 * k + 7}] = {vdd}",
+                  f"let wave[{8 * k + 8}] = rise + {EVENT_HIGH + EDGE:.3g}",
+                  f"let wave[{8 * k + 9}] = 0",
+                  "alter @vevent[pwl] = wave"]
+    lines += ["let period_ps = period * 1e12", 'echo "event_period_ps = $&period_ps"']
+    return lines
+
+
+# MEASUREMENT
+
+def periods(t, ck, level):
+    """Times of the rising edges of a clock and the period that ends at each."""
+    edges = measure.crossings(t, ck, level, "rise")
+    if edges.size < 3:
+        raise measure.MeasureError(f"clock toggled {edges.size} times")
+    return edges[1:], np.diff(edges)
+
+
+def pulses(t, q, ck, vdd, start=None, stop=None):
+    """Every complete high and low pulse of q as (start, share of the clock period, level).
+
+    Widths are taken at mid-supply. An excursion that passes the runt threshold but turns back
+    before mid-supply is a pulse of zero width.
+    """
+    t, q, ck = (np.asarray(x, dtype=float) for x in (t, q, ck))
+    keep = (t >= (t[0] if start is None else start)) & (t <= (t[-1] if stop is None else stop))
+    t, q, ck = t[keep], q[keep], ck[keep]
+    half = vdd / 2
+    rises = measure.crossings(t, q, half, "rise")
+    falls = measure.crossings(t, q, half, "fall")
+    edges = np.concatenate((rises, falls))
+    kinds = np.concatenate((np.ones(rises.size), np.zeros(falls.size)))
+    order = np.argsort(edges)
+    edges, kinds = edges[order], kinds[order]
+    if np.any(kinds[1:] == kinds[:-1]):
+        raise measure.MeasureError("q crossings do not alternate")
+    clock_edges, clock_periods = periods(t, ck, half)
+    found = []
+    for begin, end, kind in zip(edges[:-1], edges[1:], kinds[:-1]):
+        period = np.interp(0.5 * (begin + end), clock_edges, clock_periods)
+        found.append((begin, (end - begin) / period, "high" if kind else "low"))
+
+    # runts between mid-supply crossings
+    bounds = np.concatenate(([t[0]], edges, [t[-1]]))
+    for begin, end in zip(bounds[:-1], bounds[1:]):
+        inside = (t >= begin) & (t <= end)
+        if inside.sum() < 2:
+            continue
+        segment_t, segment = t[inside], q[inside]
+        if np.mean(segment) < half:
+            away, back = transitions(segment_t, segment, RUNT * vdd)
+            kind = "high"
+        else:
+            back, away = transitions(segment_t, segment, (1 - RUNT) * vdd)
+            kind = "low"
+        found += [(when, 0.0, kind) for when in away if np.any(back > when)]
+    return sorted(found)
+
+
+def shortest(found):
+    if not found:
+        raise measure.MeasureError("q gave no complete pulse")
+    return min(share for _, share, _ in found)
+
+
+def transitions(t, v, level):
+    rises = measure.crossings(t, v, level, "rise")
+    falls = measure.crossings(t, v, level, "fall")
+    return rises, falls
+
+
+def follow(t, en, q, ck, vdd, start):
+    """Enable edges after start, and for each gate whether q opened and closed in time."""
+    half = vdd / 2
+    on, off = transitions(t, en, half)
+    on, off = on[on > start], off[off > start]
+    period = float(np.median(periods(t, ck, half)[1]))
+    q_rises, q_falls = transitions(t, q, half)
+    misses = 0
+    for edge in on:
+        later = q_rises[q_rises > edge]
+        if later.size == 0 or later[0] - edge > LATENCY_CYCLES * period:
+            misses += 1
+    for edge in off:
+        after = q_rises[q_rises > edge]
+        following = on[on > edge]
+        limit = following[0] if following.size else t[-1]
+        late = after[(after > edge + LATENCY_CYCLES * period) & (after < limit)]
+        before = q_falls[(q_falls > edge) & (q_falls < limit)]
+        if late.size or before.size == 0:
+            misses += 1
+    return on, off, misses
+
+
+def phases(edges, t, ck, vdd):
+    """Phase of each edge after the last rising edge of ck, as a share of the period."""
+    clock_edges = measure.crossings(t, ck, vdd / 2, "rise")
+    found = []
+    for edge in edges:
+        index = np.searchsorted(clock_edges, edge) - 1
+        if index < 0 or index + 1 >= clock_edges.size:
+            raise measure.MeasureError(f"enable edge at {edge:.4g} s lies outside the clock record")
+        found.append((edge - clock_edges[index]) / (clock_edges[index + 1] - clock_edges[index]))
+    return np.array(found)
+
+
+def widest_gap(values):
+    ordered = np.sort(np.mod(values, 1.0))
+    if ordered.size == 0:
+        raise measure.MeasureError("no phases")
+    gaps = np.diff(np.concatenate((ordered, [ordered[0] + 1.0])))
+    return float(gaps.max())
+
+
+# BENCH
+
+def read_record(path, stop):
+    """Time, en, the four outputs and the four gate clocks; the record must reach stop."""
+    columns = measure.read_table(path, columns=1 + 2 * len(PHASES) + 4, stop=stop)
+    count = len(PHASES)
+    return columns[0], columns[1], columns[2:2 + count], columns[2 + count:2 + 2 * count]
+
+
+def analyse(t, en, outputs, clocks, vdd):
+    toggles, band_one, _, lor, _ = slots()
+    cases = {"enable": (SETTLE, band_one), "band": (band_one, lor), "lor": (lor, t[-1])}
+    results = {}
+    shares, misses, events = [], 0, 0
+    by_case = {case: [] for case in cases}
+    on_phases, off_phases = [], []
+    for name, q, ck in zip(PHASES, outputs, clocks):
+        on, off, missed = follow(t, en, q, ck, vdd, SETTLE)
+        if missed:
+            raise GateError(f"{name}: {missed} enable edges were not followed at q within "
+                            f"{LATENCY_CYCLES} clock periods")
+        events += on.size + off.size
+        # the last enable opens the gate for the band steps, and the last disable is LOR
+        on_phases += list(phases(on[:-1], t, ck, vdd))
+        off_phases += list(phases(off[:-1], t, ck, vdd))
+
+        found = pulses(t, q, ck, vdd, start=SETTLE)
+        shares.append(shortest(found))
+        for kind in ("high", "low"):
+            chosen = [share for _, share, level in found if level == kind]
+            if not chosen:
+                raise GateError(f"{name}: q gave no {kind} pulse")
+            results[f"{name}_min_{kind}_pct"] = 100 * min(chosen)
+        for case, (begin, end) in cases.items():
+            by_case[case] += [share for when, share, _ in found if begin <= when < end]
+
+    planned = len(PHASES) * (EVENTS + 2)
+    if events != planned:
+        raise GateError(f"saw {events} enable edges at the gates, planned {planned}")
+    gap = max(widest_gap(on_phases), widest_gap(off_phases))
+    if gap > PHASE_GAP:
+        raise GateError(f"enable phases leave a gap of {100 * gap:.1f} % of the period")
+    for case, chosen in by_case.items():
+        if not chosen:
+            raise GateError(f"no pulse at q in the {case} case")
+        results[f"{case}_min_pct"] = 100 * min(chosen)
+    results["min_pulse_pct"] = 100 * min(shares)
+    results["enable_phase_gap_pct"] = 100 * gap
+    return results
+
+
+def run(corner, folder):
+    text, stop = deck(corner)
+    vdd = oscillator.supply(spice.header(corner))
+    found, _ = spice.run(text, folder, "gate")
+    if "event_period_ps" not in found:
+        raise GateError("the run printed no clock period")
+    results = analyse(*read_record(Path(folder) / "gate.txt", stop), vdd)
+    results["clock_ghz"] = 1e3 / found["event_period_ps"]
+    return results
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Output gates on the real clock path.")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--run", default=os.environ.get("SIGNOFF_DIR"),
+                        help="run folder (default $SIGNOFF_DIR)")
+    args = parser.parse_args()
+    if not args.run:
+        parser.error("give --run or set SIGNOFF_DIR")
+    started = time.time()
+    try:
+        results = run(args.corner, Path(args.run) / "gate" / args.corner)
+    except (spice.SimError, measure.MeasureError, oscillator.OscillatorError, GateError) as error:
+        print(f"gate bench failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+    print(f"run_time_s = {time.time() - started:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

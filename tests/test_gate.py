@@ -1,0 +1,128 @@
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from apafrac.measure import MeasureError
+
+BENCH = Path(__file__).resolve().parent.parent / "benches" / "gate.py"
+spec = importlib.util.spec_from_file_location("gate_bench", BENCH)
+gate = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(gate)
+
+VDD = 1.2
+PERIOD = 1 / 3.15e9
+EDGE = 20e-12
+STEP = 1e-12
+
+
+def trapezoid(t, rises, falls):
+    """Rail-to-rail wave with linear edges of EDGE, high from each rise to its fall."""
+    v = np.zeros_like(t)
+    for rise, fall in zip(rises, falls):
+        up = np.clip((t - rise) / EDGE + 0.5, 0, 1)
+        down = np.clip((t - fall) / EDGE + 0.5, 0, 1)
+        v += up - down
+    return VDD * v
+
+
+def clock(cycles=40):
+    t = np.arange(0, cycles * PERIOD, STEP)
+    rises = (np.arange(cycles) + 0.25) * PERIOD
+    return t, rises, rises + PERIOD / 2
+
+
+def shortest_pct(t, q, ck):
+    return 100 * gate.shortest(gate.pulses(t, q, ck, VDD))
+
+
+def test_clean_clock_gives_half_a_period_both_ways():
+    t, rises, falls = clock()
+    ck = trapezoid(t, rises, falls)
+    q = trapezoid(t, rises + 30e-12, falls + 30e-12)
+    found = gate.pulses(t, q, ck, VDD)
+    highs = [s for _, s, kind in found if kind == "high"]
+    lows = [s for _, s, kind in found if kind == "low"]
+    assert len(highs) > 30 and len(lows) > 30
+    assert 100 * min(highs) == pytest.approx(50, abs=0.2)
+    assert 100 * min(lows) == pytest.approx(50, abs=0.2)
+
+
+def test_planted_short_high_pulse_is_found():
+    t, rises, falls = clock()
+    cut = falls.copy()
+    cut[17] = rises[17] + 0.3 * PERIOD
+    ck = trapezoid(t, rises, falls)
+    q = trapezoid(t, rises, cut)
+    assert shortest_pct(t, q, ck) == pytest.approx(30, abs=0.3)
+
+
+def test_planted_short_low_pulse_is_found():
+    t, rises, falls = clock()
+    late = rises.copy()
+    late[22] = falls[21] + 0.25 * PERIOD
+    ck = trapezoid(t, rises, falls)
+    q = trapezoid(t, late, falls)
+    assert shortest_pct(t, q, ck) == pytest.approx(25, abs=0.3)
+
+
+@pytest.mark.parametrize("first, second", [(0.35, 0.30), (0.30, 0.35)])
+def test_shortest_of_two_planted_pulses_in_either_order(first, second):
+    t, rises, falls = clock()
+    cut = falls.copy()
+    cut[10] = rises[10] + first * PERIOD
+    cut[30] = rises[30] + second * PERIOD
+    ck = trapezoid(t, rises, falls)
+    q = trapezoid(t, rises, cut)
+    assert shortest_pct(t, q, ck) == pytest.approx(30, abs=0.3)
+
+
+def test_runt_that_never_reaches_mid_supply_counts_as_zero():
+    t, rises, falls = clock()
+    ck = trapezoid(t, rises, falls)
+    q = trapezoid(t, rises, falls)
+    bump = (t > rises[5] - 0.4 * PERIOD) & (t < rises[5] - 0.3 * PERIOD)
+    q[bump] = 0.4 * VDD
+    found = gate.pulses(t, q, ck, VDD)
+    assert gate.shortest(found) == 0.0
+    assert any(kind == "high" and share == 0.0 for _, share, kind in found)
+
+
+def test_gate_that_never_opens_fails():
+    t, rises, falls = clock()
+    ck = trapezoid(t, rises, falls)
+    with pytest.raises(MeasureError):
+        gate.shortest(gate.pulses(t, np.zeros_like(t), ck, VDD))
+
+
+def record(path, stop, rows=None):
+    t = np.linspace(0, stop, 400)
+    columns = [t] + [np.full_like(t, 0.6) for _ in range(12)]
+    data = np.column_stack(columns)
+    lines = [" ".join(f"{x:.6e}" for x in row) for row in data]
+    if rows is not None:
+        lines = lines[:rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_whole_record_is_read(tmp_path):
+    stop = gate.slots()[-1]
+    record(tmp_path / "gate.txt", stop)
+    t, en, outputs, clocks = gate.read_record(tmp_path / "gate.txt", stop)
+    assert t[-1] == pytest.approx(stop) and len(outputs) == 4 and len(clocks) == 4
+
+
+def test_missing_or_cut_record_fails(tmp_path):
+    stop = gate.slots()[-1]
+    with pytest.raises(MeasureError, match="missing"):
+        gate.read_record(tmp_path / "gate.txt", stop)
+    record(tmp_path / "gate.txt", stop, rows=250)
+    with pytest.raises(MeasureError, match="before the planned stop"):
+        gate.read_record(tmp_path / "gate.txt", stop)
+
+
+def test_phase_gap_wraps_round_the_period():
+    assert gate.widest_gap(np.arange(16) / 16) == pytest.approx(1 / 16)
+    assert gate.widest_gap(np.array([0.05, 0.9])) == pytest.approx(0.85)
+    assert gate.widest_gap(np.array([0.9, 0.05])) == pytest.approx(0.85)
