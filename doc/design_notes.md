@@ -105,8 +105,24 @@ Each entry is a failure met while building the design, with its cause and the fi
   cell swallows twice. Its clock from the real divider swings about ±0.24 V differential, well
   below the ±0.4 V of the bench's source model, and its latch phases probably overlap. This is
   open; the loop bench's transistor run shows it as one wrong cycle in nine.
-- **The output gate's shortest pulse is 40.9 % at ss.** The synchroniser latch was too slow and
-  has been enlarged; widening the AND made it worse.
+- **The output gate's shortest pulse was 40.9 % at ss.** The dynamic second flop's output floated
+  at 0.2 to 0.4 V while ck was low, the latch pull-up barely conducted, and the hold level rose
+  only at the next ck edge. The flops are now static master-slave latches, and the latch drives
+  the AND directly. The gate bench gives 46.1 % at ss, where the shortest pulses are the
+  ordinary low pulses of the converter's duty, not enable events.
+- **The gate never opened at ss** when the converter gave only 0.2 to 0.96 V, because its inverter
+  chain at a fanout of about 3 stopped swinging by the second stage. The input is one 2u/4u
+  inverter and the chain runs at a fanout of about 2.
+- **The second flop raced the latch.** With both on ck and its inverse, the synchronised enable
+  could reach the latch just after ck rose. The flops now open one and two inverters after the
+  latch clock.
+- **Dynamic flops passed a runt at ss.** A sample taken near an edge of en was left at mid-supply
+  on a floating node. Static flops with clocked feedback, weaker than their input stage so that
+  writes near a clock edge still land, replaced them.
+- **The synchroniser has little time to resolve at ss.** At 3.15 GHz a period is about six stage
+  delays. An earlier version gave one 21.4 % pulse when an enable edge landed at 0.1 of a ck90
+  period and both flops stayed undecided in turn. The final gate showed no such pulse in any
+  run, but its resolution rate has not been estimated.
 
 - **At ss the divider chain stops in the whole core.** With the MMD and four converters on its
   outputs the divide-by-2 swings too little at ss; the MMD gave 2 fdiv edges in ten reference
