@@ -20,10 +20,10 @@ XBFB fb fb_in vdd vss sg13g2_buf_2
 Ibias vdd nbias 25u
 Rbias_out vdd nbias 10meg
 Rbias nbias iref 1k
-Vvmid vmid_src 0 0.6
+Vvmid vmid_src 0 0.5
 Rvmid vmid_src vmid 2k
 
-* TRIM 8, ENABLED, NO PRESET
+* TRIM 8, ENABLED, NO PRESET, PFD RELEASED
 Vt3 trim3 0 {vdd}
 Rt0 trim0 0 1k
 Rt1 trim1 0 1k
@@ -31,9 +31,10 @@ Rt2 trim2 0 1k
 Rt4 trim4 0 1k
 Ven en 0 {vdd}
 Rpre preset 0 1k
+Rrst rst 0 1k
 
 * BLOCKS, vctrl held
-XPFD ref fb up upb dn dnb lock_ok vdd vss pfd
+XPFD ref fb rst up upb dn dnb lock_ok vdd vss pfd
 XCP up upb dn dnb iref trim0 trim1 trim2 trim3 trim4 en preset vmid vcp tune_ok vdd vss pump
 Vmeter vcp vctrl 0
 Vctrl vctrl 0 0.6

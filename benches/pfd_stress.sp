@@ -7,7 +7,7 @@ Vss vss 0 0
 * CLOCKS
 * The reference passes a kit AND-OR gate and a single-strength buffer into 20 fF of wire, so it
 * reaches the PFD slower than in the other benches. en low parks it low, hold high parks it high.
-.param period=8n lag=1n duty=0.5 fbper=8n tstop=1u tstuck=1u
+.param period=8n lag=1n duty=0.5 fbper=8n tstop=1u tstuck=1u trel=0.2n
 Vref ref_src 0 pulse(0 {vdd} 1n 60p 60p {duty*period-60p} {period})
 Vfb fb_src 0 pulse(0 {vdd} {1n+lag} 60p 60p {fbper/2-60p} {fbper})
 Ven en_src 0 pwl(0 {vdd} {tstop} {vdd} {tstop+60p} 0)
@@ -21,8 +21,14 @@ XBREF ref ref_in vdd vss sg13g2_buf_1
 Cw_ref_bench ref 0 20f
 XBFB fb fb_in vdd vss sg13g2_buf_2
 
+* RESET FROM THE SEQUENCER
+* Held from the start and let go at trel. The release cases below place trel across the cycle.
+Vrst rst_src 0 pwl(0 {vdd} {trel} {vdd} {trel+60p} 0)
+Rrst rst_src rst_in 200
+XBRST rst rst_in vdd vss sg13g2_buf_1
+
 * PFD WITH PUMP SWITCH GATE LOADS
-XPFD ref fb up upb dn dnb lock_ok vdd vss pfd
+XPFD ref fb rst up upb dn dnb lock_ok vdd vss pfd
 Cup up 0 30f
 Cupb upb 0 30f
 Cdn dn 0 30f
@@ -113,5 +119,88 @@ echo "stopped_low_up_max_of_vdd = $&a"
 echo "stopped_low_dn_min_of_vdd = $&b"
 echo "stopped_high_up_max_of_vdd = $&c"
 echo "stopped_high_dn_min_of_vdd = $&d"
+
+* RESET RELEASE ACROSS THE CYCLE
+* rst is let go at eight points of the fourth reference cycle (six drawn with a fixed seed, one
+* 40 ps after a falling edge and one 0.2 ns before a rising edge), with the feedback 0.4 ns late
+* and 0.4 ns early. The first UP and DN pulses after the release must differ in width by the
+* phase error seen at the PFD pins, between the first rising ref and fb edges after the release.
+* The slow reference path of this deck gives the PFD a static offset of its own, so the first
+* pulse pair is judged against the third, which sees the same placed error.
+alterparam fbper = 8n
+alterparam tstop = 1u
+alterparam tstuck = 1u
+alterparam duty = 0.5
+set worst_error = 0
+set worst_offset = 0
+set worst_pairing = 1
+set worst_held = 0
+set worst_retime = 0
+foreach lagv 0.4n -0.4n
+  foreach frac 0.179 0.64 0.467 0.371 0.355 0.791 0.505 0.975
+    let trel = 25n + $frac*8n
+    set trelv = "$&trel"
+    alterparam lag = $lagv
+    alterparam trel = $trelv
+    reset
+    tran 4p 60n 0 20p
+    let vd = v(vdd)[0]
+    let half = vd/2
+    meas tran held_up max v(up) from=0 to=$trelv
+    meas tran held_dn max v(dn) from=0 to=$trelv
+    meas tran tclr when v(xpfd.clr)=$&half fall=1 from=$trelv
+    let tback = tclr - 4.5n
+    meas tran tfall when v(ref)=$&half fall=1 from=$&tback
+    meas tran tref when v(ref)=$&half rise=1 from=$&tclr
+    meas tran tfb when v(fb)=$&half rise=1 from=$&tclr
+    meas tran tupr when v(up)=$&half rise=1 from=$&tclr
+    meas tran tupf when v(up)=$&half fall=1 from=$&tupr
+    meas tran tdnr when v(dn)=$&half rise=1 from=$&tclr
+    meas tran tdnf when v(dn)=$&half fall=1 from=$&tdnr
+    meas tran tup3r when v(up)=$&half rise=3 from=$&tclr
+    meas tran tup3f when v(up)=$&half fall=3 from=$&tclr
+    meas tran tdn3r when v(dn)=$&half rise=3 from=$&tclr
+    meas tran tdn3f when v(dn)=$&half fall=3 from=$&tclr
+    let placed = (tfb - tref)*1e12
+    let seen = ((tupf - tupr) - (tdnf - tdnr))*1e12
+    let steady = ((tup3f - tup3r) - (tdn3f - tdn3r))*1e12
+    let error = seen - steady
+    let offset = steady - placed
+    let retime = (tclr - tfall)*1e12
+    let pairing = (tupr gt tref) and (tupr lt tref + 1n) and (tdnr gt tfb) and (tdnr lt tfb + 1n)
+    let held = max(held_up, held_dn)/vd
+    echo "release frac $frac lag $lagv placed_ps $&placed first_ps $&seen third_ps $&steady first_less_third_ps $&error clr_after_ref_fall_ps $&retime paired $&pairing"
+    let worst_error = $worst_error
+    let worst_offset = $worst_offset
+    if abs(offset) > abs(worst_offset)
+      let worst_offset = offset
+    end
+    let worst_pairing = $worst_pairing
+    let worst_held = $worst_held
+    let worst_retime = $worst_retime
+    if abs(error) > abs(worst_error)
+      let worst_error = error
+    end
+    if pairing < worst_pairing
+      let worst_pairing = pairing
+    end
+    if held > worst_held
+      let worst_held = held
+    end
+    if retime > worst_retime
+      let worst_retime = retime
+    end
+    set worst_error = "$&worst_error"
+    set worst_offset = "$&worst_offset"
+    set worst_pairing = "$&worst_pairing"
+    set worst_held = "$&worst_held"
+    set worst_retime = "$&worst_retime"
+  end
+end
+echo "release_error_ps_worst = $worst_error"
+echo "release_static_offset_ps_worst = $worst_offset"
+echo "release_paired_all = $worst_pairing"
+echo "release_held_max_of_vdd = $worst_held"
+echo "release_after_ref_fall_ps_worst = $worst_retime"
 .endc
 .end

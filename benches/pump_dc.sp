@@ -10,7 +10,7 @@ Vss vss 0 0
 Ibias vdd nbias 25u
 Rbias_out vdd nbias 10meg
 Rbias nbias iref 1k
-Vvmid vmid_src 0 0.6
+Vvmid vmid_src 0 0.5
 Rvmid vmid_src vmid 2k
 
 * CONTROL INPUTS

@@ -6,11 +6,11 @@ Vss vss 0 0
 
 * BIAS STAND-IN
 * A current source with 10 Mohm output resistance and 1 kohm of routing stands in for the bias
-* block, and 200 ohm behind 0.6 V stands in for its vmid buffer.
+* block, and 200 ohm behind 0.5 V stands in for its vmid buffer.
 Ibias vdd nbias 25u
 Rbias_out vdd nbias 10meg
 Rbias nbias iref 1k
-Vvmid vmid_src 0 0.6
+Vvmid vmid_src 0 0.5
 Rvmid vmid_src vmid 200
 
 * IDLE PFD OUTPUTS, TRIM 8

@@ -1,15 +1,16 @@
 .subckt loop_filter vctrl vtune vdd vss
 
 * ZERO BRANCH
-XR1 vctrl nz vss rppd w=2u l=110.4u  ; R1 14.3 kohm at tt
-XC1 nz vss cap_cmim w=70.2u l=70.2u m=10  ; C1 74.0 pF at tt
+XR1 vctrl nz vss rppd w=2u l=92.7u  ; R1 12.01 kohm at tt
+XC1 nz vss cap_cmim w=78.4u l=78.4u m=10  ; C1 92.2 pF at tt
 
 * RIPPLE CAP
-XC2 vctrl vss cap_cmim w=34.6u l=34.6u  ; C2 1.80 pF at tt, 1.85 pF with the pump and wire on vctrl
+XC2 vctrl vss cap_cmim w=38.8u l=38.8u  ; C2 2.26 pF at tt, 2.31 pF with the pump and wire on vctrl
 
 * THIRD POLE
-XR3 vctrl vtune vss rppd w=2u l=154.5u  ; R3 20.0 kohm at tt
-XC3 vtune vss cap_cmim w=28.5u l=28.5u  ; C3 1.22 pF at tt, 1.4 pF with the wire and the vtune pin
+* C3 leaves room for the oscillator's vtune pin, 0.38 pF measured at vtune 0.5 V and tt.
+XR3 vctrl vtune vss rppd w=2u l=129.7u  ; R3 16.79 kohm at tt
+XC3 vtune vss cap_cmim w=29.6u l=29.6u  ; C3 1.31 pF at tt, 1.75 pF with the wire and the vtune pin
 
 * WIRE LOADS
 Cw_vctrl vctrl vss 20f

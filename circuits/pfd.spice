@@ -1,14 +1,14 @@
-.subckt pfd ref fb up upb dn dnb lock_ok vdd vss
+.subckt pfd ref fb rst up upb dn dnb lock_ok vdd vss
 
 * UP FLOP
 * A two-stage true single-phase flop with its data tied high. upre is precharged while ref is
-* low and cleared by rst, and upn falls on the rising edge of ref. The ref device sits next to
+* low and cleared by clr, and upn falls on the rising edge of ref. The ref device sits next to
 * upn so the stack node cannot share charge onto upn while ref is low. Both dynamic nodes get
 * weak keepers, because at ff, 125 C and 1.14 V a reference parked high let upre leak up within
 * a microsecond and fire false UP pulses.
-XUP1 upa rst vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; cuts the precharge off during reset
+XUP1 upa clr vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; cuts the precharge off during reset
 XUP2 upre ref upa vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; precharges upre within a few hundred ps
-XUP3 upre rst vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; clears upre, no contention with XUP1 off
+XUP3 upre clr vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; clears upre, no contention with XUP1 off
 XUP4 upn upre vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; ends the UP pulse once upre is cleared
 XUP5 upn ref ups vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; stack pulls upn down fast and beats the keeper
 XUP6 ups upre vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; same as XUP5
@@ -29,9 +29,9 @@ XUP16 up upb vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u
 XUP17 up upb vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u  ; skew pair
 
 * DN FLOP
-XDN1 dna rst vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; matches XUP1
+XDN1 dna clr vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; matches XUP1
 XDN2 dnre fb dna vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; matches XUP2
-XDN3 dnre rst vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; matches XUP3
+XDN3 dnre clr vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; matches XUP3
 XDN4 dnn dnre vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; matches XUP4
 XDN5 dnn fb dns vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; matches XUP5
 XDN6 dns dnre vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; matches XUP6
@@ -62,14 +62,48 @@ XRS5 rd1 rstn vdd vdd sg13_lv_pmos w=0.3u l=0.3u ng=1 as=0.102p ad=0.102p ps=1.2
 XRS6 rd1 rstn vss vss sg13_lv_nmos w=0.15u l=0.3u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; long channel sets the delay
 XRS7 rd2 rd1 vdd vdd sg13_lv_pmos w=0.3u l=0.3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; long channel sets the delay
 XRS8 rd2 rd1 vss vss sg13_lv_nmos w=0.15u l=0.3u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; long channel sets the delay
-XRS9 rst rd2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; drives the four reset gates
-XRS10 rst rd2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; drives the four reset gates
+XRS9 clr rd2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; drives the four reset gates
+XRS10 clr rd2 rsa vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u  ; three in series, as strong as one at 0.5u
+XRS11 clr armed vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; static, switches only at release
+XRS12 rsa armed rsb vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u  ; three in series
+XRS13 clr rstb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; asserts the reset at once
+XRS14 rsb rstb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u  ; three in series
+
+* RESET RELEASE
+* rst asserts the reset at once through rstb. Its release passes a static flop clocked on the
+* falling edge of ref, so both flops are armed about 4 ns before the next rising edge of ref
+* wherever the sequencer lets go. armed stays low until the flop passes the release. The flop
+* has its own ref inverter so the lock stages keep their timing.
+XRT1 rstb rst vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; minimum, rst is slow
+XRT2 rstb rst vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; minimum
+XRT3 refc ref vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; light load on ref
+XRT4 refc ref vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; light load on ref
+XRT5 rma rst vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; master, open while ref is high
+XRT6 rm1 refc rma vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; master, open while ref is high
+XRT7 rm1 ref rmb vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; master, open while ref is high
+XRT8 rmb rst vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; master, open while ref is high
+XRT9 rm2 rm1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; minimum
+XRT10 rm2 rm1 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; minimum
+XRT11 rmc rm2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; master keeper, static with ref parked low
+XRT12 rm1 ref rmc vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; master keeper
+XRT13 rm1 refc rmd vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; master keeper
+XRT14 rmd rm2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; master keeper
+XRT15 rsc rm2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; slave, open while ref is low
+XRT16 armed ref rsc vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; slave, open while ref is low
+XRT17 armed refc rsd vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; slave, open while ref is low
+XRT18 rsd rm2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; slave, open while ref is low
+XRT19 rs2 armed vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; minimum
+XRT20 rs2 armed vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; minimum
+XRT21 rse rs2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; slave keeper, static with ref parked high
+XRT22 armed refc rse vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; slave keeper
+XRT23 armed ref rsf vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; slave keeper
+XRT24 rsf rs2 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; slave keeper
 
 * LOCK CHECK
 * Three clocked (C2MOS) stages. The first holds dn from the rising edge of ref, the second takes
-* NOR(dn held, up) while ref is high and holds it from the falling edge, the third passes that
+* NOR(dn armed, up) while ref is high and holds it from the falling edge, the third passes that
 * on from the falling edge and holds it across the next rising edge. Clock devices sit next to
-* the outputs so data moving under a closed stage cannot couple onto its held node.
+* the outputs so data moving under a closed stage cannot couple onto its armed node.
 * The first stage reads dnn, two gates ahead of dn, so a feedback edge that leads ref by more
 * than 0.1 to 0.3 ns (ff to ss) counts as DN high even though dn itself is still rising.
 XLK1 refb ref vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; clocks three stages
@@ -105,7 +139,16 @@ Cw_dnx dnx vss 0.5f
 Cw_rstn rstn vss 1f
 Cw_rd1 rd1 vss 0.5f
 Cw_rd2 rd2 vss 0.5f
-Cw_rst rst vss 3f
+Cw_clr clr vss 3f
+Cw_rst rst vss 2f
+Cw_rstb rstb vss 1f
+Cw_refc refc vss 1f
+Cw_rm1 rm1 vss 0.5f
+Cw_rm2 rm2 vss 0.5f
+Cw_held armed vss 1f
+Cw_rs2 rs2 vss 0.5f
+Cw_rsa rsa vss 0.5f
+Cw_rsb rsb vss 0.5f
 Cw_ref ref vss 4f
 Cw_fb fb vss 2f
 Cw_refb refb vss 3f

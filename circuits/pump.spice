@@ -17,7 +17,7 @@ XST2 ndac trim2 nt2 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68
 XST3 ndac trim3 nt3 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; same switch on every bit
 XST4 ndac trim4 nt4 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; same switch on every bit
 XMEN vp en ncas vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; carries up to 61 uA
-XMDC ncas vmid ndac vss sg13_lv_nmos w=20u l=0.5u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u  ; holds ndac near the iref pin voltage
+XMDC ncas vmid ndac vss sg13_lv_nmos w=60u l=0.5u ng=1 as=20.4p ad=20.4p ps=120.68u pd=120.68u  ; holds ndac near the iref pin voltage, wide for vmid at 0.5 V
 
 * PMOS MIRROR
 * The UP source runs at low density for headroom near vdd, and at 0.5 um length because its drain
@@ -35,8 +35,33 @@ XMNDC vn vcn nr vss sg13_lv_nmos w=8u l=0.5u ng=1 m=2 as=2.72p ad=2.72p ps=16.68
 XMND nr vn vss vss sg13_lv_nmos w=8.35u l=1u ng=1 m=2 as=2.84p ad=2.84p ps=17.38u pd=17.38u  ; Icp/4, 4 % wide to cancel the higher Vds of XMPF
 XMDN nd vn vss vss sg13_lv_nmos w=8u l=1u ng=1 m=8 as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; Icp
 XMDNC sd vcn nd vss sg13_lv_nmos w=8u l=0.5u ng=1 m=8 as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; cascode, 8 units like XMDN
-XMOF no vn vss vss sg13_lv_nmos w=8u l=1u ng=1 m=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; Icp/8 offset
-XMOFC vctrl vcn no vss sg13_lv_nmos w=8u l=0.5u ng=1 m=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; cascode, keeps the offset flat over vctrl
+
+* OFFSET SINK
+* The Icp/8 sink runs all the time, so its own noise reaches the filter unchopped. It has its own
+* branch: a PMOS copy at 2 Icp into sixteen long units, of which the sink is one more, so the
+* feeder and diode noise reach it at a sixteenth. Noise shared with the UP source cancels in
+* lock, because the UP pulse then carries exactly the sink's charge. The units run at a high
+* overdrive for low gm and are not degenerated, because an rppd small enough for vctrl 0.2 V
+* added more noise than it took off the device. The sink gives up about 10 % at vctrl 0.225 V
+* at ss, which shortens the lead there and nothing else.
+XMPO vo vp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1 m=32 as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; 2 Icp into the offset diode
+XMOD1 vo vo vss vss sg13_lv_nmos w=20u l=16u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u  ; one of sixteen, Icp/8 each
+XMOD2 vo vo vss vss sg13_lv_nmos w=20u l=16u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u  ; same as XMOD1
+XMOD3 vo vo vss vss sg13_lv_nmos w=20u l=16u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u  ; same as XMOD1
+XMOD4 vo vo vss vss sg13_lv_nmos w=20u l=16u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u  ; same as XMOD1
+XMOD5 vo vo vss vss sg13_lv_nmos w=20u l=16u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u  ; same as XMOD1
+XMOD6 vo vo vss vss sg13_lv_nmos w=20u l=16u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u  ; same as XMOD1
+XMOD7 vo vo vss vss sg13_lv_nmos w=20u l=16u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u  ; same as XMOD1
+XMOD8 vo vo vss vss sg13_lv_nmos w=20u l=16u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u  ; same as XMOD1
+XMOD9 vo vo vss vss sg13_lv_nmos w=20u l=16u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u  ; same as XMOD1
+XMOD10 vo vo vss vss sg13_lv_nmos w=20u l=16u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u  ; same as XMOD1
+XMOD11 vo vo vss vss sg13_lv_nmos w=20u l=16u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u  ; same as XMOD1
+XMOD12 vo vo vss vss sg13_lv_nmos w=20u l=16u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u  ; same as XMOD1
+XMOD13 vo vo vss vss sg13_lv_nmos w=20u l=16u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u  ; same as XMOD1
+XMOD14 vo vo vss vss sg13_lv_nmos w=20u l=16u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u  ; same as XMOD1
+XMOD15 vo vo vss vss sg13_lv_nmos w=20u l=16u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u  ; same as XMOD1
+XMOD16 vo vo vss vss sg13_lv_nmos w=20u l=16u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u  ; same as XMOD1
+XMOF vctrl vo vss vss sg13_lv_nmos w=20u l=16u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u  ; 320 um2 against flicker, W/L 1.25 for low gm
 
 * STEERING SWITCHES
 * The UP switches sit in their own well tied to su, which keeps them on at vctrl 0.2 V.
@@ -63,10 +88,13 @@ XCD dump vss cap_cmim w=51.6u l=51.6u  ; 4 pF holds dump through the UP pulse
 XMPR vctrl preset vmid vss sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; about 0.5 kohm, small next to R1
 
 * TUNING WINDOW
-* Thresholds are vdd/6 and 5 vdd/6 from one rppd string, so they follow the supply and not the sheet resistance.
-XRT vdd vhi vss rppd w=0.5u l=78u  ; 40 kohm, one sixth of the string
-XRM vhi vlo vss rppd w=0.5u l=312u  ; 160 kohm, 5 uA through the string
-XRB vlo vss vss rppd w=0.5u l=78u  ; 40 kohm, one sixth of the string
+* Both thresholds sit inside the pump's output range at every corner and trim code (UP and DN
+* within 10 % of their current). The top of that range follows vdd, so the high threshold is
+* 0.81 vdd. The bottom does not, so the low threshold is 0.45 vmid, 0.225 V from the bandgap.
+XRT vdd vhi vss rppd w=0.5u l=74.1u  ; 38 kohm, 0.19 of the string
+XRB vhi vss vss rppd w=0.5u l=315.9u  ; 162 kohm, 6 uA through the string
+XRL vmid vlo vss rppd w=0.5u l=214.5u  ; 110 kohm, 2.5 uA from the vmid buffer
+XRLB vlo vss vss rppd w=0.5u l=175.5u  ; 90 kohm, 0.45 of the string
 
 * low comparator, tune_ok is valid while en is high
 XCLT clt vp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 m=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u  ; Icp/32
@@ -95,6 +123,7 @@ Cw_ncas ncas vss 2f
 Cw_vp vp vss 10f
 Cw_vn vn vss 10f
 Cw_vcn vcn vss 3f
+Cw_vo vo vss 20f
 Cw_su su vss 5f
 Cw_sd sd vss 5f
 Cw_dump dump vss 5f

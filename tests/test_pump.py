@@ -1,0 +1,154 @@
+import importlib.util
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from apafrac.measure import MeasureError
+
+BENCH = Path(__file__).resolve().parent.parent / "benches" / "pump.py"
+_spec = importlib.util.spec_from_file_location("pump_bench", BENCH)
+pump = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(pump)
+
+F_REF = 125e6
+
+
+def ripple(cycles=100, drift=2e-3 / 1e-6, first=800e-6, third=150e-6, seed=7):
+    # uneven time steps, as ngspice writes them
+    rng = np.random.default_rng(seed)
+    steps = rng.uniform(20e-12, 120e-12, int(cycles * 8e-9 / 60e-12) + 200)
+    t = np.concatenate(([0.0], np.cumsum(steps)))
+    t = t[t <= cycles / F_REF + 2e-9]
+    w = 2 * math.pi * F_REF
+    v = 0.6 + drift * t + first * np.sin(w * t + 0.3) + third * np.cos(3 * w * t - 1.1)
+    return t, v
+
+
+# RIPPLE AND SPUR
+
+def test_ripple_recovers_each_harmonic():
+    t, v = ripple()
+    amplitudes = pump.ripple_harmonics(t, v, F_REF, 1e-9, 96, count=4)
+    assert amplitudes[0] == pytest.approx(800e-6, rel=0.01)
+    assert amplitudes[1] < 5e-6
+    assert amplitudes[2] == pytest.approx(150e-6, rel=0.02)
+    assert amplitudes[3] < 5e-6
+
+
+def test_ripple_drift_does_not_leak():
+    t, v = ripple(first=0.0, third=0.0, drift=20e-3 / 1e-6)
+    assert np.max(pump.ripple_harmonics(t, v, F_REF, 1e-9, 96)) < 2e-6
+
+
+def test_ripple_window_must_lie_inside_the_record():
+    t, v = ripple(cycles=50)
+    with pytest.raises(pump.PumpError):
+        pump.ripple_harmonics(t, v, F_REF, 1e-9, 60)
+
+
+def test_spur_against_hand_value():
+    # 212 MHz/V and 765 uV at 125 MHz: beta = 212e6 * 765e-6 / 125e6 = 1.2974e-3,
+    # sideband beta/2 = 6.487e-4 = -63.76 dBc at the oscillator
+    assert pump.spur_dbc(212e6, [765e-6], F_REF)[0] == pytest.approx(-63.76, abs=0.02)
+
+
+def test_spur_of_a_harmonic_is_divided_by_its_number():
+    first, second = pump.spur_dbc(212e6, [765e-6, 765e-6], F_REF)
+    assert first - second == pytest.approx(20 * math.log10(2), abs=1e-9)
+
+
+@pytest.mark.parametrize("amplitudes, harmonic", [([400e-6, 900e-6], 2), ([900e-6, 400e-6], 1)])
+def test_worst_spur_in_either_order(amplitudes, harmonic):
+    spur, found = pump.reference_spur(212e6, amplitudes, F_REF)
+    assert found == harmonic
+    assert spur == pytest.approx(max(pump.spur_dbc(212e6, amplitudes, F_REF)))
+
+
+def test_output_spur_is_six_db_under_the_oscillator():
+    assert pump.OUTPUT_DB == pytest.approx(6.02, abs=0.01)
+
+
+@pytest.mark.parametrize("kvco, amplitudes", [(0.0, [1e-3]), (212e6, []), (212e6, [math.nan]),
+                                              (212e6, [-1e-3])])
+def test_garbled_spur_input_raises(kvco, amplitudes):
+    with pytest.raises(pump.PumpError):
+        pump.spur_dbc(kvco, amplitudes, F_REF)
+
+
+# OUTPUT RANGE
+
+def currents():
+    volts = np.arange(0.0, 1.2001, 0.002)
+    up = 100e-6 * (1 - np.exp((volts - 1.10) / 0.03))
+    dn = 100e-6 * (1 - np.exp((0.12 - volts) / 0.02))
+    return volts, up, dn
+
+
+def test_loss_edges_against_hand_values():
+    volts, up, dn = currents()
+    # UP: exp((v - 1.10)/0.03) = 0.1 at v = 1.10 + 0.03 ln 0.1 = 1.0309 V
+    # DN: exp((0.12 - v)/0.02) = 0.1 at v = 0.12 - 0.02 ln 0.1 = 0.1661 V
+    assert pump.loss_edge(volts, up, 0.6, side="high") == pytest.approx(1.0309, abs=1e-3)
+    assert pump.loss_edge(volts, dn, 0.6, side="low") == pytest.approx(0.1661, abs=1e-3)
+
+
+def test_loss_edge_sides_are_not_swapped():
+    volts, up, dn = currents()
+    assert pump.loss_edge(volts, dn, 0.6, side="high") == pytest.approx(volts[-1])
+    assert pump.loss_edge(volts, up, 0.6, side="low") == pytest.approx(volts[0])
+    with pytest.raises(pump.PumpError):
+        pump.loss_edge(volts, up, 0.6, side="middle")
+
+
+def test_loss_edge_refuses_a_dead_source():
+    volts, up, _ = currents()
+    with pytest.raises(pump.PumpError):
+        pump.loss_edge(volts, -up, 0.6)
+
+
+# LOCK RECORD
+
+def lock_record(path, cycles, stop=None, lead=1.1e-9, vdd=1.2):
+    period = pump.PERIOD
+    stop = pump.FIRST_COMPARE + cycles * period if stop is None else stop
+    t = np.arange(0.0, stop + 1e-15, 10e-12)
+    phase = (t - pump.FIRST_COMPARE - 0.1e-9) % period
+    up = np.where(phase < 1.7e-9, vdd, 0.0)
+    dn = np.where((phase >= 1.7e-9 - 0.6e-9 + (1.1e-9 - lead)) & (phase < 1.7e-9 + (1.1e-9 - lead)),
+                  vdd, 0.0)
+    up[t < pump.FIRST_COMPARE] = 0.0
+    dn[t < pump.FIRST_COMPARE] = 0.0
+    vtune = 0.6 + 1e-3 * np.sin(2 * math.pi * F_REF * t)
+    zero = np.zeros_like(t)
+    columns = [t, vtune, vtune, zero, up, dn, zero, zero]
+    np.savetxt(path, np.column_stack(columns))
+
+
+def test_lock_record_gives_the_lead(tmp_path):
+    path = tmp_path / "lock.txt"
+    lock_record(path, 20)
+    found = pump.analyse_lock(path, 1.2, 20, 5)
+    assert found["count"] == 15
+    assert found["lead"] == pytest.approx(1.1e-9, abs=15e-12)
+    assert found["width_up"] == pytest.approx(1.7e-9, abs=15e-12)
+
+
+def test_cut_lock_record_fails(tmp_path):
+    path = tmp_path / "lock.txt"
+    lock_record(path, 20, stop=pump.FIRST_COMPARE + 15 * pump.PERIOD)
+    with pytest.raises(MeasureError):
+        pump.analyse_lock(path, 1.2, 20, 5)
+
+
+def test_missing_lock_record_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        pump.analyse_lock(tmp_path / "none.txt", 1.2, 20, 5)
+
+
+def test_garbled_lock_record_fails(tmp_path):
+    path = tmp_path / "lock.txt"
+    path.write_text("0 0.6 0.6 0 0 0 0 0\n1e-9 0.6 garbled\n")
+    with pytest.raises(MeasureError):
+        pump.analyse_lock(path, 1.2, 20, 5)
