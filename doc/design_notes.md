@@ -81,6 +81,21 @@ Each entry is a failure met while building the design, with its cause and the fi
 - **lock_ok read DN too late**, so a 0.4 ns lead gave a half level at ss. The lock stage now
   reads DN two gates earlier.
 
+- **A release of the PFD reset could split a comparison.** Released just after a rising edge of
+  ref, the UP flop missed that edge while DN took the next fb edge, so the loop started about
+  7 ns DN-first. The PFD now retimes `rst` to a falling edge of ref through its own static flop.
+  Released at eight points of the ref cycle with fb 0.4 ns late and early, the first UP−DN width
+  matched the third pair within 2 ps at tt, ss and ff (`benches/pfd_stress.sp`).
+- **The offset sink was the loudest device in the pump** (5.4 pA/√Hz at 100 kHz at ss). It now has
+  its own PMOS copy at 2·Icp into 16 long units, the sink being one more unit (1.8 pA/√Hz at
+  100 kHz). Degenerating it with rppd, while leaving headroom for vctrl at 0.2 V, added more
+  noise than it removed.
+- **The tune_ok thresholds lay outside the pump's range at ss and ff** with trim code 31. They are
+  now 0.81·vdd and 0.45·vmid, inside the range where UP and DN keep 90 % of their current at
+  every corner, and they enclose the 0.25 to 0.75 V lock window.
+- **Moving vmid to 0.5 V cost the DAC 8 % at code 31.** The cascode gated from vmid was widened
+  from 20 µm to 60 µm.
+
 ## Dividers and output gate
 
 - **First divider load was 690 Ω and RC-limited.** The rppd squares were miscounted; the load is
