@@ -32,8 +32,9 @@ Plan review
        the chosen band, so vtune rails.
      - fatal
      - Each window compares with 16·N plus half a band step, so the nearest band wins.
-     - The loop bench picks its band by the same nearest-band rule. The sequencer and its
-       RTL and model cases are not built yet.
+     - ``rtl`` bench cases with targets 2 and 15 MHz above a mid-tune and at a band edge;
+       model tests of the search with uneven steps in both orders. A target 10 to 15 MHz above
+       a mid-tune can end one band high at some window phases (a listed miss).
    * - R3
      - The kit moves the tank by 3.5 to 3.9 % over corners, so ±2.5 % of coverage lost 6.3 GHz
        at ss and 6.0 GHz at ff.
@@ -51,24 +52,27 @@ Plan review
      - serious
      - ``lock_detect`` clears lock and gate enable asynchronously on ``lor`` and releases only
        after ref returns.
-     - ``tests/test_rtl.py`` cases with lor asserted and ref stuck low and high. The
-       ``lor_detect`` counter and the gate bench are not built yet.
+     - ``rtl`` bench cases with ref stuck low and stuck high (``lor_close`` row); the ``gate``
+       bench's loss-of-reference case.
    * - R6
      - ``lock_ok`` sampled UP at 3.0 ns and missed lock at ss; a VCO stuck fast read as locked.
      - serious
      - ``lock_ok`` needs DN low at the rising edge of ref and UP low at its falling edge.
      - PFD phase bench at tt, ss and ff with lags of 0.2, 1.0, 3.0, 3.8 ns and a 0.5 ns lead.
-       The MASH-driven case at ss and the calibration-failure case are not built yet.
+       The ``rtl`` bench's calibration-failure cases never raise the flag. The PFD driven by
+       the MASH sequence of FRAC 0.37 at ss is not built yet.
    * - R7
      - I drives the MMD input and retime clock, Q does not, which skews I by 4.5°.
      - serious
      - ``div2_quad`` loads Q with a dummy of the MMD input and retime load.
-     - The divider quadrature bench with the ss mismatch run is not built yet.
+     - ``divider`` bench, which loads I and Q with their real next stages, 20 mismatch
+       samples at ss (``quadrature`` row).
    * - R8
      - The reference spur estimate used the wrong filter and a 1.5 ns offset.
      - moderate
      - Offset sink of Icp/8, about 1.0 ns of mean lead.
-     - The pump bench for the reference spur is not built yet.
+     - ``pump`` bench (``reference_spur`` row), which prints the spur at the 3 GHz output and at
+       the oscillator.
 
 Second review of the plan
 -------------------------
@@ -89,8 +93,8 @@ Second review of the plan
      - serious
      - Two comparators in the pump give ``tune_ok`` when vctrl lies between vdd/6 and 5·vdd/6.
        ``lock_detect`` counts a cycle only with ``lock_ok`` and ``tune_ok`` both high.
-     - ``tests/test_rtl.py`` case with ``tune_ok`` low. The calibration-failure cases 5 to
-       50 MHz out of reach need the sequencer and model, which are not built yet.
+     - ``tests/test_rtl.py`` case with ``tune_ok`` low; ``rtl`` bench and model cases with the
+       target 5 to 50 MHz out of reach, which raise ``cal_fail`` and never the flag.
    * - C2
      - No run starts the bias from zero, so a slow or stuck bandgap would pass every row.
      - serious
@@ -103,4 +107,127 @@ Second review of the plan
      - serious
      - The varactors are split in three staggered groups.
      - The ``vco`` bench sweeps vtune in 50 mV steps in the lowest, middle and highest bands
-       and prints the least and greatest local Kvco. The model's use of them is not built yet.
+       and prints the least and greatest local Kvco; the ``model`` rows judge the bandwidth at
+       both.
+
+Review of the first loop on transistors
+---------------------------------------
+
+The first loop was reviewed from its netlists, the loop bench's waveforms at tt, ss and ff and
+short block runs at tt and ss, with the budgets recomputed from the measured figures. Figures in
+this table are from the schematic unless they say otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - ``div2_quad`` swung ±0.27 V at tt and ±0.21 V at ss under its real loads, so ck0 stopped
+       at ss; its tail mirror gave 1.29 mA instead of 1.5 mA.
+     - fatal
+     - A 1 mA CML buffer on I and on Q, so the latches see only each other; the mirror unit
+       works at the tails' drain voltage through a replica clock device.
+     - ``divider`` bench prints ``div_swing_mv`` with the real loads (at least 319 mV at ss);
+       the loop bench's transistor run at ss.
+   * - L2
+     - The first MMD cell's clock was AC-coupled into triode clock pairs, so master and slave
+       were transparent together and odd moduli divided by N+1.
+     - fatal
+     - The cell is clocked DC-coupled from the I buffer through its own clock pair with a
+       common-mode shift.
+     - ``transistor_counts`` row at every corner; ``benches/mmd.py`` over every modulus 21 to
+       29 and 16 at tt, ss and ff.
+   * - L3
+     - ``cml2cmos`` gave 0.34 V peak-to-peak at ss from one input side; the retime converter
+       is the same circuit.
+     - serious
+     - Differential converter: two AC-coupled self-biased stages joined by weak cross-coupled
+       inverters, then two stages to the rails.
+     - ``divider`` bench duty and spacing at the converter outputs; ``gate`` bench; the
+       loop's transistor run.
+   * - L4
+     - The lock rows passed on the settling run while the transistor run miscounted at every
+       corner; at ff the correction sign was undecided.
+     - serious
+     - Rows ``transistor_counts`` and ``transistor_correction``; the transistor run places its
+       error against its own equilibrium and runs a late and an early case.
+     - Those rows at tt, ss and ff.
+   * - L5
+     - Local Kvco 139 to 306 MHz/V at tt and 87 to 318 MHz/V at ss missed the bandwidth rows.
+     - fatal
+     - Lock window 0.25 to 0.75 V, every varactor group biased at a share of vdd; local Kvco
+       within −11 to +7 % of the window mean at every corner.
+     - ``kvco_flatness_low`` and ``kvco_flatness_high`` rows on the ``vco`` bench; the
+       ``model`` rows use the least and greatest local slope over the window.
+   * - L6
+     - ``max_device_v`` did not say what it counts; the varactor's gate-to-bulk voltage was
+       not shown.
+     - moderate
+     - The bench states that it counts gate-source, gate-drain and drain-source, and prints
+       ``varactor_gate_bulk_v`` beside it. The design notes give the reason a depleted
+       varactor's oxide sees less than its gate-to-bulk voltage.
+     - ``device_voltage`` row.
+   * - L7
+     - The offset sink, the UP source and the undecoupled varactor biases gave about 0.49,
+       0.22 and 0.48 ps of jitter.
+     - moderate
+     - Group biases decoupled by 8 pF at the tank behind megohm pseudo-resistors (corners 0.7
+       to 2.7 kHz); offset sink on its own quiet branch (1.8 pA/√Hz at 100 kHz at ss).
+     - The ``jitter`` rows, which are not built yet and stand in ``signoff/pending``.
+   * - L8
+     - The vtune pin loads 0.22 to 0.51 pF against the 0.18 pF assumed in C3.
+     - moderate
+     - The model takes the measured pin capacitance at each operating vtune.
+     - ``model`` rows.
+   * - L9
+     - The deck runner dropped an error line holding the deck's title, and a cut waveform was
+       read without complaint.
+     - serious
+     - Only the exact echo of the title passes; every record must reach its planned stop.
+     - ``tests/test_spice.py`` with a planted error line; ``tests/test_measure.py`` with a cut
+       record.
+   * - L10
+     - A DC-coupled clock at the I buffer's common mode leaves the first cell's clock devices
+       in triode.
+     - fatal
+     - The cell's own clock pair with loads under a common-mode resistor shifts the clock down.
+     - ``benches/mmd.py`` at ss over every modulus; the ``transistor_counts`` row.
+   * - L11
+     - A trim table indexed by the band the search returns is ×0.89 off at ss and ×1.13 at ff.
+     - serious
+     - ``pump_trim`` is indexed by the band the target takes at typical, from NINT and FRAC,
+       with the table from the typical fit (``rtl/trim_table.svh``).
+     - ``model`` rows at ss and ff over every band; ``tests/rtl/pump_trim_tb.sv``.
+   * - L12
+     - The PFD reset released just after a rising edge of ref paired fb(k) with ref(k+1), so
+       the run started about 7 ns DN-first.
+     - serious
+     - The PFD retimes ``rst`` to a falling edge of ref; the sequencer releases it after the
+       MMD has left 16 for two fdiv cycles.
+     - ``benches/pfd_stress.sp`` at eight release points; the loop's transistor run, started
+       by that release; ``step_error_pct``.
+   * - L13
+     - With the PFD held reset ``lock_ok`` was true on every cycle; a VCO held at its limit
+       could pass 64 cycles; ``tune_ok`` could stay high at the rail.
+     - serious
+     - ``lock_detect`` is held clear until loop close; ``cal_fail`` when ``tune_ok`` stays low
+       after close; the window thresholds lie inside the pump's range.
+     - ``rtl`` bench cases with the target 5 to 50 MHz out of reach; model tests; the
+       ``pump`` bench prints the thresholds against the output range at every corner.
+   * - L14
+     - A probe, a late and an early transistor run cost about 24 minutes a corner.
+     - moderate
+     - The late and early runs run side by side.
+     - CI time, stated in the README for 8 and 2 cores.
+   * - L15
+     - The bank stepped 28 to 66 MHz between bands.
+     - serious
+     - Most of the spread was gate-bias settling read as tuning; bit sizes now follow the
+       settled steps (32 to 41 MHz at tt).
+     - ``vco`` bench prints the largest and least step; ``calibration_reach`` row (reach margin
+       at least 10 %).
