@@ -1,3 +1,4 @@
+import math
 from pathlib import Path
 
 import numpy as np
@@ -282,9 +283,12 @@ def _time_constant(omega, ratio, name):
 
 # THE WHOLE FIT
 
-def block_fit(corner, folder):
-    """Every block measurement at the corner, as a model.Fit."""
+def block_fit(corner, folder, power=None):
+    """Every block measurement at the corner, as a model.Fit; power is power_up's result when
+    already run."""
     folder = Path(folder)
+    if power is None:
+        power = power_up(corner, folder / "power")
     curves = tuning_curves(corner, folder / "vco")
     grid, up, dn, sink, leak, vmid, tune_low, tune_high = pump_tables(corner, folder / "pump")
     pin_vtune, pin_c = pin_capacitance(corner, folder / "pin")
@@ -298,4 +302,232 @@ def block_fit(corner, folder):
         vtune=np.array(VTUNES), freq=curves, icp_up=icp_up, icp_dn=icp_dn, offset=offset,
         leak=leak, r1=elements["r1"], c1=elements["c1"], c2=elements["c2"], r3=elements["r3"],
         c3=c3, vmid=vmid, tune_low=tune_low, tune_high=tune_high, f_ref=F_REF, vctrl=grid,
-        up=up, dn=dn, sink=sink, pin_vtune=pin_vtune, pin_c=pin_c, corner=corner))
+        up=up, dn=dn, sink=sink, pin_vtune=pin_vtune, pin_c=pin_c, corner=corner,
+        bias_settle_s=bias_settle(power), osc_settle_s=power["osc_s"],
+        search_offset_hz=power["group_error_hz"]))
+
+
+def bias_settle(power):
+    """Latest of the bias currents and vmid, from en."""
+    return max(power["bias_s"].values())
+
+
+# POWER-UP FROM ZERO
+
+RAMP = 50e-9  # supply rise
+EN_AT = RAMP + 8e-9  # one ref period after the supply is up, the earliest the logic can act
+EN_EDGE = 50e-12
+# The oscillator holds the step near 5 ps throughout, about 5 minutes of CPU for this record.
+POWER_STOP = EN_AT + 0.75e-6
+POWER_STEP = 10e-12
+ENVELOPE_PERIOD = 1 / 5.4e9  # longer than any band's period, so every window holds a peak
+FREQUENCY_WINDOW = 10e-9
+# Twice a running mean of 3 ns, 18 VCO cycles, so the supply currents' ripple at the VCO
+# frequency stays far below 1 %.
+SMOOTH = 3e-9
+FINAL_SPAN = 50e-9  # end of the record taken as the final bias currents and vmid
+BIAS_CURRENTS = ["cp", "vco", "cml", "mmd"]
+GROUPS = 3
+
+
+def power_deck(header_text, netlist_text, vdd, band=oscillator.MID_BAND, name="power"):
+    """Supply ramp, en from a kit buffer, then bias, amplitude loop, tank and divider alone."""
+    bits = "".join(f"Rband{b} {'vdd' if (band >> b) & 1 else 'vss'} band{b} 1k\n" for b in range(4))
+    core = oscillator.oscillator()
+    plain = "XBIAS en ibg_cp ibg_vco ibg_cml ibg_mmd vmid vvar0 vvar1 vvar2 vdd vss bias"
+    if plain not in core:
+        raise FitError("oscillator netlist has no bias instance to measure")
+    metered = "XBIAS en " + " ".join(f"meter_{n}" for n in BIAS_CURRENTS) + \
+        " vmid vvar0 vvar1 vvar2 vdd vss bias\n" + \
+        "".join(f"Vmeter_{n} meter_{n} ibg_{n} 0\n" for n in BIAS_CURRENTS)
+    saved = (" ".join(f"i(Vmeter_{n})" for n in BIAS_CURRENTS) + " v(vmid) "
+             + " ".join(f"v(vvar{k})" for k in range(GROUPS))
+             + " v(outp) v(outn) v(en) v(vdd)")
+    en_up = EN_AT + EN_EDGE
+    return f"""{name}
+{header_text}
+.include {spice.STDCELL}
+{netlist_text}
+
+* SUPPLY from zero with a real edge
+Vsupply supply 0 dc {vdd} pwl(0 0 {RAMP:.6g} {vdd})
+Rsupply supply vdd 0.2
+VSS vss 0 0
+
+* ENABLE as the sequencer's flop drives it, band 8 held by the logic in reset
+Vseq seq 0 dc {vdd} pwl(0 0 {EN_AT:.6g} 0 {en_up:.6g} {vdd})
+XENBUF en seq vdd vss sg13g2_buf_2
+Cw_en en vss 20f
+{bits}
+* TUNING INPUT at vmid's nominal value through the loop filter's R3 side, C3 on the pin
+Vtune tuneset 0 dc 0.5 pwl(0 0 {EN_AT:.6g} 0 {en_up + 50e-9:.6g} 0.5)
+Rtune tuneset vtune 200
+Ctune vtune vss 1.4p
+
+{core.replace(plain, metered)}
+.option method=trap
+.control
+set num_threads=1
+tran {POWER_STEP:.4g} {POWER_STOP:.6g} 0 {POWER_STEP:.4g} uic
+wrdata {name}.txt {saved}
+* The group biases creep on through megohms for some 0.3 ms after the fast-start pulse, and the
+* tuning curves start from the operating point, so that is their final value.
+op
+{chr(10).join(f"let vvar{k}_dc = v(vvar{k}){chr(10)}print vvar{k}_dc" for k in range(GROUPS))}
+.endc
+.end
+"""
+
+
+def final_value(time, value, span=FINAL_SPAN, share=0.01):
+    """Mean over the last span of a record, which must hold still there."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.size < 4 or time.shape != value.shape or not np.all(np.isfinite(value)):
+        raise FitError("a final value needs matching, finite samples")
+    last = time >= time[-1] - span
+    before = (time >= time[-1] - 2 * span) & ~last
+    if np.count_nonzero(last) < 2 or np.count_nonzero(before) < 2:
+        raise FitError(f"the record is shorter than two spans of {span:.3g} s")
+    final = float(value[last].mean())
+    drift = abs(float(value[before].mean()) - final)
+    if not final != 0 or drift > share / 4 * abs(final):
+        raise FitError(f"the record still moves by {drift:.3g} over its last {span:.3g} s "
+                       f"(final {final:.4g}), so it has not settled")
+    return final
+
+
+def settle_time(time, value, final, share=0.01, start=0.0, below_only=False):
+    """Time after start from which value stays within share of final to the end of the record.
+
+    With below_only, only a shortfall counts, as for a swing that may overshoot.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.size < 2 or time.shape != value.shape or not np.all(np.isfinite(value)):
+        raise FitError("settling needs matching, finite samples")
+    if not math.isfinite(final) or final == 0:
+        raise FitError(f"cannot settle towards a final value of {final}")
+    error = value / final - 1
+    outside = error < -share if below_only else np.abs(error) > share
+    if outside[-1]:
+        raise FitError(f"the record ends {error[-1]:+.2%} from its final value, outside "
+                       f"{share:.0%}, so it never settles")
+    late = np.nonzero(outside)[0]
+    if late.size == 0:
+        return max(0.0, float(time[0]) - start)
+    k = int(late[-1])
+    level = -share if below_only or error[k] < 0 else share
+    crossing = time[k] + (level - error[k]) / (error[k + 1] - error[k]) * (time[k + 1] - time[k])
+    return max(0.0, float(crossing) - start)
+
+
+def window_frequencies(time, differential, start, stop, width):
+    """Oscillator frequency in consecutive windows, as (window centres, Hz)."""
+    centres, values = [], []
+    edge = start
+    while edge + width <= stop:
+        values.append(measure.frequency(time, differential, 0.0, edge, edge + width))
+        centres.append(edge + width / 2)
+        edge += width
+    if len(values) < 3:
+        raise FitError("too few frequency windows for a sensitivity")
+    return np.array(centres), np.array(values)
+
+
+def group_sensitivity(error, frequency):
+    """Hz per unit of common relative group-bias error, by a straight-line fit."""
+    error = np.asarray(error, dtype=float)
+    frequency = np.asarray(frequency, dtype=float)
+    if error.size < 3 or error.shape != frequency.shape:
+        raise FitError("a sensitivity needs three or more matching points")
+    if np.ptp(error) < 1e-3:
+        raise FitError(f"the group biases moved only {np.ptp(error):.2%} in the fit range")
+    slope, _ = np.polyfit(error, frequency, 1)
+    return float(slope)
+
+
+def power_up(corner, folder):
+    """Settling times (s, from en) of the bias, the group biases and the swing at the corner."""
+    header_text = spice.header(corner)
+    vdd = oscillator.supply(header_text)
+    folder = Path(folder)
+    found, _ = spice.run(power_deck(header_text, spice.netlist(oscillator.BLOCKS), vdd), folder,
+                         "power")
+    missing = [k for k in range(GROUPS) if f"vvar{k}_dc" not in found]
+    if missing:
+        raise FitError(f"power-up run printed no operating point for groups {missing}")
+    return power_figures(folder / "power.txt", vdd,
+                         [found[f"vvar{k}_dc"] for k in range(GROUPS)])
+
+
+def running_mean(time, value, width):
+    """Mean over the last width at every sample from time[0] + width on."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time[-1] - time[0] <= width:
+        raise FitError(f"the record is shorter than the {width:.3g} s mean")
+    area = np.concatenate(([0.0], np.cumsum(np.diff(time) * (value[1:] + value[:-1]) / 2)))
+    keep = time >= time[0] + width
+    return time[keep], (area[keep] - np.interp(time[keep] - width, time, area)) / width
+
+
+def smooth(time, value, width=SMOOTH):
+    once = running_mean(time, value, width)
+    return running_mean(*once, width)
+
+
+def power_figures(path, vdd, group_finals):
+    columns = measure.read_table(path, columns=24, stop=POWER_STOP)
+    time = columns[0]
+    trace = columns[1::2]
+    currents = trace[:4]
+    vmid = trace[4]
+    groups = trace[5:5 + GROUPS]
+    differential = trace[8] - trace[9]
+    en = trace[10]
+
+    rises = measure.crossings(time, en, vdd / 2, "rise")
+    if rises.size != 1:
+        raise FitError(f"en rose {rises.size} times in the power-up run")
+    en_up = float(rises[0])
+
+    # BIAS CURRENTS AND VMID
+    finals = {}
+    bias = {}
+    for name, trace_of in zip(BIAS_CURRENTS + ["vmid"], currents + [vmid]):
+        mean_time, mean = smooth(time, trace_of)
+        finals[name] = final_value(mean_time, mean)
+        bias[name] = settle_time(mean_time, mean, finals[name], start=en_up)
+
+    # GROUP BIASES
+    # One still outside 1 % at the end of the record counts as never settled, and its error
+    # at that time goes to every search window.
+    targets = [float(v) for v in group_finals]
+    groups_settle = []
+    for group, target in zip(groups, targets):
+        mean_time, mean = smooth(time, group)
+        try:
+            groups_settle.append(settle_time(mean_time, mean, target, start=en_up))
+        except FitError:
+            groups_settle.append(math.inf)
+    errors = np.mean([group / target - 1 for group, target in zip(groups, targets)], axis=0)
+
+    # SWING
+    ends, peaks = oscillator.envelope(time, differential, ENVELOPE_PERIOD)
+    swing = final_value(ends, peaks)
+    osc = settle_time(ends, peaks, swing, share=0.1, start=en_up, below_only=True)
+
+    # FREQUENCY AGAINST THE GROUP BIASES, once bias and swing hold still
+    begin = en_up + max(max(bias.values()), osc) + FREQUENCY_WINDOW
+    centres, frequencies = window_frequencies(time, differential, begin, time[-1],
+                                              FREQUENCY_WINDOW)
+    window_error = np.array([errors[(time >= c - FREQUENCY_WINDOW / 2)
+                                    & (time <= c + FREQUENCY_WINDOW / 2)].mean()
+                             for c in centres])
+    slope = group_sensitivity(window_error, frequencies)
+    return {"en_s": en_up, "bias_s": bias, "groups_s": groups_settle, "osc_s": osc,
+            "finals": finals, "swing": swing, "group_finals": targets,
+            "group_error_end": float(errors[-1]), "group_hz": slope,
+            "frequency_end": float(frequencies[-1]),
+            "group_error_hz": slope * float(errors[-1])}

@@ -14,6 +14,7 @@ BASE_MODULUS = 16
 
 # START-UP SEQUENCE, in reference cycles
 BIAS_WAIT = 128
+SETTLE_CYCLES = 8  # before each search window
 SEARCH_WINDOW = 256
 SEARCH_STEPS = 4
 HALF_STEP = 1.5  # counts added to the target, so the search ends on the nearest band
@@ -52,6 +53,9 @@ class Fit(NamedTuple):
     pin_vtune: np.ndarray = None  # V
     pin_c: np.ndarray = None  # F, vtune pin of the tank
     corner: str = "tt"
+    bias_settle_s: float = 0.0  # from en, bias currents and vmid within 1 %
+    osc_settle_s: float = 0.0  # from en, swing held above 90 % of final
+    search_offset_hz: float = 0.0  # VCO error from unsettled group biases during the search
 
 
 def _finite_array(name, value, shape=None, positive=False):
@@ -95,6 +99,11 @@ def check(fit):
               for name in ("r1", "c1", "c2", "r3", "c3", "vmid", "tune_low", "tune_high", "f_ref",
                            "reset_s")}
     values["offset"] = _scalar("offset", fit.offset, positive=False)
+    for name in ("bias_settle_s", "osc_settle_s"):
+        values[name] = _scalar(name, getattr(fit, name), positive=False)
+        if values[name] < 0:
+            raise ModelError(f"fit field {name} must not be negative")
+    values["search_offset_hz"] = _scalar("search_offset_hz", fit.search_offset_hz, positive=False)
     values["leak"] = _scalar("leak", fit.leak, positive=False)
     if not values["tune_low"] < values["vmid"] < values["tune_high"]:
         raise ModelError("vmid must lie inside the tune window")
@@ -698,7 +707,7 @@ def search(fit, nint, frac, phase=0.0):
     middle = (low + high) >> 1
     for _ in range(SEARCH_STEPS):
         middle = (low + high) >> 1
-        frequency = float(vco_frequency(fit, middle, fit.vmid))
+        frequency = float(vco_frequency(fit, middle, fit.vmid)) + fit.search_offset_hz
         count, phase = window_count(frequency, phase, SEARCH_WINDOW, fit.f_ref)
         counts.append(count)
         too_fast = count > threshold
@@ -720,6 +729,17 @@ class Startup(NamedTuple):
     cal_fail: float  # s, cal_fail raised (nan when never)
     run: Run  # closed loop from the release
     flag: np.ndarray  # lock flag after each rising edge of ref in the run
+
+
+def late_edges(fit, period):
+    """Ref edges by which the bias or the swing settles after the first window opens.
+
+    The sequencer's wait is fixed, so the model charges a late start to the search by opening
+    the first window only once everything has settled.
+    """
+    ready = max(fit.bias_settle_s, fit.osc_settle_s)
+    opens = (BIAS_WAIT + SETTLE_CYCLES) * period
+    return max(0, math.ceil((ready - opens) / period - 1e-9))
 
 
 def _fdiv_after(phase, frequency, time, threshold):
@@ -755,7 +775,7 @@ def startup(fit, nint, frac, trim, after=1000, initial_phase=0.0, ppm=10.0,
     def advance(band):
         """Run the free VCO with vtune preset over one ref period, noting fdiv edges."""
         nonlocal phase, next_fdiv, edge
-        frequency = float(vco_frequency(fit, band, fit.vmid))
+        frequency = float(vco_frequency(fit, band, fit.vmid)) + fit.search_offset_hz
         end = phase + frequency * period
         while next_fdiv <= end:
             fdiv_edges.append(_fdiv_after(phase, frequency, edge * period, next_fdiv))
@@ -769,9 +789,9 @@ def startup(fit, nint, frac, trim, after=1000, initial_phase=0.0, ppm=10.0,
     def edges_after(time):
         return [t for t in fdiv_edges if t > time]
 
-    # BIAS WAIT: idle at edge 0, then 128 edges of BIAS
+    # BIAS WAIT: idle at edge 0, then 128 edges of BIAS, and on until the bias has settled
     low, high = 0, BANDS - 1
-    for _ in range(1 + BIAS_WAIT):
+    for _ in range(1 + BIAS_WAIT + late_edges(fit, period)):
         advance((low + high) >> 1)
     band = (low + high) >> 1
 
@@ -781,7 +801,7 @@ def startup(fit, nint, frac, trim, after=1000, initial_phase=0.0, ppm=10.0,
     counts = []
     for step in range(SEARCH_STEPS):
         middle = (low + high) >> 1
-        for _ in range(8):
+        for _ in range(SETTLE_CYCLES):
             advance(middle)
         opened = (edge - 1) * period
         for _ in range(SEARCH_WINDOW):
@@ -818,7 +838,7 @@ def startup(fit, nint, frac, trim, after=1000, initial_phase=0.0, ppm=10.0,
     for _ in range(3):
         advance(band)
     release = (edge - 0.5) * period
-    frequency = float(vco_frequency(fit, band, fit.vmid))
+    frequency = float(vco_frequency(fit, band, fit.vmid)) + fit.search_offset_hz
     phase_release = phase - frequency * period / 2
     # the closed loop makes the fdiv edges of the last half period again
     kept = len([t for t in fdiv_edges if t <= release])
@@ -826,6 +846,7 @@ def startup(fit, nint, frac, trim, after=1000, initial_phase=0.0, ppm=10.0,
         next_fdiv = levels[kept]
         del fdiv_edges[kept:], levels[kept:]
     index = len(fdiv_edges) - mash_from
+    # The closed loop runs on the settled curves and takes any group-bias error as a step.
     run = run_loop(fit, band, trim, [fit.vmid] * 3, phase_release, next_fdiv,
                    divisions[index:], release, edge * period, cycles,
                    ref_noise=ref_noise, osc_noise=osc_noise)

@@ -65,7 +65,8 @@ def main():
     try:
         spice.corner(args.corner)
         codes, edges = model.read_trim_table(TRIM_TABLE)
-        fit = fits.block_fit(args.corner, folder / "fit")
+        power = fits.power_up(args.corner, folder / "fit" / "power")
+        fit = fits.block_fit(args.corner, folder / "fit", power=power)
         gains = model.band_gains(fit, codes, edges, F_LOW, F_HIGH)
         lock = [lock_time(fit, codes, edges, *target) for target in LOCK_TARGETS]
         spurs = [spur(fit, codes, edges, *target) for target in SPUR_TARGETS]
@@ -81,6 +82,20 @@ def main():
     print(f"# pump Icp up {fit.icp_up[0] * 1e6:.1f} to {fit.icp_up[-1] * 1e6:.1f} uA, "
           f"offset {fit.offset:.4f} of Icp, leak {fit.leak * 1e9:.2f} nA, tune window "
           f"{fit.tune_low:.3f} to {fit.tune_high:.3f} V, vmid {fit.vmid:.3f} V")
+    bias = power["bias_s"]
+    record = (fits.POWER_STOP - power["en_s"]) * 1e9
+    groups = ", ".join(f"{t * 1e9:.0f}" if math.isfinite(t) else f"over {record:.0f}"
+                       for t in power["groups_s"])
+    print(f"# power-up from zero: bias currents cp {bias['cp'] * 1e9:.0f}, vco "
+          f"{bias['vco'] * 1e9:.0f}, cml {bias['cml'] * 1e9:.0f}, mmd {bias['mmd'] * 1e9:.0f} ns "
+          f"and vmid {bias['vmid'] * 1e9:.0f} ns to 1 % after en, group biases {groups} ns to "
+          f"1 %, swing {power['osc_s'] * 1e9:.0f} ns to 90 % of {power['swing']:.3f} V")
+    opens = (model.BIAS_WAIT + model.SETTLE_CYCLES) / fits.F_REF
+    print(f"# group biases {power['group_error_end']:+.3%} off their final value "
+          f"{record / 1e3:.2f} us after en, that is "
+          f"{power['group_error_hz'] / 1e6:+.2f} MHz at the VCO through "
+          f"{power['group_hz'] / 1e8:+.2f} MHz per % measured in the same run, counted in every "
+          f"search window; the first window opens {opens * 1e6:.3f} us after en")
     print(f"# trim table {codes}")
     for gain in gains:
         print(f"# band {gain.band:2d} vtune {gain.vtune_low:.3f}..{gain.vtune_high:.3f} V "
@@ -102,6 +117,9 @@ def main():
         "kvco_min_mhz_v": min(g.kvco_min for g in gains) / 1e6,
         "kvco_max_mhz_v": max(g.kvco_max for g in gains) / 1e6,
         "vtune_pin_max_pf": float(fit.pin_c.max()) * 1e12,
+        "bias_settle_us": fit.bias_settle_s * 1e6,
+        "osc_settle_us": fit.osc_settle_s * 1e6,
+        "group_bias_error_mhz": fit.search_offset_hz / 1e6,
         "cpu_time_s": cpu_time() - started,
     }
     for name, value in figures.items():

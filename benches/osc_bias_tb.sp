@@ -43,6 +43,9 @@ let vvar_err = abs(v(vvar0)/vvar0_final - 1) + abs(v(vvar1)/vvar1_final - 1) + a
 let vvar_bad = (vvar_err gt 0.01) * late
 let vvar_settle_ns = (vecmax(time*vvar_bad) - 50n)*1e9
 meas tran vdd_final avg v(vdd) from=1.8u to=2u
+let half = vdd_final/2
+meas tran fast_start_end when v(xb.fs)=$&half fall=1
+let fast_start_ns = (fast_start_end - 50n)*1e9
 let bias_power_mw = -idd_final*vdd_final*1e3
 meas tran vmid_sink avg v(vmid) from=2.5u to=2.6u
 meas tran vmid_source avg v(vmid) from=2.9u to=3u
@@ -65,6 +68,7 @@ print vvar0_final
 print vvar1_final
 print vvar2_final
 print vvar_settle_ns
+print fast_start_ns
 wrdata bias_wave.txt ivco v(vmid) v(vvar0) v(vvar1) v(vvar2)
 * supply ripple into the group biases, settled bias point with en held high
 alter VDD dc = $&vdd_final

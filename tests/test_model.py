@@ -202,6 +202,50 @@ def test_reachable_target_locks_without_cal_fail():
     assert abs(model.frequency_error_ppm(result.run, 2 * F_REF * 24.37, 1 / F_REF)[-1]) < 10
 
 
+# LATE BIAS
+
+def test_a_bias_settled_before_the_first_window_leaves_the_cold_start():
+    fit = synthetic()
+    frac = mash.frac_code(0.37)
+    base = model.startup(fit, 24, frac, 8, after=0)
+    ready = model.startup(fit._replace(bias_settle_s=1.08e-6, osc_settle_s=0.5e-6), 24, frac, 8,
+                          after=0)
+    assert ready.close == base.close
+    assert ready.counts == base.counts
+
+
+@pytest.mark.parametrize("field", ["bias_settle_s", "osc_settle_s"])
+@pytest.mark.parametrize("late", [2e-6, 4e-6])
+def test_a_slow_bias_or_oscillator_moves_the_cold_start(field, late):
+    fit = synthetic()
+    frac = mash.frac_code(0.37)
+    base = model.startup(fit, 24, frac, 8)
+    slow = model.startup(fit._replace(**{field: late}), 24, frac, 8)
+    delay = math.ceil((late - 136 / F_REF) * F_REF) / F_REF
+    assert slow.close - base.close == pytest.approx(delay, abs=2 / F_REF)
+    assert slow.band == base.band
+    assert slow.lock - base.lock == pytest.approx(delay, abs=0.3e-6)
+
+
+@pytest.mark.parametrize("counts", [2, -2, 4])
+def test_the_search_windows_count_the_group_bias_error(counts):
+    fit = synthetic()
+    frac = mash.frac_code(0.37)
+    base = model.startup(fit, 24, frac, 8, after=0)
+    offset = model.startup(fit._replace(search_offset_hz=counts * COUNT), 24, frac, 8, after=0)
+    assert np.array(offset.counts[:1]) - np.array(base.counts[:1]) == pytest.approx(counts, abs=1)
+    _, ideal = model.search(fit._replace(search_offset_hz=counts * COUNT), 24, frac)
+    _, ideal_base = model.search(fit, 24, frac)
+    assert ideal[0] - ideal_base[0] == pytest.approx(counts, abs=1)
+
+
+def test_a_small_group_bias_error_still_locks():
+    fit = synthetic()._replace(search_offset_hz=1.0e6)
+    result = model.startup(fit, 24, mash.frac_code(0.37), 8)
+    assert math.isnan(result.cal_fail)
+    assert result.close < result.lock < 20e-6
+
+
 # LOCK FLAG
 
 def test_lock_flag_needs_64_good_cycles_and_four_misses():
@@ -251,7 +295,8 @@ def test_spur_takes_the_larger_tone_in_both_orders():
     ("freq", None), ("freq", np.zeros((15, 17))), ("icp_up", np.full(32, np.nan)),
     ("icp_dn", np.zeros(31)), ("r1", -1.0), ("c2", 0.0), ("c3", "1p"), ("f_ref", math.inf),
     ("vmid", 1.5), ("offset", None), ("leak", math.nan), ("vtune", np.zeros(17)),
-    ("up", np.zeros((32, 5))), ("sink", None),
+    ("up", np.zeros((32, 5))), ("sink", None), ("bias_settle_s", -1e-9),
+    ("osc_settle_s", math.nan), ("bias_settle_s", None), ("search_offset_hz", math.inf),
 ])
 def test_garbled_fit_raises(field, bad):
     fit = synthetic()._replace(**{field: bad})

@@ -1,0 +1,93 @@
+import math
+
+import numpy as np
+import pytest
+
+from apafrac import fits, measure
+
+
+def exponential(tau, rising=True, stop=2e-6, start=100e-9, step=1e-9):
+    time = np.arange(0.0, stop + step / 2, step)
+    shape = 1 - np.exp(-np.clip(time - start, 0, None) / tau)
+    value = 0.6 * shape if rising else 0.6 + 0.3 * (1 - shape)
+    return time, value
+
+
+# SETTLING TIME
+
+@pytest.mark.parametrize("rising", [True, False])
+@pytest.mark.parametrize("tau", [50e-9, 100e-9, 200e-9])
+def test_settle_time_of_a_known_exponential(tau, rising):
+    time, value = exponential(tau, rising)
+    final = fits.final_value(time, value)
+    assert final == pytest.approx(0.6, rel=2e-4)
+    got = fits.settle_time(time, value, final, start=100e-9)
+    exact = tau * math.log(50 if not rising else 100)
+    assert got == pytest.approx(exact, rel=0.01)
+
+
+def test_settle_time_tells_a_factor_of_two_in_the_time_constant():
+    time, slow = exponential(200e-9)
+    _, fast = exponential(100e-9)
+    ratio = (fits.settle_time(time, slow, 0.6, start=100e-9)
+             / fits.settle_time(time, fast, 0.6, start=100e-9))
+    assert ratio == pytest.approx(2.0, rel=0.02)
+
+
+def test_settle_time_counts_a_late_excursion():
+    time, value = exponential(50e-9)
+    value = value.copy()
+    value[(time > 1.0e-6) & (time < 1.01e-6)] *= 1.03
+    assert fits.settle_time(time, value, 0.6) == pytest.approx(1.01e-6, abs=2e-9)
+
+
+def test_swing_overshoot_is_not_a_shortfall():
+    time = np.linspace(0, 100e-9, 1001)
+    swing = np.where(time < 20e-9, time / 20e-9 * 1.2, 0.8)
+    assert fits.settle_time(time, swing, 0.8, share=0.1, below_only=True) == pytest.approx(
+        20e-9 * 0.72 / 1.2, rel=0.01)
+    assert fits.settle_time(time, swing, 0.8, share=0.1) == pytest.approx(20e-9, rel=0.01)
+
+
+def test_a_record_that_never_settles_fails():
+    time = np.linspace(0, 1e-6, 1001)
+    ramp = 0.5 * time / time[-1]
+    with pytest.raises(fits.FitError, match="still moves"):
+        fits.final_value(time, ramp)
+    with pytest.raises(fits.FitError, match="never settles"):
+        fits.settle_time(time, ramp, 0.6)
+    slow = 0.6 * (1 - np.exp(-time / 10e-6))
+    with pytest.raises(fits.FitError, match="never settles"):
+        fits.settle_time(time, slow, 0.6)
+
+
+@pytest.mark.parametrize("final", [0.0, float("nan")])
+def test_a_garbled_final_fails(final):
+    time, value = exponential(100e-9)
+    with pytest.raises(fits.FitError):
+        fits.settle_time(time, value, final)
+
+
+def test_a_cut_power_record_fails(tmp_path):
+    time = np.arange(0.0, fits.POWER_STOP * 0.8, 1e-9)
+    rows = np.column_stack([c for _ in range(12) for c in (time, np.ones_like(time))])
+    path = tmp_path / "power.txt"
+    np.savetxt(path, rows)
+    with pytest.raises(measure.MeasureError, match="before the planned stop"):
+        fits.power_figures(path, 1.2, [0.58, 0.74, 1.15])
+    with pytest.raises(measure.MeasureError, match="missing"):
+        fits.power_figures(tmp_path / "none.txt", 1.2, [0.58, 0.74, 1.15])
+
+
+# GROUP-BIAS SENSITIVITY
+
+def test_group_sensitivity_recovers_a_known_slope():
+    error = np.linspace(-0.05, 0.0, 11)
+    frequency = 6.1e9 + 2.0e9 * error
+    assert fits.group_sensitivity(error, frequency) == pytest.approx(2.0e9, rel=1e-6)
+    assert fits.group_sensitivity(error, 6.1e9 - 2.0e9 * error) == pytest.approx(-2.0e9, rel=1e-6)
+
+
+def test_group_sensitivity_needs_a_moving_bias():
+    with pytest.raises(fits.FitError, match="moved only"):
+        fits.group_sensitivity(np.full(5, -0.001), np.full(5, 6.1e9))
