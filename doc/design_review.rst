@@ -99,8 +99,10 @@ Second review of the plan
      - No run starts the bias from zero, so a slow or stuck bandgap would pass every row.
      - serious
      - The bandgap has a start-up device released only by its own collector current.
-     - ``benches/osc_bias_tb.sp`` powers the bias up from zero at tt, ss and ff (61, 70 and
-       37 ns to 1 %). The run at slow and cold and the feed into the model are not built yet.
+     - The ``model`` bench powers bias, amplitude loop and tank up from zero state at its
+       corner and starts the band search only once they have settled, so a slow bias moves
+       ``lock_time_us``. Bias currents reached 1 % in 68 to 104 ns and the swing 90 % in 16 to
+       37 ns over tt, ss, ff and slow-cold.
    * - C3
      - Three vtune points give two average slopes and hide the Kvco ripple that the
        bandwidth rows must judge.
