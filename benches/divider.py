@@ -1,18 +1,4 @@
 #!/usr/bin/env python3
-"""Divider bench: div2_quad driven by the real tank and loaded by its real next stages.
-
-The I pair clocks the feedback divider (the mmd level: first CML cell and retime converter)
-and the ck0 and ck180 output phases; the Q pair clocks a dummy first cell and a dummy retime
-converter, as in pll_loop, and the ck90 and ck270 output phases. Each output phase is a
-cml2cmos into out_gate with 40 fF, as in pll_core. The oscillator starts from a small
-differential kick and the divider is measured over many cycles once the swing has settled.
-
-Figures: quad_error_deg (worst deviation from 90 degrees of the spacing between successive
-I and Q differential zero crossings at the buffer outputs, rising and falling), div_swing_mv
-(least differential peak at the buffer outputs), duty_min_pct and duty_max_pct (the four
-converters), cmos_quad_error_deg (the same spacing error on the converter outputs), and
-for information the output frequency, the oscillator swing and the divider's power.
-"""
 import argparse
 import os
 import sys
@@ -31,13 +17,16 @@ BLOCKS = ["vco_tank", "vco_amp", "coil", "bias", "div2_quad", "cml2cmos", "mmd_c
 BAND = oscillator.MID_BAND
 VTUNE = oscillator.VTUNE_MID
 KICK = oscillator.KICK  # V, differential initial condition of the tank
-KICK_CHARGE = 0.055  # A per V of kick: the 11 ps pulse leaves about kick volts on the tank
-LATCH_KICK = 20e-6  # A, current pulse into the divider's master latch
-KICK_TIME = 1.0e-9  # s, when the pulse starts
+LATCH_KICK = 0.02  # V, differential initial condition of the master latch
+CLOCK_BIAS = 0.748  # vcb over vdd in div2_quad, from an operating point at tt, ss and ff
+LATCH_DROP = 0.23  # V, load drop of the master latch with its tail shared evenly
 RAMP = 0.5e-9  # s, power-up of the feedback divider and its dummy
 STEP = oscillator.STEP
-SETTLE = 5.0e-9  # oscillator start-up, amplitude loop and divider settle before the window
-STOP = 8.0e-9  # planned end of the record
+# The converters' coupling capacitors charge to the divider's static outputs in the operating
+# point and relax with about 1.2 ns once the clock runs. With the window at 5 ns the phase
+# spacing at the converter outputs still carried 0.9 degrees of that at ss without mismatch.
+SETTLE = 8.0e-9  # oscillator start-up, amplitude loop, divider and converters settle
+STOP = 11.0e-9  # planned end of the record
 MODULUS = 24  # N of the feedback divider, held for the run (p = N - 16)
 MIN_CYCLES = 6  # whole output cycles the window must hold
 SETTLED_SWING = 0.05  # the tank swing may move by this share across the window
@@ -48,6 +37,8 @@ SETTLED_SWING = 0.05  # the tank swing may move by this share across the window
 RSHUNTS = ("1e12", "1e11", "1e13")
 OPTIONS = ".option rshunt={rshunt} method=trap\n"
 SAVED = ["ip", "in", "qp", "qn", "ck0", "ck90", "ck180", "ck270", "outp", "outn", "fdiv"]
+CURRENTS = ["VDDD", "VDDC"]
+PHASES = ("0", "90", "180", "270")
 
 
 class DividerError(RuntimeError):
@@ -83,20 +74,31 @@ REAL_GATE = "xgate{name} {ck} gate_en q{name} vdd vss out_gate\nCq{name} q{name}
 def phase(name, inp, inn, ck, real_gate=False):
     """An output phase as in pll_core: converter, gate and 40 fF, the gate enabled."""
     gate = (REAL_GATE if real_gate else GATE_INPUT).format(name=name, ck=ck)
-    return f"xcvt{name} {inp} {inn} {ck} vdd vss cml2cmos\n{gate}Cw_{ck} {ck} vss 5f\n"
+    return f"xcvt{name} {inp} {inn} {ck} vddc vss cml2cmos\n{gate}Cw_{ck} {ck} vss 5f\n"
 
 
-CELL_PORTS = {"inp": "qp", "inn": "qn", "p": "vss", "modin": "vss", "modout": "qmodout",
-              "outp": "qoutp", "outn": "qoutn", "ibias": "ibg_mmdq", "vdd": "vddm", "vss": "vss"}
+CELL_PORTS = {"inp": "qp", "inn": "qn", "p": "vss", "modin": "vss", "modout": "q_modout",
+              "outp": "q_outp", "outn": "q_outn", "ibias": "ibg_mmd", "vdd": "vddm", "vss": "vss"}
 
 
 def dummy_cell(netlist_text):
-    """The Q pair's dummy of the first MMD cell, with the real cell's own port list."""
+    """The Q pair's dummy of the first MMD cell, connected as in pll_loop."""
     ports = oscillator.ports(netlist_text, "mmd_cml23")
     if sorted(ports) != sorted(CELL_PORTS):
         raise DividerError(f"mmd_cml23 ports changed to {ports}: update the Q dummy in the "
                            f"divider bench and in pll_loop")
-    return "xqcell " + " ".join(CELL_PORTS[p] for p in ports) + " mmd_cml23\n"
+    return "xq_cell " + " ".join(CELL_PORTS[p] for p in ports) + " mmd_cml23\n"
+
+
+def start(vdd, kick=KICK, latch_kick=LATCH_KICK):
+    """Initial conditions: the tank, the clock coupling nodes and the master latch."""
+    vcb = CLOCK_BIAS * vdd
+    latch = vdd - LATCH_DROP
+    return (f".ic v(outp)={vdd + kick / 2:.6g} v(outn)={vdd - kick / 2:.6g}\n"
+            f".ic v(xdiv.vcb)={vcb:.6g} v(xdiv.ckp)={vcb + kick / 2:.6g} "
+            f"v(xdiv.ckn)={vcb - kick / 2:.6g}\n"
+            f".ic v(xdiv.mp)={latch + latch_kick / 2:.6g} "
+            f"v(xdiv.mn)={latch - latch_kick / 2:.6g}\n")
 
 
 def deck(header_text, netlist_text, stop=STOP, band=BAND, vtune=VTUNE, kick=KICK,
@@ -110,8 +112,10 @@ def deck(header_text, netlist_text, stop=STOP, band=BAND, vtune=VTUNE, kick=KICK
 {spice.levels(["mmd"])}
 {OPTIONS.format(rshunt=rshunt)}
 * SUPPLIES
-* The divider has its own source of the same voltage, so that its power reads apart.
+* The divider and the four output converters have their own sources of the same voltage, so
+* that their power reads apart.
 VDD vdd 0 {vdd}
+VDDC vddc 0 {vdd}
 VDDB vddb 0 {vdd}
 VDDD vddd 0 {vdd}
 * The feedback divider and its Q dummy power up while the oscillator starts, because the
@@ -138,34 +142,31 @@ Cload_vmid vmid vss 2p
 * QUADRATURE DIVIDER
 XDIV outp outn ibg_cml ip in qp qn vddd vss div2_quad
 
-* I: FEEDBACK DIVIDER (first cell and retime converter inside) AND TWO OUTPUT PHASES
-Vsense_mmd ibg_mmd ibg_mmd_cell 0
-XMMD ip in p0 p1 p2 p3 ibg_mmd_cell fdiv vddm vss mmd
-Cw_fdiv fdiv vss 10f
+* OUTPUT PHASES
+* They stand ahead of the MMD, because a mismatch run draws each device's values in netlist
+* order. An edit of the MMD then leaves the converters' draws as they were.
 {phase("0", "ip", "in", "ck0", real_gate)}{phase("180", "in", "ip", "ck180", real_gate)}
-* Q: DUMMY OF THE FIRST CELL AND RETIME CONVERTER, AS IN PLL_LOOP, AND TWO OUTPUT PHASES
-* The dummy cell divides by 2 (p and modin low) and its outputs go nowhere. Its bias is a
-* copy of the bias cell's MMD output, as a second output of the same size would give; with
-* its bias pin tied low instead, its clock pair's gates load Q less and the quadrature error
-* at ss rose from 0.02 to 1.2 degrees.
-Fdummy_bias vddb ibg_mmdq Vsense_mmd 1
-{dummy_cell(netlist_text)}xqcvt qp qn qclkr vddm vss cml2cmos
 {phase("90", "qp", "qn", "ck90", real_gate)}{phase("270", "qn", "qp", "ck270", real_gate)}
+* I: FEEDBACK DIVIDER, FIRST CELL AND RETIME CONVERTER INSIDE
+XMMD ip in p0 p1 p2 p3 ibg_mmd fdiv vddm vss mmd
+Cw_fdiv fdiv vss 10f
+
+* Q: DUMMY OF THE FIRST CELL AND RETIME CONVERTER, AS IN PLL_LOOP
+* The dummy cell divides by 2 (p and modin low), shares ibg_mmd with the live cell and its
+* outputs go nowhere.
+{dummy_cell(netlist_text)}xq_cvt qp qn q_clkr vddm vss cml2cmos
+
 * START
-* The tank starts from a small differential initial condition, about {kick * 1e3:g} mV, given
-* as an 11 ps current pulse across it at the start. A forced initial voltage (.ic) instead
-* charges the divider's clock coupling capacitors unequally, and that offset decays over 5 ns
-* (20 kohm, 0.24 pF): it showed as a 0.34% clock duty error and 0.7 degrees of quadrature
-* error in the measured window.
-Ikick_tank outn outp pulse(0 {kick * KICK_CHARGE:.4g} 0 1p 1p 10p 1)
-* A short current pulse into the master latch, once the clock runs, starts the divider as
-* noise would; a symmetric deck without mismatch would otherwise never leave its balance.
-Ikick vss xdiv.mp pulse(0 {LATCH_KICK:.4g} {KICK_TIME:.4g} 10p 10p 50p 1)
-.control
+* The tank starts {kick * 1e3:g} mV apart and the master latch {LATCH_KICK * 1e3:g} mV apart.
+* The clock coupling nodes start the same {kick * 1e3:g} mV apart around vcb, so both coupling
+* capacitors hold equal charge. With the tank alone set, their unequal charge decayed
+* over 5 ns (20 kohm, 0.24 pF) and read as 0.7 degrees of quadrature error in the window.
+* vcb starts at the resistor ratio, within 2 mV of its operating point at every corner.
+{start(vdd, kick)}.control
 set num_threads=1
-save {" ".join(f"v({n})" for n in SAVED)} i(VDDD)
+save {" ".join(f"v({n})" for n in SAVED)} {" ".join(f"i({n})" for n in CURRENTS)}
 tran {STEP:.4g} {stop:.6g} 0 {STEP:.4g}
-wrdata {name}.txt {" ".join(f"v({n})" for n in SAVED)} i(VDDD)
+wrdata {name}.txt {" ".join(f"v({n})" for n in SAVED)} {" ".join(f"i({n})" for n in CURRENTS)}
 .endc
 .end
 """
@@ -264,6 +265,21 @@ def cmos_spacings(t, waves, level, start, stop, min_cycles=MIN_CYCLES):
     return np.diff(times) / period * 360.0
 
 
+def delay(t, wave, ck, level, start, stop):
+    """Mean time from each rising zero crossing of wave to the next rising crossing of ck."""
+    inputs = window_edges(t, wave, start, stop, "rise")
+    outputs = window_edges(t, np.asarray(ck) - level, start, stop, "rise")
+    if inputs.size < 2 or outputs.size < 2:
+        raise MeasureError("too few converter edges for the delay")
+    later = np.searchsorted(outputs, inputs, side="right")
+    inside = later < outputs.size
+    return float(np.mean(outputs[later[inside]] - inputs[inside]))
+
+
+def worst(cml, cmos):
+    return max(cml, cmos)
+
+
 def settled(t, diff, start, stop, share=SETTLED_SWING):
     """The tank swing in the first and last thirds of the window agree within share."""
     third = (stop - start) / 3
@@ -276,29 +292,35 @@ def settled(t, diff, start, stop, share=SETTLED_SWING):
 
 
 def analyse(path, vdd, start, stop):
-    columns = measure.read_table(path, columns=2 * (len(SAVED) + 1), stop=stop)
+    columns = measure.read_table(path, columns=2 * (len(SAVED) + len(CURRENTS)), stop=stop)
     t = columns[0]
     wave = {n: columns[2 * k + 1] for k, n in enumerate(SAVED)}
-    current = -columns[2 * len(SAVED) + 1]
+    current = {n: -columns[2 * (len(SAVED) + k) + 1] for k, n in enumerate(CURRENTS)}
     i = wave["ip"] - wave["in"]
     q = wave["qp"] - wave["qn"]
     tank = wave["outp"] - wave["outn"]
     settled(t, tank, start, stop)
     spacings, period = quadrature(t, i, q, start, stop)
-    cks = [wave[n] for n in ("ck0", "ck90", "ck180", "ck270")]
+    cks = [wave["ck" + n] for n in PHASES]
     duties = [duty(t, v, vdd / 2, start, stop) for v in cks]
-    figures = {
-        "quad_error_deg": quad_error(spacings),
+    delays = [delay(t, d, ck, vdd / 2, start, stop) for d, ck in zip((i, q, -i, -q), cks)]
+    cml = quad_error(spacings)
+    cmos = quad_error(cmos_spacings(t, cks, vdd / 2, start, stop))
+    return {
+        "quad_error_deg": worst(cml, cmos),
+        "cml_quad_error_deg": cml,
+        "cmos_quad_error_deg": cmos,
         "div_swing_mv": 1e3 * min(least_peak(t, i, start, stop), least_peak(t, q, start, stop)),
         "duty_min_pct": min(duties),
         "duty_max_pct": max(duties),
-        "cmos_quad_error_deg": quad_error(cmos_spacings(t, cks, vdd / 2, start, stop)),
+        "cvt_delay_min_ps": 1e12 * min(delays),
+        "cvt_delay_max_ps": 1e12 * max(delays),
+        "cvt_power_mw": measure.mean_power(t, current["VDDC"], vdd, start, stop) * 1e3,
         "fout_ghz": 1e-9 / period,
         "tank_swing_v": least_peak(t, tank, start, stop),
-        "div_power_mw": measure.mean_power(t, current, vdd, start, stop) * 1e3,
+        "div_power_mw": measure.mean_power(t, current["VDDD"], vdd, start, stop) * 1e3,
         "spacing_mean_deg": float(np.mean(spacings)),
     }
-    return figures
 
 
 def simulate(header_text, netlist_text, folder, stop, **options):
@@ -314,7 +336,7 @@ def simulate(header_text, netlist_text, folder, stop, **options):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__.partition("\n")[0])
+    parser = argparse.ArgumentParser(description="Quadrature divider under its real loads")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--run", default=os.environ.get("SIGNOFF_DIR"),
                         help="run folder (default $SIGNOFF_DIR, else build/run/divider/CORNER)")
@@ -339,6 +361,9 @@ def main():
     except (spice.SimError, MeasureError, oscillator.OscillatorError, DividerError) as error:
         print(f"divider bench failed: {error}", file=sys.stderr)
         return 1
+    # The PHY takes its clocks at the converter outputs, so the row judges the worse spacing.
+    print("# quad_error_deg is the worst of the CML buffer spacing (cml_quad_error_deg) and the "
+          "converter output spacing (cmos_quad_error_deg)")
     for key, value in figures.items():
         print(f"{key} = {value:.6g}")
     print(f"run_time_s = {time.time() - started:.1f}")
