@@ -175,6 +175,17 @@ Each entry is a failure met while building the design, with its cause and the fi
 - **`rshunt=1e10` loads the varactor biases.** They are fed through pseudo-resistors of about
   16 MΩ, so the shunt moved vvar0 by 9 mV. Decks that need `rshunt` use 1e12 or more.
 
+- **The converter outputs' phase spacing read up to 15.5° at ss under mismatch.** Four slow
+  inverting stages (255 ps) and a trip-point offset at the first DC-coupled stage moved each
+  edge by several ps. The converter is now a resistor-loaded pair and one self-biased stage
+  (158 ps at ss), which gives 4.2° worst over 20 samples. This is open.
+- **The converters settle for about 1.2 ns after the operating point**, as their coupling
+  capacitors relax from the divider's static outputs, so the divider bench measures from 8 ns.
+- **ngspice draws mismatch in netlist order.** An edit of the MMD redrew the converters and moved
+  the worst sample from 4.15° to 5.16°. The bench places the converters ahead of the MMD.
+- **Wider converter devices did not shrink the delay spread**, because the kit's length mismatch
+  (2 nm) does not fall with width.
+
 ## Logic and co-simulation
 
 - **Plusargs through d_cosim were ignored.** ngspice lower-cases every string on a `.model` and
