@@ -124,3 +124,142 @@ def edge_errors(lag_times, lag, edges, counts, t, vtune, fit, ref_period):
         residual = (lag[k + 1] - lag[k]) - (span - ref_period)
         errors += int(abs(residual) > 0.25 / float(np.mean(f_out[inside])))
     return errors
+
+
+def release(t, ref, reset, level, setup, after=0.0):
+    """Time the logic lets the PFD reset go, and the ref falling edge that passes it.
+
+    The PFD retimes its reset release to a falling edge of ref, so the release is the first
+    falling edge of ref at least `setup` after the reset input falls (the first fall after
+    `after`, which skips the logic's own start-up).
+    """
+    falls = crossings(t, reset, level, "fall")
+    falls = falls[falls > after]
+    if falls.size == 0:
+        raise MeasureError("the PFD reset is never released")
+    ref_falls = crossings(t, ref, level, "fall")
+    later = ref_falls[ref_falls >= falls[0] + setup]
+    if later.size == 0:
+        raise MeasureError("no falling edge of ref after the PFD reset release")
+    return float(falls[0]), float(later[0])
+
+
+def charge(t, nodes, capacitances, times):
+    """Charge held on the filter capacitors at each of the given times."""
+    t = np.asarray(t, dtype=float)
+    times = np.asarray(times, dtype=float)
+    if len(nodes) != len(capacitances) or not nodes:
+        raise MeasureError("one capacitance is needed for each filter node")
+    if times.size == 0 or times[0] < t[0] or times[-1] > t[-1]:
+        raise MeasureError("charge sample times lie outside the waveform")
+    total = np.zeros(times.size)
+    for wave, capacitance in zip(nodes, capacitances):
+        wave = np.asarray(wave, dtype=float)
+        if wave.shape != t.shape or not np.all(np.isfinite(wave)):
+            raise MeasureError("a filter node waveform is missing or garbled")
+        total += capacitance * np.interp(times, t, wave)
+    return total
+
+
+def pairs_after(t, ref, fdiv, level, period, start):
+    """Reference edges after start with the lag of the fdiv edge that the PFD pairs with each."""
+    ref_edges = crossings(t, ref, level)
+    fdiv_edges = crossings(t, fdiv, level)
+    pairs = []
+    for edge in ref_edges[ref_edges > start]:
+        near = fdiv_edges[(fdiv_edges > max(start, edge - period / 2))
+                          & (fdiv_edges < edge + period / 2)]
+        if near.size:
+            pairs.append((edge, near[0] - edge))
+    if len(pairs) < 3:
+        raise MeasureError(f"fewer than three reference and divider edge pairs after {start:.4g} s")
+    times, lag = np.array(pairs).T
+    return times, lag
+
+
+def cycle_charges(t, nodes, capacitances, times, lag, before):
+    """Charge delivered to the filter in each cycle, from one comparison to the next.
+
+    Charge is sampled a time before each comparison, which starts at the earlier of the
+    reference edge and its fdiv edge, so each step holds exactly one pump pulse.
+    """
+    starts = np.asarray(times) + np.minimum(np.asarray(lag), 0.0) - before
+    held = charge(t, nodes, capacitances, starts)
+    return np.diff(held)
+
+
+def equilibrium(lag, charges, nominal_slope, min_spread):
+    """Lag at which the pump delivers no net charge, and the slope used (C per s of lag).
+
+    The slope is fitted over the cycles when their lags spread by min_spread or more and the
+    fit comes out positive; otherwise the nominal pump current stands in for it.
+    """
+    lag = np.asarray(lag, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if lag.size != charges.size or lag.size < 3:
+        raise MeasureError("three cycles or more of lag and charge are needed")
+    if not (np.all(np.isfinite(lag)) and np.all(np.isfinite(charges))):
+        raise MeasureError("lag or charge holds non-finite values")
+    if nominal_slope <= 0:
+        raise MeasureError("the nominal pump current must be positive")
+    slope = nominal_slope
+    if np.ptp(lag) >= min_spread:
+        fitted = np.polyfit(lag, charges, 1)[0]
+        if fitted > 0:
+            slope = float(fitted)
+    return float(np.mean(lag) - np.mean(charges) / slope), slope
+
+
+def align_moduli(observed, sequence):
+    """Offset into sequence at which the observed moduli start, for offsets 0 to 4."""
+    observed = np.asarray(observed)
+    sequence = np.asarray(sequence)
+    if observed.size < 3:
+        raise MeasureError("three moduli or more are needed to align the MASH sequence")
+    for offset in range(5):
+        if offset + observed.size <= sequence.size and np.array_equal(
+                sequence[offset:offset + observed.size], observed):
+            return offset
+    raise MeasureError(f"the divider's moduli {list(observed)} do not follow the MASH sequence")
+
+
+def wander(moduli, clock_period, ref_period):
+    """Lag of each fdiv edge from the first, at a constant clock, against the reference."""
+    spans = np.asarray(moduli, dtype=float) * clock_period - ref_period
+    return np.concatenate(([0.0], np.cumsum(spans)))
+
+
+def case_sign(excess, charge_change, min_excess):
+    """1 when the charge moves the way that removes the excess lag, 0 undecided, -1 wrong."""
+    if not (np.isfinite(excess) and np.isfinite(charge_change)):
+        raise MeasureError("excess lag or charge is not finite")
+    if abs(excess) < min_excess:
+        return 0
+    return 1 if excess * charge_change > 0 else -1
+
+
+def correction(late, early, min_excess):
+    """Correction sign over a late and an early case, each an (excess lag, charge) pair.
+
+    The late case must lag (excess > 0) and the early one lead. Any wrong case gives -1,
+    both right gives 1, and anything else is undecided (0).
+    """
+    signs = [case_sign(excess, change, min_excess) for excess, change in (late, early)]
+    if -1 in signs:
+        return -1
+    if signs == [1, 1] and late[0] > 0 > early[0]:
+        return 1
+    return 0
+
+
+def step_error_pct(measured, modelled, step):
+    """Largest difference of two lag responses over their common cycles, in % of the step."""
+    measured = np.asarray(measured, dtype=float)
+    modelled = np.asarray(modelled, dtype=float)
+    if measured.ndim != 1 or measured.shape != modelled.shape or measured.size < 3:
+        raise MeasureError("the two responses must hold the same three cycles or more")
+    if not (np.all(np.isfinite(measured)) and np.all(np.isfinite(modelled))):
+        raise MeasureError("a response misses a comparison")
+    if not step > 0:
+        raise MeasureError(f"the step must be positive, got {step}")
+    return float(100 * np.max(np.abs(measured - modelled)) / step)

@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
-"""Closed-loop bench: settling run with fitted oscillator and dividers, then the transistor loop."""
 import argparse
 import os
 import sys
+import threading
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -10,37 +11,75 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from apafrac import loop, measure, oscillator, rtlsim, spice  # noqa: E402
+from apafrac import fits as block_fits  # noqa: E402
+from apafrac import loop, loopfilter, mash, measure, model, oscillator, rtlsim, spice  # noqa: E402
 
 BENCHES = Path(__file__).resolve().parent
 F_REF = 125e6
 PERIOD = 1 / F_REF
 NINT = 24
 FRAC = 10066330  # round(0.6 * 2^24), so the output is 3.075 GHz
-# code 10 gives 112.5 uA, which delivers the nominal 100 uA near lock because C2 ripple
-# costs the UP source about 11 % of its charge
-TRIM_CODE = 10
-LEAD = 1.5e-9  # 1.1 ns equilibrium lead plus the 0.4 ns phase error, less about 0.1 ns of
-# reference buffer, between the reference source and the first divider edge
-SETTLE_STOP = 3.0e-6
+PHASE_ERROR = 0.4e-9
+SETTLE_SPAN = 6.0e-6  # settling run after the PFD release, long enough for the integral tail
 WINDOW = 1.0e-6
 MODULUS_DELAY = 2.0e-9  # p is read this long after each fdiv edge
-FIT_POINTS = [0.10, 0.20, 0.30, 0.40, 0.50, 0.60, 0.70, 0.80, 0.90, 1.00, 1.10]
-BAND_VTUNE = 0.6
-START_STOP = 40e-9  # limit of the start-up run, which stops at the first divider edge
-LATE = 1.0  # a source edge that never comes, s
 TRANSISTOR_CYCLES = 10
+PROBE_CYCLES = 4  # comparisons in a probe run, for its equilibrium lag
 POWER_CYCLES = 5
 MIN_EXCESS = 0.1e-9  # a smaller mean phase error leaves the sign of the correction undecided
+MIN_SPREAD = 0.2e-9  # lag spread over the probe's cycles that the pump slope is fitted on
+
+# REFERENCE AND RESET TIMING
+RESET_RELEASE = 1.0e-9
+REF_FIRST = 2.0e-9
+REF_EDGE = 50e-12
+RELEASE_SETUP = 1.0e-9  # the PFD passes a reset release on the first ref fall this much later
+MIN_HIGH = 1.5e-9  # shortest ref high phase at the phase step
+MIN_CLEAR = 0.5e-9  # an fdiv edge this close before the release could still reach the PFD
+CHARGE_BEFORE = 0.2e-9
+MASH_LENGTH = int(1.2 * SETTLE_SPAN / PERIOD) + 64  # MASH moduli foretold, past the settling run
+PROBE_LIMIT = 400e-9  # a probe that has not stopped on its own by then fails
+PROBE_HOLD = 20e-9  # the logic holds the PFD reset at least this long
+CHECK_FROM_EDGE = 3  # fdiv cycles before this one belong to the oscillator's start-up
+
+# PUMP
+# The UP source loses about 11 % of its charge to the C2 ripple near lock.
+UP_LOSS = 0.11
+PUMP_BASE = 50e-6
+PUMP_STEP = 6.25e-6
+
 # the Icarus shim cannot step back; a reversal under a third of the 3 GHz period moves an
 # edge seen by the logic by that much and can neither drop nor repeat one
 REVERSAL_LIMIT = 100e-12
-VTUNE_PIN = "150f"  # estimated varactor and wire load on vtune
+# The Icarus shim advances only at analog time points, so the settling run caps its step
+# to keep the 3 GHz edges of the fitted oscillator in order.
+SETTLE_STEP = 100e-12
 # rshunt gives the operating point a path at every node (TSPC and latch nodes float in DC)
 OPTIONS = ".option rshunt=1e10\n"
-# the transistor run keeps the usual truncation-error tolerance, which d_cosim would cut to 1;
-# the settling run may not, because the fitted divider in Icarus then lost a 3 GHz edge
+# The transistor run keeps the usual truncation-error tolerance, which d_cosim would cut to 1.
+# The settling run may not, because the fitted divider in Icarus then lost a 3 GHz edge.
 CORE_OPTIONS = ".option rshunt=1e10 xtrtol=7\n"
+
+LOGIC_SOURCES = [BENCHES / "loop_logic.sv"] + rtlsim.PLL_LOGIC
+LOGIC_INPUTS = ["fdiv", "ref", "rstn", "lock_ok", "tune_ok"]
+LOGIC_OUTPUTS = (["p3", "p2", "p1", "p0", "band3", "band2", "band1", "band0",
+                  "trim4", "trim3", "trim2", "trim1", "trim0", "pfd_rst", "preset", "lock",
+                  "gate_en", "cal_fail"])
+OUTPUT_LOADS = {"p": ("sg13g2_buf_2", "4f"), "band": ("sg13g2_buf_2", "8f"),
+                "trim": ("sg13g2_buf_2", "8f"), "pfd_rst": ("sg13g2_buf_1", "4f"),
+                "preset": ("sg13g2_buf_2", "6f"),
+                "lock": ("sg13g2_buf_1", "2f"), "gate_en": ("sg13g2_buf_2", "8f"),
+                "cal_fail": ("sg13g2_buf_1", "2f")}
+
+CORE_NODES = {"nz": "xcore.xloop.xfilter.nz", "vctrl": "xcore.xloop.vctrl", "vtune": "vtune",
+              "ip": "xcore.ip", "in": "xcore.in"}
+SETTLE_NODES = {"nz": "xfilter.nz", "vctrl": "vctrl", "vtune": "vtune"}
+RECORD = ["fdiv", "p0", "p1", "p2", "p3", "ref", "pfd_rst", "nz", "vctrl", "vtune",
+          "trim0", "trim1", "trim2", "trim3", "trim4", "lock"]
+
+
+# two ngspice runs at a time, one thread each
+SLOTS = threading.Semaphore(2)
 
 
 class LoopError(RuntimeError):
@@ -51,28 +90,50 @@ def target_out():
     return F_REF * (NINT + FRAC / 2**24)
 
 
+def vdd_of(corner):
+    return oscillator.supply(spice.header(corner))
+
+
 # BLOCK FITS
 
-def choose_band(corner, f_vco, folder):
-    """Band whose mid-tune frequency is nearest the target, found as the sequencer would."""
-    low, high = 0, oscillator.BANDS - 1
-    seen = {}
+def preset_voltage(corner, folder):
+    """vctrl as the pump's preset holds it at vmid, from the operating point of bias and pump."""
+    deck = ("* apafrac loop preset voltage\n"
+            + spice.header(corner)
+            + f".include {spice.STDCELL}\n"
+            + spice.netlist(["bias", "pump", "loop_filter"])
+            + supplies()
+            + "xbias vdda ibg_cp ibg_vco ibg_cml ibg_mmd vmid vvar0 vvar1 vvar2 vdda vss bias\n"
+            "xpump vss vdda vss vdda ibg_cp vss vdda vdda vdda vss vdda vdda vmid vctrl tune_ok "
+            "vdda vss pump\n"
+            "xfilter vctrl vtune vdda vss loop_filter\n"
+            "xload_vco ibg_vco ibg_vco vss vss sg13_lv_nmos w=4u l=0.5u as=2e-12 ad=2e-12 ps=9u pd=9u\n"
+            "xload_cml ibg_cml ibg_cml vss vss sg13_lv_nmos w=4u l=0.5u as=2e-12 ad=2e-12 ps=9u pd=9u\n"
+            "xload_mmd ibg_mmd ibg_mmd vss vss sg13_lv_nmos w=4u l=0.5u as=2e-12 ad=2e-12 ps=9u pd=9u\n"
+            + OPTIONS
+            + ".control\nop\nlet preset_vctrl = v(vctrl)\nlet preset_vmid = v(vmid)\n"
+            "print preset_vctrl preset_vmid\nquit\n.endc\n.end\n")
+    found, _ = spice.run(deck, folder, "preset")
+    if "preset_vctrl" not in found:
+        raise LoopError("the preset operating point printed no vctrl")
+    return found["preset_vctrl"]
 
+
+def choose_band(frequencies, f_vco, vtune, grid):
+    """Band nearest the target at the preset vtune, found by the sequencer's binary search."""
     def mid(code):
-        if code not in seen:
-            seen[code] = oscillator.tune_curve(corner, code, [BAND_VTUNE],
-                                               Path(folder) / f"band{code:02d}")[0]
-        return seen[code]
+        return float(np.interp(vtune, grid, frequencies[code]))
 
     # frequency falls as the band code rises
+    low, high = 0, len(frequencies) - 1
     while low < high:
         code = (low + high) // 2
         if mid(code) > f_vco:
             low = code + 1
         else:
             high = code
-    candidates = [c for c in (low - 1, low) if 0 <= c < oscillator.BANDS]
-    return min(candidates, key=lambda c: abs(mid(c) - f_vco)), seen
+    candidates = [c for c in (low - 1, low) if 0 <= c < len(frequencies)]
+    return min(candidates, key=lambda c: abs(mid(c) - f_vco))
 
 
 def start_voltage(vtunes, frequencies, f_vco):
@@ -86,15 +147,59 @@ def start_voltage(vtunes, frequencies, f_vco):
     return float(np.interp(f_vco, values, volts))
 
 
-# DECK PIECES
+def fits(corner, folder, pool):
+    """Block fits of the model, the preset vtune, and the band the sequencer would choose."""
+    f_vco = 2 * target_out()
+    with SLOTS:
+        vpreset = preset_voltage(corner, folder / "preset")
+    fit = model_fit(corner, folder / "model_fit", pool)
+    grid = np.asarray(fit.vtune)
+    band = choose_band(fit.freq, f_vco, vpreset, grid)
+    frequencies = fit.freq[band]
+    vlock = start_voltage(grid, frequencies, f_vco)
+    slopes = np.diff(frequencies) / np.diff(grid)
+    kvco = float(np.interp(vlock, (grid[1:] + grid[:-1]) / 2, slopes))
+    start_error = float(np.interp(vpreset, grid, frequencies)) / f_vco - 1
+    pin = float(np.interp(vlock, fit.pin_vtune, fit.pin_c))
+    return {"model": fit, "band": band, "curve": (grid, frequencies, pin), "vpreset": vpreset,
+            "vlock": vlock, "kvco": kvco, "start_error": start_error}
 
-def controls(band, trim):
-    lines = ["* STATIC CONTROLS"]
-    for k in range(4):
-        lines.append(f"rband{k} band{k} {'vdda' if band >> k & 1 else 'vss'} 10")
-    for k in range(5):
-        lines.append(f"rtrim{k} trim{k} {'vdda' if trim >> k & 1 else 'vss'} 10")
-    lines.append("rpreset preset vss 10")
+
+# REFERENCE
+
+def ref_schedule(stop, step_index=None, shift=0.0):
+    """Rising and falling edges of the reference, with an optional phase step.
+
+    With step_index, the falling edge of that cycle and every later edge move by shift, so
+    the high phase at the step is stretched or shortened once and the period is kept.
+    """
+    count = int(np.ceil((stop - REF_FIRST) / PERIOD)) + 2
+    rises = REF_FIRST + PERIOD * np.arange(count)
+    falls = rises + PERIOD / 2
+    if step_index is not None:
+        if falls[step_index] + shift - rises[step_index] < MIN_HIGH:
+            raise LoopError(f"a phase step of {shift * 1e9:.3f} ns leaves ref high under "
+                            f"{MIN_HIGH * 1e9:.1f} ns")
+        rises[step_index + 1:] += shift
+        falls[step_index:] += shift
+    return rises, falls
+
+
+def reference(rises, falls):
+    """125 MHz reference through 50 ohm and a kit buffer."""
+    points = ["0 0"]
+    for rise, fall in zip(rises, falls):
+        points.append(f"{rise:.6e} 0 {rise + REF_EDGE:.6e} {{vdd}} "
+                      f"{fall:.6e} {{vdd}} {fall + REF_EDGE:.6e} 0")
+    lines = ["* REFERENCE", "vrefsrc ref_src vss pwl(" + points[0]]
+    lines += ["+ " + p for p in points[1:]]
+    lines[-1] += ")"
+    lines += ["rrefsrc ref_src ref_drv 50",
+              "xrefbuf ref ref_drv vdd vss sg13g2_buf_2",
+              "* RESET OF THE LOGIC",
+              f"vrstsrc rst_src vss pwl(0 0 {RESET_RELEASE:.4e} 0 "
+              f"{RESET_RELEASE + REF_EDGE:.4e} {{vdd}})",
+              "rrstsrc rst_src rstn 50"]
     return "\n".join(lines) + "\n"
 
 
@@ -105,68 +210,88 @@ def supplies():
             "vvss vss 0 0\n")
 
 
-def reference(first_edge):
-    """125 MHz reference through 50 ohm and a kit buffer, low until its first edge."""
-    return ("* REFERENCE\n"
-            f"vrefsrc ref_src vss pulse(0 {{vdd}} {first_edge:.6e} 50p 50p "
-            f"{PERIOD / 2 - 50e-12:.6e} {PERIOD:.6e})\n"
-            "rrefsrc ref_src ref_drv 50\n"
-            "xrefbuf ref ref_drv vdd vss sg13g2_buf_2\n"
-            "* RESET OF THE LOGIC\n"
-            "vrstsrc rst_src vss pwl(0 0 1n 0 1.05n {vdd})\n"
-            "rrstsrc rst_src rstn 50\n")
+# LOGIC IN D_COSIM
+
+def logic_image(folder, top, band):
+    """The d_cosim image, built in the run folder and named relative to it, because ngspice
+    folds every .model string to lower case."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    image = folder / f"{top}.vvp"
+    sources = list(LOGIC_SOURCES)
+    if top == "settle_logic":
+        sources += [BENCHES / "mmd_model.sv", BENCHES / "settle_logic.sv"]
+    rtlsim.compile_image(sources, top, image, {"FRAC": FRAC, "NINT": NINT, "BAND": band})
+    if not image.is_file():
+        raise LoopError(f"d_cosim image missing: {image}")
+    return image
 
 
-def logic(folder):
-    """MASH and lock detection in d_cosim; the image sits in the run folder, named relatively,
-    because ngspice lower-cases the path."""
-    image = rtlsim.build("loop_logic", folder, parameters={"FRAC": FRAC, "NINT": NINT})
-    return ("* LOOP LOGIC IN D_COSIM\n"
-            f'.param loop_logic_vvp="{image.name}"\n' + rtlsim.FRAGMENT.read_text())
+def logic(image, clock=None):
+    """pll_logic between kit buffers; with clock, the fitted divider shares its image."""
+    digital_in = " ".join(([clock] if clock else []) + [f"ll_{n}_d" for n in LOGIC_INPUTS])
+    digital_out = " ".join([f"ll_{n}_d" for n in LOGIC_OUTPUTS] + (["fit_fdiv_d"] if clock else []))
+    lines = ["* LOOP LOGIC IN D_COSIM",
+             f'.model ll_cosim d_cosim simulation="ivlng" sim_args=["{image.name}"] delay=10p',
+             ".model ll_to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} "
+             "rise_delay=1p fall_delay=1p",
+             ".model ll_to_analog dac_bridge out_low=0 out_high={vdd} t_rise=20p t_fall=20p",
+             f"all_logic [{digital_in}] [{digital_out}] ll_cosim",
+             "* INPUTS"]
+    for net in LOGIC_INPUTS:
+        lines += [f"xll_in_{net} ll_{net} {net} vdd vss sg13g2_buf_1",
+                  f"all_in_{net} [ll_{net}] [ll_{net}_d] ll_to_digital"]
+    lines.append("* OUTPUTS")
+    for net in LOGIC_OUTPUTS:
+        cell, wire = OUTPUT_LOADS[net.rstrip("0123456789")]
+        lines += [f"all_out_{net} [ll_{net}_d] [ll_{net}] ll_to_analog",
+                  f"xll_out_{net} {net} ll_{net} vdd vss {cell}",
+                  f"Cw_{net} {net} vss {wire}"]
+    if clock:
+        lines += ["* FITTED DIVIDER OUTPUT",
+                  "all_out_fdiv [fit_fdiv_d] [fdiv_drv] ll_to_analog",
+                  "xfdivbuf fdiv fdiv_drv vdd vss sg13g2_buf_2"]
+    return "\n".join(lines) + "\n"
 
 
-def fitted_logic(folder):
-    """The loop logic with the fitted divider in the same image, clocked by the fitted oscillator.
+# DECKS
 
-    ngspice runs one Icarus image per deck, so the divider joins the logic's image, and the
-    logic fragment gains the oscillator clock as its first input and fdiv as its last output.
-    """
-    sources = rtlsim.LOOP_LOGIC + [BENCHES / "mmd_model.sv", BENCHES / "settle_logic.sv"]
-    image = Path(folder).resolve() / "settle_logic.vvp"
-    rtlsim.compile_image(sources, "settle_logic", image)
-    text = logic_fragment()
-    edits = [("Aloop_logic [ll_fdiv_d", "Aloop_logic [clk_out ll_fdiv_d"),
-             ("ll_lock_d ll_gate_en_d] loop_logic_cosim", "ll_lock_d ll_gate_en_d fdiv_d] loop_logic_cosim")]
-    for old, new in edits:
-        if text.count(old) != 1:
-            raise LoopError(f"loop logic fragment changed shape, cannot find '{old}'")
-        text = text.replace(old, new)
-    return ("* LOOP LOGIC AND FITTED DIVIDER IN D_COSIM\n"
-            f'.param loop_logic_vvp="{image.name}"\n' + text
-            + "afb [fdiv_d] [fdiv_drv] fit_out\n"
-            ".model fit_out dac_bridge(out_low=0 out_high={vdd} t_rise=30p t_fall=30p)\n"
-            "xfdivbuf fdiv fdiv_drv vdd vss sg13g2_buf_2\n")
-
-
-def logic_fragment():
-    if not rtlsim.FRAGMENT.is_file():
-        raise LoopError(f"loop logic fragment missing: {rtlsim.FRAGMENT}")
-    return rtlsim.FRAGMENT.read_text()
-
-
-def pfd_reset(path):
-    """The PFD starts in its reset state, as the sequencer leaves it at loop close.
-
-    Its DC state is otherwise arbitrary, and a DN left high discharges the filter before the
-    first reference edge. After a reset the precharge nodes are low and the outputs low, which
-    holds whether the clock inputs start high or low.
-    """
-    levels = {"upn": "{vdd}", "dnn": "{vdd}", "upre": "0", "dnre": "0"}
-    return ".ic " + " ".join(f"v({path}.{node})={level}" for node, level in levels.items()) + "\n"
+def control(stop, wave, nodes, step, probe_cycles=None, vdd=None):
+    """Transient and record; a probe stops a fixed number of cycles after the reset release."""
+    names = [f"v({nodes.get(n, n)})" for n in RECORD]
+    transient = f"tran {step:.4e} {stop:.9e} 0 {step:.4e}\n"
+    if probe_cycles is None:
+        run = transient
+    else:
+        # the logic's outputs start low until Icarus has run its reset
+        run = (f"stop when time > {PROBE_HOLD:.4e}\n"
+               + transient +
+               "delete all\n"
+               f"stop when v(pfd_rst) < {vdd / 2:.4f}\n"
+               "resume\n"
+               "let probe_release = time[length(time) - 1]\n"
+               f"let probe_stop = probe_release + {(probe_cycles + 2) * PERIOD:.6e}\n"
+               "print probe_release probe_stop\n"
+               "delete all\n"
+               "stop when time > $&probe_stop\n"
+               "resume\n")
+    return (".control\n" + run
+            + "rusage traniter tranpoints\n"
+            "set wr_singlescale\n"
+            f"wrdata {wave} " + " ".join(names + extra_record(nodes)) + "\n"
+            "quit\n"
+            ".endc\n.end\n")
 
 
-def settling_deck(corner, fit, band, vstart, first_edge, stop, folder):
-    vtunes, frequencies = fit
+def extra_record(nodes):
+    if "ip" in nodes:
+        return [f"v({nodes['ip']})", f"v({nodes['in']})", "i(vvdda)", "v(ck0)"]
+    return []
+
+
+def settling_deck(corner, fit, band, vpreset, schedule, stop, image, probe_cycles=None):
+    """Settling run; fit is the band's tuning curve and the tank's vtune pin capacitance."""
+    vtunes, frequencies, pin = fit
     cntl = " ".join(f"{v:.4f}" for v in vtunes)
     freq = " ".join(f"{f / 2:.6e}" for f in frequencies)
     return (
@@ -175,12 +300,12 @@ def settling_deck(corner, fit, band, vstart, first_edge, stop, folder):
         + f".include {spice.STDCELL}\n"
         + spice.netlist()
         + supplies()
-        + reference(first_edge)
-        + "renable en vdda 10\n"
-        + controls(band, TRIM_CODE)
-        + "* BIAS, PHASE DETECTOR, PUMP AND FILTER ON TRANSISTORS\n"
+        + reference(*schedule)
+        + "* bias and pump run from the start, as after the sequencer's bias wait\n"
+        "renable en vdda 10\n"
+        "* BIAS, PHASE DETECTOR, PUMP AND FILTER ON TRANSISTORS\n"
         "xbias en ibg_cp ibg_vco ibg_cml ibg_mmd vmid vvar0 vvar1 vvar2 vdda vss bias\n"
-        "xpfd ref fdiv up upb dn dnb lock_ok vdda vss pfd\n"
+        "xpfd ref fdiv pfd_rst up upb dn dnb lock_ok vdda vss pfd\n"
         "xpump up upb dn dnb ibg_cp trim0 trim1 trim2 trim3 trim4 en preset vmid vctrl tune_ok "
         "vdda vss pump\n"
         "xfilter vctrl vtune vdda vss loop_filter\n"
@@ -188,37 +313,20 @@ def settling_deck(corner, fit, band, vstart, first_edge, stop, folder):
         "xload_vco ibg_vco ibg_vco vss vss sg13_lv_nmos w=4u l=0.5u as=2e-12 ad=2e-12 ps=9u pd=9u\n"
         "xload_cml ibg_cml ibg_cml vss vss sg13_lv_nmos w=4u l=0.5u as=2e-12 ad=2e-12 ps=9u pd=9u\n"
         "xload_mmd ibg_mmd ibg_mmd vss vss sg13_lv_nmos w=4u l=0.5u as=2e-12 ad=2e-12 ps=9u pd=9u\n"
-        f"Cw_vtune_pin vtune vss {VTUNE_PIN}\n"
+        "* the tank's vtune pin, measured at the lock vtune\n"
+        f"Cpin_vtune vtune vss {pin:.4e}\n"
         "* OSCILLATOR, DIVIDE-BY-2 AND MMD, FITTED AT THIS CORNER\n"
         "aosc vtune clk_out osc_fit\n"
         f".model osc_fit d_osc(cntl_array=[{cntl}] freq_array=[{freq}] duty_cycle=0.5\n"
         "+ init_phase=0 rise_delay=1e-12 fall_delay=1e-12)\n"
-        + fitted_logic(folder)
-        + f".ic v(vctrl)={vstart:.5f} v(vtune)={vstart:.5f} v(xfilter.nz)={vstart:.5f}\n"
-        + pfd_reset("xpfd")
+        + logic(image, clock="clk_out")
+        + f".ic v(vctrl)={vpreset:.5f} v(vtune)={vpreset:.5f} v(xfilter.nz)={vpreset:.5f}\n"
         + OPTIONS
-        + ".control\n"
-        f"tran 1n {stop:.6e} 0 100p\n"
-        "set wr_singlescale\n"
-        "rusage traniter tranpoints\n"
-        "wrdata settle.txt v(fdiv) v(p0) v(p1) v(p2) v(p3) v(lock) v(vctrl) v(vtune) v(ref) "
-        "v(tune_ok) v(lock_ok)\n"
-        "quit\n"
-        ".endc\n.end\n")
+        + control(stop, "settle.txt", SETTLE_NODES, SETTLE_STEP, probe_cycles, vdd_of(corner)))
 
 
-def transistor_deck(corner, band, vstart, first_edge, stop, folder):
+def transistor_deck(corner, vpreset, schedule, stop, image, probe_cycles=None):
     """Every analog block on transistors with the logic in d_cosim; the output phases run."""
-    if first_edge is None:
-        # wait for fdiv low, then stop at its first rising edge
-        vdd = vdd_of(corner)
-        start = (f"stop when v(fdiv) < {0.3 * vdd:.4f}\n"
-                 f"tran {oscillator.STEP:.4e} {stop:.9e}\n"
-                 "delete all\n"
-                 f"stop when v(fdiv) > {0.7 * vdd:.4f}\n"
-                 "resume\n")
-    else:
-        start = f"tran {oscillator.STEP:.4e} {stop:.9e}\n"
     return (
         "* apafrac loop on transistors\n"
         + spice.header(corner)
@@ -226,147 +334,332 @@ def transistor_deck(corner, band, vstart, first_edge, stop, folder):
         + spice.netlist()
         + spice.levels()
         + supplies()
-        + reference(LATE if first_edge is None else first_edge)
-        + "* the pump runs from the start, as in the settling run; the PFD starts reset\n"
+        + reference(*schedule)
+        + "* bias and pump run from the start, as after the sequencer's bias wait\n"
         "rbias_en bias_en vdda 10\nrpump_en pump_en vdda 10\n"
-        + controls(band, TRIM_CODE)
-        + "* CORE\n"
         "* the output gates are held open, as after lock, so the power counts every phase\n"
         "rgate_en out_en vdda 10\n"
-        "xcore ref bias_en pump_en preset band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4\n"
-        "+ p0 p1 p2 p3 out_en fdiv lock_ok tune_ok vtune ck0 ck90 ck180 ck270 vdda vss pll_core\n"
+        "* CORE\n"
+        "xcore ref pfd_rst bias_en pump_en preset band0 band1 band2 band3 trim0 trim1 trim2 trim3\n"
+        "+ trim4 p0 p1 p2 p3 out_en fdiv lock_ok tune_ok vtune ck0 ck90 ck180 ck270 vdda vss "
+        "pll_core\n"
         "cload0 ck0 vss 40f\ncload90 ck90 vss 40f\ncload180 ck180 vss 40f\ncload270 ck270 vss 40f\n"
-        + logic(folder)
-        + f".ic v(xcore.xloop.vctrl)={vstart:.5f} v(vtune)={vstart:.5f} "
-        f"v(xcore.xloop.xfilter.nz)={vstart:.5f}\n"
+        + logic(image)
+        + f".ic v(xcore.xloop.vctrl)={vpreset:.5f} v(vtune)={vpreset:.5f} "
+        f"v(xcore.xloop.xfilter.nz)={vpreset:.5f}\n"
         f"+ v(xcore.xloop.outp)={{vdd+{oscillator.KICK / 2}}} "
         f"v(xcore.xloop.outn)={{vdd-{oscillator.KICK / 2}}}\n"
-        + pfd_reset("xcore.xloop.xpfd")
         + CORE_OPTIONS
-        + ".control\n"
-        + start
-        + "rusage traniter tranpoints\n"
-        "set wr_singlescale\n"
-        "wrdata core.txt v(fdiv) v(p0) v(p1) v(p2) v(p3) v(xcore.ip) v(xcore.in) "
-        "v(xcore.xloop.xfilter.nz) v(ref) i(vvdda) v(ck0)\n"
-        "quit\n"
-        ".endc\n.end\n")
+        + control(stop, "core.txt", CORE_NODES, oscillator.STEP, probe_cycles,
+                  vdd_of(corner)))
+
+
+# RECORDS
+
+def record(path, stop, nodes):
+    columns = measure.read_table(path, columns=len(RECORD) + len(extra_record(nodes)), stop=stop)
+    t = columns[0]
+    names = RECORD + (["ip", "in", "current", "ck0"] if "ip" in nodes else [])
+    return t, dict(zip(names, columns[1:]))
+
+
+def trim_code(wave, vdd):
+    return sum(int(wave[f"trim{k}"][-1] > vdd / 2) << k for k in range(5))
+
+
+def filter_waves(wave):
+    filt = loopfilter.NOMINAL
+    return [wave["nz"], wave["vctrl"], wave["vtune"]], [filt.c1, filt.c2, filt.c3]
+
+
+def clock_edges(t, wave):
+    return measure.crossings(t, wave["ip"] - wave["in"], 0.0)
+
+
+# PROBE AND PLACEMENT
+
+def probe_plan(corner, t, wave, rises, targets):
+    """Equilibrium lag of this run's own loop, and the phase steps that place each target.
+
+    The probe runs the same deck as the placed runs up to the PFD release. Its fdiv edges
+    after the release are foretold from the last edge before it, the MASH moduli and the
+    clock period, because the probe's own pump moves the oscillator once released. A target
+    is the mean lag over a placed run's comparisons, so the first comparison is placed
+    against the MASH's own wander of fdiv over the run.
+    """
+    vdd = vdd_of(corner)
+    half = vdd / 2
+    reset_fall, release_time = loop.release(t, wave["ref"], wave["pfd_rst"], half,
+                                            RELEASE_SETUP, PROBE_HOLD)
+    rises_at_pin = measure.crossings(t, wave["ref"], half)
+    delay = float(np.mean(rises_at_pin[:4] - (rises[:4] + REF_EDGE / 2)))
+    step_index = int(np.argmin(np.abs(rises + PERIOD / 2 + REF_EDGE / 2 + delay - release_time)))
+    if abs(rises[step_index] + PERIOD / 2 + REF_EDGE / 2 + delay - release_time) > 0.5e-9:
+        raise LoopError("the PFD release is not on a scheduled falling edge of ref")
+
+    # own equilibrium
+    times, lag = loop.pairs_after(t, wave["ref"], wave["fdiv"], half, PERIOD, release_time)
+    charges = loop.cycle_charges(t, *filter_waves(wave), times, lag, CHARGE_BEFORE)
+    code = trim_code(wave, vdd)
+    nominal = (PUMP_BASE + PUMP_STEP * code) * (1 - UP_LOSS)
+    balance, slope = loop.equilibrium(lag[:-1], charges, nominal, MIN_SPREAD)
+
+    # divider up to the release, and the MASH moduli from there on
+    edges, counts = divider(corner, t, wave)
+    last, departed, future = mash_moduli(edges, counts, release_time - MIN_CLEAR)
+    clock_period = float((edges[last] - edges[departed]) / np.sum(counts[departed:last]))
+    predicted = edges[last] + clock_period * np.concatenate(([0], np.cumsum(future)))
+
+    plans = {}
+    for name, target in targets.items():
+        # the first fdiv edge the PFD sees must come after the release, with ref high for
+        # at least MIN_HIGH at the step
+        for k in range(1, predicted.size - TRANSISTOR_CYCLES - 1):
+            # wander over the comparisons whose pulses the charge window holds
+            spread = loop.wander(future[k:k + TRANSISTOR_CYCLES - 1], clock_period, PERIOD)
+            first_lag = balance + target - float(np.mean(spread))
+            compare = predicted[k] - first_lag - delay - REF_EDGE / 2
+            shift = compare - PERIOD / 2 - (rises[step_index] + PERIOD / 2)
+            released = compare - PERIOD / 2 + delay + REF_EDGE / 2
+            if PERIOD / 2 + shift >= MIN_HIGH and predicted[k - 1] < released - MIN_CLEAR:
+                break
+        else:
+            raise LoopError(f"no fdiv edge can take the {name} placement")
+        plans[name] = {"shift": shift, "step_index": step_index, "first_lag": first_lag,
+                       "release": release_time + shift,
+                       "stop": compare + TRANSISTOR_CYCLES * PERIOD + 1e-9}
+    return {"reset_fall": reset_fall, "release": release_time, "equilibrium": balance,
+            "slope": slope, "trim": code, "clock_period": clock_period, "plans": plans,
+            "ref_delay": delay}
+
+
+def divider(corner, t, wave):
+    """fdiv rising edges and the modulus given to each cycle."""
+    half = vdd_of(corner) / 2
+    edges = measure.crossings(t, wave["fdiv"], half)
+    edges = edges[edges + MODULUS_DELAY < t[-1]]
+    return edges, loop.moduli(edges, t, [wave[f"p{k}"] for k in range(4)], half, MODULUS_DELAY)
+
+
+def mash_moduli(edges, counts, before):
+    """Last fdiv edge before a time, the edge where the MMD left 16, and the MASH moduli from
+    that last edge on, aligned on the moduli the divider was given."""
+    last = int(np.nonzero(edges < before)[0][-1])
+    at_16 = np.nonzero(counts[:last + 1] == 16)[0]
+    if at_16.size == 0 or last - at_16[-1] < 3:
+        raise LoopError("the MMD has not left 16 for three fdiv cycles before the PFD release")
+    departed = int(at_16[-1]) + 1
+    sequence = mash.sequence(FRAC, NINT, MASH_LENGTH) + 16
+    offset = loop.align_moduli(counts[departed:last + 1], sequence)
+    return last, departed, sequence[offset + last - departed:]
+
+
+# MODEL COMPARISON
+
+def model_fit(corner, folder, pool):
+    """The model's block fits at this corner, assembled as apafrac.fits.block_fit does, with
+    the bands' tuning curves split over both slots."""
+    folder = Path(folder)
+    halves = [list(range(0, model.BANDS, 2)), list(range(1, model.BANDS, 2))]
+
+    def curves(bands):
+        with SLOTS:
+            return block_fits.tuning_curves(corner, folder / "vco", bands)
+
+    def pump_and_filter():
+        with SLOTS:
+            return (block_fits.pump_tables(corner, folder / "pump"),
+                    block_fits.pin_capacitance(corner, folder / "pin"),
+                    block_fits.filter_values(corner, folder / "filter"))
+
+    parts = [pool.submit(curves, bands) for bands in halves]
+    rest = pool.submit(pump_and_filter)
+    freq = np.empty((model.BANDS, len(block_fits.VTUNES)))
+    for bands, part in zip(halves, parts):
+        freq[bands] = part.result()
+    (grid, up, dn, sink, leak, vmid, tune_low, tune_high), (pin_vtune, pin_c), elements = \
+        rest.result()
+    c3 = elements["c3"] + float(np.interp(vmid, pin_vtune, pin_c))
+    icp_up = np.array([np.interp(vmid, grid, row) for row in up])
+    icp_dn = np.array([np.interp(vmid, grid, row) for row in dn])
+    icp_sink = np.array([np.interp(vmid, grid, row) for row in sink])
+    offset = float(np.median(icp_sink / (0.5 * (icp_up + icp_dn))))
+    return model.check(model.Fit(
+        vtune=np.array(block_fits.VTUNES), freq=freq, icp_up=icp_up, icp_dn=icp_dn,
+        offset=offset, leak=leak, r1=elements["r1"], c1=elements["c1"], c2=elements["c2"],
+        r3=elements["r3"], c3=c3, vmid=vmid, tune_low=tune_low, tune_high=tune_high,
+        f_ref=block_fits.F_REF, vctrl=grid, up=up, dn=dn, sink=sink, pin_vtune=pin_vtune,
+        pin_c=pin_c, corner=corner))
+
+
+def model_lags(corner, fit, band, t, wave, release_time, cycles):
+    """The model's lag over the run's comparisons, from the run's own state half a period
+    before its first comparison, with the same MASH moduli."""
+    half = vdd_of(corner) / 2
+    refs = measure.crossings(t, wave["ref"], half)
+    ref_first = float(refs[refs > release_time][0])
+    start = ref_first - PERIOD / 2
+    state = [float(np.interp(start, t, wave[name])) for name in ("nz", "vctrl", "vtune")]
+    edges, counts = divider(corner, t, wave)
+    last, _, future = mash_moduli(edges, counts, start)
+    frequency = float(model.vco_frequency(fit, band, state[2]))
+    threshold = (edges[last + 1] - start) * frequency
+    run = model.run_loop(fit, band, trim_code(wave, 2 * half), state, 0.0, threshold,
+                         2.0 * future[1:], start, ref_first, cycles)
+    return run.lag
+
+
+def step_error(corner, fit, band, t, wave, release_time):
+    half = vdd_of(corner) / 2
+    _, lag = loop.pairs_after(t, wave["ref"], wave["fdiv"], half, PERIOD, release_time)
+    modelled = model_lags(corner, fit, band, t, wave, release_time, lag.size)
+    return loop.step_error_pct(lag, modelled, PHASE_ERROR)
 
 
 # RUNS
 
-def settle(corner, fit, band, vstart, folder):
-    probe = Path(folder) / "settle_probe"
-    spice.run(settling_deck(corner, fit, band, vstart, 1.0, 12e-9, probe), probe, "probe",
-              reversal_limit=REVERSAL_LIMIT)
-    t, fdiv, *_ = measure.read_table(probe / "settle.txt")
-    first = measure.crossings(t, fdiv, vdd_of(corner) / 2)
-    if first.size == 0:
-        raise LoopError("no divider edge in the settling probe run")
-    first_edge = first[0] - LEAD
-    stop = first_edge + SETTLE_STOP
-    run = Path(folder) / "settle"
-    found, _ = spice.run(settling_deck(corner, fit, band, vstart, first_edge, stop, run), run, "settle",
-                         reversal_limit=REVERSAL_LIMIT)
-    columns = measure.read_table(run / "settle.txt", columns=12)
-    return first_edge, stop, columns, found
+def run_probe(deck, folder, wave_name, nodes):
+    found, _ = spice.run(deck, folder, "probe", reversal_limit=REVERSAL_LIMIT)
+    if "probe_stop" not in found:
+        raise LoopError(f"the probe in {folder} never saw the PFD reset released")
+    t, wave = record(Path(folder) / wave_name, found["probe_stop"], nodes)
+    return t, wave, found
 
 
-def vdd_of(corner):
-    return oscillator.supply(spice.header(corner))
+def settle(corner, fit, band, vpreset, folder):
+    started = time.time()
+    probe_schedule = ref_schedule(PROBE_LIMIT)
+    probe = folder / "settle_probe"
+    image = logic_image(probe, "settle_logic", band)
+    with SLOTS:
+        t, wave, _ = run_probe(settling_deck(corner, fit, band, vpreset, probe_schedule,
+                                             PROBE_LIMIT, image, PROBE_CYCLES),
+                               probe, "settle.txt", SETTLE_NODES)
+    planned = probe_plan(corner, t, wave, probe_schedule[0], {"late": PHASE_ERROR})
+    plan = dict(planned["plans"]["late"])
+    plan["stop"] = plan["release"] + SETTLE_SPAN
+    run = folder / "settle"
+    image = logic_image(run, "settle_logic", band)
+    schedule = ref_schedule(plan["stop"], plan["step_index"], plan["shift"])
+    with SLOTS:
+        found, _ = spice.run(settling_deck(corner, fit, band, vpreset, schedule, plan["stop"],
+                                           image), run, "settle", reversal_limit=REVERSAL_LIMIT)
+    t, wave = record(run / "settle.txt", plan["stop"], SETTLE_NODES)
+    return planned, plan, t, wave, found, time.time() - started
 
 
-def analyse_settling(corner, stop, columns, fit):
-    t, fdiv, p0, p1, p2, p3, lock, vctrl, vtune, ref, tune_ok, lock_ok = columns
+def analyse_settling(corner, planned, plan, t, wave, fit):
     half = vdd_of(corner) / 2
-    edges = measure.crossings(t, fdiv, half)
+    stop = plan["stop"]
+    edges = measure.crossings(t, wave["fdiv"], half)
     edges = edges[edges + MODULUS_DELAY < t[-1]]
-    counts = loop.moduli(edges, t, [p0, p1, p2, p3], half, MODULUS_DELAY)
+    counts = loop.moduli(edges, t, [wave[f"p{k}"] for k in range(4)], half, MODULUS_DELAY)
     f_out = loop.divided_frequency(edges, counts, stop - WINDOW, stop)
-    lock_high = measure.crossings(t, lock, half)
-    ref_edges, lag = loop.lags(t, ref, fdiv, half, PERIOD)
+    lock_high = measure.crossings(t, wave["lock"], half)
+    ref_edges, lag = loop.pairs_after(t, wave["ref"], wave["fdiv"], half, PERIOD, plan["release"])
     window = ref_edges > stop - WINDOW
+    final = float(np.mean(lag[window]))
     return {
         "freq_error_ppm": measure.ppm(f_out, target_out()),
-        "settle_lock_flag": loop.held_high(t, lock, half, stop - WINDOW, stop),
+        "settle_lock_flag": loop.held_high(t, wave["lock"], half, stop - WINDOW, stop),
         "settle_lock_rise_us": (lock_high[0] * 1e6) if lock_high.size else -1.0,
-        "settle_vtune_v": float(np.mean(vtune[t > stop - WINDOW])),
-        "settle_mean_lag_ns": 1e9 * float(np.mean(lag[window])),
-        "settle_edge_errors": loop.edge_errors(ref_edges, lag, edges, counts, t, vtune, fit, PERIOD),
+        "settle_vtune_v": float(np.mean(wave["vtune"][t > stop - WINDOW])),
+        "settle_trim": trim_code(wave, 2 * half),
+        "settle_equilibrium_lag_ns": 1e9 * planned["equilibrium"],
+        "settle_first_lag_ns": 1e9 * float(lag[0]),
+        "settle_mean_lag_ns": 1e9 * final,
+        "settle_step_ns": 1e9 * float(lag[0] - final),
+        "settle_edge_errors": loop.edge_errors(ref_edges, lag, edges, counts, t, wave["vtune"],
+                                               fit[:2], PERIOD),
     }
 
 
-def transistor(corner, band, vstart, folder):
-    """Start-up until the first divider edge, then the same deck with the reference placed."""
-    probe = Path(folder) / "core_probe"
-    spice.run(transistor_deck(corner, band, vstart, None, START_STOP, probe), probe, "probe",
-              reversal_limit=REVERSAL_LIMIT)
-    t, fdiv, *_ = measure.read_table(probe / "core.txt")
-    edges = measure.crossings(t, fdiv, vdd_of(corner) / 2)
-    if edges.size == 0:
-        raise LoopError(f"the transistor divider gave no edge in {START_STOP * 1e9:.0f} ns")
-    first_edge = edges[0] - LEAD
-    stop = first_edge + TRANSISTOR_CYCLES * PERIOD + 1e-9
-    run = Path(folder) / "core"
-    found, _ = spice.run(transistor_deck(corner, band, vstart, first_edge, stop, run), run, "core",
-                         reversal_limit=REVERSAL_LIMIT)
-    columns = measure.read_table(run / "core.txt", columns=12)
-    return first_edge, stop, columns, found
+def transistor(corner, vpreset, band, folder, pool):
+    """Probe on transistors, then the late and early runs side by side."""
+    started = time.time()
+    probe_schedule = ref_schedule(PROBE_LIMIT)
+    probe = folder / "core_probe"
+    image = logic_image(probe, "pll_cosim", band)
+    with SLOTS:
+        t, wave, _ = run_probe(transistor_deck(corner, vpreset, probe_schedule, PROBE_LIMIT, image,
+                                               PROBE_CYCLES), probe, "core.txt", CORE_NODES)
+    probe_minutes = (time.time() - started) / 60
+    try:
+        planned = probe_plan(corner, t, wave, probe_schedule[0],
+                             {"late": PHASE_ERROR, "early": -PHASE_ERROR})
+    except (LoopError, measure.MeasureError) as error:
+        # say how the divider counted when it cannot be placed
+        try:
+            _, release_time = loop.release(t, wave["ref"], wave["pfd_rst"], vdd_of(corner) / 2,
+                                           RELEASE_SETUP, PROBE_HOLD)
+            counted = count_figures(corner, t, wave, release_time)
+            summary = f"; the probe counted {counted['errors']} of {counted['cycles']} cycles wrong"
+        except (LoopError, measure.MeasureError) as reason:
+            summary = f"; the probe's divider count failed too: {reason}"
+        raise LoopError(f"transistor probe in {probe}: {error}{summary}") from error
+    counted = count_figures(corner, t, wave, planned["release"])
+
+    def placed(name):
+        plan = planned["plans"][name]
+        run = folder / f"core_{name}"
+        image = logic_image(run, "pll_cosim", band)
+        schedule = ref_schedule(plan["stop"], plan["step_index"], plan["shift"])
+        with SLOTS:
+            found, _ = spice.run(transistor_deck(corner, vpreset, schedule, plan["stop"], image),
+                                 run, "core", reversal_limit=REVERSAL_LIMIT)
+        return found, record(run / "core.txt", plan["stop"], CORE_NODES)
+
+    futures = {name: pool.submit(placed, name) for name in ("late", "early")}
+    cases = {name: future.result() for name, future in futures.items()}
+    return planned, counted, cases, probe_minutes, time.time() - started
 
 
-def analyse_transistor(corner, first_edge, stop, columns, equilibrium):
-    """Count of every divider cycle, and the sign of the filter's correction.
+def count_figures(corner, t, wave, release_time):
+    """Divider cycles counted wrong, over every cycle after the oscillator's start-up.
 
-    A divider cycle that never came counts as a wrong one. The correction is right when the
-    charge on C1 moves the way that brings the mean lag of fdiv behind ref back to the
-    settling run's equilibrium lag; with fewer than three edge pairs, or a mean phase error
-    under MIN_EXCESS, it is undecided (0).
+    A cycle whose count of clock edges differs from the modulus it was given is wrong, and
+    so is every reference cycle after the release that passed without an fdiv edge.
     """
-    t, fdiv, p0, p1, p2, p3, ip, in_, hold, ref, current, ck0 = columns
-    vdd = vdd_of(corner)
-    half = vdd / 2
-    edges = measure.crossings(t, fdiv, half)
-    edges = edges[(edges > first_edge) & (edges + MODULUS_DELAY < t[-1])]
-    clock = measure.crossings(t, ip - in_, 0.0)
-    ref_edges = measure.crossings(t, ref, half)
-    expected = max(0, ref_edges.size - 2)
-    errors = max(0, expected - max(0, edges.size - 1))
-    if edges.size >= 2:
-        counts = loop.moduli(edges, t, [p0, p1, p2, p3], half, MODULUS_DELAY)
-        errors += loop.count_errors(clock, edges, counts)
-    figures = {"core_count_errors": errors, "core_cycles_checked": expected}
+    half = vdd_of(corner) / 2
+    edges = measure.crossings(t, wave["fdiv"], half)
+    edges = edges[edges + MODULUS_DELAY < t[-1]][CHECK_FROM_EDGE:]
+    if edges.size < 2:
+        raise LoopError("fewer than two fdiv edges after the oscillator's start-up")
+    counts = loop.moduli(edges, t, [wave[f"p{k}"] for k in range(4)], half, MODULUS_DELAY)
+    errors = loop.count_errors(clock_edges(t, wave), edges, counts)
+    ref_edges = measure.crossings(t, wave["ref"], half)
+    expected = np.count_nonzero(ref_edges > release_time) - 1
+    errors += max(0, expected - np.count_nonzero(edges > release_time))
+    return {"errors": errors, "cycles": edges.size - 1}
+
+
+def analyse_case(corner, planned, name, t, wave):
+    half = vdd_of(corner) / 2
+    plan = planned["plans"][name]
+    times, lag = loop.pairs_after(t, wave["ref"], wave["fdiv"], half, PERIOD, plan["release"])
+    samples = times + np.minimum(lag, 0.0) - CHARGE_BEFORE
+    held = loop.charge(t, *filter_waves(wave), samples[[0, -1]])
+    # the charge window holds the pulses of every comparison but the last
+    excess = float(np.mean(lag[:-1]) - planned["equilibrium"])
+    change = float(held[1] - held[0])
+    return {
+        f"core_{name}_first_lag_ns": 1e9 * float(lag[0]),
+        f"core_{name}_placement_error_ps": 1e12 * float(lag[0] - plan["first_lag"]),
+        f"core_{name}_excess_ns": 1e9 * excess,
+        f"core_{name}_charge_pc": 1e12 * change,
+        f"core_{name}_comparisons": float(lag.size),
+    }, (excess, change)
+
+
+def analyse_power(corner, t, wave):
+    half = vdd_of(corner) / 2
+    start = t[-1] - POWER_CYCLES * PERIOD
+    figures = {"power_mw": 1e3 * measure.mean_power(t, -wave["current"], 2 * half, start, t[-1])}
     try:
-        lag_edges, lag = loop.lags(t, ref, fdiv, half, PERIOD)
-    except measure.MeasureError:
-        figures["core_correction"] = 0.0
-    else:
-        drift = loop.drift_per_cycle(t, hold, lag_edges, 0.2e-9)
-        excess = float(np.mean(lag) - equilibrium)
-        figures.update({
-            "core_mean_lag_ns": 1e9 * float(np.mean(lag)),
-            "core_excess_lag_ns": 1e9 * excess,
-            "core_c1_drift_uv": 1e6 * drift,
-            "core_correction": (0.0 if abs(excess) < MIN_EXCESS
-                                else 1.0 if drift * excess > 0 else -1.0),
-        })
-    power_start = t[-1] - POWER_CYCLES * PERIOD
-    try:
-        figures["core_out_ghz"] = 1e-9 * measure.frequency(t, ck0, half, power_start, t[-1])
+        figures["core_out_ghz"] = 1e-9 * measure.frequency(t, wave["ck0"], half, start, t[-1])
     except measure.MeasureError:
         figures["core_out_ghz"] = 0.0  # ck0 did not toggle
-    figures["power_mw"] = 1e3 * measure.mean_power(t, -current, vdd, power_start, t[-1])
     return figures
-
-
-def fits(corner, folder):
-    """Band and tuning curve of the transistor oscillator at this corner, as the sequencer finds."""
-    f_vco = 2 * target_out()
-    band, _ = choose_band(corner, f_vco, folder / "fit")
-    frequencies = oscillator.tune_curve(corner, band, FIT_POINTS, folder / "fit" / "curve")
-    vstart = start_voltage(FIT_POINTS, frequencies, f_vco)
-    slopes = np.diff(frequencies) / np.diff(FIT_POINTS)
-    kvco = float(np.interp(vstart, np.add(FIT_POINTS[1:], FIT_POINTS[:-1]) / 2, slopes))
-    return band, frequencies, vstart, kvco
 
 
 def report(title, figures):
@@ -384,38 +677,74 @@ def main():
     try:
         spice.corner(args.corner)
         folder.mkdir(parents=True, exist_ok=True)
-        band, frequencies, vstart, kvco = fits(args.corner, folder)
-        report(f"* fit at {args.corner}: oscillator deck on transistors, band {band}",
-               {"band": band, "vtune_start_v": vstart, "kvco_fit_mhz_v": kvco / 1e6})
+        started = time.time()
+        with ThreadPoolExecutor(max_workers=4) as pool:
+            fit = fits(args.corner, folder, pool)
+            band, curve, vpreset = fit["band"], fit["curve"], fit["vpreset"]
+            report(f"* fit at {args.corner}: block fits of the model, preset operating point of "
+                   f"bias and pump, band {band} nearest the target at the preset vtune",
+                   {"band": band, "vtune_preset_v": vpreset, "vtune_lock_fit_v": fit["vlock"],
+                    "kvco_fit_mhz_v": fit["kvco"] / 1e6, "vtune_pin_pf": 1e12 * fit["curve"][2],
+                    "start_error_ppm": 1e6 * fit["start_error"],
+                    "fit_minutes": (time.time() - started) / 60})
 
-        # the settling run and the transistor run share nothing, so they run side by side
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            settling = pool.submit(settle, args.corner, (FIT_POINTS, frequencies), band, vstart,
-                                   folder)
-            core = pool.submit(transistor, args.corner, band, vstart, folder)
-            _, stop, columns, found = settling.result()
-            first_edge, core_stop, core_columns, core_found = core.result()
+            # the probe and then the late and early runs take one slot, the settling run the other
+            core = pool.submit(transistor, args.corner, vpreset, band, folder, pool)
+            side = pool.submit(settle, args.corner, curve, band, vpreset, folder)
+            planned, plan, t, wave, found, settle_seconds = side.result()
+            settle_record = (t, wave)
+            settled = analyse_settling(args.corner, planned, plan, t, wave, curve)
+            settled["settle_cosim_reversal_ps"] = found["cosim_reversal_ps"]
+            settled["settle_minutes"] = settle_seconds / 60
+            report("* freq_error_ppm and settle_*: settling run with bias, PFD, pump and filter "
+                   "on transistors, oscillator and dividers fitted at this corner, pll_logic in "
+                   "d_cosim", settled)
+            core_plan, counted, cases, probe_minutes, core_seconds = core.result()
 
-        settled = analyse_settling(args.corner, stop, columns, (FIT_POINTS, frequencies))
-        settled["settle_cosim_reversal_ps"] = found["cosim_reversal_ps"]
-        report("* freq_error_ppm and settle_*: settling run with bias, PFD, pump and filter on "
-               "transistors, oscillator and dividers fitted at this corner, logic in d_cosim",
-               settled)
-
-        figures = analyse_transistor(args.corner, first_edge, core_stop, core_columns,
-                                     settled["settle_mean_lag_ns"] * 1e-9)
-        figures["core_cosim_reversal_ps"] = core_found["cosim_reversal_ps"]
-        report(f"* core_* and power_mw: {TRANSISTOR_CYCLES} reference cycles of the whole core on "
-               "transistors with its four output phases running, started in lock with a 0.4 ns "
-               "phase error", figures)
+        figures = {"core_equilibrium_lag_ns": 1e9 * core_plan["equilibrium"],
+                   "core_probe_slope_ua": 1e6 * core_plan["slope"],
+                   "core_trim": core_plan["trim"],
+                   "core_clock_ghz": 1e-9 / core_plan["clock_period"]}
+        errors, checked = counted["errors"], counted["cycles"]
+        signs = {}
+        for name in ("late", "early"):
+            run_found, (t, wave) = cases[name]
+            case_counts = count_figures(args.corner, t, wave, core_plan["plans"][name]["release"])
+            errors += case_counts["errors"]
+            checked += case_counts["cycles"]
+            case, signs[name] = analyse_case(args.corner, core_plan, name, t, wave)
+            figures.update(case)
+            figures[f"core_{name}_cosim_reversal_ps"] = run_found["cosim_reversal_ps"]
+        figures["core_count_errors"] = errors
+        figures["core_cycles_checked"] = checked
+        figures["core_correction"] = loop.correction(signs["late"], signs["early"], MIN_EXCESS)
+        figures.update(analyse_power(args.corner, *cases["late"][1]))
+        figures["core_probe_minutes"] = probe_minutes
+        figures["core_minutes"] = core_seconds / 60
+        report(f"* core_* and power_mw: whole core on transistors with its four output phases "
+               f"running, a probe run, then {TRANSISTOR_CYCLES} comparisons with fdiv "
+               f"{PHASE_ERROR * 1e9:.1f} ns late and early against the probe's equilibrium lag; "
+               "counts over all three runs, power from the late run", figures)
         held = (settled["settle_lock_flag"] == 1 and settled["settle_edge_errors"] == 0
                 and figures["core_count_errors"] == 0 and figures["core_correction"] > 0)
         report("* lock_flag: the settling run holds the lock flag over its last microsecond with "
-               "no lost divider edge, and the transistor run counts every cycle right and "
-               "corrects with the right sign",
+               "no lost divider edge, and the transistor runs count every cycle right and "
+               "correct with the right sign both ways",
                {"lock_flag": 1 if held else 0})
+
+        agreement = {"settle": step_error(args.corner, fit["model"], band, *settle_record,
+                                          plan["release"])}
+        for name in ("late", "early"):
+            agreement[name] = step_error(args.corner, fit["model"], band, *cases[name][1],
+                                      core_plan["plans"][name]["release"])
+        report("* step_error_pct: model on the block fits at this corner against the settling "
+               "run and the late and early transistor runs, each from its own state at the "
+               f"release, in % of the {PHASE_ERROR * 1e9:.1f} ns step",
+               {"step_error_pct": max(agreement.values()),
+                **{f"step_error_{name}_pct": value for name, value in agreement.items()},
+                "loop_minutes": (time.time() - started) / 60})
     except (LoopError, spice.SimError, measure.MeasureError, rtlsim.RtlError,
-            oscillator.OscillatorError) as error:
+            oscillator.OscillatorError, model.ModelError, block_fits.FitError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         return 1
     return 0

@@ -52,3 +52,51 @@ module loop_logic #(
     assign dout = {p, lock, gate_en};
 
 endmodule
+
+// Loop logic of the loop benches: pll_logic set by its reset values to start at loop close,
+// wrapped for d_cosim with one input and one output vector.
+module pll_cosim #(
+    parameter logic [23:0] FRAC = 24'd10066330,
+    parameter logic [4:0]  NINT = 5'd24,
+    parameter logic [3:0]  BAND = 4'd8
+) (
+    input  wire [4:0]  din,   // fdiv, ref, rst_n, lock_ok, tune_ok
+    output wire [17:0] dout   // p[3:0], band[3:0], trim[4:0], pfd_rst, preset, lock, gate_en, cal_fail
+);
+
+    wire [3:0] p, band;
+    wire [4:0] trim;
+    wire       pfd_rst, preset, lock, gate_en, cal_fail;
+    wire [7:0] rdata;
+
+    // skip_bias, band_force and start set: the sequencer goes from reset straight to loop close
+    pll_logic #(
+        .FRAC_RESET (FRAC),
+        .NINT_RESET (NINT),
+        .CTRL_RESET (3'b111),
+        .BAND_RESET (BAND)
+    ) logic_part (
+        .ref_clk  (din[3]),
+        .fdiv     (din[4]),
+        .rst_n    (din[2]),
+        .lock_ok  (din[1]),
+        .tune_ok  (din[0]),
+        .addr     (8'd0),
+        .wdata    (8'd0),
+        .we       (1'b0),
+        .rdata    (rdata),
+        .bias_en  (),
+        .pump_en  (),
+        .preset   (preset),
+        .band     (band),
+        .trim     (trim),
+        .p        (p),
+        .pfd_rst  (pfd_rst),
+        .gate_en  (gate_en),
+        .lock     (lock),
+        .cal_fail (cal_fail)
+    );
+
+    assign dout = {p, band, trim, pfd_rst, preset, lock, gate_en, cal_fail};
+
+endmodule

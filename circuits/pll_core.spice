@@ -1,7 +1,7 @@
-.subckt pll_core ref bias_en pump_en preset band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4
+.subckt pll_core ref pfd_rst bias_en pump_en preset band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4
 + p0 p1 p2 p3 gate_en fdiv lock_ok tune_ok vtune ck0 ck90 ck180 ck270 vdd vss
 
-xloop ref bias_en pump_en preset band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4
+xloop ref pfd_rst bias_en pump_en preset band0 band1 band2 band3 trim0 trim1 trim2 trim3 trim4
 + p0 p1 p2 p3 fdiv lock_ok tune_ok vtune ip in qp qn vdd vss pll_loop
 
 * OUTPUT PHASES

@@ -123,3 +123,280 @@ def test_lags_and_lost_edges():
     assert edge_errors(times, lag, times + lag, np.array(counts + [24]), t, vtune, fit, 8e-9) == 1
     with pytest.raises(MeasureError):
         lags(t[:100], ref[:100], fdiv[:100], 0.6, 8e-9)
+
+
+def square(t, starts, width, level=1.2, edge=20e-12):
+    wave = np.zeros_like(t)
+    for start in starts:
+        rise = np.clip((t - start) / edge + 0.5, 0, 1)
+        fall = np.clip((t - start - width) / edge + 0.5, 0, 1)
+        wave += level * (rise - fall)
+    return wave
+
+
+def test_pairs_after_measure_lead_and_lag_from_the_release():
+    from apafrac.loop import pairs_after
+    t = np.arange(0, 60e-9, 2e-12)
+    refs = 2e-9 + 8e-9 * np.arange(7)
+    lags = np.array([0.9, 1.3, -0.6, 0.2, 1.1, 0.4, 0.7]) * 1e-9
+    ref = square(t, refs, 4e-9)
+    fdiv = square(t, refs + lags, 2e-9)
+    times, lag = pairs_after(t, ref, fdiv, 0.6, 8e-9, 9e-9)
+    assert np.allclose(times, refs[1:], atol=3e-12)
+    assert np.allclose(lag, lags[1:], atol=3e-12)
+    # an fdiv edge before the start is not paired, even inside half a period
+    times, lag = pairs_after(t, ref, fdiv, 0.6, 8e-9, refs[2] - 0.3e-9)
+    assert lag[0] == pytest.approx(lags[3], abs=3e-12)
+    with pytest.raises(MeasureError):
+        pairs_after(t, ref, fdiv, 0.6, 8e-9, 40e-9)
+
+
+def test_release_is_the_first_ref_fall_after_the_reset_falls():
+    from apafrac.loop import release
+    t = np.arange(0, 60e-9, 5e-12)
+    ref = square(t, 2e-9 + 8e-9 * np.arange(7), 4e-9)
+    # reset released just after the fall at 14 ns: the PFD passes it at 22 ns
+    reset = 1.2 * (t < 14.2e-9)
+    falls = release(t, ref, reset, 0.6, 1e-9)
+    assert falls[0] == pytest.approx(14.2e-9, abs=5e-12)
+    assert falls[1] == pytest.approx(22e-9, abs=5e-12)
+    # released just after the rise at 18 ns: passed at the fall of the same cycle
+    reset = 1.2 * (t < 18.1e-9)
+    assert release(t, ref, reset, 0.6, 1e-9)[1] == pytest.approx(22e-9, abs=5e-12)
+    with pytest.raises(MeasureError):
+        release(t, ref, np.full_like(t, 1.2), 0.6, 1e-9)
+    with pytest.raises(MeasureError):
+        release(t, ref, 1.2 * (t < 57e-9), 0.6, 1e-9)
+
+
+def test_charge_weights_each_node_by_its_capacitor():
+    from apafrac.loop import charge, cycle_charges
+    t = np.linspace(0, 40e-9, 4001)
+    nz = 0.6 + 1e6 * t
+    vctrl = np.full_like(t, 0.5)
+    q = charge(t, [nz, vctrl], [74e-12, 2e-12], np.array([0.0, 10e-9]))
+    assert q[1] - q[0] == pytest.approx(74e-12 * 0.01, rel=1e-9)
+    assert q[0] == pytest.approx(74e-12 * 0.6 + 2e-12 * 0.5, rel=1e-9)
+    # a lead moves the sample before the fdiv edge that starts the comparison
+    steps = cycle_charges(t, [nz], [1e-12], np.array([10e-9, 20e-9, 30e-9]),
+                          np.array([-2e-9, 1e-9, 1e-9]), 0.0)
+    assert steps[0] == pytest.approx(1e-12 * 1e6 * 12e-9, rel=1e-6)
+    assert steps[1] == pytest.approx(1e-12 * 1e6 * 10e-9, rel=1e-6)
+    with pytest.raises(MeasureError):
+        charge(t, [nz, vctrl], [74e-12], np.array([0.0]))
+    with pytest.raises(MeasureError):
+        charge(t, [nz], [74e-12], np.array([50e-9]))
+    with pytest.raises(MeasureError):
+        charge(t, [nz[:10]], [74e-12], np.array([1e-9]))
+
+
+def test_equilibrium_from_the_pump_line():
+    from apafrac.loop import equilibrium
+    slope = 100e-6
+    lag = np.array([0.8, 1.4, 1.1, 0.5, 1.7]) * 1e-9
+    charges = slope * (lag - 1.05e-9)
+    balance, fitted = equilibrium(lag, charges, 60e-6, 0.2e-9)
+    assert balance == pytest.approx(1.05e-9, abs=1e-15)
+    assert fitted == pytest.approx(slope, rel=1e-9)
+    # too little spread: the nominal slope stands in, and its error scales the offset
+    lag = np.array([1.50, 1.52, 1.51]) * 1e-9
+    balance, fitted = equilibrium(lag, slope * (lag - 1.05e-9), 2 * slope, 0.2e-9)
+    assert fitted == 2 * slope
+    assert balance == pytest.approx(1.51e-9 - 0.46e-9 / 2, abs=1e-14)
+    # a pump that pushes the wrong way is not fitted
+    lag = np.array([0.8, 1.4, 1.1]) * 1e-9
+    balance, fitted = equilibrium(lag, -slope * (lag - 1.05e-9), slope, 0.2e-9)
+    assert fitted == slope
+    with pytest.raises(MeasureError):
+        equilibrium(lag[:2], lag[:2], slope, 0.2e-9)
+    with pytest.raises(MeasureError):
+        equilibrium(lag, np.array([0.0, np.nan, 0.0]), slope, 0.2e-9)
+
+
+def test_count_catches_a_swallowed_and_a_doubled_cycle():
+    f = 3.075e9
+    counts = [24, 25, 23, 28, 21, 24]
+    clock = np.arange(0, 60e-9, 1 / f) + 0.05e-9
+    edges = divider_record(counts, f, start=clock[3] + 0.02e-9)
+    assert count_errors(clock, edges, counts + [24]) == 0
+    # the first cell swallows once more in cycle 2, so every later edge is one period late
+    swallowed = edges.copy()
+    swallowed[3:] += 1 / f
+    assert count_errors(clock, swallowed, counts + [24]) == 1
+    # a cycle ends early
+    short = edges.copy()
+    short[4:] -= 1 / f
+    assert count_errors(clock, short, counts + [24]) == 1
+    # an extra fdiv edge inside cycle 1 doubles it: both halves count wrong
+    doubled = np.sort(np.append(edges, edges[1] + 12 / f))
+    assert count_errors(clock, doubled, [24, 12, 13, 23, 28, 21, 24, 24][:doubled.size]) == 0
+    assert count_errors(clock, doubled, [24, 25, 25, 23, 28, 21, 24, 24][:doubled.size]) == 2
+
+
+def test_correction_sign_both_ways():
+    from apafrac.loop import case_sign, correction
+    assert correction((0.4e-9, 3e-12), (-0.4e-9, -2e-12), 0.1e-9) == 1
+    # a pump of the wrong sign is caught in either case alone
+    assert correction((0.4e-9, -3e-12), (-0.4e-9, -2e-12), 0.1e-9) == -1
+    assert correction((0.4e-9, 3e-12), (-0.4e-9, 2e-12), 0.1e-9) == -1
+    # an excess under the limit leaves the sign undecided
+    assert correction((0.4e-9, 3e-12), (-0.05e-9, -2e-12), 0.1e-9) == 0
+    # both cases on one side of the equilibrium decide only one way
+    assert correction((0.6e-9, 3e-12), (0.2e-9, 1e-12), 0.1e-9) == 0
+    assert case_sign(-0.3e-9, -1e-12, 0.1e-9) == 1
+    assert case_sign(-0.3e-9, 1e-12, 0.1e-9) == -1
+    with pytest.raises(MeasureError):
+        case_sign(np.nan, 1e-12, 0.1e-9)
+
+
+def test_mash_alignment_and_wander():
+    from apafrac import mash
+    from apafrac.loop import align_moduli, wander
+    sequence = mash.sequence(10066330, 24, 64) + 16
+    assert align_moduli(sequence[2:9], sequence) == 2
+    assert align_moduli(sequence[0:9], sequence) == 0
+    garbled = sequence[1:9].copy()
+    garbled[4] += 1
+    with pytest.raises(MeasureError):
+        align_moduli(garbled, sequence)
+    with pytest.raises(MeasureError):
+        align_moduli(sequence[:2], sequence)
+    period = 1 / 3.075e9
+    steps = wander([24, 25, 26], period, 8e-9)
+    assert steps[0] == 0
+    assert np.allclose(np.diff(steps), np.array([24, 25, 26]) * period - 8e-9)
+    # over a whole MASH sequence the wander stays within a few clock periods
+    moduli = mash.sequence(10066330, 24, 4096) + 16
+    assert np.ptp(wander(moduli, 1 / (125e6 * np.mean(moduli)), 8e-9)) < 6 * period
+
+
+def bench():
+    import importlib.util
+    from pathlib import Path
+    path = Path(__file__).resolve().parent.parent / "benches" / "loop.py"
+    spec = importlib.util.spec_from_file_location("loop_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_reference_step_keeps_the_period():
+    loop_bench = bench()
+    rises, falls = loop_bench.ref_schedule(100e-9, 3, 1.3e-9)
+    period = loop_bench.PERIOD
+    assert np.allclose(np.diff(rises[:4]), period) and np.allclose(np.diff(rises[4:]), period)
+    assert rises[4] - rises[3] == pytest.approx(period + 1.3e-9)
+    assert falls[3] - rises[3] == pytest.approx(period / 2 + 1.3e-9)
+    assert falls[2] - rises[2] == pytest.approx(period / 2)
+    assert falls[5] - rises[5] == pytest.approx(period / 2)
+    with pytest.raises(loop_bench.LoopError):
+        loop_bench.ref_schedule(100e-9, 3, -3.0e-9)
+
+
+def test_a_cut_record_fails(tmp_path):
+    loop_bench = bench()
+    nodes = loop_bench.CORE_NODES
+    width = len(loop_bench.RECORD) + 4
+    t = np.linspace(0, 100e-9, 201)
+    table = np.column_stack([t] + [np.full_like(t, 0.6)] * width)
+    path = tmp_path / "core.txt"
+    np.savetxt(path, table)
+    time, wave = loop_bench.record(path, 100e-9, nodes)
+    assert set(wave) >= {"fdiv", "pfd_rst", "nz", "ip", "current"}
+    np.savetxt(path, table[:150])
+    with pytest.raises(MeasureError, match="before the planned stop"):
+        loop_bench.record(path, 100e-9, nodes)
+    # a line cut short in the last row
+    text = "\n".join(" ".join(f"{v:.6e}" for v in row) for row in table)
+    path.write_text(text[:-40])
+    with pytest.raises(MeasureError):
+        loop_bench.record(path, 100e-9, nodes)
+    np.savetxt(path, table[:, :-2])
+    with pytest.raises(MeasureError):
+        loop_bench.record(path, 100e-9, nodes)
+
+
+def test_step_error_takes_the_worst_cycle_in_either_order():
+    from apafrac.loop import step_error_pct
+    measured = np.array([1.4, 1.3, 1.2, 1.1, 1.0]) * 1e-9
+    modelled = measured + np.array([0.0, 0.02, -0.08, 0.01, 0.0]) * 1e-9
+    assert step_error_pct(measured, modelled, 0.4e-9) == pytest.approx(20.0)
+    assert step_error_pct(modelled, measured, 0.4e-9) == pytest.approx(20.0)
+    assert step_error_pct(measured, modelled, 0.8e-9) == pytest.approx(10.0)
+    modelled[3] = np.nan
+    with pytest.raises(MeasureError):
+        step_error_pct(measured, modelled, 0.4e-9)
+    with pytest.raises(MeasureError):
+        step_error_pct(measured, measured[:4], 0.4e-9)
+    with pytest.raises(MeasureError):
+        step_error_pct(measured, measured, 0.0)
+
+
+def test_band_search_takes_the_nearest_band_at_the_preset():
+    loop_bench = bench()
+    grid = np.array([0.2, 0.5, 0.8])
+    # 16 bands falling by 40 MHz a code, 200 MHz/V
+    frequencies = np.array([[6.6e9 - 40e6 * b + 200e6 * (v - 0.5) for v in grid]
+                            for b in range(16)])
+    assert loop_bench.choose_band(frequencies, 6.15e9, 0.5, grid) == 11  # 6.16 GHz, 10 MHz off
+    assert loop_bench.choose_band(frequencies, 6.13e9, 0.5, grid) == 12  # 6.12 GHz, 10 MHz off
+    assert loop_bench.choose_band(frequencies, 6.13e9, 0.6, grid) == 12
+    assert loop_bench.choose_band(frequencies, 7.0e9, 0.5, grid) == 0
+    assert loop_bench.choose_band(frequencies, 5.0e9, 0.5, grid) == 15
+    assert loop_bench.start_voltage(grid, frequencies[11], 6.15e9) == pytest.approx(0.45)
+    with pytest.raises(loop_bench.LoopError):
+        loop_bench.start_voltage(grid, frequencies[0], 6.15e9)
+
+
+def synthetic_probe(loop_bench, balance, slope):
+    """A probe record: the MMD at 16 until it leaves, a release, and a pump of known balance."""
+    from apafrac import mash
+    period, clock, delay = loop_bench.PERIOD, 1 / 3.07e9, 80e-12
+    t = np.arange(0, 150e-9, 4e-12)
+    rises, falls = loop_bench.ref_schedule(loop_bench.PROBE_LIMIT)
+    ref = np.zeros_like(t)
+    for rise, fall in zip(rises, falls):
+        ref += 1.2 * (np.clip((t - rise - delay) / 50e-12, 0, 1)
+                      - np.clip((t - fall - delay) / 50e-12, 0, 1))
+    moduli = np.concatenate((np.full(9, 16), mash.sequence(loop_bench.FRAC, loop_bench.NINT, 40) + 16))
+    timeline = 3e-9 + clock * np.concatenate(([0], np.cumsum(moduli)))
+    edges = timeline[timeline < t[-1]]
+    fdiv = square(t, edges, 2e-9)
+    bits = {f"p{k}": np.zeros_like(t) for k in range(4)}
+    for edge, modulus in zip(edges, moduli):
+        for k in range(4):
+            bits[f"p{k}"][t > edge + 0.1e-9] = 1.2 * ((modulus - 16) >> k & 1)
+    reset = 1.2 * (t < 94.3e-9)
+    c1 = loop_bench.loopfilter.NOMINAL.c1
+    nz = np.full_like(t, 0.48)
+    ref_edges = rises + delay + 25e-12
+    for edge in ref_edges[(ref_edges > 102.5e-9) & (ref_edges < t[-1])]:
+        lag = edges[np.argmin(np.abs(edges - edge - 1e-9))] - edge
+        nz[t > edge + 1.5e-9] += slope * (lag - balance) / c1
+    wave = {"fdiv": fdiv, "ref": ref, "pfd_rst": reset, "nz": nz, "vctrl": np.full_like(t, 0.48),
+            "vtune": np.full_like(t, 0.48), **bits,
+            **{f"trim{k}": np.full_like(t, 1.2 * (5 >> k & 1)) for k in range(5)}}
+    return t, wave, rises, timeline, delay
+
+
+def test_probe_finds_its_own_equilibrium_and_places_both_cases():
+    loop_bench = bench()
+    t, wave, rises, edges, delay = synthetic_probe(loop_bench, 1.12e-9, 80e-6)
+    plan = loop_bench.probe_plan("tt", t, wave, rises, {"late": 0.4e-9, "early": -0.4e-9})
+    assert plan["release"] == pytest.approx(rises[12] + 4e-9 + delay + 25e-12, abs=5e-12)
+    assert plan["equilibrium"] == pytest.approx(1.12e-9, abs=5e-12)
+    assert plan["slope"] == pytest.approx(80e-6, rel=1e-3)
+    assert plan["trim"] == 5
+    for name, target in (("late", 0.4e-9), ("early", -0.4e-9)):
+        case = plan["plans"][name]
+        compare = rises[case["step_index"] + 1] + case["shift"] + delay + 25e-12
+        after = edges[edges > compare - 2e-9]
+        assert after[0] - compare == pytest.approx(case["first_lag"], abs=2e-12)
+        # the mean lag over the compared cycles sits the target away from the balance
+        lags = after[:loop_bench.TRANSISTOR_CYCLES] - (compare + loop_bench.PERIOD
+                                                       * np.arange(loop_bench.TRANSISTOR_CYCLES))
+        assert np.mean(lags) == pytest.approx(1.12e-9 + target, abs=2e-12)
+        # no fdiv edge between the moved release and the first comparison
+        assert not np.any((edges > case["release"] - 0.5e-9) & (edges < after[0]))
+    assert plan["plans"]["late"]["shift"] == pytest.approx(plan["plans"]["early"]["shift"] - 0.8e-9,
+                                                          abs=1e-12)
