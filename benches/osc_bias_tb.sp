@@ -21,7 +21,33 @@ Imid vmid 0 pwl(0 0 2.2u 0 2.22u 30u 2.6u 30u 2.62u -30u 3u -30u)
 
 .control
 set num_threads=1
+
+* GROUP BIAS FINAL VALUES
+* The biases creep on through the pseudo-resistors for up to 0.7 ms, so their final value is the
+* operating point with en high, where the fast-start pulse has ended.
+op
+let tap0_offset_pct = (v(vvar0)/v(xb.sv0) - 1)*100
+let tap1_offset_pct = (v(vvar1)/v(xb.sv1) - 1)*100
+let tap2_offset_pct = (v(vvar2)/v(xb.sv2) - 1)*100
+let vvar0_dc = v(vvar0)
+let vvar1_dc = v(vvar1)
+let vvar2_dc = v(vvar2)
+set dc0 = "$&vvar0_dc"
+set dc1 = "$&vvar1_dc"
+set dc2 = "$&vvar2_dc"
+print tap0_offset_pct
+print tap1_offset_pct
+print tap2_offset_pct
+print vvar0_dc
+print vvar1_dc
+print vvar2_dc
+
+* POWER-UP
 tran 0.1n 3u uic
+let stop = time[length(time)-1]
+if stop < 2.999e-6
+  echo "error: power-up record ends early"
+end
 let icp = i(Vcp)
 let ivco = i(Vvco)
 let icml = i(Vcml)
@@ -31,21 +57,31 @@ meas tran ivco_final avg ivco from=1.8u to=2u
 meas tran icml_final avg icml from=1.8u to=2u
 meas tran immd_final avg immd from=1.8u to=2u
 meas tran vmid_final avg v(vmid) from=1.8u to=2u
-meas tran vvar0_final avg v(vvar0) from=1.8u to=2u
-meas tran vvar1_final avg v(vvar1) from=1.8u to=2u
-meas tran vvar2_final avg v(vvar2) from=1.8u to=2u
 meas tran idd_final avg i(VDD) from=1.8u to=2u
+meas tran vdd_final avg v(vdd) from=1.8u to=2u
+let half = vdd_final/2
+meas tran en_up when v(en)=$&half rise=1
 let err = abs(ivco/ivco_final - 1)
 let late = time gt 50n
 let bad = (err gt 0.01) * late
 let bias_settle_ns = (vecmax(time*bad) - 50n)*1e9
-let vvar_err = abs(v(vvar0)/vvar0_final - 1) + abs(v(vvar1)/vvar1_final - 1) + abs(v(vvar2)/vvar2_final - 1)
-let vvar_bad = (vvar_err gt 0.01) * late
-let vvar_settle_ns = (vecmax(time*vvar_bad) - 50n)*1e9
-meas tran vdd_final avg v(vdd) from=1.8u to=2u
-let half = vdd_final/2
+
+* FAST START AND GROUP SETTLING
+* Settled means every group within 0.5 % of its operating point from then to the end of the record.
 meas tran fast_start_end when v(xb.fs)=$&half fall=1
-let fast_start_ns = (fast_start_end - 50n)*1e9
+let fast_start_ns = (fast_start_end - en_up)*1e9
+let err0 = abs(v(vvar0)/$dc0 - 1)
+let err1 = abs(v(vvar1)/$dc1 - 1)
+let err2 = abs(v(vvar2)/$dc2 - 1)
+let vvar_err = err0*(err0 ge err1)*(err0 ge err2) + err1*(err1 gt err0)*(err1 ge err2) + err2*(err2 gt err0)*(err2 gt err1)
+let vvar_bad = vvar_err gt 0.005
+let vvar_settle_ns = (vecmax(time*vvar_bad) - en_up)*1e9
+let at_1us = en_up + 1u
+meas tran vvar_err_1us find vvar_err at=$&at_1us
+meas tran vvar_err_end find vvar_err at=2.99u
+let vvar_err_1us_pct = vvar_err_1us*100
+let vvar_err_end_pct = vvar_err_end*100
+
 let bias_power_mw = -idd_final*vdd_final*1e3
 meas tran vmid_sink avg v(vmid) from=2.5u to=2.6u
 meas tran vmid_source avg v(vmid) from=2.9u to=3u
@@ -64,13 +100,15 @@ print ibg_mmd_ua
 print vmid_final
 print vmid_sink_shift_mv
 print vmid_source_shift_mv
-print vvar0_final
-print vvar1_final
-print vvar2_final
-print vvar_settle_ns
 print fast_start_ns
-wrdata bias_wave.txt ivco v(vmid) v(vvar0) v(vvar1) v(vvar2)
-* supply ripple into the group biases, settled bias point with en held high
+print vvar_settle_ns
+print vvar_err_1us_pct
+print vvar_err_end_pct
+wrdata bias_wave.txt ivco v(vmid) v(vvar0) v(vvar1) v(vvar2) v(xb.fs) v(xb.dl)
+
+* RIPPLE AND NOISE CORNER
+* Supply ripple into the group biases at the settled bias point with en held high. Its -3 dB
+* point is the pseudo-resistor's corner with the 8 pF.
 alter VDD dc = $&vdd_final
 op
 ac dec 20 10 100meg

@@ -41,39 +41,42 @@ XRS mref vss vss rppd w=0.5u l=39.8u ; vmid 0.5 V, the centre of the lock window
 * VARACTOR BIAS
 * Every group bias is a fixed share of vdd, so the groups move together over corners and keep the
 * local Kvco flat. The top group stays below vdd, so its gate oxide stays under 1.32 V at ff.
-XRV2A vdd sv2 vss rppd w=2u l=7.13u ; vvar2 = 0.96 vdd at 44 uA
-XRV1A sv2 sv1 vss rppd w=2u l=61.6u ; vvar1 = 0.614 vdd
-XRV0A sv1 sv0 vss rppd w=2u l=23.4u ; vvar0 = 0.4825 vdd
-XRV0B sv0 vss vss rppd w=2u l=85.9u ; 5.5 kohm at the taps, so the bypass settles them in 0.1 us
+XRV2A vdd sv2 vss rppd w=4u l=7.13u ; vvar2 = 0.96 vdd, 100 uA at tt
+XRV1A sv2 sv1 vss rppd w=4u l=61.6u ; vvar1 = 0.614 vdd
+XRV0A sv1 sv0 vss rppd w=4u l=23.4u ; vvar0 = 0.4825 vdd
+XRV0B sv0 svg vss rppd w=4u l=62.5u ; 2.9 kohm at the taps, so the pulse settles them to 0.5 % within 0.4 us
+XRV0C svg vss vss rppd w=4u l=23.4u ; gate tap of the vvar1 pseudo-resistor, 0.1315 vdd
 
-* The long PMOS in triode carry no DC and give each output several megohms, so with the
-* tank's decoupling capacitors the string's noise and supply ripple roll off below 3 kHz.
-XMR2A sv2 vss r2a vdd sg13_lv_pmos w=0.15u l=40u ng=1 as=0.1p ad=0.1p ps=1.6u pd=1.6u ; about 2.9 Mohm each at tt
-XMR2B r2a vss r2b vdd sg13_lv_pmos w=0.15u l=40u ng=1 as=0.1p ad=0.1p ps=1.6u pd=1.6u
-XMR2C r2b vss r2c vdd sg13_lv_pmos w=0.15u l=40u ng=1 as=0.1p ad=0.1p ps=1.6u pd=1.6u
-XMR2D r2c vss vvar2 vdd sg13_lv_pmos w=0.15u l=40u ng=1 as=0.1p ad=0.1p ps=1.6u pd=1.6u
-XMR1A sv1 vss r1a vdd sg13_lv_pmos w=0.15u l=40u ng=1 as=0.1p ad=0.1p ps=1.6u pd=1.6u ; about 7 Mohm each at tt
-XMR1B r1a vss vvar1 vdd sg13_lv_pmos w=0.15u l=40u ng=1 as=0.1p ad=0.1p ps=1.6u pd=1.6u
-XMR0 sv0 vss vvar0 vdd sg13_lv_pmos w=0.15u l=40u ng=1 as=0.1p ad=0.1p ps=1.6u pd=1.6u ; about 16 Mohm at tt
+* PSEUDO-RESISTORS
+* Each long PMOS carries no DC and sees 0.48 vdd from source to gate, so all three give the same
+* resistance, 17 Mohm at ss to 5 Mohm at ff. With the tank's 8 pF that puts the noise corner at
+* 1.2 to 4.1 kHz. The gates sit on taps rather than vss to keep the oxide near 0.58 V, because
+* gate tunnelling at 1.15 V pulled vvar2 0.7 % low. Each well sits on its tap, because a
+* switch's junction to a vdd well leaked 0.23 nA into vvar0 at ss and held it 1.3 % high.
+XMR2 sv2 sv0 vvar2 sv2 sg13_lv_pmos w=0.15u l=40u ng=1 as=0.1p ad=0.1p ps=1.6u pd=1.6u
+XMR1 sv1 svg vvar1 sv1 sg13_lv_pmos w=0.15u l=40u ng=1 as=0.1p ad=0.1p ps=1.6u pd=1.6u
+XMR0 sv0 vss vvar0 sv0 sg13_lv_pmos w=0.15u l=40u ng=1 as=0.1p ad=0.1p ps=1.6u pd=1.6u
 
 * FAST START
-* Through the megohms the decoupled biases would take up to 0.3 ms to settle, far beyond the
-* bias wait before the band search. A pulse of about 0.5 us after en rises shorts them to the string.
+* Through the megohms the decoupled biases would take up to 0.7 ms to settle, far beyond the
+* bias wait before the band search. A pulse after en rises shorts them to the string. Its length
+* is set by rppd and cap_cmim, 0.54 us at tt and 0.43 to 0.68 us over corners.
 XMENI enb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMENN enb en vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMDL en vss dl vdd sg13_lv_pmos w=0.15u l=40u ng=1 as=0.1p ad=0.1p ps=1.6u pd=1.6u ; about 2.6 Mohm
-XCDL dl vss cap_cmim w=12.9u l=12.9u ; 0.25 pF, pulse about 0.45 us at tt
+XRDL en dl vss rppd w=0.5u l=640u ; 330 kohm
+XCDL dl vss cap_cmim w=40.8u l=40.8u ; 2.5 pF
 XMDR dl enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; clears the delay while en is low
-XMP1P fs dl vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMP1N fs dl vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMP1P fs dl vdd vdd sg13_lv_pmos w=1.5u l=0.5u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; threshold near 0.45 vdd, long so the slow ramp draws little
+XMP1N fs dl vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMP2P fsb fs vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMP2N fsb fs vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMS2P sv2 fsb vvar2 vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; long enough to leak little at 125 C
-XMS1P sv1 fsb vvar1 vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMS1N sv1 fs vvar1 vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMS0P sv0 fsb vvar0 vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMS0N sv0 fs vvar0 vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-Cw_dl dl vss 5f
+XMS2P sv2 fsb vvar2 sv2 sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; long, because its gate turns it off by only 0.04 vdd
+XMS1P sv1 fsb vvar1 sv1 sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; short, for 0.5 % within 0.4 us at ss and -40 C
+XMS1N sv1 fs vvar1 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMS0P sv0 fsb vvar0 sv0 sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMS0N sv0 fs vvar0 vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Cw_dl dl vss 10f
+Cw_sv sv0 vss 20f
 
 * VMID BUFFER
 XMBP bd mref bt vss sg13_lv_nmos w=24u l=0.5u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u ; 100 uA tail, drives 30 uA within 40 mV
