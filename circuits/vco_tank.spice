@@ -30,7 +30,7 @@ XRV2n gate2n vvar2 vss rppd w=0.5u l=4.6u ; 2.5 kohm
 XMV2n vtune gate2n vtune vss sg13_lv_nmos w=32u l=0.25u ng=32 rfmode=1 as=6.4p ad=6.1p ps=46.9u pd=44.2u ; top group, covers vtune 0.5 to 0.75 V
 
 * GROUP BIAS DECOUPLING
-XCD0 vvar0 vss cap_cmim w=73u l=73u ; 8 pF, corner 0.7 to 2.7 kHz with the bias output's megohms
+XCD0 vvar0 vss cap_cmim w=73u l=73u ; 8 pF, corner 1.2 to 4.1 kHz with the bias output's megohms
 XCD1 vvar1 vss cap_cmim w=73u l=73u ; 8 pF, as XCD0
 XCD2 vvar2 vss cap_cmim w=73u l=73u ; 8 pF, as XCD0
 

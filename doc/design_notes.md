@@ -42,10 +42,17 @@ Each entry is a failure met while building the design, with its cause and the fi
   narrower window needed smaller bank steps (LSB 15 % smaller) and 7 % more varactor.
 - **Fixed lower biases against a vdd-tracking top group** gave a −18 % dip at ff and a bump at
   ss. Every group bias is now a share of vdd from one string, so the groups move together.
-- **Decoupling the group biases needs megohms**, which rppd would make millimetres long. Long
-  PMOS in triode give them, with 8 pF at each tank pin (corners 0.7 to 2.7 kHz). A pulse of
-  about 0.5 µs after enable shorts the biases to the string, so they settle to 1 % within the
-  bias wait instead of 0.3 ms.
+- **Decoupling the group biases needs megohms**, which rppd would make millimetres long. One long
+  PMOS in triode per group gives them, with 8 pF at each tank pin (corners 1.2 to 4.1 kHz). A
+  pulse after enable, timed by rppd and cap_cmim, shorts the biases to the string; it ends 0.43
+  to 0.68 µs after enable and the biases are within 0.5 % by 0.23 to 0.38 µs at tt, ss, ff and
+  slow-cold, inside the bias wait.
+- **The first fast-start pulse lasted 0.71 to 2.17 µs over corners** and ended inside the first
+  search window at ss. It was timed by long PMOS; the RC timing above tracks far less.
+- **vvar0 sat 1.3 % high at ss.** The pseudo-resistor's PMOS switch leaked 0.23 nA from its vdd
+  well through 35 MΩ. Each well now sits on its own tap.
+- **vvar2 sat 0.7 % low at tt and ff** from gate tunnelling through 24 µm² of pseudo-resistor
+  gate at 1.15 V. The gate now sits on a tap and the device is one short unit.
 - **Two runs sharing a folder failed with "Unknown model type".** The deck runner rewrote
   `.spiceinit` while another ngspice was starting there. It now writes the file whole by rename
   and only when it changes, and every bench run has its own folder.
