@@ -1,4 +1,3 @@
-"""Third-order passive loop filter and the loop gain it gives."""
 import math
 from dataclasses import dataclass
 

@@ -1,4 +1,3 @@
-"""Bit-exact model of rtl/mash111.sv."""
 import numbers
 
 import numpy as np

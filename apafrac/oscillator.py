@@ -1,4 +1,3 @@
-"""Oscillator decks on transistors: tuning curves, swing, device voltages and start-up loop gain."""
 import os
 import re
 from concurrent.futures import ThreadPoolExecutor

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Oscillator start-up bench: small-signal loop gain at full tail and a transient from a small kick."""
 import argparse
 import os
 import sys
@@ -25,7 +24,7 @@ def temperature(given):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Oscillator start-up at one corner.")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--run", default=os.environ.get("SIGNOFF_DIR"),
                         help="run folder (default $SIGNOFF_DIR)")

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Oscillator bench: band coverage, overlap, band steps, tuning gain, swing and device voltage at one corner."""
 import argparse
 import os
 import re
@@ -50,7 +49,7 @@ def pushing(corner, folder):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Oscillator bands at one corner.")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--run", default=os.environ.get("SIGNOFF_DIR"),
                         help="run folder (default $SIGNOFF_DIR)")
