@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""MMD bench: every modulus of the MASH range and 16, clocked by the loaded div2_quad at one corner."""
 import argparse
 import os
 import sys
@@ -19,7 +18,7 @@ CODES = [5, 13, 6, 12, 7, 11, 8, 10, 9, 0, 9, 5, 0, 13]  # moduli 21 to 29 and 1
 P_DELAY = 3.5  # input periods from fdiv to p at the MMD pins, inside the 4 allowed
 PATH_DELAY = 0.1e-9  # bridge and kit buffer between the player and the p pins
 START = 6e-9  # the divide-by-2 needs a few ns to start at ss
-COLUMNS = 20
+COLUMNS = 26
 
 
 # COUNTING
@@ -65,6 +64,14 @@ def nearest_distance(events, references):
         raise MeasureError("no events or too few reference edges")
     index = np.clip(np.searchsorted(references, events), 1, references.size - 1)
     return np.minimum(np.abs(events - references[index - 1]), np.abs(references[index] - events))
+
+
+def taking_closings(t, clock, q1):
+    """Rising clock crossings at which Q1 is high: the end-of-cycle master of cell 0 takes en there."""
+    closings = crossings(t, clock, 0.0, "rise")
+    if closings.size < 2:
+        raise MeasureError("fewer than two clock edges")
+    return closings[np.interp(closings, t, q1) > 0]
 
 
 def edge_delay(clock_edges, divider_edges, period):
@@ -127,12 +134,11 @@ def simulate(corner, fin, folder):
 
 def measure(codes, columns, fin, vdd):
     t = columns[0]
-    fdiv, ip, inn, p0, p1, p2, p3, modin, clk1, mod3 = columns[1::2]
+    fdiv, ip, inn, p0, p1, p2, p3, _, clk1, mod3, enable, q1p, q1n = columns[1::2]
     clock = crossings(t, ip - inn, 0.0, "rise")
-    closing = crossings(t, ip - inn, 0.0, "fall")
     # The cell states are arbitrary at power-up, so the warm-up cycles are left out. The player
     # steps on each fdiv edge, so the cycle after edge k runs with codes[k + 1].
-    edges = crossings(t, fdiv, vdd / 2, "rise")[len(WARMUP) - 1:]
+    edges = crossings(t, fdiv, vdd / 2, "rise")[len(WARMUP) - 1:len(codes)]
     played = np.array([16 + p for p in codes[len(WARMUP):len(WARMUP) + edges.size - 1]])
     if edges.size - 1 < len(CODES):
         raise MeasureError(f"only {edges.size - 1} fdiv cycles after warm-up, expected {len(CODES)}")
@@ -145,8 +151,9 @@ def measure(codes, columns, fin, vdd):
     starts = crossings(t, clk1, vdd / 2, "rise")
     finished = crossings(t, mod3, vdd / 2, "rise")
     ripples, setup = ripple(starts, finished[finished > edges[0]])
-    modin_edges = np.concatenate((crossings(t, modin, vdd / 2, "rise"), crossings(t, modin, vdd / 2, "fall")))
-    modin_edges = modin_edges[modin_edges > edges[0]]
+    enable_edges = np.concatenate((crossings(t, enable, vdd / 2, "rise"), crossings(t, enable, vdd / 2, "fall")))
+    enable_edges = enable_edges[enable_edges > edges[0]]
+    closings = taking_closings(t, ip - inn, q1p - q1n)
     return {
         "cycles": counts.size,
         "moduli": np.unique(played).size,
@@ -157,23 +164,24 @@ def measure(codes, columns, fin, vdd):
         "fdiv_delay_spread_ps": float(np.ptp(delay) * 1e12),
         "ripple_periods": float(np.max(ripples) * fin),
         "retime_setup_ps": float(np.min(setup) * 1e12),
-        "modin_margin_ps": float(np.min(nearest_distance(modin_edges, closing)) * 1e12),
+        "modin_margin_ps": float(np.min(nearest_distance(enable_edges, closings)) * 1e12),
     }
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="MMD bench over every modulus of the MASH range and 16")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--fin", type=float, default=None, help="output clock (default by corner)")
     parser.add_argument("--run", default=os.environ.get("SIGNOFF_DIR"), help="run folder (default $SIGNOFF_DIR)")
     args = parser.parse_args()
     if not args.run:
         parser.error("give --run or set SIGNOFF_DIR")
-    fin = args.fin or FREQUENCY[args.corner]
     folder = Path(args.run) / "mmd" / args.corner
     started = time.time()
     try:
-        vdd = spice.corner(args.corner)["vdd"]
+        spec = spice.corner(args.corner)
+        vdd = spec["vdd"]
+        fin = args.fin or FREQUENCY.get(args.corner) or FREQUENCY[spec["process"]]  # crossings by process
         codes, figures, columns = simulate(args.corner, fin, folder)
         result = measure(codes, columns, fin, vdd)
     except (spice.SimError, MeasureError) as error:

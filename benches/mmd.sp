@@ -5,7 +5,11 @@ mmd: multi-modulus divider clocked by the loaded div2_quad, p stepped after each
 * The MMD has a supply of its own, so its power can be read alone.
 vsup vdd 0 pwl(0 0 1n {vdd})
 vdiv vdd_div 0 pwl(0 0 1n {vdd})
-vlog vdd_log 0 pwl(0 0 1n {vdd})
+vlog vlog_source 0 pwl(0 0 1n {vdd})
+* The logic supply comes through 1 ohm and a decoupling capacitor. With an ideal source ngspice
+* stopped with too small a time step on its branch when the p buffers switched.
+rlog vlog_source vdd_log 1
+clog vdd_log 0 20p
 ibias vdd ibias 50u
 idiv vdd_div ibias_div 50u
 
@@ -46,7 +50,7 @@ ain [fdiv_buf low] [fdiv_d low_d] to_digital
 aplay [low_d] fdiv_d null [q3 q2 q1 q0] player
 .model player d_state(clk_delay={pdelay} reset_delay=10p state_file="mmd_moduli.txt" reset_state=0)
 aout [q3 q2 q1 q0] [pd3 pd2 pd1 pd0] to_analog
-.model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=20p t_fall=20p)
+.model to_analog dac_bridge(out_low=0 out_high={vdd} t_rise=30p t_fall=30p)
 xpbuf0 p0 pd0 vdd_log 0 sg13g2_buf_2
 xpbuf1 p1 pd1 vdd_log 0 sg13g2_buf_2
 xpbuf2 p2 pd2 vdd_log 0 sg13g2_buf_2
@@ -65,6 +69,6 @@ meas tran supply_current avg i(vsup) from={start} to={stop}
 meas tran supply avg v(vdd) from={start} to={stop}
 let mmd_power_mw = -supply_current*supply*1e3
 echo "mmd_power_mw = $&mmd_power_mw"
-wrdata mmd.dat v(fdiv) v(ip) v(in) v(p0) v(p1) v(p2) v(p3) v(xmmd.mod1d) v(xmmd.clk1) v(xmmd.mod3)
+wrdata mmd.dat v(fdiv) v(ip) v(in) v(p0) v(p1) v(p2) v(p3) v(xmmd.mod1d) v(xmmd.clk1) v(xmmd.mod3) v(xmmd.xcell0.en) v(xmmd.q1p) v(xmmd.q1n)
 .endc
 .end

@@ -2,19 +2,35 @@
 
 * CELL CHAIN
 * N = 16 + 8 p3 + 4 p2 + 2 p1 + p0. Counted in input periods after fdiv rises, the cells take
-* p0 and p1 at 4 to 4.6, p2 at 5 to 8 and p3 at 5.4 to 10.4, later when a faster cell has
-* swallowed. p must therefore settle within 4 input periods (1.27 ns at 3.15 GHz) after fdiv
-* rises and hold to the end of the cycle.
+* p1 at 4 to 4.6, p0 at 4.3 to 4.8 (when its modin rises), p2 at 5 to 8 and p3 at 5.4 to 10.4,
+* later when a faster cell has swallowed. p must therefore settle within 4 input periods
+* (1.27 ns at 3.15 GHz) after fdiv rises and hold to the end of the cycle.
 xcell0 inp inn p0 mod1d mod0 q1p q1n ibias vdd vss mmd_cml23
-* Two skewed inverters delay the falling edge of modin of cell 0 and pass its rising edge
-* fast. modin must fall after the slave of cell 0 closes, half an input period after the edge
-* that moves it, which the bare path misses at ff and 3.0 GHz, and it must rise early enough
-* for the slave to swing at ss and 3.15 GHz.
-XMm1 mod1b mod1 vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; fast fall of mod1b
-XMm2 mod1b mod1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; slow rise of mod1b
-XMm3 mod1d mod1b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; slow fall of modin
-XMm4 mod1d mod1b vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; fast rise of modin
-* Cell 1 clocks on the falling edge of Q1 of cell 0, so modin of cell 0 has two input periods to settle.
+* modin of cell 0 is retimed on the falling edge of clk1. Taken straight from cell 1 it rose
+* about 3.3 input periods after fdiv, before p, so an odd modulus followed by an even one
+* swallowed on the old p0, and its phase against the cell's master closings moved by 1.1 input
+* periods between ff and ss. Half a clk1 cycle later it rises between the same two closings of
+* the end-of-cycle master with Q1 high at every corner.
+XMh0 clk1n clk1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMh10 clk1n clk1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMh1 xh mod1 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; two PMOS in series
+XMh2 ah clk1n xh vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMh3 ah mod1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMh4 bh clk1n vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMh5 bh ah yh vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; precharged node falls first
+XMh6 yh clk1n vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMh7 mod1r bh vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMh8 mod1r clk1n zh vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; weak against the precharged node, small dip
+XMh9 zh bh vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMm1 mod1x mod1r vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; low threshold, so the dips of mod1r on clk1n edges never pass
+XMm2 mod1x mod1r vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* Two more inverters move modin about 50 ps later at ff, so its phase sits about as far after
+* the master closing before it at ff as before the next one at ss.
+XMm3 mod1y mod1x vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMm4 mod1y mod1x vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMm5 mod1d mod1y vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMm6 mod1d mod1y vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Cell 1 clocks on the falling edge of Q1 of cell 0.
 xcvt1 q1n q1p clk1 vdd vss cml2cmos
 xcell1 clk1 p1 mod2 mod1 clk2 vdd vss mmd_tspc23
 xcell2 clk2 p2 mod3 mod2 clk3 vdd vss mmd_tspc23
@@ -61,7 +77,10 @@ Cw_clk1 clk1 vss 4f
 Cw_clk2 clk2 vss 3f
 Cw_clk3 clk3 vss 3f
 Cw_mod1 mod1 vss 3f
-Cw_mod1b mod1b vss 2f
+Cw_mod1r mod1r vss 2f
+Cw_clk1n clk1n vss 2f
+Cw_mod1x mod1x vss 1f
+Cw_mod1y mod1y vss 1f
 Cw_mod1d mod1d vss 2f
 Cw_mod2 mod2 vss 3f
 Cw_mod3 mod3 vss 4f

@@ -19,15 +19,13 @@ XRk2 vtop ckn vss rppd w=1.0u l=1.5u
 XRkc vdd vtop vss rppd w=2.0u l=1.15u ; common-mode shift of about 0.15 V
 
 * SWALLOW ENABLE
-* en = modin p in CMOS, so the swallow leg of the end-of-cycle slave has one switch. The gates
-* rise fast and fall slowly, because modin must rise early enough to be taken and fall only
-* after the slave has closed.
-XMg1 enb modin xg vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; fast fall of enb
-XMg2 xg p vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XMg3 enb modin vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; slow rise of enb
-XMg4 enb p vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMg5 en enb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; slow fall of en
-XMg6 en enb vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; fast rise of en
+* en = modin p in CMOS, so the swallow leg of the end-of-cycle master has one switch.
+XMg1 enb modin xg vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; fast both ways, so en keeps the phase of modin
+XMg2 xg p vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMg3 enb modin vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMg4 enb p vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMg5 en enb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMg6 en enb vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; drives the 8 um switch and the bypass
 
 * PRESCALER MASTER, D = NOR(Q1, Q2)
 XRap vdd ap vss rppd w=1.0u l=4u ; 1.1 kohm, swing I*R near 0.45 V
@@ -52,27 +50,28 @@ XMb5 stb ckp tlb vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u 
 XMb6 shb ckn tlb vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 XMb7 tlb ibias vss vss sg13_lv_nmos w=36u l=0.26u ng=9 as=7.44p ad=7.44p ps=43.72u pd=43.72u
 
-* END-OF-CYCLE MASTER, D = Q1
+* END-OF-CYCLE MASTER, D = Q1 en
+* en is taken in the master, so it may move at any time except near the end of a master phase
+* with Q1 high. A slave taking it stayed transparent to en while c was high and swallowed twice
+* when en rose inside that phase at ss. With en low the bypass device carries the tail, so the
+* leg's source node stays as high as on the other legs.
 XRcp vdd cp vss rppd w=1.0u l=4u ; 1.1 kohm, swing I*R near 0.45 V
 XRcn vdd cn vss rppd w=1.0u l=4u
-XMc1 cn outp stc vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XMc1 cn outp swc vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XMc8 swc en stc vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; full gate drive, about 40 mV at the tail current
 XMc2 cp outn stc vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XMc9 cp enb stc vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; bypass with en low
 XMc3 cn cp shc vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; holds for half a 3 GHz period
 XMc4 cp cn shc vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 XMc5 stc ckn tlc vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 XMc6 shc ckp tlc vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 XMc7 tlc ibias vss vss sg13_lv_nmos w=36u l=0.26u ng=9 as=7.44p ad=7.44p ps=43.72u pd=43.72u
 
-* END-OF-CYCLE SLAVE, Q2 = c en
-* en is taken in the slave, half an input period later than in the master, because modin comes
-* from the next cell through a converter and a TSPC flop. With en low the bypass device carries
-* the tail, so the leg's source node stays as high as on the other legs.
+* END-OF-CYCLE SLAVE, Q2 = c
 XRdp vdd modout vss rppd w=1.0u l=4u ; 1.1 kohm, swing I*R near 0.45 V
 XRdn vdd q2n vss rppd w=1.0u l=4u
-XMd1 q2n cp swd vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-XMd8 swd en std vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; full gate drive, about 40 mV at the tail current
+XMd1 q2n cp std vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 XMd2 modout cn std vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-XMd9 modout enb std vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; bypass with en low
 XMd3 q2n modout shd vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; holds for half a 3 GHz period
 XMd4 modout q2n shd vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 XMd5 std ckp tld vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u

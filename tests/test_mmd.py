@@ -112,3 +112,16 @@ def test_edge_delay_folds_around_one_period():
     moved = edges.copy()
     moved[2] += 0.5 * PERIOD
     assert np.ptp(mmd.edge_delay(clock, moved, PERIOD)) > 0.4 * PERIOD
+
+
+def test_only_closings_with_q1_high_are_taken():
+    t = np.linspace(0, 4 * PERIOD, 4001)
+    clock = np.sin(2 * np.pi * F_IN * t + 0.1)
+    q1 = np.where(t < 2 * PERIOD, 1.0, -1.0)  # high for the first two input periods
+    closings = mmd.taking_closings(t, clock, q1)
+    assert closings.size == 2
+    assert np.all(closings < 2 * PERIOD)
+    assert mmd.taking_closings(t, clock, -q1).size == 2
+    assert np.all(mmd.taking_closings(t, clock, -q1) > 2 * PERIOD)
+    with pytest.raises(MeasureError):
+        mmd.taking_closings(t[:50], clock[:50], q1[:50])
