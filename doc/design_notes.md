@@ -193,6 +193,18 @@ Each entry is a failure met while building the design, with its cause and the fi
 - **Wider converter devices did not shrink the delay spread**, because the kit's length mismatch
   (2 nm) does not fall with width.
 
+- **The first MMD cell swallowed on the previous cycle's p0 at ss.** modin of cell 0 rose about
+  3.3 input periods after fdiv, before p had settled, and the swallow enable was taken in the
+  end-of-cycle slave, which follows it for as long as its clock is high. Master and slave were
+  not both transparent. The enable is now taken in the end-of-cycle master, and modin is retimed
+  on the falling edge of clk1, so it rises 1.0 to 1.4 periods after p has settled. Every modulus
+  21 to 29 and 16 counts right at tt, ss, ff and both crossings on the MMD bench.
+- **The MMD bench stopped with a time step too small on its logic supply** at ss and at fast, hot
+  and low supply. The supply was ideal; it now comes through 1 Ω and 20 pF.
+- **mod3 rises above the supply** (1.58 V at ff) while the last cell's output floats with clk3
+  low and the gates it drives couple it upward. A weak keeper shortened the time above 1.36 V
+  but left the peak at 1.47 V, so it was taken out. This is open.
+
 ## Logic and co-simulation
 
 - **Plusargs through d_cosim were ignored.** ngspice lower-cases every string on a `.model` and
