@@ -141,9 +141,10 @@ this table are from the schematic unless they say otherwise.
        were transparent together and odd moduli divided by N+1.
      - fatal
      - The cell is clocked DC-coupled from the I buffer through its own clock pair with a
-       common-mode shift.
+       common-mode shift. The odd-modulus fault was a modin race, not overlapping latches: the
+       swallow enable is taken in the end-of-cycle master and modin is retimed on clk1.
      - ``transistor_counts`` row at every corner; ``benches/mmd.py`` over every modulus 21 to
-       29 and 16 at tt, ss and ff.
+       29 and 16 at tt, ss, ff and both crossings (no count error).
    * - L3
      - ``cml2cmos`` gave 0.34 V peak-to-peak at ss from one input side; the retime converter
        is the same circuit.
@@ -197,8 +198,12 @@ this table are from the schematic unless they say otherwise.
      - A DC-coupled clock at the I buffer's common mode leaves the first cell's clock devices
        in triode.
      - fatal
-     - The cell's own clock pair with loads under a common-mode resistor shifts the clock down.
-     - ``benches/mmd.py`` at ss over every modulus; the ``transistor_counts`` row.
+     - The cell's own clock pair with loads under a common-mode resistor shifts the clock to
+       0.85 to 0.97 V. The clock devices still run in triode by 0.13 to 0.25 V at the peaks,
+       because load, data, clock and tail with a 0.4 V swing do not fit 1.14 V at 3 GHz; the
+       cell counts right through its timing instead (L2).
+     - ``benches/mmd.py`` at ss over every modulus; the ``transistor_counts`` row. The triode
+       clock pairs stand in ``signoff/pending`` (``mmd_clock_region``).
    * - L11
      - A trim table indexed by the band the search returns is ×0.89 off at ss and ×1.13 at ff.
      - serious
