@@ -1,0 +1,45 @@
+# Crossings
+
+Beyond the three sign-off corners, each block's shortest bench was run once at the crossings
+that the specification's ranges allow. `make crossings` runs them (scripts/crossings.py); the
+corners are defined in `apafrac/spice.py`.
+
+| Crossing | Process | Supply | Temperature | Resistors, capacitors, bipolars |
+|---|---|---|---|---|
+| `ss_cold` | ss | 1.14 V | −40 °C | wcs |
+| `ff_hot_low` | ff | 1.14 V | 125 °C | bcs |
+| `ss_passive_bcs` | ss | 1.14 V | 125 °C | bcs |
+| `ff_passive_wcs` | ff | 1.26 V | −40 °C | wcs |
+
+## Results
+
+Run by `make crossings` on revision f77ad5d plus the MMD and bias changes of aff2bd8 and
+a6962ea (the tree at aff2bd8), schematic, one sample each, without mismatch.
+
+| Bench | Figure | `ss_cold` | `ff_hot_low` | `ss_passive_bcs` | `ff_passive_wcs` | Limit |
+|---|---|---|---|---|---|---|
+| startup | loop gain, worst band | 3.80 | 3.02 | 2.71 | 4.52 | ≥ 2 |
+| startup | largest device voltage (V) | 1.166 | 1.175 | 1.169 | 1.294 | ≤ 1.32 |
+| pump | reference spur at 3 GHz (dBc) | −72.9 | −66.0 | −66.7 | −75.6 | ≤ −40 |
+| pump | pump output range (V) | 0.123 to 0.957 | 0.232 to 0.931 | 0.223 to 0.929 | 0.130 to 1.030 | |
+| pump | tune_ok thresholds (V) | 0.215, 0.927 | 0.233, 0.919 | **0.219**, 0.925 | 0.229, 1.020 | inside the range |
+| divider | spacing error, no mismatch (°) | 0.14 | 0.09 | 0.07 | 0.33 | ≤ 3 |
+| divider | least buffer swing (mV) | 379 | 360 | 314 | 401 | |
+| divider | converter duty (%) | 51.1 | 50.3 | 51.0 | 49.9 to 50.0 | 50 ± 5 |
+| mmd | count errors, moduli 21 to 29 and 16 | 0 | 0 | 0 | 0 | 0 |
+| mmd | three-cell ripple (input periods) | 1.86 | 1.13 | 1.78 | 0.93 | < 2 |
+| gate | shortest pulse (% of period) | **no result** | 49.3 | **36.3** | **no result** | ≥ 40 |
+
+## Misses
+
+- **The gate bench did not run at `ss_cold` and `ff_passive_wcs`.** Its operating point failed
+  with a time step too small at the bandgap's npn (`xbias.xq1`). The same failure was met in the
+  loop bench's transistor probe at ss with an earlier bias. This is listed as
+  `crossing_gate_operating_point`.
+- **The gate's shortest pulse was 36.3 % at `ss_passive_bcs`.** The bench clocks the gate from
+  band 0 at the top of the lock window, which at this crossing is 3.31 GHz, above the 3.15 GHz
+  that the loop ever runs. The short pulses are the ordinary high pulses of the converter
+  output, not enable events. This is listed as `crossing_gate_duty`.
+- **The low tune_ok threshold (0.219 V) lies 4 mV below the pump's low limit (0.223 V) at
+  `ss_passive_bcs`.** A VCO held at its low limit could then leave tune_ok high. This is listed
+  as `crossing_tune_threshold`.
