@@ -13,8 +13,8 @@ corners are defined in `apafrac/spice.py`.
 
 ## Results
 
-Run by `make crossings` on revision f77ad5d plus the MMD and bias changes of aff2bd8 and
-a6962ea (the tree at aff2bd8), schematic, one sample each, without mismatch.
+Run by `make crossings` on the circuits and benches of commit aff2bd8, schematic, one sample
+each, without mismatch.
 
 | Bench | Figure | `ss_cold` | `ff_hot_low` | `ss_passive_bcs` | `ff_passive_wcs` | Limit |
 |---|---|---|---|---|---|---|
