@@ -40,6 +40,8 @@ CHARGE_BEFORE = 0.2e-9
 MASH_LENGTH = int(1.2 * SETTLE_SPAN / PERIOD) + 64  # MASH moduli foretold, past the settling run
 PROBE_LIMIT = 400e-9  # a probe that has not stopped on its own by then fails
 PROBE_HOLD = 20e-9  # the logic holds the PFD reset at least this long
+# $& prints six digits, which can round the stop under probe_stop and cut the record short
+PROBE_MARGIN = 10e-12
 CHECK_FROM_EDGE = 3  # fdiv cycles before this one belong to the oscillator's start-up
 
 # PUMP
@@ -272,8 +274,9 @@ def control(stop, wave, nodes, step, probe_cycles=None, vdd=None):
                "let probe_release = time[length(time) - 1]\n"
                f"let probe_stop = probe_release + {(probe_cycles + 2) * PERIOD:.6e}\n"
                "print probe_release probe_stop\n"
+               f"let probe_halt = probe_stop + {PROBE_MARGIN:.1e}\n"
                "delete all\n"
-               "stop when time > $&probe_stop\n"
+               "stop when time > $&probe_halt\n"
                "resume\n")
     return (".control\n" + run
             + "rusage traniter tranpoints\n"

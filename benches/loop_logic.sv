@@ -54,7 +54,7 @@ module loop_logic #(
 endmodule
 
 // Loop logic of the loop benches: pll_logic set by its reset values to start at loop close,
-// wrapped for d_cosim with one input and one output vector.
+// started at once after reset and wrapped for d_cosim with one input and one output vector.
 module pll_cosim #(
     parameter logic [23:0] FRAC = 24'd10066330,
     parameter logic [4:0]  NINT = 5'd24,
@@ -96,6 +96,18 @@ module pll_cosim #(
         .lock     (lock),
         .cal_fail (cal_fail)
     );
+
+    // QUICK CLOSE
+    // On reset release the reset synchronisers are taken as passed and the MASH is started,
+    // as CLOSE would do a few cycles later. The sequencer still goes through CLOSE and
+    // releases the PFD once the MMD has run off 16 for mash_ready, which moves the release
+    // from about 94 ns to about 54 ns and shortens every transistor run by as much.
+    always @(posedge din[2]) begin
+        logic_part.ref_reset                  = 2'b11;
+        logic_part.fdiv_reset                 = 2'b11;
+        logic_part.run_sync                   = 2'b11;
+        logic_part.sequence_control.mash_run  = 1'b1;
+    end
 
     assign dout = {p, band, trim, pfd_rst, preset, lock, gate_en, cal_fail};
 

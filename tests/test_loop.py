@@ -348,7 +348,7 @@ def test_band_search_takes_the_nearest_band_at_the_preset():
         loop_bench.start_voltage(grid, frequencies[0], 6.15e9)
 
 
-def synthetic_probe(loop_bench, balance, slope):
+def synthetic_probe(loop_bench, balance, slope, reset_fall=94.3e-9, at_16=9):
     """A probe record: the MMD at 16 until it leaves, a release, and a pump of known balance."""
     from apafrac import mash
     period, clock, delay = loop_bench.PERIOD, 1 / 3.07e9, 80e-12
@@ -358,7 +358,7 @@ def synthetic_probe(loop_bench, balance, slope):
     for rise, fall in zip(rises, falls):
         ref += 1.2 * (np.clip((t - rise - delay) / 50e-12, 0, 1)
                       - np.clip((t - fall - delay) / 50e-12, 0, 1))
-    moduli = np.concatenate((np.full(9, 16), mash.sequence(loop_bench.FRAC, loop_bench.NINT, 40) + 16))
+    moduli = np.concatenate((np.full(at_16, 16), mash.sequence(loop_bench.FRAC, loop_bench.NINT, 40) + 16))
     timeline = 3e-9 + clock * np.concatenate(([0], np.cumsum(moduli)))
     edges = timeline[timeline < t[-1]]
     fdiv = square(t, edges, 2e-9)
@@ -366,11 +366,12 @@ def synthetic_probe(loop_bench, balance, slope):
     for edge, modulus in zip(edges, moduli):
         for k in range(4):
             bits[f"p{k}"][t > edge + 0.1e-9] = 1.2 * ((modulus - 16) >> k & 1)
-    reset = 1.2 * (t < 94.3e-9)
+    reset = 1.2 * (t < reset_fall)
+    released = reset_fall + 8.2e-9
     c1 = loop_bench.loopfilter.NOMINAL.c1
     nz = np.full_like(t, 0.48)
     ref_edges = rises + delay + 25e-12
-    for edge in ref_edges[(ref_edges > 102.5e-9) & (ref_edges < t[-1])]:
+    for edge in ref_edges[(ref_edges > released) & (ref_edges < t[-1])]:
         lag = edges[np.argmin(np.abs(edges - edge - 1e-9))] - edge
         nz[t > edge + 1.5e-9] += slope * (lag - balance) / c1
     wave = {"fdiv": fdiv, "ref": ref, "pfd_rst": reset, "nz": nz, "vctrl": np.full_like(t, 0.48),
@@ -400,3 +401,70 @@ def test_probe_finds_its_own_equilibrium_and_places_both_cases():
         assert not np.any((edges > case["release"] - 0.5e-9) & (edges < after[0]))
     assert plan["plans"]["late"]["shift"] == pytest.approx(plan["plans"]["early"]["shift"] - 0.8e-9,
                                                           abs=1e-12)
+
+
+def test_quick_close_places_from_a_short_preamble():
+    # the MMD leaves 16 after one cycle and the reset falls at 46 ns, as the bench's
+    # pll_cosim does when it starts the MASH on reset release
+    loop_bench = bench()
+    t, wave, rises, edges, delay = synthetic_probe(loop_bench, 1.12e-9, 80e-6, 46.3e-9, 1)
+    plan = loop_bench.probe_plan("tt", t, wave, rises, {"late": 0.4e-9, "early": -0.4e-9})
+    assert plan["release"] == pytest.approx(rises[6] + 4e-9 + delay + 25e-12, abs=5e-12)
+    assert plan["equilibrium"] == pytest.approx(1.12e-9, abs=5e-12)
+    for name in ("late", "early"):
+        case = plan["plans"][name]
+        compare = rises[case["step_index"] + 1] + case["shift"] + delay + 25e-12
+        after = edges[edges > compare - 2e-9]
+        assert after[0] - compare == pytest.approx(case["first_lag"], abs=2e-12)
+
+
+QUICK_CLOSE_BENCH = """
+`timescale 1ps / 1ps
+module quick_close_tb;
+    reg ref_clk = 0, fdiv = 0, rst_n;
+    wire [17:0] dout;
+    integer edges = 0, at_16 = 0, released = 0;
+
+    pll_cosim dut (.din({fdiv, ref_clk, rst_n, 1'b1, 1'b1}), .dout(dout));
+
+    initial begin #1 rst_n = 0; #1024 rst_n = 1; end
+    initial begin #2025; forever begin ref_clk = 1; #4000 ref_clk = 0; #4000; end end
+    initial begin #3200; forever begin fdiv = 1; #2600 fdiv = 0; #2600; end end
+
+    always @(posedge fdiv) begin
+        #2000;
+        if (!released) begin
+            edges = edges + 1;
+            if (dout[17:14] == 4'd0) at_16 = edges;
+        end
+    end
+
+    always @(negedge dout[4]) if (!released) begin
+        released = $time;
+        if (released > 50000) $display("FAIL released at %0d ps", released);
+        if (at_16 != 1 || edges - at_16 < 3)
+            $display("FAIL %0d fdiv cycles at 16, %0d off 16 before the release", at_16, edges - at_16);
+        if (!ref_clk) $display("PASS");
+        else $display("FAIL released with ref high");
+        $finish;
+    end
+
+    initial begin #200000 $display("FAIL no release"); $finish; end
+endmodule
+"""
+
+
+def test_quick_close_releases_after_the_mash_runs(tmp_path):
+    from apafrac import rtlsim
+    source = tmp_path / "quick_close_tb.sv"
+    source.write_text(QUICK_CLOSE_BENCH)
+    sources = [bench().BENCHES / "loop_logic.sv"] + rtlsim.PLL_LOGIC + [source]
+    image = rtlsim.compile_image(sources, "quick_close_tb", tmp_path / "quick_close_tb.vvp")
+    rtlsim.run(image)
+
+
+def test_probe_halts_past_its_planned_stop():
+    loop_bench = bench()
+    deck = loop_bench.control(400e-9, "core.txt", loop_bench.CORE_NODES, 1e-12, 4, 1.2)
+    assert "let probe_halt = probe_stop + 1.0e-11" in deck
+    assert "stop when time > $&probe_halt" in deck
