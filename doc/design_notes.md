@@ -242,6 +242,23 @@ Each entry is a failure met while building the design, with its cause and the fi
 - **The bias npn's self-heating node received NaN** in the loop's operating point, and the
   transistor run later stopped with a time step too small on the start-up sense transistor.
   Self-heating is off on the bandgap's three npn, which carry 25 µA or less.
+- **The offset sink pulled vtune 0.2 V low during the PFD reset.** With the preset off, the sink
+  current dropped about 0.23 V across R1 in the 100 ns before the release, so the oscillator
+  was 47 MHz low when the loop closed. The loop runs now take the logic's preset and start from
+  vmid, as the sequencer leaves them.
+- **Shifting the whole reference could not place the first comparison,** because the reference
+  also clocks the logic's close path. The bench keeps the reference's edges up to the PFD
+  release and then steps its phase once; the first compared fdiv edge is foretold from the last
+  edge before the release, the MASH moduli and the clock period.
+- **The MASH moves the mean lag over ten cycles by up to ±0.3 ns**, so the first comparison is
+  placed against the foretold wander of the moduli.
+- **Starting from the preset left 50 ppm at 3 µs** from the integral tail, so the settling run
+  now lasts 6 µs.
+- **Half of each transistor run came before the PFD release**, about 100 ns of the logic's close
+  path. The bench's logic wrapper now enters loop close at once, with the MASH running, and the
+  sequencer releases the PFD 54 ns after reset at tt instead of 94 ns.
+- **A probe record ended 0.2 ps short of its planned stop.** ngspice printed the stop time with
+  six digits, rounded down. The probe now runs 10 ps past its stop.
 
 ## Loop model
 
