@@ -313,26 +313,74 @@ def bias_settle(power):
 
 
 # POWER-UP FROM ZERO
-
+# The bias comes up from zero with the tank held still, so that run steps in nanoseconds and
+# reaches past the last search window. The oscillator then starts from the settled bias in
+# two runs of tens of nanoseconds, one with the group biases at their final values and one
+# with them moved by GROUP_STEP, which gives the VCO's sensitivity to them.
 RAMP = 50e-9  # supply rise
 EN_AT = RAMP + 8e-9  # one ref period after the supply is up, the earliest the logic can act
 EN_EDGE = 50e-12
-# The oscillator holds the step near 5 ps throughout, about 5 minutes of CPU for this record.
-POWER_STOP = EN_AT + 0.75e-6
-POWER_STEP = 10e-12
-ENVELOPE_PERIOD = 1 / 5.4e9  # longer than any band's period, so every window holds a peak
-FREQUENCY_WINDOW = 10e-9
-# Twice a running mean of 3 ns, 18 VCO cycles, so the supply currents' ripple at the VCO
-# frequency stays far below 1 %.
-SMOOTH = 3e-9
-FINAL_SPAN = 50e-9  # end of the record taken as the final bias currents and vmid
+DRAIN_CYCLES = 5  # between a window's end and the next SETTLE, as the sequencer drains
+BIAS_STEP = 2e-9  # largest step of the bias run
 BIAS_CURRENTS = ["cp", "vco", "cml", "mmd"]
 GROUPS = 3
+FINAL_SPAN = 50e-9  # end of the bias record taken as the final bias currents and vmid
+TANK_STOP = 30e-9
+SWING_SPAN = 5e-9  # end of the tank record taken as the final swing
+FREQUENCY_WINDOW = 10e-9  # end of the tank record over which the frequency is read
+ENVELOPE_PERIOD = 1 / 5.4e9  # longer than any band's period, so every window holds a peak
+GROUP_STEP = -0.02  # common share by which the second tank run moves the group biases
+# The operating point is solved with the kick held, so the coil starts with the matching DC
+# current. A 20 mV kick starts the swing at 0.5 V at once, which would hide the growth.
+TANK_KICK = 1e-3
 
 
-def power_deck(header_text, netlist_text, vdd, band=oscillator.MID_BAND, name="power"):
-    """Supply ramp, en from a kit buffer, then bias, amplitude loop, tank and divider alone."""
-    bits = "".join(f"Rband{b} {'vdd' if (band >> b) & 1 else 'vss'} band{b} 1k\n" for b in range(4))
+def search_windows(f_ref=F_REF):
+    """(open, close) of the four search windows, s after en."""
+    period = 1 / f_ref
+    windows = []
+    for step in range(model.SEARCH_STEPS):
+        opens = (model.BIAS_WAIT + model.SETTLE_CYCLES
+                 + step * (model.SETTLE_CYCLES + model.SEARCH_WINDOW + DRAIN_CYCLES)) * period
+        windows.append((opens, opens + model.SEARCH_WINDOW * period))
+    return windows
+
+
+POWER_STOP = EN_AT + search_windows()[-1][1] + 0.1e-6
+
+
+def _band_bits(band):
+    return "".join(f"Rband{b} {'vdd' if (band >> b) & 1 else 'vss'} band{b} 1k\n"
+                   for b in range(4))
+
+
+def _supply_and_enable(vdd, ramp):
+    supply = f"dc {vdd} pwl(0 0 {RAMP:.6g} {vdd})" if ramp else f"dc {vdd}"
+    enable = (f"dc {vdd} pwl(0 0 {EN_AT:.6g} 0 {EN_AT + EN_EDGE:.6g} {vdd})" if ramp
+              else f"dc {vdd}")
+    return f"""* SUPPLY with a real source impedance
+Vsupply supply 0 {supply}
+Rsupply supply vdd 0.2
+VSS vss 0 0
+
+* ENABLE as the sequencer's flop drives it, band 8 held by the logic in reset
+Vseq seq 0 {enable}
+XENBUF en seq vdd vss sg13g2_buf_2
+Cw_en en vss 20f
+"""
+
+
+def _split(core):
+    marks = ["* NEXT STAGE", "* OTHER BIAS OUTPUTS"]
+    if any(core.count(mark) != 1 for mark in marks):
+        raise FitError("oscillator netlist has no divider section to replace")
+    before, rest = core.split(marks[0])
+    _, after = rest.split(marks[1])
+    return before, marks[1] + after
+
+
+def bias_deck(header_text, netlist_text, vdd, band=oscillator.MID_BAND, name="power"):
+    """Supply ramp and en from zero, the bias into its real loads with the tank held still."""
     core = oscillator.oscillator()
     plain = "XBIAS en ibg_cp ibg_vco ibg_cml ibg_mmd vmid vvar0 vvar1 vvar2 vdd vss bias"
     if plain not in core:
@@ -340,40 +388,65 @@ def power_deck(header_text, netlist_text, vdd, band=oscillator.MID_BAND, name="p
     metered = "XBIAS en " + " ".join(f"meter_{n}" for n in BIAS_CURRENTS) + \
         " vmid vvar0 vvar1 vvar2 vdd vss bias\n" + \
         "".join(f"Vmeter_{n} meter_{n} ibg_{n} 0\n" for n in BIAS_CURRENTS)
+    before, after = _split(core.replace(plain, metered))
     saved = (" ".join(f"i(Vmeter_{n})" for n in BIAS_CURRENTS) + " v(vmid) "
-             + " ".join(f"v(vvar{k})" for k in range(GROUPS))
-             + " v(outp) v(outn) v(en) v(vdd)")
-    en_up = EN_AT + EN_EDGE
+             + " ".join(f"v(vvar{k})" for k in range(GROUPS)) + " v(en) v(vdd)")
     return f"""{name}
 {header_text}
 .include {spice.STDCELL}
 {netlist_text}
 
-* SUPPLY from zero with a real edge
-Vsupply supply 0 dc {vdd} pwl(0 0 {RAMP:.6g} {vdd})
-Rsupply supply vdd 0.2
-VSS vss 0 0
-
-* ENABLE as the sequencer's flop drives it, band 8 held by the logic in reset
-Vseq seq 0 dc {vdd} pwl(0 0 {EN_AT:.6g} 0 {en_up:.6g} {vdd})
-XENBUF en seq vdd vss sg13g2_buf_2
-Cw_en en vss 20f
-{bits}
+{_supply_and_enable(vdd, ramp=True)}{_band_bits(band)}
 * TUNING INPUT at vmid's nominal value through the loop filter's R3 side, C3 on the pin
-Vtune tuneset 0 dc 0.5 pwl(0 0 {EN_AT:.6g} 0 {en_up + 50e-9:.6g} 0.5)
+Vtune tuneset 0 dc 0.5 pwl(0 0 {EN_AT:.6g} 0 {EN_AT + EN_EDGE + 50e-9:.6g} 0.5)
 Rtune tuneset vtune 200
 Ctune vtune vss 1.4p
 
-{core.replace(plain, metered)}
+{before}* The tank is held still by a short across it, which carries no DC, so the run needs no
+* picosecond steps. The divider's bias goes into a diode-like load in its place.
+Rhold outp outn 1
+Rload_cml ibg_cml vss 12k
+
+{after}
 .option method=trap
 .control
 set num_threads=1
-tran {POWER_STEP:.4g} {POWER_STOP:.6g} 0 {POWER_STEP:.4g} uic
+tran {BIAS_STEP:.4g} {POWER_STOP:.6g} 0 {BIAS_STEP:.4g} uic
 wrdata {name}.txt {saved}
 * The group biases creep on through megohms for some 0.3 ms after the fast-start pulse, and the
 * tuning curves start from the operating point, so that is their final value.
 op
 {chr(10).join(f"let vvar{k}_dc = v(vvar{k}){chr(10)}print vvar{k}_dc" for k in range(GROUPS))}
+.endc
+.end
+"""
+
+
+def tank_deck(header_text, netlist_text, vdd, groups=None, band=oscillator.MID_BAND,
+              name="tank", kick=TANK_KICK):
+    """The oscillator from a small kick on the settled bias, the group biases at `groups`
+    (V) when given."""
+    held = ""
+    if groups is not None:
+        held = " " + " ".join(f"v(vvar{k})={v:.6g}" for k, v in enumerate(groups))
+    return f"""{name}
+{header_text}
+.include {spice.STDCELL}
+{netlist_text}
+
+{_supply_and_enable(vdd, ramp=False)}{_band_bits(band)}
+* TUNING INPUT at vmid's nominal value through the loop filter's R3 side, C3 on the pin
+Vtune tuneset 0 dc 0.5
+Rtune tuneset vtune 200
+Ctune vtune vss 1.4p
+
+{oscillator.oscillator()}
+.ic v(outp)={vdd + kick / 2:.6g} v(outn)={vdd - kick / 2:.6g}{held}
+.option method=trap
+.control
+set num_threads=1
+tran {oscillator.STEP:.4g} {TANK_STOP:.6g} 0 {oscillator.STEP:.4g}
+wrdata {name}.txt v(outp) v(outn)
 .endc
 .end
 """
@@ -422,70 +495,43 @@ def settle_time(time, value, final, share=0.01, start=0.0, below_only=False):
     return max(0.0, float(crossing) - start)
 
 
-def window_frequencies(time, differential, start, stop, width):
-    """Oscillator frequency in consecutive windows, as (window centres, Hz)."""
-    centres, values = [], []
-    edge = start
-    while edge + width <= stop:
-        values.append(measure.frequency(time, differential, 0.0, edge, edge + width))
-        centres.append(edge + width / 2)
-        edge += width
-    if len(values) < 3:
-        raise FitError("too few frequency windows for a sensitivity")
-    return np.array(centres), np.array(values)
-
-
 def group_sensitivity(error, frequency):
     """Hz per unit of common relative group-bias error, by a straight-line fit."""
     error = np.asarray(error, dtype=float)
     frequency = np.asarray(frequency, dtype=float)
-    if error.size < 3 or error.shape != frequency.shape:
-        raise FitError("a sensitivity needs three or more matching points")
+    if error.size < 2 or error.shape != frequency.shape or not np.all(np.isfinite(frequency)):
+        raise FitError("a sensitivity needs two or more matching, finite points")
     if np.ptp(error) < 1e-3:
         raise FitError(f"the group biases moved only {np.ptp(error):.2%} in the fit range")
     slope, _ = np.polyfit(error, frequency, 1)
     return float(slope)
 
 
-def power_up(corner, folder):
-    """Settling times (s, from en) of the bias, the group biases and the swing at the corner."""
-    header_text = spice.header(corner)
-    vdd = oscillator.supply(header_text)
-    folder = Path(folder)
-    found, _ = spice.run(power_deck(header_text, spice.netlist(oscillator.BLOCKS), vdd), folder,
-                         "power")
-    missing = [k for k in range(GROUPS) if f"vvar{k}_dc" not in found]
-    if missing:
-        raise FitError(f"power-up run printed no operating point for groups {missing}")
-    return power_figures(folder / "power.txt", vdd,
-                         [found[f"vvar{k}_dc"] for k in range(GROUPS)])
-
-
-def running_mean(time, value, width):
-    """Mean over the last width at every sample from time[0] + width on."""
+def window_means(time, value, windows, start=0.0):
+    """Mean of a record over each (open, close) window, counted from start."""
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
-    if time[-1] - time[0] <= width:
-        raise FitError(f"the record is shorter than the {width:.3g} s mean")
-    area = np.concatenate(([0.0], np.cumsum(np.diff(time) * (value[1:] + value[:-1]) / 2)))
-    keep = time >= time[0] + width
-    return time[keep], (area[keep] - np.interp(time[keep] - width, time, area)) / width
+    means = []
+    for opens, closes in windows:
+        inside = (time >= start + opens) & (time <= start + closes)
+        if np.count_nonzero(inside) < 2:
+            raise FitError(f"the record holds no samples in the window {opens:.3g} to "
+                           f"{closes:.3g} s after {start:.3g} s")
+        means.append(float(np.trapezoid(value[inside], time[inside])
+                           / (time[inside][-1] - time[inside][0])))
+    return np.array(means)
 
 
-def smooth(time, value, width=SMOOTH):
-    once = running_mean(time, value, width)
-    return running_mean(*once, width)
-
-
-def power_figures(path, vdd, group_finals):
-    columns = measure.read_table(path, columns=24, stop=POWER_STOP)
+def bias_figures(path, vdd, group_finals):
+    """Settling from en of the bias currents, vmid and the group biases, and the group biases'
+    common error over each search window."""
+    columns = measure.read_table(path, columns=20, stop=POWER_STOP)
     time = columns[0]
     trace = columns[1::2]
     currents = trace[:4]
     vmid = trace[4]
     groups = trace[5:5 + GROUPS]
-    differential = trace[8] - trace[9]
-    en = trace[10]
+    en = trace[8]
 
     rises = measure.crossings(time, en, vdd / 2, "rise")
     if rises.size != 1:
@@ -493,41 +539,68 @@ def power_figures(path, vdd, group_finals):
     en_up = float(rises[0])
 
     # BIAS CURRENTS AND VMID
-    finals = {}
-    bias = {}
+    finals, bias = {}, {}
     for name, trace_of in zip(BIAS_CURRENTS + ["vmid"], currents + [vmid]):
-        mean_time, mean = smooth(time, trace_of)
-        finals[name] = final_value(mean_time, mean)
-        bias[name] = settle_time(mean_time, mean, finals[name], start=en_up)
+        finals[name] = final_value(time, trace_of)
+        bias[name] = settle_time(time, trace_of, finals[name], start=en_up)
 
     # GROUP BIASES
-    # One still outside 1 % at the end of the record counts as never settled, and its error
-    # at that time goes to every search window.
+    # One still outside 1 % at the end of the record counts as never settled.
     targets = [float(v) for v in group_finals]
+    if len(targets) != GROUPS or not all(math.isfinite(v) and v > 0 for v in targets):
+        raise FitError(f"group bias finals {group_finals} are not {GROUPS} positive values")
     groups_settle = []
     for group, target in zip(groups, targets):
-        mean_time, mean = smooth(time, group)
         try:
-            groups_settle.append(settle_time(mean_time, mean, target, start=en_up))
+            groups_settle.append(settle_time(time, group, target, start=en_up))
         except FitError:
             groups_settle.append(math.inf)
-    errors = np.mean([group / target - 1 for group, target in zip(groups, targets)], axis=0)
+    windows = search_windows()
+    means = np.array([window_means(time, group, windows, en_up) for group in groups])
+    errors = np.mean(means / np.array(targets)[:, None] - 1, axis=0)
+    worst = int(np.argmax(np.abs(errors)))
+    return {"en_s": en_up, "bias_s": bias, "groups_s": groups_settle, "finals": finals,
+            "group_finals": targets, "window_errors": errors, "worst_window": worst,
+            "group_error": float(errors[worst]), "worst_groups": means[:, worst]}
 
-    # SWING
+
+def tank_figures(path):
+    """Swing start from the kick (s, to 90 % held), final swing and frequency of a tank run."""
+    columns = measure.read_table(path, columns=4, stop=TANK_STOP)
+    time = columns[0]
+    differential = columns[1] - columns[3]
     ends, peaks = oscillator.envelope(time, differential, ENVELOPE_PERIOD)
-    swing = final_value(ends, peaks)
-    osc = settle_time(ends, peaks, swing, share=0.1, start=en_up, below_only=True)
+    swing = final_value(ends, peaks, span=SWING_SPAN)
+    start = settle_time(ends, peaks, swing, share=0.1, below_only=True)
+    frequency = measure.frequency(time, differential, 0.0, time[-1] - FREQUENCY_WINDOW, time[-1])
+    return start, swing, frequency
 
-    # FREQUENCY AGAINST THE GROUP BIASES, once bias and swing hold still
-    begin = en_up + max(max(bias.values()), osc) + FREQUENCY_WINDOW
-    centres, frequencies = window_frequencies(time, differential, begin, time[-1],
-                                              FREQUENCY_WINDOW)
-    window_error = np.array([errors[(time >= c - FREQUENCY_WINDOW / 2)
-                                    & (time <= c + FREQUENCY_WINDOW / 2)].mean()
-                             for c in centres])
-    slope = group_sensitivity(window_error, frequencies)
-    return {"en_s": en_up, "bias_s": bias, "groups_s": groups_settle, "osc_s": osc,
-            "finals": finals, "swing": swing, "group_finals": targets,
-            "group_error_end": float(errors[-1]), "group_hz": slope,
-            "frequency_end": float(frequencies[-1]),
-            "group_error_hz": slope * float(errors[-1])}
+
+def power_up(corner, folder):
+    """Settling times (s, from en) of the bias, the group biases and the swing at the corner,
+    and the VCO error (Hz) from the group biases during the search."""
+    header_text = spice.header(corner)
+    vdd = oscillator.supply(header_text)
+    netlist_text = spice.netlist(oscillator.BLOCKS)
+    folder = Path(folder)
+    found, _ = spice.run(bias_deck(header_text, netlist_text, vdd), folder / "bias", "power")
+    missing = [k for k in range(GROUPS) if f"vvar{k}_dc" not in found]
+    if missing:
+        raise FitError(f"power-up run printed no operating point for groups {missing}")
+    finals = [found[f"vvar{k}_dc"] for k in range(GROUPS)]
+    result = bias_figures(folder / "bias" / "power.txt", vdd, finals)
+
+    spice.run(tank_deck(header_text, netlist_text, vdd), folder / "tank", "tank")
+    start, swing, frequency = tank_figures(folder / "tank" / "tank.txt")
+    moved = [v * (1 + GROUP_STEP) for v in finals]
+    spice.run(tank_deck(header_text, netlist_text, vdd, moved, name="moved"), folder / "moved",
+              "moved")
+    _, _, frequency_moved = tank_figures(folder / "moved" / "moved.txt")
+    slope = group_sensitivity([0.0, GROUP_STEP], [frequency, frequency_moved])
+
+    # the tank cannot start before its bias, so its start counts from the bias settled
+    settled = max(result["bias_s"].values())
+    result.update(osc_s=settled + start, swing_start_s=start, swing=swing,
+                  frequency_end=frequency, group_hz=slope,
+                  group_error_hz=slope * result["group_error"])
+    return result

@@ -14,8 +14,9 @@ F_LOW, F_HIGH = 6.0e9, 6.3e9  # VCO range of the targets
 # FRAC 0.37 is the bring-up case; the others reach the ends of the range and a band edge
 LOCK_TARGETS = [(24, 0.37), (24, 0.02), (24, 0.6), (25, 0.18)]
 SPUR_TARGETS = [(24, 0.37), (24, 0.6), (24, 0.02), (24, 0.503), (25, 0.005)]
-START_PHASES = [0.0, 5.0, 11.0, 16.0, 21.0, 27.0]  # VCO cycles at cold start, so the
-# first comparison after close falls UP-first and DN-first
+# Every VCO cycle of the divider's 32 at cold start, so the first comparison after close
+# falls at every lead and lag up to half a period.
+START_PHASES = [float(phase) for phase in range(32)]
 
 
 def cpu_time():
@@ -83,19 +84,23 @@ def main():
           f"offset {fit.offset:.4f} of Icp, leak {fit.leak * 1e9:.2f} nA, tune window "
           f"{fit.tune_low:.3f} to {fit.tune_high:.3f} V, vmid {fit.vmid:.3f} V")
     bias = power["bias_s"]
-    record = (fits.POWER_STOP - power["en_s"]) * 1e9
-    groups = ", ".join(f"{t * 1e9:.0f}" if math.isfinite(t) else f"over {record:.0f}"
+    record = (fits.POWER_STOP - power["en_s"]) * 1e6
+    groups = ", ".join(f"{t * 1e9:.0f}" if math.isfinite(t) else f"over {record * 1e3:.0f}"
                        for t in power["groups_s"])
-    print(f"# power-up from zero: bias currents cp {bias['cp'] * 1e9:.0f}, vco "
-          f"{bias['vco'] * 1e9:.0f}, cml {bias['cml'] * 1e9:.0f}, mmd {bias['mmd'] * 1e9:.0f} ns "
-          f"and vmid {bias['vmid'] * 1e9:.0f} ns to 1 % after en, group biases {groups} ns to "
-          f"1 %, swing {power['osc_s'] * 1e9:.0f} ns to 90 % of {power['swing']:.3f} V")
-    opens = (model.BIAS_WAIT + model.SETTLE_CYCLES) / fits.F_REF
-    print(f"# group biases {power['group_error_end']:+.3%} off their final value "
-          f"{record / 1e3:.2f} us after en, that is "
+    print(f"# power-up: supply and en from zero with the tank held still, {record:.2f} us "
+          f"after en at steps up to {fits.BIAS_STEP * 1e9:.0f} ns: bias currents cp "
+          f"{bias['cp'] * 1e9:.0f}, vco {bias['vco'] * 1e9:.0f}, cml {bias['cml'] * 1e9:.0f}, "
+          f"mmd {bias['mmd'] * 1e9:.0f} ns and vmid {bias['vmid'] * 1e9:.0f} ns to 1 % after en, "
+          f"group biases {groups} ns to 1 % of the operating point")
+    print(f"# tank start from the settled bias with a {fits.TANK_KICK * 1e3:.0f} mV kick: swing "
+          f"{power['swing_start_s'] * 1e9:.1f} ns to 90 % of {power['swing']:.3f} V, counted "
+          f"after the bias, so osc_settle is {power['osc_s'] * 1e9:.0f} ns after en")
+    errors = ", ".join(f"{e:+.3%}" for e in power["window_errors"])
+    print(f"# group biases over the four search windows {errors} off their operating point; "
+          f"the worst, window {power['worst_window'] + 1}, is "
           f"{power['group_error_hz'] / 1e6:+.2f} MHz at the VCO through "
-          f"{power['group_hz'] / 1e8:+.2f} MHz per % measured in the same run, counted in every "
-          f"search window; the first window opens {opens * 1e6:.3f} us after en")
+          f"{power['group_hz'] / 1e8:+.2f} MHz per %, from a second tank start with the group "
+          f"biases {fits.GROUP_STEP:+.0%} off, and is counted in every search window")
     print(f"# trim table {codes}")
     for gain in gains:
         print(f"# band {gain.band:2d} vtune {gain.vtune_low:.3f}..{gain.vtune_high:.3f} V "

@@ -33,6 +33,7 @@ module sequencer (
     localparam int DRAIN_CYCLES  = 16;
     localparam int LOCK_CYCLES   = 1000;    // 8 us from close
     localparam int TUNE_CYCLES   = 64;      // tune_ok low this long is a rail, not ripple
+    localparam int PULL_IN_CYCLES = 256;    // tune_ok not counted after release
 
     localparam logic [29:0] HALF_STEP = 30'h180000;  // 1.5 counts
 
@@ -71,6 +72,20 @@ module sequencer (
 
     wire reopen = lor_hold[1];
 
+    // PULL-IN BLANKING
+    // A first comparison nearly half a period DN-first holds vctrl under the window for some
+    // 70 cycles while the VCO pulls in from the bottom of its curve, so tune_ok is not counted
+    // for the first 256 cycles after release. A VCO held at a rail still fails 320 cycles
+    // after release, well inside the lock timeout.
+    reg  [8:0] pull_in;
+    wire       blanking = pull_in != 9'(PULL_IN_CYCLES);
+
+    always @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n)        pull_in <= 9'd0;
+        else if (!closed)  pull_in <= 9'd0;
+        else if (blanking) pull_in <= pull_in + 9'd1;
+    end
+
     // TUNE WINDOW
     // vctrl carries the ripple of every pump pulse on C2, up to 0.3 V for a whole period of
     // UP while the loop pulls in, so only a vctrl held outside the window fails calibration.
@@ -78,9 +93,9 @@ module sequencer (
     wire       tune_lost = tune_low == 6'(TUNE_CYCLES - 1);
 
     always @(posedge ref_clk or negedge rst_n) begin
-        if (!rst_n)            tune_low <= 6'd0;
-        else if (tune_sync[1]) tune_low <= 6'd0;
-        else if (!tune_lost)   tune_low <= tune_low + 6'd1;
+        if (!rst_n)                        tune_low <= 6'd0;
+        else if (tune_sync[1] || blanking) tune_low <= 6'd0;
+        else if (!tune_lost)               tune_low <= tune_low + 6'd1;
     end
 
     // SEARCH DECISION

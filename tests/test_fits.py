@@ -68,15 +68,89 @@ def test_a_garbled_final_fails(final):
         fits.settle_time(time, value, final)
 
 
+def bias_record(path, tau=100e-9, offsets=(0.0, 0.0, 0.0, 0.0)):
+    """A bias run: en at 58 ns, currents and vmid settling with tau, and the groups off their
+    final value by offsets[k] from the opening of search window k."""
+    time = np.arange(0.0, fits.POWER_STOP + 0.5e-9, 1e-9)
+    en_up = 58e-9
+    shape = 1 - np.exp(-np.clip(time - en_up, 0, None) / tau)
+    finals = [25e-6, 50e-6, 50e-6, 100e-6, 0.5]
+    traces = [final * shape for final in finals]
+    share = np.ones_like(time)
+    for (opens, _), offset in zip(fits.search_windows(), offsets):
+        share[time >= en_up + opens] = 1 + offset
+    groups = [final * shape * share for final in (0.58, 0.74, 1.15)]
+    en = np.where(time < en_up, 0.0, 1.2)
+    rows = np.column_stack([c for trace in traces + groups + [en, np.full_like(time, 1.2)]
+                            for c in (time, trace)])
+    np.savetxt(path, rows)
+    return time
+
+
+@pytest.mark.parametrize("offsets, worst", [((0.0, -0.004, -0.001, 0.002), 1),
+                                            ((0.001, 0.0, -0.002, 0.004), 3)])
+def test_bias_figures_of_a_known_record(tmp_path, offsets, worst):
+    path = tmp_path / "power.txt"
+    bias_record(path, tau=100e-9, offsets=offsets)
+    got = fits.bias_figures(path, 1.2, [0.58, 0.74, 1.15])
+    assert got["en_s"] == pytest.approx(58e-9, abs=1e-9)
+    for name in ("cp", "vco", "cml", "mmd", "vmid"):
+        assert got["bias_s"][name] == pytest.approx(100e-9 * math.log(100), rel=0.02)
+    assert got["window_errors"] == pytest.approx(offsets, abs=2e-6)
+    assert got["worst_window"] == worst
+    assert got["group_error"] == pytest.approx(offsets[worst], rel=1e-3)
+    assert not any(math.isinf(t) for t in got["groups_s"])
+
+
+def test_bias_figures_tell_a_factor_of_two(tmp_path):
+    bias_record(tmp_path / "slow.txt", tau=200e-9)
+    bias_record(tmp_path / "fast.txt", tau=100e-9)
+    slow = fits.bias_figures(tmp_path / "slow.txt", 1.2, [0.58, 0.74, 1.15])
+    fast = fits.bias_figures(tmp_path / "fast.txt", 1.2, [0.58, 0.74, 1.15])
+    assert slow["bias_s"]["cp"] / fast["bias_s"]["cp"] == pytest.approx(2.0, rel=0.02)
+
+
 def test_a_cut_power_record_fails(tmp_path):
     time = np.arange(0.0, fits.POWER_STOP * 0.8, 1e-9)
-    rows = np.column_stack([c for _ in range(12) for c in (time, np.ones_like(time))])
+    rows = np.column_stack([c for _ in range(10) for c in (time, np.ones_like(time))])
     path = tmp_path / "power.txt"
     np.savetxt(path, rows)
     with pytest.raises(measure.MeasureError, match="before the planned stop"):
-        fits.power_figures(path, 1.2, [0.58, 0.74, 1.15])
+        fits.bias_figures(path, 1.2, [0.58, 0.74, 1.15])
     with pytest.raises(measure.MeasureError, match="missing"):
-        fits.power_figures(tmp_path / "none.txt", 1.2, [0.58, 0.74, 1.15])
+        fits.bias_figures(tmp_path / "none.txt", 1.2, [0.58, 0.74, 1.15])
+    bias_record(tmp_path / "good.txt")
+    with pytest.raises(fits.FitError, match="positive"):
+        fits.bias_figures(tmp_path / "good.txt", 1.2, [0.58, 0.74])
+
+
+# TANK START
+
+def tank_record(path, frequency=6.1e9, rise=3e-9, swing=0.8):
+    time = np.arange(0.0, fits.TANK_STOP + 0.5e-12, 1e-12)
+    envelope = swing * np.clip(time / rise, 0.0, 1.0)
+    wave = envelope * np.sin(2 * np.pi * frequency * time)
+    rows = np.column_stack([time, 0.6 + wave / 2, time, 0.6 - wave / 2])
+    np.savetxt(path, rows)
+
+
+def test_tank_figures_of_a_known_start(tmp_path):
+    tank_record(tmp_path / "slow.txt", rise=6e-9)
+    tank_record(tmp_path / "fast.txt", frequency=6.2e9, rise=3e-9)
+    start, swing, frequency = fits.tank_figures(tmp_path / "fast.txt")
+    assert swing == pytest.approx(0.8, rel=0.01)
+    assert frequency == pytest.approx(6.2e9, rel=1e-5)
+    assert start == pytest.approx(0.9 * 3e-9, abs=0.2e-9)
+    slow = fits.tank_figures(tmp_path / "slow.txt")
+    assert slow[0] / start == pytest.approx(2.0, rel=0.1)
+    assert slow[2] == pytest.approx(6.1e9, rel=1e-5)
+
+
+def test_a_cut_tank_record_fails(tmp_path):
+    time = np.arange(0.0, fits.TANK_STOP / 2, 1e-12)
+    np.savetxt(tmp_path / "tank.txt", np.column_stack([time, time, time, time]))
+    with pytest.raises(measure.MeasureError, match="before the planned stop"):
+        fits.tank_figures(tmp_path / "tank.txt")
 
 
 # GROUP-BIAS SENSITIVITY
@@ -86,8 +160,11 @@ def test_group_sensitivity_recovers_a_known_slope():
     frequency = 6.1e9 + 2.0e9 * error
     assert fits.group_sensitivity(error, frequency) == pytest.approx(2.0e9, rel=1e-6)
     assert fits.group_sensitivity(error, 6.1e9 - 2.0e9 * error) == pytest.approx(-2.0e9, rel=1e-6)
+    assert fits.group_sensitivity([0.0, -0.02], [6.1e9, 6.06e9]) == pytest.approx(2.0e9, rel=1e-6)
 
 
 def test_group_sensitivity_needs_a_moving_bias():
     with pytest.raises(fits.FitError, match="moved only"):
         fits.group_sensitivity(np.full(5, -0.001), np.full(5, 6.1e9))
+    with pytest.raises(fits.FitError, match="finite"):
+        fits.group_sensitivity([0.0, -0.02], [6.1e9, float("nan")])

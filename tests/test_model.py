@@ -100,7 +100,8 @@ def test_phase_step_settles_with_the_hand_worked_loop():
     want = step * error_response(fit, 100e-6, 207e6, 48.0, response.time)
     assert response.error[0] == pytest.approx(step, rel=1e-6)
     assert np.max(np.abs(response.error - want)) < 0.08 * step
-    assert loopfilter.bandwidth(100e-6, 207e6, 48.0) == pytest.approx(1.5e6, rel=0.03)
+    filt = loopfilter.Filter(r1=fit.r1, c1=fit.c1, c2=fit.c2, r3=fit.r3, c3=fit.c3)
+    assert loopfilter.bandwidth(100e-6, 207e6, 48.0, filt) == pytest.approx(1.5e6, rel=0.03)
 
 
 @pytest.mark.parametrize("change", [dict(icp_scale=2.0), dict(icp_scale=0.5), dict(kvco=414e6),
@@ -191,6 +192,9 @@ def test_target_out_of_reach_fails_calibration_and_never_locks(beyond):
     assert math.isfinite(result.cal_fail)
     assert math.isnan(result.lock)
     assert not result.flag.any()
+    # the pull-in blanking delays a rail's cal_fail, and the lock timeout still bounds it
+    blanked = (model.PULL_IN_CYCLES + model.TUNE_CYCLES - 1) / F_REF
+    assert blanked <= result.cal_fail - result.close <= 8e-6 + 2 / F_REF
 
 
 def test_reachable_target_locks_without_cal_fail():
@@ -200,6 +204,20 @@ def test_reachable_target_locks_without_cal_fail():
     assert result.close < result.lock < 20e-6
     assert result.settled < 20e-6
     assert abs(model.frequency_error_ppm(result.run, 2 * F_REF * 24.37, 1 / F_REF)[-1]) < 10
+
+
+def test_every_start_phase_locks_through_a_long_pull_in(monkeypatch):
+    # At 150 MHz/V a first comparison nearly half a period DN-first holds vctrl under the
+    # window for about 100 cycles while the VCO pulls in.
+    fit = synthetic(kvco=150e6)
+    frac = mash.frac_code(0.6)
+    for phase in range(32):
+        result = model.startup(fit, 24, frac, 8, initial_phase=phase)
+        assert math.isnan(result.cal_fail)
+        assert result.close < result.lock < 20e-6
+        assert result.settled < 20e-6
+    monkeypatch.setattr(model, "PULL_IN_CYCLES", 0)
+    assert math.isfinite(model.startup(fit, 24, frac, 8, initial_phase=9.0).cal_fail)
 
 
 # LATE BIAS

@@ -125,7 +125,7 @@ class Plant:
     read once fdiv has risen, and stays high for FDIV_HIGH VCO cycles.
     """
 
-    def __init__(self, fit, t_start, phase=0.0):
+    def __init__(self, fit, t_start, phase=0.0, divider=0):
         self.fit = model.check(fit)
         self.period = 1.0 / self.fit.f_ref
         self.state = np.full(3, self.fit.vmid)
@@ -133,7 +133,8 @@ class Plant:
         self.phase = float(phase)  # VCO cycles at self.t
         self.t = float(t_start)
         self.frequency = 0.0
-        self.rise_at = math.floor(self.phase) + 1.0  # VCO phase of the next fdiv rise
+        # the MMD wakes up `divider` VCO cycles short of its first edge
+        self.rise_at = math.floor(self.phase) + 1.0 + int(divider)  # VCO phase of the next rise
         self.fall_at = None
         self.running_since = None
         self.vco_on = False

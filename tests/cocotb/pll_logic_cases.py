@@ -38,7 +38,7 @@ def frac_of(n):
 class Bench:
     """Drives ref and fdiv into the logic from the plant, one event at a time."""
 
-    def __init__(self, dut, fit=FIT, seed=SEED):
+    def __init__(self, dut, fit=FIT, seed=SEED, divider=0):
         self.dut = dut
         self.fit = fit
         self.period = round(1e12 / fit.f_ref)  # ps
@@ -47,7 +47,7 @@ class Bench:
         self.origin = (now // self.period + 2) * self.period
         self.boundary = self.origin
         rng = np.random.default_rng(seed)
-        self.plant = Plant(fit, now * PS, phase=float(rng.uniform(0, 64)))
+        self.plant = Plant(fit, now * PS, phase=float(rng.uniform(0, 64)), divider=divider)
         self.ref_level = 0
         self.ref_running = True
         self.stop_level = None
@@ -56,6 +56,8 @@ class Bench:
         self.lag_pending = False
         self.rises = 0
         self.trace = []  # (ref rise ps, VCO phase, lag ps or nan)
+        self.fdiv_rises = []  # ps
+        self.tune_trace = []  # (ref boundary ps, tune_ok)
         self.history = {name: [(now, self.value(name))] for name in WATCHED}
         self.failures = []
         self.ratio = None
@@ -140,6 +142,7 @@ class Bench:
         plant.pfd.hold(t, int(dut.pfd_rst.value))
         plant.start_period(t, int(dut.band.value), int(dut.bias_en.value))
         dut.tune_ok.value = int(plant.tune_ok)
+        self.tune_trace.append((now, plant.tune_ok))
         self.boundary += self.period
         if self.ref_running and not self.ref_level:
             plant.pfd.ref_rise(t)
@@ -171,6 +174,7 @@ class Bench:
             plant.pfd.hold(t, int(dut.pfd_rst.value))
             plant.fdiv_rise(t)
             dut.fdiv.value = 1
+            self.fdiv_rises.append(now)
             if self.lag_pending and now - self.last_rise < self.period:
                 self.trace[-1][2] = now - self.last_rise
             self.lag_pending = False
@@ -237,6 +241,14 @@ class Bench:
         slope = np.polyfit(t - t[0], phase, 1)[0]
         return (slope / (2 * self.fit.f_ref * self.ratio) - 1) * 1e6
 
+    def longest_tune_low(self, since):
+        longest = run = 0
+        for t, good in self.tune_trace:
+            if t >= since:
+                run = 0 if good else run + 1
+                longest = max(longest, run)
+        return longest
+
     def lags(self, since):
         # the last ref edge may still wait for its fdiv edge
         return np.array([lag for t, _, lag in self.trace[:-1] if t >= since]) * PS
@@ -244,9 +256,9 @@ class Bench:
 
 # CASE RUNNERS
 
-async def lock_case(dut, name, nint, frac, fit=FIT, hold=3 * US, reset=True):
+async def lock_case(dut, name, nint, frac, fit=FIT, hold=3 * US, reset=True, divider=0):
     """Cold start to lock; checks band, flag timing, cal_fail and the loop at the end."""
-    bench = Bench(dut, fit)
+    bench = Bench(dut, fit, divider=divider)
     started = await bench.start(nint, frac, reset=reset)
     await bench.run(1 * US + 4 * 2.2 * US + LOCK_WINDOW + hold)
 
@@ -376,6 +388,65 @@ async def lock_ratio_24_93(dut):
 @cocotb.test()
 async def lock_ratio_25_2(dut):
     await lock_case(dut, "lock_ratio_25_2", 25, 3355443)
+
+
+# START PHASE
+
+async def release_edges(dut, fit, nint, frac, divider):
+    """Cold start to loop close: the fdiv edges (s) before and after the release edge, and
+    the VCO Hz at release."""
+    bench = Bench(dut, fit, divider=divider)
+    started = await bench.start(nint, frac)
+    while not bench.changes("pfd_rst", 0, started):
+        await bench.run(rises=64)
+    release = bench.changes("pfd_rst", 0, started)[0]
+    frequency = bench.plant.frequency
+    await bench.run(rises=2)
+    before = [t for t in bench.fdiv_rises if t <= release][-1]
+    after = [t for t in bench.fdiv_rises if t > release][0]
+    return (before - release) * PS, (after - release) * PS, frequency
+
+
+def flattened(fit, share):
+    """The fit with every tuning curve's slope scaled by share about its frequency at vmid."""
+    freq = np.asarray(fit.freq, dtype=float)
+    middle = np.array([[float(model.vco_frequency(fit, band, fit.vmid))] for band in range(model.BANDS)])
+    return fit._replace(freq=middle + share * (freq - middle))
+
+
+@cocotb.test()
+async def lock_far_dn_first(dut):
+    # The MMD wakes up in the count that puts its first edge after release within one VCO
+    # cycle after the release edge, a first comparison nearly 4 ns DN-first. With the curves
+    # at 0.6 of their slope the pull-in then holds vctrl under the tune window for well over
+    # 64 cycles, which raised cal_fail before the pull-in blanking.
+    name = "lock_far_dn_first"
+    fit = flattened(FIT, 0.6)
+    nint, frac = frac_of(24.6)
+    wanted = 0.08e-9
+    divider, lead = 0, math.nan
+    for _ in range(6):
+        before, lead, frequency = await release_edges(dut, fit, nint, frac, divider)
+        if 0 < lead * frequency < 1:
+            break
+        # the MMD can only wake up later, so the edge before release is moved past it
+        divider += round((wanted - before) * frequency)
+    failures = []
+    if not 0 < lead * frequency < 1:
+        failures.append(f"{name}: first fdiv edge {lead * 1e9:.2f} ns after release, not within "
+                        "a VCO cycle")
+    try:
+        bench = await lock_case(dut, name + "_lock", nint, frac, fit, divider=divider)
+        low = bench.longest_tune_low(bench.changes("pfd_rst", 0)[-1])
+        dut._log.info(f"{name}: divider {divider}, first edge {lead * 1e9:.2f} ns after release, "
+                      f"tune_ok low for {low} cycles in a row")
+        if low < model.TUNE_CYCLES:
+            failures.append(f"{name}: tune_ok was low for only {low} cycles in a row, so the "
+                            "case no longer reaches the long pull-in")
+    except AssertionError as error:
+        failures.append(str(error))
+    record(name, failures=failures, release_lead_s=lead)
+    assert not failures, "; ".join(failures)
 
 
 # TARGETS NEAR A BAND'S MID-TUNE AND AT BAND EDGES
