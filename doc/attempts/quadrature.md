@@ -26,6 +26,9 @@ Attempt 1 is the design. Attempts 0 to 2 ran while the first MMD cell was being 
 ngspice draws mismatch in netlist order, so their draws differ from the final run. The bench
 now places the converters ahead of the MMD so that an MMD edit no longer redraws them.
 
-The row stays unmet at 4.20°. What has not been tried: a converter whose switching point does
+The sign-off run of commit 20d59f1 (`.ci/run` on a clean clone) read 4.83° worst and 2.79°
+mean over the 20 samples, with the buffer outputs alone reaching 3.58° and the converter outputs
+4.83°. Its draws differ from the runs above because the netlists around the divider changed
+between them. The row stays unmet at 4.83°. What has not been tried: a converter whose switching point does
 not rest on one inverter's threshold (a sense-amplifier latch clocked by the CML phase), and
 a smaller spread in the divide-by-2 itself, which takes up most of the allowance.
