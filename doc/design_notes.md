@@ -259,6 +259,11 @@ Each entry is a failure met while building the design, with its cause and the fi
   sequencer releases the PFD 54 ns after reset at tt instead of 94 ns.
 - **A probe record ended 0.2 ps short of its planned stop.** ngspice printed the stop time with
   six digits, rounded down. The probe now runs 10 ps past its stop.
+- **The transistor probe stops at ff with a time step too small at the bandgap.** In the sign-off
+  run of commit 20d59f1 the loop bench's transistor probe at ff stopped 10 ns into the run at the
+  start-up sense npn (`xbias.xq3`), after the settling run had locked at −1.9 ppm. The gate
+  bench's operating point fails at the same bandgap at two crossings (`xbias.xq1`). The bandgap's
+  start-up path is not robust in the largest decks; this is open.
 
 ## Loop model
 
