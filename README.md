@@ -4,11 +4,15 @@ apafrac is a fractional-N clock PLL for the clock and strobe timing of a DRAM in
 IHP SG13G2 at 1.2 V. An NMOS cross-coupled LC oscillator runs at 6.0 to 6.3 GHz and a CML
 divide-by-2 gives the PHY quadrature clocks at 3.0 to 3.15 GHz. The loop compares the 3 GHz
 I clock, divided by a multi-modulus divider that a third-order MASH swings over 21 to 29, with a
-125 MHz reference, and closes at about 1.5 MHz.
+125 MHz reference. The loop bandwidth after trim is 1.18 to 1.63 MHz over bands and corners
+(loop model, see below).
 
 The loop holds its bandwidth over bands and corners with a per-band pump trim. The pump current
 is a bandgap voltage over rppd, the same resistor as the filter's R1. The varactors sit in three
-groups biased at different gate voltages, and an amplitude loop holds the swing near 0.8 V peak.
+groups biased at fixed shares of vdd, so the local Kvco stays within −13.3 to +8.6 % of its mean
+over the 0.25 to 0.75 V lock window (vco bench, schematic). An amplitude loop holds the swing
+near 0.8 V peak. The trim table is indexed by the band that the target takes at typical, worked
+out from NINT and FRAC.
 A constant offset sink of Icp/8 keeps every comparison on the UP-first side of the PFD, and the
 divider output is retimed by the 3 GHz clock.
 
@@ -17,74 +21,88 @@ divider output is retimed by the 3 GHz clock.
  125M    ▲ lock_ok  ▲ trim[4:0], preset      band[3:0] ▲                │ I 3.0-3.15 GHz
          │          │ tune_ok                          │                ▼
          └── fdiv ◄─┴── retime ◄── 3 x tspc23 ◄── cml23 (2/3)  ◄────────┘   N = 16..31
-                      p[3:0] ◄── MASH 1-1-1 (fdiv clock) ◄── lock_detect (ref clock)
+                      p[3:0] ◄── pll_logic: regs, sequencer, MASH 1-1-1, band counter, trim, lock, LOR
  vco_amp: peak detector on the tank sets the tail     bias: bandgap currents, vmid, varactor biases
 ```
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet). The loop figures come from
-the loop bench, `make loop`, which runs two decks at a corner because the whole loop on PSP
-transistors for 3 µs would take hours (see `doc/design_notes.md`):
+Every figure below is from the sign-off run of commit 20d59f1 (`.ci/run` on a clean clone, CI
+time below) and comes from the schematic: no block is drawn yet. Model rows are the numba loop
+model with block fits that the model bench measures at that corner. The loop bench runs two
+kinds of deck at a corner, because the whole loop on PSP transistors for microseconds would take
+hours:
 
 - the settling run: bias, PFD, pump and filter on transistors, the oscillator and dividers
-  behavioural and fitted to the transistor oscillator at that corner, the MASH and lock
-  detector in Icarus through d_cosim, 2.5 µs from a preset band, vtune and trim with a 0.4 ns
-  phase error;
-- the transistor run: every block of the loop on transistors with the same logic, ten
-  reference cycles started in lock, checking that each divider cycle counts its modulus and
-  that the filter corrects with the right sign.
+  fitted to the transistor blocks at that corner, `pll_logic` in Icarus through d_cosim, 6 µs
+  from loop close with the band nearest the target and vtune at the preset;
+- the transistor runs: the whole core on transistors with the same logic, a probe that finds
+  its own equilibrium lag, then fdiv placed 0.4 ns late and early, each started by the PFD's
+  reset release, checking every divider count and the sign of the correction.
 
-| Figure | tt | ss | ff | Limit | Run |
+| Row | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
-| Frequency error, last µs of the settling run (ppm) | −4.56 | −3.94 | −4.63 | ±10 | loop bench, settling run (schematic, fitted oscillator and dividers) |
-| Lock flag held over the last µs of the settling run | 1 | 1 | 1 | 1 | loop bench, settling run |
-| Divider cycles counted wrong in ten transistor cycles | 1 of 9 | 9 of 9 | 1 of 9 | 0 | loop bench, transistor run (schematic) |
-| Sign of the filter's correction | right | undecided | undecided | right | loop bench, transistor run (schematic) |
-| Supply power of the core, output phases running (mW) | 14.26 | 10.85 (outputs stopped) | 17.50 | 35 at tt | loop bench, transistor run (schematic) |
-| Lowest frequency, band 15 (GHz) | 5.719 | 5.567 | 5.843 | ≤ 6.0 | vco bench (schematic) |
-| Highest frequency, band 0 (GHz) | 6.593 | 6.483 | 6.658 | ≥ 6.3 | vco bench (schematic) |
-| Least band overlap (%) | 62.6 | 61.2 | 62.8 | ≥ 10 | vco bench (schematic) |
-| Kvco, band 8, 0.25 to 0.95 V (MHz/V) | 222 | 218 | 218 | | vco bench (schematic) |
-| Local Kvco over bands 0, 8, 15 in 50 mV steps (MHz/V) | 139–306 | 87–318 | 154–294 | | vco bench (schematic) |
-| Largest thin-oxide voltage, start-up included (V) | 1.235 | 1.173 | 1.311 | ≤ 1.32 | vco bench (schematic) |
-| Start-up loop gain, worst band, at −40 / 125 °C | 4.38 / 2.71 | 3.71 / 2.30 | 5.16 / 3.20 | ≥ 2 | startup bench (schematic) |
+| Frequency error after settling (ppm) | −2.57 | −4.88 | −1.95 | ±10 | loop, settling run |
+| Lock flag held, no lost edge, transistor checks right | 1 | 0 | no value | 1 | loop |
+| Divider cycles counted wrong on transistors | 0 | 0 | no value | 0 | loop, transistor runs |
+| Sign of the correction on transistors | right | right | no value | right | loop, transistor runs |
+| Model against the settling run, phase step (%) | 11.7 | 84.9 | no value | ≤ 20 | loop and model |
+| Supply power, output phases running (mW) | 32.24 | 27.17 | | ≤ 35 at tt | loop, transistor run |
+| Lowest frequency, band 15 (GHz) | 5.809 | 5.663 | 5.925 | ≤ 6.0 | vco |
+| Highest frequency, band 0 (GHz) | 6.477 | 6.365 | 6.547 | ≥ 6.3 | vco |
+| Least band overlap (%) | 69.0 | 66.8 | 71.2 | ≥ 10 | vco |
+| Local Kvco over the lock window, against its mean (%) | −9.9 / +6.6 | −9.4 / +6.8 | −13.3 / +8.6 | ±14 | vco |
+| Calibration reach margin (%) | 33.2 | 27.4 | 34.3 | ≥ 10 | vco |
+| Largest thin-oxide voltage (V) | 1.232 | 1.169 | 1.297 | ≤ 1.32 | vco |
+| Start-up loop gain, worst band, −40 / 125 °C | 4.45 / 2.77 | 3.80 / 2.37 | 5.15 / 3.23 | ≥ 2 | startup |
+| Bandwidth after trim, least and greatest (MHz) | 1.28 / 1.53 | 1.43 / 1.63 | 1.18 / 1.43 | 0.975 to 2.025 | model |
+| Peaking (dB) | 1.34 | 1.24 | 1.60 | ≤ 2 | model |
+| Lock time from cold start, worst of 4 targets and 32 phases (µs) | 15.05 | 15.42 | 13.98 | ≤ 20 | model |
+| Fractional spur, stretch (dBc) | −74.0 | −73.7 | −72.9 | ≤ −50 | model |
+| Reference spur at 3 GHz (dBc) | −70.6 | −73.4 | −68.1 | ≤ −40 | pump |
+| Quadrature spacing error, worst of 20 samples (°) | | 4.83 | | ≤ 3 | divider |
+| Shortest output pulse (% of period) | 48.2 | 46.1 | 49.6 | ≥ 40 | gate |
 
-Every figure in the table is from the `signoff run` of `.ci/run` on this revision, whose benches
-are the scripts above (`make loop`, `make bench BLOCK=vco`, `make bench BLOCK=startup` run the
-same code by hand). The correction sign is undecided where the transistor run's mean phase
-error stayed under 0.1 ns (ff) or the divider gave too few edges (ss).
+The logic bench (cocotb on Verilator around the model) passed all 18 cases, loss of reference
+closed the gate and dropped the flag within 0.534 µs, and the Icarus reset test found no
+unknown output.
 
-The divider count errors of the transistor run come from the MMD's first cell at tt and ff and
-from the divide-by-2's output swing at ss, where the MMD and the output phases stop (see
-`doc/design_notes.md`), so the lock flag on transistors is still open. Rows that are not met
-or not built yet are listed, with their reasons, in `signoff/pending`.
+The loop does not yet stand locked on transistors at every corner. At ff the transistor probe
+stopped with a time step too small at the bandgap's start-up npn, and at ss the settling run's
+fitted divider lost one edge in Icarus. The quadrature row is unmet after three recorded
+attempts (`doc/attempts/quadrature.md`), and the jitter rows and the logic's flow are not built
+yet. Every such row stands with its reason in `signoff/pending`, which `.ci/run` prints. The
+crossings beyond the three corners are in `doc/crossings.md`.
 
 ![Lock transient](doc/lock_transient_tt.png)
 
-The lock transient above is the settling run of `make loop CORNER=typical` (schematic, with
-the oscillator and dividers fitted at typical), drawn by `make plot`. The lag of fdiv behind
-the reference takes one of several values in each cycle because the MASH moves the modulus.
+The lock transient above is the settling run at tt of the same sign-off run (schematic, with the
+oscillator and dividers fitted at typical), drawn by `scripts/plot_lock.py`. The lag of fdiv
+behind the reference takes one of several values in each cycle because the MASH moves the
+modulus.
 
 ## Getting started
 
-A fresh machine with the IHP SG13G2 kit in `$PDK_ROOT`, ngspice 45 and Icarus Verilog 13 needs
-the Python packages, then runs the loop at a corner:
+A machine with the IHP SG13G2 kit in `$PDK_ROOT`, ngspice 45, Icarus Verilog 13 and Verilator 5
+needs the Python packages, then runs the loop at a corner:
 
 ```
 python3 -m pip install -r requirements.txt
 make loop CORNER=typical
 ```
 
-The unit tests of the measurements, the logic (in Icarus) and the loop filter run with:
+The unit tests of the measurements, the model, the logic (in Icarus) and the loop filter run with:
 
 ```
 make test
 ```
 
-Other targets: `make bench BLOCK=vco CORNER=slow` sweeps every band at a corner, `make bench
-BLOCK=startup CORNER=fast` gives the start-up loop gain, and `make plot` draws the lock transient
-of the last `make loop` run.
+| Target | What it runs |
+|---|---|
+| `make loop CORNER=slow` | the loop bench at a corner: block fits, settling run, transistor probe, late and early runs |
+| `make bench BLOCK=vco CORNER=fast` | one bench at a corner: `vco`, `startup`, `pump`, `divider`, `mmd`, `gate`, `model`, `rtl` |
+| `make crossings` | the shortest bench of each block at the four crossings of `doc/crossings.md` |
+| `make plot` | the lock transient of the last `make loop` run, under `build/` |
 
 ## Sign-off
 
@@ -94,13 +112,19 @@ line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fail
 pending list. `.ci/run` installs the Python packages, runs `make test`, prints the pending list
 and runs `signoff run` on each configuration.
 
+The whole of `.ci/run` on a clean clone of commit 20d59f1 took 4,154 s (69 minutes) on this
+8-core machine, against an aim of 30 minutes. It costs about 400 CPU-minutes, about 100 of them
+in each corner of the loop bench, so a 2-core machine would need about 200 minutes against the
+120 allowed. That run ended SIGNOFF FAIL because the loop rows at ss and ff were not yet on the
+pending list; `signoff/pending` now lists each row it found unmet.
+
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `circuits/` | one SPICE subcircuit per block, and the levels `mmd`, `pll_loop`, `pll_core` |
-| `rtl/` | `mash111.sv`, `lock_detect.sv` |
-| `benches/` | the signoff benches (`vco.py`, `startup.py`, `loop.py`) and block decks |
-| `apafrac/` | deck runner, measurements, oscillator and loop-filter helpers, MASH model |
-| `tests/` | pytest tests and the Icarus testbenches |
-| `doc/` | design review, design notes, plots |
+| `rtl/` | the loop logic, one module a file, with `pll_logic` on top; `trim_table.svh` is generated by `scripts/trim_table.py` |
+| `benches/` | the sign-off benches and block decks |
+| `apafrac/` | deck runner, measurements, oscillator decks, block fits, the numba loop model, MASH model |
+| `tests/` | pytest tests, Icarus testbenches, the cocotb bench, planted faults |
+| `doc/` | design review, design notes, crossings, attempts |
