@@ -5,14 +5,14 @@ IHP SG13G2 at 1.2 V. An NMOS cross-coupled LC oscillator runs at 6.0 to 6.3 GHz 
 divide-by-2 gives the PHY quadrature clocks at 3.0 to 3.15 GHz. The loop compares the 3 GHz
 I clock, divided by a multi-modulus divider that a third-order MASH swings over 21 to 29, with a
 125 MHz reference. The loop bandwidth after trim is 1.18 to 1.63 MHz over bands and corners
-(loop model, see below).
+(loop model, sign-off run of commit 20d59f1).
 
 The loop holds its bandwidth over bands and corners with a per-band pump trim. The pump current
 is a bandgap voltage over rppd, the same resistor as the filter's R1. The varactors sit in three
 groups biased at fixed shares of vdd, so the local Kvco stays within −13.3 to +8.6 % of its mean
-over the 0.25 to 0.75 V lock window (vco bench, schematic). An amplitude loop holds the swing
-near 0.8 V peak. The trim table is indexed by the band that the target takes at typical, worked
-out from NINT and FRAC.
+over the 0.25 to 0.75 V lock window (vco bench, schematic, sign-off run of commit 20d59f1).
+An amplitude loop holds the swing near 0.8 V peak. The trim table is indexed by the band that
+the target takes at typical, worked out from NINT and FRAC.
 A constant offset sink of Icp/8 keeps every comparison on the UP-first side of the PFD, and the
 divider output is retimed by the 3 GHz clock.
 
