@@ -53,13 +53,16 @@ PUMP_STEP = 6.25e-6
 # the Icarus shim cannot step back; a reversal under a third of the 3 GHz period moves an
 # edge seen by the logic by that much and can neither drop nor repeat one
 REVERSAL_LIMIT = 100e-12
-# The Icarus shim advances only at analog time points, so the settling run caps its step
-# to keep the 3 GHz edges of the fitted oscillator in order.
+# The settling run's step cap keeps the d_osc's phase steps short between its 3 GHz edges.
 SETTLE_STEP = 100e-12
+# FITTED DIVIDER
+# The fitted MMD is an XSPICE state machine rather than logic in Icarus, because XSPICE rolls
+# it back with a rejected time step and the Icarus shim cannot, which once lost a 3 GHz edge.
+SAMPLE_COUNT = 7  # the modulus is taken eight clocks into the cycle, as the cell chain samples p late
+DIVIDER_STATES = "mmd_states.txt"  # lower case, because ngspice folds .model strings
 # rshunt gives the operating point a path at every node (TSPC and latch nodes float in DC)
 OPTIONS = ".option rshunt=1e10\n"
-# The transistor run keeps the usual truncation-error tolerance, which d_cosim would cut to 1.
-# The settling run may not, because the fitted divider in Icarus then lost a 3 GHz edge.
+# d_cosim would cut the truncation-error tolerance to 1
 CORE_OPTIONS = ".option rshunt=1e10 xtrtol=7\n"
 
 LOGIC_SOURCES = [BENCHES / "loop_logic.sv"] + rtlsim.PLL_LOGIC
@@ -76,6 +79,9 @@ OUTPUT_LOADS = {"p": ("sg13g2_buf_2", "4f"), "band": ("sg13g2_buf_2", "8f"),
 CORE_NODES = {"nz": "xcore.xloop.xfilter.nz", "vctrl": "xcore.xloop.vctrl", "vtune": "vtune",
               "ip": "xcore.ip", "in": "xcore.in"}
 SETTLE_NODES = {"nz": "xfilter.nz", "vctrl": "vctrl", "vtune": "vtune"}
+# logic outputs that drive transistors in the settling and transistor runs
+SETTLE_LOADED = ["trim0", "trim1", "trim2", "trim3", "trim4", "pfd_rst", "preset"]
+CORE_LOADED = SETTLE_LOADED + ["p0", "p1", "p2", "p3", "band0", "band1", "band2", "band3"]
 RECORD = ["fdiv", "p0", "p1", "p2", "p3", "ref", "pfd_rst", "nz", "vctrl", "vtune",
           "trim0", "trim1", "trim2", "trim3", "trim4", "lock"]
 
@@ -121,21 +127,19 @@ def preset_voltage(corner, folder):
     return found["preset_vctrl"]
 
 
-def choose_band(frequencies, f_vco, vtune, grid):
-    """Band nearest the target at the preset vtune, found by the sequencer's binary search."""
-    def mid(code):
-        return float(np.interp(vtune, grid, frequencies[code]))
-
+def choose_band(frequency_at, f_vco, bands=model.BANDS):
+    """Band nearest the target, found by the sequencer's binary search; frequency_at(code) is
+    the band's frequency at the preset vtune."""
     # frequency falls as the band code rises
-    low, high = 0, len(frequencies) - 1
+    low, high = 0, bands - 1
     while low < high:
         code = (low + high) // 2
-        if mid(code) > f_vco:
+        if frequency_at(code) > f_vco:
             low = code + 1
         else:
             high = code
-    candidates = [c for c in (low - 1, low) if 0 <= c < len(frequencies)]
-    return min(candidates, key=lambda c: abs(mid(c) - f_vco))
+    candidates = [c for c in (low - 1, low) if 0 <= c < bands]
+    return min(candidates, key=lambda c: abs(frequency_at(c) - f_vco))
 
 
 def start_voltage(vtunes, frequencies, f_vco):
@@ -150,21 +154,36 @@ def start_voltage(vtunes, frequencies, f_vco):
 
 
 def fits(corner, folder, pool):
-    """Block fits of the model, the preset vtune, and the band the sequencer would choose."""
+    """Block fits of the model on the band the sequencer would choose, and the preset vtune.
+
+    The search reads each band it visits at the preset vtune alone, and only the chosen band
+    gets its whole tuning curve.
+    """
     f_vco = 2 * target_out()
+    rest = pool.submit(pump_and_filter, corner, folder / "model_fit")
     with SLOTS:
         vpreset = preset_voltage(corner, folder / "preset")
-    fit = model_fit(corner, folder / "model_fit", pool)
+        visited = {}
+
+        def frequency_at(code):
+            if code not in visited:
+                run = folder / "search" / f"band{code:02d}"
+                visited[code] = float(oscillator.tune_curve(corner, code, [vpreset], run)[0])
+            return visited[code]
+
+        band = choose_band(frequency_at, f_vco)
+        frequencies = np.asarray(block_fits.tuning_curves(corner, folder / "model_fit" / "vco",
+                                                          [band])[0])
+    fit = model_fit(corner, frequencies, *rest.result())
     grid = np.asarray(fit.vtune)
-    band = choose_band(fit.freq, f_vco, vpreset, grid)
-    frequencies = fit.freq[band]
     vlock = start_voltage(grid, frequencies, f_vco)
     slopes = np.diff(frequencies) / np.diff(grid)
     kvco = float(np.interp(vlock, (grid[1:] + grid[:-1]) / 2, slopes))
     start_error = float(np.interp(vpreset, grid, frequencies)) / f_vco - 1
     pin = float(np.interp(vlock, fit.pin_vtune, fit.pin_c))
     return {"model": fit, "band": band, "curve": (grid, frequencies, pin), "vpreset": vpreset,
-            "vlock": vlock, "kvco": kvco, "start_error": start_error}
+            "vlock": vlock, "kvco": kvco, "start_error": start_error,
+            "searched": sorted(visited)}
 
 
 # REFERENCE
@@ -220,19 +239,17 @@ def logic_image(folder, top, band):
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     image = folder / f"{top}.vvp"
-    sources = list(LOGIC_SOURCES)
-    if top == "settle_logic":
-        sources += [BENCHES / "mmd_model.sv", BENCHES / "settle_logic.sv"]
-    rtlsim.compile_image(sources, top, image, {"FRAC": FRAC, "NINT": NINT, "BAND": band})
+    rtlsim.compile_image(LOGIC_SOURCES, top, image, {"FRAC": FRAC, "NINT": NINT, "BAND": band})
     if not image.is_file():
         raise LoopError(f"d_cosim image missing: {image}")
     return image
 
 
-def logic(image, clock=None):
-    """pll_logic between kit buffers; with clock, the fitted divider shares its image."""
-    digital_in = " ".join(([clock] if clock else []) + [f"ll_{n}_d" for n in LOGIC_INPUTS])
-    digital_out = " ".join([f"ll_{n}_d" for n in LOGIC_OUTPUTS] + (["fit_fdiv_d"] if clock else []))
+def logic(image, loaded=LOGIC_OUTPUTS):
+    """pll_logic between kit buffers; an output not in loaded drives nothing in the deck and
+    reaches its net through the bridge alone."""
+    digital_in = " ".join(f"ll_{n}_d" for n in LOGIC_INPUTS)
+    digital_out = " ".join(f"ll_{n}_d" for n in LOGIC_OUTPUTS)
     lines = ["* LOOP LOGIC IN D_COSIM",
              f'.model ll_cosim d_cosim simulation="ivlng" sim_args=["{image.name}"] delay=10p',
              ".model ll_to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} "
@@ -245,15 +262,49 @@ def logic(image, clock=None):
                   f"all_in_{net} [ll_{net}] [ll_{net}_d] ll_to_digital"]
     lines.append("* OUTPUTS")
     for net in LOGIC_OUTPUTS:
+        if net not in loaded:
+            lines.append(f"all_out_{net} [ll_{net}_d] [{net}] ll_to_analog")
+            continue
         cell, wire = OUTPUT_LOADS[net.rstrip("0123456789")]
         lines += [f"all_out_{net} [ll_{net}_d] [ll_{net}] ll_to_analog",
                   f"xll_out_{net} {net} ll_{net} vdd vss {cell}",
                   f"Cw_{net} {net} vss {wire}"]
-    if clock:
-        lines += ["* FITTED DIVIDER OUTPUT",
-                  "all_out_fdiv [fit_fdiv_d] [fdiv_drv] ll_to_analog",
-                  "xfdivbuf fdiv fdiv_drv vdd vss sg13g2_buf_2"]
     return "\n".join(lines) + "\n"
+
+
+def divider_states():
+    """State table of the fitted MMD: state (modulus - 16) * 32 + count, input p[0:3],
+    output fdiv, high over the first half of the count as the MMD's retimed output."""
+    lines = []
+    for low in range(16):
+        modulus = 16 + low
+        for count in range(modulus):
+            state = low * 32 + count
+            high = "1s" if count < modulus >> 1 else "0s"
+            following = 0 if count == modulus - 1 else count + 1
+            if count != SAMPLE_COUNT:
+                lines.append(f"{state} {high} x x x x -> {low * 32 + following}")
+                continue
+            for code in range(16):
+                bits = " ".join(str((code >> k) & 1) for k in range(4))
+                head = f"{state} {high} " if code == 0 else ""
+                lines.append(f"{head}{bits} -> {code * 32 + following}")
+    return "\n".join(lines) + "\n"
+
+
+def fitted_divider(vtunes, frequencies):
+    """Oscillator at the band's fitted curve (Hz of the VCO), divided by 2, and the MMD."""
+    cntl = " ".join(f"{v:.4f}" for v in vtunes)
+    freq = " ".join(f"{f / 2:.6e}" for f in frequencies)
+    return ("* OSCILLATOR, DIVIDE-BY-2 AND MMD, FITTED AT THIS CORNER\n"
+            "aosc vtune clk_out osc_fit\n"
+            f".model osc_fit d_osc(cntl_array=[{cntl}] freq_array=[{freq}] duty_cycle=0.5\n"
+            "+ init_phase=0 rise_delay=1e-12 fall_delay=1e-12)\n"
+            "ammd [ll_p0_d ll_p1_d ll_p2_d ll_p3_d] clk_out NULL [fit_fdiv_d] mmd_fit\n"
+            f'.model mmd_fit d_state(clk_delay=10p reset_delay=10p state_file="{DIVIDER_STATES}"\n'
+            f"+ reset_state={8 * 32})\n"
+            "all_out_fdiv [fit_fdiv_d] [fdiv_drv] ll_to_analog\n"
+            "xfdivbuf fdiv fdiv_drv vdd vss sg13g2_buf_2\n")
 
 
 # DECKS
@@ -295,8 +346,6 @@ def extra_record(nodes):
 def settling_deck(corner, fit, band, vpreset, schedule, stop, image, probe_cycles=None):
     """Settling run; fit is the band's tuning curve and the tank's vtune pin capacitance."""
     vtunes, frequencies, pin = fit
-    cntl = " ".join(f"{v:.4f}" for v in vtunes)
-    freq = " ".join(f"{f / 2:.6e}" for f in frequencies)
     return (
         "* apafrac loop settling run\n"
         + spice.header(corner)
@@ -318,13 +367,10 @@ def settling_deck(corner, fit, band, vpreset, schedule, stop, image, probe_cycle
         "xload_mmd ibg_mmd ibg_mmd vss vss sg13_lv_nmos w=4u l=0.5u as=2e-12 ad=2e-12 ps=9u pd=9u\n"
         "* the tank's vtune pin, measured at the lock vtune\n"
         f"Cpin_vtune vtune vss {pin:.4e}\n"
-        "* OSCILLATOR, DIVIDE-BY-2 AND MMD, FITTED AT THIS CORNER\n"
-        "aosc vtune clk_out osc_fit\n"
-        f".model osc_fit d_osc(cntl_array=[{cntl}] freq_array=[{freq}] duty_cycle=0.5\n"
-        "+ init_phase=0 rise_delay=1e-12 fall_delay=1e-12)\n"
-        + logic(image, clock="clk_out")
+        + fitted_divider(vtunes, frequencies)
+        + logic(image, SETTLE_LOADED)
         + f".ic v(vctrl)={vpreset:.5f} v(vtune)={vpreset:.5f} v(xfilter.nz)={vpreset:.5f}\n"
-        + OPTIONS
+        + CORE_OPTIONS
         + control(stop, "settle.txt", SETTLE_NODES, SETTLE_STEP, probe_cycles, vdd_of(corner)))
 
 
@@ -347,7 +393,7 @@ def transistor_deck(corner, vpreset, schedule, stop, image, probe_cycles=None):
         "+ trim4 p0 p1 p2 p3 out_en fdiv lock_ok tune_ok vtune ck0 ck90 ck180 ck270 vdda vss "
         "pll_core\n"
         "cload0 ck0 vss 40f\ncload90 ck90 vss 40f\ncload180 ck180 vss 40f\ncload270 ck270 vss 40f\n"
-        + logic(image)
+        + logic(image, CORE_LOADED)
         + f".ic v(xcore.xloop.vctrl)={vpreset:.5f} v(vtune)={vpreset:.5f} "
         f"v(xcore.xloop.xfilter.nz)={vpreset:.5f}\n"
         f"+ v(xcore.xloop.outp)={{vdd+{oscillator.KICK / 2}}} "
@@ -459,40 +505,32 @@ def mash_moduli(edges, counts, before):
 
 # MODEL COMPARISON
 
-def model_fit(corner, folder, pool):
-    """The model's block fits at this corner, assembled as apafrac.fits.block_fit does, with
-    the bands' tuning curves split over both slots."""
-    folder = Path(folder)
-    halves = [list(range(0, model.BANDS, 2)), list(range(1, model.BANDS, 2))]
+def pump_and_filter(corner, folder):
+    with SLOTS:
+        return (block_fits.pump_tables(corner, folder / "pump"),
+                block_fits.pin_capacitance(corner, folder / "pin"),
+                block_fits.filter_values(corner, folder / "filter"))
 
-    def curves(bands):
-        with SLOTS:
-            return block_fits.tuning_curves(corner, folder / "vco", bands)
 
-    def pump_and_filter():
-        with SLOTS:
-            return (block_fits.pump_tables(corner, folder / "pump"),
-                    block_fits.pin_capacitance(corner, folder / "pin"),
-                    block_fits.filter_values(corner, folder / "filter"))
+def model_fit(corner, curve, pump, pin, elements):
+    """The model's block fits at this corner, assembled as apafrac.fits.block_fit does.
 
-    parts = [pool.submit(curves, bands) for bands in halves]
-    rest = pool.submit(pump_and_filter)
-    freq = np.empty((model.BANDS, len(block_fits.VTUNES)))
-    for bands, part in zip(halves, parts):
-        freq[bands] = part.result()
-    (grid, up, dn, sink, leak, vmid, tune_low, tune_high), (pin_vtune, pin_c), elements = \
-        rest.result()
+    The comparison runs the model on the chosen band alone, so every band's row holds that
+    band's measured curve.
+    """
+    grid, up, dn, sink, leak, vmid, tune_low, tune_high = pump
+    pin_vtune, pin_c = pin
     c3 = elements["c3"] + float(np.interp(vmid, pin_vtune, pin_c))
     icp_up = np.array([np.interp(vmid, grid, row) for row in up])
     icp_dn = np.array([np.interp(vmid, grid, row) for row in dn])
     icp_sink = np.array([np.interp(vmid, grid, row) for row in sink])
     offset = float(np.median(icp_sink / (0.5 * (icp_up + icp_dn))))
     return model.check(model.Fit(
-        vtune=np.array(block_fits.VTUNES), freq=freq, icp_up=icp_up, icp_dn=icp_dn,
-        offset=offset, leak=leak, r1=elements["r1"], c1=elements["c1"], c2=elements["c2"],
-        r3=elements["r3"], c3=c3, vmid=vmid, tune_low=tune_low, tune_high=tune_high,
-        f_ref=block_fits.F_REF, vctrl=grid, up=up, dn=dn, sink=sink, pin_vtune=pin_vtune,
-        pin_c=pin_c, corner=corner))
+        vtune=np.array(block_fits.VTUNES), freq=np.tile(curve, (model.BANDS, 1)), icp_up=icp_up,
+        icp_dn=icp_dn, offset=offset, leak=leak, r1=elements["r1"], c1=elements["c1"],
+        c2=elements["c2"], r3=elements["r3"], c3=c3, vmid=vmid, tune_low=tune_low,
+        tune_high=tune_high, f_ref=block_fits.F_REF, vctrl=grid, up=up, dn=dn, sink=sink,
+        pin_vtune=pin_vtune, pin_c=pin_c, corner=corner))
 
 
 def model_lags(corner, fit, band, t, wave, release_time, cycles):
@@ -533,7 +571,8 @@ def settle(corner, fit, band, vpreset, folder):
     started = time.time()
     probe_schedule = ref_schedule(PROBE_LIMIT)
     probe = folder / "settle_probe"
-    image = logic_image(probe, "settle_logic", band)
+    image = logic_image(probe, "pll_cosim", band)
+    (probe / DIVIDER_STATES).write_text(divider_states())
     with SLOTS:
         t, wave, _ = run_probe(settling_deck(corner, fit, band, vpreset, probe_schedule,
                                              PROBE_LIMIT, image, PROBE_CYCLES),
@@ -542,7 +581,8 @@ def settle(corner, fit, band, vpreset, folder):
     plan = dict(planned["plans"]["late"])
     plan["stop"] = plan["release"] + SETTLE_SPAN
     run = folder / "settle"
-    image = logic_image(run, "settle_logic", band)
+    image = logic_image(run, "pll_cosim", band)
+    (run / DIVIDER_STATES).write_text(divider_states())
     schedule = ref_schedule(plan["stop"], plan["step_index"], plan["shift"])
     with SLOTS:
         found, _ = spice.run(settling_deck(corner, fit, band, vpreset, schedule, plan["stop"],
@@ -684,8 +724,10 @@ def main():
         with ThreadPoolExecutor(max_workers=4) as pool:
             fit = fits(args.corner, folder, pool)
             band, curve, vpreset = fit["band"], fit["curve"], fit["vpreset"]
-            report(f"* fit at {args.corner}: block fits of the model, preset operating point of "
-                   f"bias and pump, band {band} nearest the target at the preset vtune",
+            searched = ", ".join(str(code) for code in fit["searched"])
+            report(f"* fit at {args.corner}: preset operating point of bias and pump, band {band} "
+                   f"nearest the target at the preset vtune (bands {searched} read there), "
+                   "its tuning curve and the pump, pin and filter fits of the model",
                    {"band": band, "vtune_preset_v": vpreset, "vtune_lock_fit_v": fit["vlock"],
                     "kvco_fit_mhz_v": fit["kvco"] / 1e6, "vtune_pin_pf": 1e12 * fit["curve"][2],
                     "start_error_ppm": 1e6 * fit["start_error"],

@@ -338,11 +338,22 @@ def test_band_search_takes_the_nearest_band_at_the_preset():
     # 16 bands falling by 40 MHz a code, 200 MHz/V
     frequencies = np.array([[6.6e9 - 40e6 * b + 200e6 * (v - 0.5) for v in grid]
                             for b in range(16)])
-    assert loop_bench.choose_band(frequencies, 6.15e9, 0.5, grid) == 11  # 6.16 GHz, 10 MHz off
-    assert loop_bench.choose_band(frequencies, 6.13e9, 0.5, grid) == 12  # 6.12 GHz, 10 MHz off
-    assert loop_bench.choose_band(frequencies, 6.13e9, 0.6, grid) == 12
-    assert loop_bench.choose_band(frequencies, 7.0e9, 0.5, grid) == 0
-    assert loop_bench.choose_band(frequencies, 5.0e9, 0.5, grid) == 15
+
+    def reader(vtune):
+        read = []
+
+        def frequency_at(code):
+            read.append(code)
+            return float(np.interp(vtune, grid, frequencies[code]))
+        return frequency_at, read
+
+    at_mid, read = reader(0.5)
+    assert loop_bench.choose_band(at_mid, 6.15e9) == 11  # 6.16 GHz, 10 MHz off
+    assert len(set(read)) <= 6
+    assert loop_bench.choose_band(at_mid, 6.13e9) == 12  # 6.12 GHz, 10 MHz off
+    assert loop_bench.choose_band(reader(0.6)[0], 6.13e9) == 12
+    assert loop_bench.choose_band(at_mid, 7.0e9) == 0
+    assert loop_bench.choose_band(at_mid, 5.0e9) == 15
     assert loop_bench.start_voltage(grid, frequencies[11], 6.15e9) == pytest.approx(0.45)
     with pytest.raises(loop_bench.LoopError):
         loop_bench.start_voltage(grid, frequencies[0], 6.15e9)
@@ -468,3 +479,42 @@ def test_probe_halts_past_its_planned_stop():
     deck = loop_bench.control(400e-9, "core.txt", loop_bench.CORE_NODES, 1e-12, 4, 1.2)
     assert "let probe_halt = probe_stop + 1.0e-11" in deck
     assert "stop when time > $&probe_halt" in deck
+
+
+def test_fitted_divider_counts_the_modulus_taken_at_count_seven():
+    loop_bench = bench()
+    table = {}
+    state = None
+    for line in loop_bench.divider_states().splitlines():
+        words = line.split()
+        if "->" not in words:
+            raise AssertionError(f"garbled state line: {line}")
+        if len(words) == 8:
+            state, output, inputs = int(words[0]), words[1], words[2:6]
+            table.setdefault(state, (output, []))
+        else:
+            inputs = words[:4]
+        table[state][1].append((inputs, int(words[-1])))
+
+    def step(state, p):
+        for inputs, following in table[state][1]:
+            if all(bit in ("x", str((p >> k) & 1)) for k, bit in enumerate(inputs)):
+                return following
+        raise AssertionError(f"no transition from state {state} at p {p}")
+
+    # p changes just after each fdiv rise, and the cycle after the change takes it
+    state = 8 * 32
+    rises, clocks, sequence = [], 0, [8, 3, 13, 8, 0, 15, 5]
+    previous = table[state][0]
+    for p in sequence * 3:
+        for _ in range(40):
+            state = step(state, p)
+            clocks += 1
+            output = table[state][0]
+            if output == "1s" and previous == "0s":
+                rises.append(clocks)
+                previous = output
+                break
+            previous = output
+    lengths = np.diff(rises)
+    assert list(lengths[:len(sequence) * 2]) == [16 + p for p in (sequence * 3)[1:len(sequence) * 2 + 1]]

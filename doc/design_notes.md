@@ -259,6 +259,20 @@ Each entry is a failure met while building the design, with its cause and the fi
   sequencer releases the PFD 54 ns after reset at tt instead of 94 ns.
 - **A probe record ended 0.2 ps short of its planned stop.** ngspice printed the stop time with
   six digits, rounded down. The probe now runs 10 ps past its stop.
+- **The settling run's fitted divider in Icarus lost a 3 GHz edge at ss** in the sign-off run of
+  commit 20d59f1, 0.57 µs into the run, just after a time reversal of 38 ps. The Icarus shim
+  cannot take back an edge given at a rejected time step. The fitted MMD is now an XSPICE
+  `d_state` machine clocked by the `d_osc`, which XSPICE rolls back with a rejected step, and
+  Icarus sees only fdiv and ref. A settling run at tt with it (band 6, 6 µs) took 10.7 minutes
+  and 94,000 time points instead of about 20 minutes and 150,000, settled at −3.7 ppm with no
+  lost edge, and its divider cycles matched the fitted curve within 0.007 of a clock period rms.
+- **A divider in the phase domain drifted.** One `d_osc` at the divider rate, whose rate was
+  switched between the first eight clocks and the rest of the modulus, needed 66,000 time points
+  in the same run, but settled at −6.4 ppm and moved every fdiv edge by 10 ps rms. The `d_osc`
+  takes the rate at the end of each step for the whole step and places its edges from the rate
+  at the last call, which is coarse at the divider rate. The clock stays at 3 GHz.
+- **The loop bench measured all 16 tuning curves to choose one band.** The search now reads each
+  band it visits at the preset vtune alone, and only the chosen band gets its 17-point curve.
 - **The transistor probe stops at ff with a time step too small at the bandgap.** In the sign-off
   run of commit 20d59f1 the loop bench's transistor probe at ff stopped 10 ns into the run at the
   start-up sense npn (`xbias.xq3`), after the settling run had locked at −1.9 ppm. The gate
