@@ -270,7 +270,8 @@ Each entry is a failure met while building the design, with its cause and the fi
   switched between the first eight clocks and the rest of the modulus, needed 66,000 time points
   in the same run, but settled at −6.4 ppm and moved every fdiv edge by 10 ps rms. The `d_osc`
   takes the rate at the end of each step for the whole step and places its edges from the rate
-  at the last call, which is coarse at the divider rate. The clock stays at 3 GHz.
+  at its last call. With a swept vtune alone it erred by up to 0.007 of a clock period a cycle,
+  so we did not trace the rest of the error. The clock stays at 3 GHz.
 - **The loop bench measured all 16 tuning curves to choose one band.** The search now reads each
   band it visits at the preset vtune alone, and only the chosen band gets its 17-point curve.
 - **The transistor probe stops at ff with a time step too small at the bandgap.** In the sign-off
