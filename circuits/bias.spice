@@ -22,8 +22,14 @@ XMND nb nb vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.6
 * START-UP AND ENABLE
 * With the bipolars off both core nodes look like R1 alone and the amplifier sees no error.
 * Q3 senses Q1's own current, so the kick holds until the core leaves that state.
-XMWK s vss en en sg13_lv_pmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; about 0.6 uA
-XQ3 s a vss vss npn13G2 Nx=1 selft=0
+* Q3 works into a diode and a mirror, not into the weak pull-up, because deep saturation
+* stopped its VBIC model at a breakpoint of the whole-core transient at -40 C.
+XMWK s vss en en sg13_lv_pmos w=0.5u l=10u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; 1.1 to 2.4 uA
+XQ3 c3 a vss vss npn13G2 Nx=1 selft=0 ; copies Q1, 5.6 to 14 uA
+XMQL c3 c3 vdd vdd sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; wide for a small drop, so Q3 stays out of saturation
+XMQM m3 c3 vdd vdd sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; a quarter of Q3, to save current
+XMQN m3 m3 vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMQO s m3 vss vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; four times XMQN, so s is pulled down by all of Q3's current
 Cw_s s vss 10f
 XMST pg s vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; pulls pg down until Q1 conducts
 XMEN pg en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
