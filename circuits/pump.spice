@@ -88,13 +88,14 @@ XCD dump vss cap_cmim w=51.6u l=51.6u  ; 4 pF holds dump through the UP pulse
 XMPR vctrl preset vmid vss sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; about 0.5 kohm, small next to R1
 
 * TUNING WINDOW
-* Both thresholds sit inside the pump's output range at every corner and trim code (UP and DN
-* within 10 % of their current). The top of that range follows vdd, so the high threshold is
-* 0.81 vdd. The bottom does not, so the low threshold is 0.45 vmid, 0.225 V from the bandgap.
-XRT vdd vhi vss rppd w=0.5u l=74.1u  ; 38 kohm, 0.19 of the string
-XRB vhi vss vss rppd w=0.5u l=315.9u  ; 162 kohm, 6 uA through the string
-XRL vmid vlo vss rppd w=0.5u l=214.5u  ; 110 kohm, 2.5 uA from the vmid buffer
-XRLB vlo vss vss rppd w=0.5u l=175.5u  ; 90 kohm, 0.45 of the string
+* Both thresholds sit at least 15 mV inside the pump's output range (UP and DN within 10 % of
+* their current) at every corner, crossing and trim code. The top of that range follows vdd, so
+* the high threshold is 0.795 vdd. The bottom does not, so the low threshold is half of vmid,
+* 0.25 V from the bandgap.
+XRT vdd vhi vss rppd w=0.5u l=79.95u  ; 41 kohm, 0.205 of the string
+XRB vhi vss vss rppd w=0.5u l=310.05u  ; 159 kohm, 6 uA through the string
+XRL vmid vlo vss rppd w=0.5u l=195u  ; 100 kohm, 2.5 uA from the vmid buffer
+XRLB vlo vss vss rppd w=0.5u l=195u  ; 100 kohm, half of the string
 
 * low comparator, tune_ok is valid while en is high
 XCLT clt vp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 m=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u  ; Icp/32
