@@ -30,6 +30,19 @@ each, without mismatch.
 | mmd | three-cell ripple (input periods) | 1.86 | 1.13 | 1.78 | 0.93 | < 2 |
 | gate | shortest pulse (% of period) | **no result** | 49.3 | **36.3** | **no result** | ≥ 40 |
 
+The tune_ok strings were changed after that run. The pump bench was then run again at each
+crossing with `python3 benches/pump.py --corner CROSSING`, on the schematic of commit fab58c9,
+which holds the new strings and the bandgap's new start-up path, one sample each, without
+mismatch. The output range and the spur did not move. The margin is the
+distance of each threshold inside the range, and it must be at least 15 mV.
+
+| Figure | `ss_cold` | `ff_hot_low` | `ss_passive_bcs` | `ff_passive_wcs` |
+|---|---|---|---|---|
+| pump output range (V) | 0.123 to 0.957 | 0.232 to 0.931 | 0.223 to 0.929 | 0.130 to 1.030 |
+| tune_ok thresholds (V) | 0.239, 0.909 | 0.258, 0.901 | 0.243, 0.907 | 0.255, 1.001 |
+| margin, low and high (mV) | 116, 48 | 26, 30 | 20, 22 | 125, 29 |
+| reference spur at 3 GHz (dBc) | −72.9 | −66.0 | −66.7 | −75.6 |
+
 ## Misses
 
 - **The gate bench did not run at `ss_cold` and `ff_passive_wcs`.** Its operating point failed
@@ -40,6 +53,9 @@ each, without mismatch.
   band 0 at the top of the lock window, which at this crossing is 3.31 GHz, above the 3.15 GHz
   that the loop ever runs. The short pulses are the ordinary high pulses of the converter
   output, not enable events. This is listed as `crossing_gate_duty`.
-- **The low tune_ok threshold (0.219 V) lies 4 mV below the pump's low limit (0.223 V) at
-  `ss_passive_bcs`.** A VCO held at its low limit could then leave tune_ok high. This is listed
-  as `crossing_tune_threshold`.
+- **The low tune_ok threshold (0.219 V) lay 4 mV below the pump's low limit (0.223 V) at
+  `ss_passive_bcs`.** A VCO held at its low limit could then leave tune_ok high, and the high
+  threshold was only 4 mV inside the range at the same crossing. The strings now set the
+  thresholds at 0.5·vmid and 0.795·vdd instead of 0.45·vmid and 0.81·vdd. In the second run
+  above every threshold lies at least 20 mV inside the range. This miss was listed as
+  `crossing_tune_threshold`.
