@@ -30,11 +30,20 @@ EVENTS = 8  # enable events, asserted and deasserted in turn
 BAND_DWELL = 1.5e-9
 LOR_HOLD = 0.6e-9
 TAIL = 1.2e-9
-VTUNE = oscillator.VTUNE_HIGH  # top of the lock window, where band 0 gives 3.15 GHz or more
 MODULUS = 24
 LATENCY_CYCLES = 6  # en edge to the first or last pulse at q
 RUNT = 0.25  # an excursion past this share of vdd from a rail counts as a pulse
 PHASE_GAP = 1.5 / 16  # widest gap allowed between enable phases of one polarity
+
+# CLOCK CHOICE
+# The gate is clocked at the fastest output clock the loop runs (VCO at 6.3 GHz). The band is
+# the one the band search would take for it, and vtune sets the clock to the aim inside the lock
+# window, both from short runs of the same chain.
+TARGET = 3.15e9
+AIM = 3.148e9  # under TARGET by more than the survey's error
+BAND_HOLD, BAND_WINDOW = 1.0e-9, 0.6e-9  # time at each band of the survey, and its measured tail
+TUNE_HOLD, TUNE_WINDOW = 2.5e-9, 1.2e-9  # the varactor gates settle in about 1 ns
+TUNE_STEP = 0.05
 
 
 class GateError(RuntimeError):
@@ -108,18 +117,34 @@ def pwl(points):
     return " ".join(f"{t:.6g} {v}" for t, v in points)
 
 
-def deck(corner):
-    vdd = oscillator.supply(spice.header(corner))
-    toggles, band_one, band_two, lor, stop = slots()
-    edge = EDGE
-    p_bits = MODULUS - 16
-    band0 = [(0, 0), (band_one, 0), (band_one + edge, "{vdd}"), (band_two, "{vdd}"),
-             (band_two + edge, 0)]
-    band1 = [(0, 0), (band_two, 0), (band_two + edge, "{vdd}")]
-    reset = [(0, 0), (1e-9, 0), (1e-9 + edge, "{vdd}"), (lor, "{vdd}"), (lor + edge, 0),
-             (lor + LOR_HOLD, 0), (lor + LOR_HOLD + edge, "{vdd}")]
-    lines = [
-        "* gate: output gates on the real clock path",
+def neighbour(band):
+    """Band of the band step event, one code slower unless the band is the last."""
+    if not 0 <= band < oscillator.BANDS:
+        raise GateError(f"band {band} outside 0..{oscillator.BANDS - 1}")
+    return band + 1 if band + 1 < oscillator.BANDS else band - 1
+
+
+def register(changes):
+    """PWL points of the four band bits for (time, code) changes, the first at time 0."""
+    if not changes or changes[0][0] != 0:
+        raise GateError("the band register needs a code at time 0")
+    for _, code in changes:
+        if not 0 <= code < oscillator.BANDS:
+            raise GateError(f"band {code} outside 0..{oscillator.BANDS - 1}")
+    waves = []
+    for bit in range(4):
+        levels = ["{vdd}" if code >> bit & 1 else 0 for _, code in changes]
+        points = [(0, levels[0])]
+        for (when, _), before, after in zip(changes[1:], levels[:-1], levels[1:]):
+            if after != before:
+                points += [(when, before), (when + EDGE, after)]
+        waves.append(points)
+    return waves
+
+
+def circuit(corner, vdd, changes, tune, reset):
+    """Chain, loads, modulus, band register and the lock flop that drives the enables."""
+    return [
         spice.header(corner),
         f".include {spice.STDCELL}",
         spice.netlist(BLOCKS),
@@ -138,20 +163,17 @@ def deck(corner):
         *[f"Cload_{name} {name} vss 40f" for name in PHASES],
         "",
         "* TUNING INPUT",
-        f"Vtune tuneset 0 {VTUNE}",
+        f"Vtune tuneset 0 pwl({pwl(tune)})",
         "Rtune tuneset vtune 200",
         "Ctune vtune vss 1.4p",
         "",
         "* MODULUS",
-        *[f"Rp{k} p{k} {'vdd' if p_bits >> k & 1 else 'vss'} 1k" for k in range(4)],
+        *[f"Rp{k} p{k} {'vdd' if (MODULUS - 16) >> k & 1 else 'vss'} 1k" for k in range(4)],
         "",
         "* BAND REGISTER",
-        f"Vband0 bandset0 0 pwl({pwl(band0)})",
-        f"Vband1 bandset1 0 pwl({pwl(band1)})",
-        "Xband0 band0 bandset0 vdd vss sg13g2_buf_2",
-        "Xband1 band1 bandset1 vdd vss sg13g2_buf_2",
-        "Rband2 band2 vss 1k",
-        "Rband3 band3 vss 1k",
+        *[f"Vband{bit} bandset{bit} 0 pwl({pwl(points)})"
+          for bit, points in enumerate(register(changes))],
+        *[f"Xband{bit} band{bit} bandset{bit} vdd vss sg13g2_buf_2" for bit in range(4)],
         "",
         "* ENABLE",
         "* The lock flop toggles on every event clock and is cleared asynchronously, as by loss",
@@ -168,6 +190,18 @@ def deck(corner):
         "* rshunt gives every node a DC path, which the operating point needs at one corner or",
         "* another as the bias block changes.",
         ".option method=trap rshunt=1e10",
+    ]
+
+
+def deck(corner, band, vtune):
+    vdd = oscillator.supply(spice.header(corner))
+    toggles, band_one, band_two, lor, stop = slots()
+    changes = [(0, band), (band_one, neighbour(band)), (band_two, band)]
+    reset = [(0, 0), (1e-9, 0), (1e-9 + EDGE, "{vdd}"), (lor, "{vdd}"), (lor + EDGE, 0),
+             (lor + LOR_HOLD, 0), (lor + LOR_HOLD + EDGE, "{vdd}")]
+    lines = [
+        "* gate: output gates on the real clock path",
+        *circuit(corner, vdd, changes, [(0, f"{vtune:.6g}")], reset),
         ".control",
         "set num_threads=1",
         *placement(vdd, toggles, stop),
@@ -325,6 +359,117 @@ def widest_gap(values):
     return float(gaps.max())
 
 
+# CLOCK CHOICE
+
+def survey_deck(corner, points, hold, window, name):
+    """The chain held at each (band, vtune) point in turn, with the window measured at each."""
+    vdd = oscillator.supply(spice.header(corner))
+    changes, tune, windows = [(0, points[0][0])], [(0, points[0][1])], []
+    for k, (band, vtune) in enumerate(points):
+        end = SETTLE + k * hold
+        windows.append((end - window, end))
+        if k + 1 == len(points):
+            break
+        following_band, following_vtune = points[k + 1]
+        if following_band != band:
+            changes.append((end, following_band))
+        if following_vtune != vtune:
+            tune += [(end, vtune), (end + EDGE, following_vtune)]
+    stop = windows[-1][1]
+    lines = [
+        f"* gate {name}: clock of the chain at each band and vtune",
+        *circuit(corner, vdd, changes, tune, [(0, 0), (1e-9, 0), (1e-9 + EDGE, "{vdd}")]),
+        ".control",
+        "set num_threads=1",
+        f"tran {STEP:.4g} {stop + 10e-12:.6g} 0 {STEP:.4g}",
+        "set wr_singlescale",
+        f"wrdata {name}.txt v(outp) v(outn)",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", windows
+
+
+def survey(corner, points, hold, window, folder, name):
+    """Output clock (Hz) at every point of a survey run, as half the tank frequency.
+
+    The tank is read because ck0 follows a band step only after the divider and converter
+    delays, which would leave less of each short band hold settled.
+    """
+    text, windows = survey_deck(corner, points, hold, window, name)
+    spice.run(text, folder, name)
+    t, outp, outn = measure.read_table(Path(folder) / f"{name}.txt", columns=3,
+                                       stop=windows[-1][1])
+    return [measure.frequency(t, outp - outn, 0.0, start, end) / 2 for start, end in windows]
+
+
+def nearest_band(clocks, target=TARGET):
+    """Band whose clock at mid-window lies nearest the target, as the band search takes it."""
+    values = np.asarray(clocks, dtype=float)
+    if values.size != oscillator.BANDS or not np.all(np.isfinite(values)):
+        raise GateError(f"the band survey needs {oscillator.BANDS} finite clocks, "
+                        f"got {values.size}")
+    if np.any(np.diff(values) >= 0):
+        raise GateError("the survey clock does not fall with every band code")
+    return int(np.argmin(np.abs(values - target)))
+
+
+def tune_points(mid_clock, target=TARGET):
+    """vtune staircase from mid-window towards the edge of the window on the target's side."""
+    edge = oscillator.VTUNE_HIGH if mid_clock < target else oscillator.VTUNE_LOW
+    count = round(abs(edge - oscillator.VTUNE_MID) / TUNE_STEP)
+    return [round(oscillator.VTUNE_MID + (edge - oscillator.VTUNE_MID) * k / count, 4)
+            for k in range(count + 1)]
+
+
+def vtune_for(vtunes, clocks, aim=AIM):
+    """vtune that gives the aimed clock, interpolated between the survey points either side.
+
+    None when the aim lies outside the surveyed clocks.
+    """
+    volts = np.asarray(vtunes, dtype=float)
+    values = np.asarray(clocks, dtype=float)
+    if volts.size < 2 or volts.shape != values.shape:
+        raise GateError("a vtune survey needs two or more matching vtunes and clocks")
+    if not (np.all(np.isfinite(volts)) and np.all(np.isfinite(values))):
+        raise GateError("the vtune survey holds a non-finite point")
+    order = np.argsort(volts)
+    volts, values = volts[order], values[order]
+    if np.any(np.diff(volts) <= 0) or np.any(np.diff(values) <= 0):
+        raise GateError("the survey clock does not rise with vtune")
+    if not values[0] <= aim <= values[-1]:
+        return None
+    return float(np.interp(aim, values, volts))
+
+
+def pick(band, vtunes, clocks, mids, aim=AIM):
+    """Band and vtune for the aim from the band survey (mids) and the band's vtune survey."""
+    vtune = vtune_for(vtunes, clocks, aim)
+    if vtune is not None:
+        return band, vtune
+
+    # The aim lies beyond the band's reach inside the window, so the fastest surveyed point
+    # at or under it is taken instead.
+    points = [(clock, band, v) for clock, v in zip(clocks, vtunes)]
+    points += [(clock, code, oscillator.VTUNE_MID) for code, clock in enumerate(mids)]
+    under = [point for point in points if point[0] <= aim]
+    if not under:
+        raise GateError(f"no surveyed clock lies at or under {aim / 1e9:.4g} GHz")
+    _, band, vtune = max(under)
+    return band, vtune
+
+
+def choose(corner, folder):
+    """Band and vtune for the aimed clock, from a band survey at mid-window and a vtune survey."""
+    points = [(band, oscillator.VTUNE_MID) for band in range(oscillator.BANDS)]
+    mids = survey(corner, points, BAND_HOLD, BAND_WINDOW, folder, "bands")
+    band = nearest_band(mids)
+    vtunes = tune_points(mids[band])
+    clocks = survey(corner, [(band, v) for v in vtunes], TUNE_HOLD, TUNE_WINDOW, folder, "tune")
+    return pick(band, vtunes, clocks, mids)
+
+
 # BENCH
 
 def read_record(path, stop):
@@ -373,17 +518,27 @@ def analyse(t, en, outputs, clocks, vdd):
         results[f"{case}_min_pct"] = 100 * min(chosen)
     results["min_pulse_pct"] = 100 * min(shares)
     results["enable_phase_gap_pct"] = 100 * gap
+
+    # clock during the enable events, and in the last ns at the neighbouring band
+    half = vdd / 2
+    results["clock_ghz"] = measure.frequency(t, clocks[0], half, SETTLE, band_one) / 1e9
+    results["step_clock_ghz"] = measure.frequency(t, clocks[0], half, band_one + BAND_DWELL - 1e-9,
+                                                  band_one + BAND_DWELL) / 1e9
     return results
 
 
 def run(corner, folder):
-    text, stop = deck(corner)
+    band, vtune = choose(corner, folder)
+    text, stop = deck(corner, band, vtune)
     vdd = oscillator.supply(spice.header(corner))
     found, _ = spice.run(text, folder, "gate")
     if "event_period_ps" not in found:
         raise GateError("the run printed no clock period")
     results = analyse(*read_record(Path(folder) / "gate.txt", stop), vdd)
-    results["clock_ghz"] = 1e3 / found["event_period_ps"]
+    if results["clock_ghz"] > TARGET / 1e9:
+        raise GateError(f"band {band} at vtune {vtune:.3f} V clocked the gate at "
+                        f"{results['clock_ghz']:.4f} GHz, above {TARGET / 1e9:.3g} GHz")
+    results.update(band=band, vtune_v=vtune, step_band=neighbour(band))
     return results
 
 

@@ -126,3 +126,63 @@ def test_phase_gap_wraps_round_the_period():
     assert gate.widest_gap(np.arange(16) / 16) == pytest.approx(1 / 16)
     assert gate.widest_gap(np.array([0.05, 0.9])) == pytest.approx(0.85)
     assert gate.widest_gap(np.array([0.9, 0.05])) == pytest.approx(0.85)
+
+
+def test_band_search_takes_the_nearest_band_at_mid_window():
+    clocks = 3.30e9 - 0.02e9 * np.arange(16)
+    assert gate.nearest_band(clocks - 0.004e9) == 7  # 3.156 GHz against 3.136 GHz
+    assert gate.nearest_band(clocks - 0.028e9) == 6
+    assert gate.nearest_band(clocks - 0.012e9) == 7
+    assert gate.nearest_band(clocks + 0.012e9) == 8
+
+
+def test_band_survey_out_of_order_or_short_fails():
+    clocks = 3.30e9 - 0.02e9 * np.arange(16)
+    with pytest.raises(gate.GateError):
+        gate.nearest_band(clocks[::-1])
+    with pytest.raises(gate.GateError):
+        gate.nearest_band(clocks[:15])
+
+
+def test_tune_staircase_heads_for_the_target():
+    assert gate.tune_points(3.14e9) == [0.5, 0.55, 0.6, 0.65, 0.7, 0.75]
+    assert gate.tune_points(3.16e9) == [0.5, 0.45, 0.4, 0.35, 0.3, 0.25]
+
+
+def test_vtune_is_interpolated_between_the_points_either_side():
+    vtunes = [0.5, 0.55, 0.6, 0.65]
+    clocks = [3.130e9, 3.140e9, 3.150e9, 3.156e9]
+    assert gate.vtune_for(vtunes, clocks, aim=3.148e9) == pytest.approx(0.59)
+    assert gate.vtune_for(vtunes[::-1], clocks[::-1], aim=3.135e9) == pytest.approx(0.525)
+    assert gate.vtune_for(vtunes, clocks, aim=3.16e9) is None
+
+
+def test_vtune_survey_falling_or_garbled_fails():
+    with pytest.raises(gate.GateError):
+        gate.vtune_for([0.5, 0.55, 0.6], [3.15e9, 3.14e9, 3.13e9])
+    with pytest.raises(gate.GateError):
+        gate.vtune_for([0.5, 0.55, 0.6], [3.13e9, 3.14e9])
+    with pytest.raises(gate.GateError):
+        gate.vtune_for([0.5, 0.55], [3.13e9, float("nan")])
+
+
+def test_band_register_steps_only_the_bits_that_change():
+    waves = gate.register([(0, 3), (1e-9, 4), (2e-9, 3)])
+    levels = [[value for _, value in points] for points in waves]
+    assert levels[0] == ["{vdd}", "{vdd}", 0, 0, "{vdd}"]
+    assert levels[2] == [0, 0, "{vdd}", "{vdd}", 0]
+    assert levels[3] == [0]
+    assert waves[0][2][0] == pytest.approx(1e-9 + gate.EDGE)
+    with pytest.raises(gate.GateError):
+        gate.register([(0, 16)])
+    assert gate.neighbour(5) == 6 and gate.neighbour(15) == 14
+
+
+def test_pick_falls_back_to_the_fastest_point_under_the_aim():
+    mids = 3.20e9 - 0.02e9 * np.arange(16)
+    vtunes = [0.5, 0.55, 0.6]
+    assert gate.pick(3, vtunes, [3.140e9, 3.145e9, 3.150e9], mids) == pytest.approx((3, 0.58))
+    assert gate.pick(3, vtunes, [3.140e9, 3.142e9, 3.144e9], mids) == (3, 0.6)
+    assert gate.pick(2, [0.5, 0.45], [3.17e9, 3.16e9], mids) == (3, 0.5)
+    with pytest.raises(gate.GateError):
+        gate.pick(0, [0.5, 0.45], [3.21e9, 3.20e9], mids + 1e9)

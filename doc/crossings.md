@@ -43,16 +43,40 @@ distance of each threshold inside the range, and it must be at least 15 mV.
 | margin, low and high (mV) | 116, 48 | 26, 30 | 20, 22 | 125, 29 |
 | reference spur at 3 GHz (dBc) | −72.9 | −66.0 | −66.7 | −75.6 |
 
+The gate bench was changed after the `make crossings` run so that it clocks the gate at the
+fastest clock the loop runs. It was then run at each crossing with
+`python3 benches/gate.py --corner CROSSING --run build/gate_helper/CROSSING`, on the schematic
+of commit a175022, one sample each, without mismatch. The band is the one the band search takes
+for 3.15 GHz, vtune is set for 3.148 GHz, and the band step event goes to the next slower band
+and back. Both clocks are measured in the bench's own run. The shortest pulse must be at least
+40 %.
+
+| Figure | `ss_cold` | `ff_hot_low` | `ss_passive_bcs` | `ff_passive_wcs` |
+|---|---|---|---|---|
+| band, and the band of the step | no result | 3, 4 | 8, 9 | 0, 1 |
+| vtune (V) | | 0.548 | 0.441 | 0.750 |
+| clock at the band and at the step (GHz) | | 3.148, 3.127 | 3.148, 3.131 | 3.133, 3.112 |
+| shortest pulse (% of period) | | 49.3 | 46.5 | 49.3 |
+
+At `ff_passive_wcs` band 0 reaches only 3.133 GHz at the top of the lock window (a VCO at
+6.27 GHz), so the bench takes that point, the fastest the oscillator gives there. At `ss_cold`
+the operating point of the first survey run failed its gmin and source stepping, and its
+transient operating point had not finished after 74 minutes, when the run was stopped.
+
 ## Misses
 
 - **The gate bench did not run at `ss_cold` and `ff_passive_wcs`.** Its operating point failed
   with a time step too small at the bandgap's npn (`xbias.xq1`). The same failure was met in the
   loop bench's transistor probe at ss with an earlier bias. This is listed as
   `crossing_gate_operating_point`.
-- **The gate's shortest pulse was 36.3 % at `ss_passive_bcs`.** The bench clocks the gate from
+- **The gate's shortest pulse was 36.3 % at `ss_passive_bcs`.** The bench clocked the gate from
   band 0 at the top of the lock window, which at this crossing is 3.31 GHz, above the 3.15 GHz
-  that the loop ever runs. The short pulses are the ordinary high pulses of the converter
-  output, not enable events. This is listed as `crossing_gate_duty`.
+  that the loop ever runs. The short pulses were the ordinary high pulses of the converter
+  output, not enable events. The bench now surveys every band at mid-window in a short run of
+  the same chain, takes the band nearest 3.15 GHz as the band search would, and sets vtune for
+  3.148 GHz from a second short run of that band. Its own run fails if it clocks the gate above
+  3.15 GHz. In the gate run above, `ss_passive_bcs` clocks band 8 at 3.148 GHz and gives
+  46.5 %. This miss was listed as `crossing_gate_duty`.
 - **The low tune_ok threshold (0.219 V) lay 4 mV below the pump's low limit (0.223 V) at
   `ss_passive_bcs`.** A VCO held at its low limit could then leave tune_ok high, and the high
   threshold was only 4 mV inside the range at the same crossing. The strings now set the

@@ -102,6 +102,15 @@ Each entry is a failure met while building the design, with its cause and the fi
   every corner, and they enclose the 0.25 to 0.75 V lock window.
 - **Moving vmid to 0.5 V cost the DAC 8 % at code 31.** The cascode gated from vmid was widened
   from 20 µm to 60 µm.
+- **The low tune_ok threshold lay 4 mV below the pump's range at the `ss_passive_bcs` crossing**
+  (0.219 V against 0.223 V), and the high one was only 4 to 14 mV inside the range at ss, ff and
+  three crossings. At ss with bcs resistors the bottom of the range rises 9 mV over ss while the
+  low threshold falls 12 mV. The strings now give 0.5·vmid and 0.795·vdd with the same string
+  currents. The pump bench leaves at least 20 mV inside the range on both sides at tt, ss, ff and
+  the four crossings (schematic). The low threshold now reads 0.253 to 0.258 V everywhere except
+  `ss_cold` and `ss_passive_bcs`, a few mV above the bottom of the 0.25 to 0.75 V lock window.
+  The model at tt gave the same bandwidth, peaking, lock time and fractional spur with either
+  string.
 
 ## Dividers and output gate
 
@@ -204,6 +213,13 @@ Each entry is a failure met while building the design, with its cause and the fi
 - **mod3 rises above the supply** (1.58 V at ff) while the last cell's output floats with clk3
   low and the gates it drives couple it upward. A weak keeper shortened the time above 1.36 V
   but left the peak at 1.47 V, so it was taken out. This is open.
+- **The gate bench clocked the gate faster than the loop ever runs.** It took band 0 at the top
+  of the lock window, which gives 3.31 GHz at ss, 1.14 V, 125 °C with bcs passives, and there
+  the converter's ordinary high pulses fell to 36.3 %. The bench now takes the band that the
+  band search would take for 3.15 GHz and sets vtune for 3.148 GHz, both from short survey runs
+  of the same chain, and it fails if its own run clocks the gate above 3.15 GHz. At that
+  crossing the gate bench then clocked band 8 at 3.148 GHz, and the shortest pulse was 46.5 %
+  (schematic of commit a175022).
 
 ## Logic and co-simulation
 
@@ -279,6 +295,15 @@ Each entry is a failure met while building the design, with its cause and the fi
   start-up sense npn (`xbias.xq3`), after the settling run had locked at −1.9 ppm. The gate
   bench's operating point fails at the same bandgap at two crossings (`xbias.xq1`). The bandgap's
   start-up path is not robust in the largest decks; this is open.
+- **The start-up sense npn sat in deep saturation.** Q3 worked into the 1.1 to 2.4 µA pull-up
+  alone and held its collector near 14 mV, and its VBIC model failed at the probe's 10 ns
+  breakpoint at ff and −40 °C. Q3 now works into a PMOS diode, and a quarter of its current comes
+  back through an NMOS mirror that pulls the kick gate down with all of Q3's current. Q3 keeps
+  0.49 to 0.75 V of VCE over the corners, the bias outputs moved by 0.15 % at most, and the
+  branch draws 7 to 19 µA. The ff probe deck with this bias ran its first 12 ns, and the gate
+  bench's operating point converged at ff_passive_wcs. At ss_cold its gmin and source stepping
+  still fail, also with ideal sources in place of the bias, and the transient operating point
+  had not finished after an hour. That is open.
 
 ## Loop model
 
