@@ -66,9 +66,14 @@ transient operating point had not finished after 74 minutes, when the run was st
 ## Misses
 
 - **The gate bench did not run at `ss_cold` and `ff_passive_wcs`.** Its operating point failed
-  with a time step too small at the bandgap's npn (`xbias.xq1`). The same failure was met in the
-  loop bench's transistor probe at ss with an earlier bias. This is listed as
+  with a time step too small at the bandgap's npn (`xbias.xq1`). The bandgap's start-up sense
+  npn now stays out of saturation, and `ff_passive_wcs` runs (second gate run above). At
+  `ss_cold` gmin and source stepping still fail, also with ideal sources in place of the bias,
+  and the transient operating point had not finished after an hour. This is listed as
   `crossing_gate_operating_point`.
+- **Band 0 does not reach the top of the range at `ff_passive_wcs`.** At the top of the lock
+  window it gives a 3.133 GHz output, a VCO at 6.27 GHz, as the gate bench's band survey read
+  it. The vco bench was not run at this crossing. This is listed as `crossing_vco_range`.
 - **The gate's shortest pulse was 36.3 % at `ss_passive_bcs`.** The bench clocked the gate from
   band 0 at the top of the lock window, which at this crossing is 3.31 GHz, above the 3.15 GHz
   that the loop ever runs. The short pulses were the ordinary high pulses of the converter
