@@ -304,6 +304,14 @@ Each entry is a failure met while building the design, with its cause and the fi
   bench's operating point converged at ff_passive_wcs. At ss_cold its gmin and source stepping
   still fail, also with ideal sources in place of the bias, and the transient operating point
   had not finished after an hour. That is open.
+- **At ff the late transistor run corrected the wrong way.** With the bandgap mended the ff
+  probe ran, every divider cycle counted right, and the early case was right, but the late
+  run's filter charge fell by 0.06 pC. The probe's comparisons all sit near −2 ns, DN first,
+  and a straight line through them puts the equilibrium at 0.61 ns. The late run's own charges
+  cross zero near 1.05 ns, so the late case was placed at the true equilibrium and not 0.4 ns
+  after it. At ss the same estimate left the late case right by only 0.005 pC. The probe must see
+  comparisons on both sides of its equilibrium, or take the UP side from the pump's measured
+  current; this is open.
 
 ## Loop model
 
