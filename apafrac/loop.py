@@ -188,11 +188,13 @@ def cycle_charges(t, nodes, capacitances, times, lag, before):
     return np.diff(held)
 
 
-def equilibrium(lag, charges, nominal_slope, min_spread):
+def equilibrium(lag, charges, nominal_slope, min_spread, up_slope=None):
     """Lag at which the pump delivers no net charge, and the slope used (C per s of lag).
 
     The slope is fitted over the cycles when their lags spread by min_spread or more and the
-    fit comes out positive; otherwise the nominal pump current stands in for it.
+    fit comes out positive; otherwise the nominal pump current stands in for it. When every
+    cycle is DN first and up_slope is given, the line's charge at zero lag is carried to the
+    UP side at up_slope, because no cycle measured the UP current.
     """
     lag = np.asarray(lag, dtype=float)
     charges = np.asarray(charges, dtype=float)
@@ -207,7 +209,12 @@ def equilibrium(lag, charges, nominal_slope, min_spread):
         fitted = np.polyfit(lag, charges, 1)[0]
         if fitted > 0:
             slope = float(fitted)
-    return float(np.mean(lag) - np.mean(charges) / slope), slope
+    at_zero = float(np.mean(charges) - slope * np.mean(lag))
+    if up_slope is not None and np.all(lag < 0) and at_zero < 0:
+        if up_slope <= 0:
+            raise MeasureError("the UP pump current must be positive")
+        return -at_zero / up_slope, slope
+    return -at_zero / slope, slope
 
 
 def align_moduli(observed, sequence):

@@ -451,7 +451,7 @@ def probe_plan(corner, t, wave, rises, targets):
     charges = loop.cycle_charges(t, *filter_waves(wave), times, lag, CHARGE_BEFORE)
     code = trim_code(wave, vdd)
     nominal = (PUMP_BASE + PUMP_STEP * code) * (1 - UP_LOSS)
-    balance, slope = loop.equilibrium(lag[:-1], charges, nominal, MIN_SPREAD)
+    balance, slope = loop.equilibrium(lag[:-1], charges, nominal, MIN_SPREAD, up_slope=nominal)
 
     # divider up to the release, and the MASH moduli from there on
     edges, counts = divider(corner, t, wave)

@@ -213,6 +213,24 @@ def test_equilibrium_from_the_pump_line():
         equilibrium(lag, np.array([0.0, np.nan, 0.0]), slope, 0.2e-9)
 
 
+def test_equilibrium_from_dn_first_cycles_takes_the_up_current():
+    from apafrac.loop import equilibrium
+    down, up = 120e-6, 80e-6
+    offset = 84e-15  # charge the sink takes every cycle
+    lag = np.array([-2.05, -1.61, -1.81, -1.99]) * 1e-9
+    charges = down * lag - offset
+    balance, fitted = equilibrium(lag, charges, 60e-6, 0.2e-9, up_slope=up)
+    assert fitted == pytest.approx(down, rel=1e-9)
+    assert balance == pytest.approx(offset / up, rel=1e-9)  # 1.05 ns, not 0.70 ns
+    # without the UP current, or with an UP-first cycle, the fitted line holds on both sides
+    assert equilibrium(lag, charges, 60e-6, 0.2e-9)[0] == pytest.approx(offset / down, rel=1e-9)
+    mixed = np.append(lag, 0.3e-9)
+    assert equilibrium(mixed, down * mixed - offset, 60e-6, 0.2e-9, up_slope=up)[0] == \
+        pytest.approx(offset / down, rel=1e-9)
+    with pytest.raises(MeasureError):
+        equilibrium(lag, charges, 60e-6, 0.2e-9, up_slope=0.0)
+
+
 def test_count_catches_a_swallowed_and_a_doubled_cycle():
     f = 3.075e9
     counts = [24, 25, 23, 28, 21, 24]
@@ -359,8 +377,9 @@ def test_band_search_takes_the_nearest_band_at_the_preset():
         loop_bench.start_voltage(grid, frequencies[0], 6.15e9)
 
 
-def synthetic_probe(loop_bench, balance, slope, reset_fall=94.3e-9, at_16=9):
-    """A probe record: the MMD at 16 until it leaves, a release, and a pump of known balance."""
+def synthetic_probe(loop_bench, balance, slope, reset_fall=94.3e-9, at_16=9, up=None):
+    """A probe record: the MMD at 16 until it leaves, a release, and a pump of known balance;
+    with up, UP-first cycles take that current and DN-first ones take slope."""
     from apafrac import mash
     period, clock, delay = loop_bench.PERIOD, 1 / 3.07e9, 80e-12
     t = np.arange(0, 150e-9, 4e-12)
@@ -384,7 +403,11 @@ def synthetic_probe(loop_bench, balance, slope, reset_fall=94.3e-9, at_16=9):
     ref_edges = rises + delay + 25e-12
     for edge in ref_edges[(ref_edges > released) & (ref_edges < t[-1])]:
         lag = edges[np.argmin(np.abs(edges - edge - 1e-9))] - edge
-        nz[t > edge + 1.5e-9] += slope * (lag - balance) / c1
+        if up is None:
+            charge = slope * (lag - balance)
+        else:
+            charge = (up if lag > 0 else slope) * lag - up * balance
+        nz[t > edge + 1.5e-9] += charge / c1
     wave = {"fdiv": fdiv, "ref": ref, "pfd_rst": reset, "nz": nz, "vctrl": np.full_like(t, 0.48),
             "vtune": np.full_like(t, 0.48), **bits,
             **{f"trim{k}": np.full_like(t, 1.2 * (5 >> k & 1)) for k in range(5)}}
@@ -418,10 +441,13 @@ def test_quick_close_places_from_a_short_preamble():
     # the MMD leaves 16 after one cycle and the reset falls at 46 ns, as the bench's
     # pll_cosim does when it starts the MASH on reset release
     loop_bench = bench()
-    t, wave, rises, edges, delay = synthetic_probe(loop_bench, 1.12e-9, 80e-6, 46.3e-9, 1)
+    # every compared cycle is DN first here, so the UP side is the nominal current at trim 5
+    up = (loop_bench.PUMP_BASE + 5 * loop_bench.PUMP_STEP) * (1 - loop_bench.UP_LOSS)
+    t, wave, rises, edges, delay = synthetic_probe(loop_bench, 1.12e-9, 80e-6, 46.3e-9, 1, up)
     plan = loop_bench.probe_plan("tt", t, wave, rises, {"late": 0.4e-9, "early": -0.4e-9})
     assert plan["release"] == pytest.approx(rises[6] + 4e-9 + delay + 25e-12, abs=5e-12)
     assert plan["equilibrium"] == pytest.approx(1.12e-9, abs=5e-12)
+    assert plan["slope"] == pytest.approx(80e-6, rel=1e-3)
     for name in ("late", "early"):
         case = plan["plans"][name]
         compare = rises[case["step_index"] + 1] + case["shift"] + delay + 25e-12

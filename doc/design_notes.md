@@ -309,9 +309,11 @@ Each entry is a failure met while building the design, with its cause and the fi
   run's filter charge fell by 0.06 pC. The probe's comparisons all sit near −2 ns, DN first,
   and a straight line through them puts the equilibrium at 0.61 ns. The late run's own charges
   cross zero near 1.05 ns, so the late case was placed at the true equilibrium and not 0.4 ns
-  after it. At ss the same estimate left the late case right by only 0.005 pC. The probe must see
-  comparisons on both sides of its equilibrium, or take the UP side from the pump's measured
-  current; this is open.
+  after it. At ss the same estimate left the late case right by only 0.005 pC. When every probe
+  comparison is DN first, the line's charge at zero lag is now carried to the UP side at the
+  nominal UP current less its C2 loss. With that, tt and ff correct the right way both ways,
+  but the ss late run's charge fell by 0.036 pC against an equilibrium of 0.54 ns. The probe
+  still rests on a long extrapolation, and this is open at ss.
 
 ## Loop model
 
