@@ -411,12 +411,14 @@ Rload_cml ibg_cml vss 12k
 .option method=trap
 .control
 set num_threads=1
-tran {BIAS_STEP:.4g} {POWER_STOP:.6g} 0 {BIAS_STEP:.4g} uic
-wrdata {name}.txt {saved}
 * The group biases creep on through megohms for some 0.3 ms after the fast-start pulse, and the
-* tuning curves start from the operating point, so that is their final value.
+* tuning curves start from the operating point, so that is their final value. It is solved
+* before the transient, because started from the transient's last point at ff and -40 C it
+* converged to a false point with every group bias below ground.
 op
 {chr(10).join(f"let vvar{k}_dc = v(vvar{k}){chr(10)}print vvar{k}_dc" for k in range(GROUPS))}
+tran {BIAS_STEP:.4g} {POWER_STOP:.6g} 0 {BIAS_STEP:.4g} uic
+wrdata {name}.txt {saved}
 .endc
 .end
 """
