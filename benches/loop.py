@@ -245,7 +245,7 @@ def logic_image(folder, top, band):
     return image
 
 
-def logic(image, loaded=LOGIC_OUTPUTS):
+def logic(image, loaded):
     """pll_logic between kit buffers; an output not in loaded drives nothing in the deck and
     reaches its net through the bridge alone."""
     digital_in = " ".join(f"ll_{n}_d" for n in LOGIC_INPUTS)
