@@ -314,6 +314,12 @@ Each entry is a failure met while building the design, with its cause and the fi
   nominal UP current less its C2 loss. With that, tt and ff correct the right way both ways,
   but the ss late run's charge fell by 0.036 pC against an equilibrium of 0.54 ns. The probe
   still rests on a long extrapolation, and this is open at ss.
+- **The model bench stopped at ff after the bandgap change.** Its power-up deck solved the
+  group biases' operating point after the transient, starting from the transient's last
+  point, and at ff and −40 °C it converged to a false point with every group bias below ground
+  (−0.75, −0.85 and −1.48 V, sign-off run of commit 53ec51a). Solved alone, the same deck gave
+  0.61, 0.77 and 1.20 V. The operating point is now solved before the transient, and the model
+  bench ran through at ff (schematic).
 
 ## Loop model
 
