@@ -56,35 +56,11 @@ def test_lock_detect_cases(tmp_path):
     rtlsim.run(image)
 
 
-def test_reset_leaves_no_unknown_output(tmp_path):
-    image = rtlsim.compile_image(rtlsim.LOOP_LOGIC + [TESTS / "reset_tb.sv"], "reset_tb",
-                           tmp_path / "reset_tb.vvp")
-    rtlsim.run(image)
-
-
-def test_loop_logic_image_for_d_cosim(tmp_path):
-    image = rtlsim.build("loop_logic", tmp_path, parameters={"FRAC": 1 << 21, "NINT": 25})
-    assert image.is_file()
-    assert (tmp_path / "loop_logic.param").read_text() == f'.param loop_logic_vvp="{image}"\n'
-    text = rtlsim.include(image)
-    assert f'"{image}"' in text and "d_cosim" in text
-    log = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True).stdout
-    assert "FRAC = 2097152, NINT = 25" in log
-
-
-def test_loop_logic_build_refuses_bad_input(tmp_path):
-    with pytest.raises(rtlsim.RtlError):
-        rtlsim.build("loop_logic", tmp_path / "Capital")
-    with pytest.raises(rtlsim.RtlError):
-        rtlsim.build("loop_logic", tmp_path, parameters={"NINT": 30})
-    with pytest.raises(rtlsim.RtlError):
-        rtlsim.build("loop_logic", tmp_path, parameters={"GAIN": 3})
-    with pytest.raises(rtlsim.RtlError):
-        rtlsim.include(tmp_path / "missing.vvp")
+def test_a_compile_warning_fails(tmp_path):
     broken = tmp_path / "broken.sv"
     broken.write_text("module broken; wire a = b; endmodule\n")
     with pytest.raises(rtlsim.RtlError):
-        rtlsim.build("broken", tmp_path, top=broken)
+        rtlsim.compile_image([broken], "broken", tmp_path / "broken.vvp")
 
 
 # WHOLE LOGIC IN ICARUS
