@@ -217,6 +217,25 @@ def equilibrium(lag, charges, nominal_slope, min_spread, up_slope=None):
     return -at_zero / slope, slope
 
 
+def near_equilibrium(lag, charges, nominal_slope, min_spread, reach, up_slope=None):
+    """Equilibrium lag and slope as equilibrium() finds them, from comparisons that lie near it.
+
+    A line carried far from its comparisons multiplies any error of its slope by the distance,
+    so the balance must lie within reach of the nearest comparison; otherwise the comparisons
+    cannot place it and the measurement fails. Returns (balance, slope, distance), distance
+    being the gap from the balance to the nearest comparison.
+    """
+    if not reach > 0:
+        raise MeasureError(f"the reach must be positive, got {reach}")
+    balance, slope = equilibrium(lag, charges, nominal_slope, min_spread, up_slope)
+    distance = float(np.min(np.abs(np.asarray(lag, dtype=float) - balance)))
+    if distance > reach:
+        raise MeasureError(f"the equilibrium lag {balance * 1e9:.3f} ns lies {distance * 1e9:.3f} ns "
+                           f"from the nearest comparison (lags {np.round(np.asarray(lag) * 1e9, 3)} "
+                           f"ns), beyond the {reach * 1e9:.2f} ns the line may be carried")
+    return balance, slope, distance
+
+
 def align_moduli(observed, sequence):
     """Offset into sequence at which the observed moduli start, for offsets 0 to 4."""
     observed = np.asarray(observed)

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import functools
 import os
 import sys
 import threading
@@ -25,6 +26,8 @@ WINDOW = 1.0e-6
 MODULUS_DELAY = 2.0e-9  # p is read this long after each fdiv edge
 TRANSISTOR_CYCLES = 10
 PROBE_CYCLES = 4  # comparisons in a probe run, for its equilibrium lag
+# the transistor probe's equilibrium may lie no further than this from its nearest comparison
+PROBE_REACH = 0.5e-9
 POWER_CYCLES = 5
 MIN_EXCESS = 0.1e-9  # a smaller mean phase error leaves the sign of the correction undecided
 MIN_SPREAD = 0.2e-9  # lag spread over the probe's cycles that the pump slope is fitted on
@@ -436,6 +439,15 @@ def probe_plan(corner, t, wave, rises, targets):
     is the mean lag over a placed run's comparisons, so the first comparison is placed
     against the MASH's own wander of fdiv over the run.
     """
+    timing = release_timing(corner, t, wave, rises)
+    own = own_equilibrium(corner, t, wave, timing["release"])
+    return {**timing, "equilibrium": own["equilibrium"], "slope": own["slope"],
+            "plans": place(timing, own["equilibrium"], targets)}
+
+
+def release_timing(corner, t, wave, rises):
+    """The PFD release of a run that reached it, the ref step that lands on it, and the fdiv
+    edges foretold after it from the last edge before it, the MASH moduli and the clock."""
     vdd = vdd_of(corner)
     half = vdd / 2
     reset_fall, release_time = loop.release(t, wave["ref"], wave["pfd_rst"], half,
@@ -446,26 +458,51 @@ def probe_plan(corner, t, wave, rises, targets):
     if abs(rises[step_index] + PERIOD / 2 + REF_EDGE / 2 + delay - release_time) > 0.5e-9:
         raise LoopError("the PFD release is not on a scheduled falling edge of ref")
 
-    # own equilibrium
-    times, lag = loop.pairs_after(t, wave["ref"], wave["fdiv"], half, PERIOD, release_time)
-    charges = loop.cycle_charges(t, *filter_waves(wave), times, lag, CHARGE_BEFORE)
-    code = trim_code(wave, vdd)
-    nominal = (PUMP_BASE + PUMP_STEP * code) * (1 - UP_LOSS)
-    balance, slope = loop.equilibrium(lag[:-1], charges, nominal, MIN_SPREAD, up_slope=nominal)
-
     # divider up to the release, and the MASH moduli from there on
     edges, counts = divider(corner, t, wave)
     last, departed, future = mash_moduli(edges, counts, release_time - MIN_CLEAR)
     clock_period = float((edges[last] - edges[departed]) / np.sum(counts[departed:last]))
     predicted = edges[last] + clock_period * np.concatenate(([0], np.cumsum(future)))
+    return {"reset_fall": reset_fall, "release": release_time, "step_index": step_index,
+            "ref_delay": delay, "rises": np.asarray(rises, dtype=float),
+            "clock_period": clock_period, "predicted": predicted, "future": future,
+            "trim": trim_code(wave, vdd)}
 
+
+def own_equilibrium(corner, t, wave, release_time, reach=None):
+    """Equilibrium lag of a run's own loop from its comparisons after its release.
+
+    With reach, the line may be carried no further than that from the nearest comparison.
+    """
+    vdd = vdd_of(corner)
+    times, lag = loop.pairs_after(t, wave["ref"], wave["fdiv"], vdd / 2, PERIOD, release_time)
+    charges = loop.cycle_charges(t, *filter_waves(wave), times, lag, CHARGE_BEFORE)
+    code = trim_code(wave, vdd)
+    nominal = (PUMP_BASE + PUMP_STEP * code) * (1 - UP_LOSS)
+    compared = lag[:-1]
+    if reach is None:
+        balance, slope = loop.equilibrium(compared, charges, nominal, MIN_SPREAD, up_slope=nominal)
+        distance = float(np.min(np.abs(compared - balance)))
+    else:
+        balance, slope, distance = loop.near_equilibrium(compared, charges, nominal, MIN_SPREAD,
+                                                         reach, up_slope=nominal)
+    return {"equilibrium": balance, "slope": slope, "distance": distance, "trim": code,
+            "lags": compared, "charges": charges}
+
+
+def place(timing, balance, targets, cycles=TRANSISTOR_CYCLES,
+          stop_after=TRANSISTOR_CYCLES * PERIOD + 1e-9):
+    """Phase step of the ref after the release that puts the mean lag over `cycles`
+    comparisons each target away from balance; each run stops stop_after its first one."""
+    rises, step_index = timing["rises"], timing["step_index"]
+    delay, predicted, future = timing["ref_delay"], timing["predicted"], timing["future"]
     plans = {}
     for name, target in targets.items():
         # the first fdiv edge the PFD sees must come after the release, with ref high for
         # at least MIN_HIGH at the step
-        for k in range(1, predicted.size - TRANSISTOR_CYCLES - 1):
+        for k in range(1, predicted.size - cycles - 1):
             # wander over the comparisons whose pulses the charge window holds
-            spread = loop.wander(future[k:k + TRANSISTOR_CYCLES - 1], clock_period, PERIOD)
+            spread = loop.wander(future[k:k + cycles - 1], timing["clock_period"], PERIOD)
             first_lag = balance + target - float(np.mean(spread))
             compare = predicted[k] - first_lag - delay - REF_EDGE / 2
             shift = compare - PERIOD / 2 - (rises[step_index] + PERIOD / 2)
@@ -475,11 +512,8 @@ def probe_plan(corner, t, wave, rises, targets):
         else:
             raise LoopError(f"no fdiv edge can take the {name} placement")
         plans[name] = {"shift": shift, "step_index": step_index, "first_lag": first_lag,
-                       "release": release_time + shift,
-                       "stop": compare + TRANSISTOR_CYCLES * PERIOD + 1e-9}
-    return {"reset_fall": reset_fall, "release": release_time, "equilibrium": balance,
-            "slope": slope, "trim": code, "clock_period": clock_period, "plans": plans,
-            "ref_delay": delay}
+                       "release": timing["release"] + shift, "stop": compare + stop_after}
+    return plans
 
 
 def divider(corner, t, wave):
@@ -617,33 +651,37 @@ def analyse_settling(corner, planned, plan, t, wave, fit):
     }
 
 
-def transistor(corner, vpreset, band, folder, pool):
-    """Probe on transistors, then the late and early runs side by side."""
+def transistor(corner, vpreset, band, prior, folder, pool):
+    """A start run up to the PFD release, a probe placed near the equilibrium lag, then the
+    late and early runs placed against the probe's own equilibrium, side by side.
+
+    Every run is the same deck up to the release, so the start run's fdiv edges place the
+    others. prior(trim) is the pump's equilibrium lag from the block fits, which only places
+    the probe: the probe measures its own equilibrium from comparisons that lie near it.
+    """
     started = time.time()
-    probe_schedule = ref_schedule(PROBE_LIMIT)
-    probe = folder / "core_probe"
-    image = logic_image(probe, "pll_cosim", band)
+    start_schedule = ref_schedule(PROBE_LIMIT)
+    start = folder / "core_start"
+    image = logic_image(start, "pll_cosim", band)
     with SLOTS:
-        t, wave, _ = run_probe(transistor_deck(corner, vpreset, probe_schedule, PROBE_LIMIT, image,
-                                               PROBE_CYCLES), probe, "core.txt", CORE_NODES)
-    probe_minutes = (time.time() - started) / 60
+        t, wave, _ = run_probe(transistor_deck(corner, vpreset, start_schedule, PROBE_LIMIT, image,
+                                               0), start, "core.txt", CORE_NODES)
+    start_minutes = (time.time() - started) / 60
     try:
-        planned = probe_plan(corner, t, wave, probe_schedule[0],
-                             {"late": PHASE_ERROR, "early": -PHASE_ERROR})
+        timing = release_timing(corner, t, wave, start_schedule[0])
+        counted = count_figures(corner, t, wave, timing["release"])
     except (LoopError, measure.MeasureError) as error:
         # say how the divider counted when it cannot be placed
         try:
             _, release_time = loop.release(t, wave["ref"], wave["pfd_rst"], vdd_of(corner) / 2,
                                            RELEASE_SETUP, PROBE_HOLD)
             counted = count_figures(corner, t, wave, release_time)
-            summary = f"; the probe counted {counted['errors']} of {counted['cycles']} cycles wrong"
+            summary = f"; it counted {counted['errors']} of {counted['cycles']} cycles wrong"
         except (LoopError, measure.MeasureError) as reason:
-            summary = f"; the probe's divider count failed too: {reason}"
-        raise LoopError(f"transistor probe in {probe}: {error}{summary}") from error
-    counted = count_figures(corner, t, wave, planned["release"])
+            summary = f"; its divider count failed too: {reason}"
+        raise LoopError(f"transistor start run in {start}: {error}{summary}") from error
 
-    def placed(name):
-        plan = planned["plans"][name]
+    def placed(name, plan):
         run = folder / f"core_{name}"
         image = logic_image(run, "pll_cosim", band)
         schedule = ref_schedule(plan["stop"], plan["step_index"], plan["shift"])
@@ -652,9 +690,47 @@ def transistor(corner, vpreset, band, folder, pool):
                                  run, "core", reversal_limit=REVERSAL_LIMIT)
         return found, record(run / "core.txt", plan["stop"], CORE_NODES)
 
-    futures = {name: pool.submit(placed, name) for name in ("late", "early")}
+    # the probe: PROBE_CYCLES charged comparisons, their mean lag at the prior
+    guess = float(prior(timing["trim"]))
+    probe_placement = place(timing, guess, {"probe": 0.0}, PROBE_CYCLES,
+                        PROBE_CYCLES * PERIOD + PERIOD / 2)["probe"]
+    probe_started = time.time()
+    _, (t, wave) = placed("probe", probe_placement)
+    probe_minutes = (time.time() - probe_started) / 60
+    try:
+        probe_counted = count_figures(corner, t, wave, probe_placement["release"])
+        own = own_equilibrium(corner, t, wave, probe_placement["release"], PROBE_REACH)
+    except (LoopError, measure.MeasureError) as error:
+        try:
+            probe_counted = count_figures(corner, t, wave, probe_placement["release"])
+            summary = (f"; the probe counted {probe_counted['errors']} of "
+                       f"{probe_counted['cycles']} cycles wrong")
+        except (LoopError, measure.MeasureError) as reason:
+            summary = f"; the probe's divider count failed too: {reason}"
+        raise LoopError(f"transistor probe in {folder / 'core_probe'} placed at "
+                        f"{guess * 1e9:.3f} ns: {error}{summary}") from error
+    if own["trim"] != timing["trim"]:
+        raise LoopError(f"the probe ran at trim {own['trim']}, the start run at {timing['trim']}")
+    _, probe_lag = loop.pairs_after(t, wave["ref"], wave["fdiv"], vdd_of(corner) / 2, PERIOD,
+                                    probe_placement["release"])
+    counted = {key: counted[key] + probe_counted[key] for key in counted}
+    planned = {**timing, "equilibrium": own["equilibrium"], "slope": own["slope"],
+               "plans": place(timing, own["equilibrium"],
+                              {"late": PHASE_ERROR, "early": -PHASE_ERROR}),
+               "probe": {"prior": guess, "distance": own["distance"], "lags": own["lags"],
+                         "placement_error": float(probe_lag[0] - probe_placement["first_lag"]),
+                         "start_minutes": start_minutes, "minutes": probe_minutes}}
+
+    futures = {name: pool.submit(placed, name, planned["plans"][name])
+               for name in ("late", "early")}
     cases = {name: future.result() for name, future in futures.items()}
     return planned, counted, cases, probe_minutes, time.time() - started
+
+
+def pump_lead(fit, vctrl, code):
+    """Equilibrium lag of the pump's block fit at a trim code, with the UP charge lost to the
+    C2 ripple near lock."""
+    return model.equilibrium_lead(fit, code, vctrl) / (1 - UP_LOSS)
 
 
 def count_figures(corner, t, wave, release_time):
@@ -733,8 +809,10 @@ def main():
                     "start_error_ppm": 1e6 * fit["start_error"],
                     "fit_minutes": (time.time() - started) / 60})
 
-            # the probe and then the late and early runs take one slot, the settling run the other
-            core = pool.submit(transistor, args.corner, vpreset, band, folder, pool)
+            # the start run, the probe and then the late and early runs take one slot, the
+            # settling run the other
+            lead = functools.partial(pump_lead, fit["model"], fit["vlock"])
+            core = pool.submit(transistor, args.corner, vpreset, band, lead, folder, pool)
             side = pool.submit(settle, args.corner, curve, band, vpreset, folder)
             planned, plan, t, wave, found, settle_seconds = side.result()
             settle_record = (t, wave)
@@ -749,7 +827,12 @@ def main():
         figures = {"core_equilibrium_lag_ns": 1e9 * core_plan["equilibrium"],
                    "core_probe_slope_ua": 1e6 * core_plan["slope"],
                    "core_trim": core_plan["trim"],
-                   "core_clock_ghz": 1e-9 / core_plan["clock_period"]}
+                   "core_clock_ghz": 1e-9 / core_plan["clock_period"],
+                   "core_probe_prior_ns": 1e9 * core_plan["probe"]["prior"],
+                   "core_probe_placement_error_ps": 1e12 * core_plan["probe"]["placement_error"],
+                   "core_probe_lag_min_ns": 1e9 * float(np.min(core_plan["probe"]["lags"])),
+                   "core_probe_lag_max_ns": 1e9 * float(np.max(core_plan["probe"]["lags"])),
+                   "core_probe_distance_ns": 1e9 * core_plan["probe"]["distance"]}
         errors, checked = counted["errors"], counted["cycles"]
         signs = {}
         for name in ("late", "early"):
@@ -764,12 +847,15 @@ def main():
         figures["core_cycles_checked"] = checked
         figures["core_correction"] = loop.correction(signs["late"], signs["early"], MIN_EXCESS)
         figures.update(analyse_power(args.corner, *cases["late"][1]))
+        figures["core_start_minutes"] = core_plan["probe"]["start_minutes"]
         figures["core_probe_minutes"] = probe_minutes
         figures["core_minutes"] = core_seconds / 60
         report(f"* core_* and power_mw: whole core on transistors with its four output phases "
-               f"running, a probe run, then {TRANSISTOR_CYCLES} comparisons with fdiv "
+               f"running, a start run to the PFD release, a probe of {PROBE_CYCLES} comparisons "
+               "placed at the pump fit's equilibrium lag, then "
+               f"{TRANSISTOR_CYCLES} comparisons with fdiv "
                f"{PHASE_ERROR * 1e9:.1f} ns late and early against the probe's equilibrium lag; "
-               "counts over all three runs, power from the late run", figures)
+               "counts over all four runs, power from the late run", figures)
         held = (settled["settle_lock_flag"] == 1 and settled["settle_edge_errors"] == 0
                 and figures["core_count_errors"] == 0 and figures["core_correction"] > 0)
         report("* lock_flag: the settling run holds the lock flag over its last microsecond with "

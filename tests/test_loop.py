@@ -231,6 +231,36 @@ def test_equilibrium_from_dn_first_cycles_takes_the_up_current():
         equilibrium(lag, charges, 60e-6, 0.2e-9, up_slope=0.0)
 
 
+def test_near_equilibrium_needs_comparisons_near_the_balance():
+    from apafrac.loop import near_equilibrium
+    up = 89e-6
+    lag = np.array([0.82, 1.31, 0.97, 1.18]) * 1e-9
+    balance, slope, distance = near_equilibrium(lag, up * (lag - 1.05e-9), 60e-6, 0.2e-9, 0.5e-9)
+    assert balance == pytest.approx(1.05e-9, abs=1e-15)
+    assert slope == pytest.approx(up, rel=1e-9)
+    assert distance == pytest.approx(0.08e-9, abs=1e-15)
+    # a pump of the wrong sign is not fitted, and a nominal slope twice too large moves the
+    # balance by half the short distance only
+    tight = np.array([1.20, 1.22, 1.21]) * 1e-9
+    balance, slope, _ = near_equilibrium(tight, -up * (tight - 1.05e-9), 2 * up, 0.2e-9, 0.5e-9)
+    assert slope == 2 * up
+    assert balance == pytest.approx(1.21e-9 + 0.16e-9 / 2, abs=1e-14)
+    balance, _, _ = near_equilibrium(tight, up * (tight - 1.05e-9), 2 * up, 0.2e-9, 0.5e-9)
+    assert balance == pytest.approx(1.21e-9 - 0.16e-9 / 2, abs=1e-14)
+    # the same slope error carried 3.7 ns, from DN-first comparisons near -2.7 ns, fails
+    far = np.array([-2.72, -2.70, -2.69]) * 1e-9
+    charges = 2 * up * (far - 1.05e-9)
+    with pytest.raises(MeasureError, match="nearest comparison"):
+        near_equilibrium(far, charges, up, 0.2e-9, 0.5e-9, up_slope=up)
+    # garbled input fails
+    with pytest.raises(MeasureError):
+        near_equilibrium(lag, np.array([0.0, np.nan, 0.0, 0.0]), up, 0.2e-9, 0.5e-9)
+    with pytest.raises(MeasureError):
+        near_equilibrium(lag, lag[:3], up, 0.2e-9, 0.5e-9)
+    with pytest.raises(MeasureError):
+        near_equilibrium(lag, up * (lag - 1.05e-9), up, 0.2e-9, 0.0)
+
+
 def test_count_catches_a_swallowed_and_a_doubled_cycle():
     f = 3.075e9
     counts = [24, 25, 23, 28, 21, 24]
@@ -377,18 +407,20 @@ def test_band_search_takes_the_nearest_band_at_the_preset():
         loop_bench.start_voltage(grid, frequencies[0], 6.15e9)
 
 
-def synthetic_probe(loop_bench, balance, slope, reset_fall=94.3e-9, at_16=9, up=None):
+def synthetic_probe(loop_bench, balance, slope, reset_fall=94.3e-9, at_16=9, up=None,
+                    schedule=None, shift=0.0, stop=150e-9):
     """A probe record: the MMD at 16 until it leaves, a release, and a pump of known balance;
-    with up, UP-first cycles take that current and DN-first ones take slope."""
+    with up, UP-first cycles take that current and DN-first ones take slope. With schedule,
+    the ref follows it and the release moves by shift, as in a placed run."""
     from apafrac import mash
     period, clock, delay = loop_bench.PERIOD, 1 / 3.07e9, 80e-12
-    t = np.arange(0, 150e-9, 4e-12)
-    rises, falls = loop_bench.ref_schedule(loop_bench.PROBE_LIMIT)
+    t = np.arange(0, stop, 4e-12)
+    rises, falls = schedule if schedule is not None else loop_bench.ref_schedule(loop_bench.PROBE_LIMIT)
     ref = np.zeros_like(t)
     for rise, fall in zip(rises, falls):
         ref += 1.2 * (np.clip((t - rise - delay) / 50e-12, 0, 1)
                       - np.clip((t - fall - delay) / 50e-12, 0, 1))
-    moduli = np.concatenate((np.full(at_16, 16), mash.sequence(loop_bench.FRAC, loop_bench.NINT, 40) + 16))
+    moduli = np.concatenate((np.full(at_16, 16), mash.sequence(loop_bench.FRAC, loop_bench.NINT, 60) + 16))
     timeline = 3e-9 + clock * np.concatenate(([0], np.cumsum(moduli)))
     edges = timeline[timeline < t[-1]]
     fdiv = square(t, edges, 2e-9)
@@ -397,7 +429,7 @@ def synthetic_probe(loop_bench, balance, slope, reset_fall=94.3e-9, at_16=9, up=
         for k in range(4):
             bits[f"p{k}"][t > edge + 0.1e-9] = 1.2 * ((modulus - 16) >> k & 1)
     reset = 1.2 * (t < reset_fall)
-    released = reset_fall + 8.2e-9
+    released = reset_fall + 8.2e-9 + shift
     c1 = loop_bench.loopfilter.NOMINAL.c1
     nz = np.full_like(t, 0.48)
     ref_edges = rises + delay + 25e-12
@@ -435,6 +467,49 @@ def test_probe_finds_its_own_equilibrium_and_places_both_cases():
         assert not np.any((edges > case["release"] - 0.5e-9) & (edges < after[0]))
     assert plan["plans"]["late"]["shift"] == pytest.approx(plan["plans"]["early"]["shift"] - 0.8e-9,
                                                           abs=1e-12)
+
+
+def probe_at(loop_bench, balance, slope, prior, up=None):
+    """A start record up to the release, and a probe placed with its mean lag at prior."""
+    t, wave, rises, edges, delay = synthetic_probe(loop_bench, balance, slope, up=up)
+    timing = loop_bench.release_timing("tt", t, wave, rises)
+    plan = loop_bench.place(timing, prior, {"probe": 0.0}, loop_bench.PROBE_CYCLES,
+                            loop_bench.PROBE_CYCLES * loop_bench.PERIOD + loop_bench.PERIOD / 2)
+    plan = plan["probe"]
+    schedule = loop_bench.ref_schedule(plan["stop"], plan["step_index"], plan["shift"])
+    t, wave, _, edges, _ = synthetic_probe(loop_bench, balance, slope, up=up, schedule=schedule,
+                                           shift=plan["shift"], stop=plan["stop"])
+    return timing, plan, t, wave, edges
+
+
+def test_placed_probe_finds_its_equilibrium_from_comparisons_near_it():
+    loop_bench = bench()
+    up = (loop_bench.PUMP_BASE + 5 * loop_bench.PUMP_STEP) * (1 - loop_bench.UP_LOSS)
+    # a prior 0.25 ns early, DN-first cycles at twice the UP current
+    timing, plan, t, wave, _ = probe_at(loop_bench, 1.05e-9, 2 * up, 0.8e-9, up=up)
+    own = loop_bench.own_equilibrium("tt", t, wave, plan["release"], loop_bench.PROBE_REACH)
+    # the charged comparisons sit at the prior on average, all UP first
+    assert own["lags"].size == loop_bench.PROBE_CYCLES
+    assert np.mean(own["lags"]) == pytest.approx(0.8e-9, abs=2e-12)
+    assert np.all(own["lags"] > 0)
+    # the UP-side line gives the balance and the UP current, not the DN one
+    assert own["equilibrium"] == pytest.approx(1.05e-9, abs=5e-12)
+    assert own["slope"] == pytest.approx(up, rel=1e-3)
+    assert own["distance"] < loop_bench.PROBE_REACH
+    # late and early cases from the start run's timing and the probe's balance
+    cases = loop_bench.place(timing, own["equilibrium"], {"late": 0.4e-9, "early": -0.4e-9})
+    assert cases["late"]["shift"] == pytest.approx(cases["early"]["shift"] - 0.8e-9, abs=1e-12)
+
+
+def test_probe_from_far_dn_first_comparisons_fails():
+    loop_bench = bench()
+    up = (loop_bench.PUMP_BASE + 5 * loop_bench.PUMP_STEP) * (1 - loop_bench.UP_LOSS)
+    # an unplaced probe: every comparison DN first, far from the balance
+    t, wave, rises, edges, delay = synthetic_probe(loop_bench, 1.12e-9, 80e-6, 46.3e-9, 1, up)
+    timing = loop_bench.release_timing("tt", t, wave, rises)
+    assert loop_bench.own_equilibrium("tt", t, wave, timing["release"])["distance"] > 2e-9
+    with pytest.raises(MeasureError, match="nearest comparison"):
+        loop_bench.own_equilibrium("tt", t, wave, timing["release"], loop_bench.PROBE_REACH)
 
 
 def test_quick_close_places_from_a_short_preamble():

@@ -36,9 +36,11 @@ hours:
 - the settling run: bias, PFD, pump and filter on transistors, the oscillator and dividers
   fitted to the transistor blocks at that corner, `pll_logic` in Icarus through d_cosim, 6 µs
   from loop close with the band nearest the target and vtune at the preset;
-- the transistor runs: the whole core on transistors with the same logic, a probe that finds
-  its own equilibrium lag, then fdiv placed 0.4 ns late and early, each started by the PFD's
-  reset release, checking every divider count and the sign of the correction.
+- the transistor runs: the whole core on transistors with the same logic, a start run to the
+  PFD's reset release whose fdiv edges place the others, a probe placed near the pump fit's
+  equilibrium lag that finds its own equilibrium from four comparisons lying within 0.5 ns of
+  it, then fdiv placed 0.4 ns late and early against that, each started by the PFD's reset
+  release, checking every divider count and the sign of the correction.
 
 | Row | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
@@ -99,7 +101,7 @@ make test
 
 | Target | What it runs |
 |---|---|
-| `make loop CORNER=slow` | the loop bench at a corner: block fits, settling run, transistor probe, late and early runs |
+| `make loop CORNER=slow` | the loop bench at a corner: block fits, settling run, transistor start run and probe, late and early runs |
 | `make bench BLOCK=vco CORNER=fast` | one bench at a corner: `vco`, `startup`, `pump`, `divider`, `mmd`, `gate`, `model`, `rtl` |
 | `make crossings` | the shortest bench of each block at the four crossings of `doc/crossings.md` |
 | `make plot` | the lock transient of the last `make loop` run, under `build/` |

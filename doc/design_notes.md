@@ -314,6 +314,25 @@ Each entry is a failure met while building the design, with its cause and the fi
   nominal UP current less its C2 loss. With that, tt and ff correct the right way both ways,
   but the ss late run's charge fell by 0.036 pC against an equilibrium of 0.54 ns. The probe
   still rests on a long extrapolation, and this is open at ss.
+- **The transistor probe now measures its equilibrium near it.** The probe's first comparison
+  lies wherever fdiv happens to be at the release, about −2.7 ns at ss and −2 ns at ff, so its
+  line had to be carried 3.7 ns, and a 20 % slope error there is 0.5 ns of equilibrium. The
+  transistor chain is now a start run that stops just after the PFD release, whose fdiv edges
+  place every later run (all are the same deck up to the release), then a probe placed like
+  the late and early runs with the mean lag of its four charged comparisons at the pump fit's
+  equilibrium (`model.equilibrium_lead` at the trim code and the fitted lock vtune, over
+  1 − UP_LOSS). The prior only places the probe: the equilibrium is the probe's own line
+  through its comparisons, which must lie within 0.5 ns of it (`loop.near_equilibrium`), or
+  the bench fails. At ss the prior was 1.14 ns, the probe's lags 0.96 to 1.39 ns, its charges
+  crossed zero, and it found 1.047 ns at 76.9 µA (nominal 83.4 µA) with its nearest
+  comparison 0.03 ns away; the settling run's mean lag was 1.06 ns. Placed against that, the
+  late run gained 0.290 pC at +0.440 ns and the early run lost 0.207 pC at −0.337 ns, so the
+  correction is right both ways at ss, with every one of 41 divider cycles counted right. The
+  start run costs 7.4 minutes at ss (70 ns of the core), which the loop bench adds to every
+  corner in wall and CPU time: 37 minutes wall at ss, on a host shared with other runs.
+  The loop bench at tt and ff with the placed probe found 1.076 and 1.123 ns from comparisons
+  0.013 and 0.015 ns away, and both corrected the right way both ways with no miscount
+  (late +0.324 and +0.426 pC, early −0.307 and −0.293 pC).
 - **The model bench stopped at ff after the bandgap change.** Its power-up deck solved the
   group biases' operating point after the transient, starting from the transient's last
   point, and at ff and −40 °C it converged to a false point with every group bias below ground
