@@ -281,6 +281,148 @@ def _time_constant(omega, ratio, name):
     return float(np.median(values))
 
 
+# PUMP PULSES
+# In a comparison the pump delivers less UP charge per unit of lead than its DC current, and
+# the switching adds a charge of its own. The PFD drives the pump into the real filter at two
+# fixed leads, and the charge per comparison gives the UP share and that added charge.
+PULSE_LEADS = (0.8e-9, 1.3e-9)  # fdiv behind ref at the sources, around the equilibrium lead
+PULSE_CYCLES = 30
+PULSE_SETTLED = 10  # comparisons left out while the ripple and the drain nodes settle
+PULSE_FIRST = 1e-9  # first rising edge of ref at its source
+PULSE_RELEASE = 18e-9  # rst falls here; the PFD lets go at the next falling edge of ref
+PULSE_COMPARE = 25e-9  # first rising edge of ref after the release
+PULSE_EDGE = 60e-12
+PULSE_BLOCKS = ["bias", "pfd", "pump", "loop_filter"]
+# The pulse runs set reltol to 1e-4, because at the default 1e-3 a comparison at ff lost
+# about 5 fC.
+PULSE_OPTIONS = ".option rshunt=1e10 reltol=1e-4 method=trap\n"
+
+
+def pulse_deck(header_text, netlist_text, vdd, trim, lead, vstart, pin, name):
+    """PFD, pump and filter with fdiv a fixed lead behind ref, the vtune pin on the filter."""
+    period = 1 / F_REF
+    stop = PULSE_COMPARE + PULSE_CYCLES * period
+    high = period / 2 - PULSE_EDGE
+    shape = f"{PULSE_EDGE} {PULSE_EDGE} {high:.6g} {period:.6g}"
+    trims = "".join(f"Vtrim{bit} trimset{bit} 0 {level}\nRtrim{bit} trimset{bit} trim{bit} 1k\n"
+                    for bit, level in enumerate(_bits(trim, vdd)))
+    return f"""{name}
+{header_text}
+.include {spice.STDCELL}
+{netlist_text}
+* SUPPLIES
+VDD vdd 0 {vdd}
+VSS vss 0 0
+Ven en 0 {vdd}
+Vpre preset 0 0
+
+* CLOCKS AND RESET through 200 ohm and a kit buffer each, as from the logic
+Vref ref_src 0 pulse(0 {vdd} {PULSE_FIRST:.6g} {shape})
+Vfdiv fdiv_src 0 pulse(0 {vdd} {PULSE_FIRST + lead:.6g} {shape})
+Vrst rst_src 0 pwl(0 {vdd} {PULSE_RELEASE:.6g} {vdd} {PULSE_RELEASE + PULSE_EDGE:.6g} 0)
+Rref ref_src ref_in 200
+Rfdiv fdiv_src fdiv_in 200
+Rrst rst_src rst_in 200
+xbref ref ref_in vdd vss sg13g2_buf_2
+xbfdiv fdiv fdiv_in vdd vss sg13g2_buf_2
+xbrst rst rst_in vdd vss sg13g2_buf_1
+
+* BLOCKS
+xbias en ibg_cp ibg_vco ibg_cml ibg_mmd vmid vvar0 vvar1 vvar2 vdd vss bias
+xload_vco ibg_vco ibg_vco vss vss sg13_lv_nmos w=4u l=0.5u as=2e-12 ad=2e-12 ps=9u pd=9u
+xload_cml ibg_cml ibg_cml vss vss sg13_lv_nmos w=4u l=0.5u as=2e-12 ad=2e-12 ps=9u pd=9u
+xload_mmd ibg_mmd ibg_mmd vss vss sg13_lv_nmos w=4u l=0.5u as=2e-12 ad=2e-12 ps=9u pd=9u
+{trims}xpfd ref fdiv rst up upb dn dnb lock_ok vdd vss pfd
+xpump up upb dn dnb ibg_cp trim0 trim1 trim2 trim3 trim4 en preset vmid vcp tune_ok vdd vss pump
+Vmeter vcp vctrl 0
+xfilter vctrl vtune vdd vss loop_filter
+Cpin vtune vss {pin:.4e}
+.ic v(vctrl)={vstart:.5f} v(xfilter.nz)={vstart:.5f} v(vtune)={vstart:.5f}
+{PULSE_OPTIONS}.control
+tran 10p {stop:.9e} 0 100p
+set wr_singlescale
+wrdata {name}.txt i(Vmeter) v(vctrl) v(ref) v(fdiv) v(dn)
+quit
+.endc
+.end
+"""
+
+
+def pulse_figures(path, vdd):
+    """Charge into the filter per comparison (C), lead of fdiv at the PFD (s), DN width (s)
+    and mean vctrl (V) over the settled comparisons of a pulse run."""
+    period = 1 / F_REF
+    stop = PULSE_COMPARE + PULSE_CYCLES * period
+    t, current, vctrl, ref, fdiv, dn = measure.read_table(path, columns=6, stop=stop)
+    count = PULSE_CYCLES - PULSE_SETTLED
+    start = PULSE_COMPARE - period / 4 + PULSE_SETTLED * period
+    inside = (t >= start) & (t <= start + count * period)
+    refs = measure.crossings(t, ref, vdd / 2, "rise")
+    refs = refs[(refs >= start) & (refs < start + count * period)]
+    fdivs = measure.crossings(t, fdiv, vdd / 2, "rise")
+    rises = measure.crossings(t, dn, vdd / 2, "rise")
+    falls = measure.crossings(t, dn, vdd / 2, "fall")
+    rises = rises[(rises >= start) & (rises < start + count * period)]
+    if refs.size != count or rises.size != count:
+        raise FitError(f"{path}: {refs.size} ref edges and {rises.size} DN pulses in {count} "
+                       "comparisons")
+    following = np.searchsorted(falls, rises)
+    if following[-1] >= falls.size:
+        raise FitError(f"{path}: the last DN pulse does not end")
+    index = np.searchsorted(fdivs, refs - period / 4)
+    if index[-1] >= fdivs.size:
+        raise FitError(f"{path}: the last comparison has no fdiv edge")
+    paired = fdivs[index]
+    return {"charge": float(np.trapezoid(current[inside], t[inside])) / count,
+            "lead": float(np.mean(paired - refs)),
+            "reset": float(np.mean(falls[following] - rises)),
+            "vctrl": float(np.mean(vctrl[inside]))}
+
+
+def pulse_share(runs, grid, up, dn, sink, leak, f_ref=F_REF):
+    """UP share, charge per comparison (C) and reset pulse (s) that make the DC currents of
+    one trim code give the charges of the pulse runs.
+
+    A comparison with fdiv a lead L behind ref delivers share up (L + reset) - dn reset
+    - (sink + leak) T + charge, the currents taken at the run's mean vctrl.
+    """
+    if len(runs) < 2:
+        raise FitError("the pulse fit needs two runs or more")
+    leads = np.array([run["lead"] for run in runs], dtype=float)
+    if np.ptp(leads) < 0.2e-9:
+        raise FitError(f"pulse runs at leads {leads} spread too little for a slope")
+    reset = float(np.mean([run["reset"] for run in runs]))
+    if not 0 < reset < 2e-9:
+        raise FitError(f"implausible PFD reset pulse of {reset:.3g} s")
+    rows, rhs = [], []
+    for run in runs:
+        v = run["vctrl"]
+        i_up, i_dn, i_sink = (float(np.interp(v, grid, table)) for table in (up, dn, sink))
+        rows.append([i_up * (run["lead"] + reset), 1.0])
+        rhs.append(run["charge"] + i_dn * reset + (i_sink + leak) / f_ref)
+    (share, charge), *_ = np.linalg.lstsq(np.array(rows), np.array(rhs), rcond=None)
+    if not 0.5 < share < 1.5:
+        raise FitError(f"UP share {share:.3f} of the DC current is implausible")
+    return float(share), float(charge), reset
+
+
+def pulse_fit(corner, folder, trim, vstart, pin, pump):
+    """(up_share, pulse_charge, reset_s) at a trim code from two pulse runs at the corner;
+    pump is pump_tables' result at the same corner."""
+    header_text = spice.header(corner)
+    vdd = oscillator.supply(header_text)
+    netlist_text = spice.netlist(PULSE_BLOCKS)
+    runs = []
+    for lead in PULSE_LEADS:
+        name = f"pulse_{round(lead * 1e12)}ps"
+        run = Path(folder) / name
+        spice.run(pulse_deck(header_text, netlist_text, vdd, trim, lead, vstart, pin, name), run,
+                  name)
+        runs.append(pulse_figures(run / f"{name}.txt", vdd))
+    grid, up, dn, sink, leak = pump[:5]
+    return pulse_share(runs, grid, up[trim], dn[trim], sink[trim], leak)
+
+
 # THE WHOLE FIT
 
 def block_fit(corner, folder, power=None):

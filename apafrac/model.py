@@ -57,6 +57,8 @@ class Fit(NamedTuple):
     bias_settle_s: float = 0.0  # from en, bias currents and vmid within 1 %
     osc_settle_s: float = 0.0  # from en, swing held above 90 % of final
     search_offset_hz: float = 0.0  # VCO error from unsettled group biases during the search
+    up_share: float = 1.0  # UP charge in a comparison over the DC table's, from the pulse runs
+    pulse_charge: float = 0.0  # C into vctrl at each PFD reset beyond the DC currents
 
 
 def _finite_array(name, value, shape=None, positive=False):
@@ -98,8 +100,9 @@ def check(fit):
     icp_dn = _finite_array("icp_dn", fit.icp_dn, (CODES,), positive=True)
     values = {name: _scalar(name, getattr(fit, name))
               for name in ("r1", "c1", "c2", "r3", "c3", "vmid", "tune_low", "tune_high", "f_ref",
-                           "reset_s")}
+                           "reset_s", "up_share")}
     values["offset"] = _scalar("offset", fit.offset, positive=False)
+    values["pulse_charge"] = _scalar("pulse_charge", fit.pulse_charge, positive=False)
     for name in ("bias_settle_s", "osc_settle_s"):
         values[name] = _scalar(name, getattr(fit, name), positive=False)
         if values[name] < 0:
@@ -393,6 +396,7 @@ def filter_step(fit, state, up_s, dn_s, trim, period):
 
     UP lasts up_s and DN dn_s from the start of the period. The offset sink and the leakage
     run through the whole period, and each current is taken at vctrl as each segment begins.
+    When both pulses run, the later end is the PFD reset and adds the fit's pulse charge.
     """
     fit = check(fit)
     trim = _trim(trim)
@@ -403,12 +407,15 @@ def filter_step(fit, state, up_s, dn_s, trim, period):
     modal = _prepare(fit)
     modes = modal.to_modes @ state
     area = np.zeros(3)
+    reset = max(up_s, dn_s) if min(up_s, dn_s) > 0 else None
     edges = sorted({0.0, float(up_s), float(dn_s), float(period)})
     for start, stop in zip(edges[:-1], edges[1:]):
         vctrl = _node(modes, modal.to_state, 1)
-        current = _pump(start < up_s, start < dn_s, vctrl, fit.vctrl, fit.up[trim], fit.dn[trim],
-                        fit.sink[trim], fit.leak)
+        current = _pump(start < up_s, start < dn_s, vctrl, fit.vctrl,
+                        fit.up[trim] * fit.up_share, fit.dn[trim], fit.sink[trim], fit.leak)
         _advance(modes, area, modal.rates, modal.drive, current, stop - start)
+        if stop == reset:
+            modes += modal.drive * fit.pulse_charge
     return modal.to_state @ modes
 
 
@@ -422,8 +429,8 @@ def _trim(trim):
 
 @njit(cache=True)
 def _loop(rates, to_state, to_modes, drive, grid, up, dn, sink, leak, vtunes, curve,
-          state, phase, threshold, moduli, t_start, ref_first, period, reset_s, cycles,
-          ref_noise, osc_noise, pfd_live):
+          state, phase, threshold, moduli, t_start, ref_first, period, reset_s, pulse_charge,
+          cycles, ref_noise, osc_noise, pfd_live):
     """Closed loop from t_start, one step a reference period between falling edges.
 
     phase is the VCO phase in cycles at t_start and threshold the phase of the next fdiv
@@ -486,6 +493,8 @@ def _loop(rates, to_state, to_modes, drive, grid, up, dn, sink, leak, vtunes, cu
                     u = False
                     d = False
                     busy = False
+                    for i in range(3):
+                        trial[i] += drive[i] * pulse_charge
                 elif t_ref <= now:
                     ref_done = True
                     dn_at_ref = d
@@ -568,11 +577,11 @@ def run_loop(fit, band, trim, state, phase, threshold, divisions, t_start, ref_f
     ref_noise = _noise("ref_noise", ref_noise, cycles)
     osc_noise = _noise("osc_noise", osc_noise, cycles)
     times, vctrl, vtune, phases, lock_ok, fdiv, modes = _loop(
-        modal.rates, modal.to_state, modal.to_modes, modal.drive, fit.vctrl, fit.up[trim],
-        fit.dn[trim], fit.sink[trim], fit.leak, fit.vtune, fit.freq[int(band)],
-        np.asarray(state, dtype=float), float(phase), float(threshold),
+        modal.rates, modal.to_state, modal.to_modes, modal.drive, fit.vctrl,
+        fit.up[trim] * fit.up_share, fit.dn[trim], fit.sink[trim], fit.leak, fit.vtune,
+        fit.freq[int(band)], np.asarray(state, dtype=float), float(phase), float(threshold),
         np.asarray(divisions, dtype=float), float(t_start), float(ref_first), period,
-        fit.reset_s, int(cycles), ref_noise, osc_noise, bool(pfd_live))
+        fit.reset_s, fit.pulse_charge, int(cycles), ref_noise, osc_noise, bool(pfd_live))
     if fdiv.size >= len(divisions):
         raise ModelError("the run used every MMD modulus it was given")
     return Run(times, lags(times, fdiv, period), vctrl, vtune, phases, lock_ok, fdiv,
@@ -598,10 +607,10 @@ def equilibrium_lead(fit, trim, vctrl):
     fit = check(fit)
     trim = _trim(trim)
     grid = fit.vctrl
-    up = float(np.interp(vctrl, grid, fit.up[trim]))
+    up = float(np.interp(vctrl, grid, fit.up[trim])) * fit.up_share
     dn = float(np.interp(vctrl, grid, fit.dn[trim]))
     sink = float(np.interp(vctrl, grid, fit.sink[trim]))
-    return ((sink + fit.leak) / fit.f_ref + (dn - up) * fit.reset_s) / up
+    return ((sink + fit.leak) / fit.f_ref - fit.pulse_charge + (dn - up) * fit.reset_s) / up
 
 
 class Response(NamedTuple):

@@ -64,6 +64,9 @@ DIVIDER_STATES = "mmd_states.txt"  # lower case, because ngspice folds .model st
 OPTIONS = ".option rshunt=1e10\n"
 # d_cosim would cut the truncation-error tolerance to 1
 CORE_OPTIONS = ".option rshunt=1e10 xtrtol=7\n"
+# The settling run tightens reltol to 1e-4. At the default 1e-3 the PFD and pump lost about
+# 5 fC a comparison at ff, which moved the run's equilibrium lag by about 50 ps.
+SETTLE_OPTIONS = ".option rshunt=1e10 xtrtol=7 reltol=1e-4\n"
 
 LOGIC_SOURCES = [BENCHES / "loop_logic.sv"] + rtlsim.PLL_LOGIC
 LOGIC_INPUTS = ["fdiv", "ref", "rstn", "lock_ok", "tune_ok"]
@@ -157,7 +160,8 @@ def fits(corner, folder, pool):
     """Block fits of the model on the band the sequencer would choose, and the preset vtune.
 
     The search reads each band it visits at the preset vtune alone, and only the chosen band
-    gets its whole tuning curve.
+    gets its whole tuning curve. The pump's pulse runs start at the lock vtune with the trim
+    code of the logic's table.
     """
     f_vco = 2 * target_out()
     rest = pool.submit(pump_and_filter, corner, folder / "model_fit")
@@ -174,9 +178,13 @@ def fits(corner, folder, pool):
         band = choose_band(frequency_at, f_vco)
         frequencies = np.asarray(block_fits.tuning_curves(corner, folder / "model_fit" / "vco",
                                                           [band])[0])
-    fit = model_fit(corner, frequencies, *rest.result())
-    grid = np.asarray(fit.vtune)
+    pump, pin, elements = rest.result()
+    grid = np.array(block_fits.VTUNES)
     vlock = start_voltage(grid, frequencies, f_vco)
+    with SLOTS:
+        pulse = block_fits.pulse_fit(corner, folder / "model_fit" / "pulse", table_trim(), vlock,
+                                     float(np.interp(vlock, *pin)), pump)
+    fit = model_fit(corner, frequencies, pump, pin, elements, pulse)
     slopes = np.diff(frequencies) / np.diff(grid)
     kvco = float(np.interp(vlock, (grid[1:] + grid[:-1]) / 2, slopes))
     start_error = float(np.interp(vpreset, grid, frequencies)) / f_vco - 1
@@ -370,7 +378,7 @@ def settling_deck(corner, fit, band, vpreset, schedule, stop, image, probe_cycle
         + fitted_divider(vtunes, frequencies)
         + logic(image, SETTLE_LOADED)
         + f".ic v(vctrl)={vpreset:.5f} v(vtune)={vpreset:.5f} v(xfilter.nz)={vpreset:.5f}\n"
-        + CORE_OPTIONS
+        + SETTLE_OPTIONS
         + control(stop, "settle.txt", SETTLE_NODES, SETTLE_STEP, probe_cycles, vdd_of(corner)))
 
 
@@ -505,6 +513,12 @@ def mash_moduli(edges, counts, before):
 
 # MODEL COMPARISON
 
+def table_trim():
+    """Trim code that the logic's table gives the target."""
+    codes, edges = model.read_trim_table(rtlsim.TRIM_TABLE)
+    return codes[model.table_band(edges, NINT, FRAC)]
+
+
 def pump_and_filter(corner, folder):
     with SLOTS:
         return (block_fits.pump_tables(corner, folder / "pump"),
@@ -512,13 +526,15 @@ def pump_and_filter(corner, folder):
                 block_fits.filter_values(corner, folder / "filter"))
 
 
-def model_fit(corner, curve, pump, pin, elements):
-    """The model's block fits at this corner, assembled as apafrac.fits.block_fit does.
+def model_fit(corner, curve, pump, pin, elements, pulse):
+    """The model's block fits at this corner, assembled as apafrac.fits.block_fit does, with
+    the pump's pulse charge from apafrac.fits.pulse_fit.
 
     The comparison runs the model on the chosen band alone, so every band's row holds that
     band's measured curve.
     """
     grid, up, dn, sink, leak, vmid, tune_low, tune_high = pump
+    up_share, pulse_charge, reset_s = pulse
     pin_vtune, pin_c = pin
     c3 = elements["c3"] + float(np.interp(vmid, pin_vtune, pin_c))
     icp_up = np.array([np.interp(vmid, grid, row) for row in up])
@@ -530,7 +546,8 @@ def model_fit(corner, curve, pump, pin, elements):
         icp_dn=icp_dn, offset=offset, leak=leak, r1=elements["r1"], c1=elements["c1"],
         c2=elements["c2"], r3=elements["r3"], c3=c3, vmid=vmid, tune_low=tune_low,
         tune_high=tune_high, f_ref=block_fits.F_REF, vctrl=grid, up=up, dn=dn, sink=sink,
-        pin_vtune=pin_vtune, pin_c=pin_c, corner=corner))
+        pin_vtune=pin_vtune, pin_c=pin_c, corner=corner, up_share=up_share,
+        pulse_charge=pulse_charge, reset_s=reset_s))
 
 
 def model_lags(corner, fit, band, t, wave, release_time, cycles):
@@ -730,6 +747,9 @@ def main():
                    "its tuning curve and the pump, pin and filter fits of the model",
                    {"band": band, "vtune_preset_v": vpreset, "vtune_lock_fit_v": fit["vlock"],
                     "kvco_fit_mhz_v": fit["kvco"] / 1e6, "vtune_pin_pf": 1e12 * fit["curve"][2],
+                    "up_share": fit["model"].up_share,
+                    "pulse_charge_fc": 1e15 * fit["model"].pulse_charge,
+                    "pfd_reset_ns": 1e9 * fit["model"].reset_s,
                     "start_error_ppm": 1e6 * fit["start_error"],
                     "fit_minutes": (time.time() - started) / 60})
 

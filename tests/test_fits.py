@@ -168,3 +168,93 @@ def test_group_sensitivity_needs_a_moving_bias():
         fits.group_sensitivity(np.full(5, -0.001), np.full(5, 6.1e9))
     with pytest.raises(fits.FitError, match="finite"):
         fits.group_sensitivity([0.0, -0.02], [6.1e9, float("nan")])
+
+
+# PUMP PULSES
+
+GRID = np.linspace(0.0, 1.2, 25)
+UP = np.full(GRID.size, 100e-6)
+DN = np.full(GRID.size, 96e-6)
+SINK = np.full(GRID.size, 12.5e-6)
+
+
+def pulse_runs(share, charge, reset, leads=(0.8e-9, 1.3e-9), vctrl=(0.42, 0.47)):
+    runs = []
+    for lead, v in zip(leads, vctrl):
+        delivered = (share * 100e-6 * (lead + reset) - 96e-6 * reset - (12.5e-6 + 1e-9) / 125e6
+                     + charge)
+        runs.append({"lead": lead, "reset": reset, "vctrl": v, "charge": delivered})
+    return runs
+
+
+@pytest.mark.parametrize("share, charge", [(0.9, 5e-15), (0.9, -5e-15), (1.1, 0.0)])
+def test_pulse_share_recovers_a_known_pump(share, charge):
+    got = fits.pulse_share(pulse_runs(share, charge, 0.42e-9), GRID, UP, DN, SINK, 1e-9)
+    assert got[0] == pytest.approx(share, rel=1e-9)
+    assert got[1] == pytest.approx(charge, abs=1e-20)
+    assert got[2] == pytest.approx(0.42e-9, rel=1e-12)
+
+
+def test_pulse_share_tells_a_factor_of_two():
+    low = fits.pulse_share(pulse_runs(0.6, 0.0, 0.4e-9), GRID, UP, DN, SINK, 0.0)[0]
+    high = fits.pulse_share(pulse_runs(1.2, 0.0, 0.4e-9), GRID, UP, DN, SINK, 0.0)[0]
+    assert high / low == pytest.approx(2.0, rel=1e-3)
+    with pytest.raises(fits.FitError, match="implausible"):
+        fits.pulse_share(pulse_runs(2.0, 0.0, 0.4e-9), GRID, UP, DN, SINK, 0.0)
+
+
+def test_pulse_share_needs_two_spread_runs():
+    runs = pulse_runs(0.9, 0.0, 0.4e-9)
+    with pytest.raises(fits.FitError, match="two runs"):
+        fits.pulse_share(runs[:1], GRID, UP, DN, SINK, 0.0)
+    close = pulse_runs(0.9, 0.0, 0.4e-9, leads=(1.0e-9, 1.1e-9))
+    with pytest.raises(fits.FitError, match="spread"):
+        fits.pulse_share(close, GRID, UP, DN, SINK, 0.0)
+    with pytest.raises(fits.FitError, match="reset"):
+        fits.pulse_share(pulse_runs(0.9, 0.0, 0.0), GRID, UP, DN, SINK, 0.0)
+
+
+def pulse_record(path, lead, reset, current, stop=None):
+    """A pulse run on one time scale: ref and fdiv edges, DN high for reset from each fdiv
+    edge, and a constant current into the filter."""
+    period = 1 / fits.F_REF
+    stop = stop or fits.PULSE_COMPARE + fits.PULSE_CYCLES * period
+    time = np.arange(0.0, stop + 1e-12, 5e-12)
+    phase = np.mod(time - fits.PULSE_FIRST, period)
+    ref = np.where(phase < period / 2, 1.2, 0.0)
+    late = np.mod(time - fits.PULSE_FIRST - lead, period)
+    fdiv = np.where(late < period / 2, 1.2, 0.0)
+    dn = np.where(late < reset, 1.2, 0.0)
+    rows = np.column_stack([time, np.full_like(time, current), np.full_like(time, 0.45), ref,
+                            fdiv, dn])
+    np.savetxt(path, rows)
+
+
+def test_pulse_figures_of_a_known_record(tmp_path):
+    pulse_record(tmp_path / "pulse.txt", 1.1e-9, 0.42e-9, 2e-6)
+    got = fits.pulse_figures(tmp_path / "pulse.txt", 1.2)
+    assert got["charge"] == pytest.approx(2e-6 / fits.F_REF, rel=1e-3)
+    assert got["lead"] == pytest.approx(1.1e-9, abs=5e-12)
+    assert got["reset"] == pytest.approx(0.42e-9, abs=5e-12)
+    assert got["vctrl"] == pytest.approx(0.45)
+    pulse_record(tmp_path / "sink.txt", 1.1e-9, 0.42e-9, -4e-6)
+    assert fits.pulse_figures(tmp_path / "sink.txt", 1.2)["charge"] == pytest.approx(
+        -2 * got["charge"], rel=1e-3)
+
+
+def test_a_cut_pulse_record_fails(tmp_path):
+    pulse_record(tmp_path / "cut.txt", 1.1e-9, 0.42e-9, 2e-6, stop=100e-9)
+    with pytest.raises(measure.MeasureError, match="before the planned stop"):
+        fits.pulse_figures(tmp_path / "cut.txt", 1.2)
+    with pytest.raises(measure.MeasureError, match="missing"):
+        fits.pulse_figures(tmp_path / "none.txt", 1.2)
+
+
+def test_pulse_deck_places_fdiv_and_the_trim_bits():
+    deck = fits.pulse_deck("* tt\n", "", 1.2, 6, 0.8e-9, 0.45, 0.4e-12, "pulse_800ps")
+    assert deck.startswith("pulse_800ps\n")
+    assert "Vref ref_src 0 pulse(0 1.2 1e-09 " in deck
+    assert "Vfdiv fdiv_src 0 pulse(0 1.2 1.8e-09 " in deck
+    levels = [line.split()[-1] for line in deck.splitlines() if line.startswith("Vtrim")]
+    assert levels == ["0.0", "1.2", "1.2", "0.0", "0.0"]
+    assert "reltol=1e-4" in deck

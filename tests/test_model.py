@@ -119,6 +119,38 @@ def test_equilibrium_lead_is_the_offset_over_icp():
     assert model.equilibrium_lead(fit, 8, 0.6) == pytest.approx(1e-9, rel=1e-9)
 
 
+# PULSE CHARGE
+
+def test_equilibrium_lead_takes_the_up_share_and_the_pulse_charge():
+    # UP 80 uA, DN 100 uA through a 0.4 ns reset, sink 12.5 uA, 2 fC added a comparison
+    fit = synthetic()._replace(up_share=0.8, pulse_charge=2e-15, reset_s=0.4e-9)
+    want = (100e-15 - 2e-15 + 20e-6 * 0.4e-9) / 80e-6
+    assert model.equilibrium_lead(fit, 8, 0.6) == pytest.approx(want, rel=1e-9)
+    lower = synthetic()._replace(up_share=0.8, pulse_charge=-2e-15, reset_s=0.4e-9)
+    assert model.equilibrium_lead(lower, 8, 0.6) == pytest.approx(want + 4e-15 / 80e-6, rel=1e-9)
+
+
+@pytest.mark.parametrize("up_s, dn_s, reset", [(2e-9, 0.4e-9, True), (0.4e-9, 2e-9, True),
+                                               (1e-9, 0.0, False)])
+def test_filter_step_moves_the_pulse_charge(up_s, dn_s, reset):
+    fit = synthetic()._replace(up_share=0.9, pulse_charge=3e-15)
+    icp = 100e-6
+    state = np.array([0.6, 0.6, 0.6])
+    got = model.filter_step(fit, state, up_s, dn_s, 8, 8e-9)
+    charge = np.dot([fit.c1, fit.c2, fit.c3], got - state)
+    want = 0.9 * icp * up_s - icp * dn_s - icp / 8 * 8e-9 + (3e-15 if reset else 0.0)
+    assert charge == pytest.approx(want, abs=1e-19)
+
+
+def test_closed_loop_settles_on_the_lead_with_the_pulse_charge():
+    plain = synthetic(top=6.0e9 + 8 * 47e6)
+    fitted = plain._replace(up_share=0.8, pulse_charge=4e-15, reset_s=0.4e-9)
+    response = model.phase_step(fitted, 8, 8, 24, 0, 0.4e-9, 600)
+    assert response.lead == pytest.approx(model.equilibrium_lead(fitted, 8, 0.6), rel=0.02)
+    assert np.mean(response.error[-50:]) == pytest.approx(0.0, abs=2e-12)
+    assert abs(response.lead - model.phase_step(plain, 8, 8, 24, 0, 0.4e-9, 10).lead) > 0.1e-9
+
+
 # BAND SEARCH
 
 def nearest(fit, f_vco):
@@ -315,6 +347,7 @@ def test_spur_takes_the_larger_tone_in_both_orders():
     ("vmid", 1.5), ("offset", None), ("leak", math.nan), ("vtune", np.zeros(17)),
     ("up", np.zeros((32, 5))), ("sink", None), ("bias_settle_s", -1e-9),
     ("osc_settle_s", math.nan), ("bias_settle_s", None), ("search_offset_hz", math.inf),
+    ("up_share", 0.0), ("up_share", None), ("pulse_charge", math.nan),
 ])
 def test_garbled_fit_raises(field, bad):
     fit = synthetic()._replace(**{field: bad})

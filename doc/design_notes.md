@@ -332,6 +332,24 @@ Each entry is a failure met while building the design, with its cause and the fi
   whenever the tank, pump or filter changes.
 - **The vtune pin is not a fixed capacitor.** It measured 0.21 to 0.60 pF over vtune across the
   corners, so the model takes C3 at each operating vtune.
+- **The model gave the pump its DC currents in every comparison.** At ff the model settled
+  0.11 ns ahead of the loop bench's settling run (29.1 % of the step), with the same trim code
+  and vtune. PFD, pump and filter driven at fixed leads showed why. At ff and trim code 7 the
+  charge per comparison grows by 95 µA per ns of lead where the DC table gives 107 µA of UP,
+  and the PFD's reset pulse lasts 0.43 ns at ff, 0.60 ns at tt and 0.86 ns at ss, where the model
+  assumed 0.25 ns. The loop bench now drives PFD, pump and filter at leads of 0.8 and 1.3 ns
+  from the lock vtune, and the model takes from those two runs a share of the DC UP current,
+  a charge added at each reset and the reset pulse. The model's equilibrium lead moved by
+  +56 ps at tt, +43 ps at ss and +76 ps at ff (pulse runs from vmid at trim code 7,
+  schematic).
+- **The settling run lost charge to its tolerance at ff.** At the default reltol of 1e-3 a
+  pulse run at ff with a 1.1 ns lead delivered 5 fC less a comparison than at 1e-4, and 1e-4
+  and 1e-5 agree within 0.1 fC. At tt and ss the two tolerances move the equilibrium lead by
+  under 5 ps. The settling run now sets reltol to 1e-4. At ff its mean lag over the last
+  microsecond fell from 1.140 to 1.094 ns, and the run took 18.6 minutes instead of 9.9. With
+  both changes the model agrees with the settling run within 1.9 % of the step at tt, 3.8 % at
+  ss and 1.6 % at ff, against 14.5, 15.1 and 29.1 % before (schematic, settling runs alone,
+  which took 18.7, 16.3 and 18.6 minutes).
 
 ## Loop logic
 
