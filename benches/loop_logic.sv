@@ -1,5 +1,7 @@
 // Loop logic of the loop benches: pll_logic set by its reset values to start at loop close,
 // started at once after reset and wrapped for d_cosim with one input and one output vector.
+`timescale 1ps / 1ps
+
 module pll_cosim #(
     parameter logic [23:0] FRAC = 24'd10066330,
     parameter logic [4:0]  NINT = 5'd24,
