@@ -322,7 +322,7 @@ def fitted_divider(vtunes, frequencies):
 
 def control(stop, wave, nodes, step, probe_cycles=None, vdd=None):
     """Transient and record; a probe stops a fixed number of cycles after the reset release."""
-    names = [f"v({nodes.get(n, n)})" for n in RECORD]
+    names = [f"v({nodes.get(n, n)})" for n in RECORD] + extra_record(nodes)
     transient = f"tran {step:.4e} {stop:.9e} 0 {step:.4e}\n"
     if probe_cycles is None:
         run = transient
@@ -340,10 +340,13 @@ def control(stop, wave, nodes, step, probe_cycles=None, vdd=None):
                "delete all\n"
                "stop when time > $&probe_halt\n"
                "resume\n")
-    return (".control\n" + run
-            + "rusage traniter tranpoints\n"
+    # keep the recorded vectors alone, because every node of the whole core took 1.6 GB a run
+    return (".control\n"
+            + "save " + " ".join(names) + "\n"
+            + run
+            + "rusage traniter tranpoints trantime rejected\n"
             "set wr_singlescale\n"
-            f"wrdata {wave} " + " ".join(names + extra_record(nodes)) + "\n"
+            f"wrdata {wave} " + " ".join(names) + "\n"
             "quit\n"
             ".endc\n.end\n")
 

@@ -33,14 +33,19 @@ model with block fits that the model bench measures at that corner. The loop ben
 kinds of deck at a corner, because the whole loop on PSP transistors for microseconds would take
 hours:
 
-- the settling run: bias, PFD, pump and filter on transistors, the oscillator and dividers
-  fitted to the transistor blocks at that corner, `pll_logic` in Icarus through d_cosim, 6 µs
-  from loop close with the band nearest the target and vtune at the preset;
+- the settling run: bias, PFD, pump and filter on transistors, the oscillator a `d_osc` on the
+  chosen band's tuning curve measured at that corner, divided by 2, and the MMD an XSPICE
+  `d_state` machine clocked by it, `pll_logic` in Icarus through d_cosim, 6 µs from loop close
+  with the band nearest the target and vtune at the preset;
 - the transistor runs: the whole core on transistors with the same logic, a start run to the
   PFD's reset release whose fdiv edges place the others, a probe placed near the pump fit's
   equilibrium lag that finds its own equilibrium from four comparisons lying within 0.5 ns of
   it, then fdiv placed 0.4 ns late and early against that, each started by the PFD's reset
   release, checking every divider count and the sign of the correction.
+
+The model that the loop bench compares with its runs takes the chosen band's curve, the pump,
+filter and pin fits, and the charge per comparison of PFD, pump and filter driven at two fixed
+leads.
 
 | Row | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|

@@ -339,6 +339,30 @@ Each entry is a failure met while building the design, with its cause and the fi
   (−0.75, −0.85 and −1.48 V, sign-off run of commit 53ec51a). Solved alone, the same deck gave
   0.61, 0.77 and 1.20 V. The operating point is now solved before the transient, and the model
   bench ran through at ff (schematic).
+- **A transistor run spent about 60 ns before the PFD release at tt**, over 40 % of the time
+  points of a placed run. The logic wrapper waits two fdiv cycles off 16 for mash_ready, two
+  reference cycles in the sequencer's synchroniser, and one more before the PFD passes the
+  release. Handing mash_ready to the sequencer one fdiv cycle early and past the synchroniser
+  moved the release to 30 ns and cut the loop bench at tt from 55 to 42 CPU-minutes, but the
+  runs then released from a less settled state: the old probe's equilibrium moved from 1.01 to
+  0.84 ns and the settling run's end by 8 ppm (loop bench at tt, schematic). The wrapper keeps
+  the sequencer's own timing.
+- **The loop runs do not start at the preset's own operating point.** The preset voltage is
+  solved with trim 14 wired into the pump, while the logic gives code 7 from the trim table,
+  and the runs' operating points are solved with every logic output still low. vctrl rises from
+  0.481 V to about 0.49 V in the first 10 ns and vtune follows through R3 and C3, so it is still
+  moving by a few mV at the release. Solved at code 7 the preset is 0.489 V, and the band search
+  at tt then takes band 7 instead of band 6, because the target lies nearly midway between them.
+  On band 7 the settling run ended at +2.9 ppm (loop bench at tt, schematic). The preset stays at
+  trim 14 for now, and this is open.
+- **ngspice kept every node of the whole core.** A transistor run of 145 ns held about 1.2 GB,
+  and two ran at once. The decks now save the recorded vectors alone. The probe's record up to
+  the release and the settling run's figures stayed the same to the last digit, and the bench's
+  largest process at tt fell from 1.6 GB to 0.46 GB.
+- **A longer step cap moved the settling run's fitted edges.** With the cap at 160 ps instead of
+  100 ps the first microsecond of the settling run at tt took 14 % fewer time points and 9 %
+  fewer Newton iterations, but its fdiv edges moved by up to 70 ps and vtune by 3.8 mV, because
+  the `d_osc` reads vtune at the analog time points. The cap stays at 100 ps.
 
 ## Loop model
 
