@@ -159,9 +159,11 @@ this table are from the schematic unless they say otherwise.
      - serious
      - Rows ``transistor_counts`` and ``transistor_correction``; the transistor run places its
        error against its own equilibrium and runs a late and an early case.
-     - Those rows at tt, ss and ff. In the sign-off run of commit 20d59f1 they hold at tt and
-       ss; at ff the transistor probe stopped at the bandgap npn, so they stand in
-       ``signoff/pending``.
+     - Those rows at tt, ss and ff. In the sign-off run of commit 51037b1 they hold at every
+       corner. A start run to the PFD release places the probe near the pump fit's equilibrium,
+       and the probe finds its own from comparisons within 0.5 ns of it
+       (``tests/test_loop.py`` plants a probe whose comparisons all lie DN first, which must
+       fail).
    * - L5
      - Local Kvco 139 to 306 MHz/V at tt and 87 to 318 MHz/V at ss missed the bandwidth rows.
      - fatal
@@ -232,9 +234,10 @@ this table are from the schematic unless they say otherwise.
      - A probe, a late and an early transistor run cost about 24 minutes a corner.
      - moderate
      - The late and early runs run side by side.
-     - CI time, stated in the README for 8 and 2 cores. The loop bench still costs about 100
-       CPU-minutes a corner, so a 2-core machine would exceed its 120 minutes
-       (``ci_time_two_cores`` in ``signoff/pending``).
+     - CI time, stated in the README for 8 and 2 cores. The loop bench now costs about 70
+       CPU-minutes a corner (a start run, a placed probe and a settling run at reltol 1e-4 were
+       added for the correction and model rows), so a 2-core machine would exceed its 120
+       minutes (``ci_time_two_cores`` in ``signoff/pending``).
    * - L15
      - The bank stepped 28 to 66 MHz between bands.
      - serious

@@ -4,13 +4,13 @@ apafrac is a fractional-N clock PLL for the clock and strobe timing of a DRAM in
 IHP SG13G2 at 1.2 V. An NMOS cross-coupled LC oscillator runs at 6.0 to 6.3 GHz and a CML
 divide-by-2 gives the PHY quadrature clocks at 3.0 to 3.15 GHz. The loop compares the 3 GHz
 I clock, divided by a multi-modulus divider that a third-order MASH swings over 21 to 29, with a
-125 MHz reference. The loop bandwidth after trim is 1.18 to 1.63 MHz over bands and corners
-(loop model, sign-off run of commit 20d59f1).
+125 MHz reference. The loop bandwidth after trim is 1.19 to 1.62 MHz over bands and corners
+(loop model, sign-off run of commit 51037b1).
 
 The loop holds its bandwidth over bands and corners with a per-band pump trim. The pump current
 is a bandgap voltage over rppd, the same resistor as the filter's R1. The varactors sit in three
-groups biased at fixed shares of vdd, so the local Kvco stays within −13.3 to +8.6 % of its mean
-over the 0.25 to 0.75 V lock window (vco bench, schematic, sign-off run of commit 20d59f1).
+groups biased at fixed shares of vdd, so the local Kvco stays within −13.2 to +8.4 % of its mean
+over the 0.25 to 0.75 V lock window (vco bench, schematic, sign-off run of commit 51037b1).
 An amplitude loop holds the swing near 0.8 V peak. The trim table is indexed by the band that
 the target takes at typical, worked out from NINT and FRAC.
 A constant offset sink of Icp/8 keeps every comparison on the UP-first side of the PFD, and the
@@ -27,7 +27,7 @@ divider output is retimed by the 3 GHz clock.
 
 ## Results
 
-Every figure below is from the sign-off run of commit 20d59f1 (`.ci/run` on a clean clone, CI
+Every figure below is from the sign-off run of commit 51037b1 (`.ci/run` on a clean clone, CI
 time below) and comes from the schematic: no block is drawn yet. Model rows are the numba loop
 model with block fits that the model bench measures at that corner. The loop bench runs two
 kinds of deck at a corner, because the whole loop on PSP transistors for microseconds would take
@@ -49,34 +49,40 @@ leads.
 
 | Row | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
-| Frequency error after settling (ppm) | −2.57 | −4.88 | −1.95 | ±10 | loop, settling run |
-| Lock flag held, no lost edge, transistor checks right | 1 | 0 | no value | 1 | loop |
-| Divider cycles counted wrong on transistors | 0 | 0 | no value | 0 | loop, transistor runs |
-| Sign of the correction on transistors | right | right | no value | right | loop, transistor runs |
-| Model against the settling run, phase step (%) | 11.7 | 84.9 | no value | ≤ 20 | loop and model |
-| Supply power, output phases running (mW) | 32.24 | 27.17 | | ≤ 35 at tt | loop, transistor run |
+| Frequency error after settling (ppm) | −2.18 | −4.09 | −0.34 | ±10 | loop, settling run |
+| Lock flag held, no lost edge, transistor checks right | 1 | 1 | 1 | 1 | loop |
+| Divider cycles counted wrong on transistors | 0 | 0 | 0 | 0 | loop, transistor runs |
+| Sign of the correction on transistors | right | right | right | right | loop, transistor runs |
+| Model against the loop's runs, phase step, worst of three (%) | 5.96 | 12.87 | 3.35 | ≤ 20 | loop and model |
+| Supply power, output phases running (mW) | 32.31 | 27.25 | 38.90 | ≤ 35 at tt | loop, transistor run |
 | Lowest frequency, band 15 (GHz) | 5.809 | 5.663 | 5.925 | ≤ 6.0 | vco |
-| Highest frequency, band 0 (GHz) | 6.477 | 6.365 | 6.547 | ≥ 6.3 | vco |
+| Highest frequency, band 0 (GHz) | 6.477 | 6.365 | 6.546 | ≥ 6.3 | vco |
 | Least band overlap (%) | 69.0 | 66.8 | 71.2 | ≥ 10 | vco |
-| Local Kvco over the lock window, against its mean (%) | −9.9 / +6.6 | −9.4 / +6.8 | −13.3 / +8.6 | ±14 | vco |
-| Calibration reach margin (%) | 33.2 | 27.4 | 34.3 | ≥ 10 | vco |
+| Local Kvco over the lock window, against its mean (%) | −9.7 / +6.4 | −9.1 / +6.7 | −13.2 / +8.4 | ±14 | vco |
+| Calibration reach margin (%) | 33.3 | 27.6 | 34.4 | ≥ 10 | vco |
 | Largest thin-oxide voltage (V) | 1.232 | 1.169 | 1.297 | ≤ 1.32 | vco |
-| Start-up loop gain, worst band, −40 / 125 °C | 4.45 / 2.77 | 3.80 / 2.37 | 5.15 / 3.23 | ≥ 2 | startup |
-| Bandwidth after trim, least and greatest (MHz) | 1.28 / 1.53 | 1.43 / 1.63 | 1.18 / 1.43 | 0.975 to 2.025 | model |
-| Peaking (dB) | 1.34 | 1.24 | 1.60 | ≤ 2 | model |
+| Start-up loop gain, worst band, −40 / 125 °C | 4.45 / 2.77 | 3.80 / 2.38 | 5.15 / 3.23 | ≥ 2 | startup |
+| Bandwidth after trim, least and greatest (MHz) | 1.28 / 1.54 | 1.43 / 1.62 | 1.19 / 1.45 | 0.975 to 2.025 | model |
+| Peaking (dB) | 1.34 | 1.24 | 1.59 | ≤ 2 | model |
 | Lock time from cold start, worst of 4 targets and 32 phases (µs) | 15.05 | 15.42 | 13.98 | ≤ 20 | model |
-| Fractional spur, stretch (dBc) | −74.0 | −73.7 | −72.9 | ≤ −50 | model |
+| Fractional spur, stretch (dBc) | −73.9 | −73.6 | −72.9 | ≤ −50 | model |
 | Reference spur at 3 GHz (dBc) | −70.6 | −73.4 | −68.1 | ≤ −40 | pump |
-| Quadrature spacing error, worst of 20 samples (°) | | 4.83 | | ≤ 3 | divider |
-| Shortest output pulse (% of period) | 48.2 | 46.1 | 49.6 | ≥ 40 | gate |
+| Quadrature spacing error, worst of 20 samples (°) | | 4.58 | | ≤ 3 | divider |
+| Shortest output pulse (% of period) | 48.2 | 46.2 | 49.6 | ≥ 40 | gate |
+
+The settling run and the late and early transistor runs each meet the model within 2.0, 3.8
+and 1.6 % (settling) and 4.5 / 6.0, 10.6 / 12.9 and 1.0 / 3.4 % (late / early) at tt, ss and
+ff. The transistor probe found its equilibrium lag at 1.10, 1.04 and 1.15 ns, and fdiv placed
+0.4 ns late and early moved the filter charge by +0.34 / −0.24, +0.28 / −0.21 and
++0.44 / −0.28 pC over ten comparisons. The specification states power at tt, and ff draws 38.9 mW.
 
 The logic bench (cocotb on Verilator around the model) passed all 18 cases, loss of reference
 closed the gate and dropped the flag within 0.534 µs, and the Icarus reset test found no
 unknown output.
 
-The loop does not yet stand locked on transistors at every corner. At ff the transistor probe
-stopped with a time step too small at the bandgap's start-up npn, and at ss the settling run's
-fitted divider lost one edge in Icarus. The quadrature row is unmet after three recorded
+The loop is locked on transistors at tt, ss and ff in the sense of the lock rows: the settling
+run settles and holds the lock flag, and the transistor runs count every cycle right and
+correct with the right sign both ways. The quadrature row is unmet after three recorded
 attempts (`doc/attempts/quadrature.md`), and the jitter rows and the logic's flow are not built
 yet. Every such row stands with its reason in `signoff/pending`, which `.ci/run` prints. The
 crossings beyond the three corners are in `doc/crossings.md`.
@@ -119,11 +125,11 @@ line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fail
 pending list. `.ci/run` installs the Python packages, runs `make test`, prints the pending list
 and runs `signoff run` on each configuration.
 
-The whole of `.ci/run` on a clean clone of commit 20d59f1 took 4,154 s (69 minutes) on this
-8-core machine, against an aim of 30 minutes. It costs about 400 CPU-minutes, about 100 of them
-in each corner of the loop bench, so a 2-core machine would need about 200 minutes against the
-120 allowed. That run ended SIGNOFF FAIL because the loop rows at ss and ff were not yet on the
-pending list; `signoff/pending` now lists each row it found unmet.
+The whole of `.ci/run` on a clean clone of commit 51037b1 took 3,567 s (59 minutes) on this
+8-core machine, against an aim of 30 minutes, and ended SIGNOFF OPEN. Its processes used
+301 CPU-minutes, about 70 of them in each corner of the loop bench, so a 2-core machine would
+need at least 150 minutes against the 120 allowed. The run on 2 cores has not been made, and
+`ci_time_two_cores` stands in `signoff/pending`.
 
 ## Layout of the repository
 
