@@ -11,7 +11,7 @@ The loop holds its bandwidth over bands and corners with a per-band pump trim. T
 is a bandgap voltage over rppd, the same resistor as the filter's R1. The varactors sit in three
 groups biased at fixed shares of vdd, so the local Kvco stays within −13.2 to +8.4 % of its mean
 over the 0.25 to 0.75 V lock window (vco bench, schematic, sign-off run of commit 51037b1).
-An amplitude loop holds the swing near 0.8 V peak. The trim table is indexed by the band that
+An amplitude loop holds the swing at 0.74 to 0.79 V peak at tt (vco bench, schematic, same run). The trim table is indexed by the band that
 the target takes at typical, worked out from NINT and FRAC.
 A constant offset sink of Icp/8 keeps every comparison on the UP-first side of the PFD, and the
 divider output is retimed by the 3 GHz clock.
