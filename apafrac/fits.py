@@ -292,6 +292,9 @@ PULSE_FIRST = 1e-9  # first rising edge of ref at its source
 PULSE_RELEASE = 18e-9  # rst falls here; the PFD lets go at the next falling edge of ref
 PULSE_COMPARE = 25e-9  # first rising edge of ref after the release
 PULSE_EDGE = 60e-12
+# the bias outputs that the pump and filter decks leave unused, each into a diode as in the core
+BIAS_LOADS = "".join(f"xload_{name} ibg_{name} ibg_{name} vss vss sg13_lv_nmos w=4u l=0.5u as=2e-12 "
+                     "ad=2e-12 ps=9u pd=9u\n" for name in ("vco", "cml", "mmd"))
 PULSE_BLOCKS = ["bias", "pfd", "pump", "loop_filter"]
 # The pulse runs set reltol to 1e-4, because at the default 1e-3 a comparison at ff lost
 # about 5 fC.
@@ -329,10 +332,7 @@ xbrst rst rst_in vdd vss sg13g2_buf_1
 
 * BLOCKS
 xbias en ibg_cp ibg_vco ibg_cml ibg_mmd vmid vvar0 vvar1 vvar2 vdd vss bias
-xload_vco ibg_vco ibg_vco vss vss sg13_lv_nmos w=4u l=0.5u as=2e-12 ad=2e-12 ps=9u pd=9u
-xload_cml ibg_cml ibg_cml vss vss sg13_lv_nmos w=4u l=0.5u as=2e-12 ad=2e-12 ps=9u pd=9u
-xload_mmd ibg_mmd ibg_mmd vss vss sg13_lv_nmos w=4u l=0.5u as=2e-12 ad=2e-12 ps=9u pd=9u
-{trims}xpfd ref fdiv rst up upb dn dnb lock_ok vdd vss pfd
+{BIAS_LOADS}{trims}xpfd ref fdiv rst up upb dn dnb lock_ok vdd vss pfd
 xpump up upb dn dnb ibg_cp trim0 trim1 trim2 trim3 trim4 en preset vmid vcp tune_ok vdd vss pump
 Vmeter vcp vctrl 0
 xfilter vctrl vtune vdd vss loop_filter

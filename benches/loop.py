@@ -121,9 +121,7 @@ def preset_voltage(corner, folder):
             "xpump vss vdda vss vdda ibg_cp vss vdda vdda vdda vss vdda vdda vmid vctrl tune_ok "
             "vdda vss pump\n"
             "xfilter vctrl vtune vdda vss loop_filter\n"
-            "xload_vco ibg_vco ibg_vco vss vss sg13_lv_nmos w=4u l=0.5u as=2e-12 ad=2e-12 ps=9u pd=9u\n"
-            "xload_cml ibg_cml ibg_cml vss vss sg13_lv_nmos w=4u l=0.5u as=2e-12 ad=2e-12 ps=9u pd=9u\n"
-            "xload_mmd ibg_mmd ibg_mmd vss vss sg13_lv_nmos w=4u l=0.5u as=2e-12 ad=2e-12 ps=9u pd=9u\n"
+            + block_fits.BIAS_LOADS
             + OPTIONS
             + ".control\nop\nlet preset_vctrl = v(vctrl)\nlet preset_vmid = v(vmid)\n"
             "print preset_vctrl preset_vmid\nquit\n.endc\n.end\n")
@@ -376,10 +374,8 @@ def settling_deck(corner, fit, band, vpreset, schedule, stop, image, probe_cycle
         "vdda vss pump\n"
         "xfilter vctrl vtune vdda vss loop_filter\n"
         "* bias currents of the fitted blocks, into diode loads like their inputs\n"
-        "xload_vco ibg_vco ibg_vco vss vss sg13_lv_nmos w=4u l=0.5u as=2e-12 ad=2e-12 ps=9u pd=9u\n"
-        "xload_cml ibg_cml ibg_cml vss vss sg13_lv_nmos w=4u l=0.5u as=2e-12 ad=2e-12 ps=9u pd=9u\n"
-        "xload_mmd ibg_mmd ibg_mmd vss vss sg13_lv_nmos w=4u l=0.5u as=2e-12 ad=2e-12 ps=9u pd=9u\n"
-        "* the tank's vtune pin, measured at the lock vtune\n"
+        + block_fits.BIAS_LOADS
+        + "* the tank's vtune pin, measured at the lock vtune\n"
         f"Cpin_vtune vtune vss {pin:.4e}\n"
         + fitted_divider(vtunes, frequencies)
         + logic(image, SETTLE_LOADED)

@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from apafrac import measure, oscillator, spice  # noqa: E402
+from apafrac import fits, measure, oscillator, spice  # noqa: E402
 
 BLOCKS = ["bias", "pfd", "pump", "loop_filter"]
 F_REF = 125e6
@@ -122,9 +122,7 @@ def trim_lines(code, vdd):
 def bias_lines():
     return ("xbias en ibg_cp ibg_vco ibg_cml ibg_mmd vmid vvar0 vvar1 vvar2 vdd vss bias\n"
             "* the other bias outputs feed diode loads like their own inputs\n"
-            "xload_vco ibg_vco ibg_vco vss vss sg13_lv_nmos w=4u l=0.5u as=2e-12 ad=2e-12 ps=9u pd=9u\n"
-            "xload_cml ibg_cml ibg_cml vss vss sg13_lv_nmos w=4u l=0.5u as=2e-12 ad=2e-12 ps=9u pd=9u\n"
-            "xload_mmd ibg_mmd ibg_mmd vss vss sg13_lv_nmos w=4u l=0.5u as=2e-12 ad=2e-12 ps=9u pd=9u\n")
+            + fits.BIAS_LOADS)
 
 
 def range_deck(header_text, netlist_text, vdd):
