@@ -1,4 +1,5 @@
 import math
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -24,14 +25,18 @@ class FitError(RuntimeError):
 # TUNING CURVES
 
 def tuning_curves(corner, folder, bands=range(model.BANDS)):
-    """Frequency (Hz) of every band over VTUNES, one oscillator run at a time."""
-    curves = []
+    """Frequency (Hz) of every band over VTUNES, at most APAFRAC_JOBS oscillator runs at a
+    time."""
     _, _, stop = oscillator.schedule(VTUNES)
-    for band in bands:
+
+    def one(band):
         run = Path(folder) / f"band{band:02d}"
-        curves.append(oscillator.tune_curve(corner, band, VTUNES, run))
+        curve = oscillator.tune_curve(corner, band, VTUNES, run)
         measure.read_table(run / f"osc_b{band}.txt", stop=stop)
-    curves = np.asarray(curves, dtype=float)
+        return curve
+
+    with ThreadPoolExecutor(max_workers=oscillator.jobs()) as pool:
+        curves = np.asarray(list(pool.map(one, bands)), dtype=float)
     if np.any(np.diff(curves, axis=1) <= 0):
         worst = int(np.argmin(np.diff(curves, axis=1).min(axis=1)))
         raise FitError(f"tuning curve of band {worst} does not rise with vtune")
@@ -296,9 +301,10 @@ PULSE_EDGE = 60e-12
 BIAS_LOADS = "".join(f"xload_{name} ibg_{name} ibg_{name} vss vss sg13_lv_nmos w=4u l=0.5u as=2e-12 "
                      "ad=2e-12 ps=9u pd=9u\n" for name in ("vco", "cml", "mmd"))
 PULSE_BLOCKS = ["bias", "pfd", "pump", "loop_filter"]
-# The pulse runs set reltol to 1e-4, because at the default 1e-3 a comparison at ff lost
-# about 5 fC.
-PULSE_OPTIONS = ".option rshunt=1e10 reltol=1e-4 method=trap\n"
+# The pulse runs set the truncation-error tolerance to 1, because at the default 7 a
+# comparison at ff lost about 5 fC; at ff with a 1.3 ns lead, 1 gave the charge of reltol
+# 1e-4 within 0.1 fC.
+PULSE_OPTIONS = ".option rshunt=1e10 trtol=1 method=trap\n"
 
 
 def pulse_deck(header_text, netlist_text, vdd, trim, lead, vstart, pin, name):

@@ -969,6 +969,11 @@ def table_band(edges, nint, frac):
     return int(np.count_nonzero(value < scaled))
 
 
+def table_trim(codes, edges, nint, frac):
+    """Trim code that the logic's table gives a target."""
+    return int(codes[table_band(edges, nint, frac)])
+
+
 def filter_at(fit, vtune):
     """Loop filter of the fit with C3 taken at the vtune pin's value there."""
     from apafrac import loopfilter
@@ -1081,7 +1086,7 @@ def band_gains(fit, codes, edges, f_low, f_high, step=2.5e6):
     for f_vco, nint, frac, band, vtune in operating_points(fit, f_low, f_high, step):
         if vtune is None:
             raise ModelError(f"band {band} chosen for {f_vco / 1e9:.4f} GHz does not reach it")
-        trim = codes[table_band(edges, nint, frac)]
+        trim = table_trim(codes, edges, nint, frac)
         groups.setdefault(band, []).append((f_vco, vtune, trim))
     found = []
     for band, points in sorted(groups.items()):

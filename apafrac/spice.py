@@ -1,6 +1,7 @@
 import os
 import re
 import subprocess
+import time
 import tomllib
 from pathlib import Path
 
@@ -109,30 +110,83 @@ def spiceinit(folder):
     os.replace(partial, path)
 
 
-def run(deck, folder, name="deck", timeout=None, reversal_limit=None):
+# A deck that pauses runs PAUSE_LINES in its control section: ngspice marks the pause and
+# waits until the bench has written the script it then sources, or until the bench is gone.
+PAUSED = "paused"
+PLACED = "placed.txt"
+WAITER = "wait.sh"
+PAUSE_LINES = f"shell sh {WAITER}\nsource {PLACED}\n"
+POLL = 0.5  # s between looks at a paused run
+
+
+def waiter(parent):
+    return (f"touch {PAUSED}\n"
+            f"while [ ! -e {PLACED} ]; do\n"
+            f"    kill -0 {parent} 2>/dev/null || printf '*ng_script\\nquit\\n' > {PLACED}\n"
+            "    sleep 0.2\n"
+            "done\n")
+
+
+def script(lines):
+    """Text of a control script that a paused deck sources."""
+    return "*ng_script\n" + "".join(line + "\n" for line in lines)
+
+
+def place(folder, lines):
+    # written whole by rename, so the waiting shell never sources half a script
+    path = Path(folder, PLACED)
+    partial = path.with_name(f"{PLACED}.{os.getpid()}")
+    partial.write_text(script(lines))
+    os.replace(partial, path)
+
+
+def run(deck, folder, name="deck", timeout=None, reversal_limit=None, pause=None):
     """Run one deck in batch mode in its own folder; return printed figures and the log.
 
     The Icarus shim of d_cosim cannot step back when ngspice rejects a time step, and says
     so as a time reversal. With reversal_limit (s) such reversals are counted and the largest
     is returned as the figure cosim_reversal_ps, provided none exceeds the limit.
+
+    With pause, the deck runs PAUSE_LINES once: pause(folder) is called when ngspice has
+    paused there and returns the control lines that it runs before it goes on.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
     path = folder / f"{name}.sp"
+    if pause is not None:
+        if PAUSE_LINES not in deck:
+            raise SimError(f"{name}: a paused run needs the pause lines in its control section")
+        for stale in (PAUSED, PLACED):
+            (folder / stale).unlink(missing_ok=True)
+        (folder / WAITER).write_text(waiter(os.getpid()))
     path.write_text(deck)
-    try:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True,
-                              text=True, timeout=timeout)
-    except subprocess.TimeoutExpired as error:
-        raise SimError(f"{name}: ngspice timed out after {timeout} s") from error
-    log = done.stdout + done.stderr
+    out_path, err_path = folder / f"{name}.out", folder / f"{name}.err"
+    with open(out_path, "w") as out, open(err_path, "w") as err:
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=out,
+                                   stderr=err, text=True)
+        try:
+            if pause is not None:
+                _pause(process, folder, pause)
+            process.wait(timeout=timeout)
+        except subprocess.TimeoutExpired as error:
+            process.kill()
+            process.wait()
+            raise SimError(f"{name}: ngspice timed out after {timeout} s") from error
+        except BaseException:
+            if process.poll() is None:
+                process.kill()
+                process.wait()
+            raise
+    log = out_path.read_text() + err_path.read_text()
+    out_path.unlink()
+    err_path.unlink()
     (folder / f"{name}.log").write_text(log)
     reversals = [float(a) - float(b) for a, b in REVERSAL.findall(log)]
     bad = errors(log, deck.partition("\n")[0], reversal_limit is not None)
-    if done.returncode != 0 or bad:
+    if process.returncode != 0 or bad:
         tail = "\n".join(bad[:5] or log.splitlines()[-10:])
-        raise SimError(f"{name}: ngspice failed (exit {done.returncode}) in {folder}:\n{tail}")
+        raise SimError(f"{name}: ngspice failed (exit {process.returncode}) in {folder}:\n{tail}")
     found = figures(log)
     if reversal_limit is not None:
         worst = max(reversals, default=0.0)
@@ -142,6 +196,15 @@ def run(deck, folder, name="deck", timeout=None, reversal_limit=None):
         found["cosim_reversals"] = float(len(reversals))
         found["cosim_reversal_ps"] = worst * 1e12
     return found, log
+
+
+def _pause(process, folder, pause):
+    marker = folder / PAUSED
+    while process.poll() is None and not marker.exists():
+        time.sleep(POLL)
+    if process.poll() is not None:
+        return  # it ended before its pause; the log says why
+    place(folder, pause(folder))
 
 
 def errors(log, title, reversals_allowed=False):

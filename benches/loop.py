@@ -5,7 +5,7 @@ import os
 import sys
 import threading
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import Future, ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -24,7 +24,7 @@ PHASE_ERROR = 0.4e-9
 SETTLE_SPAN = 6.0e-6  # settling run after the PFD release, long enough for the integral tail
 WINDOW = 1.0e-6
 MODULUS_DELAY = 2.0e-9  # p is read this long after each fdiv edge
-TRANSISTOR_CYCLES = 10
+TRANSISTOR_CYCLES = 6  # comparisons in a late or early run, enough for the sign and the model
 PROBE_CYCLES = 4  # comparisons in a probe run, for its equilibrium lag
 # the transistor probe's equilibrium may lie no further than this from its nearest comparison
 PROBE_REACH = 0.5e-9
@@ -45,6 +45,8 @@ PROBE_LIMIT = 400e-9  # a probe that has not stopped on its own by then fails
 PROBE_HOLD = 20e-9  # the logic holds the PFD reset at least this long
 # $& prints six digits, which can round the stop under probe_stop and cut the record short
 PROBE_MARGIN = 10e-12
+PAUSE_RECORD = "start.txt"  # a placed run's record up to its pause
+RELEASE_AGREEMENT = 10e-12  # a placed run's PFD release against the one foretold at its pause
 CHECK_FROM_EDGE = 3  # fdiv cycles before this one belong to the oscillator's start-up
 
 # PUMP
@@ -67,9 +69,11 @@ DIVIDER_STATES = "mmd_states.txt"  # lower case, because ngspice folds .model st
 OPTIONS = ".option rshunt=1e10\n"
 # d_cosim would cut the truncation-error tolerance to 1
 CORE_OPTIONS = ".option rshunt=1e10 xtrtol=7\n"
-# The settling run tightens reltol to 1e-4. At the default 1e-3 the PFD and pump lost about
-# 5 fC a comparison at ff, which moved the run's equilibrium lag by about 50 ps.
-SETTLE_OPTIONS = ".option rshunt=1e10 xtrtol=7 reltol=1e-4\n"
+# The settling run keeps the truncation-error tolerance at 1. At 7 and reltol 1e-3 the PFD
+# and pump lost about 5 fC a comparison at ff, which moved the run's equilibrium lag by about
+# 50 ps. A pulse run at ff with a 1.3 ns lead gave the charge of reltol 1e-4 within 0.1 fC at
+# trtol 1, in 0.8 of the time.
+SETTLE_OPTIONS = ".option rshunt=1e10 xtrtol=1\n"
 
 LOGIC_SOURCES = [BENCHES / "loop_logic.sv"] + rtlsim.PLL_LOGIC
 LOGIC_INPUTS = ["fdiv", "ref", "rstn", "lock_ok", "tune_ok"]
@@ -318,11 +322,26 @@ def fitted_divider(vtunes, frequencies):
 
 # DECKS
 
-def control(stop, wave, nodes, step, probe_cycles=None, vdd=None):
-    """Transient and record; a probe stops a fixed number of cycles after the reset release."""
+def control(stop, wave, nodes, step, probe_cycles=None, vdd=None, placed=False):
+    """Transient and record; a probe stops a fixed number of cycles after the reset release,
+    and a placed run pauses where the logic lets the PFD reset go, records its start and runs
+    on as the bench places it."""
     names = [f"v({nodes.get(n, n)})" for n in RECORD] + extra_record(nodes)
     transient = f"tran {step:.4e} {stop:.9e} 0 {step:.4e}\n"
-    if probe_cycles is None:
+    if placed:
+        run = (f"stop when time > {PROBE_HOLD:.4e}\n"
+               + transient +
+               "delete all\n"
+               f"stop when v(pfd_rst) < {vdd / 2:.4f}\n"
+               "resume\n"
+               "set wr_singlescale\n"
+               f"wrdata {PAUSE_RECORD} " + " ".join(names) + "\n"
+               + spice.PAUSE_LINES +
+               # the stop is set here: one set in the sourced script slowed the run many times
+               "delete all\n"
+               "stop when time > $&run_halt\n"
+               "resume\n")
+    elif probe_cycles is None:
         run = transient
     else:
         # the logic's outputs start low until Icarus has run its reset
@@ -384,7 +403,7 @@ def settling_deck(corner, fit, band, vpreset, schedule, stop, image, probe_cycle
         + control(stop, "settle.txt", SETTLE_NODES, SETTLE_STEP, probe_cycles, vdd_of(corner)))
 
 
-def transistor_deck(corner, vpreset, schedule, stop, image, probe_cycles=None):
+def transistor_deck(corner, vpreset, schedule, stop, image, probe_cycles=None, placed=False):
     """Every analog block on transistors with the logic in d_cosim; the output phases run."""
     return (
         "* apafrac loop on transistors\n"
@@ -410,7 +429,7 @@ def transistor_deck(corner, vpreset, schedule, stop, image, probe_cycles=None):
         f"v(xcore.xloop.outn)={{vdd-{oscillator.KICK / 2}}}\n"
         + CORE_OPTIONS
         + control(stop, "core.txt", CORE_NODES, oscillator.STEP, probe_cycles,
-                  vdd_of(corner)))
+                  vdd_of(corner), placed))
 
 
 # RECORDS
@@ -452,15 +471,34 @@ def probe_plan(corner, t, wave, rises, targets):
             "plans": place(timing, own["equilibrium"], targets)}
 
 
-def release_timing(corner, t, wave, rises):
+def release_timing(corner, t, wave, rises, paused=False):
     """The PFD release of a run that reached it, the ref step that lands on it, and the fdiv
-    edges foretold after it from the last edge before it, the MASH moduli and the clock."""
+    edges foretold after it from the last edge before it, the MASH moduli and the clock.
+
+    With paused, the record ends where the logic let the PFD reset go, as a placed run pauses
+    there, and the release is foretold: the first scheduled fall of ref at least
+    RELEASE_SETUP later, at the pin with the ref buffer's own fall delay.
+    """
     vdd = vdd_of(corner)
     half = vdd / 2
-    reset_fall, release_time = loop.release(t, wave["ref"], wave["pfd_rst"], half,
-                                            RELEASE_SETUP, PROBE_HOLD)
     rises_at_pin = measure.crossings(t, wave["ref"], half)
     delay = float(np.mean(rises_at_pin[:4] - (rises[:4] + REF_EDGE / 2)))
+    if paused:
+        resets = measure.crossings(t, wave["pfd_rst"], half, "fall")
+        resets = resets[resets > PROBE_HOLD]
+        if resets.size == 0:
+            raise LoopError("the run paused before the logic let the PFD reset go")
+        reset_fall = float(resets[0])
+        falls_at_pin = measure.crossings(t, wave["ref"], half, "fall")
+        fall_delay = float(np.mean(falls_at_pin[:4] - (rises[:4] + PERIOD / 2 + REF_EDGE / 2)))
+        scheduled = rises + PERIOD / 2 + REF_EDGE / 2 + fall_delay
+        later = scheduled[scheduled >= reset_fall + RELEASE_SETUP]
+        if later.size == 0:
+            raise LoopError("no scheduled fall of ref after the PFD reset release")
+        release_time = float(later[0])
+    else:
+        reset_fall, release_time = loop.release(t, wave["ref"], wave["pfd_rst"], half,
+                                                RELEASE_SETUP, PROBE_HOLD)
     step_index = int(np.argmin(np.abs(rises + PERIOD / 2 + REF_EDGE / 2 + delay - release_time)))
     if abs(rises[step_index] + PERIOD / 2 + REF_EDGE / 2 + delay - release_time) > 0.5e-9:
         raise LoopError("the PFD release is not on a scheduled falling edge of ref")
@@ -549,7 +587,7 @@ def mash_moduli(edges, counts, before):
 def table_trim():
     """Trim code that the logic's table gives the target."""
     codes, edges = model.read_trim_table(rtlsim.TRIM_TABLE)
-    return codes[model.table_band(edges, NINT, FRAC)]
+    return model.table_trim(codes, edges, NINT, FRAC)
 
 
 def pump_and_filter(corner, folder):
@@ -668,79 +706,119 @@ def analyse_settling(corner, planned, plan, t, wave, fit):
 
 
 def transistor(corner, vpreset, band, prior, folder, pool):
-    """A start run up to the PFD release, a probe placed near the equilibrium lag, then the
-    late and early runs placed against the probe's own equilibrium, side by side.
+    """The probe and the late and early runs, one deck started three times together.
 
-    Every run is the same deck up to the release, so the start run's fdiv edges place the
-    others. prior(trim) is the pump's equilibrium lag from the block fits, which only places
-    the probe: the probe measures its own equilibrium from comparisons that lie near it.
+    Each run pauses where the logic lets the PFD reset go and is placed from its own record
+    up to there. The probe is placed at once, with the mean lag of its charged comparisons
+    at prior(trim), the pump's equilibrium lag from the block fits; it measures its own
+    equilibrium from comparisons that lie near it. The late and early runs wait at their
+    pause for that equilibrium and are placed against it, and then run side by side.
     """
     started = time.time()
-    start_schedule = ref_schedule(PROBE_LIMIT)
-    start = folder / "core_start"
-    image = logic_image(start, "pll_cosim", band)
-    with SLOTS:
-        t, wave, _ = run_probe(transistor_deck(corner, vpreset, start_schedule, PROBE_LIMIT, image,
-                                               0), start, "core.txt", CORE_NODES)
-    start_minutes = (time.time() - started) / 60
-    try:
-        timing = release_timing(corner, t, wave, start_schedule[0])
-        counted = count_figures(corner, t, wave, timing["release"])
-    except (LoopError, measure.MeasureError) as error:
-        # say how the divider counted when it cannot be placed
-        try:
-            _, release_time = loop.release(t, wave["ref"], wave["pfd_rst"], vdd_of(corner) / 2,
-                                           RELEASE_SETUP, PROBE_HOLD)
-            counted = count_figures(corner, t, wave, release_time)
-            summary = f"; it counted {counted['errors']} of {counted['cycles']} cycles wrong"
-        except (LoopError, measure.MeasureError) as reason:
-            summary = f"; its divider count failed too: {reason}"
-        raise LoopError(f"transistor start run in {start}: {error}{summary}") from error
+    equilibrium = Future()
 
-    def placed(name, plan):
-        run = folder / f"core_{name}"
-        image = logic_image(run, "pll_cosim", band)
-        schedule = ref_schedule(plan["stop"], plan["step_index"], plan["shift"])
-        with SLOTS:
-            found, _ = spice.run(transistor_deck(corner, vpreset, schedule, plan["stop"], image),
-                                 run, "core", reversal_limit=REVERSAL_LIMIT)
-        return found, record(run / "core.txt", plan["stop"], CORE_NODES)
+    def probe_placement(timing):
+        guess = float(prior(timing["trim"]))
+        plan = place(timing, guess, {"probe": 0.0}, PROBE_CYCLES,
+                     PROBE_CYCLES * PERIOD + PERIOD / 2)["probe"]
+        return {**plan, "prior": guess}
 
-    # the probe: PROBE_CYCLES charged comparisons, their mean lag at the prior
-    guess = float(prior(timing["trim"]))
-    probe_placement = place(timing, guess, {"probe": 0.0}, PROBE_CYCLES,
-                        PROBE_CYCLES * PERIOD + PERIOD / 2)["probe"]
-    probe_started = time.time()
-    _, (t, wave) = placed("probe", probe_placement)
-    probe_minutes = (time.time() - probe_started) / 60
+    def case_placement(name, target):
+        def placement(timing):
+            own = equilibrium.result()
+            if own["trim"] != timing["trim"]:
+                raise LoopError(f"the {name} run paused at trim {timing['trim']}, the probe ran "
+                                f"at {own['trim']}")
+            return place(timing, own["equilibrium"], {name: target})[name]
+        return placement
+
+    futures = {"probe": pool.submit(placed_run, corner, vpreset, band, folder, "probe",
+                                    probe_placement)}
+    for name, target in (("late", PHASE_ERROR), ("early", -PHASE_ERROR)):
+        futures[name] = pool.submit(placed_run, corner, vpreset, band, folder, name,
+                                    case_placement(name, target))
     try:
-        probe_counted = count_figures(corner, t, wave, probe_placement["release"])
-        own = own_equilibrium(corner, t, wave, probe_placement["release"], PROBE_REACH)
-    except (LoopError, measure.MeasureError) as error:
+        _, (t, wave), probe = futures["probe"].result()
+        probe_minutes = (time.time() - started) / 60
+        plan = probe["plan"]
         try:
-            probe_counted = count_figures(corner, t, wave, probe_placement["release"])
-            summary = (f"; the probe counted {probe_counted['errors']} of "
-                       f"{probe_counted['cycles']} cycles wrong")
-        except (LoopError, measure.MeasureError) as reason:
-            summary = f"; the probe's divider count failed too: {reason}"
-        raise LoopError(f"transistor probe in {folder / 'core_probe'} placed at "
-                        f"{guess * 1e9:.3f} ns: {error}{summary}") from error
-    if own["trim"] != timing["trim"]:
-        raise LoopError(f"the probe ran at trim {own['trim']}, the start run at {timing['trim']}")
+            counted = count_figures(corner, t, wave, plan["release"])
+            own = own_equilibrium(corner, t, wave, plan["release"], PROBE_REACH)
+        except (LoopError, measure.MeasureError) as error:
+            try:
+                counted = count_figures(corner, t, wave, plan["release"])
+                summary = (f"; the probe counted {counted['errors']} of {counted['cycles']} "
+                           "cycles wrong")
+            except (LoopError, measure.MeasureError) as reason:
+                summary = f"; the probe's divider count failed too: {reason}"
+            raise LoopError(f"transistor probe in {folder / 'core_probe'} placed at "
+                            f"{plan['prior'] * 1e9:.3f} ns: {error}{summary}") from error
+        if own["trim"] != probe["timing"]["trim"]:
+            raise LoopError(f"the probe ran at trim {own['trim']}, it paused at "
+                            f"{probe['timing']['trim']}")
+        equilibrium.set_result(own)
+    except BaseException as error:
+        equilibrium.set_exception(error)
+        for name in ("late", "early"):
+            try:
+                futures[name].result()
+            except BaseException:
+                pass  # the probe's error is the one reported
+        raise
     _, probe_lag = loop.pairs_after(t, wave["ref"], wave["fdiv"], vdd_of(corner) / 2, PERIOD,
-                                    probe_placement["release"])
-    counted = {key: counted[key] + probe_counted[key] for key in counted}
+                                    plan["release"])
+    timing = probe["timing"]
+    cases = {name: futures[name].result() for name in ("late", "early")}
     planned = {**timing, "equilibrium": own["equilibrium"], "slope": own["slope"],
-               "plans": place(timing, own["equilibrium"],
-                              {"late": PHASE_ERROR, "early": -PHASE_ERROR}),
-               "probe": {"prior": guess, "distance": own["distance"], "lags": own["lags"],
-                         "placement_error": float(probe_lag[0] - probe_placement["first_lag"]),
-                         "start_minutes": start_minutes, "minutes": probe_minutes}}
-
-    futures = {name: pool.submit(placed, name, planned["plans"][name])
-               for name in ("late", "early")}
-    cases = {name: future.result() for name, future in futures.items()}
+               "plans": {name: cases[name][2]["plan"] for name in cases},
+               "probe": {"prior": plan["prior"], "distance": own["distance"],
+                         "lags": own["lags"],
+                         "placement_error": float(probe_lag[0] - plan["first_lag"]),
+                         "pause_minutes": probe["pause_minutes"], "minutes": probe_minutes}}
+    cases = {name: cases[name][:2] for name in cases}
     return planned, counted, cases, probe_minutes, time.time() - started
+
+
+def placed_run(corner, vpreset, band, folder, name, placement):
+    """One run of the transistor deck, paused at the PFD reset release and placed there by
+    placement(timing) from its own record."""
+    started = time.time()
+    run = folder / f"core_{name}"
+    image = logic_image(run, "pll_cosim", band)
+    rises, _ = ref_schedule(PROBE_LIMIT)
+    placed = {}
+
+    def pause(where):
+        t, wave = record(Path(where) / PAUSE_RECORD, PROBE_HOLD, CORE_NODES)
+        timing = release_timing(corner, t, wave, rises, paused=True)
+        plan = placement(timing)
+        placed.update(timing=timing, plan=plan, pause_minutes=(time.time() - started) / 60)
+        return placed_lines(corner, plan)
+
+    found, _ = spice.run(transistor_deck(corner, vpreset, ref_schedule(PROBE_LIMIT), PROBE_LIMIT,
+                                         image, placed=True),
+                         run, "core", reversal_limit=REVERSAL_LIMIT, pause=pause)
+    if "plan" not in placed:
+        raise LoopError(f"the {name} run in {run} never paused at the PFD reset release")
+    plan = placed["plan"]
+    t, wave = record(run / "core.txt", plan["stop"], CORE_NODES)
+    _, released = loop.release(t, wave["ref"], wave["pfd_rst"], vdd_of(corner) / 2,
+                               RELEASE_SETUP, PROBE_HOLD)
+    if abs(released - plan["release"]) > RELEASE_AGREEMENT:
+        raise LoopError(f"the {name} run in {run} released its PFD at {released * 1e9:.4f} ns, "
+                        f"placed for {plan['release'] * 1e9:.4f} ns")
+    return found, (t, wave), placed
+
+
+def placed_lines(corner, plan):
+    """The control lines that place a paused run: the ref from its step on, and the time
+    it stops at."""
+    vdd = vdd_of(corner)
+    rises, falls = ref_schedule(plan["stop"], plan["step_index"], plan["shift"])
+    points = ["0 0"] + [f"{rise:.9e} 0 {rise + REF_EDGE:.9e} {vdd} {fall:.9e} {vdd} "
+                        f"{fall + REF_EDGE:.9e} 0" for rise, fall in zip(rises, falls)]
+    return [f"alter @vrefsrc[pwl] = [ {' '.join(points)} ]",
+            f"let run_halt = {plan['stop'] + PROBE_MARGIN:.9e}"]
 
 
 def pump_lead(fit, vctrl, code):
@@ -813,7 +891,8 @@ def main():
         spice.corner(args.corner)
         folder.mkdir(parents=True, exist_ok=True)
         started = time.time()
-        with ThreadPoolExecutor(max_workers=4) as pool:
+        # the fits, the settling chain, the transistor chain and its three runs
+        with ThreadPoolExecutor(max_workers=8) as pool:
             fit = fits(args.corner, folder, pool)
             band, curve, vpreset = fit["band"], fit["curve"], fit["vpreset"]
             searched = ", ".join(str(code) for code in fit["searched"])
@@ -828,8 +907,8 @@ def main():
                     "start_error_ppm": 1e6 * fit["start_error"],
                     "fit_minutes": (time.time() - started) / 60})
 
-            # the start run, the probe and then the late and early runs take one slot, the
-            # settling run the other
+            # the settling chain takes a slot; the probe and the late and early runs start
+            # together beside it, and the late and early runs wait at their pause for the probe
             lead = functools.partial(pump_lead, fit["model"], fit["vlock"])
             core = pool.submit(transistor, args.corner, vpreset, band, lead, folder, pool)
             side = pool.submit(settle, args.corner, curve, band, vpreset, folder)
@@ -866,15 +945,15 @@ def main():
         figures["core_cycles_checked"] = checked
         figures["core_correction"] = loop.correction(signs["late"], signs["early"], MIN_EXCESS)
         figures.update(analyse_power(args.corner, *cases["late"][1]))
-        figures["core_start_minutes"] = core_plan["probe"]["start_minutes"]
+        figures["core_pause_minutes"] = core_plan["probe"]["pause_minutes"]
         figures["core_probe_minutes"] = probe_minutes
         figures["core_minutes"] = core_seconds / 60
         report(f"* core_* and power_mw: whole core on transistors with its four output phases "
-               f"running, a start run to the PFD release, a probe of {PROBE_CYCLES} comparisons "
-               "placed at the pump fit's equilibrium lag, then "
-               f"{TRANSISTOR_CYCLES} comparisons with fdiv "
+               "running, each run paused at the PFD reset release and placed from its own record "
+               f"there: a probe of {PROBE_CYCLES} comparisons at the pump fit's equilibrium lag, "
+               f"then {TRANSISTOR_CYCLES} comparisons with fdiv "
                f"{PHASE_ERROR * 1e9:.1f} ns late and early against the probe's equilibrium lag; "
-               "counts over all four runs, power from the late run", figures)
+               "counts over all three runs, power from the late run", figures)
         held = (settled["settle_lock_flag"] == 1 and settled["settle_edge_errors"] == 0
                 and figures["core_count_errors"] == 0 and figures["core_correction"] > 0)
         report("* lock_flag: the settling run holds the lock flag over its last microsecond with "

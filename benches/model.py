@@ -28,7 +28,7 @@ def cpu_time():
 def lock_time(fit, codes, edges, nint, fraction):
     """Worst cold start over START_PHASES at one target: its time and a note."""
     frac = mash.frac_code(fraction)
-    trim = codes[model.table_band(edges, nint, frac)]
+    trim = model.table_trim(codes, edges, nint, frac)
     worst, note = -1.0, ""
     for phase in START_PHASES:
         result = model.startup(fit, nint, frac, trim, initial_phase=phase)
@@ -48,7 +48,7 @@ def lock_time(fit, codes, edges, nint, fraction):
 def spur(fit, codes, edges, nint, fraction):
     frac = mash.frac_code(fraction)
     band, _ = model.search(fit, nint, frac)
-    trim = codes[model.table_band(edges, nint, frac)]
+    trim = model.table_trim(codes, edges, nint, frac)
     return model.fractional_spur(fit, band, trim, nint, frac)
 
 

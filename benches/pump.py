@@ -32,7 +32,9 @@ PIN_DECK_CAP = 1.4e-12  # Ctune in the oscillator deck, taken off the measured c
 RANGE_LOSS = 0.10
 RANGE_STEP = 0.002
 OUTPUT_DB = 20 * math.log10(2)  # the 3 GHz output carries half the VCO's phase
-OPTIONS = ".option rshunt=1e10 reltol=1e-4 method=trap\n"
+# truncation-error tolerance 1 at reltol 1e-3, as the loop's pulse and settling runs: at tt
+# the spur moved by 0.007 dB from reltol 1e-4
+OPTIONS = ".option rshunt=1e10 trtol=1 method=trap\n"
 
 
 class PumpError(RuntimeError):

@@ -257,4 +257,4 @@ def test_pulse_deck_places_fdiv_and_the_trim_bits():
     assert "Vfdiv fdiv_src 0 pulse(0 1.2 1.8e-09 " in deck
     levels = [line.split()[-1] for line in deck.splitlines() if line.startswith("Vtrim")]
     assert levels == ["0.0", "1.2", "1.2", "0.0", "0.0"]
-    assert "reltol=1e-4" in deck
+    assert "trtol=1 " in deck

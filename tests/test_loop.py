@@ -3,6 +3,7 @@ import pytest
 
 from apafrac.loop import count_errors, divided_frequency, drift_per_cycle, held_high, moduli
 from apafrac.measure import MeasureError
+from apafrac import spice
 
 
 def divider_record(counts, f_clock, start=1e-9):
@@ -619,3 +620,58 @@ def test_fitted_divider_counts_the_modulus_taken_at_count_seven():
             previous = output
     lengths = np.diff(rises)
     assert list(lengths[:len(sequence) * 2]) == [16 + p for p in (sequence * 3)[1:len(sequence) * 2 + 1]]
+
+
+def test_a_paused_record_foretells_the_release_and_the_placement():
+    loop_bench = bench()
+    t, wave, rises, edges, delay = synthetic_probe(loop_bench, 1.12e-9, 80e-6)
+    full = loop_bench.release_timing("tt", t, wave, rises)
+    # the record of a run paused just after the logic let the PFD reset go
+    cut = t <= full["reset_fall"] + 20e-12
+    paused = loop_bench.release_timing("tt", t[cut], {k: v[cut] for k, v in wave.items()},
+                                       rises, paused=True)
+    assert paused["release"] == pytest.approx(full["release"], abs=1e-12)
+    assert paused["step_index"] == full["step_index"]
+    assert paused["trim"] == 5
+    for target in (0.4e-9, -0.4e-9):
+        a = loop_bench.place(full, 1.12e-9, {"case": target})["case"]
+        b = loop_bench.place(paused, 1.12e-9, {"case": target})["case"]
+        assert b["shift"] == pytest.approx(a["shift"], abs=2e-12)
+        assert b["first_lag"] == pytest.approx(a["first_lag"], abs=2e-12)
+    # a record that ends before the reset falls cannot be placed
+    early = t <= full["reset_fall"] - 1e-9
+    with pytest.raises(loop_bench.LoopError, match="paused before"):
+        loop_bench.release_timing("tt", t[early], {k: v[early] for k, v in wave.items()},
+                                  rises, paused=True)
+
+
+def test_placed_lines_keep_the_reference_before_its_step():
+    loop_bench = bench()
+    plan = {"step_index": 7, "shift": -1.25e-9, "stop": 100e-9}
+    lines = loop_bench.placed_lines("tt", plan)
+    assert lines[0].startswith("alter @vrefsrc[pwl] = [ 0 0 ") and lines[0].endswith(" ]")
+    values = np.array(lines[0].split("= [")[1].rstrip(" ]").split(), dtype=float)
+    times = values[0::2]
+    assert np.all(np.diff(times) > 0)
+    rises, falls = loop_bench.ref_schedule(loop_bench.PROBE_LIMIT)
+    # every edge before the step's fall is where the paused run had it
+    assert times[1:1 + 4 * 7:4] == pytest.approx(rises[:7], abs=1e-18)
+    assert times[3:3 + 4 * 7:4] == pytest.approx(falls[:7], abs=1e-18)
+    assert times[1 + 4 * 7] == pytest.approx(rises[7], abs=1e-18)
+    # the fall of the step's cycle and every later edge move by the shift
+    assert times[3 + 4 * 7] == pytest.approx(falls[7] - 1.25e-9, abs=1e-18)
+    assert times[1 + 4 * 8] == pytest.approx(rises[8] - 1.25e-9, abs=1e-18)
+    assert times[-1] > plan["stop"]
+    assert lines[1] == f"let run_halt = {100e-9 + loop_bench.PROBE_MARGIN:.9e}"
+
+
+def test_a_placed_deck_pauses_at_the_reset_release():
+    loop_bench = bench()
+    text = loop_bench.control(400e-9, "core.txt", loop_bench.CORE_NODES, 3e-12, vdd=1.2,
+                              placed=True)
+    pause = text.index("stop when v(pfd_rst) < 0.6000")
+    record = text.index(f"wrdata {loop_bench.PAUSE_RECORD} ")
+    assert text.index("stop when time > 2.0000e-08") < text.index("tran ") < pause < record
+    assert text.index(spice.PAUSE_LINES) > record
+    placed = text.index(spice.PAUSE_LINES)
+    assert placed < text.index("stop when time > $&run_halt") < text.index("wrdata core.txt")

@@ -71,3 +71,56 @@ def test_spiceinit_loads_the_models_on_one_thread(tmp_path):
     spice.spiceinit(tmp_path)
     assert (tmp_path / ".spiceinit").stat().st_mtime_ns == stamp
     assert sorted(p.name for p in tmp_path.iterdir()) == [".spiceinit"]
+
+
+PAUSED_DECK = """* paused step
+v1 a 0 pwl(0 0 1n 1 2n 1 2.1n 0 20n 0)
+r1 a b 1k
+c1 b 0 1p
+.control
+stop when time > 5n
+tran 10p 20n
+wrdata before.txt v(a)
+{pause}resume
+wrdata after.txt v(a)
+quit
+.endc
+.end
+"""
+
+
+def _level(path, at):
+    rows = [line.split() for line in path.read_text().splitlines()]
+    return min(rows, key=lambda row: abs(float(row[0]) - at))[1]
+
+
+def test_a_paused_run_goes_on_with_the_lines_it_is_given(tmp_path):
+    seen = []
+
+    def pause(folder):
+        seen.append((folder / "before.txt").is_file())
+        return ["alter @v1[pwl] = [ 0 0 1n 1 2n 1 2.1n 0 8n 0 8.1n 1 12n 1 12.1n 0 ]",
+                "echo placed"]
+
+    spice.run(PAUSED_DECK.format(pause=spice.PAUSE_LINES), tmp_path, "paused", pause=pause)
+    assert seen == [True]
+    after = tmp_path / "after.txt"
+    # the new pulse from 8.1 to 12 ns is there, and the old waveform before the pause
+    assert float(_level(after, 10e-9)) == pytest.approx(1.0)
+    assert float(_level(after, 7e-9)) == pytest.approx(0.0)
+    assert float(_level(after, 1.5e-9)) == pytest.approx(1.0)
+    assert float(_level(after, 14e-9)) == pytest.approx(0.0)
+
+
+def test_a_failed_placement_ends_the_run(tmp_path):
+    def pause(folder):
+        raise RuntimeError("no placement")
+
+    with pytest.raises(RuntimeError, match="no placement"):
+        spice.run(PAUSED_DECK.format(pause=spice.PAUSE_LINES), tmp_path, "paused", pause=pause)
+    assert not (tmp_path / "after.txt").exists()
+
+
+def test_a_paused_run_needs_its_pause_lines(tmp_path):
+    with pytest.raises(spice.SimError, match="pause lines"):
+        spice.run(PAUSED_DECK.format(pause=""), tmp_path, "paused", pause=lambda folder: [])

@@ -37,11 +37,12 @@ hours:
   chosen band's tuning curve measured at that corner, divided by 2, and the MMD an XSPICE
   `d_state` machine clocked by it, `pll_logic` in Icarus through d_cosim, 6 µs from loop close
   with the band nearest the target and vtune at the preset;
-- the transistor runs: the whole core on transistors with the same logic, a start run to the
-  PFD's reset release whose fdiv edges place the others, a probe placed near the pump fit's
-  equilibrium lag that finds its own equilibrium from four comparisons lying within 0.5 ns of
-  it, then fdiv placed 0.4 ns late and early against that, each started by the PFD's reset
-  release, checking every divider count and the sign of the correction.
+- the transistor runs: the whole core on transistors with the same logic, three runs of one
+  deck started together, each paused at the PFD's reset release and placed there from its own
+  record: a probe placed near the pump fit's equilibrium lag that finds its own equilibrium
+  from four comparisons lying within 0.5 ns of it, then fdiv placed 0.4 ns late and early
+  against that over six comparisons, checking every divider count and the sign of the
+  correction.
 
 The model that the loop bench compares with its runs takes the chosen band's curve, the pump,
 filter and pin fits, and the charge per comparison of PFD, pump and filter driven at two fixed
@@ -112,7 +113,7 @@ make test
 
 | Target | What it runs |
 |---|---|
-| `make loop CORNER=slow` | the loop bench at a corner: block fits, settling run, transistor start run and probe, late and early runs |
+| `make loop CORNER=slow` | the loop bench at a corner: block fits, settling run, transistor probe, late and early runs |
 | `make bench BLOCK=vco CORNER=fast` | one bench at a corner: `vco`, `startup`, `pump`, `divider`, `mmd`, `gate`, `model`, `rtl` |
 | `make crossings` | the shortest bench of each block at the four crossings of `doc/crossings.md` |
 | `make plot` | the lock transient of the last `make loop` run, under `build/` |

@@ -363,6 +363,36 @@ Each entry is a failure met while building the design, with its cause and the fi
   100 ps the first microsecond of the settling run at tt took 14 % fewer time points and 9 %
   fewer Newton iterations, but its fdiv edges moved by up to 70 ps and vtune by 3.8 mV, because
   the `d_osc` reads vtune at the analog time points. The cap stays at 100 ps.
+- **Every transistor run simulated the same 54 ns before the PFD release.** The start run,
+  the probe and the late and early runs are one deck up to the release, and the start run
+  existed only to place the others. Each run now pauses where the logic lets the PFD reset
+  go: ngspice writes its record so far and waits in a `shell` command until the bench has
+  placed it from that record, then sources the `alter` of the ref's PWL and its stop time and
+  goes on. The release is foretold from the pause as the first scheduled fall of ref at least
+  1 ns later, and every run checks afterwards that its PFD released within 10 ps of it. The
+  probe, late and early runs start together; the late and early runs wait at their pause for
+  the probe's own equilibrium. On the start record of the sign-off run of commit 51037b1 at
+  tt, cut at its reset fall, the foretold release and the probe's placement came within
+  0.3 ps of those from the whole start record.
+- **A stop set in a sourced script slowed the run many times over.** With `delete all` and
+  `stop when time > ...` in the script that a paused run sources, the whole core at tt had
+  not run 2 ns on in 100 s, where the same lines in the deck's own control section took 40 s
+  for those 2 ns (runs of the transistor deck paused at 2 ns, on a shared host). The sourced
+  script now holds only the `alter` and a `let` of the stop time, which the control section's
+  own `stop when` reads.
+- **The settling run's tolerance moved from reltol to the truncation error.** At reltol 1e-3
+  and the XSPICE truncation tolerance of 7 a pulse run at ff with a 1.3 ns lead lost 4.8 fC a
+  comparison against reltol 1e-4; at reltol 1e-3 with trtol 1 it came within 0.02 fC of
+  reltol 1e-4 (trtol 2 and 3 lost 0.4 and 0.7 fC) in 0.8 of the time. Over the first
+  microsecond of the settling run at tt, trtol 1 gave every comparison's lag within 2 ps of
+  reltol 1e-4 and vtune within 0.1 mV, in 0.84 of the time. The settling and pulse runs now
+  run at trtol 1 and reltol 1e-3.
+- **The late and early runs now hold six comparisons instead of ten.** The sign of the
+  correction and the model comparison need only a few, and each comparison costs about
+  8 ns of the whole core. At ss with six, the late run gained 0.157 pC at +0.382 ns and the
+  early run lost 0.134 pC at −0.377 ns, every one of 29 divider cycles counted right, and the
+  model met the runs within 4.3 % (settling), 7.0 % (late) and 10.0 % (early) of the step
+  (loop bench at ss, schematic; 18.8 minutes wall on a shared host, against 37 before).
 
 ## Loop model
 
