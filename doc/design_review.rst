@@ -159,9 +159,10 @@ this table are from the schematic unless they say otherwise.
      - serious
      - Rows ``transistor_counts`` and ``transistor_correction``; the transistor run places its
        error against its own equilibrium and runs a late and an early case.
-     - Those rows at tt, ss and ff. In the sign-off run of commit 51037b1 they hold at every
-       corner. A start run to the PFD release places the probe near the pump fit's equilibrium,
-       and the probe finds its own from comparisons within 0.5 ns of it
+     - Those rows at tt, ss and ff. In the sign-off run of commit d74cf11 they hold at every
+       corner. Each transistor run pauses at the PFD release and is placed there from its own
+       record; the probe is placed near the pump fit's equilibrium and finds its own from
+       comparisons within 0.5 ns of it
        (``tests/test_loop.py`` plants a probe whose comparisons all lie DN first, which must
        fail).
    * - L5

@@ -5,12 +5,12 @@ IHP SG13G2 at 1.2 V. An NMOS cross-coupled LC oscillator runs at 6.0 to 6.3 GHz 
 divide-by-2 gives the PHY quadrature clocks at 3.0 to 3.15 GHz. The loop compares the 3 GHz
 I clock, divided by a multi-modulus divider that a third-order MASH swings over 21 to 29, with a
 125 MHz reference. The loop bandwidth after trim is 1.19 to 1.62 MHz over bands and corners
-(loop model, sign-off run of commit 51037b1).
+(loop model, sign-off run of commit d74cf11).
 
 The loop holds its bandwidth over bands and corners with a per-band pump trim. The pump current
 is a bandgap voltage over rppd, the same resistor as the filter's R1. The varactors sit in three
 groups biased at fixed shares of vdd, so the local Kvco stays within −13.2 to +8.4 % of its mean
-over the 0.25 to 0.75 V lock window (vco bench, schematic, sign-off run of commit 51037b1).
+over the 0.25 to 0.75 V lock window (vco bench, schematic, sign-off run of commit d74cf11).
 An amplitude loop holds the swing at 0.74 to 0.79 V peak at tt (vco bench, schematic, same run). The trim table is indexed by the band that
 the target takes at typical, worked out from NINT and FRAC.
 A constant offset sink of Icp/8 keeps every comparison on the UP-first side of the PFD, and the
@@ -27,7 +27,7 @@ divider output is retimed by the 3 GHz clock.
 
 ## Results
 
-Every figure below is from the sign-off run of commit 51037b1 (`.ci/run` on a clean clone, CI
+Every figure below is from the sign-off run of commit d74cf11 (`.ci/run` on a clean clone, CI
 time below) and comes from the schematic: no block is drawn yet. Model rows are the numba loop
 model with block fits that the model bench measures at that corner. The loop bench runs two
 kinds of deck at a corner, because the whole loop on PSP transistors for microseconds would take
@@ -50,12 +50,12 @@ leads.
 
 | Row | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
-| Frequency error after settling (ppm) | −2.18 | −4.09 | −0.34 | ±10 | loop, settling run |
+| Frequency error after settling (ppm) | −2.20 | −2.94 | +0.30 | ±10 | loop, settling run |
 | Lock flag held, no lost edge, transistor checks right | 1 | 1 | 1 | 1 | loop |
 | Divider cycles counted wrong on transistors | 0 | 0 | 0 | 0 | loop, transistor runs |
 | Sign of the correction on transistors | right | right | right | right | loop, transistor runs |
-| Model against the loop's runs, phase step, worst of three (%) | 5.96 | 12.87 | 3.35 | ≤ 20 | loop and model |
-| Supply power, output phases running (mW) | 32.31 | 27.25 | 38.90 | ≤ 35 at tt | loop, transistor run |
+| Model against the loop's runs, phase step, worst of three (%) | 4.36 | 10.00 | 2.61 | ≤ 20 | loop and model |
+| Supply power, output phases running (mW) | 32.30 | 27.25 | 38.90 | ≤ 35 at tt | loop, transistor run |
 | Lowest frequency, band 15 (GHz) | 5.809 | 5.663 | 5.925 | ≤ 6.0 | vco |
 | Highest frequency, band 0 (GHz) | 6.477 | 6.365 | 6.546 | ≥ 6.3 | vco |
 | Least band overlap (%) | 69.0 | 66.8 | 71.2 | ≥ 10 | vco |
@@ -71,11 +71,11 @@ leads.
 | Quadrature spacing error, worst of 20 samples (°) | | 4.58 | | ≤ 3 | divider |
 | Shortest output pulse (% of period) | 48.2 | 46.2 | 49.6 | ≥ 40 | gate |
 
-The settling run and the late and early transistor runs each meet the model within 2.0, 3.8
-and 1.6 % (settling) and 4.5 / 6.0, 10.6 / 12.9 and 1.0 / 3.4 % (late / early) at tt, ss and
-ff. The transistor probe found its equilibrium lag at 1.10, 1.04 and 1.15 ns, and fdiv placed
-0.4 ns late and early moved the filter charge by +0.34 / −0.24, +0.28 / −0.21 and
-+0.44 / −0.28 pC over ten comparisons. The specification states power at tt, and ff draws 38.9 mW.
+The settling run and the late and early transistor runs each meet the model within 1.7, 4.3
+and 1.5 % (settling) and 3.4 / 4.4, 7.0 / 10.0 and 1.1 / 2.6 % (late / early) at tt, ss and
+ff. The transistor probe found its equilibrium lag at 1.10, 1.05 and 1.15 ns, and fdiv placed
+0.4 ns late and early moved the filter charge by +0.17 / −0.18, +0.16 / −0.13 and
++0.22 / −0.20 pC over six comparisons. The specification states power at tt, and ff draws 38.9 mW.
 
 The logic bench (cocotb on Verilator around the model) passed all 18 cases, loss of reference
 closed the gate and dropped the flag within 0.534 µs, and the Icarus reset test found no
