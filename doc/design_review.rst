@@ -235,10 +235,13 @@ this table are from the schematic unless they say otherwise.
      - A probe, a late and an early transistor run cost about 24 minutes a corner.
      - moderate
      - The late and early runs run side by side.
-     - CI time, stated in the README for 8 and 2 cores. The loop bench now costs about 70
-       CPU-minutes a corner (a start run, a placed probe and a settling run at reltol 1e-4 were
-       added for the correction and model rows), so a 2-core machine would exceed its 120
-       minutes (``ci_time_two_cores`` in ``signoff/pending``).
+     - CI time, stated in the README for 8 and 2 cores. The three transistor runs now start
+       together and each pauses at the PFD release to be placed from its own record, with no
+       start run; the late and early runs hold six comparisons; the settling run moved from
+       reltol 1e-4 to trtol 1. The loop bench costs about 50 CPU-minutes a corner (loop bench
+       at ss, schematic), and the sign-off run of commit 86b1b51 took 43 minutes on 8 cores and
+       267 CPU-minutes, so a 2-core machine would still exceed its 120 minutes
+       (``ci_time_two_cores`` in ``signoff/pending``).
    * - L15
      - The bank stepped 28 to 66 MHz between bands.
      - serious

@@ -126,10 +126,12 @@ line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fail
 pending list. `.ci/run` installs the Python packages, runs `make test`, prints the pending list
 and runs `signoff run` on each configuration.
 
-The whole of `.ci/run` on a clean clone of commit 51037b1 took 3,567 s (59 minutes) on this
-8-core machine, against an aim of 30 minutes, and ended SIGNOFF OPEN. Its processes used
-301 CPU-minutes, about 70 of them in each corner of the loop bench, so a 2-core machine would
-need at least 150 minutes against the 120 allowed. The run on 2 cores has not been made, and
+The whole of `.ci/run` on a clean clone of commit 86b1b51 took 2,578 s (43 minutes) on this
+8-core machine, against an aim of 30 minutes, and ended SIGNOFF OPEN: the sign-off's spec
+check took 1,862 s and its faults 699 s. Its processes used 267 CPU-minutes (bash `times` of
+the run), so a 2-core machine would need at least 134 minutes against the 120 allowed. A run
+pinned to 2 of the cores was stopped after 64 minutes: in it the loop bench at tt and ss, run
+side by side while another CI run used the other six cores, took 58 and 60 minutes.
 `ci_time_two_cores` stands in `signoff/pending`.
 
 ## Layout of the repository

@@ -393,6 +393,12 @@ Each entry is a failure met while building the design, with its cause and the fi
   early run lost 0.134 pC at −0.377 ns, every one of 29 divider cycles counted right, and the
   model met the runs within 4.3 % (settling), 7.0 % (late) and 10.0 % (early) of the step
   (loop bench at ss, schematic; 18.8 minutes wall on a shared host, against 37 before).
+- **A forked ngspice lost its logic.** The three transistor runs still each simulate the same
+  54 ns before the release. Run through ngspice's shared library, paused there and forked,
+  the parent ran on, but the forked child ended without writing its record or any error
+  once it resumed; a small RC deck forked the same way ran on in both. The likely cause, not
+  checked further, is that d_cosim runs Icarus in a thread of its own, and a fork keeps only
+  the calling thread. The runs stay separate processes.
 
 ## Loop model
 
