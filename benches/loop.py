@@ -785,7 +785,8 @@ def placed_run(corner, vpreset, band, folder, name, placement):
     started = time.time()
     run = folder / f"core_{name}"
     image = logic_image(run, "pll_cosim", band)
-    rises, _ = ref_schedule(PROBE_LIMIT)
+    schedule = ref_schedule(PROBE_LIMIT)
+    rises = schedule[0]
     placed = {}
 
     def pause(where):
@@ -795,8 +796,8 @@ def placed_run(corner, vpreset, band, folder, name, placement):
         placed.update(timing=timing, plan=plan, pause_minutes=(time.time() - started) / 60)
         return placed_lines(corner, plan)
 
-    found, _ = spice.run(transistor_deck(corner, vpreset, ref_schedule(PROBE_LIMIT), PROBE_LIMIT,
-                                         image, placed=True),
+    found, _ = spice.run(transistor_deck(corner, vpreset, schedule, PROBE_LIMIT, image,
+                                         placed=True),
                          run, "core", reversal_limit=REVERSAL_LIMIT, pause=pause)
     if "plan" not in placed:
         raise LoopError(f"the {name} run in {run} never paused at the PFD reset release")
