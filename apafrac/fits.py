@@ -127,21 +127,40 @@ def _bits(code, vdd):
     return [vdd if code >> bit & 1 else 0.0 for bit in range(5)]
 
 
+PUMP_STATES = ("none", "up", "dn")  # the order of the states inside each trim code
+
+
+def pump_sources(vdd):
+    """Sources that step one index through every trim code, each state inside a code and
+    every vctrl point inside a state, so the whole table is one DC sweep that starts each
+    point from the last solution rather than from a new operating point."""
+    points = PUMP_STEPS + 1
+    index = "(v(idx)+0.5)"
+    segment = f"floor({index}/{points})"
+    code = f"floor({index}/{points * len(PUMP_STATES)})"
+    state = f"({segment}-{len(PUMP_STATES)}*{code})"
+    step = f"(v(idx)-{points}*{segment})"
+    bits = "".join(f"Bt{bit} trim{bit} 0 v = {vdd}*(floor({code}/{2 ** bit})"
+                   f"-2*floor({code}/{2 ** (bit + 1)}))\n" for bit in range(5))
+    return (f"Vidx idx 0 0\n"
+            f"Bup up_src 0 v = {vdd}*({state} > 0.5 && {state} < 1.5 ? 1 : 0)\n"
+            f"Bupb upb_src 0 v = {vdd}-v(up_src)\n"
+            f"Bdn dn_src 0 v = {vdd}*({state} > 1.5 ? 1 : 0)\n"
+            f"Bdnb dnb_src 0 v = {vdd}-v(dn_src)\n"
+            f"{bits}"
+            f"Bctrl vdrv 0 v = {vdd / PUMP_STEPS!r}*{step}\n")
+
+
+def pump_index(code, state=0, step=0):
+    return (code * len(PUMP_STATES) + state) * (PUMP_STEPS + 1) + step
+
+
 def pump_deck(header_text, netlist_text, vdd):
-    """UP, DN and neither into a held vctrl at every trim code, the pump disabled, and the
-    tune window."""
+    """UP, DN and neither into a held vctrl at every trim code in one DC sweep, then at trim
+    code 8 the tune window and the pump disabled. vctrl is the sweep's own point plus Vctrl,
+    which carries the current."""
     step = vdd / PUMP_STEPS
-    states = {"none": (0, 0), "up": (1, 0), "dn": (0, 1)}
-    lines = []
-    for code in range(model.CODES):
-        for bit, level in enumerate(_bits(code, vdd)):
-            lines.append(f"alter Vt{bit} dc = {level}")
-        for state, (up, dn) in states.items():
-            lines += [f"alter Vup dc = {vdd * up}", f"alter Vupb dc = {vdd * (1 - up)}",
-                      f"alter Vdn dc = {vdd * dn}", f"alter Vdnb dc = {vdd * (1 - dn)}",
-                      f"dc Vctrl 0 {vdd:.6g} {step:.6g}",
-                      f"wrdata pump_{state}_{code:02d}.txt i(Vctrl)"]
-    trims = " ".join(f"Vt{bit} trim{bit} 0 0\n" for bit in range(5))
+    last = pump_index(model.CODES) - 1
     return f"""pump currents over vctrl and trim code
 {header_text}
 .include {spice.STDCELL}
@@ -158,21 +177,18 @@ Rload_cml ibg_cml vss 12k
 Rload_mmd ibg_mmd vss 12k
 Cload_vmid vmid vss 2p
 
-* PUMP CONTROLS through 100 ohm, as from the PFD's drivers
-Vup up_src 0 0
-Vupb upb_src 0 {vdd}
-Vdn dn_src 0 0
-Vdnb dnb_src 0 {vdd}
-Rup up_src up 100
+* PUMP CONTROLS through 100 ohm, as from the PFD's drivers, with the trim bits and vctrl
+* set by the sweep index
+{pump_sources(vdd)}Rup up_src up 100
 Rupb upb_src upb 100
 Rdn dn_src dn 100
 Rdnb dnb_src dnb 100
-{trims}Vpen pen_src 0 {vdd}
+Vpen pen_src 0 {vdd}
 Rpen pen_src pen 100
 Vpre preset 0 0
 
 * HELD OUTPUT
-Vctrl vctrl 0 0.6
+Vctrl vctrl vdrv 0
 XP up upb dn dnb iref trim0 trim1 trim2 trim3 trim4 pen preset vmid vctrl tune_ok vdd vss pump
 
 * rshunt keeps the operating point solvable through the rppd string and a disabled mirror
@@ -182,16 +198,9 @@ op
 print v(vmid)
 let vmid_v = v(vmid)
 print vmid_v
-{chr(10).join(lines)}
-alter Vt0 dc = 0
-alter Vt1 dc = 0
-alter Vt2 dc = 0
-alter Vt3 dc = {vdd}
-alter Vt4 dc = 0
-alter Vup dc = 0
-alter Vupb dc = {vdd}
-alter Vdn dc = 0
-alter Vdnb dc = {vdd}
+dc Vidx 0 {last} 1
+wrdata pump_sweep.txt i(Vctrl) v(vctrl)
+alter Vidx dc = {pump_index(8)}
 dc Vctrl 0 {vdd:.6g} {WINDOW_STEP:.6g}
 wrdata pump_window.txt v(tune_ok)
 alter Vpen dc = 0
@@ -200,6 +209,18 @@ wrdata pump_off.txt i(Vctrl)
 .endc
 .end
 """
+
+
+def pump_sweep(index, current, vctrl, grid, codes=model.CODES):
+    """The swept currents as {state: rows by trim code over the vctrl grid}."""
+    points = grid.size
+    size = codes * len(PUMP_STATES) * points
+    if index.size != size or np.any(index != np.arange(size)):
+        raise FitError(f"the pump sweep holds {index.size} points, not the {size} of its index")
+    if np.max(np.abs(vctrl - np.tile(grid, codes * len(PUMP_STATES)))) > 1e-6:
+        raise FitError("the pump sweep's vctrl does not step over the grid")
+    table = current.reshape(codes, len(PUMP_STATES), points)
+    return {state: table[:, k, :].copy() for k, state in enumerate(PUMP_STATES)}
 
 
 def pump_tables(corner, folder):
@@ -211,20 +232,15 @@ def pump_tables(corner, folder):
     if "vmid_v" not in found:
         raise FitError("pump run printed no vmid")
     grid = pump_grid(vdd)
-    current = {}
-    for state in ("none", "up", "dn"):
-        rows = []
-        for code in range(model.CODES):
-            x, y = measure.read_table(folder / f"pump_{state}_{code:02d}.txt", columns=2, stop=vdd)
-            rows.append(_on_grid(x, y, grid, f"pump_{state}_{code:02d}"))
-        current[state] = np.array(rows)
+    index, current, _, vctrl = measure.read_table(folder / "pump_sweep.txt", columns=4)
+    table = pump_sweep(index, current, vctrl, grid)
     x, y = measure.read_table(folder / "pump_off.txt", columns=2, stop=vdd)
     off = _on_grid(x, y, grid, "pump_off")
     vmid = found["vmid_v"]
     leak = -float(np.interp(vmid, grid, off))
-    up = current["up"] - current["none"]
-    dn = current["none"] - current["dn"]
-    sink = -current["none"] - leak
+    up = table["up"] - table["none"]
+    dn = table["none"] - table["dn"]
+    sink = -table["none"] - leak
     x, flag = measure.read_table(folder / "pump_window.txt", columns=2, stop=vdd)
     tune_low, tune_high = window(x, flag, vdd)
     return grid, up, dn, sink, leak, vmid, tune_low, tune_high

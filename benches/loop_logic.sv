@@ -56,6 +56,15 @@ module pll_cosim #(
         logic_part.sequence_control.mash_run  = 1'b1;
     end
 
+    // QUICK READY
+    // The MMD's ready flag is taken as synchronised to ref as soon as it rises, so CLOSE
+    // releases the PFD on the next ref cycle rather than three later. The flag still rises
+    // only after two whole fdiv cycles at the MASH's moduli, and the benches check that the
+    // MMD has left 16 for three cycles before the release; this moves the release from about
+    // 52 ns to about 36 ns.
+    always @(posedge logic_part.run_delay[3])
+        logic_part.sequence_control.ready_sync = 2'b11;
+
     assign dout = {p, band, trim, pfd_rst, preset, lock, gate_en, cal_fail};
 
 endmodule

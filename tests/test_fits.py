@@ -1,4 +1,5 @@
 import math
+import subprocess
 
 import numpy as np
 import pytest
@@ -414,3 +415,60 @@ def test_scaled_excess_carries_the_table_by_the_up_current():
     assert excess[7] / icp[7] == pytest.approx(want)
     with pytest.raises(fits.FitError, match="one or two codes"):
         fits.scaled_excess({**tables, 7: tables[6]}, icp)
+
+
+# PUMP TABLE SWEEP
+
+def test_pump_sources_step_every_code_state_and_point(tmp_path):
+    # the index sources alone in ngspice, with loads in place of the pump
+    codes = 4
+    last = fits.pump_index(codes) - 1
+    deck = (f"pump sweep sources\n{fits.pump_sources(1.2)}"
+            + "".join(f"R{n} {n} 0 1k\n" for n in ("up_src", "upb_src", "dn_src", "dnb_src"))
+            + "".join(f"Rt{b} trim{b} 0 1k\n" for b in range(5))
+            + "Vctrl vctrl vdrv 0\nRctrl vctrl 0 1k\n.control\n"
+            + f"dc Vidx 0 {last} 1\nwrdata sweep.txt v(vctrl) v(up_src) v(dn_src) v(upb_src) "
+            + " ".join(f"v(trim{b})" for b in range(5)) + "\nquit\n.endc\n.end\n")
+    (tmp_path / "sweep.sp").write_text(deck)
+    subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=tmp_path, check=True, capture_output=True)
+    columns = measure.read_table(tmp_path / "sweep.txt")
+    index, vctrl, up, dn, upb = columns[0], columns[1], columns[3], columns[5], columns[7]
+    trims = columns[9::2]
+    assert np.array_equal(index, np.arange(last + 1))
+    grid = fits.pump_grid(1.2)
+    for code in range(codes):
+        for state, (want_up, want_dn) in enumerate(((0, 0), (1, 0), (0, 1))):
+            at = slice(fits.pump_index(code, state), fits.pump_index(code, state + 1))
+            assert np.allclose(vctrl[at], grid, atol=1e-9)
+            assert np.allclose(up[at], 1.2 * want_up) and np.allclose(dn[at], 1.2 * want_dn)
+            assert np.allclose(upb[at], 1.2 * (1 - want_up))
+            for bit in range(5):
+                assert np.allclose(trims[bit][at], 1.2 * (code >> bit & 1))
+
+
+def sweep_record(codes=3):
+    grid = fits.pump_grid(1.2)
+    index = np.arange(fits.pump_index(codes), dtype=float)
+    code, rest = np.divmod(index, 3 * grid.size)
+    state, step = np.divmod(rest, grid.size)
+    current = 1e-6 * code + 1e-3 * state + 1e-9 * step
+    return index, current, np.tile(grid, 3 * codes), grid
+
+
+def test_pump_sweep_places_each_point_by_code_and_state():
+    index, current, vctrl, grid = sweep_record()
+    table = fits.pump_sweep(index, current, vctrl, grid, codes=3)
+    assert table["none"][2, 5] == pytest.approx(2e-6 + 5e-9)
+    assert table["up"][1, 0] == pytest.approx(1e-6 + 1e-3)
+    assert table["dn"][0, 24] == pytest.approx(2e-3 + 24e-9)
+    assert table["up"].shape == (3, grid.size)
+
+
+def test_a_cut_or_misstepped_pump_sweep_fails():
+    index, current, vctrl, grid = sweep_record()
+    with pytest.raises(fits.FitError):
+        fits.pump_sweep(index[:-1], current[:-1], vctrl[:-1], grid, codes=3)
+    with pytest.raises(fits.FitError):
+        fits.pump_sweep(index, current, vctrl[::-1], grid, codes=3)
+    with pytest.raises(fits.FitError):
+        fits.pump_sweep(index, current, vctrl, grid, codes=4)

@@ -441,14 +441,14 @@ def test_probe_finds_its_own_equilibrium_and_places_both_cases():
 
 
 def test_quick_close_places_from_a_short_preamble():
-    # the MMD leaves 16 after one cycle and the reset falls at 46 ns, as the bench's
-    # pll_cosim does when it starts the MASH on reset release
+    # the MMD leaves 16 after one cycle and the reset falls at 30 ns, as the bench's
+    # pll_cosim does when it starts the MASH on reset release and takes its ready flag at once
     loop_bench = bench()
     # every compared cycle is DN first here, so the UP side is the nominal current at trim 5
     up = (loop_bench.PUMP_BASE + 5 * loop_bench.PUMP_STEP) * (1 - loop_bench.UP_LOSS)
-    t, wave, rises, edges, delay = synthetic_probe(loop_bench, 1.12e-9, 80e-6, 46.3e-9, 1, up)
+    t, wave, rises, edges, delay = synthetic_probe(loop_bench, 1.12e-9, 80e-6, 30.3e-9, 1, up)
     plan = loop_bench.probe_plan("tt", t, wave, rises, {"late": 0.4e-9, "early": -0.4e-9})
-    assert plan["release"] == pytest.approx(rises[6] + 4e-9 + delay + 25e-12, abs=5e-12)
+    assert plan["release"] == pytest.approx(rises[4] + 4e-9 + delay + 25e-12, abs=5e-12)
     assert plan["equilibrium"] == pytest.approx(1.12e-9, abs=5e-12)
     assert plan["slope"] == pytest.approx(80e-6, rel=1e-3)
     for name in ("late", "early"):
@@ -481,7 +481,7 @@ module quick_close_tb;
 
     always @(negedge dout[4]) if (!released) begin
         released = $time;
-        if (released > 50000) $display("FAIL released at %0d ps", released);
+        if (released > 34000) $display("FAIL released at %0d ps", released);
         if (at_16 != 1 || edges - at_16 < 3)
             $display("FAIL %0d fdiv cycles at 16, %0d off 16 before the release", at_16, edges - at_16);
         if (!ref_clk) $display("PASS");
