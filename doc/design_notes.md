@@ -680,6 +680,15 @@ match far better than the inverter stages it replaced. The earlier chain of four
   released at 62 ns, because the sequencer waits two whole fdiv cycles, synchronises the flag
   to the reference, and the PFD retimes its release to a falling ref edge. Only a shorter
   ready path in the logic would cut those 28 ns, and it was left as it is.
+- **The ready path cost the transistor run 16 ns.** The loop benches' logic wrapper now takes
+  the MMD's ready flag as synchronised to the reference the moment it rises, so CLOSE releases
+  the PFD one reference cycle after the MMD has run two whole cycles off 16 rather than three.
+  The benches still fail a run whose MMD has not run three cycles off 16 before the release.
+  At ss the PFD reset now falls at about 30 ns instead of 46 ns, the time to the pause fell
+  from 7.0 to 3.5 CPU-minutes and the whole transistor run took 11.4 CPU-minutes. It started
+  198 ppm from its target (176 before), counted every cycle right, corrected with the right
+  sign both ways and fitted a gain of 0.963 (loop bench at ss, schematic, development run of
+  commit 46ed0c2, alone on the host).
 - **Three comparisons late and seven early, judged by the fitted gain.** The model's own
   correction of a 0.4 ns step grows only to some tens of ps over ten comparisons, so a figure
   in % of the step passed an oscillator gain ×2. The bench fits the run's lag less the model's
@@ -689,6 +698,13 @@ match far better than the inverter stages it replaced. The earlier chain of four
   0.080 for three and seven, 0.064 for two and eight and 0.063 for ten late. Three late keep
   enough comparisons for the sign of the late correction. The model with the oscillator gain
   ×2, ×0.5 and ×−1 as the run gives g of 1.95, 0.54 and −0.77.
+- **The pump fit spent most of its time on operating points.** Its 98 DC sweeps each began
+  from a new operating point with gmin stepping, and took 47,620 Newton iterations in all, about
+  19 a point. One sweep now steps an index through every trim code, state
+  and vctrl point, with the trim bits, UP, DN and vctrl set from the index by behavioural
+  sources, so each point starts from the last. It takes 20,883 iterations. The currents agree with the 98 sweeps within
+  1 pA and the fit took 11 s instead of 24 s at tt (pump fit alone, schematic, development runs
+  of commit 46ed0c2).
 
 ## Loop model
 
