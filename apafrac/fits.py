@@ -23,6 +23,7 @@ class FitError(RuntimeError):
 
 
 # TUNING CURVES
+ANCHOR_LIMIT = 1e-3  # a held point on the wrong band lies about 6,000 ppm off
 
 def tuning_curves(corner, folder, bands=range(model.BANDS)):
     """Frequency (Hz) of every band over VTUNES, at most APAFRAC_JOBS oscillator runs at a
@@ -41,6 +42,28 @@ def tuning_curves(corner, folder, bands=range(model.BANDS)):
         worst = int(np.argmin(np.diff(curves, axis=1).min(axis=1)))
         raise FitError(f"tuning curve of band {worst} does not rise with vtune")
     return curves
+
+
+def anchored_curve(vtunes, frequencies, vtune, held):
+    """A staircase curve moved to pass through a held point (vtune, held); the staircase
+    keeps the shape and the held point the level."""
+    volts = np.asarray(vtunes, dtype=float)
+    values = np.asarray(frequencies, dtype=float)
+    if volts.ndim != 1 or volts.size < 2 or volts.shape != values.shape:
+        raise FitError("an anchored curve needs matching vtunes and frequencies")
+    if not (np.all(np.isfinite(volts)) and np.all(np.isfinite(values))):
+        raise FitError("an anchored curve got a non-finite point")
+    if np.any(np.diff(volts) <= 0):
+        raise FitError("the curve's vtunes must rise")
+    if not volts[0] <= vtune <= volts[-1]:
+        raise FitError(f"held vtune {vtune} V lies outside the curve")
+    if not (np.isfinite(held) and held > 0):
+        raise FitError(f"held frequency {held} is not a positive number")
+    shift = held - float(np.interp(vtune, volts, values))
+    if abs(shift) > ANCHOR_LIMIT * held:
+        raise FitError(f"the held point lies {shift / held * 1e6:+.0f} ppm off the staircase, "
+                       f"beyond {ANCHOR_LIMIT * 1e6:.0f} ppm")
+    return values + shift
 
 
 # CURVES OF EVERY BAND

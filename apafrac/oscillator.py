@@ -372,6 +372,31 @@ def sweep(corner, cases, folder, temp=None):
         return list(pool.map(one, cases))
 
 
+# HELD POINT
+# The varactor group biases sit on 8 pF behind megohms and follow vtune over microseconds, so
+# a staircase reads them off their DC values. A held point is solved at its own vtune.
+HELD_STOP = 30e-9
+HELD_WINDOW = 12e-9
+
+
+def held_frequency(corner, band, vtune, folder, stop=HELD_STOP, window=HELD_WINDOW):
+    """Tank frequency (Hz) at one vtune from its own operating point, over the window that
+    ends at stop."""
+    header_text = spice.header(corner)
+    netlist_text = spice.netlist(BLOCKS)
+    name = f"held_b{band}"
+    text, _, _ = deck(header_text, netlist_text, band, [vtune], None, name, settle=stop)
+    spice.run(text, folder, name)
+    return read_held(Path(folder) / f"{name}.txt", stop, window)
+
+
+def read_held(path, stop=HELD_STOP, window=HELD_WINDOW):
+    if not 0 < window < stop:
+        raise OscillatorError(f"held window {window} does not fit a run of {stop} s")
+    columns = measure.read_table(path, columns=4, stop=stop)
+    return measure.frequency(columns[0], columns[1] - columns[3], 0.0, stop - window, stop)
+
+
 def tune_curve(corner, band, vtunes, folder=None):
     """Steady frequencies (Hz) of one band at the given vtunes."""
     folder = folder or spice.ROOT / "build" / "run" / "tune_curve" / corner

@@ -10,16 +10,17 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from apafrac import measure, oscillator, spice  # noqa: E402
+from apafrac import fits, measure, oscillator, spice  # noqa: E402
 
 BENCHES = Path(__file__).resolve().parent
-STOP = 30e-9
-WINDOW = 12e-9  # the I clock is read over the last 12 ns, after start-up and the amplitude loop
+# the I clock is read as the held point is, after start-up and the amplitude loop
+STOP = oscillator.HELD_STOP
+WINDOW = oscillator.HELD_WINDOW
 NINT = 24  # p held at 24, a lock modulus
-TRIM = 16
 # The loop's transistor runs are preset from this curve and must start within 300 ppm of the
 # target, so the core must sit far closer to it.
 LIMIT_PPM = 100
+BIAS_NODES = ["vvar0", "vvar1", "vvar2", "itail", "ibg_vco", "ibg_cml"]
 
 
 def loop_bench():
@@ -34,11 +35,12 @@ def levels(code, width, prefix):
                    for b in range(width))
 
 
-def core_deck(corner, band, vpreset, rshunt=None):
+def core_deck(corner, band, vpreset, rshunt=None, trim=10):
     """The whole core as the loop bench instances it, PFD held reset and vtune held by the
     preset, so the oscillator runs free on the band at the preset vtune."""
     modulus = NINT - 16
     nodes = ["xcore.ip", "xcore.in", "vtune", "xcore.xloop.outp", "xcore.xloop.outn"]
+    nodes += [f"xcore.xloop.{name}" for name in BIAS_NODES]
     return (
         "* apafrac core against its oscillator curve\n"
         + spice.header(corner)
@@ -49,7 +51,7 @@ def core_deck(corner, band, vpreset, rshunt=None):
         "rbias_en bias_en vdda 10\nrpump_en pump_en vdda 10\nrgate_en out_en vdda 10\n"
         "rpfd_rst pfd_rst vdda 10\nrpreset preset vdda 10\nrref ref vss 50\n"
         + levels(band, 4, "band")
-        + levels(TRIM, 5, "trim")
+        + levels(trim, 5, "trim")
         + levels(modulus, 4, "p")
         + "xcore ref pfd_rst bias_en pump_en preset band0 band1 band2 band3 trim0 trim1 trim2 trim3\n"
         "+ trim4 p0 p1 p2 p3 out_en fdiv lock_ok tune_ok vtune ck0 ck90 ck180 ck270 vdda vss "
@@ -79,18 +81,13 @@ def core_clock(path):
     return {"f_i": f_i, "f_tank": f_tank, "vtune": float(np.mean(columns[5][inside]))}
 
 
-def curve_point(corner, band, vtune, folder, settle, window):
-    """Free-running tank frequency of the oscillator deck at one vtune, read over the window
-    that ends at settle."""
-    header_text = spice.header(corner)
-    netlist_text = spice.netlist(oscillator.BLOCKS)
-    name = f"osc_b{band}"
-    text, saved, windows = oscillator.deck(header_text, netlist_text, band, [vtune], None, name,
-                                           settle=settle)
-    spice.run(text, folder, name)
-    columns = measure.read_table(Path(folder) / f"{name}.txt", stop=settle)
-    differential = columns[1] - columns[3]
-    return measure.frequency(columns[0], differential, 0.0, settle - window, settle)
+def start_point(corner, band, vtune, folder):
+    """Tank frequency of the oscillator deck at one vtune, read as the band search reads it."""
+    return float(oscillator.tune_curve(corner, band, [vtune], folder)[0])
+
+
+def staircase(corner, band, folder):
+    return np.asarray(fits.tuning_curves(corner, folder, [band])[0])
 
 
 def offset_ppm(f_i, f_curve):
@@ -105,29 +102,41 @@ def main():
     parser.add_argument("--run", required=True)
     parser.add_argument("--rshunt", type=float, default=None,
                         help="shunt resistance (ohm) at every node of the core deck")
+    parser.add_argument("--trim", type=int, default=None,
+                        help="trim code of preset and core, the logic table's for the target "
+                        "by default")
     args = parser.parse_args()
     label = args.corner if args.rshunt is None else f"{args.corner}_rshunt{args.rshunt:g}"
     folder = Path(args.run) / "core_offset" / label
     started = time.time()
 
-    vpreset = loop_bench().preset_voltage(args.corner, folder / "preset")
-    spice.run(core_deck(args.corner, args.band, vpreset, args.rshunt), folder / "core", "core")
+    bench = loop_bench()
+    trim = bench.table_trim() if args.trim is None else args.trim
+    vpreset = bench.preset_voltage(args.corner, folder / "preset", trim)
+    spice.run(core_deck(args.corner, args.band, vpreset, args.rshunt, trim), folder / "core",
+              "core")
     core = core_clock(folder / "core" / "core.txt")
 
-    # the curve as the benches read it, and the same deck run as long as the core
-    cases = [("curve", oscillator.SETTLE, oscillator.WINDOW), ("long", STOP, WINDOW)]
+    # the loop bench's curve: its staircase moved onto the point held at the preset
     with ThreadPoolExecutor(max_workers=oscillator.jobs()) as pool:
-        curve, long = pool.map(
-            lambda case: curve_point(args.corner, args.band, core["vtune"], folder / case[0],
-                                     case[1], case[2]), cases)
-    print(f"# band {args.band}, preset {vpreset:.5f} V, core vtune {core['vtune']:.5f} V")
+        start = pool.submit(start_point, args.corner, args.band, core["vtune"], folder / "start")
+        held = pool.submit(oscillator.held_frequency, args.corner, args.band, vpreset,
+                           folder / "held")
+        steps = pool.submit(staircase, args.corner, args.band, folder / "staircase")
+        start, held, steps = start.result(), held.result(), steps.result()
+    grid = np.asarray(fits.VTUNES)
+    curve = float(np.interp(core["vtune"], grid, fits.anchored_curve(grid, steps, vpreset, held)))
+    stepped = float(np.interp(core["vtune"], grid, steps))
+    print(f"# band {args.band}, trim {trim}, preset {vpreset:.5f} V, "
+          f"core vtune {core['vtune']:.5f} V")
     print(f"# core tank {core['f_tank'] / 1e9:.6f} GHz, core I {core['f_i'] / 1e9:.6f} GHz")
-    print(f"# oscillator deck {curve / 1e9:.6f} GHz at {oscillator.SETTLE * 1e9:g} ns, "
-          f"{long / 1e9:.6f} GHz over the last {WINDOW * 1e9:g} of {STOP * 1e9:g} ns")
+    print(f"# held at the preset {held / 1e9:.6f} GHz, curve {curve / 1e9:.6f} GHz, staircase "
+          f"{stepped / 1e9:.6f} GHz, started at the core's vtune {start / 1e9:.6f} GHz")
     offset = offset_ppm(core["f_i"], curve)
     print(f"core_offset_ppm = {offset:.1f}")
     print(f"core_tank_offset_ppm = {measure.ppm(core['f_tank'], curve):.1f}")
-    print(f"core_offset_long_ppm = {offset_ppm(core['f_i'], long):.1f}")
+    print(f"core_offset_staircase_ppm = {offset_ppm(core['f_i'], stepped):.1f}")
+    print(f"core_offset_start_ppm = {offset_ppm(core['f_i'], start):.1f}")
     print(f"run_time_s = {time.time() - started:.1f}")
     return 0 if abs(offset) <= LIMIT_PPM else 1
 

@@ -190,6 +190,8 @@ def fits(corner, folder, pool):
 
     The preset is solved at the trim code of the logic's table. The search reads each band it
     visits at the preset vtune alone, and only the chosen band gets its whole tuning curve.
+    That curve is a staircase moved onto a point held at the preset vtune from its own
+    operating point, as the transistor run holds it.
     The pump's pulse runs start at the lock vtune with the trim code of the logic's table.
     """
     f_vco = 2 * target_out()
@@ -206,10 +208,13 @@ def fits(corner, folder, pool):
             return visited[code]
 
         band = choose_band(frequency_at, f_vco)
-        frequencies = np.asarray(block_fits.tuning_curves(corner, folder / "model_fit" / "vco",
-                                                          [band])[0])
-    pump, pin, elements = rest.result()
+        staircase = np.asarray(block_fits.tuning_curves(corner, folder / "model_fit" / "vco",
+                                                        [band])[0])
+        held = oscillator.held_frequency(corner, band, vpreset, folder / "model_fit" / "held")
     grid = np.array(block_fits.VTUNES)
+    frequencies = block_fits.anchored_curve(grid, staircase, vpreset, held)
+    anchor = measure.ppm(held, float(np.interp(vpreset, grid, staircase)))
+    pump, pin, elements = rest.result()
     vlock = start_voltage(grid, frequencies, f_vco)
     with SLOTS:
         pulse = block_fits.pulse_fit(corner, folder / "model_fit" / "pulse", trim, vlock,
@@ -222,7 +227,7 @@ def fits(corner, folder, pool):
     core = core_start(corner, folder, grid, frequencies, trim, vpreset)
     core["prior"] = pump_lead(fit, core["vpreset"], core["trim"])
     return {"model": fit, "band": band, "curve": (grid, frequencies, pin), "vpreset": vpreset,
-            "vlock": vlock, "kvco": kvco, "start_error": start_error,
+            "vlock": vlock, "kvco": kvco, "start_error": start_error, "anchor": anchor,
             "searched": sorted(visited), "trim": trim, "core": core}
 
 
@@ -1068,13 +1073,15 @@ def main():
             searched = ", ".join(str(code) for code in fit["searched"])
             report(f"* fit at {args.corner}: preset operating point of bias and pump, band {band} "
                    f"nearest the target at the preset vtune (bands {searched} read there), "
-                   "its tuning curve and the pump, pin and filter fits of the model",
+                   "its tuning curve moved onto a point held at the preset vtune, and the pump, "
+                   "pin and filter fits of the model",
                    {"band": band, "vtune_preset_v": vpreset, "vtune_lock_fit_v": fit["vlock"],
                     "kvco_fit_mhz_v": fit["kvco"] / 1e6, "vtune_pin_pf": 1e12 * fit["curve"][2],
                     "up_share": fit["model"].up_share,
                     "pulse_charge_fc": 1e15 * fit["model"].pulse_charge,
                     "pfd_reset_ns": 1e9 * fit["model"].reset_s,
                     "start_error_ppm": 1e6 * fit["start_error"],
+                    "curve_anchor_ppm": fit["anchor"],
                     "fit_minutes": (time.time() - started) / 60})
 
             core = fit["core"]
