@@ -472,3 +472,40 @@ def test_a_cut_or_misstepped_pump_sweep_fails():
         fits.pump_sweep(index, current, vctrl[::-1], grid, codes=3)
     with pytest.raises(fits.FitError):
         fits.pump_sweep(index, current, vctrl, grid, codes=4)
+
+
+# CURVE MOVED ONTO A HELD POINT
+
+HELD_GRID = np.array([0.4, 0.45, 0.5, 0.55])
+HELD_STAIRCASE = np.array([6.141e9, 6.154e9, 6.167e9, 6.180e9])
+
+
+@pytest.mark.parametrize("share", [100e-6, -100e-6])
+def test_anchored_curve_passes_through_the_held_point(share):
+    at = float(np.interp(0.478, HELD_GRID, HELD_STAIRCASE))
+    moved = fits.anchored_curve(HELD_GRID, HELD_STAIRCASE, 0.478, at * (1 + share))
+    assert float(np.interp(0.478, HELD_GRID, moved)) == pytest.approx(at * (1 + share), rel=1e-9)
+    assert moved - HELD_STAIRCASE == pytest.approx(np.full(4, at * share), rel=1e-6)
+
+
+def test_anchored_curve_tells_a_factor_of_two():
+    at = float(np.interp(0.478, HELD_GRID, HELD_STAIRCASE))
+    moved = fits.anchored_curve(HELD_GRID, HELD_STAIRCASE, 0.478, at + 2 * 0.4e6)
+    assert float(np.interp(0.478, HELD_GRID, moved)) - at == pytest.approx(0.8e6, rel=1e-6)
+
+
+@pytest.mark.parametrize("case", [
+    dict(vtune=0.6),
+    dict(held=float("nan")),
+    dict(held=-6.16e9),
+    dict(held=6.16e9 * (1 + 6e-3)),
+    dict(frequencies=HELD_STAIRCASE[:3]),
+    dict(frequencies=np.array([6.141e9, np.nan, 6.167e9, 6.180e9])),
+    dict(vtunes=HELD_GRID[::-1]),
+])
+def test_a_garbled_anchor_fails(case):
+    arguments = dict(vtunes=HELD_GRID, frequencies=HELD_STAIRCASE, vtune=0.478,
+                     held=float(np.interp(0.478, HELD_GRID, HELD_STAIRCASE)))
+    arguments.update(case)
+    with pytest.raises(fits.FitError):
+        fits.anchored_curve(**arguments)

@@ -366,3 +366,48 @@ def test_core_deck_holds_the_loop_open():
     assert "rp3 p3 vdda 10" in text and "rp0 p0 vss 10" in text
     assert "rshunt" not in text
     assert ".option rshunt=1e+10" in bench.core_deck("tt", 8, 0.48, rshunt=1e10)
+
+
+# HELD POINT
+
+def write_held_record(path, early=6.0e9, late=6.2e9, change=18e-9, stop=30e-9):
+    t = np.arange(0.0, stop + 1e-13, 1e-12)
+    phase = 2 * np.pi * np.where(t < change, early * t, early * change + late * (t - change))
+    swing = 0.4 * np.sin(phase + 0.2)
+    np.savetxt(path, np.column_stack([t, 1.2 + swing, t, 1.2 - swing]))
+
+
+@pytest.mark.parametrize("early, late", [(6.0e9, 6.2e9), (6.2e9, 6.0e9)])
+def test_held_point_reads_its_last_window(tmp_path, early, late):
+    path = tmp_path / "held.txt"
+    write_held_record(path, early, late)
+    assert osc.read_held(path) == pytest.approx(late, rel=2e-6)
+
+
+def test_held_point_tells_a_factor_of_two(tmp_path):
+    path = tmp_path / "held.txt"
+    write_held_record(path, 3.1e9, 3.1e9)
+    assert osc.read_held(path) == pytest.approx(3.1e9, rel=2e-6)
+
+
+def test_a_cut_or_garbled_held_record_fails(tmp_path):
+    path = tmp_path / "held.txt"
+    write_held_record(path, stop=25e-9)
+    with pytest.raises(Exception):
+        osc.read_held(path)
+    with pytest.raises(Exception):
+        osc.read_held(tmp_path / "missing.txt")
+    path.write_text("0 1.2 0 1.2\nnot a number\n")
+    with pytest.raises(Exception):
+        osc.read_held(path)
+    write_held_record(path)
+    with pytest.raises(OscillatorError):
+        osc.read_held(path, stop=30e-9, window=40e-9)
+
+
+def test_core_deck_sets_the_trim_code():
+    bench = core_offset_bench()
+    text = bench.core_deck("tt", 8, 0.48, trim=10)
+    assert "rtrim1 trim1 vdda 10" in text and "rtrim3 trim3 vdda 10" in text
+    assert "rtrim0 trim0 vss 10" in text and "rtrim2 trim2 vss 10" in text
+    assert "rtrim4 trim4 vss 10" in text

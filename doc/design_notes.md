@@ -94,6 +94,27 @@ Each entry is a failure met while building the design, with its cause and the fi
   its operating point did not converge without a shunt, and with 100 GΩ it ran +21.8 ppm. With
   10 GΩ and the estimated loads it ran +310, +547 and +127 ppm at tt, ss and ff. The loop bench's
   transistor deck now sets 100 GΩ.
+- **The whole core sat 125 ppm above the loop bench's curve at ss.** That curve was the chosen
+  band's vtune staircase, read 1.8 to 3.0 ns after each 50 mV step, while the core holds vtune
+  from its own operating point. On band 3 each step still lacked 40 to 69 ppm of its settling
+  in that window at tt, ss and ff (against 9 ns steps). The varactor group biases sit on 8 pF
+  behind megohm pseudo-resistors, so over a staircase they drift off their DC values. At
+  0.5 V on the staircase at tt, vvar0 sat 3.0 mV high and vvar2 6.2 mV low against an
+  oscillator run held at 0.5 V from its own operating point, and 9 ns steps read 55 ppm above
+  such a held run at tt and 7 ppm below it at ss. At the core's vtune the staircase read
+  66 ppm under a held run at ss, 55 ppm over it at tt and 11 ppm over it at ff.
+- The loop bench now moves the staircase onto one run held at the preset vtune from its own
+  operating point and read from 18 to 30 ns, as the core is read, for about 15 CPU-seconds
+  more. At ss the curve moved up 65 ppm, the core sat +58.7 ppm from it and the transistor
+  run started 133 ppm from its target (loop bench at ss, schematic, development runs of commit
+  f64d65d, 28.1 CPU-minutes). The settling run met the model within 6.2 % of the step there,
+  against 3.2 % in the sign-off run of commit 5c11ab3. The loop bench was not run at tt and
+  ff. Held with the PFD in reset on band 3 (`benches/core_offset.py`, same commit), the core
+  ran +31.5 and +12.3 ppm from the moved curve at ss and tt with 100 GΩ, and −26.9 ppm at ss
+  without the shunt, so about 58 ppm at ss is still the shunt's.
+- The `vco` bench takes its Kvco rows from the same staircases. Between 0.45 and 0.5 V on band
+  3 the staircase's slope was 2.8 % above that of two held runs at tt and 0.1 % below at ss
+  (schematic, same commit). That bench is unchanged.
 
 ## Phase detector, pump and filter
 
