@@ -34,7 +34,7 @@ CORE_HALVES = ((PHASE_ERROR, 3), (-PHASE_ERROR, 7))
 START_LIMIT = 300e-6  # the core's clock at the PFD release against the run's target
 RATIO_RANGE = (24.0, 25.2)
 CHARGE_MARGIN = 0.1e-9  # the run stops this long after its last charge sample
-RELEASE_CYCLES = 3  # fdiv cycles before the PFD release over which the start clock is taken
+START_WINDOW = 16e-9  # the start clock is read over this span before the PFD reset falls
 POWER_CYCLES = 5
 MIN_EXCESS = 0.1e-9  # a smaller mean phase error leaves the sign of the correction undecided
 MIN_SPREAD = 0.2e-9  # lag spread over the probe's cycles that the pump slope is fitted on
@@ -848,7 +848,7 @@ def transistor(corner, core, band, folder):
         if timing["trim"] != core["trim"]:
             raise LoopError(f"the logic gave trim {timing['trim']} to the transistor run, the "
                             f"preset was solved at {core['trim']}")
-        clock, vtune = start_clock(corner, t, wave, timing)
+        clock, vtune = start_clock(t, wave, timing["reset_fall"])
         plan = place_run(timing, core["prior"])
         placed.update(timing=timing, plan=plan, pause_minutes=(time.time() - started) / 60,
                       clock=clock, vtune=vtune)
@@ -875,16 +875,21 @@ def transistor(corner, core, band, folder):
     return t, wave, placed
 
 
-def start_clock(corner, t, wave, timing):
-    """The divider's input clock (Hz) and the mean vtune over the last fdiv cycles before the
-    PFD release."""
-    edges, counts = divider(corner, t, wave)
-    last = int(np.nonzero(edges == timing["predicted"][0])[0][0])
-    first = last - RELEASE_CYCLES
-    if first < 0:
-        raise LoopError(f"fewer than {RELEASE_CYCLES} fdiv cycles before the PFD release")
-    inside = (t >= edges[first]) & (t <= edges[last])
-    clock = float(np.sum(counts[first:last]) / (edges[last] - edges[first]))
+def start_clock(t, wave, reset_fall):
+    """The divider's input clock (Hz), from the I clock's rising zero crossings, and the mean
+    vtune, over START_WINDOW up to the pause where the logic lets the PFD reset go.
+
+    The fdiv cycles cannot give it. The first cycle after the start is the MMD's own start-up
+    count, and the run pauses only two whole MASH cycles later.
+    """
+    start = reset_fall - START_WINDOW
+    if start < t[0] or reset_fall > t[-1]:
+        raise LoopError(f"the record does not hold the {START_WINDOW * 1e9:.0f} ns before the "
+                        "PFD reset fell")
+    if "ip" not in wave or "in" not in wave:
+        raise LoopError("the record holds no I clock")
+    clock = measure.frequency(t, wave["ip"] - wave["in"], 0.0, start, reset_fall)
+    inside = (t >= start) & (t <= reset_fall)
     return clock, float(np.mean(wave["vtune"][inside]))
 
 

@@ -768,17 +768,40 @@ def test_correction_gain_known_answer_and_garbled_inputs():
             correction_gain(*args)
 
 
-def test_start_clock_is_taken_before_the_release():
+def clock_record(f_before, f_after, change, stop=31e-9):
+    t = np.arange(0.0, stop, 1e-12)
+    phase = 2 * np.pi * np.where(t < change, f_before * t,
+                                 f_before * change + f_after * (t - change))
+    return t, {"ip": 0.9 + 0.2 * np.sin(phase), "in": 0.9 - 0.2 * np.sin(phase),
+               "vtune": np.where(t < change, 0.40, 0.48)}
+
+
+def test_start_clock_is_the_i_clock_before_the_reset_falls():
     loop_bench = bench()
-    t, wave, rises, edges, delay = synthetic_probe(loop_bench, 1.12e-9, 80e-6)
-    wave["vtune"] = np.where(t < 60e-9, 0.40, 0.48)
-    timing = loop_bench.release_timing("tt", t, wave, rises)
-    clock, vtune = loop_bench.start_clock("tt", t, wave, timing)
-    assert clock == pytest.approx(3.07e9, rel=1e-9)
-    last = timing["predicted"][0]
-    assert last < timing["release"]
-    inside = (t >= last - loop_bench.RELEASE_CYCLES * 8.1e-9) & (t <= last)
-    assert vtune == pytest.approx(np.mean(wave["vtune"][inside]), abs=0.01)
+    # the clock moves from 2.9 to 3.07 GHz 2 ns before the window opens
+    t, wave = clock_record(2.9e9, 3.07e9, 12e-9)
+    clock, vtune = loop_bench.start_clock(t, wave, 30e-9)
+    assert clock == pytest.approx(3.07e9, rel=2e-5)
+    assert vtune == pytest.approx(0.48, abs=1e-9)
+    # and the other way round, so the window is the last 16 ns and not the first
+    t, wave = clock_record(3.07e9, 2.9e9, 12e-9)
+    clock, vtune = loop_bench.start_clock(t, wave, 30e-9)
+    assert clock == pytest.approx(2.9e9, rel=2e-5)
+    assert vtune == pytest.approx(0.48, abs=1e-9)
+
+
+def test_start_clock_fails_on_a_short_or_clockless_record():
+    loop_bench = bench()
+    t, wave = clock_record(3.07e9, 3.07e9, 0.0)
+    with pytest.raises(loop_bench.LoopError):
+        loop_bench.start_clock(t, wave, 10e-9)
+    with pytest.raises(loop_bench.LoopError):
+        loop_bench.start_clock(t, wave, 40e-9)
+    with pytest.raises(loop_bench.LoopError):
+        loop_bench.start_clock(t, {"vtune": wave["vtune"]}, 30e-9)
+    flat = dict(wave, ip=np.full_like(t, 0.9), **{"in": np.full_like(t, 0.8)})
+    with pytest.raises(MeasureError):
+        loop_bench.start_clock(t, flat, 30e-9)
 
 
 def test_the_transistor_deck_solves_its_start_at_the_logic_outputs(tmp_path):
