@@ -241,7 +241,8 @@ this table are from the schematic unless they say otherwise.
        reltol 1e-4 to trtol 1. The loop bench costs about 50 CPU-minutes a corner (loop bench
        at ss, schematic), and the sign-off run of commit 86b1b51 took 43 minutes on 8 cores and
        267 CPU-minutes, so a 2-core machine would still exceed its 120 minutes
-       (``ci_time_two_cores`` in ``signoff/pending``).
+       (``ci_time_two_cores`` was listed in ``signoff/pending`` until the budget was met in
+       the sign-off run of commit 9a293a9, M4).
    * - L15
      - The bank stepped 28 to 66 MHz between bands.
      - serious
@@ -284,11 +285,16 @@ tank's biases. Their fixes are not built yet, and they stand together in ``signo
        +688 ppm off the core.
      - serious
      - The run is judged by a fitted gain of its correction (M16). The offset came from the
-       core deck's shunt, not from the divider loads: the real next stages moved the curve by
-       under 9 ppm at 2.4 times the CPU, so the oscillator decks keep their estimated loads
-       (``oscillator_next_stages`` in ``signoff/pending``).
+       core deck's shunt and from the vtune staircase the curves are read from, not from the
+       divider loads: the real next stages moved the curve by under 9 ppm at 2.4 times the
+       CPU, so the oscillator decks keep their estimated loads (``oscillator_next_stages`` in
+       ``signoff/pending``). The loop bench moves the band's staircase curve onto one
+       oscillator run held at the preset vtune; the core sat +39, +59 and +14 ppm from it at
+       tt, ss and ff in the sign-off run of commit 9a293a9.
      - ``tests/test_loop.py`` (gain ×2, ×0.5 and ×−1 fail, nominal passes);
-       ``model_agreement``; ``benches/core_offset.py`` (core against curve, run outside CI).
+       ``tests/test_fits.py`` (the anchored curve); ``model_agreement``;
+       ``core_curve_offset_ppm`` and ``curve_anchor_ppm`` of the loop bench;
+       ``benches/core_offset.py`` (core against curve, run outside CI).
    * - M3
      - The model bench used the UP current at its DC value.
      - serious
@@ -300,10 +306,12 @@ tank's biases. Their fixes are not built yet, and they stand together in ``signo
      - ``.ci/run`` used 322 CPU-minutes.
      - serious
      - The settling run counts clock cycles in the analog domain with no 3 GHz event, starts in
-       lock and runs 4 µs; one transistor run; end-band tuning curves in the model bench;
-       shorter pump and gate runs; the start-up loop gains in one run.
-     - CPU by bench and corner in the README from ``scripts/cpu_table.py`` and bash ``times``;
-       ``ci_time_two_cores`` stays in ``signoff/pending`` while the budget is not met.
+       lock and runs 4 µs; one transistor run, whose logic wrapper takes the MMD's ready flag
+       at once; end-band tuning curves in the model bench; shorter pump and gate runs, the
+       pump fit in one DC sweep; the start-up loop gains in one run.
+     - The sign-off run of commit 9a293a9 on a clean clone: 129.4 CPU-minutes by bash
+       ``times`` and 1,415 s on 8 cores; CPU by bench and corner in the README from
+       ``scripts/cpu_table.py``.
    * - M13
      - ``make bench BLOCK=rtl`` failed, a bad run folder ended in a traceback, results landed
        under a doubled path, a missing kit was reported by ngspice only.
@@ -321,6 +329,8 @@ tank's biases. Their fixes are not built yet, and they stand together in ``signo
    * - M17
      - 110 ns of the whole core costs 12 to 18 CPU-minutes, not 10.
      - serious
-     - The transistor run holds ten comparisons after a 62 ns start; the MMD's first cell under
-       mismatch waits for the divider bench (M7).
+     - The transistor run holds ten comparisons after its PFD is released at about 36 ns; the
+       MMD's first cell under mismatch waits for the divider bench (M7). It took 11.3
+       CPU-minutes at tt alone on the host and 13.9 at tt in the sign-off run of commit
+       9a293a9, under the host's load.
      - ``core_cpu_minutes`` of the loop bench; CPU table in the README.

@@ -5,12 +5,12 @@ IHP SG13G2 at 1.2 V. An NMOS cross-coupled LC oscillator runs at 6.0 to 6.3 GHz 
 divide-by-2 gives the PHY quadrature clocks at 3.0 to 3.15 GHz. The loop compares the 3 GHz
 I clock, divided by a multi-modulus divider that a third-order MASH swings over 21 to 29, with a
 125 MHz reference. The loop bandwidth after trim is 1.22 to 1.61 MHz over bands and corners
-(loop model, sign-off run of commit 5c11ab3).
+(loop model, sign-off run of commit 9a293a9).
 
 The loop holds its bandwidth over bands and corners with a per-band pump trim. The pump current
 is a bandgap voltage over rppd, the same resistor as the filter's R1. The varactors sit in three
 groups biased at fixed shares of vdd, so the local Kvco stays within −13.2 to +8.4 % of its mean
-over the 0.25 to 0.75 V lock window (vco bench, schematic, sign-off run of commit 5c11ab3).
+over the 0.25 to 0.75 V lock window (vco bench, schematic, sign-off run of commit 9a293a9).
 An amplitude loop holds the swing at 0.74 to 0.79 V peak at tt (vco bench, schematic, same run). The trim table is indexed by the band that
 the target takes at typical, worked out from NINT and FRAC.
 A constant offset sink of Icp/8 keeps every comparison on the UP-first side of the PFD, and the
@@ -27,7 +27,7 @@ divider output is retimed by the 3 GHz clock.
 
 ## Results
 
-Every figure below is from the sign-off run of commit 5c11ab3 (`.ci/run` on a clean clone, CI
+Every figure below is from the sign-off run of commit 9a293a9 (`.ci/run` on a clean clone, CI
 time below) and comes from the schematic: no block is drawn yet. Model rows are the numba loop
 model with block fits that the model bench measures at that corner. The loop bench runs two
 kinds of deck at a corner, because the whole loop on PSP transistors for microseconds would take
@@ -35,7 +35,8 @@ hours:
 
 - the settling run: bias, PFD, pump and filter on transistors, `pll_logic` in Icarus through
   d_cosim, and the oscillator, divide-by-2 and MMD fitted at that corner. The clock cycles are
-  counted on an analog node from the chosen band's tuning curve, fdiv is a smooth function of
+  counted on an analog node from the chosen band's tuning curve (its vtune staircase, moved
+  onto one oscillator run held at the preset vtune from its own operating point), fdiv is a smooth function of
   that count against the cycle starts that the logic's modulus gives, and no 3 GHz edge is an
   event. It runs 4 µs from loop close at the transistor run's ratio and preset, with fdiv
   placed 0.4 ns late;
@@ -44,7 +45,10 @@ hours:
   the logic's table gives it), paused at the PFD's reset release and placed there from its own
   record, with fdiv 0.4 ns late of the pump fit's equilibrium lag for three comparisons and
   0.4 ns early for seven, checking every divider count, the sign of the correction both ways
-  and the gain of the correction against the model.
+  and the gain of the correction against the model. Its clock at the release is the I clock
+  over the 16 ns before the PFD reset falls. The bench's logic wrapper starts the MASH on
+  reset release and takes the MMD's ready flag at once, so the PFD is released at about
+  36 ns.
 
 The model that the loop bench compares with its runs takes the chosen band's curve, the pump,
 filter and pin fits, and the charge per comparison of PFD, pump and filter driven at two fixed
@@ -54,13 +58,13 @@ a + b·k + g·c_k, with c_k the model's own correction, and the figure is |g −
 
 | Row | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
-| Frequency error after settling (ppm) | −1.30 | −0.43 | −3.01 | ±10 | loop, settling run |
+| Frequency error after settling (ppm) | −0.55 | +1.43 | −1.73 | ±10 | loop, settling run |
 | Lock flag held, no lost edge, transistor checks right | 1 | 1 | 1 | 1 | loop |
-| Transistor run's clock at the release against its target (ppm) | +31 | +176 | +47 | ±300 | loop, transistor run |
+| Transistor run's clock at the release against its target (ppm) | +92 | +113 | +61 | ±300 | loop, transistor run |
 | Divider cycles counted wrong on transistors | 0 | 0 | 0 | 0 | loop, transistor run |
 | Sign of the correction on transistors | right | right | right | right | loop, transistor run |
-| Model against the loop's runs, worse of the two (%) | 8.52 | 4.20 | 11.60 | ≤ 20 | loop and model |
-| Supply power, output phases running (mW) | 32.65 | 27.56 | 39.30 | ≤ 35 at tt | loop, transistor run |
+| Model against the loop's runs, worse of the two (%) | 6.46 | 6.24 | 15.77 | ≤ 20 | loop and model |
+| Supply power, output phases running (mW) | 32.65 | 27.57 | 39.30 | ≤ 35 at tt | loop, transistor run |
 | Lowest frequency, band 15 (GHz) | 5.809 | 5.663 | 5.925 | ≤ 6.0 | vco |
 | Highest frequency, band 0 (GHz) | 6.477 | 6.365 | 6.546 | ≥ 6.3 | vco |
 | Least band overlap (%) | 69.0 | 66.8 | 71.2 | ≥ 10 | vco |
@@ -76,12 +80,11 @@ a + b·k + g·c_k, with c_k the model's own correction, and the figure is |g −
 | Quadrature spacing error, worst of 20 samples (°) | | 4.77 | | ≤ 3 | divider |
 | Shortest output pulse (% of period) | 48.2 | 46.2 | 49.6 | ≥ 40 | gate |
 
-The settling run met the model within 1.7, 3.2 and 3.2 % of the step at tt, ss and ff, and the
-transistor run's fitted gain was 0.915, 0.958 and 0.884. The transistor run found its own
-equilibrium lag at 1.09, 1.05 and 1.13 ns, and its clock sat −11, +125 and +9 ppm from the
-band's fitted curve. The three late comparisons gained +0.14, +0.14 and +0.19 pC and the
-seven early ones lost 0.19, 0.15 and 0.23 pC. The specification states power at tt, and ff
-draws 39.3 mW.
+The settling run met the model within 1.0, 6.2 and 2.4 % of the step at tt, ss and ff, and the
+transistor run's fitted gain was 0.935, 0.938 and 0.842. The transistor run found its own
+equilibrium lag at 1.08, 1.05 and 1.11 ns, and its clock sat +39, +59 and +14 ppm from the
+band's curve. The three late comparisons gained +0.15, +0.13 and +0.18 pC and the seven early
+ones lost 0.18, 0.14 and 0.20 pC. The specification states power at tt, and ff draws 39.3 mW.
 
 The model's pump now delivers its charge from a table over leads of 0.3 to 1.7 ns, measured at
 the trim table's end codes. The table bows by about 0.5 fC, which lifts the fractional spur
@@ -123,9 +126,9 @@ filter in under a minute. The divider bench at typical is one transient of the o
 divide-by-2 and converters, about half a CPU-minute. Every bench checks its corner, the kit and
 its run folder before any deck runs, and a bad one ends it with a one-line message.
 
-The loop bench is the long one. At one corner it used 26 to 29 CPU-minutes in the sign-off
-run and took 16 to 21 minutes of wall time there and in development runs, because its settling
-and transistor runs go side by side on two cores.
+The loop bench is the long one. At one corner it used 24 to 26 CPU-minutes in the sign-off
+run of commit 9a293a9, and alone on this host it took about 13 minutes of wall time in
+development runs, because its settling and transistor runs go side by side on two cores.
 
 | Target | What it runs |
 |---|---|
@@ -151,35 +154,37 @@ line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fail
 pending list. `.ci/run` installs the Python packages, runs `make test`, prints the pending list,
 runs `signoff run` on each configuration and prints its own wall and CPU time.
 
-The whole of `.ci/run` on a clean clone of commit 5c11ab3, with an empty HOME, took 1,620 s
-(27 minutes) on this 8-core machine, within the aim of 30 minutes, and ended SIGNOFF OPEN with
-every failure on the pending list: the spec check took 1,258 s and the faults 339 s. Its
-processes used 141.6 CPU-minutes (bash `times` of the run: 140.5 user and 1.1 system), against
-the budget of 140, so `ci_time_two_cores` stays in `signoff/pending`. On a 2-core machine that
-is at least 71 minutes of the 120 allowed. A run of commit 253b7ca with the same benches took
-1,646 s and 141.1 CPU-minutes.
+The whole of `.ci/run` on a clean clone of commit 9a293a9, with an empty HOME, took 1,415 s
+(24 minutes) on this 8-core machine, within the aim of 30 minutes, and ended SIGNOFF OPEN with
+every failure on the pending list: the spec check took 1,121 s and the faults 269 s. Its
+processes used 129.4 CPU-minutes (bash `times` of the run: 128.4 user and 1.0 system), within
+the budget of 140. On a 2-core machine that is at least 65 minutes of the 120 allowed. The run
+before it, of commit cc9e97f, used 135.8 CPU-minutes and failed the transistor run's start
+clock at tt and ff (design notes, Loop).
 
 The benches' own CPU figures (`cpu_s`, gathered by `scripts/cpu_table.py`) give the split by
-bench and corner in CPU-minutes. The faults' share is 13.4 CPU-minutes, nearly all of it the
+bench and corner in CPU-minutes. The faults' share is 11.9 CPU-minutes, nearly all of it the
 model bench run again at every corner for the planted filter fault.
 
 | Bench | tt | ss | ff | All |
 |---|---|---|---|---|
-| loop | 26.8 | 27.1 | 29.1 | 83.0 |
-| model | 4.0 | 4.0 | 4.8 | 12.9 |
-| vco | 3.1 | 3.1 | 3.2 | 9.4 |
-| gate | 2.5 | 2.4 | 2.8 | 7.6 |
+| loop | 24.2 | 24.3 | 26.2 | 74.7 |
+| model | 3.8 | 3.8 | 4.2 | 11.8 |
+| vco | 3.0 | 2.8 | 3.1 | 8.9 |
+| gate | 2.2 | 2.1 | 2.3 | 6.6 |
 | pump | 1.3 | 1.3 | 1.4 | 4.0 |
-| startup (−40 and 125 °C) | 0.2 | 0.2 | 0.2 | 0.5 |
-| divider (20 samples) | | 9.4 | | 9.4 |
+| startup (−40 and 125 °C) | 0.2 | 0.2 | 0.2 | 0.6 |
+| divider (20 samples) | | 9.6 | | 9.6 |
 | rtl | 0.5 | | | 0.5 |
-| model, fault `model_filter_c1_decade` | 3.9 | 3.9 | 4.7 | 12.4 |
+| model, fault `model_filter_c1_decade` | 3.6 | 3.5 | 3.8 | 10.9 |
 | rtl, fault `logic_lock_before_close` | 0.5 | | | 0.5 |
 | startup, fault `tank_tail_short` | 0.2 | 0.2 | 0.2 | 0.5 |
-| all benches | | | | 140.8 |
+| all benches | | | | 128.6 |
 
-Within the loop bench at tt the settling run took 12.4 CPU-minutes (116,033 time points), the
-transistor run 16.5 (7.0 of them before the PFD release at 62 ns) and the fits the rest.
+Within the loop bench at tt the settling run took 11.7 CPU-minutes (115,519 time points), the
+transistor run 13.9 (the PFD is released at about 36 ns) and the fits the rest. Alone on the
+host the transistor run took 11.3 CPU-minutes at tt (development run of commit 9a293a9), so
+under the sign-off's load the same deck cost 23 % more.
 
 ## Layout of the repository
 

@@ -108,8 +108,10 @@ Each entry is a failure met while building the design, with its cause and the fi
   more. At ss the curve moved up 65 ppm, the core sat +58.7 ppm from it and the transistor
   run started 133 ppm from its target (loop bench at ss, schematic, development runs of commit
   f64d65d, 28.1 CPU-minutes). The settling run met the model within 6.2 % of the step there,
-  against 3.2 % in the sign-off run of commit 5c11ab3. The loop bench was not run at tt and
-  ff. Held with the PFD in reset on band 3 (`benches/core_offset.py`, same commit), the core
+  against 3.2 % in the sign-off run of commit 5c11ab3. In the sign-off run of commit 9a293a9
+  the core sat +39, +59 and +14 ppm from the moved curve at tt, ss and ff, the curve had moved
+  −51, +65 and −6 ppm, and the transistor runs started +92, +113 and +61 ppm from their
+  targets. Held with the PFD in reset on band 3 (`benches/core_offset.py`, same commit), the core
   ran +31.5 and +12.3 ppm from the moved curve at ss and tt with 100 GΩ, and −26.9 ppm at ss
   without the shunt, so about 58 ppm at ss is still the shunt's.
 - The `vco` bench takes its Kvco rows from the same staircases. Between 0.45 and 0.5 V on band
@@ -705,11 +707,19 @@ match far better than the inverter stages it replaced. The earlier chain of four
   the MMD's ready flag as synchronised to the reference the moment it rises, so CLOSE releases
   the PFD one reference cycle after the MMD has run two whole cycles off 16 rather than three.
   The benches still fail a run whose MMD has not run three cycles off 16 before the release.
-  At ss the PFD reset now falls at about 30 ns instead of 46 ns, the time to the pause fell
-  from 7.0 to 3.5 CPU-minutes and the whole transistor run took 11.4 CPU-minutes. It started
-  198 ppm from its target (176 before), counted every cycle right, corrected with the right
-  sign both ways and fitted a gain of 0.963 (loop bench at ss, schematic, development run of
-  commit 46ed0c2, alone on the host).
+  The PFD reset now falls at about 30 ns instead of 46 ns. Alone on the host the transistor
+  run took 11.3 and 11.4 CPU-minutes at tt and ss, 3.0 and 3.5 of them to the pause (loop
+  bench, schematic, development runs of commits 9a293a9 and 46ed0c2). In the sign-off run it
+  saved only about 1.1 CPU-minutes a corner, because the core's start costs more a
+  nanosecond than its locked cycles and the host was loaded.
+- **With the earlier pause the start clock took the MMD's start-up cycle.** The clock at the
+  release was the count over the last three fdiv cycles before it. The paused record now ends
+  before the fourth, and the first cycle after the start is the MMD's own start-up count, 20
+  input cycles where p gave 16. The start then read −57,253 ppm at tt and +31,256 ppm at ff
+  and failed the bench (sign-off run of commit cc9e97f). The start clock is now the I clock's
+  rising zero crossings over the 16 ns before the PFD reset falls, with vtune over the same
+  span. At tt the run then started 92 ppm from its target and sat 39 ppm from the curve (loop
+  bench, schematic, development run of commit 9a293a9).
 - **Three comparisons late and seven early, judged by the fitted gain.** The model's own
   correction of a 0.4 ns step grows only to some tens of ps over ten comparisons, so a figure
   in % of the step passed an oscillator gain ×2. The bench fits the run's lag less the model's
