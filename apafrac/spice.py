@@ -187,6 +187,7 @@ PLACED = "placed.txt"
 WAITER = "wait.sh"
 PAUSE_LINES = f"shell sh {WAITER}\nsource {PLACED}\n"
 POLL = 0.5  # s between looks at a paused run
+REAP_POLL = 0.05  # s between looks at a run with a time limit
 
 
 def waiter(parent):
@@ -241,7 +242,7 @@ def run(deck, folder, name="deck", timeout=None, reversal_limit=None, pause=None
         try:
             if pause is not None:
                 _pause(process, folder, pause)
-            process.wait(timeout=timeout)
+            cpu = reap(process, timeout)
         except subprocess.TimeoutExpired as error:
             process.kill()
             process.wait()
@@ -261,6 +262,7 @@ def run(deck, folder, name="deck", timeout=None, reversal_limit=None, pause=None
         tail = "\n".join(bad[:5] or log.splitlines()[-10:])
         raise SimError(f"{name}: ngspice failed (exit {process.returncode}) in {folder}:\n{tail}")
     found = figures(log)
+    found["deck_cpu_s"] = cpu
     if reversal_limit is not None:
         worst = max(reversals, default=0.0)
         if worst > reversal_limit:
@@ -271,11 +273,34 @@ def run(deck, folder, name="deck", timeout=None, reversal_limit=None, pause=None
     return found, log
 
 
+def reap(process, timeout=None):
+    """Wait for the process and return its CPU seconds, user and system, with those of the
+    children it waited for.
+
+    ngspice's own rusage lines give wall-clock seconds, so a run's CPU is taken from the
+    kernel's record of that process alone, which a bench's other threads do not share.
+    """
+    deadline = None if timeout is None else time.monotonic() + timeout
+    while True:
+        pid, status, usage = os.wait4(process.pid, 0 if timeout is None else os.WNOHANG)
+        if pid:
+            process.returncode = os.waitstatus_to_exitcode(status)
+            return usage.ru_utime + usage.ru_stime
+        if time.monotonic() > deadline:
+            raise subprocess.TimeoutExpired(process.args, timeout)
+        time.sleep(REAP_POLL)
+
+
+def running(process):
+    # looks without reaping, so reap() still finds the process's CPU
+    return os.waitid(os.P_PID, process.pid, os.WEXITED | os.WNOHANG | os.WNOWAIT) is None
+
+
 def _pause(process, folder, pause):
     marker = folder / PAUSED
-    while process.poll() is None and not marker.exists():
+    while running(process) and not marker.exists():
         time.sleep(POLL)
-    if process.poll() is not None:
+    if not running(process):
         return  # it ended before its pause; the log says why
     lines = pause(folder)
     clear(folder, OUTPUT.findall("\n".join(lines)))

@@ -67,7 +67,6 @@ PUMP_STEP = 6.25e-6
 REVERSAL_LIMIT = 100e-12
 
 # ngspice's analysis time is the CPU time (user and system) of its runs
-ANALYSIS_TIME = re.compile(r"Total analysis time \(seconds\) = ([-+0-9.eE]+)")
 # FITTED DIVIDER
 # The settling run's oscillator and dividers are smooth functions of the clock cycles counted
 # since the start, so no 3 GHz edge is an event.
@@ -762,12 +761,11 @@ def run_probe(deck, folder, wave_name, nodes):
 
 
 def run_cost(log):
-    """Time points and CPU seconds of a run's transient, from its rusage lines."""
+    """Time points of a run's transient, from its rusage lines."""
     points = re.search(r"^Transient timepoints\s*=\s*(\d+)", log, re.MULTILINE)
-    seconds = re.search(r"^Transient analysis time\s*=\s*([-+0-9.eE]+)", log, re.MULTILINE)
-    if not points or not seconds:
-        raise LoopError("the run's log holds no transient time points or analysis time")
-    return int(points.group(1)), float(seconds.group(1))
+    if not points:
+        raise LoopError("the run's log holds no transient time points")
+    return int(points.group(1))
 
 
 def check_counts(stop, frequencies):
@@ -786,7 +784,7 @@ def settle(corner, fit, band, vpreset, folder, ratio):
         t, wave, found = run_probe(settling_deck(corner, fit, band, vpreset, probe_schedule,
                                                  PROBE_LIMIT, image, PROBE_CYCLES, ratio),
                                    probe, "settle.txt", SETTLE_NODES)
-    cost = run_cost((probe / "probe.log").read_text())
+    cost = run_cost((probe / "probe.log").read_text()), found["deck_cpu_s"]
     planned = probe_plan(corner, t, wave, probe_schedule[0], {"late": PHASE_ERROR}, ratio)
     plan = dict(planned["plans"]["late"])
     plan["stop"] = plan["release"] + SETTLE_SPAN
@@ -797,9 +795,8 @@ def settle(corner, fit, band, vpreset, folder, ratio):
     with SLOTS:
         found, log = spice.run(settling_deck(corner, fit, band, vpreset, schedule, plan["stop"],
                                              image, ratio=ratio), run, "settle", reversal_limit=REVERSAL_LIMIT)
-    points, seconds = run_cost(log)
-    found["settle_points"] = points
-    found["settle_cpu_minutes"] = (seconds + cost[1]) / 60
+    found["settle_points"] = run_cost(log)
+    found["settle_cpu_minutes"] = (found["deck_cpu_s"] + cost[1]) / 60
     found["probe_points"] = cost[0]
     t, wave = record(run / "settle.txt", plan["stop"], SETTLE_NODES)
     return planned, plan, t, wave, found, time.time() - started
@@ -867,10 +864,7 @@ def transistor(corner, core, band, folder):
     if abs(released - plan["release"]) > RELEASE_AGREEMENT:
         raise LoopError(f"the transistor run in {run} released its PFD at "
                         f"{released * 1e9:.4f} ns, placed for {plan['release'] * 1e9:.4f} ns")
-    cpu = ANALYSIS_TIME.findall(log)
-    if not cpu:
-        raise LoopError(f"the transistor run in {run} printed no analysis time")
-    placed.update(minutes=(time.time() - started) / 60, cpu_minutes=float(cpu[-1]) / 60,
+    placed.update(minutes=(time.time() - started) / 60, cpu_minutes=found["deck_cpu_s"] / 60,
                   reversal_ps=found["cosim_reversal_ps"])
     return t, wave, placed
 

@@ -89,9 +89,8 @@ def test_fdiv_after_its_kit_buffer_keeps_the_cycle_lengths(divider_run):
     edges = edges[edges + loop_bench.MODULUS_DELAY < t[-1]]
     counts = loop.moduli(edges, t, bits, VDD / 2, loop_bench.MODULUS_DELAY)
     assert np.max(np.abs(np.diff(edges) - counts[:-1] / CLOCK)) < 5e-12
-    points, seconds = loop_bench.run_cost(log)
     # no clock edge is an event: a few tens of time points a divider cycle
-    assert points < 200 * edges.size and seconds > 0
+    assert loop_bench.run_cost(log) < 200 * edges.size
 
 
 def test_the_fitted_curve_is_read_in_order():
@@ -118,17 +117,17 @@ def test_a_garbled_or_reversed_curve_fails():
         loop_bench.fitted_divider(CURVE[0], CURVE[1][:2], VDD)
 
 
-def test_run_cost_reads_points_and_time():
+def test_run_cost_reads_the_time_points():
     loop_bench = bench()
     log = ("Transient iterations = 40112\n"
            "Transient timepoints = 12345\n"
            "Transient analysis time = 95.5\n"
            "Rejected timepoints = 321\n")
-    assert loop_bench.run_cost(log) == (12345, 95.5)
+    assert loop_bench.run_cost(log) == 12345
     with pytest.raises(loop_bench.LoopError):
         loop_bench.run_cost(log.replace("Transient timepoints = 12345\n", ""))
     with pytest.raises(loop_bench.LoopError):
-        loop_bench.run_cost(log.replace("95.5", "n/a"))
+        loop_bench.run_cost(log.replace("12345", "n/a"))
 
 
 def test_a_run_past_the_counts_fails():

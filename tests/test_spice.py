@@ -3,6 +3,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 
 import pytest
 
@@ -229,3 +230,49 @@ def test_a_failed_rerun_leaves_no_old_record(tmp_path):
     assert not (tmp_path / "rerun.txt").exists()
     assert "nomodel" in (tmp_path / "rerun.log").read_text()
     assert (tmp_path / "other.txt").read_text() == "kept"
+
+
+# half a second of CPU, then half a second asleep
+HALF_BUSY = ("import time\n"
+             "start = time.process_time()\n"
+             "while time.process_time() - start < 0.5:\n"
+             "    pass\n"
+             "time.sleep(0.5)\n")
+
+
+def test_reap_gives_the_process_cpu_not_its_wall_time():
+    for timeout in (None, 30):
+        process = subprocess.Popen([sys.executable, "-c", HALF_BUSY])
+        # a busy sibling in this process must not count
+        start = time.process_time()
+        while time.process_time() - start < 0.3:
+            pass
+        cpu = spice.reap(process, timeout)
+        assert process.returncode == 0
+        assert 0.45 < cpu < 0.75
+
+
+def test_reap_keeps_the_exit_code_and_the_time_limit():
+    process = subprocess.Popen([sys.executable, "-c", "raise SystemExit(3)"])
+    spice.reap(process)
+    assert process.returncode == 3
+    process = subprocess.Popen([sys.executable, "-c", "import time; time.sleep(5)"])
+    with pytest.raises(subprocess.TimeoutExpired):
+        spice.reap(process, 0.2)
+    process.kill()
+    process.wait()
+
+
+def test_looking_at_a_run_leaves_its_cpu_to_reap():
+    process = subprocess.Popen([sys.executable, "-c", HALF_BUSY])
+    while spice.running(process):
+        time.sleep(0.05)
+    assert not spice.running(process)
+    assert 0.45 < spice.reap(process) < 0.75
+
+
+def test_a_deck_reports_its_own_cpu(tmp_path):
+    deck = ("rc deck\nv1 in 0 pulse(0 1 0 1n 1n 5n 10n)\nr1 in out 1k\nc1 out 0 1p\n"
+            ".control\ntran 10p 2u\n.endc\n.end\n")
+    found, _ = spice.run(deck, tmp_path, "rc")
+    assert found["deck_cpu_s"] > 0
