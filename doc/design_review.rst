@@ -330,7 +330,8 @@ tank's biases. Their fixes are not built yet, and they stand together in ``signo
      - 110 ns of the whole core costs 12 to 18 CPU-minutes, not 10.
      - serious
      - The transistor run holds ten comparisons after its PFD is released at about 36 ns; the
-       MMD's first cell under mismatch waits for the divider bench (M7). It took 11.3
-       CPU-minutes at tt alone on the host and 13.9 at tt in the sign-off run of commit
-       9a293a9, under the host's load.
+       MMD's first cell under mismatch waits for the divider bench (M7). Alone on the host at
+       tt it took 13.3 CPU-minutes and the settling run 11.4, against about 15 and 3
+       (development run of commit c7b5b9e, CPU from the kernel's record of each ngspice run);
+       the settling run's share stays in ``signoff/pending`` (``loop_cpu_share``).
      - ``core_cpu_minutes`` of the loop bench; CPU table in the README.

@@ -708,10 +708,19 @@ match far better than the inverter stages it replaced. The earlier chain of four
   the PFD one reference cycle after the MMD has run two whole cycles off 16 rather than three.
   The benches still fail a run whose MMD has not run three cycles off 16 before the release.
   The PFD reset now falls at about 30 ns instead of 46 ns. Alone on the host the transistor
-  run took 11.3 and 11.4 CPU-minutes at tt and ss, 3.0 and 3.5 of them to the pause (loop
-  bench, schematic, development runs of commits 9a293a9 and 46ed0c2). In the sign-off run it
-  saved only about 1.1 CPU-minutes a corner, because the core's start costs more a
-  nanosecond than its locked cycles and the host was loaded.
+  run took 11.3 and 11.4 minutes by ngspice's own analysis time at tt and ss, 3.0 and 3.5 of
+  them to the pause (loop bench, schematic, development runs of commits 9a293a9 and
+  46ed0c2); that time is wall-clock time (next entry).
+- **ngspice's analysis time is wall-clock time, not CPU.** The loop bench took the settling
+  and transistor runs' "CPU minutes" from ngspice's rusage lines. An RC deck of 20 million
+  time points sharing one core with a busy process reported 166 s of analysis time against
+  83 s of CPU that the kernel counted for it (55.8 user, 27.4 system), so under the sign-off's
+  load those figures read high. Each ngspice run's CPU now comes from the kernel's record of
+  that process alone (`wait4`), with a test of a half-busy process, and the bench's
+  `settle_cpu_minutes` and `core_cpu_minutes` are CPU. Alone on the host at tt the settling
+  run took 11.4 CPU-minutes and the transistor run 13.3, 3.8 minutes of it to the pause, and
+  the whole loop bench 27.4 CPU-minutes (loop bench, schematic, development run of commit
+  c7b5b9e).
 - **With the earlier pause the start clock took the MMD's start-up cycle.** The clock at the
   release was the count over the last three fdiv cycles before it. The paused record now ends
   before the fourth, and the first cycle after the start is the MMD's own start-up count, 20
