@@ -241,8 +241,7 @@ this table are from the schematic unless they say otherwise.
        reltol 1e-4 to trtol 1. The loop bench costs about 50 CPU-minutes a corner (loop bench
        at ss, schematic), and the sign-off run of commit 86b1b51 took 43 minutes on 8 cores and
        267 CPU-minutes, so a 2-core machine would still exceed its 120 minutes
-       (``ci_time_two_cores`` was listed in ``signoff/pending`` until the budget was met in
-       the sign-off run of commit 9a293a9, M4).
+       (``ci_time_two_cores`` in ``signoff/pending``, M4).
    * - L15
      - The bank stepped 28 to 66 MHz between bands.
      - serious
@@ -309,9 +308,11 @@ tank's biases. Their fixes are not built yet, and they stand together in ``signo
        lock and runs 4 µs; one transistor run, whose logic wrapper takes the MMD's ready flag
        at once; end-band tuning curves in the model bench; shorter pump and gate runs, the
        pump fit in one DC sweep; the start-up loop gains in one run.
-     - The sign-off run of commit 9a293a9 on a clean clone: 129.4 CPU-minutes by bash
-       ``times`` and 1,415 s on 8 cores; CPU by bench and corner in the README from
-       ``scripts/cpu_table.py``.
+     - Three sign-off runs on clean clones of commits 9a293a9, e3c72c1 and e346c4e: 129.4,
+       123.8 and 148.4 CPU-minutes by bash ``times`` and 1,415, 1,330 and 1,540 s on 8 cores,
+       the same benches' CPU varying with the host's load; CPU by bench and corner in the
+       README from ``scripts/cpu_table.py``. The budget is not held with margin, so
+       ``ci_time_two_cores`` and ``loop_cpu_share`` stay in ``signoff/pending``.
    * - M13
      - ``make bench BLOCK=rtl`` failed, a bad run folder ended in a traceback, results landed
        under a doubled path, a missing kit was reported by ngspice only.

@@ -5,12 +5,12 @@ IHP SG13G2 at 1.2 V. An NMOS cross-coupled LC oscillator runs at 6.0 to 6.3 GHz 
 divide-by-2 gives the PHY quadrature clocks at 3.0 to 3.15 GHz. The loop compares the 3 GHz
 I clock, divided by a multi-modulus divider that a third-order MASH swings over 21 to 29, with a
 125 MHz reference. The loop bandwidth after trim is 1.22 to 1.61 MHz over bands and corners
-(loop model, sign-off run of commit 9a293a9).
+(loop model, sign-off run of commit e346c4e).
 
 The loop holds its bandwidth over bands and corners with a per-band pump trim. The pump current
 is a bandgap voltage over rppd, the same resistor as the filter's R1. The varactors sit in three
 groups biased at fixed shares of vdd, so the local Kvco stays within −13.2 to +8.4 % of its mean
-over the 0.25 to 0.75 V lock window (vco bench, schematic, sign-off run of commit 9a293a9).
+over the 0.25 to 0.75 V lock window (vco bench, schematic, sign-off run of commit e346c4e).
 An amplitude loop holds the swing at 0.74 to 0.79 V peak at tt (vco bench, schematic, same run). The trim table is indexed by the band that
 the target takes at typical, worked out from NINT and FRAC.
 A constant offset sink of Icp/8 keeps every comparison on the UP-first side of the PFD, and the
@@ -27,8 +27,8 @@ divider output is retimed by the 3 GHz clock.
 
 ## Results
 
-Every figure below is from the sign-off run of commit 9a293a9 (`.ci/run` on a clean clone, CI
-time below) and comes from the schematic: no block is drawn yet. Model rows are the numba loop
+Every figure below is from the sign-off run of commit e346c4e (`.ci/run` on a clean clone, CI
+time below; runs of commits 9a293a9 and e3c72c1 gave the same figures) and comes from the schematic: no block is drawn yet. Model rows are the numba loop
 model with block fits that the model bench measures at that corner. The loop bench runs two
 kinds of deck at a corner, because the whole loop on PSP transistors for microseconds would take
 hours:
@@ -126,9 +126,10 @@ filter in under a minute. The divider bench at typical is one transient of the o
 divide-by-2 and converters, about half a CPU-minute. Every bench checks its corner, the kit and
 its run folder before any deck runs, and a bad one ends it with a one-line message.
 
-The loop bench is the long one. At one corner it used 24 to 26 CPU-minutes in the sign-off
-run of commit 9a293a9, and alone on this host it took about 13 minutes of wall time in
-development runs, because its settling and transistor runs go side by side on two cores.
+The loop bench is the long one. At one corner it used 27 to 28 CPU-minutes in the sign-off
+run of commit e346c4e, and alone on this host it took about 16 minutes of wall time and 27.4
+CPU-minutes at tt (development run of commit c7b5b9e), because its settling and transistor runs
+go side by side on two cores.
 
 | Target | What it runs |
 |---|---|
@@ -154,37 +155,47 @@ line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fail
 pending list. `.ci/run` installs the Python packages, runs `make test`, prints the pending list,
 runs `signoff run` on each configuration and prints its own wall and CPU time.
 
-The whole of `.ci/run` on a clean clone of commit 9a293a9, with an empty HOME, took 1,415 s
-(24 minutes) on this 8-core machine, within the aim of 30 minutes, and ended SIGNOFF OPEN with
-every failure on the pending list: the spec check took 1,121 s and the faults 269 s. Its
-processes used 129.4 CPU-minutes (bash `times` of the run: 128.4 user and 1.0 system), within
-the budget of 140. On a 2-core machine that is at least 65 minutes of the 120 allowed. The run
-before it, of commit cc9e97f, used 135.8 CPU-minutes and failed the transistor run's start
-clock at tt and ff (design notes, Loop).
+Three runs of the whole of `.ci/run` on clean clones, with an empty HOME, on this 8-core
+machine ran the same benches and ended SIGNOFF OPEN with every failure on the pending list:
+
+| Commit | Wall time | CPU-minutes (bash `times`: user + system) | Spec check | Faults |
+|---|---|---|---|---|
+| 9a293a9 | 1,415 s | 129.4 (128.4 + 1.0) | 1,121 s | 269 s |
+| e3c72c1 | 1,330 s | 123.8 (122.9 + 0.9) | 1,007 s | 301 s |
+| e346c4e | 1,540 s | 148.4 (147.2 + 1.2) | 1,217 s | 294 s |
+
+Each is within the aim of 30 minutes on 8 cores. The last used more than the budget of 140
+CPU-minutes, which is at least 74 minutes of the 120 allowed on a 2-core machine. The same
+benches' CPU varied by up to 38 % between these runs with the same decks (the pump bench at tt
+took 1.23 CPU-minutes in the run of e3c72c1, 1.70 in that of e346c4e, and 1.26 alone on the
+host in development runs of both commits); the host's varying speed under other load is the
+likely cause, not checked further. The budget is not held with margin, so
+`ci_time_two_cores` stays in `signoff/pending`.
 
 The benches' own CPU figures (`cpu_s`, gathered by `scripts/cpu_table.py`) give the split by
-bench and corner in CPU-minutes. The faults' share is 11.9 CPU-minutes, nearly all of it the
-model bench run again at every corner for the planted filter fault.
+bench and corner in CPU-minutes for the run of commit e346c4e. The faults' share is 12.8
+CPU-minutes, nearly all of it the model bench run again at every corner for the planted filter
+fault.
 
 | Bench | tt | ss | ff | All |
 |---|---|---|---|---|
-| loop | 24.2 | 24.3 | 26.2 | 74.7 |
-| model | 3.8 | 3.8 | 4.2 | 11.8 |
-| vco | 3.0 | 2.8 | 3.1 | 8.9 |
-| gate | 2.2 | 2.1 | 2.3 | 6.6 |
-| pump | 1.3 | 1.3 | 1.4 | 4.0 |
+| loop | 26.7 | 27.0 | 28.4 | 82.1 |
+| model | 4.7 | 4.5 | 5.1 | 14.3 |
+| vco | 3.9 | 3.9 | 4.1 | 11.9 |
+| gate | 2.6 | 2.4 | 2.6 | 7.6 |
+| pump | 1.7 | 1.6 | 1.8 | 5.1 |
 | startup (−40 and 125 °C) | 0.2 | 0.2 | 0.2 | 0.6 |
-| divider (20 samples) | | 9.6 | | 9.6 |
-| rtl | 0.5 | | | 0.5 |
-| model, fault `model_filter_c1_decade` | 3.6 | 3.5 | 3.8 | 10.9 |
-| rtl, fault `logic_lock_before_close` | 0.5 | | | 0.5 |
+| divider (20 samples) | | 12.2 | | 12.2 |
+| rtl | 0.7 | | | 0.7 |
+| model, fault `model_filter_c1_decade` | 3.8 | 3.8 | 4.2 | 11.7 |
+| rtl, fault `logic_lock_before_close` | 0.6 | | | 0.6 |
 | startup, fault `tank_tail_short` | 0.2 | 0.2 | 0.2 | 0.5 |
-| all benches | | | | 128.6 |
+| all benches | | | | 147.4 |
 
-Within the loop bench at tt the settling run took 11.7 CPU-minutes (115,519 time points), the
-transistor run 13.9 (the PFD is released at about 36 ns) and the fits the rest. Alone on the
-host the transistor run took 11.3 CPU-minutes at tt (development run of commit 9a293a9), so
-under the sign-off's load the same deck cost 23 % more.
+Within the loop bench the settling run took 11.1, 10.9 and 11.3 CPU-minutes at tt, ss and ff
+(115,519 time points at tt) against the architecture's aim of about 3, the transistor run 12.8,
+13.4 and 14.0 (the PFD is released at about 36 ns) and the fits the rest; these are each
+ngspice process's own CPU (`wait4`), since ngspice's analysis time is wall-clock time.
 
 ## Layout of the repository
 

@@ -721,6 +721,17 @@ match far better than the inverter stages it replaced. The earlier chain of four
   run took 11.4 CPU-minutes and the transistor run 13.3, 3.8 minutes of it to the pause, and
   the whole loop bench 27.4 CPU-minutes (loop bench, schematic, development run of commit
   c7b5b9e).
+- **The settling run costs 11 CPU-minutes a corner, not about 3.** In the sign-off run of
+  commit e346c4e it took 10.9 to 11.3 CPU-minutes a corner: at tt 115,519 time points and
+  27,552 rejected ones for 4 µs, 3.3 iterations a step, about 1.7 ms an iteration on some 270
+  PSP devices of bias, PFD, pump, kit buffers and loads. The 4 µs are set by the phase step's
+  slow tail, which the model puts at −8.5 ppm over the last microsecond at 3 µs against the
+  ±10 ppm row. On the first 0.6 µs of that run's deck at tt, driving the nine logic ports
+  that change at most once (trim, preset, rstn, lock_ok, tune_ok) through resistors instead of
+  kit buffers cut the CPU by 15.6 % with the same points and rejections (81.0 against 96.4
+  CPU-seconds, development runs outside the benches). That alone would not hold the CPU
+  budget with margin, and the bench is unchanged; the item stays in `signoff/pending`
+  (`loop_cpu_share`, `ci_time_two_cores`).
 - **With the earlier pause the start clock took the MMD's start-up cycle.** The clock at the
   release was the count over the last three fdiv cycles before it. The paused record now ends
   before the fourth, and the first cycle after the start is the MMD's own start-up count, 20
