@@ -66,7 +66,6 @@ PUMP_STEP = 6.25e-6
 # edge seen by the logic by that much and can neither drop nor repeat one
 REVERSAL_LIMIT = 100e-12
 
-# ngspice's analysis time is the CPU time (user and system) of its runs
 # FITTED DIVIDER
 # The settling run's oscillator and dividers are smooth functions of the clock cycles counted
 # since the start, so no 3 GHz edge is an event.
@@ -784,7 +783,7 @@ def settle(corner, fit, band, vpreset, folder, ratio):
         t, wave, found = run_probe(settling_deck(corner, fit, band, vpreset, probe_schedule,
                                                  PROBE_LIMIT, image, PROBE_CYCLES, ratio),
                                    probe, "settle.txt", SETTLE_NODES)
-    cost = run_cost((probe / "probe.log").read_text()), found["deck_cpu_s"]
+    probe_points, probe_cpu = run_cost((probe / "probe.log").read_text()), found["deck_cpu_s"]
     planned = probe_plan(corner, t, wave, probe_schedule[0], {"late": PHASE_ERROR}, ratio)
     plan = dict(planned["plans"]["late"])
     plan["stop"] = plan["release"] + SETTLE_SPAN
@@ -796,8 +795,8 @@ def settle(corner, fit, band, vpreset, folder, ratio):
         found, log = spice.run(settling_deck(corner, fit, band, vpreset, schedule, plan["stop"],
                                              image, ratio=ratio), run, "settle", reversal_limit=REVERSAL_LIMIT)
     found["settle_points"] = run_cost(log)
-    found["settle_cpu_minutes"] = (found["deck_cpu_s"] + cost[1]) / 60
-    found["probe_points"] = cost[0]
+    found["settle_cpu_minutes"] = (found["deck_cpu_s"] + probe_cpu) / 60
+    found["probe_points"] = probe_points
     t, wave = record(run / "settle.txt", plan["stop"], SETTLE_NODES)
     return planned, plan, t, wave, found, time.time() - started
 

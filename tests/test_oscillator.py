@@ -347,14 +347,17 @@ def test_core_offset_sign_and_limit():
         bench.offset_ppm(float("nan"), 6.0e9)
 
 
+def fails_cut_and_missing(read, write, path, stop):
+    write(path, stop=stop)
+    with pytest.raises(Exception):
+        read(path)
+    with pytest.raises(Exception):
+        read(path.with_name("missing.txt"))
+
+
 def test_core_clock_fails_on_short_or_missing_record(tmp_path):
-    bench = core_offset_bench()
-    path = tmp_path / "core.txt"
-    write_core_record(path, stop=20e-9)
-    with pytest.raises(Exception):
-        bench.core_clock(path)
-    with pytest.raises(Exception):
-        bench.core_clock(tmp_path / "missing.txt")
+    fails_cut_and_missing(core_offset_bench().core_clock, write_core_record,
+                          tmp_path / "core.txt", 20e-9)
 
 
 def test_core_deck_holds_the_loop_open():
@@ -392,11 +395,7 @@ def test_held_point_tells_a_factor_of_two(tmp_path):
 
 def test_a_cut_or_garbled_held_record_fails(tmp_path):
     path = tmp_path / "held.txt"
-    write_held_record(path, stop=25e-9)
-    with pytest.raises(Exception):
-        osc.read_held(path)
-    with pytest.raises(Exception):
-        osc.read_held(tmp_path / "missing.txt")
+    fails_cut_and_missing(osc.read_held, write_held_record, path, 25e-9)
     path.write_text("0 1.2 0 1.2\nnot a number\n")
     with pytest.raises(Exception):
         osc.read_held(path)
