@@ -308,8 +308,9 @@ tank's biases. Their fixes are not built yet, and they stand together in ``signo
        lock and runs 4 µs; one transistor run, whose logic wrapper takes the MMD's ready flag
        at once; end-band tuning curves in the model bench; shorter pump and gate runs, the
        pump fit in one DC sweep; the start-up loop gains in one run.
-     - Three sign-off runs on clean clones of commits 9a293a9, e3c72c1 and e346c4e: 129.4,
-       123.8 and 148.4 CPU-minutes by bash ``times`` and 1,415, 1,330 and 1,540 s on 8 cores,
+     - Four sign-off runs on clean clones of commits 9a293a9, e3c72c1, e346c4e and d716759:
+       129.4, 123.8, 148.4 and 150.5 CPU-minutes by bash ``times`` and 1,415, 1,330, 1,540 and
+       1,624 s on 8 cores,
        the same benches' CPU varying with the host's load; CPU by bench and corner in the
        README from ``scripts/cpu_table.py``. The budget is not held with margin, so
        ``ci_time_two_cores`` and ``loop_cpu_share`` stay in ``signoff/pending``.

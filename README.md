@@ -5,12 +5,12 @@ IHP SG13G2 at 1.2 V. An NMOS cross-coupled LC oscillator runs at 6.0 to 6.3 GHz 
 divide-by-2 gives the PHY quadrature clocks at 3.0 to 3.15 GHz. The loop compares the 3 GHz
 I clock, divided by a multi-modulus divider that a third-order MASH swings over 21 to 29, with a
 125 MHz reference. The loop bandwidth after trim is 1.22 to 1.61 MHz over bands and corners
-(loop model, sign-off run of commit e346c4e).
+(loop model on the schematic's block fits, sign-off run of commit d716759).
 
 The loop holds its bandwidth over bands and corners with a per-band pump trim. The pump current
 is a bandgap voltage over rppd, the same resistor as the filter's R1. The varactors sit in three
 groups biased at fixed shares of vdd, so the local Kvco stays within −13.2 to +8.4 % of its mean
-over the 0.25 to 0.75 V lock window (vco bench, schematic, sign-off run of commit e346c4e).
+over the 0.25 to 0.75 V lock window (vco bench, schematic, sign-off run of commit d716759).
 An amplitude loop holds the swing at 0.74 to 0.79 V peak at tt (vco bench, schematic, same run). The trim table is indexed by the band that
 the target takes at typical, worked out from NINT and FRAC.
 A constant offset sink of Icp/8 keeps every comparison on the UP-first side of the PFD, and the
@@ -27,9 +27,10 @@ divider output is retimed by the 3 GHz clock.
 
 ## Results
 
-Every figure below is from the sign-off run of commit e346c4e (`.ci/run` on a clean clone, CI
-time below; runs of commits 9a293a9 and e3c72c1 gave the same figures) and comes from the schematic: no block is drawn yet. Model rows are the numba loop
-model with block fits that the model bench measures at that corner. The loop bench runs two
+Every figure below is from the sign-off run of commit d716759 (`.ci/run` on a clean clone, CI
+time below; runs of commits 9a293a9, e3c72c1 and e346c4e gave the same figures). Each comes from the schematic, or from the model on the schematic's
+block fits, as the table's last column says: no block is drawn or extracted yet. Model rows
+are the numba loop model with block fits that the model bench measures at that corner. The loop bench runs two
 kinds of deck at a corner, because the whole loop on PSP transistors for microseconds would take
 hours:
 
@@ -56,44 +57,46 @@ leads. On the settling run it is compared on the phase step's response, in % of 
 the transistor run the lag less the model's unstepped lag and the step is fitted to
 a + b·k + g·c_k, with c_k the model's own correction, and the figure is |g − 1|.
 
-| Row | tt | ss | ff | Limit | Bench |
-|---|---|---|---|---|---|
-| Frequency error after settling (ppm) | −0.55 | +1.43 | −1.73 | ±10 | loop, settling run |
-| Lock flag held, no lost edge, transistor checks right | 1 | 1 | 1 | 1 | loop |
-| Transistor run's clock at the release against its target (ppm) | +92 | +113 | +61 | ±300 | loop, transistor run |
-| Divider cycles counted wrong on transistors | 0 | 0 | 0 | 0 | loop, transistor run |
-| Sign of the correction on transistors | right | right | right | right | loop, transistor run |
-| Model against the loop's runs, worse of the two (%) | 6.46 | 6.24 | 15.77 | ≤ 20 | loop and model |
-| Supply power, output phases running (mW) | 32.65 | 27.57 | 39.30 | ≤ 35 at tt | loop, transistor run |
-| Lowest frequency, band 15 (GHz) | 5.809 | 5.663 | 5.925 | ≤ 6.0 | vco |
-| Highest frequency, band 0 (GHz) | 6.477 | 6.365 | 6.546 | ≥ 6.3 | vco |
-| Least band overlap (%) | 69.0 | 66.8 | 71.2 | ≥ 10 | vco |
-| Local Kvco over the lock window, against its mean (%) | −9.7 / +6.4 | −9.1 / +6.7 | −13.2 / +8.4 | ±14 | vco |
-| Calibration reach margin (%) | 33.3 | 27.6 | 34.4 | ≥ 10 | vco |
-| Largest thin-oxide voltage (V) | 1.232 | 1.169 | 1.297 | ≤ 1.32 | vco |
-| Start-up loop gain, worst band, −40 / 125 °C | 4.45 / 2.77 | 3.80 / 2.38 | 5.15 / 3.23 | ≥ 2 | startup |
-| Bandwidth after trim, least and greatest (MHz) | 1.32 / 1.56 | 1.42 / 1.61 | 1.22 / 1.47 | 0.975 to 2.025 | model |
-| Peaking (dB) | 1.32 | 1.22 | 1.57 | ≤ 2 | model |
-| Lock time from cold start, worst of 4 targets and 32 phases (µs) | 15.28 | 15.54 | 13.98 | ≤ 20 | model |
-| Fractional spur, stretch (dBc) | −53.1 | −53.6 | −58.1 | ≤ −50 | model |
-| Reference spur at 3 GHz (dBc) | −70.6 | −73.4 | −68.1 | ≤ −40 | pump |
-| Quadrature spacing error, worst of 20 samples (°) | | 4.77 | | ≤ 3 | divider |
-| Shortest output pulse (% of period) | 48.2 | 46.2 | 49.6 | ≥ 40 | gate |
+| Row | tt | ss | ff | Limit | Bench | From |
+|---|---|---|---|---|---|---|
+| Frequency error after settling (ppm) | −0.55 | +1.43 | −1.73 | ±10 | loop, settling run | schematic |
+| Lock flag held, no lost edge, transistor checks right | 1 | 1 | 1 | 1 | loop | schematic |
+| Transistor run's clock at the release against its target (ppm) | +92 | +113 | +61 | ±300 | loop, transistor run | schematic |
+| Divider cycles counted wrong on transistors | 0 | 0 | 0 | 0 | loop, transistor run | schematic |
+| Sign of the correction on transistors | right | right | right | right | loop, transistor run | schematic |
+| Model against the loop's runs, worse of the two (%) | 6.46 | 6.24 | 15.77 | ≤ 20 | loop and model | model against schematic |
+| Supply power, output phases running (mW) | 32.65 | 27.57 | 39.30 | ≤ 35 at tt | loop, transistor run | schematic |
+| Lowest frequency, band 15 (GHz) | 5.809 | 5.663 | 5.925 | ≤ 6.0 | vco | schematic |
+| Highest frequency, band 0 (GHz) | 6.477 | 6.365 | 6.546 | ≥ 6.3 | vco | schematic |
+| Least band overlap (%) | 69.0 | 66.8 | 71.2 | ≥ 10 | vco | schematic |
+| Local Kvco over the lock window, against its mean (%) | −9.7 / +6.4 | −9.1 / +6.7 | −13.2 / +8.4 | ±14 | vco | schematic |
+| Calibration reach margin (%) | 33.3 | 27.6 | 34.4 | ≥ 10 | vco | schematic |
+| Largest thin-oxide voltage (V) | 1.232 | 1.169 | 1.297 | ≤ 1.32 | vco | schematic |
+| Start-up loop gain, worst band, −40 / 125 °C | 4.45 / 2.77 | 3.80 / 2.38 | 5.15 / 3.23 | ≥ 2 | startup | schematic |
+| Bandwidth after trim, least and greatest (MHz) | 1.32 / 1.56 | 1.42 / 1.61 | 1.22 / 1.47 | 0.975 to 2.025 | model | model on the schematic's block fits |
+| Peaking (dB) | 1.32 | 1.22 | 1.57 | ≤ 2 | model | model on the schematic's block fits |
+| Lock time from cold start, worst of 4 targets and 32 phases (µs) | 15.28 | 15.54 | 13.98 | ≤ 20 | model | model on the schematic's block fits |
+| Fractional spur, stretch (dBc) | −53.1 | −53.6 | −58.1 | ≤ −50 | model | model on the schematic's block fits |
+| Reference spur at 3 GHz (dBc) | −70.6 | −73.4 | −68.1 | ≤ −40 | pump | schematic |
+| Quadrature spacing error, worst of 20 samples (°) | | 4.77 | | ≤ 3 | divider | schematic |
+| Shortest output pulse (% of period) | 48.2 | 46.2 | 49.6 | ≥ 40 | gate | schematic |
 
 The settling run met the model within 1.0, 6.2 and 2.4 % of the step at tt, ss and ff, and the
 transistor run's fitted gain was 0.935, 0.938 and 0.842. The transistor run found its own
 equilibrium lag at 1.08, 1.05 and 1.11 ns, and its clock sat +39, +59 and +14 ppm from the
 band's curve. The three late comparisons gained +0.15, +0.13 and +0.18 pC and the seven early
-ones lost 0.18, 0.14 and 0.20 pC. The specification states power at tt, and ff draws 39.3 mW.
+ones lost 0.18, 0.14 and 0.20 pC. The specification states power at tt, and ff draws 39.3 mW
+(loop bench, schematic, same run).
 
 The model's pump now delivers its charge from a table over leads of 0.3 to 1.7 ns, measured at
 the trim table's end codes. The table bows by about 0.5 fC, which lifts the fractional spur
-from about −74 dBc with a linear pump to −53 dBc. Its rounds scatter by 1.5 to 2.7 fC, so part
+at tt from −74.2 dBc with a linear pump to −53.1 dBc (loop model on the schematic's block
+fits, development runs in the design notes; the sign-off run above reads −53.1 dBc). Its rounds scatter by 1.5 to 2.7 fC, so part
 of that bow may be the order of the leads rather than the pump (design notes, Loop model).
 
 The logic bench (cocotb on Verilator around the model) passed all 18 cases, loss of reference
 closed the gate and dropped the flag within 0.534 µs, and the Icarus reset test found no
-unknown output.
+unknown output (logic bench, model, same run).
 
 The loop is locked on transistors at tt, ss and ff in the sense of the lock rows: the settling
 run settles and holds the lock flag, and the transistor run starts within 300 ppm of its
@@ -122,12 +125,13 @@ make bench BLOCK=divider CORNER=typical
 ```
 
 `make test` runs the tests of the measurements, the model, the logic (in Icarus) and the loop
-filter in under a minute. The divider bench at typical is one transient of the oscillator,
-divide-by-2 and converters, about half a CPU-minute. Every bench checks its corner, the kit and
+filter in under a minute (25 s in the sign-off run of commit d716759). The divider bench at
+typical is one transient of the oscillator, divide-by-2 and converters, about half a
+CPU-minute (one sample at ss took 0.47 to 0.60 CPU-minutes in the same run, schematic). Every bench checks its corner, the kit and
 its run folder before any deck runs, and a bad one ends it with a one-line message.
 
-The loop bench is the long one. At one corner it used 27 to 28 CPU-minutes in the sign-off
-run of commit e346c4e, and alone on this host it took about 16 minutes of wall time and 27.4
+The loop bench is the long one. At one corner it used 28 to 31 CPU-minutes in the sign-off
+run of commit d716759, and alone on this host it took about 16 minutes of wall time and 27.4
 CPU-minutes at tt (development run of commit c7b5b9e), because its settling and transistor runs
 go side by side on two cores.
 
@@ -155,46 +159,51 @@ line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fail
 pending list. `.ci/run` installs the Python packages, runs `make test`, prints the pending list,
 runs `signoff run` on each configuration and prints its own wall and CPU time.
 
-Three runs of the whole of `.ci/run` on clean clones, with an empty HOME, on this 8-core
-machine ran the same benches and ended SIGNOFF OPEN with every failure on the pending list:
+Four runs of the whole of `.ci/run` on clean clones on this 8-core machine ran the same
+benches, gave the same figure for every row, and ended SIGNOFF OPEN with every failure on the
+pending list. The first three, with an empty HOME, cloned beside the project's shared folder
+and passed the lock check; the last, `bash .ci/run` in a clone under a fresh temporary folder,
+had no shared folder beside it, so its lock check was not applicable and compared nothing.
 
 | Commit | Wall time | CPU-minutes (bash `times`: user + system) | Spec check | Faults |
 |---|---|---|---|---|
 | 9a293a9 | 1,415 s | 129.4 (128.4 + 1.0) | 1,121 s | 269 s |
 | e3c72c1 | 1,330 s | 123.8 (122.9 + 0.9) | 1,007 s | 301 s |
 | e346c4e | 1,540 s | 148.4 (147.2 + 1.2) | 1,217 s | 294 s |
+| d716759 | 1,624 s | 150.5 (149.4 + 1.1) | 1,274 s | 320 s |
 
-Each is within the aim of 30 minutes on 8 cores. The last used more than the budget of 140
-CPU-minutes, which is at least 74 minutes of the 120 allowed on a 2-core machine. The same
-benches' CPU varied by up to 38 % between these runs with the same decks (the pump bench at tt
-took 1.23 CPU-minutes in the run of e3c72c1, 1.70 in that of e346c4e, and 1.26 alone on the
-host in development runs of both commits); the host's varying speed under other load is the
-likely cause, not checked further. The budget is not held with margin, so
-`ci_time_two_cores` stays in `signoff/pending`.
+Each is within the aim of 30 minutes on 8 cores. The last two used more than the budget of
+140 CPU-minutes (170 once the tank, jitter and flow are in); the run of d716759, whose figures
+this README gives, would take at least 75 minutes of the 120 allowed on a 2-core machine.
+The same benches' CPU varied by up to 38 % between these runs with the same decks (the pump
+bench at tt took 1.23 CPU-minutes in the run of e3c72c1, 1.70 in that of e346c4e, 1.36 in that
+of d716759, and 1.26 alone on the host in development runs of e3c72c1 and e346c4e); the host's
+varying speed under other load is the likely cause, not checked further. The budget is not
+held, so `ci_time_two_cores` stays in `signoff/pending`.
 
 The benches' own CPU figures (`cpu_s`, gathered by `scripts/cpu_table.py`) give the split by
-bench and corner in CPU-minutes for the run of commit e346c4e. The faults' share is 12.8
+bench and corner in CPU-minutes for the run of commit d716759. The faults' share is 14.6
 CPU-minutes, nearly all of it the model bench run again at every corner for the planted filter
 fault.
 
 | Bench | tt | ss | ff | All |
 |---|---|---|---|---|
-| loop | 26.7 | 27.0 | 28.4 | 82.1 |
-| model | 4.7 | 4.5 | 5.1 | 14.3 |
-| vco | 3.9 | 3.9 | 4.1 | 11.9 |
-| gate | 2.6 | 2.4 | 2.6 | 7.6 |
-| pump | 1.7 | 1.6 | 1.8 | 5.1 |
+| loop | 28.3 | 28.6 | 30.5 | 87.5 |
+| model | 4.1 | 4.1 | 4.5 | 12.7 |
+| vco | 3.3 | 3.3 | 3.5 | 10.1 |
+| gate | 2.7 | 2.6 | 2.8 | 8.1 |
+| pump | 1.4 | 1.4 | 1.6 | 4.4 |
 | startup (−40 and 125 °C) | 0.2 | 0.2 | 0.2 | 0.6 |
-| divider (20 samples) | | 12.2 | | 12.2 |
+| divider (20 samples) | | 10.8 | | 10.8 |
 | rtl | 0.7 | | | 0.7 |
-| model, fault `model_filter_c1_decade` | 3.8 | 3.8 | 4.2 | 11.7 |
+| model, fault `model_filter_c1_decade` | 4.5 | 4.6 | 4.3 | 13.4 |
 | rtl, fault `logic_lock_before_close` | 0.6 | | | 0.6 |
-| startup, fault `tank_tail_short` | 0.2 | 0.2 | 0.2 | 0.5 |
-| all benches | | | | 147.4 |
+| startup, fault `tank_tail_short` | 0.2 | 0.2 | 0.2 | 0.6 |
+| all benches | | | | 149.5 |
 
-Within the loop bench the settling run took 11.1, 10.9 and 11.3 CPU-minutes at tt, ss and ff
-(115,519 time points at tt) against the architecture's aim of about 3, the transistor run 12.8,
-13.4 and 14.0 (the PFD is released at about 36 ns) and the fits the rest; these are each
+Within the loop bench the settling run took 11.6, 11.0 and 12.1 CPU-minutes at tt, ss and ff
+(115,519 time points at tt) against the architecture's aim of about 3, the transistor run 14.2,
+15.1 and 15.7 (the PFD is released at about 36 ns) and the fits the rest; these are each
 ngspice process's own CPU (`wait4`), since ngspice's analysis time is wall-clock time.
 
 ## Layout of the repository

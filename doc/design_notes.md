@@ -722,7 +722,8 @@ match far better than the inverter stages it replaced. The earlier chain of four
   the whole loop bench 27.4 CPU-minutes (loop bench, schematic, development run of commit
   c7b5b9e).
 - **The settling run costs 11 CPU-minutes a corner, not about 3.** In the sign-off run of
-  commit e346c4e it took 10.9 to 11.3 CPU-minutes a corner: at tt 115,519 time points and
+  commit e346c4e it took 10.9 to 11.3 CPU-minutes a corner (11.0 to 12.1 in that of
+  d716759): at tt 115,519 time points and
   27,552 rejected ones for 4 µs, 3.3 iterations a step, about 1.7 ms an iteration on some 270
   PSP devices of bias, PFD, pump, kit buffers and loads. The 4 µs are set by the phase step's
   slow tail, which the model puts at −8.5 ppm over the last microsecond at 3 µs against the
