@@ -62,6 +62,10 @@ UP_LOSS = 0.11
 PUMP_BASE = 50e-6
 PUMP_STEP = 6.25e-6
 
+# The logic answers an input this long after it, near a kit flop's clock to output. At 10 ps
+# each answer restarted the solver at 1 ps steps.
+LOGIC_DELAY = "100p"
+
 # the Icarus shim cannot step back; a reversal under a third of the 3 GHz period moves an
 # edge seen by the logic by that much and can neither drop nor repeat one
 REVERSAL_LIMIT = 100e-12
@@ -101,6 +105,8 @@ LOGIC_INPUTS = ["fdiv", "ref", "rstn", "lock_ok", "tune_ok"]
 LOGIC_OUTPUTS = (["p3", "p2", "p1", "p0", "band3", "band2", "band1", "band0",
                   "trim4", "trim3", "trim2", "trim1", "trim0", "pfd_rst", "preset", "lock",
                   "gate_en", "cal_fail"])
+INPUT_LOAD = "2.3f"  # the kit's buf_1 input in its typical library
+HELD_DRIVE = 500  # ohm, a held output's driver
 OUTPUT_LOADS = {"p": ("sg13g2_buf_2", "4f"), "band": ("sg13g2_buf_2", "8f"),
                 "trim": ("sg13g2_buf_2", "8f"), "pfd_rst": ("sg13g2_buf_1", "4f"),
                 "preset": ("sg13g2_buf_2", "6f"),
@@ -113,6 +119,9 @@ SETTLE_NODES = {"nz": "xfilter.nz", "vctrl": "vctrl", "vtune": "vtune"}
 # logic outputs that drive transistors in the settling and transistor runs
 SETTLE_LOADED = ["trim0", "trim1", "trim2", "trim3", "trim4", "pfd_rst", "preset"]
 CORE_LOADED = SETTLE_LOADED + ["p0", "p1", "p2", "p3", "band0", "band1", "band2", "band3"]
+# Outputs that hold one level from loop close to the end of a run. They reach their loads
+# through a resistor, because a kit buffer that never switches only adds devices to solve.
+HELD = ["trim0", "trim1", "trim2", "trim3", "trim4", "band0", "band1", "band2", "band3"]
 RECORD = ["fdiv", "p0", "p1", "p2", "p3", "ref", "pfd_rst", "nz", "vctrl", "vtune",
           "trim0", "trim1", "trim2", "trim3", "trim4", "lock"]
 
@@ -327,29 +336,32 @@ def logic_image(folder, top, band, ratio=(NINT, FRAC)):
 
 
 def logic(image, loaded, title="* LOOP LOGIC IN D_COSIM", inputs=(), outputs=()):
-    """pll_logic between kit buffers; an output not in loaded drives nothing in the deck and
-    reaches its net through the bridge alone. inputs and outputs are further digital nets of
-    the d_cosim instance, after the logic's own."""
+    """pll_logic with its input pins as loads and kit buffers on its switching outputs; an
+    output not in loaded drives nothing in the deck and reaches its net through the bridge
+    alone. inputs and outputs are further digital nets of the d_cosim instance, after the
+    logic's own."""
     digital_in = " ".join([f"ll_{n}_d" for n in LOGIC_INPUTS] + list(inputs))
     digital_out = " ".join([f"ll_{n}_d" for n in LOGIC_OUTPUTS] + list(outputs))
     lines = [title,
-             f'.model ll_cosim d_cosim simulation="ivlng" sim_args=["{image.name}"] delay=10p',
+             f'.model ll_cosim d_cosim simulation="ivlng" sim_args=["{image.name}"] '
+             f"delay={LOGIC_DELAY}",
              ".model ll_to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} "
              "rise_delay=1p fall_delay=1p",
              ".model ll_to_analog dac_bridge out_low=0 out_high={vdd} t_rise=20p t_fall=20p",
              f"all_logic [{digital_in}] [{digital_out}] ll_cosim",
              "* INPUTS"]
     for net in LOGIC_INPUTS:
-        lines += [f"xll_in_{net} ll_{net} {net} vdd vss sg13g2_buf_1",
-                  f"all_in_{net} [ll_{net}] [ll_{net}_d] ll_to_digital"]
+        lines += [f"Cll_in_{net} {net} vss {INPUT_LOAD}",
+                  f"all_in_{net} [{net}] [ll_{net}_d] ll_to_digital"]
     lines.append("* OUTPUTS")
     for net in LOGIC_OUTPUTS:
         if net not in loaded:
             lines.append(f"all_out_{net} [ll_{net}_d] [{net}] ll_to_analog")
             continue
         cell, wire = OUTPUT_LOADS[net.rstrip("0123456789")]
-        lines += [f"all_out_{net} [ll_{net}_d] [ll_{net}] ll_to_analog",
-                  f"xll_out_{net} {net} ll_{net} vdd vss {cell}",
+        driver = (f"rll_out_{net} {net} ll_{net} {HELD_DRIVE}" if net in HELD
+                  else f"xll_out_{net} {net} ll_{net} vdd vss {cell}")
+        lines += [f"all_out_{net} [ll_{net}_d] [ll_{net}] ll_to_analog", driver,
                   f"Cw_{net} {net} vss {wire}"]
     return "\n".join(lines) + "\n"
 
@@ -411,7 +423,7 @@ def fitted_divider(vtunes, frequencies, vdd, ratio=(NINT, FRAC)):
 
 
 def settle_logic(image):
-    """pll_settle between kit buffers, as logic() places pll_cosim, with the fitted
+    """pll_settle placed as logic() places pll_cosim, with the fitted
     divider's comparisons in and its counts out."""
     counts = ([f"fit_start{k}_d" for k in reversed(range(COUNT_BITS))]
               + [f"fit_fall{k}_d" for k in reversed(range(COUNT_BITS))])

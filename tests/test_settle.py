@@ -34,7 +34,8 @@ def divider_deck(loop_bench, image):
             + loop_bench.supplies()
             + f"vvtune vtune vss {VTUNE}\n"
             + loop_bench.fitted_divider(*CURVE, VDD)
-            + f'.model sequence d_cosim simulation="ivlng" sim_args=["{image.name}"] delay=10p\n'
+            + f'.model sequence d_cosim simulation="ivlng" sim_args=["{image.name}"] '
+            f"delay={loop_bench.LOGIC_DELAY}\n"
             ".model to_digital adc_bridge in_low=0.6 in_high=0.6 rise_delay=1p fall_delay=1p\n"
             ".model to_analog dac_bridge out_low=0 out_high=1.2 t_rise=20p t_fall=20p\n"
             "afdiv [fdiv] [sq_fdiv] to_digital\n"
