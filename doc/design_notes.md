@@ -733,6 +733,27 @@ match far better than the inverter stages it replaced. The earlier chain of four
   CPU-seconds, development runs outside the benches). That alone would not hold the CPU
   budget with margin, and the bench is unchanged; the item stays in `signoff/pending`
   (`loop_cpu_share`, `ci_time_two_cores`).
+- **Tolerance and solver options could not make the settling run cheap.** On the first
+  0.6 µs of the settling deck at tt (development runs of commit 947602f outside the benches,
+  20,939 time points with rejections), chgtol 1e-13 or 1e-12, reltol 2e-3 and trtol 2 or 3
+  each stopped the run with a time step too small (ngspice named the bias's bipolar Q1 at
+  trtol 2, chgtol 1e-12 and reltol 2e-3), gear integration took 27,585 points, and abstol 1e-10 or 1e-9, vntol 1e-5 and
+  a longer count ramp left the points as they were. Nine tenths of ngspice's time goes to
+  loading the devices (the whole core at 4.1 ms an iteration on about 1,050 devices), so the
+  cost follows devices times iterations. The ideal bias sources, tried only to learn, cut the
+  CPU by 18 % with the same points. The bias stays on transistors.
+- **Kit buffers and a 10 ps logic answer cost the loop runs time points.** The d_cosim logic
+  answered 10 ps after each input, so each answer restarted the solver at 1 ps steps, and the
+  kit buffers at the logic's five inputs and its nine held outputs (trim and band) added 56
+  devices that never decide a timing. The inputs are now their pin load (2.3 fF, the typical
+  library's buf_1 input), the held outputs reach their loads through 500 Ω, and the logic
+  answers after 100 ps, near a kit flop's clock to output. The switching outputs (p, pfd_rst,
+  preset) keep their buffers. At tt the settling run took 104,746 time points and 6.39
+  CPU-minutes instead of 115,519 and 8.46, and the transistor run 9.84 CPU-minutes instead of
+  11.11, with every comparison's lag in the settling run within 3 ps over its first 0.6 µs,
+  `freq_error_ppm` −2.01 against −0.55, `step_error_settle_pct` 1.23 % against 1.01 % and
+  `step_error_core_pct` 2.57 % against 6.46 % (loop bench at tt, schematic, development runs
+  of commits 947602f and e912cd2 on a shared host).
 - **With the earlier pause the start clock took the MMD's start-up cycle.** The clock at the
   release was the count over the last three fdiv cycles before it. The paused record now ends
   before the fourth, and the first cycle after the start is the MMD's own start-up count, 20
