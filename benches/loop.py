@@ -62,9 +62,7 @@ UP_LOSS = 0.11
 PUMP_BASE = 50e-6
 PUMP_STEP = 6.25e-6
 
-# The logic answers an input this long after it, near a kit flop's clock to output. At 10 ps
-# each answer restarted the solver at 1 ps steps.
-LOGIC_DELAY = "100p"
+LOGIC_DELAY = "10p"  # the logic's answer after its input
 
 # the Icarus shim cannot step back; a reversal under a third of the 3 GHz period moves an
 # edge seen by the logic by that much and can neither drop nor repeat one
@@ -119,8 +117,10 @@ SETTLE_NODES = {"nz": "xfilter.nz", "vctrl": "vctrl", "vtune": "vtune"}
 # logic outputs that drive transistors in the settling and transistor runs
 SETTLE_LOADED = ["trim0", "trim1", "trim2", "trim3", "trim4", "pfd_rst", "preset"]
 CORE_LOADED = SETTLE_LOADED + ["p0", "p1", "p2", "p3", "band0", "band1", "band2", "band3"]
-# Outputs that hold one level from loop close to the end of a run. They reach their loads
-# through a resistor, because a kit buffer that never switches only adds devices to solve.
+# Outputs that hold one level from loop close to the end of a run. In the transistor run they
+# reach their loads through a resistor, because a kit buffer that never switches only adds
+# devices to solve. The settling run keeps kit buffers at every port, because without them it
+# stopped on a time step too small at ff.
 HELD = ["trim0", "trim1", "trim2", "trim3", "trim4", "band0", "band1", "band2", "band3"]
 RECORD = ["fdiv", "p0", "p1", "p2", "p3", "ref", "pfd_rst", "nz", "vctrl", "vtune",
           "trim0", "trim1", "trim2", "trim3", "trim4", "lock"]
@@ -335,11 +335,12 @@ def logic_image(folder, top, band, ratio=(NINT, FRAC)):
     return image
 
 
-def logic(image, loaded, title="* LOOP LOGIC IN D_COSIM", inputs=(), outputs=()):
-    """pll_logic with its input pins as loads and kit buffers on its switching outputs; an
-    output not in loaded drives nothing in the deck and reaches its net through the bridge
-    alone. inputs and outputs are further digital nets of the d_cosim instance, after the
-    logic's own."""
+def logic(image, loaded, title="* LOOP LOGIC IN D_COSIM", inputs=(), outputs=(), pins=True):
+    """pll_logic with kit buffers on its switching outputs and, with pins, its input pins as
+    loads and its held outputs through a resistor, else kit buffers on every port. An output
+    not in loaded drives nothing in the deck and reaches its net through the bridge alone.
+    inputs and outputs are further digital nets of the d_cosim instance, after the logic's
+    own."""
     digital_in = " ".join([f"ll_{n}_d" for n in LOGIC_INPUTS] + list(inputs))
     digital_out = " ".join([f"ll_{n}_d" for n in LOGIC_OUTPUTS] + list(outputs))
     lines = [title,
@@ -351,15 +352,19 @@ def logic(image, loaded, title="* LOOP LOGIC IN D_COSIM", inputs=(), outputs=())
              f"all_logic [{digital_in}] [{digital_out}] ll_cosim",
              "* INPUTS"]
     for net in LOGIC_INPUTS:
-        lines += [f"Cll_in_{net} {net} vss {INPUT_LOAD}",
-                  f"all_in_{net} [{net}] [ll_{net}_d] ll_to_digital"]
+        if pins:
+            lines += [f"Cll_in_{net} {net} vss {INPUT_LOAD}",
+                      f"all_in_{net} [{net}] [ll_{net}_d] ll_to_digital"]
+        else:
+            lines += [f"xll_in_{net} ll_{net} {net} vdd vss sg13g2_buf_1",
+                      f"all_in_{net} [ll_{net}] [ll_{net}_d] ll_to_digital"]
     lines.append("* OUTPUTS")
     for net in LOGIC_OUTPUTS:
         if net not in loaded:
             lines.append(f"all_out_{net} [ll_{net}_d] [{net}] ll_to_analog")
             continue
         cell, wire = OUTPUT_LOADS[net.rstrip("0123456789")]
-        driver = (f"rll_out_{net} {net} ll_{net} {HELD_DRIVE}" if net in HELD
+        driver = (f"rll_out_{net} {net} ll_{net} {HELD_DRIVE}" if pins and net in HELD
                   else f"xll_out_{net} {net} ll_{net} vdd vss {cell}")
         lines += [f"all_out_{net} [ll_{net}_d] [ll_{net}] ll_to_analog", driver,
                   f"Cw_{net} {net} vss {wire}"]
@@ -423,12 +428,12 @@ def fitted_divider(vtunes, frequencies, vdd, ratio=(NINT, FRAC)):
 
 
 def settle_logic(image):
-    """pll_settle placed as logic() places pll_cosim, with the fitted
+    """pll_settle between kit buffers, as logic() places pll_cosim, with the fitted
     divider's comparisons in and its counts out."""
     counts = ([f"fit_start{k}_d" for k in reversed(range(COUNT_BITS))]
               + [f"fit_fall{k}_d" for k in reversed(range(COUNT_BITS))])
     return logic(image, SETTLE_LOADED, "* LOOP LOGIC AND FITTED DIVIDER COUNTS IN D_COSIM",
-                 ["fit_fall_d", "fit_arm_d"], counts)
+                 ["fit_fall_d", "fit_arm_d"], counts, pins=False)
 
 
 # DECKS

@@ -742,18 +742,21 @@ match far better than the inverter stages it replaced. The earlier chain of four
   loading the devices (the whole core at 4.1 ms an iteration on about 1,050 devices), so the
   cost follows devices times iterations. The ideal bias sources, tried only to learn, cut the
   CPU by 18 % with the same points. The bias stays on transistors.
-- **Kit buffers and a 10 ps logic answer cost the loop runs time points.** The d_cosim logic
-  answered 10 ps after each input, so each answer restarted the solver at 1 ps steps, and the
-  kit buffers at the logic's five inputs and its nine held outputs (trim and band) added 56
-  devices that never decide a timing. The inputs are now their pin load (2.3 fF, the typical
-  library's buf_1 input), the held outputs reach their loads through 500 Ω, and the logic
-  answers after 100 ps, near a kit flop's clock to output. The switching outputs (p, pfd_rst,
-  preset) keep their buffers. At tt the settling run took 104,746 time points and 6.39
-  CPU-minutes instead of 115,519 and 8.46, and the transistor run 9.84 CPU-minutes instead of
-  11.11, with every comparison's lag in the settling run within 3 ps over its first 0.6 µs,
-  `freq_error_ppm` −2.01 against −0.55, `step_error_settle_pct` 1.23 % against 1.01 % and
-  `step_error_core_pct` 2.57 % against 6.46 % (loop bench at tt, schematic, development runs
-  of commits 947602f and e912cd2 on a shared host).
+- **Kit buffers at the logic's ports cost the transistor run devices.** The kit buffers at
+  the logic's five inputs and its nine held outputs (trim and band) added 56 devices that never
+  decide a timing. In the transistor run the inputs are now their pin load (2.3 fF, the typical
+  library's buf_1 input) and the held outputs reach their loads through 500 Ω. The switching
+  outputs (p, pfd_rst, preset) keep their buffers. The run took 11.23, 11.95 and 9.84
+  CPU-minutes at tt, ss and ff on a shared host, against 14.2, 15.1 and 15.7 in the sign-off
+  run of commit d716759 (loop bench, schematic, development runs of commits e912cd2 and
+  1b345fd). The same change in the settling run took its points at tt from 115,519 to 110,769
+  and passed at tt and ss, but at ff the run stopped on a time step too small at 1.47 µs, in the
+  UP pulse just before an fdiv rise, with ngspice naming no device. With the logic answering
+  after 100 ps instead of 10 ps it stopped at 163 ns. A half-cycle-earlier fdiv mark let it
+  pass, a mark one cycle earlier still stopped at 1.03 µs, and hysteresis on the logic's input
+  bridges or on the fitted divider's sense let the first 250 ns pass. The stop follows the
+  exact placement of events rather than one change, and the original settling deck passes
+  at every corner, so the settling run keeps kit buffers at every port and the 10 ps answer.
 - **With the earlier pause the start clock took the MMD's start-up cycle.** The clock at the
   release was the count over the last three fdiv cycles before it. The paused record now ends
   before the fourth, and the first cycle after the start is the MMD's own start-up count, 20
