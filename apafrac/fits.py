@@ -1,8 +1,10 @@
 import math
+import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import brentq
 
 from apafrac import measure, model, oscillator, spice
 
@@ -20,6 +22,147 @@ FILTER_BLOCKS = ["loop_filter"]
 
 class FitError(RuntimeError):
     pass
+
+
+# BIAS AT ITS OPERATING POINT
+# The bias holds still through the tuning-curve and charge-table runs, each on its own ideal
+# supply, yet its bandgap, start-up and fast-start devices took a quarter to a third of each
+# run's CPU. Those runs keep the bias's output devices, group-bias pseudo-resistors and
+# fast-start switches and hold the nodes they reach at the deck's own operating point. pg is
+# held through 1 Gohm on its own capacitors, because the tank's ripple reaches it through the
+# mirrors' gates: held stiff, band 0's curve moved by up to 0.09 MHz, and on its capacitors by
+# under 0.006 MHz, where the charge table at trim code 8 moved by under 0.04 fC (tt,
+# schematic). An .ic sets pg's level, because the gates' leakage through 1 Gohm would lift it
+# by 0.1 V. The power-up tank runs keep the whole bias: there it shares the core's supply
+# through 0.2 ohm, and with its nodes held to ground or to vdd the tank moved by -0.36 or
+# -0.71 MHz.
+HELD_DEVICES = ("xmocp", "xmovco", "xmocml", "xmommd", "xmr0", "xmr1", "xmr2", "xms0p", "xms0n",
+                "xms1p", "xms1n", "xms2p", "xmbn", "xmblo", "xcc", "cw_pg", "cw_vmid")
+FLOATING_NODES = ("pg",)
+HOLD_RESISTANCE = 1e9
+BIAS_INSTANCE = re.compile(r"^[ \t]*(xbias)[ \t]+([^\n]+?)[ \t]+bias[ \t]*$", re.I | re.M)
+
+
+def subcircuit(netlist_text, name):
+    """Port names and device lines of one subcircuit, continuations joined, comments dropped."""
+    ports, lines, inside = None, [], False
+    for raw in netlist_text.splitlines():
+        line = raw.split(";")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+"):
+            if inside and lines:
+                lines[-1] += " " + line.lstrip()[1:].strip()
+            continue
+        words = line.split()
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == name
+            if inside:
+                ports = [w.lower() for w in words[2:] if "=" not in w]
+            continue
+        if words[0].lower().startswith(".ends"):
+            inside = False
+            continue
+        if inside:
+            lines.append(line.strip())
+    if ports is None:
+        raise FitError(f"subcircuit {name} missing from the netlist")
+    return ports, lines
+
+
+def _device_nodes(words):
+    """Node positions of a device line: two for R, C and L, else every word before the
+    first parameter except the model."""
+    if words[0][0].lower() in "rcl":
+        return [1, 2]
+    names = [k for k, word in enumerate(words[1:], 1) if "=" not in word]
+    return names[:-1]
+
+
+def held_devices(netlist_text):
+    """The bias's held device lines and the internal nodes they reach."""
+    ports, lines = subcircuit(netlist_text, "bias")
+    kept = {}
+    for line in lines:
+        words = line.split()
+        if words[0].lower() in HELD_DEVICES:
+            kept[words[0].lower()] = words
+    missing = [name for name in HELD_DEVICES if name not in kept]
+    if missing:
+        raise FitError(f"the bias subcircuit has no {', '.join(missing)} to hold it by")
+    nodes = sorted({words[k].lower() for words in kept.values() for k in _device_nodes(words)}
+                   - set(ports) - {"0"})
+    return ports, [kept[name] for name in HELD_DEVICES], nodes
+
+
+def with_control(deck_text, lines):
+    """A deck with its control section replaced by lines."""
+    start, end = deck_text.find("\n.control\n"), deck_text.find("\n.endc")
+    if start < 0 or end < start:
+        raise FitError("deck has no control section")
+    return deck_text[:start] + "\n.control\n" + "".join(f"{line}\n" for line in lines) + \
+        deck_text[end + 1:]
+
+
+def operating_point(deck_text, netlist_text, folder, name="bias_op"):
+    """Levels (V) of the held nodes of the bias in a deck, from the deck's own operating
+    point with the whole bias."""
+    match = BIAS_INSTANCE.search(deck_text)
+    if not match:
+        raise FitError("deck has no bias instance to hold")
+    _, _, nodes = held_devices(netlist_text)
+    instance = match.group(1).lower()
+    lines = ["set numdgt=10", "op"]
+    for node in nodes:
+        lines += [f"let held_{node} = v({instance}.{node})", f"print held_{node}"]
+    found, _ = spice.run(with_control(deck_text, lines), folder, name)
+    missing = [node for node in nodes if f"held_{node}" not in found]
+    if missing:
+        raise FitError(f"{name} printed no level for {', '.join(missing)}")
+    return {node: found[f"held_{node}"] for node in nodes}
+
+
+def held_deck(deck_text, netlist_text, levels):
+    """A deck with its bias instance replaced by the held devices and sources at levels."""
+    matches = list(BIAS_INSTANCE.finditer(deck_text))
+    if len(matches) != 1:
+        raise FitError(f"deck has {len(matches)} bias instances, not one")
+    ports, devices, nodes = held_devices(netlist_text)
+    outside = matches[0].group(2).split()
+    if len(outside) != len(ports):
+        raise FitError(f"the bias instance has {len(outside)} nodes, its subcircuit {len(ports)}")
+    if set(levels) != set(nodes):
+        raise FitError(f"held levels {sorted(levels)} do not match the held nodes {nodes}")
+    names = dict(zip(ports, outside))
+    names.update({node: f"held_{node}" for node in nodes})
+    text = ["* BIAS HELD AT THE OPERATING POINT"]
+    for node in nodes:
+        if node in FLOATING_NODES:
+            text += [f"Vheld_{node} held_{node}_set 0 {levels[node]:.9g}",
+                     f"Rheld_{node} held_{node}_set held_{node} {HOLD_RESISTANCE:g}",
+                     f".ic v(held_{node})={levels[node]:.9g}"]
+        else:
+            text.append(f"Vheld_{node} held_{node} 0 {levels[node]:.9g}")
+    for words in devices:
+        line = [words[0][0] + "held_" + words[0][1:]] + words[1:]
+        for k in _device_nodes(words):
+            line[k] = names.get(words[k].lower(), words[k])
+        text.append(" ".join(line))
+    start, end = matches[0].span()
+    return deck_text[:start] + "\n".join(text) + deck_text[end:]
+
+
+def held_curve(corner, band, vtunes, folder, levels):
+    """Steady frequencies (Hz) of one band at vtunes with the bias held at levels."""
+    header_text = spice.header(corner)
+    netlist_text = spice.netlist(oscillator.BLOCKS)
+    name = f"osc_b{band}"
+    text, _, windows = oscillator.deck(header_text, netlist_text, band, list(vtunes), None, name)
+    spice.run(held_deck(text, netlist_text, levels), folder, name)
+    columns = measure.read_table(Path(folder) / f"{name}.txt", columns=4, stop=windows[-1][1])
+    differential = columns[1] - columns[3]
+    return [measure.frequency(columns[0], differential, 0.0, start, stop)
+            for start, stop in windows]
 
 
 # TUNING CURVES
@@ -70,11 +213,9 @@ def anchored_curve(vtunes, frequencies, vtune, held):
 # Full curves of the two end bands, and every other band at the lowest vtune alone. A band's
 # bank adds a fixed capacitance, so 1/f^2 of a band lies between the end bands' by one share
 # over the whole curve: at tt the share taken at one point gave the fourteen measured curves
-# within 0.16 MHz and their 50 mV slopes within 0.6 %. A middle band's second point checks
-# that at every corner.
+# within 0.16 MHz and their 50 mV slopes within 0.6 %.
 REFERENCE_BANDS = (0, model.BANDS - 1)
-CHECK_BAND = 8
-CHECK_TOLERANCE = 0.5e6  # Hz between the checked point and the interpolated curve
+CHECK_TOLERANCE = 0.5e6  # Hz between a checked point and the interpolated curve
 
 
 def interpolate_curves(references, points, vtunes=VTUNES):
@@ -107,37 +248,122 @@ def interpolate_curves(references, points, vtunes=VTUNES):
     return found
 
 
+# BANK WEIGHTS
+# The bank's bits add their capacitances, and 1/f^2 follows the bank's capacitance x with a
+# small bow, (f0/f)^2 = 1 + x + q x^2. Bands 0 and 15 and the four single-bit bands fix the
+# four weights and the bow, and give every other band's point at the lowest vtune. At tt this
+# gave the ten other measured points within 0.012 MHz, where 1/f^2 straight in the bits was
+# up to 1.5 MHz off (model bench, schematic). A band of three bits is measured at two vtunes
+# as the check of both steps at every corner.
+BANK_BITS = 4
+BIT_BANDS = tuple(1 << bit for bit in range(BANK_BITS))
+CHECK_BAND = 7
+BOW_LIMIT = 0.5  # largest |q x| over the bank, far beyond the 0.005 found at tt
+
+
+def bank_frequencies(points, bits=BANK_BITS):
+    """Frequency of every bank code at one vtune from those of code 0, the single-bit codes
+    and the code with every bit on."""
+    codes = 1 << bits
+    needed = [0, *(1 << bit for bit in range(bits)), codes - 1]
+    missing = [code for code in needed if code not in points]
+    if missing:
+        raise FitError(f"the bank weights need bands {needed}, missing {missing}")
+    values = {code: float(points[code]) for code in needed}
+    bad = [code for code, value in values.items() if not (math.isfinite(value) and value > 0)]
+    if bad:
+        raise FitError(f"band {bad[0]} has an implausible point of {values[bad[0]]} Hz")
+    ratio = {code: (values[0] / value) ** 2 - 1 for code, value in values.items()}
+    single = np.array([ratio[1 << bit] for bit in range(bits)])
+    whole = ratio[codes - 1]
+    if np.any(single <= 0) or not whole > single.max():
+        raise FitError("the bank's bits do not each lower the frequency, every bit on the most")
+
+    def weights(bow):
+        return 2 * single / (1 + np.sqrt(1 + 4 * bow * single))
+
+    def error(bow):
+        total = weights(bow).sum()
+        return total + bow * total ** 2 - whole
+
+    # the weights stay real down to a bow of -1/(4 r), and the bow limit bounds it above
+    lowest, highest = -0.999 / (4 * single.max()), BOW_LIMIT / whole
+    if error(lowest) * error(highest) > 0:
+        raise FitError("no bow of the bank law joins its single bits to every bit on")
+    bow = brentq(error, lowest, highest, xtol=1e-15)
+    weight = weights(bow)
+    if abs(bow) * weight.sum() > BOW_LIMIT:
+        raise FitError(f"the bank law bows by {bow * weight.sum():+.3f}, beyond {BOW_LIMIT}")
+    found = np.empty(codes)
+    for code in range(codes):
+        x = sum(weight[bit] for bit in range(bits) if code >> bit & 1)
+        found[code] = values[0] / math.sqrt(1 + x + bow * x * x)
+    return found
+
+
+def checked_points(curves, band, vtunes, measured, tolerance=CHECK_TOLERANCE):
+    """(vtune, measured, on the curve) of every measured point of a band, failing beyond
+    tolerance (Hz)."""
+    measured = np.asarray(measured, dtype=float)
+    if measured.shape != (len(vtunes),) or not np.all(np.isfinite(measured)):
+        raise FitError(f"band {band} needs a finite measured point at each of {list(vtunes)} V")
+    found = []
+    for vtune, value in zip(vtunes, measured):
+        matches = [k for k, v in enumerate(VTUNES) if abs(v - vtune) < 1e-9]
+        if not matches:
+            raise FitError(f"checked vtune {vtune} V is not a curve point")
+        curve = float(curves[band][matches[0]])
+        if abs(value - curve) > tolerance:
+            raise FitError(f"band {band} at {vtune} V measured {value / 1e6:.2f} MHz, "
+                           f"{(curve - value) / 1e6:+.2f} MHz off the interpolated curve")
+        found.append((float(vtune), float(value), curve))
+    return found
+
+
 def band_curves(corner, folder, pool=None):
-    """Frequency (Hz) of every band over VTUNES, the end bands measured whole, and the
-    checked point of CHECK_BAND as (vtune, measured, interpolated); the runs go to pool when
-    given."""
+    """Frequency (Hz) of every band over VTUNES, the end bands measured whole, and the checked
+    points of CHECK_BAND as (vtune, measured, interpolated); the runs go to pool when given.
+
+    Every run holds the bias at its operating point but the check band's, which measures the
+    whole bias and so checks that too.
+    """
     folder = Path(folder)
     check_vtunes = VTUNES[:2]
     cases = [(band, VTUNES) for band in REFERENCE_BANDS]
-    cases += [(band, check_vtunes if band == CHECK_BAND else VTUNES[:1])
-              for band in range(model.BANDS) if band not in REFERENCE_BANDS]
+    cases += [(band, VTUNES[:1]) for band in BIT_BANDS]
+    netlist_text = spice.netlist(oscillator.BLOCKS)
+    deck_text, _, _ = oscillator.deck(spice.header(corner), netlist_text, REFERENCE_BANDS[0],
+                                      VTUNES[:1], None, "bias_op")
 
     def one(case):
         band, vtunes = case
-        return oscillator.tune_curve(corner, band, vtunes, folder / f"band{band:02d}")
+        return held_curve(corner, band, vtunes, folder / f"band{band:02d}", levels)
 
-    if pool is None:
-        with ThreadPoolExecutor(max_workers=oscillator.jobs()) as own:
-            results = list(own.map(one, cases))
-    else:
-        results = list(pool.map(one, cases))
-    measured = dict(zip([band for band, _ in cases], results))
+    def check():
+        return oscillator.tune_curve(corner, CHECK_BAND, check_vtunes,
+                                     folder / f"band{CHECK_BAND:02d}")
+
+    own = pool is None
+    if own:
+        pool = ThreadPoolExecutor(max_workers=oscillator.jobs())
+    try:
+        levels = pool.submit(operating_point, deck_text, netlist_text, folder / "bias").result()
+        runs = [pool.submit(one, case) for case in cases]
+        checked_run = pool.submit(check)
+        results = [run.result() for run in runs]
+        measured = dict(zip([band for band, _ in cases], results))
+        measured[CHECK_BAND] = checked_run.result()
+    finally:
+        if own:
+            pool.shutdown()
+    points = bank_frequencies({band: measured[band][0] for band in (*REFERENCE_BANDS, *BIT_BANDS)})
     curves = interpolate_curves({band: measured[band] for band in REFERENCE_BANDS},
-                                {band: measured[band][0] for band in measured
+                                {band: points[band] for band in range(model.BANDS)
                                  if band not in REFERENCE_BANDS})
     if np.any(np.diff(curves, axis=1) <= 0):
         worst = int(np.argmin(np.diff(curves, axis=1).min(axis=1)))
         raise FitError(f"tuning curve of band {worst} does not rise with vtune")
-    checked = (check_vtunes[1], float(measured[CHECK_BAND][1]), float(curves[CHECK_BAND][1]))
-    if abs(checked[1] - checked[2]) > CHECK_TOLERANCE:
-        raise FitError(f"band {CHECK_BAND} at {checked[0]} V measured {checked[1] / 1e6:.2f} MHz, "
-                       f"{(checked[2] - checked[1]) / 1e6:+.2f} MHz off the interpolated curve")
-    return curves, checked
+    return curves, checked_points(curves, CHECK_BAND, check_vtunes, measured[CHECK_BAND])
 
 
 # PUMP
@@ -568,18 +794,20 @@ def pulse_fit(corner, folder, trim, vstart, pin, pump):
 
 
 # CHARGE TABLE
-# One pulse run steps fdiv through CHARGE_LEADS a comparison at a time, after PULSE_SETTLED
+# One pulse run steps fdiv through CHARGE_LEADS a comparison at a time, after CHARGE_SETTLED
 # comparisons at the middle lead. A comparison's charge moved by up to 2 fC with the lead
 # before it (tt, trim code 6, leads stepped up against down), so the rounds go up and down
 # in turn. The charge beyond the DC currents is carried from the two end codes of the trim
 # table to the codes between in units of the DC UP current, which gave code 7 from codes 6
-# and 9 within 0.1 fC at tt.
+# and 9 within 0.1 fC at tt. Seven settling comparisons gave the table of ten within 0.04 fC
+# and five within 0.12 fC (tt, trim code 8).
 CHARGE_LEADS = tuple(round((0.3 + 0.28 * k) * 1e-9, 15) for k in range(6))  # 0.3 to 1.7 ns
 CHARGE_ROUNDS = 4
+CHARGE_SETTLED = 7
 CHARGE_BEFORE = round((PULSE_COMPARE - PULSE_FIRST) * F_REF)  # ref cycles before comparing
 
 
-def charge_schedule(leads=CHARGE_LEADS, rounds=CHARGE_ROUNDS, settled=PULSE_SETTLED):
+def charge_schedule(leads=CHARGE_LEADS, rounds=CHARGE_ROUNDS, settled=CHARGE_SETTLED):
     """fdiv's lead in every cycle of ref from the first, and the index into leads of every
     comparison (-1 while settling); the rounds step up and down the leads in turn."""
     middle = float(np.median(leads))
@@ -641,15 +869,18 @@ def charge_table(figures, index, grid, up, dn, sink, leak, f_ref=F_REF):
 
 
 def pulse_table(corner, folder, trim, vstart, pin, pump):
-    """The charge table of one trim code from one pulse run at the corner; pump is
-    pump_tables' result at the same corner."""
+    """The charge table of one trim code from one pulse run at the corner, the bias held at
+    its operating point; pump is pump_tables' result at the same corner."""
     header_text = spice.header(corner)
     vdd = oscillator.supply(header_text)
+    netlist_text = spice.netlist(PULSE_BLOCKS)
     leads, index = charge_schedule()
     name = f"charge_{trim:02d}"
     folder = Path(folder) / name
-    spice.run(pulse_deck(header_text, spice.netlist(PULSE_BLOCKS), vdd, trim, leads, vstart, pin,
-                         name, cycles=len(index)), folder, name)
+    text = pulse_deck(header_text, netlist_text, vdd, trim, leads, vstart, pin, name,
+                      cycles=len(index))
+    levels = operating_point(text, netlist_text, folder)
+    spice.run(held_deck(text, netlist_text, levels), folder, name)
     figures = comparison_figures(folder / f"{name}.txt", vdd, len(index))
     grid, up, dn, sink, leak = pump[:5]
     return charge_table(figures, index, grid, up[trim], dn[trim], sink[trim], leak)
@@ -679,7 +910,7 @@ def scaled_excess(tables, icp_up):
 def block_fit(corner, folder, codes, power=None):
     """Every block measurement at the corner, as a model.Fit, with the charge table at the
     least and greatest of the trim codes; power is power_up's result when already run.
-    Returns the fit, the charge tables by code and the checked point of the band curves."""
+    Returns the fit, the charge tables by code and the checked points of the band curves."""
     folder = Path(folder)
     if power is None:
         power = power_up(corner, folder / "power")
@@ -720,8 +951,8 @@ def bias_settle(power):
 # POWER-UP FROM ZERO
 # The bias comes up from zero with the tank held still, so that run steps in nanoseconds and
 # reaches past the last search window. The oscillator then starts from the settled bias in
-# two runs of tens of nanoseconds, one with the group biases at their final values and one
-# with them moved by GROUP_STEP, which gives the VCO's sensitivity to them.
+# two runs of 14 ns, one with the group biases at their final values and one with them moved
+# by GROUP_STEP, which gives the VCO's sensitivity to them.
 RAMP = 50e-9  # supply rise
 EN_AT = RAMP + 8e-9  # one ref period after the supply is up, the earliest the logic can act
 EN_EDGE = 50e-12
@@ -730,9 +961,9 @@ BIAS_STEP = 2e-9  # largest step of the bias run
 BIAS_CURRENTS = ["cp", "vco", "cml", "mmd"]
 GROUPS = 3
 FINAL_SPAN = 50e-9  # end of the bias record taken as the final bias currents and vmid
-TANK_STOP = 20e-9  # gave the group-bias sensitivity of 30 ns runs within 0.1 % at tt, ss and ff
-SWING_SPAN = 5e-9  # end of the tank record taken as the final swing
-FREQUENCY_WINDOW = 10e-9  # end of the tank record over which the frequency is read
+TANK_STOP = 14e-9  # gave the group-bias sensitivity of 20 ns runs within 0.13 % at tt, ss and ff
+SWING_SPAN = 3.5e-9  # end of the tank record taken as the final swing
+FREQUENCY_WINDOW = 7e-9  # end of the tank record over which the frequency is read
 ENVELOPE_PERIOD = 1 / 5.4e9  # longer than any band's period, so every window holds a peak
 GROUP_STEP = -0.02  # common share by which the second tank run moves the group biases
 # The operating point is solved with the kick held, so the coil starts with the matching DC

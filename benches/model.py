@@ -89,13 +89,17 @@ def main():
           f"{power['group_error_hz'] / 1e6:+.2f} MHz at the VCO through "
           f"{power['group_hz'] / 1e8:+.2f} MHz per %, from a second tank start with the group "
           f"biases {fits.GROUP_STEP:+.0%} off, and is counted in every search window")
+    print("# tuning-curve and charge-table runs hold the bias at its operating point: its "
+          "output devices as drawn, the nodes they reach held at the deck's own operating point")
     print(f"# trim table {codes}")
-    others = [band for band in range(model.BANDS) if band not in fits.REFERENCE_BANDS]
+    bits = " ".join(map(str, fits.BIT_BANDS))
+    checks = " and ".join(f"{vtune} V measured {value / 1e9:.6f} GHz, "
+                          f"{(curve - value) / 1e6:+.3f} MHz" for vtune, value, curve in checked)
     print(f"# tuning curves: bands {' and '.join(map(str, fits.REFERENCE_BANDS))} measured "
-          f"over {fits.VTUNES[0]} to {fits.VTUNES[-1]} V, bands {others[0]} to {others[-1]} "
-          f"from their point at {fits.VTUNES[0]} V between those; band {fits.CHECK_BAND} at "
-          f"{checked[0]} V measured {checked[1] / 1e9:.6f} GHz, "
-          f"{(checked[2] - checked[1]) / 1e6:+.3f} MHz on the curve")
+          f"over {fits.VTUNES[0]} to {fits.VTUNES[-1]} V, bands {bits} at {fits.VTUNES[0]} V, "
+          f"every other band's point there from the bank's bit weights, and the curves "
+          f"between the end bands' from those points; band {fits.CHECK_BAND}, with the whole "
+          f"bias, at {checks} on the curve")
     for band in range(model.BANDS):
         print(f"# curve band {band:2d} (GHz) "
               + " ".join(f"{value / 1e9:.4f}" for value in fit.freq[band]))

@@ -4,7 +4,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from apafrac import fits, measure
+from apafrac import fits, measure, spice
 
 
 def exponential(tau, rising=True, stop=2e-6, start=100e-9, step=1e-9):
@@ -261,6 +261,69 @@ def test_pulse_deck_places_fdiv_and_the_trim_bits():
     assert "trtol=1 " in deck
 
 
+# BIAS HELD AT ITS OPERATING POINT
+
+BIAS_DECK = """held test
+VDDB vddb 0 1.2
+XBIAS en ibg_cp ibg_vco ibg_cml ibg_mmd vmid vvar0 vvar1 vvar2 vddb vss bias
+Rload ibg_vco vss 12k
+.control
+tran 1p 1n
+wrdata held.txt v(ibg_vco)
+.endc
+.end
+"""
+
+
+def held_levels():
+    _, _, nodes = fits.held_devices(spice.netlist(["bias"]))
+    return {node: 0.1 + 0.01 * k for k, node in enumerate(nodes)}
+
+
+def test_held_deck_keeps_the_output_devices_on_held_nodes():
+    netlist_text = spice.netlist(["bias"])
+    levels = held_levels()
+    deck = fits.held_deck(BIAS_DECK, netlist_text, levels)
+    lines = deck.splitlines()
+    assert not any(line.startswith("XBIAS") for line in lines)
+    mirror = next(line for line in lines if line.startswith("Xheld_MOVCO "))
+    assert mirror.split()[1:5] == ["ibg_vco", "held_pg", "vddb", "vddb"]
+    switch = next(line for line in lines if line.startswith("Xheld_MS0N "))
+    assert switch.split()[1:5] == ["held_sv0", "held_fs", "vvar0", "vss"]
+    # pg floats on its capacitors from its level, every other node is held stiff
+    assert f"Rheld_pg held_pg_set held_pg {fits.HOLD_RESISTANCE:g}" in lines
+    assert f".ic v(held_pg)={levels['pg']:.9g}" in lines
+    assert f"Vheld_sv1 held_sv1 0 {levels['sv1']:.9g}" in lines
+    assert "Xheld_CC held_pg vddb cap_cmim w=20u l=20u" in lines
+    assert deck.count("Xheld_") == len([n for n in fits.HELD_DEVICES if n.startswith("x")])
+    assert "Rload ibg_vco vss 12k" in lines
+
+
+def test_held_deck_refuses_a_missing_device_or_level():
+    netlist_text = spice.netlist(["bias"])
+    levels = held_levels()
+    cut = "\n".join(line for line in netlist_text.splitlines()
+                    if not line.startswith("XMOVCO "))
+    with pytest.raises(fits.FitError, match="no xmovco"):
+        fits.held_deck(BIAS_DECK, cut, levels)
+    with pytest.raises(fits.FitError, match="do not match"):
+        fits.held_deck(BIAS_DECK, netlist_text, {k: v for k, v in levels.items() if k != "pg"})
+    with pytest.raises(fits.FitError, match="2 bias instances"):
+        fits.held_deck(BIAS_DECK.replace("Rload", "XBIAS en ibg_cp ibg_vco ibg_cml ibg_mmd "
+                                         "vmid vvar0 vvar1 vvar2 vddb vss bias\nRload"),
+                       netlist_text, levels)
+    with pytest.raises(fits.FitError, match="missing"):
+        fits.held_deck(BIAS_DECK, "", levels)
+
+
+def test_with_control_replaces_the_control_section():
+    deck = fits.with_control(BIAS_DECK, ["op", "print v(ibg_vco)"])
+    assert "tran" not in deck and "wrdata" not in deck
+    assert "\n.control\nop\nprint v(ibg_vco)\n.endc\n.end\n" in deck
+    with pytest.raises(fits.FitError, match="no control section"):
+        fits.with_control("title\nR1 a 0 1\n.end\n", ["op"])
+
+
 # BAND CURVES
 
 def tank_curves(bank=5e-15, varactor=2.2e-13, fixed=6.0e-13, inductance=1.0e-9):
@@ -305,15 +368,70 @@ def test_interpolated_curves_need_every_band():
         fits.interpolate_curves({0: curves[0]}, points)
 
 
+def bank_points(weights=(0.0101, 0.0204, 0.0398, 0.0781), bow=0.03, top=6.3e9):
+    """Points of a bank whose bits add weights to the capacitance, with a bow of the law."""
+    points = {}
+    for code in range(16):
+        x = sum(weight for bit, weight in enumerate(weights) if code >> bit & 1)
+        points[code] = top / math.sqrt(1 + x + bow * x * x)
+    return points
+
+
+def test_bank_frequencies_of_a_known_bank():
+    points = bank_points()
+    got = fits.bank_frequencies({code: points[code] for code in (0, 1, 2, 4, 8, 15)})
+    assert np.max(np.abs(got - [points[code] for code in range(16)])) < 1.0
+
+
+def test_bank_frequencies_tell_the_bow():
+    bowed = bank_points(bow=0.06)
+    got = fits.bank_frequencies({code: bowed[code] for code in (0, 1, 2, 4, 8, 15)})
+    assert np.max(np.abs(got - [bowed[code] for code in range(16)])) < 1.0
+    straight = bank_points(bow=0.0)
+    assert abs(got[7] - straight[7]) > 0.5e6
+    # a bow of the other sign moves the middle codes the other way
+    other = fits.bank_frequencies({code: bank_points(bow=-0.03)[code]
+                                   for code in (0, 1, 2, 4, 8, 15)})
+    assert (other[7] - straight[7]) * (got[7] - straight[7]) < 0
+
+
+def test_bank_frequencies_refuse_missing_and_garbled_points():
+    points = bank_points()
+    used = {code: points[code] for code in (0, 1, 2, 4, 8, 15)}
+    with pytest.raises(fits.FitError, match="missing \\[8\\]"):
+        fits.bank_frequencies({code: value for code, value in used.items() if code != 8})
+    with pytest.raises(fits.FitError, match="implausible point"):
+        fits.bank_frequencies({**used, 4: float("nan")})
+    with pytest.raises(fits.FitError, match="do not each lower"):
+        fits.bank_frequencies({**used, 2: points[0] * 1.01})
+    with pytest.raises(fits.FitError, match="do not each lower"):
+        fits.bank_frequencies({**used, 15: points[8]})
+
+
+def test_checked_points_fail_off_the_curve():
+    curves = tank_curves()
+    vtunes = fits.VTUNES[:2]
+    got = fits.checked_points(curves, 7, vtunes, curves[7][:2] + 0.2e6)
+    assert [point[0] for point in got] == vtunes
+    assert [point[1] - point[2] for point in got] == pytest.approx([0.2e6, 0.2e6])
+    with pytest.raises(fits.FitError, match="band 7 at 0.25 V"):
+        fits.checked_points(curves, 7, vtunes, curves[7][:2] + [0.0, -0.6e6])
+    with pytest.raises(fits.FitError, match="finite measured point"):
+        fits.checked_points(curves, 7, vtunes, curves[7][:1])
+    with pytest.raises(fits.FitError, match="not a curve point"):
+        fits.checked_points(curves, 7, [0.2, 0.27], curves[7][:2])
+
+
 # CHARGE TABLE
 
 def test_charge_schedule_settles_then_steps_through_the_leads():
     cycles, index = fits.charge_schedule()
     assert len(cycles) == fits.CHARGE_BEFORE + len(index)
-    assert index[:fits.PULSE_SETTLED] == [-1] * fits.PULSE_SETTLED
+    assert index[:fits.CHARGE_SETTLED] == [-1] * fits.CHARGE_SETTLED
     rounds = [0, 1, 2, 3, 4, 5, 5, 4, 3, 2, 1, 0] * (fits.CHARGE_ROUNDS // 2)
-    assert index[fits.PULSE_SETTLED:] == rounds
-    assert cycles[fits.CHARGE_BEFORE + fits.PULSE_SETTLED + 2] == fits.CHARGE_LEADS[2]
+    assert index[fits.CHARGE_SETTLED:] == rounds
+    assert cycles[fits.CHARGE_BEFORE + fits.CHARGE_SETTLED + 2] == fits.CHARGE_LEADS[2]
+    assert cycles[fits.CHARGE_BEFORE] == pytest.approx(1.0e-9)
     assert fits.CHARGE_LEADS[0] == pytest.approx(0.3e-9)
     assert fits.CHARGE_LEADS[-1] == pytest.approx(1.7e-9)
 
