@@ -251,10 +251,11 @@ def interpolate_curves(references, points, vtunes=VTUNES):
 # BANK WEIGHTS
 # The bank's bits add their capacitances, and 1/f^2 follows the bank's capacitance x with a
 # small bow, (f0/f)^2 = 1 + x + q x^2. Bands 0 and 15 and the four single-bit bands fix the
-# four weights and the bow, and give every other band's point at the lowest vtune. At tt this
-# gave the ten other measured points within 0.012 MHz, where 1/f^2 straight in the bits was
-# up to 1.5 MHz off (model bench, schematic). A band of three bits is measured at two vtunes
-# as the check of both steps at every corner.
+# four weights and the bow, and give every other band's point at the lowest vtune. This gave
+# the ten other measured points within 0.012 MHz at tt, 0.073 MHz at ss and 0.037 MHz at ff,
+# where 1/f^2 straight in the bits was up to 1.5 MHz off at tt (model bench, schematic). A
+# band of three bits, run with the whole bias, is measured at two vtunes as the check of
+# both steps and of the held bias at every corner.
 BANK_BITS = 4
 BIT_BANDS = tuple(1 << bit for bit in range(BANK_BITS))
 CHECK_BAND = 7
