@@ -1,5 +1,4 @@
 import math
-import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -22,147 +21,6 @@ FILTER_BLOCKS = ["loop_filter"]
 
 class FitError(RuntimeError):
     pass
-
-
-# BIAS AT ITS OPERATING POINT
-# The bias holds still through the tuning-curve and charge-table runs, each on its own ideal
-# supply, yet its bandgap, start-up and fast-start devices took a quarter to a third of each
-# run's CPU. Those runs keep the bias's output devices, group-bias pseudo-resistors and
-# fast-start switches and hold the nodes they reach at the deck's own operating point. pg is
-# held through 1 Gohm on its own capacitors, because the tank's ripple reaches it through the
-# mirrors' gates: held stiff, band 0's curve moved by up to 0.09 MHz, and on its capacitors by
-# under 0.006 MHz, where the charge table at trim code 8 moved by under 0.04 fC (tt,
-# schematic). An .ic sets pg's level, because the gates' leakage through 1 Gohm would lift it
-# by 0.1 V. The power-up tank runs keep the whole bias: there it shares the core's supply
-# through 0.2 ohm, and with its nodes held to ground or to vdd the tank moved by -0.36 or
-# -0.71 MHz.
-HELD_DEVICES = ("xmocp", "xmovco", "xmocml", "xmommd", "xmr0", "xmr1", "xmr2", "xms0p", "xms0n",
-                "xms1p", "xms1n", "xms2p", "xmbn", "xmblo", "xcc", "cw_pg", "cw_vmid")
-FLOATING_NODES = ("pg",)
-HOLD_RESISTANCE = 1e9
-BIAS_INSTANCE = re.compile(r"^[ \t]*(xbias)[ \t]+([^\n]+?)[ \t]+bias[ \t]*$", re.I | re.M)
-
-
-def subcircuit(netlist_text, name):
-    """Port names and device lines of one subcircuit, continuations joined, comments dropped."""
-    ports, lines, inside = None, [], False
-    for raw in netlist_text.splitlines():
-        line = raw.split(";")[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.lstrip().startswith("+"):
-            if inside and lines:
-                lines[-1] += " " + line.lstrip()[1:].strip()
-            continue
-        words = line.split()
-        if words[0].lower() == ".subckt":
-            inside = len(words) > 1 and words[1].lower() == name
-            if inside:
-                ports = [w.lower() for w in words[2:] if "=" not in w]
-            continue
-        if words[0].lower().startswith(".ends"):
-            inside = False
-            continue
-        if inside:
-            lines.append(line.strip())
-    if ports is None:
-        raise FitError(f"subcircuit {name} missing from the netlist")
-    return ports, lines
-
-
-def _device_nodes(words):
-    """Node positions of a device line: two for R, C and L, else every word before the
-    first parameter except the model."""
-    if words[0][0].lower() in "rcl":
-        return [1, 2]
-    names = [k for k, word in enumerate(words[1:], 1) if "=" not in word]
-    return names[:-1]
-
-
-def held_devices(netlist_text):
-    """The bias's held device lines and the internal nodes they reach."""
-    ports, lines = subcircuit(netlist_text, "bias")
-    kept = {}
-    for line in lines:
-        words = line.split()
-        if words[0].lower() in HELD_DEVICES:
-            kept[words[0].lower()] = words
-    missing = [name for name in HELD_DEVICES if name not in kept]
-    if missing:
-        raise FitError(f"the bias subcircuit has no {', '.join(missing)} to hold it by")
-    nodes = sorted({words[k].lower() for words in kept.values() for k in _device_nodes(words)}
-                   - set(ports) - {"0"})
-    return ports, [kept[name] for name in HELD_DEVICES], nodes
-
-
-def with_control(deck_text, lines):
-    """A deck with its control section replaced by lines."""
-    start, end = deck_text.find("\n.control\n"), deck_text.find("\n.endc")
-    if start < 0 or end < start:
-        raise FitError("deck has no control section")
-    return deck_text[:start] + "\n.control\n" + "".join(f"{line}\n" for line in lines) + \
-        deck_text[end + 1:]
-
-
-def operating_point(deck_text, netlist_text, folder, name="bias_op"):
-    """Levels (V) of the held nodes of the bias in a deck, from the deck's own operating
-    point with the whole bias."""
-    match = BIAS_INSTANCE.search(deck_text)
-    if not match:
-        raise FitError("deck has no bias instance to hold")
-    _, _, nodes = held_devices(netlist_text)
-    instance = match.group(1).lower()
-    lines = ["set numdgt=10", "op"]
-    for node in nodes:
-        lines += [f"let held_{node} = v({instance}.{node})", f"print held_{node}"]
-    found, _ = spice.run(with_control(deck_text, lines), folder, name)
-    missing = [node for node in nodes if f"held_{node}" not in found]
-    if missing:
-        raise FitError(f"{name} printed no level for {', '.join(missing)}")
-    return {node: found[f"held_{node}"] for node in nodes}
-
-
-def held_deck(deck_text, netlist_text, levels):
-    """A deck with its bias instance replaced by the held devices and sources at levels."""
-    matches = list(BIAS_INSTANCE.finditer(deck_text))
-    if len(matches) != 1:
-        raise FitError(f"deck has {len(matches)} bias instances, not one")
-    ports, devices, nodes = held_devices(netlist_text)
-    outside = matches[0].group(2).split()
-    if len(outside) != len(ports):
-        raise FitError(f"the bias instance has {len(outside)} nodes, its subcircuit {len(ports)}")
-    if set(levels) != set(nodes):
-        raise FitError(f"held levels {sorted(levels)} do not match the held nodes {nodes}")
-    names = dict(zip(ports, outside))
-    names.update({node: f"held_{node}" for node in nodes})
-    text = ["* BIAS HELD AT THE OPERATING POINT"]
-    for node in nodes:
-        if node in FLOATING_NODES:
-            text += [f"Vheld_{node} held_{node}_set 0 {levels[node]:.9g}",
-                     f"Rheld_{node} held_{node}_set held_{node} {HOLD_RESISTANCE:g}",
-                     f".ic v(held_{node})={levels[node]:.9g}"]
-        else:
-            text.append(f"Vheld_{node} held_{node} 0 {levels[node]:.9g}")
-    for words in devices:
-        line = [words[0][0] + "held_" + words[0][1:]] + words[1:]
-        for k in _device_nodes(words):
-            line[k] = names.get(words[k].lower(), words[k])
-        text.append(" ".join(line))
-    start, end = matches[0].span()
-    return deck_text[:start] + "\n".join(text) + deck_text[end:]
-
-
-def held_curve(corner, band, vtunes, folder, levels):
-    """Steady frequencies (Hz) of one band at vtunes with the bias held at levels."""
-    header_text = spice.header(corner)
-    netlist_text = spice.netlist(oscillator.BLOCKS)
-    name = f"osc_b{band}"
-    text, _, windows = oscillator.deck(header_text, netlist_text, band, list(vtunes), None, name)
-    spice.run(held_deck(text, netlist_text, levels), folder, name)
-    columns = measure.read_table(Path(folder) / f"{name}.txt", columns=4, stop=windows[-1][1])
-    differential = columns[1] - columns[3]
-    return [measure.frequency(columns[0], differential, 0.0, start, stop)
-            for start, stop in windows]
 
 
 # TUNING CURVES
@@ -254,8 +112,7 @@ def interpolate_curves(references, points, vtunes=VTUNES):
 # four weights and the bow, and give every other band's point at the lowest vtune. This gave
 # the ten other measured points within 0.012 MHz at tt, 0.073 MHz at ss and 0.037 MHz at ff,
 # where 1/f^2 straight in the bits was up to 1.5 MHz off at tt (model bench, schematic). A
-# band of three bits, run with the whole bias, is measured at two vtunes as the check of
-# both steps and of the held bias at every corner.
+# band of three bits is measured at two vtunes as the check of both steps at every corner.
 BANK_BITS = 4
 BIT_BANDS = tuple(1 << bit for bit in range(BANK_BITS))
 CHECK_BAND = 7
@@ -323,40 +180,23 @@ def checked_points(curves, band, vtunes, measured, tolerance=CHECK_TOLERANCE):
 
 def band_curves(corner, folder, pool=None):
     """Frequency (Hz) of every band over VTUNES, the end bands measured whole, and the checked
-    points of CHECK_BAND as (vtune, measured, interpolated); the runs go to pool when given.
-
-    Every run holds the bias at its operating point but the check band's, which measures the
-    whole bias and so checks that too.
-    """
+    points of CHECK_BAND as (vtune, measured, interpolated); the runs go to pool when given."""
     folder = Path(folder)
     check_vtunes = VTUNES[:2]
     cases = [(band, VTUNES) for band in REFERENCE_BANDS]
     cases += [(band, VTUNES[:1]) for band in BIT_BANDS]
-    netlist_text = spice.netlist(oscillator.BLOCKS)
-    deck_text, _, _ = oscillator.deck(spice.header(corner), netlist_text, REFERENCE_BANDS[0],
-                                      VTUNES[:1], None, "bias_op")
+    cases.append((CHECK_BAND, check_vtunes))
 
     def one(case):
         band, vtunes = case
-        return held_curve(corner, band, vtunes, folder / f"band{band:02d}", levels)
+        return oscillator.tune_curve(corner, band, vtunes, folder / f"band{band:02d}")
 
-    def check():
-        return oscillator.tune_curve(corner, CHECK_BAND, check_vtunes,
-                                     folder / f"band{CHECK_BAND:02d}")
-
-    own = pool is None
-    if own:
-        pool = ThreadPoolExecutor(max_workers=oscillator.jobs())
-    try:
-        levels = pool.submit(operating_point, deck_text, netlist_text, folder / "bias").result()
-        runs = [pool.submit(one, case) for case in cases]
-        checked_run = pool.submit(check)
-        results = [run.result() for run in runs]
-        measured = dict(zip([band for band, _ in cases], results))
-        measured[CHECK_BAND] = checked_run.result()
-    finally:
-        if own:
-            pool.shutdown()
+    if pool is None:
+        with ThreadPoolExecutor(max_workers=oscillator.jobs()) as own:
+            results = list(own.map(one, cases))
+    else:
+        results = list(pool.map(one, cases))
+    measured = dict(zip([band for band, _ in cases], results))
     points = bank_frequencies({band: measured[band][0] for band in (*REFERENCE_BANDS, *BIT_BANDS)})
     curves = interpolate_curves({band: measured[band] for band in REFERENCE_BANDS},
                                 {band: points[band] for band in range(model.BANDS)
@@ -870,18 +710,15 @@ def charge_table(figures, index, grid, up, dn, sink, leak, f_ref=F_REF):
 
 
 def pulse_table(corner, folder, trim, vstart, pin, pump):
-    """The charge table of one trim code from one pulse run at the corner, the bias held at
-    its operating point; pump is pump_tables' result at the same corner."""
+    """The charge table of one trim code from one pulse run at the corner; pump is
+    pump_tables' result at the same corner."""
     header_text = spice.header(corner)
     vdd = oscillator.supply(header_text)
-    netlist_text = spice.netlist(PULSE_BLOCKS)
     leads, index = charge_schedule()
     name = f"charge_{trim:02d}"
     folder = Path(folder) / name
-    text = pulse_deck(header_text, netlist_text, vdd, trim, leads, vstart, pin, name,
-                      cycles=len(index))
-    levels = operating_point(text, netlist_text, folder)
-    spice.run(held_deck(text, netlist_text, levels), folder, name)
+    spice.run(pulse_deck(header_text, spice.netlist(PULSE_BLOCKS), vdd, trim, leads, vstart, pin,
+                         name, cycles=len(index)), folder, name)
     figures = comparison_figures(folder / f"{name}.txt", vdd, len(index))
     grid, up, dn, sink, leak = pump[:5]
     return charge_table(figures, index, grid, up[trim], dn[trim], sink[trim], leak)

@@ -89,8 +89,6 @@ def main():
           f"{power['group_error_hz'] / 1e6:+.2f} MHz at the VCO through "
           f"{power['group_hz'] / 1e8:+.2f} MHz per %, from a second tank start with the group "
           f"biases {fits.GROUP_STEP:+.0%} off, and is counted in every search window")
-    print("# tuning-curve and charge-table runs hold the bias at its operating point: its "
-          "output devices as drawn, the nodes they reach held at the deck's own operating point")
     print(f"# trim table {codes}")
     bits = " ".join(map(str, fits.BIT_BANDS))
     checks = " and ".join(f"{vtune} V measured {value / 1e9:.6f} GHz, "
@@ -98,8 +96,8 @@ def main():
     print(f"# tuning curves: bands {' and '.join(map(str, fits.REFERENCE_BANDS))} measured "
           f"over {fits.VTUNES[0]} to {fits.VTUNES[-1]} V, bands {bits} at {fits.VTUNES[0]} V, "
           f"every other band's point there from the bank's bit weights, and the curves "
-          f"between the end bands' from those points; band {fits.CHECK_BAND}, with the whole "
-          f"bias, at {checks} on the curve")
+          f"between the end bands' from those points; band {fits.CHECK_BAND} at {checks} on "
+          f"the curve")
     for band in range(model.BANDS):
         print(f"# curve band {band:2d} (GHz) "
               + " ".join(f"{value / 1e9:.4f}" for value in fit.freq[band]))

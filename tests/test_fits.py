@@ -4,7 +4,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from apafrac import fits, measure, spice
+from apafrac import fits, measure
 
 
 def exponential(tau, rising=True, stop=2e-6, start=100e-9, step=1e-9):
@@ -259,69 +259,6 @@ def test_pulse_deck_places_fdiv_and_the_trim_bits():
     levels = [line.split()[-1] for line in deck.splitlines() if line.startswith("Vtrim")]
     assert levels == ["0.0", "1.2", "1.2", "0.0", "0.0"]
     assert "trtol=1 " in deck
-
-
-# BIAS HELD AT ITS OPERATING POINT
-
-BIAS_DECK = """held test
-VDDB vddb 0 1.2
-XBIAS en ibg_cp ibg_vco ibg_cml ibg_mmd vmid vvar0 vvar1 vvar2 vddb vss bias
-Rload ibg_vco vss 12k
-.control
-tran 1p 1n
-wrdata held.txt v(ibg_vco)
-.endc
-.end
-"""
-
-
-def held_levels():
-    _, _, nodes = fits.held_devices(spice.netlist(["bias"]))
-    return {node: 0.1 + 0.01 * k for k, node in enumerate(nodes)}
-
-
-def test_held_deck_keeps_the_output_devices_on_held_nodes():
-    netlist_text = spice.netlist(["bias"])
-    levels = held_levels()
-    deck = fits.held_deck(BIAS_DECK, netlist_text, levels)
-    lines = deck.splitlines()
-    assert not any(line.startswith("XBIAS") for line in lines)
-    mirror = next(line for line in lines if line.startswith("Xheld_MOVCO "))
-    assert mirror.split()[1:5] == ["ibg_vco", "held_pg", "vddb", "vddb"]
-    switch = next(line for line in lines if line.startswith("Xheld_MS0N "))
-    assert switch.split()[1:5] == ["held_sv0", "held_fs", "vvar0", "vss"]
-    # pg floats on its capacitors from its level, every other node is held stiff
-    assert f"Rheld_pg held_pg_set held_pg {fits.HOLD_RESISTANCE:g}" in lines
-    assert f".ic v(held_pg)={levels['pg']:.9g}" in lines
-    assert f"Vheld_sv1 held_sv1 0 {levels['sv1']:.9g}" in lines
-    assert "Xheld_CC held_pg vddb cap_cmim w=20u l=20u" in lines
-    assert deck.count("Xheld_") == len([n for n in fits.HELD_DEVICES if n.startswith("x")])
-    assert "Rload ibg_vco vss 12k" in lines
-
-
-def test_held_deck_refuses_a_missing_device_or_level():
-    netlist_text = spice.netlist(["bias"])
-    levels = held_levels()
-    cut = "\n".join(line for line in netlist_text.splitlines()
-                    if not line.startswith("XMOVCO "))
-    with pytest.raises(fits.FitError, match="no xmovco"):
-        fits.held_deck(BIAS_DECK, cut, levels)
-    with pytest.raises(fits.FitError, match="do not match"):
-        fits.held_deck(BIAS_DECK, netlist_text, {k: v for k, v in levels.items() if k != "pg"})
-    with pytest.raises(fits.FitError, match="2 bias instances"):
-        fits.held_deck(BIAS_DECK.replace("Rload", "XBIAS en ibg_cp ibg_vco ibg_cml ibg_mmd "
-                                         "vmid vvar0 vvar1 vvar2 vddb vss bias\nRload"),
-                       netlist_text, levels)
-    with pytest.raises(fits.FitError, match="missing"):
-        fits.held_deck(BIAS_DECK, "", levels)
-
-
-def test_with_control_replaces_the_control_section():
-    deck = fits.with_control(BIAS_DECK, ["op", "print v(ibg_vco)"])
-    assert "tran" not in deck and "wrdata" not in deck
-    assert "\n.control\nop\nprint v(ibg_vco)\n.endc\n.end\n" in deck
-    with pytest.raises(fits.FitError, match="no control section"):
-        fits.with_control("title\nR1 a 0 1\n.end\n", ["op"])
 
 
 # BAND CURVES
