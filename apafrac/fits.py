@@ -3,6 +3,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
+from scipy.optimize import brentq
 
 from apafrac import measure, model, oscillator, spice
 
@@ -70,11 +71,9 @@ def anchored_curve(vtunes, frequencies, vtune, held):
 # Full curves of the two end bands, and every other band at the lowest vtune alone. A band's
 # bank adds a fixed capacitance, so 1/f^2 of a band lies between the end bands' by one share
 # over the whole curve: at tt the share taken at one point gave the fourteen measured curves
-# within 0.16 MHz and their 50 mV slopes within 0.6 %. A middle band's second point checks
-# that at every corner.
+# within 0.16 MHz and their 50 mV slopes within 0.6 %.
 REFERENCE_BANDS = (0, model.BANDS - 1)
-CHECK_BAND = 8
-CHECK_TOLERANCE = 0.5e6  # Hz between the checked point and the interpolated curve
+CHECK_TOLERANCE = 0.5e6  # Hz between a checked point and the interpolated curve
 
 
 def interpolate_curves(references, points, vtunes=VTUNES):
@@ -107,15 +106,86 @@ def interpolate_curves(references, points, vtunes=VTUNES):
     return found
 
 
+# BANK WEIGHTS
+# The bank's bits add their capacitances, and 1/f^2 follows the bank's capacitance x with a
+# small bow, (f0/f)^2 = 1 + x + q x^2. Bands 0 and 15 and the four single-bit bands fix the
+# four weights and the bow, and give every other band's point at the lowest vtune. This gave
+# the ten other measured points within 0.012 MHz at tt, 0.073 MHz at ss and 0.037 MHz at ff,
+# where 1/f^2 straight in the bits was up to 1.5 MHz off at tt (model bench, schematic). A
+# band of three bits is measured at two vtunes as the check of both steps at every corner.
+BANK_BITS = 4
+BIT_BANDS = tuple(1 << bit for bit in range(BANK_BITS))
+CHECK_BAND = 7
+BOW_LIMIT = 0.5  # largest |q x| over the bank, far beyond the 0.005 found at tt
+
+
+def bank_frequencies(points, bits=BANK_BITS):
+    """Frequency of every bank code at one vtune from those of code 0, the single-bit codes
+    and the code with every bit on."""
+    codes = 1 << bits
+    needed = [0, *(1 << bit for bit in range(bits)), codes - 1]
+    missing = [code for code in needed if code not in points]
+    if missing:
+        raise FitError(f"the bank weights need bands {needed}, missing {missing}")
+    values = {code: float(points[code]) for code in needed}
+    bad = [code for code, value in values.items() if not (math.isfinite(value) and value > 0)]
+    if bad:
+        raise FitError(f"band {bad[0]} has an implausible point of {values[bad[0]]} Hz")
+    ratio = {code: (values[0] / value) ** 2 - 1 for code, value in values.items()}
+    single = np.array([ratio[1 << bit] for bit in range(bits)])
+    whole = ratio[codes - 1]
+    if np.any(single <= 0) or not whole > single.max():
+        raise FitError("the bank's bits do not each lower the frequency, every bit on the most")
+
+    def weights(bow):
+        return 2 * single / (1 + np.sqrt(1 + 4 * bow * single))
+
+    def error(bow):
+        total = weights(bow).sum()
+        return total + bow * total ** 2 - whole
+
+    # the weights stay real down to a bow of -1/(4 r), and the bow limit bounds it above
+    lowest, highest = -0.999 / (4 * single.max()), BOW_LIMIT / whole
+    if error(lowest) * error(highest) > 0:
+        raise FitError("no bow of the bank law joins its single bits to every bit on")
+    bow = brentq(error, lowest, highest, xtol=1e-15)
+    weight = weights(bow)
+    if abs(bow) * weight.sum() > BOW_LIMIT:
+        raise FitError(f"the bank law bows by {bow * weight.sum():+.3f}, beyond {BOW_LIMIT}")
+    found = np.empty(codes)
+    for code in range(codes):
+        x = sum(weight[bit] for bit in range(bits) if code >> bit & 1)
+        found[code] = values[0] / math.sqrt(1 + x + bow * x * x)
+    return found
+
+
+def checked_points(curves, band, vtunes, measured, tolerance=CHECK_TOLERANCE):
+    """(vtune, measured, on the curve) of every measured point of a band, failing beyond
+    tolerance (Hz)."""
+    measured = np.asarray(measured, dtype=float)
+    if measured.shape != (len(vtunes),) or not np.all(np.isfinite(measured)):
+        raise FitError(f"band {band} needs a finite measured point at each of {list(vtunes)} V")
+    found = []
+    for vtune, value in zip(vtunes, measured):
+        matches = [k for k, v in enumerate(VTUNES) if abs(v - vtune) < 1e-9]
+        if not matches:
+            raise FitError(f"checked vtune {vtune} V is not a curve point")
+        curve = float(curves[band][matches[0]])
+        if abs(value - curve) > tolerance:
+            raise FitError(f"band {band} at {vtune} V measured {value / 1e6:.2f} MHz, "
+                           f"{(curve - value) / 1e6:+.2f} MHz off the interpolated curve")
+        found.append((float(vtune), float(value), curve))
+    return found
+
+
 def band_curves(corner, folder, pool=None):
-    """Frequency (Hz) of every band over VTUNES, the end bands measured whole, and the
-    checked point of CHECK_BAND as (vtune, measured, interpolated); the runs go to pool when
-    given."""
+    """Frequency (Hz) of every band over VTUNES, the end bands measured whole, and the checked
+    points of CHECK_BAND as (vtune, measured, interpolated); the runs go to pool when given."""
     folder = Path(folder)
     check_vtunes = VTUNES[:2]
     cases = [(band, VTUNES) for band in REFERENCE_BANDS]
-    cases += [(band, check_vtunes if band == CHECK_BAND else VTUNES[:1])
-              for band in range(model.BANDS) if band not in REFERENCE_BANDS]
+    cases += [(band, VTUNES[:1]) for band in BIT_BANDS]
+    cases.append((CHECK_BAND, check_vtunes))
 
     def one(case):
         band, vtunes = case
@@ -127,17 +197,14 @@ def band_curves(corner, folder, pool=None):
     else:
         results = list(pool.map(one, cases))
     measured = dict(zip([band for band, _ in cases], results))
+    points = bank_frequencies({band: measured[band][0] for band in (*REFERENCE_BANDS, *BIT_BANDS)})
     curves = interpolate_curves({band: measured[band] for band in REFERENCE_BANDS},
-                                {band: measured[band][0] for band in measured
+                                {band: points[band] for band in range(model.BANDS)
                                  if band not in REFERENCE_BANDS})
     if np.any(np.diff(curves, axis=1) <= 0):
         worst = int(np.argmin(np.diff(curves, axis=1).min(axis=1)))
         raise FitError(f"tuning curve of band {worst} does not rise with vtune")
-    checked = (check_vtunes[1], float(measured[CHECK_BAND][1]), float(curves[CHECK_BAND][1]))
-    if abs(checked[1] - checked[2]) > CHECK_TOLERANCE:
-        raise FitError(f"band {CHECK_BAND} at {checked[0]} V measured {checked[1] / 1e6:.2f} MHz, "
-                       f"{(checked[2] - checked[1]) / 1e6:+.2f} MHz off the interpolated curve")
-    return curves, checked
+    return curves, checked_points(curves, CHECK_BAND, check_vtunes, measured[CHECK_BAND])
 
 
 # PUMP
@@ -568,18 +635,20 @@ def pulse_fit(corner, folder, trim, vstart, pin, pump):
 
 
 # CHARGE TABLE
-# One pulse run steps fdiv through CHARGE_LEADS a comparison at a time, after PULSE_SETTLED
+# One pulse run steps fdiv through CHARGE_LEADS a comparison at a time, after CHARGE_SETTLED
 # comparisons at the middle lead. A comparison's charge moved by up to 2 fC with the lead
 # before it (tt, trim code 6, leads stepped up against down), so the rounds go up and down
 # in turn. The charge beyond the DC currents is carried from the two end codes of the trim
 # table to the codes between in units of the DC UP current, which gave code 7 from codes 6
-# and 9 within 0.1 fC at tt.
+# and 9 within 0.1 fC at tt. Seven settling comparisons gave the table of ten within 0.04 fC
+# and five within 0.12 fC (tt, trim code 8).
 CHARGE_LEADS = tuple(round((0.3 + 0.28 * k) * 1e-9, 15) for k in range(6))  # 0.3 to 1.7 ns
 CHARGE_ROUNDS = 4
+CHARGE_SETTLED = 7
 CHARGE_BEFORE = round((PULSE_COMPARE - PULSE_FIRST) * F_REF)  # ref cycles before comparing
 
 
-def charge_schedule(leads=CHARGE_LEADS, rounds=CHARGE_ROUNDS, settled=PULSE_SETTLED):
+def charge_schedule(leads=CHARGE_LEADS, rounds=CHARGE_ROUNDS, settled=CHARGE_SETTLED):
     """fdiv's lead in every cycle of ref from the first, and the index into leads of every
     comparison (-1 while settling); the rounds step up and down the leads in turn."""
     middle = float(np.median(leads))
@@ -679,7 +748,7 @@ def scaled_excess(tables, icp_up):
 def block_fit(corner, folder, codes, power=None):
     """Every block measurement at the corner, as a model.Fit, with the charge table at the
     least and greatest of the trim codes; power is power_up's result when already run.
-    Returns the fit, the charge tables by code and the checked point of the band curves."""
+    Returns the fit, the charge tables by code and the checked points of the band curves."""
     folder = Path(folder)
     if power is None:
         power = power_up(corner, folder / "power")
@@ -720,8 +789,8 @@ def bias_settle(power):
 # POWER-UP FROM ZERO
 # The bias comes up from zero with the tank held still, so that run steps in nanoseconds and
 # reaches past the last search window. The oscillator then starts from the settled bias in
-# two runs of tens of nanoseconds, one with the group biases at their final values and one
-# with them moved by GROUP_STEP, which gives the VCO's sensitivity to them.
+# two runs of 14 ns, one with the group biases at their final values and one with them moved
+# by GROUP_STEP, which gives the VCO's sensitivity to them.
 RAMP = 50e-9  # supply rise
 EN_AT = RAMP + 8e-9  # one ref period after the supply is up, the earliest the logic can act
 EN_EDGE = 50e-12
@@ -730,9 +799,9 @@ BIAS_STEP = 2e-9  # largest step of the bias run
 BIAS_CURRENTS = ["cp", "vco", "cml", "mmd"]
 GROUPS = 3
 FINAL_SPAN = 50e-9  # end of the bias record taken as the final bias currents and vmid
-TANK_STOP = 20e-9  # gave the group-bias sensitivity of 30 ns runs within 0.1 % at tt, ss and ff
-SWING_SPAN = 5e-9  # end of the tank record taken as the final swing
-FREQUENCY_WINDOW = 10e-9  # end of the tank record over which the frequency is read
+TANK_STOP = 14e-9  # gave the group-bias sensitivity of 20 ns runs within 0.13 % at tt, ss and ff
+SWING_SPAN = 3.5e-9  # end of the tank record taken as the final swing
+FREQUENCY_WINDOW = 7e-9  # end of the tank record over which the frequency is read
 ENVELOPE_PERIOD = 1 / 5.4e9  # longer than any band's period, so every window holds a peak
 GROUP_STEP = -0.02  # common share by which the second tank run moves the group biases
 # The operating point is solved with the kick held, so the coil starts with the matching DC

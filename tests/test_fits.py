@@ -305,15 +305,70 @@ def test_interpolated_curves_need_every_band():
         fits.interpolate_curves({0: curves[0]}, points)
 
 
+def bank_points(weights=(0.0101, 0.0204, 0.0398, 0.0781), bow=0.03, top=6.3e9):
+    """Points of a bank whose bits add weights to the capacitance, with a bow of the law."""
+    points = {}
+    for code in range(16):
+        x = sum(weight for bit, weight in enumerate(weights) if code >> bit & 1)
+        points[code] = top / math.sqrt(1 + x + bow * x * x)
+    return points
+
+
+def test_bank_frequencies_of_a_known_bank():
+    points = bank_points()
+    got = fits.bank_frequencies({code: points[code] for code in (0, 1, 2, 4, 8, 15)})
+    assert np.max(np.abs(got - [points[code] for code in range(16)])) < 1.0
+
+
+def test_bank_frequencies_tell_the_bow():
+    bowed = bank_points(bow=0.06)
+    got = fits.bank_frequencies({code: bowed[code] for code in (0, 1, 2, 4, 8, 15)})
+    assert np.max(np.abs(got - [bowed[code] for code in range(16)])) < 1.0
+    straight = bank_points(bow=0.0)
+    assert abs(got[7] - straight[7]) > 0.5e6
+    # a bow of the other sign moves the middle codes the other way
+    other = fits.bank_frequencies({code: bank_points(bow=-0.03)[code]
+                                   for code in (0, 1, 2, 4, 8, 15)})
+    assert (other[7] - straight[7]) * (got[7] - straight[7]) < 0
+
+
+def test_bank_frequencies_refuse_missing_and_garbled_points():
+    points = bank_points()
+    used = {code: points[code] for code in (0, 1, 2, 4, 8, 15)}
+    with pytest.raises(fits.FitError, match="missing \\[8\\]"):
+        fits.bank_frequencies({code: value for code, value in used.items() if code != 8})
+    with pytest.raises(fits.FitError, match="implausible point"):
+        fits.bank_frequencies({**used, 4: float("nan")})
+    with pytest.raises(fits.FitError, match="do not each lower"):
+        fits.bank_frequencies({**used, 2: points[0] * 1.01})
+    with pytest.raises(fits.FitError, match="do not each lower"):
+        fits.bank_frequencies({**used, 15: points[8]})
+
+
+def test_checked_points_fail_off_the_curve():
+    curves = tank_curves()
+    vtunes = fits.VTUNES[:2]
+    got = fits.checked_points(curves, 7, vtunes, curves[7][:2] + 0.2e6)
+    assert [point[0] for point in got] == vtunes
+    assert [point[1] - point[2] for point in got] == pytest.approx([0.2e6, 0.2e6])
+    with pytest.raises(fits.FitError, match="band 7 at 0.25 V"):
+        fits.checked_points(curves, 7, vtunes, curves[7][:2] + [0.0, -0.6e6])
+    with pytest.raises(fits.FitError, match="finite measured point"):
+        fits.checked_points(curves, 7, vtunes, curves[7][:1])
+    with pytest.raises(fits.FitError, match="not a curve point"):
+        fits.checked_points(curves, 7, [0.2, 0.27], curves[7][:2])
+
+
 # CHARGE TABLE
 
 def test_charge_schedule_settles_then_steps_through_the_leads():
     cycles, index = fits.charge_schedule()
     assert len(cycles) == fits.CHARGE_BEFORE + len(index)
-    assert index[:fits.PULSE_SETTLED] == [-1] * fits.PULSE_SETTLED
+    assert index[:fits.CHARGE_SETTLED] == [-1] * fits.CHARGE_SETTLED
     rounds = [0, 1, 2, 3, 4, 5, 5, 4, 3, 2, 1, 0] * (fits.CHARGE_ROUNDS // 2)
-    assert index[fits.PULSE_SETTLED:] == rounds
-    assert cycles[fits.CHARGE_BEFORE + fits.PULSE_SETTLED + 2] == fits.CHARGE_LEADS[2]
+    assert index[fits.CHARGE_SETTLED:] == rounds
+    assert cycles[fits.CHARGE_BEFORE + fits.CHARGE_SETTLED + 2] == fits.CHARGE_LEADS[2]
+    assert cycles[fits.CHARGE_BEFORE] == pytest.approx(1.0e-9)
     assert fits.CHARGE_LEADS[0] == pytest.approx(0.3e-9)
     assert fits.CHARGE_LEADS[-1] == pytest.approx(1.7e-9)
 
