@@ -111,8 +111,9 @@ def interpolate_curves(references, points, vtunes=VTUNES):
 # small bow, (f0/f)^2 = 1 + x + q x^2. Bands 0 and 15 and the four single-bit bands fix the
 # four weights and the bow, and give every other band's point at the lowest vtune. This gave
 # the ten other measured points within 0.012 MHz at tt, 0.073 MHz at ss and 0.037 MHz at ff,
-# where 1/f^2 straight in the bits was up to 1.5 MHz off at tt (model bench, schematic). A
-# band of three bits is measured at two vtunes as the check of both steps at every corner.
+# where 1/f^2 straight in the bits was up to 1.5 MHz off at tt (model bench, schematic,
+# development runs of commit 947602f). A band of three bits is measured at two vtunes as the
+# check of both steps at every corner.
 BANK_BITS = 4
 BIT_BANDS = tuple(1 << bit for bit in range(BANK_BITS))
 CHECK_BAND = 7

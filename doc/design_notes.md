@@ -847,6 +847,24 @@ match far better than the inverter stages it replaced. The earlier chain of four
   a quadratic (tt, with the old trim table for the last two). The row thus rests on
   fractions of a femtocoulomb. The rounds scatter by 1.5 to 2.7 fC at a lead, and the table
   does not tell a bow of the pump from one of its own lead order.
+- **Fourteen one-point band runs cost the model bench a third of its CPU.** The bank's bits
+  add their capacitance, so bands 0 and 15 and the four single-bit bands now give every other
+  band's point through (f0/f)² = 1 + x + q·x². Straight in the bits (q = 0) the law was up to
+  1.5 MHz off, and a bow taken from the end bands' curve shape 1.25 MHz off. Band 7 is measured
+  at 0.2 and 0.25 V as the check (model bench at tt, ss and ff, schematic, development runs of
+  commit 947602f).
+- **Holding the bias still in the fit runs moved the spur.** The bandgap and start-up devices
+  took a quarter to a third of each band and charge run's CPU while holding still, but with
+  them held at their operating point one charge table point at ss moved by 0.134 fC and the
+  fractional spur by 2.2 dB, and the tank runs of the power-up moved by 0.36 to 0.71 MHz. Every
+  fit run keeps the whole bias.
+- **The charge tables' settling was cut, not skipped.** Starting the charge runs from the
+  filter's predicted state after ten comparisons left vctrl 5 to 7 mV high, because the
+  prediction lacked the charge beyond the DC currents, and moved table entries by up to
+  0.29 fC. Seven settling comparisons instead of ten gave the table within 0.04 fC at tt. A
+  200 or 500 ps step cap saved nothing, because the edges set the steps. The power-up's tank
+  runs stop at 14 ns instead of 20 ns; at 12 ns the swing's drift at ss reached 0.205 % against
+  its 0.25 % limit (model bench, schematic, development runs of commit 947602f).
 - **Model bench figures at tt after both changes** (run `build/run/final_tt`, schematic, one
   ngspice run at a time): bandwidth 1.318 to 1.557 MHz (1.281 to 1.545 before), peaking
   1.32 dB (1.34), lock time 15.28 µs (15.05), fractional spur −53.1 dBc (−73.9), in 305
