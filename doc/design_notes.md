@@ -746,10 +746,10 @@ match far better than the inverter stages it replaced. The earlier chain of four
   the logic's five inputs and its nine held outputs (trim and band) added 56 devices that never
   decide a timing. In the transistor run the inputs are now their pin load (2.3 fF, the typical
   library's buf_1 input) and the held outputs reach their loads through 500 Ω. The switching
-  outputs (p, pfd_rst, preset) keep their buffers. The run took 11.23, 11.95 and 9.84
+  outputs (p, pfd_rst, preset) keep their buffers. The run took 11.23, 11.95 and 13.31
   CPU-minutes at tt, ss and ff on a shared host, against 14.2, 15.1 and 15.7 in the sign-off
-  run of commit d716759 (loop bench, schematic, development runs of commits e912cd2 and
-  1b345fd). The same change in the settling run took its points at tt from 115,519 to 110,769
+  run of commit d716759, about 5 % fewer devices and within the host's spread (loop bench,
+  schematic, development runs of commit 1b345fd at tt and ss and of ed1bfc4 at ff). The same change in the settling run took its points at tt from 115,519 to 110,769
   and passed at tt and ss, but at ff the run stopped on a time step too small at 1.47 µs, in the
   UP pulse just before an fdiv rise, with ngspice naming no device. With the logic answering
   after 100 ps instead of 10 ps it stopped at 163 ns. A half-cycle-earlier fdiv mark let it
