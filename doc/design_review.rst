@@ -308,12 +308,12 @@ tank's biases. Their fixes are not built yet, and they stand together in ``signo
        lock and runs 4 µs; one transistor run, whose logic wrapper takes the MMD's ready flag
        at once; end-band tuning curves in the model bench; shorter pump and gate runs, the
        pump fit in one DC sweep; the start-up loop gains in one run.
-     - Four sign-off runs on clean clones of commits 9a293a9, e3c72c1, e346c4e and d716759:
-       129.4, 123.8, 148.4 and 150.5 CPU-minutes by bash ``times`` and 1,415, 1,330, 1,540 and
-       1,624 s on 8 cores,
-       the same benches' CPU varying with the host's load; CPU by bench and corner in the
-       README from ``scripts/cpu_table.py``. The budget is not held with margin, so
-       ``ci_time_two_cores`` and ``loop_cpu_share`` stay in ``signoff/pending``.
+     - The sign-off run of commit d0bd6af on a clean clone used 113.3 CPU-minutes by bash
+       ``times`` and 1,269 s on 8 cores, after the model bench's bank law and shorter
+       settling and the transistor run's logic ports as pin loads; CPU by bench and corner in
+       the README from ``scripts/cpu_table.py``. Earlier runs of nearly the same benches took
+       up to 150.5 CPU-minutes on a slower host, so the budget holds without margin for that
+       speed (``loop_cpu_share`` in ``signoff/pending``).
    * - M13
      - ``make bench BLOCK=rtl`` failed, a bad run folder ended in a traceback, results landed
        under a doubled path, a missing kit was reported by ngspice only.
@@ -332,8 +332,9 @@ tank's biases. Their fixes are not built yet, and they stand together in ``signo
      - 110 ns of the whole core costs 12 to 18 CPU-minutes, not 10.
      - serious
      - The transistor run holds ten comparisons after its PFD is released at about 36 ns; the
-       MMD's first cell under mismatch waits for the divider bench (M7). Alone on the host at
-       tt it took 13.3 CPU-minutes and the settling run 11.4, against about 15 and 3
-       (development run of commit c7b5b9e, CPU from the kernel's record of each ngspice run);
-       the settling run's share stays in ``signoff/pending`` (``loop_cpu_share``).
+       MMD's first cell under mismatch waits for the divider bench (M7). In the sign-off run of
+       commit d0bd6af it took 11.6 to 13.4 CPU-minutes a corner and the settling run 8.6 to 9.2,
+       against about 15 and 3 (CPU from the kernel's record of each ngspice run). Three
+       attempts at the settling run's cost are recorded in ``doc/attempts/settling_cpu.md``,
+       and its share stays in ``signoff/pending`` (``loop_cpu_share``).
      - ``core_cpu_minutes`` of the loop bench; CPU table in the README.

@@ -5,12 +5,12 @@ IHP SG13G2 at 1.2 V. An NMOS cross-coupled LC oscillator runs at 6.0 to 6.3 GHz 
 divide-by-2 gives the PHY quadrature clocks at 3.0 to 3.15 GHz. The loop compares the 3 GHz
 I clock, divided by a multi-modulus divider that a third-order MASH swings over 21 to 29, with a
 125 MHz reference. The loop bandwidth after trim is 1.22 to 1.61 MHz over bands and corners
-(loop model on the schematic's block fits, sign-off run of commit d716759).
+(loop model on the schematic's block fits, sign-off run of commit d0bd6af).
 
 The loop holds its bandwidth over bands and corners with a per-band pump trim. The pump current
 is a bandgap voltage over rppd, the same resistor as the filter's R1. The varactors sit in three
 groups biased at fixed shares of vdd, so the local Kvco stays within −13.2 to +8.4 % of its mean
-over the 0.25 to 0.75 V lock window (vco bench, schematic, sign-off run of commit d716759).
+over the 0.25 to 0.75 V lock window (vco bench, schematic, sign-off run of commit d0bd6af).
 An amplitude loop holds the swing at 0.74 to 0.79 V peak at tt (vco bench, schematic, same run). The trim table is indexed by the band that
 the target takes at typical, worked out from NINT and FRAC.
 A constant offset sink of Icp/8 keeps every comparison on the UP-first side of the PFD, and the
@@ -27,8 +27,8 @@ divider output is retimed by the 3 GHz clock.
 
 ## Results
 
-Every figure below is from the sign-off run of commit d716759 (`.ci/run` on a clean clone, CI
-time below; runs of commits 9a293a9, e3c72c1 and e346c4e gave the same figures). Each comes from the schematic, or from the model on the schematic's
+Every figure below is from the sign-off run of commit d0bd6af (`.ci/run` on a clean clone, CI
+time below). Each comes from the schematic, or from the model on the schematic's
 block fits, as the table's last column says: no block is drawn or extracted yet. Model rows
 are the numba loop model with block fits that the model bench measures at that corner. The loop bench runs two
 kinds of deck at a corner, because the whole loop on PSP transistors for microseconds would take
@@ -61,10 +61,10 @@ a + b·k + g·c_k, with c_k the model's own correction, and the figure is |g −
 |---|---|---|---|---|---|---|
 | Frequency error after settling (ppm) | −0.55 | +1.43 | −1.73 | ±10 | loop, settling run | schematic |
 | Lock flag held, no lost edge, transistor checks right | 1 | 1 | 1 | 1 | loop | schematic |
-| Transistor run's clock at the release against its target (ppm) | +92 | +113 | +61 | ±300 | loop, transistor run | schematic |
+| Transistor run's clock at the release against its target (ppm) | +83 | +103 | +60 | ±300 | loop, transistor run | schematic |
 | Divider cycles counted wrong on transistors | 0 | 0 | 0 | 0 | loop, transistor run | schematic |
 | Sign of the correction on transistors | right | right | right | right | loop, transistor run | schematic |
-| Model against the loop's runs, worse of the two (%) | 6.46 | 6.24 | 15.77 | ≤ 20 | loop and model | model against schematic |
+| Model against the loop's runs, worse of the two (%) | 7.12 | 7.10 | 15.90 | ≤ 20 | loop and model | model against schematic |
 | Supply power, output phases running (mW) | 32.65 | 27.57 | 39.30 | ≤ 35 at tt | loop, transistor run | schematic |
 | Lowest frequency, band 15 (GHz) | 5.809 | 5.663 | 5.925 | ≤ 6.0 | vco | schematic |
 | Highest frequency, band 0 (GHz) | 6.477 | 6.365 | 6.546 | ≥ 6.3 | vco | schematic |
@@ -73,25 +73,25 @@ a + b·k + g·c_k, with c_k the model's own correction, and the figure is |g −
 | Calibration reach margin (%) | 33.3 | 27.6 | 34.4 | ≥ 10 | vco | schematic |
 | Largest thin-oxide voltage (V) | 1.232 | 1.169 | 1.297 | ≤ 1.32 | vco | schematic |
 | Start-up loop gain, worst band, −40 / 125 °C | 4.45 / 2.77 | 3.80 / 2.38 | 5.15 / 3.23 | ≥ 2 | startup | schematic |
-| Bandwidth after trim, least and greatest (MHz) | 1.32 / 1.56 | 1.42 / 1.61 | 1.22 / 1.47 | 0.975 to 2.025 | model | model on the schematic's block fits |
+| Bandwidth after trim, least and greatest (MHz) | 1.32 / 1.56 | 1.43 / 1.61 | 1.22 / 1.47 | 0.975 to 2.025 | model | model on the schematic's block fits |
 | Peaking (dB) | 1.32 | 1.22 | 1.57 | ≤ 2 | model | model on the schematic's block fits |
 | Lock time from cold start, worst of 4 targets and 32 phases (µs) | 15.28 | 15.54 | 13.98 | ≤ 20 | model | model on the schematic's block fits |
-| Fractional spur, stretch (dBc) | −53.1 | −53.6 | −58.1 | ≤ −50 | model | model on the schematic's block fits |
+| Fractional spur, stretch (dBc) | −53.3 | −53.5 | −57.4 | ≤ −50 | model | model on the schematic's block fits |
 | Reference spur at 3 GHz (dBc) | −70.6 | −73.4 | −68.1 | ≤ −40 | pump | schematic |
 | Quadrature spacing error, worst of 20 samples (°) | | 4.77 | | ≤ 3 | divider | schematic |
 | Shortest output pulse (% of period) | 48.2 | 46.2 | 49.6 | ≥ 40 | gate | schematic |
 
 The settling run met the model within 1.0, 6.2 and 2.4 % of the step at tt, ss and ff, and the
-transistor run's fitted gain was 0.935, 0.938 and 0.842. The transistor run found its own
-equilibrium lag at 1.08, 1.05 and 1.11 ns, and its clock sat +39, +59 and +14 ppm from the
+transistor run's fitted gain was 0.929, 0.929 and 0.841. The transistor run found its own
+equilibrium lag at 1.08, 1.05 and 1.11 ns, and its clock sat +30, +49 and +13 ppm from the
 band's curve. The three late comparisons gained +0.15, +0.13 and +0.18 pC and the seven early
-ones lost 0.18, 0.14 and 0.20 pC. The specification states power at tt, and ff draws 39.3 mW
+ones lost 0.18, 0.14 and 0.19 pC. The specification states power at tt, and ff draws 39.3 mW
 (loop bench, schematic, same run).
 
 The model's pump now delivers its charge from a table over leads of 0.3 to 1.7 ns, measured at
 the trim table's end codes. The table bows by about 0.5 fC, which lifts the fractional spur
 at tt from −74.2 dBc with a linear pump to −53.1 dBc (loop model on the schematic's block
-fits, development runs in the design notes; the sign-off run above reads −53.1 dBc). Its rounds scatter by 1.5 to 2.7 fC, so part
+fits, development runs in the design notes; the sign-off run above reads −53.3 dBc). Its rounds scatter by 1.5 to 2.7 fC, so part
 of that bow may be the order of the leads rather than the pump (design notes, Loop model).
 
 The logic bench (cocotb on Verilator around the model) passed all 18 cases, loss of reference
@@ -125,15 +125,15 @@ make bench BLOCK=divider CORNER=typical
 ```
 
 `make test` runs the tests of the measurements, the model, the logic (in Icarus) and the loop
-filter in under a minute (25 s in the sign-off run of commit d716759). The divider bench at
+filter in under a minute (20 s in the sign-off run of commit d0bd6af). The divider bench at
 typical is one transient of the oscillator, divide-by-2 and converters, about half a
-CPU-minute (one sample at ss took 0.47 to 0.60 CPU-minutes in the same run, schematic). Every bench checks its corner, the kit and
+CPU-minute (its 20 samples at ss took 8.7 CPU-minutes in the same run, schematic). Every bench checks its corner, the kit and
 its run folder before any deck runs, and a bad one ends it with a one-line message.
 
-The loop bench is the long one. At one corner it used 28 to 31 CPU-minutes in the sign-off
-run of commit d716759, and alone on this host it took about 16 minutes of wall time and 27.4
-CPU-minutes at tt (development run of commit c7b5b9e), because its settling and transistor runs
-go side by side on two cores.
+The loop bench is the long one. At one corner it used 22 to 25 CPU-minutes in the sign-off
+run of commit d0bd6af (28 to 31 in that of d716759 on a slower host), and at tt it takes about
+13 minutes of wall time, because its settling and transistor runs go side by side on two
+cores (development run of commit 947602f).
 
 | Target | What it runs |
 |---|---|
@@ -159,52 +159,54 @@ line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fail
 pending list. `.ci/run` installs the Python packages, runs `make test`, prints the pending list,
 runs `signoff run` on each configuration and prints its own wall and CPU time.
 
-Four runs of the whole of `.ci/run` on clean clones on this 8-core machine ran the same
-benches, gave the same figure for every row, and ended SIGNOFF OPEN with every failure on the
-pending list. The first three, with an empty HOME, cloned beside the project's shared folder
-and passed the lock check; the last, `bash .ci/run` in a clone under a fresh temporary folder,
-had no shared folder beside it, so its lock check was not applicable and compared nothing.
+The sign-off run of commit d0bd6af, `.ci/run` with an empty HOME in a clean clone beside the
+project's shared folder, ended SIGNOFF OPEN with every failure on the pending list and passed
+the lock check. Earlier runs of the same kind are listed below it for their CPU.
 
 | Commit | Wall time | CPU-minutes (bash `times`: user + system) | Spec check | Faults |
 |---|---|---|---|---|
-| 9a293a9 | 1,415 s | 129.4 (128.4 + 1.0) | 1,121 s | 269 s |
-| e3c72c1 | 1,330 s | 123.8 (122.9 + 0.9) | 1,007 s | 301 s |
-| e346c4e | 1,540 s | 148.4 (147.2 + 1.2) | 1,217 s | 294 s |
+| d0bd6af | 1,269 s | 113.3 (112.2 + 1.1) | 1,060 s | 186 s |
 | d716759 | 1,624 s | 150.5 (149.4 + 1.1) | 1,274 s | 320 s |
+| e346c4e | 1,540 s | 148.4 (147.2 + 1.2) | 1,217 s | 294 s |
+| e3c72c1 | 1,330 s | 123.8 (122.9 + 0.9) | 1,007 s | 301 s |
 
-Each is within the aim of 30 minutes on 8 cores. The last two used more than the budget of
-140 CPU-minutes (170 once the tank, jitter and flow are in); the run of d716759, whose figures
-this README gives, would take at least 75 minutes of the 120 allowed on a 2-core machine.
-The same benches' CPU varied by up to 38 % between these runs with the same decks (the pump
-bench at tt took 1.23 CPU-minutes in the run of e3c72c1, 1.70 in that of e346c4e, 1.36 in that
-of d716759, and 1.26 alone on the host in development runs of e3c72c1 and e346c4e); the host's
-varying speed under other load is the likely cause, not checked further. The budget is not
-held, so `ci_time_two_cores` stays in `signoff/pending`.
+The run of d0bd6af took 21 minutes on 8 cores, within the aim of 30, and 113.3 CPU-minutes,
+within the budget of 140 (170 once the tank, jitter and flow are in). On a 2-core machine it
+would take at least 57 minutes of the 120 allowed. The host's speed varies. The settling run's
+deck was the same in the runs of d716759 and d0bd6af and took 11.6 and 8.9 CPU-minutes at tt,
+so at the slower speed the run of d0bd6af would have needed about 147 CPU-minutes. The budget
+has no margin for that, which `loop_cpu_share` in `signoff/pending` records.
+
+Since d716759 the model bench reads four single-bit bands and a check band instead of fourteen
+one-point bands, its charge tables settle over seven comparisons instead of ten, and its
+power-up tank runs are 14 ns instead of 20 ns. The transistor run has the logic's inputs as
+their pin loads and its held outputs through resistors instead of kit buffers.
 
 The benches' own CPU figures (`cpu_s`, gathered by `scripts/cpu_table.py`) give the split by
-bench and corner in CPU-minutes for the run of commit d716759. The faults' share is 14.6
-CPU-minutes, nearly all of it the model bench run again at every corner for the planted filter
+bench and corner in CPU-minutes for the run of commit d0bd6af. The faults' share is 8.2
+CPU-minutes, most of it the model bench run again at every corner for the planted filter
 fault.
 
 | Bench | tt | ss | ff | All |
 |---|---|---|---|---|
-| loop | 28.3 | 28.6 | 30.5 | 87.5 |
-| model | 4.1 | 4.1 | 4.5 | 12.7 |
-| vco | 3.3 | 3.3 | 3.5 | 10.1 |
-| gate | 2.7 | 2.6 | 2.8 | 8.1 |
-| pump | 1.4 | 1.4 | 1.6 | 4.4 |
-| startup (−40 and 125 °C) | 0.2 | 0.2 | 0.2 | 0.6 |
-| divider (20 samples) | | 10.8 | | 10.8 |
-| rtl | 0.7 | | | 0.7 |
-| model, fault `model_filter_c1_decade` | 4.5 | 4.6 | 4.3 | 13.4 |
-| rtl, fault `logic_lock_before_close` | 0.6 | | | 0.6 |
-| startup, fault `tank_tail_short` | 0.2 | 0.2 | 0.2 | 0.6 |
-| all benches | | | | 149.5 |
+| loop | 22.4 | 22.7 | 24.6 | 69.7 |
+| model | 2.4 | 2.3 | 2.8 | 7.5 |
+| vco | 2.6 | 2.5 | 2.7 | 7.8 |
+| gate | 2.0 | 1.9 | 2.2 | 6.1 |
+| pump | 1.1 | 1.1 | 1.3 | 3.5 |
+| startup (−40 and 125 °C) | 0.2 | 0.1 | 0.2 | 0.5 |
+| divider (20 samples) | | 8.7 | | 8.7 |
+| rtl | 0.5 | | | 0.5 |
+| model, fault `model_filter_c1_decade` | 2.6 | 2.5 | 2.3 | 7.4 |
+| rtl, fault `logic_lock_before_close` | 0.4 | | | 0.4 |
+| startup, fault `tank_tail_short` | 0.2 | 0.2 | 0.1 | 0.4 |
+| all benches | | | | 112.5 |
 
-Within the loop bench the settling run took 11.6, 11.0 and 12.1 CPU-minutes at tt, ss and ff
-(115,519 time points at tt) against the architecture's aim of about 3, the transistor run 14.2,
-15.1 and 15.7 (the PFD is released at about 36 ns) and the fits the rest; these are each
-ngspice process's own CPU (`wait4`), since ngspice's analysis time is wall-clock time.
+Within the loop bench the settling run took 8.9, 8.6 and 9.2 CPU-minutes at tt, ss and ff
+(115,519 time points at tt) against the architecture's aim of about 3, the transistor run 11.6,
+12.3 and 13.4 (the PFD is released at about 36 ns) and the fits the rest. These are each
+ngspice process's own CPU (`wait4`), since ngspice's analysis time is wall-clock time. The
+settling run's attempts are in `doc/attempts/settling_cpu.md`.
 
 ## Layout of the repository
 
