@@ -730,9 +730,8 @@ match far better than the inverter stages it replaced. The earlier chain of four
   ±10 ppm row. On the first 0.6 µs of that run's deck at tt, driving the nine logic ports
   that change at most once (trim, preset, rstn, lock_ok, tune_ok) through resistors instead of
   kit buffers cut the CPU by 15.6 % with the same points and rejections (81.0 against 96.4
-  CPU-seconds, development runs outside the benches). That alone would not hold the CPU
-  budget with margin, and the bench is unchanged; the item stays in `signoff/pending`
-  (`loop_cpu_share`, `ci_time_two_cores`).
+  CPU-seconds, development runs outside the benches). That alone would not have held
+  the CPU budget with margin, and the bench was left unchanged then.
 - **Tolerance and solver options could not make the settling run cheap.** On the first
   0.6 µs of the settling deck at tt (development runs of commit 947602f outside the benches,
   20,939 time points with rejections), chgtol 1e-13 or 1e-12, reltol 2e-3 and trtol 2 or 3
