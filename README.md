@@ -161,11 +161,14 @@ runs `signoff run` on each configuration and prints its own wall and CPU time.
 
 The sign-off run of commit d0bd6af, `.ci/run` with an empty HOME in a clean clone beside the
 project's shared folder, ended SIGNOFF OPEN with every failure on the pending list and passed
-the lock check. Earlier runs of the same kind are listed below it for their CPU.
+the lock check. A second run of the same kind on the next commit, ada5fa6, which changed
+only documents and the pending list, gave the same figure for every row. Earlier runs are
+listed below them for their CPU.
 
 | Commit | Wall time | CPU-minutes (bash `times`: user + system) | Spec check | Faults |
 |---|---|---|---|---|
 | d0bd6af | 1,269 s | 113.3 (112.2 + 1.1) | 1,060 s | 186 s |
+| ada5fa6 | 1,287 s | 116.6 (115.5 + 1.1) | 1,068 s | 195 s |
 | d716759 | 1,624 s | 150.5 (149.4 + 1.1) | 1,274 s | 320 s |
 | e346c4e | 1,540 s | 148.4 (147.2 + 1.2) | 1,217 s | 294 s |
 | e3c72c1 | 1,330 s | 123.8 (122.9 + 0.9) | 1,007 s | 301 s |
