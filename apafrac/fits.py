@@ -68,10 +68,10 @@ def anchored_curve(vtunes, frequencies, vtune, held):
 
 
 # CURVES OF EVERY BAND
-# Full curves of the two end bands, and every other band at the lowest vtune alone. A band's
-# bank adds a fixed capacitance, so 1/f^2 of a band lies between the end bands' by one share
-# over the whole curve: at tt the share taken at one point gave the fourteen measured curves
-# within 0.16 MHz and their 50 mV slopes within 0.6 %.
+# Full curves of the two end bands, and every other band from its point at the lowest vtune.
+# A band's bank adds a fixed capacitance, so 1/f^2 of a band lies between the end bands' by
+# one share over the whole curve: at tt the share taken at one point gave the fourteen
+# measured curves within 0.16 MHz and their 50 mV slopes within 0.6 %.
 REFERENCE_BANDS = (0, model.BANDS - 1)
 CHECK_TOLERANCE = 0.5e6  # Hz between a checked point and the interpolated curve
 

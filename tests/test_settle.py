@@ -136,3 +136,24 @@ def test_a_run_past_the_counts_fails():
     loop_bench.check_counts(7e-6, CURVE[1])
     with pytest.raises(loop_bench.LoopError, match="overruns"):
         loop_bench.check_counts(25e-6, CURVE[1])
+
+
+def test_the_transistor_run_takes_pin_loads_and_the_settling_run_kit_buffers(tmp_path):
+    loop_bench = bench()
+    image = tmp_path / "pll_cosim.vvp"
+    core = loop_bench.logic(image, loop_bench.CORE_LOADED)
+    for net in loop_bench.LOGIC_INPUTS:
+        assert f"Cll_in_{net} {net} vss {loop_bench.INPUT_LOAD}" in core
+        assert f"all_in_{net} [{net}] [ll_{net}_d]" in core
+    for net in loop_bench.HELD:
+        assert f"rll_out_{net} {net} ll_{net} {loop_bench.HELD_DRIVE}" in core
+    for net in ["p0", "p3", "pfd_rst", "preset"]:
+        assert f"xll_out_{net} {net} ll_{net} vdd vss sg13g2_buf" in core
+    assert core.count("sg13g2_buf") == len(loop_bench.CORE_LOADED) - len(loop_bench.HELD)
+    # the settling run failed at ff without its buffers, so it keeps every one
+    settle = loop_bench.settle_logic(image)
+    assert "Cll_in_" not in settle and "rll_out_" not in settle
+    for net in loop_bench.LOGIC_INPUTS:
+        assert f"xll_in_{net} ll_{net} {net} vdd vss sg13g2_buf_1" in settle
+    assert settle.count("sg13g2_buf") == (len(loop_bench.LOGIC_INPUTS)
+                                          + len(loop_bench.SETTLE_LOADED))
