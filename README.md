@@ -161,21 +161,25 @@ runs `signoff run` on each configuration and prints its own wall and CPU time.
 
 The sign-off run of commit d0bd6af, `.ci/run` with an empty HOME in a clean clone beside the
 project's shared folder, ended SIGNOFF OPEN with every failure on the pending list and passed
-the lock check. A second run of the same kind on the next commit, ada5fa6, which changed
-only documents and the pending list, gave the same figure for every row. Earlier runs are
-listed below them for their CPU.
+the lock check. A second run of the same kind on commit ada5fa6, which changed only
+documents and the pending list, and a third, `bash .ci/run` in a clone under a fresh temporary
+folder on commit 7f0a1cc, which added a test and mended a comment, gave the same figure for
+every row. The third had no shared folder beside it, so its lock check was not applicable and
+compared nothing. Earlier runs are listed below them for their CPU.
 
 | Commit | Wall time | CPU-minutes (bash `times`: user + system) | Spec check | Faults |
 |---|---|---|---|---|
 | d0bd6af | 1,269 s | 113.3 (112.2 + 1.1) | 1,060 s | 186 s |
 | ada5fa6 | 1,287 s | 116.6 (115.5 + 1.1) | 1,068 s | 195 s |
+| 7f0a1cc | 1,352 s | 121.1 (120.0 + 1.1) | 1,136 s | 192 s |
 | d716759 | 1,624 s | 150.5 (149.4 + 1.1) | 1,274 s | 320 s |
 | e346c4e | 1,540 s | 148.4 (147.2 + 1.2) | 1,217 s | 294 s |
 | e3c72c1 | 1,330 s | 123.8 (122.9 + 0.9) | 1,007 s | 301 s |
 
 The run of d0bd6af took 21 minutes on 8 cores, within the aim of 30, and 113.3 CPU-minutes,
 within the budget of 140 (170 once the tank, jitter and flow are in). On a 2-core machine it
-would take at least 57 minutes of the 120 allowed. The host's speed varies. The settling run's
+would take at least 57 minutes of the 120 allowed. The run of 7f0a1cc took 23 minutes and
+121.1 CPU-minutes, at least 61 minutes on 2 cores. The host's speed varies. The settling run's
 deck was the same in the runs of d716759 and d0bd6af and took 11.6 and 8.9 CPU-minutes at tt,
 so at the slower speed the run of d0bd6af would have needed about 147 CPU-minutes. The budget
 has no margin for that, which `loop_cpu_share` in `signoff/pending` records.
