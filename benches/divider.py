@@ -73,7 +73,7 @@ REAL_GATE = "xgate{name} {ck} gate_en q{name} vdd vss out_gate\nCq{name} q{name}
 def phase(name, inp, inn, ck, real_gate=False):
     """An output phase as in pll_core: converter, gate and 40 fF, the gate enabled."""
     gate = (REAL_GATE if real_gate else GATE_INPUT).format(name=name, ck=ck)
-    return f"xcvt{name} {inp} {inn} {ck} vddc vss cml2cmos\n{gate}Cw_{ck} {ck} vss 5f\n"
+    return f"xcvt{name} {inp} {inn} {ck} {ck}_opp vddc vss cml2cmos\n{gate}Cw_{ck} {ck} vss 5f\n"
 
 
 CELL_PORTS = {"inp": "qp", "inn": "qn", "p": "vss", "modin": "vss", "modout": "q_modout",
@@ -153,7 +153,7 @@ Cw_fdiv fdiv vss 10f
 * Q: DUMMY OF THE FIRST CELL AND RETIME CONVERTER, AS IN PLL_LOOP
 * The dummy cell divides by 2 (p and modin low), shares ibg_mmd with the live cell and its
 * outputs go nowhere.
-{dummy_cell(netlist_text)}xq_cvt qp qn q_clkr vddm vss cml2cmos
+{dummy_cell(netlist_text)}xq_cvt qp qn q_clkr q_clkr_opp vddm vss cml2cmos
 
 * START
 * The tank starts {kick * 1e3:g} mV apart and the master latch {LATCH_KICK * 1e3:g} mV apart.

@@ -23,10 +23,10 @@ rtn stn tn 50
 * DIVIDE-BY-2 AND ITS LOADS
 * I drives the MMD and the ck0 and ck180 converters, Q the ck90 and ck270 converters.
 xdiv tp tn ibias_div ip in qp qn vdd_div 0 div2_quad
-xcvt0 ip in ck0 vdd_div 0 cml2cmos
-xcvt180 in ip ck180 vdd_div 0 cml2cmos
-xcvt90 qp qn ck90 vdd_div 0 cml2cmos
-xcvt270 qn qp ck270 vdd_div 0 cml2cmos
+xcvt0 ip in ck0 ck0_opp vdd_div 0 cml2cmos
+xcvt180 in ip ck180 ck180_opp vdd_div 0 cml2cmos
+xcvt90 qp qn ck90 ck90_opp vdd_div 0 cml2cmos
+xcvt270 qn qp ck270 ck270_opp vdd_div 0 cml2cmos
 cck0 ck0 0 10f
 cck180 ck180 0 10f
 cck90 ck90 0 10f

@@ -1,4 +1,4 @@
-.subckt cml2cmos inp inn out vdd vss
+.subckt cml2cmos inp inn out outb vdd vss
 
 * PREAMP
 XMp1 da inn sp vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; gain about 1.3 at 3 GHz and ss, light load on the divider
@@ -26,7 +26,7 @@ XM8 xb xa vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4
 * OUTPUT
 XM21 out xa vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; drives the gate's or flop's clock input
 XM22 out xa vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM23 outb xb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; unused, loads the B side as XM21 loads the A side
+XM23 outb xb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; opposite phase, loads the B side as XM21 loads the A side
 XM24 outb xb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * WIRE LOADS

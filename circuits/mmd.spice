@@ -31,7 +31,7 @@ XMm4 mod1y mod1x vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.6
 XMm5 mod1d mod1y vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMm6 mod1d mod1y vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * Cell 1 clocks on the falling edge of Q1 of cell 0.
-xcvt1 q1n q1p clk1 vdd vss cml2cmos
+xcvt1 q1n q1p clk1 clk1_opp vdd vss cml2cmos
 xcell1 clk1 p1 mod2 mod1 clk2 vdd vss mmd_tspc23
 xcell2 clk2 p2 mod3 mod2 clk3 vdd vss mmd_tspc23
 xcell3 clk3 p3 vdd mod3 last vdd vss mmd_tspc23
@@ -52,7 +52,7 @@ XMd5 clk1c clk1b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.6
 XMd6 clk1c clk1b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMd7 clk1d clk1c vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMd8 clk1d clk1c vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xcvt2 inp inn clkr vdd vss cml2cmos
+xcvt2 inp inn clkr clkr_opp vdd vss cml2cmos
 XMa1 xa mod3 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; two PMOS in series
 XMa2 aa clk1d xa vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XMa3 aa mod3 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u

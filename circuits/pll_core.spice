@@ -12,7 +12,7 @@ xphase270 qn qp gate_en ck270 vdd vss out_phase
 .ends pll_core
 
 .subckt out_phase inp inn en q vdd vss
-xcvt inp inn ck vdd vss cml2cmos
+xcvt inp inn ck ck_opp vdd vss cml2cmos
 xgate ck en q vdd vss out_gate
 Cw_ck ck vss 5f
 .ends out_phase

@@ -26,7 +26,7 @@ xmmd ip in p0 p1 p2 p3 ibg_mmd fdiv vdd vss mmd
 * with p and modin low, and its outputs go nowhere. It shares ibg_mmd with the live cell,
 * whose bias output carries both tails.
 xq_cell qp qn vss vss q_modout q_outp q_outn ibg_mmd vdd vss mmd_cml23
-xq_cvt qp qn q_clkr vdd vss cml2cmos
+xq_cvt qp qn q_clkr q_clkr_opp vdd vss cml2cmos
 
 * WIRE LOADS
 Cw_vtune vtune vss 20f

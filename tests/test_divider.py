@@ -211,11 +211,11 @@ def test_deck_carries_the_header_and_loads_q_like_i():
     assert ".option seed=3" in text and "mos_ss_mismatch" in text
     assert "XMMD ip in p0 p1 p2 p3" in text
     assert "xq_cell qp qn vss vss q_modout q_outp q_outn ibg_mmd vddm vss mmd_cml23" in text
-    assert "xq_cvt qp qn q_clkr vddm vss cml2cmos" in text
+    assert "xq_cvt qp qn q_clkr q_clkr_opp vddm vss cml2cmos" in text
     assert "XMMD ip in p0 p1 p2 p3 ibg_mmd fdiv vddm vss mmd" in text
     # the mmd level holds its own retime converter on I; Q gets the dummy one
     for name, pair in (("0", "ip in"), ("180", "in ip"), ("90", "qp qn"), ("270", "qn qp")):
-        assert f"xcvt{name} {pair} ck{name} vddc vss cml2cmos" in text
+        assert f"xcvt{name} {pair} ck{name} ck{name}_opp vddc vss cml2cmos" in text
     assert "Vp3 p3 0 1.14" in text  # N = 24
 
 
