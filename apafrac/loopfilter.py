@@ -43,7 +43,7 @@ RPPD_WIDTH = 2.0  # um
 RPPD_PER_UM = 129.25  # ohm per um of length at 2 um width, 258.5 ohm per square at tt
 RPPD_ENDS = 30.8  # ohm, both contacts
 CMIM_PER_UM2 = 1.5e-15  # F
-C1_UNITS = 10
+CMIM_MAX_UM2 = 5625.0  # largest MIM unit the kit allows (MIM.g)
 GRID = 0.1  # um
 VCTRL_LOAD = 0.05e-12  # pump output and wire on vctrl, F
 VTUNE_WIRE = 0.05e-12  # wire on vtune in the filter and the level above, F
@@ -184,6 +184,14 @@ def cmim_value(side, units=1):
     return units * CMIM_PER_UM2 * side * side
 
 
+def cmim_units(capacitance):
+    """Fewest equal MIM units of one capacitor, each under the kit's largest."""
+    units = max(1, math.ceil(_positive("capacitance", capacitance) / (CMIM_PER_UM2 * CMIM_MAX_UM2)))
+    while cmim_side(capacitance, units) ** 2 >= CMIM_MAX_UM2:
+        units += 1
+    return units
+
+
 def kit_sizes(filt, pin_load):
     """Device sizes for a filter of total values, and the filter those sizes give.
 
@@ -194,10 +202,11 @@ def kit_sizes(filt, pin_load):
     c3 = filt.c3 - VTUNE_WIRE - pin_load
     if c2 <= 0 or c3 <= 0:
         raise LoopError(f"loads leave no room for C2 ({c2:.3g} F) or C3 ({c3:.3g} F)")
+    units = cmim_units(filt.c1)
     sizes = {"r1_l": rppd_length(filt.r1), "r3_l": rppd_length(filt.r3),
-             "c1_side": cmim_side(filt.c1, C1_UNITS), "c2_side": cmim_side(c2),
+             "c1_units": units, "c1_side": cmim_side(filt.c1, units), "c2_side": cmim_side(c2),
              "c3_side": cmim_side(c3)}
-    built = Filter(rppd_value(sizes["r1_l"]), cmim_value(sizes["c1_side"], C1_UNITS),
+    built = Filter(rppd_value(sizes["r1_l"]), cmim_value(sizes["c1_side"], units),
                    cmim_value(sizes["c2_side"]) + VCTRL_LOAD, rppd_value(sizes["r3_l"]),
                    cmim_value(sizes["c3_side"]) + VTUNE_WIRE + pin_load)
     return sizes, built

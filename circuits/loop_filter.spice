@@ -2,7 +2,7 @@
 
 * ZERO BRANCH
 XR1 vctrl nz vss rppd w=2u l=92.7u  ; R1 12.01 kohm at tt
-XC1 nz vss cap_cmim w=78.4u l=78.4u m=10  ; C1 92.2 pF at tt
+XC1 nz vss cap_cmim w=74.75u l=74.75u m=11  ; C1 92.3 pF at tt, eleven units each under the kit's largest MIM
 
 * RIPPLE CAP
 XC2 vctrl vss cap_cmim w=38.8u l=38.8u  ; C2 2.26 pF at tt, 2.31 pF with the pump and wire on vctrl

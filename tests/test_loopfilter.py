@@ -1,4 +1,6 @@
 import math
+import re
+from pathlib import Path
 
 import pytest
 
@@ -115,3 +117,26 @@ def test_garbled_frequency_raises(f):
 def test_garbled_design_raises(name, bad):
     with pytest.raises(LoopError):
         loopfilter.design(**dict(NOMINAL_LOOP, **{name: bad}))
+
+
+def test_c1_takes_the_fewest_units_under_the_largest_mim():
+    assert loopfilter.cmim_units(92.3e-12) == 11
+    assert loopfilter.cmim_side(92.3e-12, 11) ** 2 < loopfilter.CMIM_MAX_UM2
+    assert loopfilter.cmim_units(8.0e-12) == 1
+    assert loopfilter.cmim_units(9.0e-12) == 2
+    sizes, _ = loopfilter.kit_sizes(loopfilter.design(**NOMINAL_LOOP), 0.382e-12)
+    assert sizes["c1_side"] ** 2 < loopfilter.CMIM_MAX_UM2
+    with pytest.raises(LoopError):
+        loopfilter.cmim_units(-1e-12)
+
+
+def test_every_mim_unit_of_the_circuits_is_under_the_kit_largest():
+    units = []
+    for path in sorted((Path(__file__).resolve().parent.parent / "circuits").glob("*.spice")):
+        for line in path.read_text().splitlines():
+            if "cap_cmim" in line and not line.lstrip().startswith("*"):
+                width = float(re.search(r"\bw=([0-9.]+)u", line).group(1))
+                length = float(re.search(r"\bl=([0-9.]+)u", line).group(1))
+                units.append((width * length, f"{path.name}: {line.split()[0]}"))
+    assert len(units) > 10
+    assert [name for area, name in units if area >= loopfilter.CMIM_MAX_UM2] == []
