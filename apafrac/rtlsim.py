@@ -146,3 +146,28 @@ def lor_close_us(path, cases):
     if not worst:
         raise RtlError("no loss-of-reference case given")
     return max(worst)
+
+
+def case_misses(path, cases):
+    """The failures each of `cases` wrote to the results file, as {case: [reason, ...]}.
+
+    Every case named must have written its failures list; an empty list is a pass.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise RtlError(f"case figures missing: {path}")
+    found = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        try:
+            row = json.loads(line)
+        except json.JSONDecodeError as error:
+            raise RtlError(f"{path}:{number}: {error}") from error
+        if row.get("case") in cases:
+            failures = row.get("failures")
+            if not isinstance(failures, list) or not all(isinstance(item, str) for item in failures):
+                raise RtlError(f"{path}:{number}: failures of {row.get('case')} garbled")
+            found[row["case"]] = failures
+    missing = [case for case in cases if case not in found]
+    if missing:
+        raise RtlError(f"{path}: no failures written for {', '.join(missing)}")
+    return found

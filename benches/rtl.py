@@ -10,6 +10,7 @@ from apafrac import rtlsim, spice  # noqa: E402
 
 CASES = ROOT / "tests" / "cocotb"
 LOR_CASES = ["lor_ref_stuck_low", "lor_ref_stuck_high"]
+LISTED_MISSES = ["lock_far_dn_first"]  # expected to fail, each with its reason in the case
 BUILD_JOBS = 2
 
 
@@ -65,12 +66,17 @@ def main():
         cases, failures, failed = rtlsim.bench_results(results)
         lor = [case for case in LOR_CASES if not args.case or case in args.case]
         close_us = rtlsim.lor_close_us(figures, lor) if lor else None
+        listed = [case for case in LISTED_MISSES if not args.case or case in args.case]
+        misses = rtlsim.case_misses(figures, listed)
     except Exception as error:  # a build or simulator that cannot run fails the bench
         print(f"rtl bench failed: {error}", file=sys.stderr)
         return 1
 
     for name in failed:
         print(f"# missed case: {name}")
+    for name, reasons in misses.items():
+        state = "still fails" if reasons else "passes now, so its expected failure fails the bench"
+        print(f"# listed miss {name} {state}: " + ("; ".join(reasons) or "no failure"))
     print(f"failures = {failures}")
     print(f"cases = {cases}")
     if close_us is not None:

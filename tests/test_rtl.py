@@ -233,19 +233,39 @@ def test_close_time_refuses_a_signal_that_stays_high():
         loop_plant.close_time(1.0, [1.2], [0.5])
 
 
-def test_plant_divides_by_the_modulus():
+def test_plant_divides_by_the_modulus_taken_a_cycle_before():
     plant = loop_plant.Plant(small_fit(), 0.0)
     plant.start_period(0.0, 8, True)
     plant.start_period(loop_plant.VCO_START, 8, True)
+    codes = iter([9, 3, 5])
     edges = []
-    for _ in range(5):
+    for _ in range(7):
         t, rising = plant.next_fdiv()
         if rising:
             plant.fdiv_rise(t)
             edges.append(t)
         else:
-            plant.fdiv_fall(t, 9)
-    # 2 (16 + 9) = 50 VCO cycles at 6.2 GHz
-    assert np.diff(edges) == pytest.approx([50 / 6.2e9] * 2)
+            plant.fdiv_fall(t, next(codes))
+    # the register holds 16 from power-up, then 16 + 9 and 16 + 3, in VCO cycles at 6.2 GHz
+    assert np.diff(edges) == pytest.approx([2 * 16 / 6.2e9, 2 * 25 / 6.2e9, 2 * 19 / 6.2e9])
     with pytest.raises(loop_plant.PlantError):
         plant.fdiv_fall(plant.next_fdiv()[0], 16)
+
+
+def test_case_misses_reads_each_listed_case(tmp_path):
+    path = tmp_path / "cases.jsonl"
+    path.write_text('{"case": "a", "failures": ["a: late"]}\n'
+                    '{"case": "b", "failures": []}\n'
+                    '{"case": "c", "failures": ["c: x", "c: y"]}\n')
+    assert rtlsim.case_misses(path, ["c", "b"]) == {"c": ["c: x", "c: y"], "b": []}
+    assert rtlsim.case_misses(path, ["a"]) == {"a": ["a: late"]}
+    with pytest.raises(rtlsim.RtlError, match="no failures written"):
+        rtlsim.case_misses(path, ["a", "d"])
+    with pytest.raises(rtlsim.RtlError, match="missing"):
+        rtlsim.case_misses(tmp_path / "none.jsonl", ["a"])
+    path.write_text('{"case": "a", "failures": "late"}\n')
+    with pytest.raises(rtlsim.RtlError, match="garbled"):
+        rtlsim.case_misses(path, ["a"])
+    path.write_text('{"case": "a", "failures": [}\n')
+    with pytest.raises(rtlsim.RtlError):
+        rtlsim.case_misses(path, ["a"])

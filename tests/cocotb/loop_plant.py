@@ -121,8 +121,9 @@ class Plant:
     """Oscillator, feedback divider, PFD and filter around the logic, on the model's fit.
 
     Time is in seconds. The oscillator runs at the frequency of the band and vtune at the
-    start of each reference period; the divider counts 2 (16 + p) VCO cycles a cycle, with p
-    read once fdiv has risen, and stays high for FDIV_HIGH VCO cycles.
+    start of each reference period; the divider counts 2 (16 + p) VCO cycles a cycle and stays
+    high for FDIV_HIGH VCO cycles. As the MMD's p register, p is taken at the fall of fdiv and
+    sets the cycle after the one under way.
     """
 
     def __init__(self, fit, t_start, phase=0.0, divider=0):
@@ -136,6 +137,7 @@ class Plant:
         # the MMD wakes up `divider` VCO cycles short of its first edge
         self.rise_at = math.floor(self.phase) + 1.0 + int(divider)  # VCO phase of the next rise
         self.fall_at = None
+        self.p_held = 0  # the register's power-up value, modulus 16
         self.running_since = None
         self.vco_on = False
         self.tune_ok = True
@@ -196,12 +198,13 @@ class Plant:
         self.pfd.fdiv_rise(t)
 
     def fdiv_fall(self, t, p):
-        """fdiv falls; p, set by this cycle's rising edge, gives the next rise."""
+        """fdiv falls; the p held since the last fall gives the next rise, and p is taken."""
         self._advance(t)
         if not 0 <= p <= 15:
             raise PlantError(f"modulus code {p} outside 0..15")
         self.phase = max(self.phase, self.fall_at)
-        self.rise_at += 2 * (BASE_MODULUS + p)
+        self.rise_at += 2 * (BASE_MODULUS + self.p_held)
+        self.p_held = p
         self.fall_at = None
 
 
