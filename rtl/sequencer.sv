@@ -244,13 +244,18 @@ module sequencer (
     // LOOP RELEASE
     // The PFD and the vtune preset let go together on a falling edge of ref, so the PFD's
     // first comparison pairs this cycle's ref edge with its own fdiv edge.
+    // FAIL holds the preset, because a loop left closed on a band that cannot reach its
+    // target drives vctrl to the pump's limit, beyond the top varactor group's oxide limit.
+    // The PFD stays out of reset and the preset switch carries the pump current.
+    wire failed = state == FAIL;
+
     always @(negedge ref_clk or negedge hold_set_n) begin
         if (!hold_set_n) begin
             pfd_rst <= 1'b1;
             preset  <= 1'b1;
         end else begin
             pfd_rst <= ~release_loop;
-            preset  <= ~release_loop;
+            preset  <= ~release_loop | failed;
         end
     end
 

@@ -56,6 +56,12 @@ def test_lock_detect_cases(tmp_path):
     rtlsim.run(image)
 
 
+def test_sequencer_holds_preset_in_fail(tmp_path):
+    image = rtlsim.compile_image([rtlsim.RTL / "sequencer.sv", TESTS / "sequencer_fail_tb.sv"],
+                                 "sequencer_fail_tb", tmp_path / "sequencer_fail_tb.vvp")
+    rtlsim.run(image)
+
+
 def test_a_compile_warning_fails(tmp_path):
     broken = tmp_path / "broken.sv"
     broken.write_text("module broken; wire a = b; endmodule\n")
