@@ -352,6 +352,94 @@ def window(vctrl, flag, vdd):
     return float(rises[0]), float(falls[0])
 
 
+# OUTPUT LIMITS
+LIMIT_CODES = (0, 31)
+LIMIT_MODES = {"floor": (0, 1), "top": (1, 0)}  # (UP, DN) held
+
+
+def limits_deck(header_text, netlist_text, vdd, codes=LIMIT_CODES):
+    """Operating point of a free vctrl with DN held on and UP off, then the reverse, at each
+    trim code."""
+    runs = []
+    for code in codes:
+        runs += [f"alter Vtrim{bit} dc = {level}" for bit, level in enumerate(_bits(code, vdd))]
+        for mode, (up, dn) in LIMIT_MODES.items():
+            runs += [f"alter Vup dc = {vdd * up}", f"alter Vupb dc = {vdd * (1 - up)}",
+                     f"alter Vdn dc = {vdd * dn}", f"alter Vdnb dc = {vdd * (1 - dn)}",
+                     "op", f"let limit_{mode}_{code} = v(vctrl)", f"print limit_{mode}_{code}"]
+    trims = "".join(f"Vtrim{bit} trimset{bit} 0 0\nRtrim{bit} trimset{bit} trim{bit} 1k\n"
+                    for bit in range(5))
+    newline = "\n"
+    return f"""pump output limits
+{header_text}
+.include {spice.STDCELL}
+{netlist_text}
+* SUPPLIES
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+
+* BIAS BLOCK, enabled, its other outputs into diodes as in the core
+Ven en 0 {vdd}
+xbias en ibg_cp ibg_vco ibg_cml ibg_mmd vmid vvar0 vvar1 vvar2 vdd vss bias
+{BIAS_LOADS}
+* PUMP CONTROLS through 100 ohm, as from the PFD's drivers
+Vup up_src 0 0
+Vupb upb_src 0 {vdd}
+Vdn dn_src 0 0
+Vdnb dnb_src 0 {vdd}
+Rup up_src up 100
+Rupb upb_src upb 100
+Rdn dn_src dn 100
+Rdnb dnb_src dnb 100
+Vpre preset 0 0
+{trims}
+* FREE OUTPUT
+xpump up upb dn dnb ibg_cp trim0 trim1 trim2 trim3 trim4 en preset vmid vctrl tune_ok vdd vss pump
+Cw_vctrl vctrl vss 20f
+
+.options rshunt=1e12
+.control
+op
+let limit_vmid = v(vmid)
+print limit_vmid
+{newline.join(runs)}
+.endc
+.end
+"""
+
+
+def read_limits(found, vdd, codes=LIMIT_CODES):
+    """Lowest floor and highest top over the trim codes, each with its code, and vmid."""
+    values = {}
+    for name in ["limit_vmid"] + [f"limit_{mode}_{code}" for code in codes for mode in LIMIT_MODES]:
+        value = found.get(name)
+        if value is None:
+            raise FitError(f"pump limits run printed no {name}")
+        if not math.isfinite(value) or not -0.05 <= value <= vdd + 0.05:
+            raise FitError(f"pump limits run gave {name} = {value}, outside the supply")
+        values[name] = value
+    vmid = values["limit_vmid"]
+    for code in codes:
+        floor, top = values[f"limit_floor_{code}"], values[f"limit_top_{code}"]
+        if not floor < vmid < top:
+            raise FitError(f"pump limits {floor:.4f} and {top:.4f} V at trim code {code} do not "
+                           f"hold vmid {vmid:.4f} V between them")
+    floor_code = min(codes, key=lambda code: values[f"limit_floor_{code}"])
+    top_code = max(codes, key=lambda code: values[f"limit_top_{code}"])
+    floor, top = values[f"limit_floor_{floor_code}"], values[f"limit_top_{top_code}"]
+    return {"floor": floor, "floor_code": floor_code, "top": top, "top_code": top_code,
+            "vmid": vmid}
+
+
+def pump_limits(corner, folder):
+    """The pump's output limits at the corner from one operating-point run."""
+    header_text = spice.header(corner)
+    vdd = oscillator.supply(header_text)
+    found, _ = spice.run(limits_deck(header_text, spice.netlist(PUMP_BLOCKS), vdd), folder,
+                         "limits")
+    return read_limits(found, vdd)
+
+
 # VTUNE PIN
 
 def pin_deck(header_text, netlist_text, vdd):

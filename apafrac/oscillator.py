@@ -223,9 +223,35 @@ def analyse(path, saved, windows, vtunes, device_nodes, gates=()):
               "bias_current": float(np.mean(bias_current[first])),
               "divider_current": float(np.mean(divider_current[first])),
               "tune_charges": step_charges(time, tune_current, windows)}
+    spans = step_spans(time, windows)
+    measured = [(time >= start) & (time <= stop) for start, stop in windows]
+    result["step_device"] = [_masked(device_voltage, wave, span, device_nodes) for span in spans]
+    result["window_device"] = [_masked(device_voltage, wave, span, device_nodes)
+                               for span in measured]
     if gates:
         result["gate_bulk_v"] = gate_bulk_voltage(wave, gates)
+        result["step_gate_bulk"] = [_masked(gate_bulk_voltage, wave, span, gates) for span in spans]
+        result["window_gate_bulk"] = [_masked(gate_bulk_voltage, wave, span, gates)
+                                      for span in measured]
     return result
+
+
+def _masked(function, wave, mask, nodes):
+    return function({name: values[mask] for name, values in wave.items()}, nodes)
+
+
+def step_spans(time, windows):
+    """Sample masks of each staircase step, from the end of the previous window (the start of
+    the record for the first, so start-up is counted there) to the end of its own."""
+    time = np.asarray(time, dtype=float)
+    spans, start = [], time[0]
+    for _, stop in windows:
+        span = (time >= start) & (time <= stop)
+        if np.count_nonzero(span) < 2:
+            raise OscillatorError(f"no samples between {start:.3g} and {stop:.3g} s")
+        spans.append(span)
+        start = stop
+    return spans
 
 
 def device_voltage(wave, device_nodes):

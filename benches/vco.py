@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from apafrac import measure, oscillator, spice  # noqa: E402
+from apafrac import fits, measure, oscillator, spice  # noqa: E402
 
 LOW, MID, HIGH = oscillator.VTUNE_LOW, oscillator.VTUNE_MID, oscillator.VTUNE_HIGH
 # Every band starts settled at mid-window, so the band steps are read without a vtune history.
@@ -21,6 +21,17 @@ LEAD = 2  # points before the fine staircase
 FINE_BANDS = (0, oscillator.MID_BAND, oscillator.BANDS - 1)
 PUSH = 0.03  # supply offset either side for the pushing runs, V
 TUNE_OUTSIDE = 1.4e-12  # the bench's C3 on the vtune pin
+# The end bands carry on from the top of the window to the pump's floor, held for two steps
+# while the varactor gates settle, and then to its top. The limits are steps rather than
+# points held from their own operating point, because the group biases follow vtune over 40
+# to 130 us, longer than any dip in a start-up. Held at the floor, the top group read 49 mV
+# lower at ff.
+LIMIT_BANDS = (0, oscillator.BANDS - 1)
+
+
+def limit_points(limits):
+    floor, top = round(limits["floor"], 4), round(limits["top"], 4)
+    return [floor, floor, top]
 
 
 def pushed(header_text, offset):
@@ -48,15 +59,43 @@ def pushing(corner, folder):
     return (high - low) / (2 * PUSH) / 1e6
 
 
+def split(result, count):
+    """The first count steps of a run as a run of its own, and the steps after them as
+    (vtune, (volts, device), gate-to-bulk, frequency, swing) read over each step's window."""
+    own = dict(result)
+    for name in ("vtunes", "frequencies", "swings", "tune_charges"):
+        own[name] = result[name][:count]
+    own["device_v"], own["device"] = max(result["step_device"][:count])
+    steady = [result["window_device"][0]] + result["step_device"][1:count]
+    own["device_v_steady"], own["device_steady"] = max(steady)
+    own["gate_bulk_v"] = max(result["step_gate_bulk"][:count])
+    rest = list(zip(result["vtunes"][count:], result["window_device"][count:],
+                    result["window_gate_bulk"][count:], result["frequencies"][count:],
+                    result["swings"][count:]))
+    return own, rest
+
+
 def main():
     parser = argparse.ArgumentParser(description="Oscillator bands at one corner.")
     args = spice.bench_arguments(parser, "vco")
     folder = args.run
     started = time.time()
 
-    cases = [(band, FINE if band in FINE_BANDS else COARSE) for band in range(oscillator.BANDS)]
     try:
-        results = oscillator.sweep(args.corner, cases, folder)
+        limits = fits.pump_limits(args.corner, folder / "limits")
+        ends = limit_points(limits)
+        cases = [(band, (FINE + ends if band in LIMIT_BANDS else FINE) if band in FINE_BANDS
+                  else COARSE) for band in range(oscillator.BANDS)]
+        results, at_limits = [], []
+        for result in oscillator.sweep(args.corner, cases, folder):
+            own, rest = split(result, len(FINE) if result["band"] in LIMIT_BANDS
+                              else len(result["vtunes"]))
+            results.append(own)
+            at_limits += [(result["band"], *point) for point in rest]
+        if not at_limits:
+            raise oscillator.OscillatorError("no oscillator run reached the pump's limits")
+        limit_worst = max(at_limits, key=lambda point: point[2][0])
+        limit_gate_bulk = max(at_limits, key=lambda point: point[3])
         push = pushing(args.corner, folder / "push")
         curves, mids, windows = {}, [], {}
         for result in results:
@@ -80,9 +119,14 @@ def main():
             "f_low_ghz": curves[oscillator.BANDS - 1][0] / 1e9,
             "f_high_ghz": curves[0][-1] / 1e9,
             "overlap_pct": oscillator.overlap_pct(curves),
-            "max_device_v": max(r["device_v"] for r in results),
+            "max_device_v": max(max(r["device_v"] for r in results), limit_worst[2][0]),
+            "max_device_window_v": max(r["device_v"] for r in results),
+            "max_device_limits_v": limit_worst[2][0],
+            "vtune_floor_v": limits["floor"],
+            "vtune_top_v": limits["top"],
             "max_device_steady_v": max(r["device_v_steady"] for r in results),
             "varactor_gate_bulk_v": max(r["gate_bulk_v"] for r in results),
+            "varactor_gate_bulk_limits_v": limit_gate_bulk[3],
             "swing_v": sum(sum(r["swings"]) for r in results) / sum(len(r["swings"]) for r in results),
             "swing_min_v": min(min(r["swings"]) for r in results),
             "swing_max_v": max(max(r["swings"]) for r in results),
@@ -104,15 +148,26 @@ def main():
             "bias_power_mw": mid_result["bias_current"] * mid_result["vdd"] * 1e3,
             "divider_power_mw": mid_result["divider_current"] * mid_result["vdd"] * 1e3,
         }
-    except (spice.SimError, measure.MeasureError, oscillator.OscillatorError) as error:
+    except (spice.SimError, measure.MeasureError, oscillator.OscillatorError,
+            fits.FitError) as error:
         print(f"vco bench failed: {error}", file=sys.stderr)
         return 1
 
     worst = max(results, key=lambda r: r["device_v"])
     print(f"# lock window {LOW} to {HIGH} V, vtune preset {MID} V")
+    print(f"# pump output limits from its operating point, bias and pump on transistors: DN held "
+          f"{limits['floor']:.4f} V at trim code {limits['floor_code']}, UP held "
+          f"{limits['top']:.4f} V at trim code {limits['top_code']}, vmid {limits['vmid']:.4f} V")
     print("# max_device_v counts gate-source, gate-drain and drain-source of every thin-oxide "
-          "device in tank and amplifier, start-up included; varactor_gate_bulk_v is for information")
-    print(f"# worst device {worst['device']} in band {worst['band']}")
+          "device in tank and amplifier over the lock window, start-up included, and at both "
+          "pump limits; varactor gate-to-bulk is for information")
+    print(f"# worst device over the lock window {worst['device']} in band {worst['band']}, "
+          f"{worst['device_v']:.3f} V")
+    print(f"# worst device at the pump limits {limit_worst[2][1]} in band {limit_worst[0]} at "
+          f"vtune {limit_worst[1]} V, {limit_worst[2][0]:.3f} V")
+    for band, vtune, (volts, device), gate_bulk, frequency, swing in at_limits:
+        print(f"# band {band:2d} at vtune {vtune} V: {device} {volts:.3f} V, varactor "
+              f"gate-to-bulk {gate_bulk:.3f} V, {frequency / 1e9:.4f} GHz, swing {swing:.3f} V")
     for band, values in local.items():
         print(f"# band {band:2d} local Kvco MHz/V: " + " ".join(f"{k:.0f}" for k in values))
     print("# band steps MHz at mid-window: " + " ".join(f"{s:.1f}" for s in steps))

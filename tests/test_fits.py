@@ -564,3 +564,55 @@ def test_a_garbled_anchor_fails(case):
     arguments.update(case)
     with pytest.raises(fits.FitError):
         fits.anchored_curve(**arguments)
+
+
+# PUMP OUTPUT LIMITS
+
+def limit_figures(floor=(0.26, 0.24), top=(1.19, 1.18), vmid=0.5):
+    return {"limit_vmid": vmid, "limit_floor_0": floor[0], "limit_floor_31": floor[1],
+            "limit_top_0": top[0], "limit_top_31": top[1]}
+
+
+def test_limits_deck_holds_dn_then_up_at_each_code():
+    text = fits.limits_deck("* tt\n", "", 1.2)
+    lines = [line for line in text.splitlines()]
+    assert not any(line.lower().startswith("vctrl") for line in lines)
+    assert "Vpre preset 0 0" in lines
+    assert "xpump up upb dn dnb ibg_cp trim0 trim1 trim2 trim3 trim4 en preset vmid vctrl " \
+           "tune_ok vdd vss pump" in lines
+    control = lines[lines.index(".control"):]
+    points = [k for k, line in enumerate(control) if line == "op"]
+    assert len(points) == 5  # vmid, then floor and top at two codes
+    code31 = control.index("alter Vtrim4 dc = 1.2")
+    floor = control.index("let limit_floor_31 = v(vctrl)")
+    assert code31 < floor
+    held = control[floor - 5:floor - 1]
+    assert held == ["alter Vup dc = 0.0", "alter Vupb dc = 1.2", "alter Vdn dc = 1.2",
+                    "alter Vdnb dc = 0.0"]
+    top = control.index("let limit_top_31 = v(vctrl)")
+    assert control[top - 5:top - 1] == ["alter Vup dc = 1.2", "alter Vupb dc = 0.0",
+                                        "alter Vdn dc = 0.0", "alter Vdnb dc = 1.2"]
+
+
+@pytest.mark.parametrize("floor, top, codes", [((0.26, 0.24), (1.19, 1.18), (31, 0)),
+                                               ((0.24, 0.26), (1.18, 1.19), (0, 31))])
+def test_limits_take_the_lowest_floor_and_highest_top(floor, top, codes):
+    found = fits.read_limits(limit_figures(floor, top), 1.2)
+    assert found["floor"] == pytest.approx(0.24) and found["floor_code"] == codes[0]
+    assert found["top"] == pytest.approx(1.19) and found["top_code"] == codes[1]
+    assert found["vmid"] == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("change", [
+    {"limit_floor_31": None}, {"limit_top_0": math.nan}, {"limit_vmid": None},
+    {"limit_floor_0": 0.6}, {"limit_top_31": 1.4}, {"limit_top_0": 0.45, "limit_top_31": 0.4},
+])
+def test_a_missing_or_garbled_limit_fails(change):
+    found = limit_figures()
+    for name, value in change.items():
+        if value is None:
+            del found[name]
+        else:
+            found[name] = value
+    with pytest.raises(fits.FitError):
+        fits.read_limits(found, 1.2)

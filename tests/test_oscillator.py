@@ -1,3 +1,6 @@
+import importlib.util
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -410,3 +413,50 @@ def test_core_deck_sets_the_trim_code():
     assert "rtrim1 trim1 vdda 10" in text and "rtrim3 trim3 vdda 10" in text
     assert "rtrim0 trim0 vss 10" in text and "rtrim2 trim2 vss 10" in text
     assert "rtrim4 trim4 vss 10" in text
+
+
+# STEPS AND THE PUMP LIMITS
+
+def test_step_spans_start_at_the_record_and_follow_each_window():
+    time = np.linspace(0, 14e-9, 1401)
+    windows = [(6.8e-9, 8e-9), (9.8e-9, 11e-9), (12.8e-9, 14e-9)]
+    spans = osc.step_spans(time, windows)
+    assert [float(time[s][0]) for s in spans] == pytest.approx([0.0, 8e-9, 11e-9], abs=2e-11)
+    assert [float(time[s][-1]) for s in spans] == pytest.approx([8e-9, 11e-9, 14e-9], abs=2e-11)
+    with pytest.raises(OscillatorError):
+        osc.step_spans(time, windows + [(15e-9, 16e-9)])
+
+
+def vco_bench():
+    spec = importlib.util.spec_from_file_location(
+        "vco_bench", Path(__file__).resolve().parent.parent / "benches" / "vco.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def staircase_result(step_volts, window_volts):
+    count = len(step_volts)
+    return {"vtunes": [0.5, 0.25, 0.75, 0.0, 0.0, 1.2][:count],
+            "frequencies": [6.1e9 + 1e6 * k for k in range(count)],
+            "swings": [0.8] * count, "tune_charges": [0.0] * count,
+            "step_device": [(v, f"m{k} gs") for k, v in enumerate(step_volts)],
+            "window_device": [(v, f"m{k} gs") for k, v in enumerate(window_volts)],
+            "step_gate_bulk": [1.5] * count, "window_gate_bulk": [1.4 + 0.01 * k for k in range(count)],
+            "device_v": max(step_volts), "device_v_steady": max(step_volts[1:]),
+            "gate_bulk_v": 1.5}
+
+
+@pytest.mark.parametrize("window, limits", [(1.25, 1.40), (1.40, 1.25)])
+def test_limit_steps_read_apart_from_the_window(window, limits):
+    bench = vco_bench()
+    result = staircase_result([1.2, window, 1.1, limits, limits + 0.02, 1.0],
+                              [1.15, window - 0.01, 1.05, limits - 0.1, limits + 0.01, 0.9])
+    own, rest = bench.split(result, 3)
+    assert own["vtunes"] == [0.5, 0.25, 0.75] and len(own["frequencies"]) == 3
+    assert own["device_v"] == pytest.approx(max(1.2, window)) and own["device"] in ("m0 gs", "m1 gs")
+    assert own["device_v_steady"] == pytest.approx(max(1.15, window))
+    assert [point[0] for point in rest] == [0.0, 0.0, 1.2]
+    assert [point[1][0] for point in rest] == pytest.approx([limits - 0.1, limits + 0.01, 0.9])
+    assert rest[1][1][1] == "m4 gs"
+    assert bench.limit_points({"floor": 0.25004, "top": 1.19})[:2] == [0.25, 0.25]
