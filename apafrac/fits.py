@@ -843,6 +843,7 @@ def block_fit(corner, folder, codes, power=None):
         power = power_up(corner, folder / "power")
     pump = pump_tables(corner, folder / "pump")
     grid, up, dn, sink, leak, vmid, tune_low, tune_high = pump
+    limits = pump_limits(corner, folder / "limits")
     pin_vtune, pin_c = pin_capacitance(corner, folder / "pin")
     elements = filter_values(corner, folder / "filter")
     pin = float(np.interp(vmid, pin_vtune, pin_c))
@@ -866,7 +867,7 @@ def block_fit(corner, folder, codes, power=None):
         up=up, dn=dn, sink=sink, pin_vtune=pin_vtune, pin_c=pin_c, corner=corner,
         bias_settle_s=bias_settle(power), osc_settle_s=power["osc_s"],
         search_offset_hz=power["group_error_hz"], reset_s=reset, pulse_lead=leads,
-        pulse_excess=excess))
+        pulse_excess=excess, floor=limits["floor"]))
     return fit, tables, checked
 
 

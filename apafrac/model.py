@@ -62,6 +62,7 @@ class Fit(NamedTuple):
     pulse_charge: float = 0.0  # C into vctrl at each PFD reset beyond the DC currents
     pulse_lead: np.ndarray = None  # s, fdiv behind ref at the PFD, leads of the charge table
     pulse_excess: np.ndarray = None  # C a comparison beyond the DC currents, codes x leads
+    floor: float = None  # V, lowest vctrl with DN held, below which DN and the offset sink stop
 
 
 def _finite_array(name, value, shape=None, positive=False):
@@ -114,6 +115,10 @@ def check(fit):
     values["leak"] = _scalar("leak", fit.leak, positive=False)
     if not values["tune_low"] < values["vmid"] < values["tune_high"]:
         raise ModelError("vmid must lie inside the tune window")
+    if fit.floor is not None:
+        values["floor"] = _scalar("floor", fit.floor, positive=False)
+        if not 0 <= values["floor"] < values["vmid"]:
+            raise ModelError(f"fit field floor must lie from 0 V up to vmid, got {fit.floor!r}")
 
     if fit.vctrl is None:
         grid = np.array([0.0, values["vmid"], 2 * values["vmid"]])
@@ -271,14 +276,83 @@ def _lookup(grid, table, v):
     return table[k] + share * (table[k + 1] - table[k])
 
 
+# PUMP FLOOR
+# Below the floor DN and the offset sink stop pulling vctrl down. At the floor they sink only
+# what holds vctrl there against the filter, so a segment that reaches it is split there and
+# the rest is taken in short steps at the holding current.
+NO_FLOOR = -1e300
+FLOOR_TOL = 1e-6  # V above the floor still taken as on it
+HOLD_BAND = 1e-3  # V below the floor still held by the sinks
+HOLD_STEP = 1e-9  # s, steps at the floor, each ending on it
+
+
+def _floor(fit):
+    return NO_FLOOR if fit.floor is None else float(fit.floor)
+
+
 @njit(cache=True)
-def _pump(up_on, dn_on, v, grid, up, dn, sink, leak):
-    current = -_lookup(grid, sink, v) - leak
-    if up_on:
-        current += _lookup(grid, up, v)
-    if dn_on:
-        current -= _lookup(grid, dn, v)
-    return current
+def _vctrl_after(modes, rates, drive, to_state, current, tau):
+    value = 0.0
+    for i in range(3):
+        grown, _ = _grow(rates[i], tau)
+        value += to_state[1, i] * (math.exp(rates[i] * tau) * modes[i] + grown * drive[i] * current)
+    return value
+
+
+@njit(cache=True)
+def _hold_current(modes, rates, drive, to_state, tau, floor):
+    """Pump current that brings vctrl to the floor at the end of tau."""
+    free = _vctrl_after(modes, rates, drive, to_state, 0.0, tau)
+    gain = _vctrl_after(modes, rates, drive, to_state, 1.0, tau) - free
+    return (floor - free) / gain
+
+
+@njit(cache=True)
+def _crossing(modes, rates, drive, to_state, current, tau, floor):
+    """Time within tau at which vctrl falls to the floor, from just below it."""
+    low, high = 0.0, tau
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if _vctrl_after(modes, rates, drive, to_state, current, middle) < floor:
+            high = middle
+        else:
+            low = middle
+    return high
+
+
+@njit(cache=True)
+def _segment(modes, area, rates, drive, to_state, up_on, dn_on, grid, up, dn, sink, leak,
+             floor, tau):
+    """Advance over tau with UP and DN held; returns the lowest vctrl and vtune at its steps.
+
+    Each current is taken at vctrl as the segment begins, except at the floor."""
+    lowest_vctrl = _node(modes, to_state, 1)
+    lowest_vtune = _node(modes, to_state, 2)
+    active = floor > 0.5 * NO_FLOOR
+    left = tau
+    while left > 0.0:
+        v = _node(modes, to_state, 1)
+        pushed = -leak
+        if up_on:
+            pushed += _lookup(grid, up, v)
+        pulled = 0.0
+        if v >= floor - HOLD_BAND:
+            pulled = _lookup(grid, sink, v)
+            if dn_on:
+                pulled += _lookup(grid, dn, v)
+        step = left
+        if active and floor - HOLD_BAND <= v <= floor + FLOOR_TOL:
+            step = min(left, HOLD_STEP)
+            hold = _hold_current(modes, rates, drive, to_state, step, floor)
+            pulled = min(max(pushed - hold, 0.0), pulled)
+        elif active and v > floor + FLOOR_TOL and pushed < pulled:
+            if _vctrl_after(modes, rates, drive, to_state, pushed - pulled, step) < floor:
+                step = _crossing(modes, rates, drive, to_state, pushed - pulled, step, floor)
+        _advance(modes, area, rates, drive, pushed - pulled, step)
+        left -= step
+        lowest_vctrl = min(lowest_vctrl, _node(modes, to_state, 1))
+        lowest_vtune = min(lowest_vtune, _node(modes, to_state, 2))
+    return lowest_vctrl, lowest_vtune
 
 
 def filter_step(fit, state, up_s, dn_s, trim, period):
@@ -303,10 +377,9 @@ def filter_step(fit, state, up_s, dn_s, trim, period):
     extra = float(_lookup(leads, charges, max(float(up_s) - float(dn_s), 0.0)))
     edges = sorted({0.0, float(up_s), float(dn_s), float(period)})
     for start, stop in zip(edges[:-1], edges[1:]):
-        vctrl = _node(modes, modal.to_state, 1)
-        current = _pump(start < up_s, start < dn_s, vctrl, fit.vctrl,
-                        fit.up[trim] * fit.up_share, fit.dn[trim], fit.sink[trim], fit.leak)
-        _advance(modes, area, modal.rates, modal.drive, current, stop - start)
+        _segment(modes, area, modal.rates, modal.drive, modal.to_state, start < up_s,
+                 start < dn_s, fit.vctrl, fit.up[trim] * fit.up_share, fit.dn[trim],
+                 fit.sink[trim], fit.leak, _floor(fit), stop - start)
         if stop == reset:
             modes += modal.drive * extra
     return modal.to_state @ modes
@@ -339,15 +412,15 @@ def _trim(trim):
 # CLOSED LOOP
 
 @njit(cache=True)
-def _loop(rates, to_state, to_modes, drive, grid, up, dn, sink, leak, vtunes, curve,
+def _loop(rates, to_state, to_modes, drive, grid, up, dn, sink, leak, floor, vtunes, curve,
           state, phase, threshold, moduli, t_start, ref_first, period, reset_s, excess_lead,
           excess_charge, cycles, ref_noise, osc_noise, pfd_live):
     """Closed loop from t_start, one step a reference period between falling edges.
 
     phase is the VCO phase in cycles at t_start and threshold the phase of the next fdiv
     edge; moduli[j] is the MMD modulus of the fdiv cycle after edge j. Returns per period
-    the ref edge time, vctrl and vtune at its end, the VCO phase at its end, lock_ok, and the
-    fdiv edge times.
+    the ref edge time, vctrl and vtune at its end, the VCO phase at its end, lock_ok, the
+    fdiv edge times, and the lowest vctrl and vtune at the period's pulse edges.
     """
     modes = to_modes @ state
     area = np.zeros(3)
@@ -359,6 +432,8 @@ def _loop(rates, to_state, to_modes, drive, grid, up, dn, sink, leak, vtunes, cu
     vtune_end = np.empty(cycles)
     phase_end = np.empty(cycles)
     lock_ok = np.zeros(cycles, dtype=np.bool_)
+    vctrl_low = np.empty(cycles)
+    vtune_low = np.empty(cycles)
     fdiv = np.full(moduli.size, np.nan)
 
     up_on = False
@@ -388,6 +463,8 @@ def _loop(rates, to_state, to_modes, drive, grid, up, dn, sink, leak, vtunes, cu
             next_edge, level, now = edge, threshold, start
             ref_done = False
             dn_at_ref = False
+            lowest_vctrl = 1e300
+            lowest_vtune = 1e300
             while True:
                 t_ref = ref if not ref_done else 1e300
                 t_div = now + (level - (phase + frequency * (now - start))) / frequency
@@ -397,10 +474,11 @@ def _loop(rates, to_state, to_modes, drive, grid, up, dn, sink, leak, vtunes, cu
                     t_div = 1e300
                 t_reset = busy_at if busy else 1e300
                 t_next = min(t_ref, t_div, t_reset, stop)
-                vctrl = _node(trial, to_state, 1)
-                _advance(trial, trial_area, rates, drive,
-                         _pump(u, d, vctrl, grid, up, dn, sink, leak), t_next - now)
+                low_vctrl, low_vtune = _segment(trial, trial_area, rates, drive, to_state, u, d,
+                                                grid, up, dn, sink, leak, floor, t_next - now)
                 now = t_next
+                lowest_vctrl = min(lowest_vctrl, low_vctrl)
+                lowest_vtune = min(lowest_vtune, low_vtune)
                 if now >= stop:
                     break
                 if t_reset <= now:
@@ -448,8 +526,11 @@ def _loop(rates, to_state, to_modes, drive, grid, up, dn, sink, leak, vtunes, cu
         vtune_end[k] = _node(modes, to_state, 2)
         phase_end[k] = phase
         lock_ok[k] = pfd_live and not dn_at_ref and not up_on
+        vctrl_low[k] = min(lowest_vctrl, vctrl_end[k])
+        vtune_low[k] = min(lowest_vtune, vtune_end[k])
         frequency = _lookup(vtunes, curve, vtune_end[k])
-    return ref_time, vctrl_end, vtune_end, phase_end, lock_ok, fdiv[:edge], modes
+    return (ref_time, vctrl_end, vtune_end, phase_end, lock_ok, fdiv[:edge], modes, vctrl_low,
+            vtune_low)
 
 
 class Run(NamedTuple):
@@ -461,6 +542,8 @@ class Run(NamedTuple):
     lock_ok: np.ndarray
     fdiv: np.ndarray  # s, every fdiv edge
     state: np.ndarray  # [v_c1, v_vctrl, v_vtune] at the end
+    vctrl_low: np.ndarray = None  # V, lowest in each cycle at its pulse edges
+    vtune_low: np.ndarray = None
 
 
 def _noise(name, values, cycles):
@@ -495,9 +578,10 @@ def run_loop(fit, band, trim, state, phase, threshold, divisions, t_start, ref_f
     ref_noise = _noise("ref_noise", ref_noise, cycles)
     osc_noise = _noise("osc_noise", osc_noise, cycles)
     excess_lead, excess_charge = excess_table(fit, trim)
-    times, vctrl, vtune, phases, lock_ok, fdiv, modes = _loop(
+    times, vctrl, vtune, phases, lock_ok, fdiv, modes, vctrl_low, vtune_low = _loop(
         modal.rates, modal.to_state, modal.to_modes, modal.drive, fit.vctrl,
-        fit.up[trim] * fit.up_share, fit.dn[trim], fit.sink[trim], fit.leak, fit.vtune,
+        fit.up[trim] * fit.up_share, fit.dn[trim], fit.sink[trim], fit.leak, _floor(fit),
+        fit.vtune,
         fit.freq[int(band)], np.asarray(state, dtype=float), float(phase), float(threshold),
         np.asarray(divisions, dtype=float), float(t_start), float(ref_first), period,
         fit.reset_s, excess_lead, excess_charge, int(cycles), ref_noise, osc_noise,
@@ -505,7 +589,7 @@ def run_loop(fit, band, trim, state, phase, threshold, divisions, t_start, ref_f
     if fdiv.size >= len(divisions):
         raise ModelError("the run used every MMD modulus it was given")
     return Run(times, lags(times, fdiv, period), vctrl, vtune, phases, lock_ok, fdiv,
-               modal.to_state @ modes)
+               modal.to_state @ modes, vctrl_low, vtune_low)
 
 
 def lags(ref_edges, fdiv_edges, period):

@@ -4,6 +4,8 @@ import math
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from apafrac import fits, loopfilter, mash, measure, model, oscillator, spice  # noqa: E402
@@ -19,12 +21,23 @@ START_PHASES = [float(phase) for phase in range(32)]
 
 
 def lock_time(fit, codes, edges, nint, fraction):
-    """Worst cold start over START_PHASES at one target: its time and a note."""
+    """Worst cold start over START_PHASES at one target: its time, a note, and the lowest
+    vctrl and vtune of any start with a note on the lower vtune."""
     frac = mash.frac_code(fraction)
     trim = model.table_trim(codes, edges, nint, frac)
     worst, note = -1.0, ""
+    vctrl_low, vtune_low, low_note = math.inf, math.inf, ""
     for phase in START_PHASES:
         result = model.startup(fit, nint, frac, trim, initial_phase=phase)
+        run = result.run
+        vctrl_low = min(vctrl_low, float(run.vctrl_low.min()))
+        if run.vtune_low.min() < vtune_low:
+            vtune_low = float(run.vtune_low.min())
+            below = int(np.count_nonzero(run.vtune_low < oscillator.VTUNE_LOW))
+            at = float(run.time[np.argmin(run.vtune_low)] - result.close)
+            low_note = (f"N {nint + fraction:.3f} lowest vtune {vtune_low:.3f} V at start phase "
+                        f"{phase}, {at * 1e6:.2f} us after close, {below} cycles below "
+                        f"{oscillator.VTUNE_LOW} V")
         done = max(result.lock, result.settled)
         if not math.isfinite(done) or not math.isnan(result.cal_fail):
             # no lock: the figure is the end of the run, past any limit
@@ -35,7 +48,7 @@ def lock_time(fit, codes, edges, nint, fraction):
                     f"{phase}: band {result.band} counts {result.counts} trim {trim} close "
                     f"{result.close * 1e6:.2f} us lock {result.lock * 1e6:.2f} us settled "
                     f"{result.settled * 1e6:.2f} us cal_fail {result.cal_fail * 1e6:.2f} us")
-    return worst, note
+    return worst, note, vctrl_low, vtune_low, low_note
 
 
 def spur(fit, codes, edges, nint, fraction):
@@ -70,7 +83,8 @@ def main():
           f"R3 {fit.r3 / 1e3:.2f} k C3 {fit.c3 * 1e12:.3f} p with the pin at vmid")
     print(f"# pump Icp up {fit.icp_up[0] * 1e6:.1f} to {fit.icp_up[-1] * 1e6:.1f} uA, "
           f"offset {fit.offset:.4f} of Icp, leak {fit.leak * 1e9:.2f} nA, tune window "
-          f"{fit.tune_low:.3f} to {fit.tune_high:.3f} V, vmid {fit.vmid:.3f} V")
+          f"{fit.tune_low:.3f} to {fit.tune_high:.3f} V, vmid {fit.vmid:.3f} V, floor "
+          f"{fit.floor:.4f} V with DN held, below which DN and the offset sink stop")
     bias = power["bias_s"]
     record = (fits.POWER_STOP - power["en_s"]) * 1e6
     groups = ", ".join(f"{t * 1e9:.0f}" if math.isfinite(t) else f"over {record * 1e3:.0f}"
@@ -121,8 +135,9 @@ def main():
               f"Kvco {gain.kvco_min / 1e6:.0f}..{gain.kvco_max / 1e6:.0f} MHz/V trim "
               f"{list(gain.trims)} bw {gain.bw_min / 1e6:.3f}..{gain.bw_max / 1e6:.3f} MHz "
               f"peaking {gain.peaking_db:.2f} dB")
-    for _, note in lock:
+    for _, note, _, _, low_note in lock:
         print(f"# {note}")
+        print(f"# {low_note}, lowest at the pulse edges of each cycle")
     for (nint, fraction), (level, offset) in zip(SPUR_TARGETS, spurs):
         print(f"# spur N {nint + fraction:.3f}: {level:.1f} dBc at {offset / 1e6:.3f} MHz, "
               "largest bin, noise included")
@@ -131,7 +146,9 @@ def main():
         "bw_min_mhz": min(g.bw_min for g in gains) / 1e6,
         "bw_max_mhz": max(g.bw_max for g in gains) / 1e6,
         "peaking_db": max(g.peaking_db for g in gains),
-        "lock_time_us": max(t for t, _ in lock) * 1e6,
+        "lock_time_us": max(entry[0] for entry in lock) * 1e6,
+        "cold_vctrl_min_v": min(entry[2] for entry in lock),
+        "cold_vtune_min_v": min(entry[3] for entry in lock),
         "frac_spur_dbc": max(level for level, _ in spurs),
         "kvco_min_mhz_v": min(g.kvco_min for g in gains) / 1e6,
         "kvco_max_mhz_v": max(g.kvco_max for g in gains) / 1e6,

@@ -252,6 +252,41 @@ def test_every_start_phase_locks_through_a_long_pull_in(monkeypatch):
     assert math.isfinite(model.startup(fit, 24, frac, 8, initial_phase=9.0).cal_fail)
 
 
+# PUMP FLOOR
+
+def test_the_floor_holds_up_a_cold_start():
+    # the long pull-in of this loop takes vtune below ground without a floor
+    fit = synthetic(kvco=150e6)
+    frac = mash.frac_code(0.6)
+    base = model.startup(fit, 24, frac, 8, initial_phase=9.0)
+    assert base.run.vtune_low.min() < 0.0
+    for floor in (0.3, 0.4):
+        held = model.startup(fit._replace(floor=floor), 24, frac, 8, initial_phase=9.0)
+        assert held.run.vctrl_low.min() == pytest.approx(floor, abs=model.HOLD_BAND)
+        assert held.run.vtune_low.min() == pytest.approx(floor, abs=model.HOLD_BAND)
+        assert np.all(held.run.vtune_low <= held.run.vtune + 1e-12)
+        assert math.isnan(held.cal_fail) and held.close < held.lock < 20e-6
+    # a floor below the lowest point leaves the start as it was
+    low = model.startup(fit._replace(floor=0.0), 24, frac, 8, initial_phase=16.0)
+    free = model.startup(fit, 24, frac, 8, initial_phase=16.0)
+    assert low.run.vtune_low.min() == pytest.approx(free.run.vtune_low.min(), abs=1e-12)
+    assert low.lock == free.lock
+
+
+@pytest.mark.parametrize("floor", [0.45, 0.5])
+def test_filter_step_holds_vctrl_at_the_floor(floor):
+    state = [0.6, 0.55, 0.58]
+    free = model.filter_step(synthetic(), state, 0.0, 8e-9, 8, 8e-9)
+    held = model.filter_step(synthetic()._replace(floor=floor), state, 0.0, 8e-9, 8, 8e-9)
+    assert free[1] < 0.3
+    assert held[1] == pytest.approx(floor, abs=1e-6)
+    # C1 and C3 feed vctrl while it is held, so they fall, but less than without the floor
+    assert free[0] < held[0] < state[0] and free[2] < held[2] < state[2]
+    # once DN ends, C1 at 0.2 V above the floor feeds more than the offset sink takes
+    lifted = model.filter_step(synthetic()._replace(floor=0.4), state, 0.0, 6e-9, 8, 8e-9)
+    assert lifted[1] > 0.4 + 1e-3
+
+
 # LATE BIAS
 
 def test_a_bias_settled_before_the_first_window_leaves_the_cold_start():
@@ -348,6 +383,7 @@ def test_spur_takes_the_larger_tone_in_both_orders():
     ("up", np.zeros((32, 5))), ("sink", None), ("bias_settle_s", -1e-9),
     ("osc_settle_s", math.nan), ("bias_settle_s", None), ("search_offset_hz", math.inf),
     ("up_share", 0.0), ("up_share", None), ("pulse_charge", math.nan),
+    ("floor", math.nan), ("floor", "low"), ("floor", -0.1), ("floor", 0.7), ("floor", True),
 ])
 def test_garbled_fit_raises(field, bad):
     fit = synthetic()._replace(**{field: bad})
