@@ -39,6 +39,15 @@ MAX_STEP = 100e-12  # at 250 ps the net charge a cycle moved by 2 fC at tt
 # truncation-error tolerance 1 at reltol 1e-3, as the loop's pulse and settling runs: at tt
 # the spur moved by 0.007 dB from reltol 1e-4
 OPTIONS = ".option rshunt=1e10 trtol=1 method=trap\n"
+# HELD DN
+# DN is held on from the release at the strongest trim code, into the filter and the measured
+# pin load. The floor is read once the filter has settled on it, and the first approach, where
+# the comparator's delay lets vctrl undershoot, is printed beside it.
+HELD_CODE = 31
+HELD_STOP = 3e-6
+HELD_SETTLED = 2e-6  # the floor window runs from here to the stop
+HELD_SAVED = "v(vctrl) v(vtune) v(tune_ok)"
+HELD_OPTIONS = ".option rshunt=1e10 method=trap\n"
 
 
 class PumpError(RuntimeError):
@@ -192,6 +201,58 @@ def lock_deck(header_text, netlist_text, vdd, lead, cycles, cpin, name):
         "quit\n.endc\n.end\n")
 
 
+def held_deck(header_text, netlist_text, vdd, cpin):
+    """Pump and filter with DN held on and UP off from the release."""
+    on, off = f"{RELEASE:.6g}", f"{RELEASE + 60e-12:.6g}"
+    return (
+        f"pump with dn held on\n{header_text}.include {spice.STDCELL}\n{netlist_text}\n"
+        f"VDD vdd 0 {vdd}\nVSS vss 0 0\nVen en 0 {vdd}\n"
+        f"Vpre preset 0 pwl(0 {vdd} {on} {vdd} {off} 0)\n"
+        + bias_lines() + trim_lines(HELD_CODE, vdd)
+        + f"Vup up 0 0\nVupb upb 0 {vdd}\n"
+        f"Vdn dn 0 pwl(0 0 {on} 0 {off} {vdd})\n"
+        f"Vdnb dnb 0 pwl(0 {vdd} {on} {vdd} {off} 0)\n"
+        "xpump up upb dn dnb ibg_cp trim0 trim1 trim2 trim3 trim4 en preset vmid vctrl tune_ok "
+        "vdd vss pump\n"
+        "xfilter vctrl vtune vdd vss loop_filter\n"
+        f"Cpin vtune vss {cpin:.4e}\n"
+        f".ic v(vctrl)={VTUNE} v(xfilter.nz)={VTUNE} v(vtune)={VTUNE}\n"
+        + HELD_OPTIONS
+        + ".control\n"
+        f"save {HELD_SAVED}\n"
+        f"tran 1n {HELD_STOP:.6g} 0 2n\n"
+        "set wr_singlescale\n"
+        f"wrdata held.txt {HELD_SAVED}\n"
+        "quit\n.endc\n.end\n")
+
+
+def analyse_held(path, vdd):
+    """Floor and first dip of vctrl, lowest vtune, and tune_ok on the floor."""
+    t, vctrl, vtune, tune_ok = measure.read_table(path, columns=4, stop=HELD_STOP)
+    down = t > RELEASE
+    floor = t >= HELD_SETTLED
+    if np.count_nonzero(floor) < 10:
+        raise PumpError(f"{path}: {np.count_nonzero(floor)} points on the floor")
+    return {"vctrl_floor_v": float(np.min(vctrl[floor])),
+            "vctrl_dip_v": float(np.min(vctrl[down])),
+            "vtune_floor_v": float(np.min(vtune[down])),
+            "tune_ok_on_floor": float(np.max(tune_ok[floor]) / vdd)}
+
+
+def output_top(volts, current):
+    """vctrl at which a held UP source no longer outruns the offset sink (the current's fall
+    through zero)."""
+    falling = measure.crossings(volts, current, 0.0, "fall")
+    if falling.size != 1:
+        raise PumpError(f"UP current crosses zero {falling.size} times over vctrl, not once")
+    return float(falling[0])
+
+
+def held_run(header_text, netlist_text, vdd, cpin, folder):
+    spice.run(held_deck(header_text, netlist_text, vdd, cpin), folder, "held")
+    return analyse_held(Path(folder) / "held.txt", vdd)
+
+
 # RUNS
 
 def pump_range(header_text, netlist_text, vdd, folder):
@@ -203,9 +264,10 @@ def pump_range(header_text, netlist_text, vdd, folder):
                 Path(folder) / f"range_c{code}_{mode}.txt", columns=3, stop=vdd - RANGE_STEP / 2)
             sweeps[code, mode] = (volts, current, tune_ok)
     found = {}
-    highs, lows = [], []
+    highs, lows, tops = [], [], []
     for code in TRIM_EXTREMES + (TRIM_CODE,):
         volts, idle, _ = sweeps[code, "none"]
+        tops.append(output_top(volts, sweeps[code, "up"][1]))
         up = sweeps[code, "up"][1] - idle
         dn = idle - sweeps[code, "dn"][1]
         found[code] = (volts, up, dn, -idle)
@@ -217,8 +279,14 @@ def pump_range(header_text, netlist_text, vdd, folder):
     falling = measure.crossings(volts, tune_ok, vdd / 2, "fall")
     if rising.size != 1 or falling.size != 1 or not rising[0] < falling[0]:
         raise PumpError(f"tune_ok is not one window over vctrl: rises at {rising}, falls at {falling}")
-    return {"pump_out_low_v": max(lows), "pump_out_high_v": min(highs),
-            "tune_low_v": float(rising[0]), "tune_high_v": float(falling[0])}, found
+    figures = {"pump_out_low_v": max(lows), "pump_out_high_v": min(highs),
+               "tune_low_v": float(rising[0]), "tune_high_v": float(falling[0]),
+               "vctrl_top_v": max(tops)}
+    if not figures["pump_out_low_v"] < figures["tune_low_v"] < figures["tune_high_v"] \
+            < figures["pump_out_high_v"]:
+        raise PumpError("the tune_ok window does not lie inside the pump's output range: "
+                        + ", ".join(f"{k} {v:.4f} V" for k, v in figures.items()))
+    return figures, found
 
 
 def oscillator_load(corner, folder):
@@ -284,6 +352,7 @@ def main():
         kvco, cpin = oscillator_load(args.corner, folder / "oscillator")
         if not 0 < cpin < 5e-12:
             raise PumpError(f"vtune pin capacitance {cpin:.3e} F is implausible")
+        figures.update(held_run(header_text, netlist_text, vdd, cpin, folder / "held"))
 
         # equilibrium lead from a short run, corrected by the measured UP current
         volts, up, dn, offset = currents[TRIM_CODE]

@@ -105,15 +105,24 @@ foreach code 0 8 16 31
         let mis = m
       end
     end
+    * DN and the offset sink stop under the floor, so DN's compliance is read at the top only
     if vcv < 0.21 | vcv > 0.99
       let cu = 100*(iup/target - 1)
-      let cd = 100*(idn/target - 1)
       if abs(cu) > abs(worst_comp)
         let worst_comp = cu
       end
+    end
+    if vcv > 0.99
+      let cd = 100*(idn/target - 1)
       if abs(cd) > abs(worst_comp)
         let worst_comp = cd
       end
+    end
+    if vcv < 0.21
+      let dnf = idn*1e6
+      let off = -inone*1e6
+      echo "dn_under_floor_ua_c$code = $&dnf"
+      echo "offset_under_floor_ua_c$code = $&off"
     end
     if vcv > 0.59 & vcv < 0.61
       let iu = iup*1e6

@@ -34,7 +34,9 @@ XMCBN vcn vcn vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=
 XMNDC vn vcn nr vss sg13_lv_nmos w=8u l=0.5u ng=1 m=2 as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; cascode at the density of XMDNC
 XMND nr vn vss vss sg13_lv_nmos w=8.35u l=1u ng=1 m=2 as=2.84p ad=2.84p ps=17.38u pd=17.38u  ; Icp/4, 4 % wide to cancel the higher Vds of XMPF
 XMDN nd vn vss vss sg13_lv_nmos w=8u l=1u ng=1 m=8 as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; Icp
-XMDNC sd vcn nd vss sg13_lv_nmos w=8u l=0.5u ng=1 m=8 as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; cascode, 8 units like XMDN, so nd sits at the voltage of nr
+XMDNC sd vcnd nd vss sg13_lv_nmos w=8u l=0.5u ng=1 m=8 as=2.72p ad=2.72p ps=16.68u pd=16.68u  ; cascode, 8 units like XMDN, so nd sits at the voltage of nr
+XMCBPD vcnd vp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 m=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u  ; as XMCBP, the DN cascode's own bias
+XMCBND vcnd vcnd vss vss sg13_lv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; as XMCBN, so vcnd sits at vcn
 
 * OFFSET SINK
 * The Icp/8 sink runs all the time, so its own noise reaches the filter unchopped. It has its own
@@ -42,8 +44,8 @@ XMDNC sd vcn nd vss sg13_lv_nmos w=8u l=0.5u ng=1 m=8 as=2.72p ad=2.72p ps=16.68
 * feeder and diode noise reach it at a sixteenth. Noise shared with the UP source cancels in
 * lock, because the UP pulse then carries exactly the sink's charge. The units run at a high
 * overdrive for low gm and are not degenerated, because an rppd small enough for vctrl 0.2 V
-* added more noise than it took off the device. The sink gives up about 10 % at vctrl 0.225 V
-* at ss, which shortens the lead there and nothing else.
+* added more noise than it took off the device. The sink reaches vctrl through the floor's
+* switch XFSN/XFSP, which costs it at most 0.4 % inside the lock window.
 XMPO vo vp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=1 m=32 as=3.4p ad=3.4p ps=20.68u pd=20.68u  ; 2 Icp into the offset diode
 XMOD1 vo vo vss vss sg13_lv_nmos w=20u l=16u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u  ; one of sixteen, Icp/8 each
 XMOD2 vo vo vss vss sg13_lv_nmos w=20u l=16u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
@@ -61,7 +63,7 @@ XMOD13 vo vo vss vss sg13_lv_nmos w=20u l=16u ng=1 as=6.8p ad=6.8p ps=40.68u pd=
 XMOD14 vo vo vss vss sg13_lv_nmos w=20u l=16u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 XMOD15 vo vo vss vss sg13_lv_nmos w=20u l=16u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 XMOD16 vo vo vss vss sg13_lv_nmos w=20u l=16u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
-XMOF vctrl vo vss vss sg13_lv_nmos w=20u l=16u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u  ; 320 um2 against flicker, W/L 1.25 for low gm
+XMOF od vo vss vss sg13_lv_nmos w=20u l=16u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u  ; 320 um2 against flicker, W/L 1.25 for low gm
 
 * STEERING SWITCHES
 * The UP switches sit in their own well tied to su, which keeps them on at vctrl 0.2 V.
@@ -90,12 +92,13 @@ XMPR vctrl preset vmid vss sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20
 * TUNING WINDOW
 * Both thresholds sit at least 15 mV inside the pump's output range (UP and DN within 10 % of
 * their current) at every corner, crossing and trim code. The top of that range follows vdd, so
-* the high threshold is 0.795 vdd. The bottom does not, so the low threshold is half of vmid,
-* 0.25 V from the bandgap.
+* the high threshold is 0.795 vdd. The bottom is the floor, so the low threshold is half of
+* vmid, 0.25 V from the bandgap, with the floor 0.45 vmid under it.
 XRT vdd vhi vss rppd w=0.5u l=79.95u  ; 41 kohm, 0.205 of the string
 XRB vhi vss vss rppd w=0.5u l=310.05u  ; 159 kohm, 6 uA through the string
 XRL vmid vlo vss rppd w=0.5u l=195u  ; 100 kohm, 2.5 uA from the vmid buffer
-XRLB vlo vss vss rppd w=0.5u l=195u  ; 100 kohm, half of the string
+XRLB vlo vfl vss rppd w=0.5u l=19.5u  ; 10 kohm, the floor 0.1 vlo under the tune_ok threshold
+XRLF vfl vss vss rppd w=0.5u l=175.5u  ; 90 kohm, the rest of the lower half
 
 * low comparator, tune_ok is valid while en is high
 XCLT clt vp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 m=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u  ; Icp/32
@@ -117,6 +120,30 @@ XCH6 above_hi iref vss vss sg13_lv_nmos w=2u l=2u ng=1 m=2 as=0.68p ad=0.68p ps=
 
 XTW tune_ok below_lo above_hi vdd vss sg13g2_nor2_1
 
+* FLOOR
+* Under vfl (0.9 vlo, about 0.23 V) the floor comparator cuts the DN cascode's gate and opens
+* the offset sink's switch, so only UP can move vctrl and vtune stays where every varactor holds
+* 1.32 V. vfl sits 25 mV under the tune_ok threshold, so tune_ok is low while the loop rests on
+* the floor. The cut is fast and the sinks return slowly through XFI1, which keeps the limit
+* cycle on the floor within about 60 mV. The comparator takes about 5 ns, so one 2 ns DN pulse
+* at code 31 that starts on the floor still takes vctrl down to about 0.09 V for a few ns at
+* ff, but vtune behind R3 and C3 only to about 0.195 V.
+XCFT cft vp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 m=4 as=1.7p ad=1.7p ps=10.68u pd=10.68u  ; Icp/8, four times the low comparator for speed
+XCF1 cfa vctrl cft cft sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; as XCL1
+XCF2 cfo vfl cft cft sg13_lv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u  ; as XCL2, trip point at vfl
+XCF3 cfa cfa vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; as XCL3
+XCF4 cfo cfa vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; as XCL4
+XCF5 below_floor cfo vss vss sg13_lv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u  ; swamps the Icp/8 load
+XCF6 below_floor vp vdd vdd sg13_lv_pmos w=5u l=0.5u ng=1 m=4 as=1.7p ad=1.7p ps=10.68u pd=10.68u  ; Icp/8 load
+XCFE below_floor en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; holds the floor on while en is low
+XFI1 floor_b below_floor vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; weak, so the sinks come back slowly
+XFI2 floor_b below_floor vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; cuts the sinks at once
+XFI3 floor floor_b vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XFI4 floor floor_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XFD vcnd floor vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; cuts the DN cascode against its Icp/32 bias
+XFSN vctrl floor_b od vss sg13_lv_nmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u  ; offset sink switch, wide so the sink keeps its headroom at vctrl 0.25 V
+XFSP vctrl floor od vdd sg13_lv_pmos w=12u l=0.13u ng=1 as=4.08p ad=4.08p ps=24.68u pd=24.68u  ; passes the sink at the top of the range
+
 * WIRE LOADS
 Cw_iref iref vss 10f
 Cw_ndac ndac vss 5f
@@ -132,5 +159,11 @@ Cw_vctrl vctrl vss 15f
 Cw_vmid vmid vss 10f
 Cw_vhi vhi vss 2f
 Cw_vlo vlo vss 2f
+Cw_vfl vfl vss 2f
+Cw_vcnd vcnd vss 3f
+Cw_below_floor below_floor vss 2f
+Cw_floor floor vss 3f
+Cw_floor_b floor_b vss 3f
+Cw_od od vss 2f
 Cw_tune_ok tune_ok vss 5f
 .ends

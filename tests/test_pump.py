@@ -200,3 +200,65 @@ def test_spur_window_clears_the_filter_start():
     # the same step read from the first comparison on is far off
     early = pump.ripple_harmonics(t, v + kick, F_REF, start, count)[0]
     assert abs(20 * math.log10(early / clean)) > 1.0
+
+
+# HELD SOURCES
+
+def test_output_top_against_hand_value():
+    volts = np.arange(0.0, 1.2001, 0.002)
+    # UP minus the sink, through zero where exp((v - 1.10)/0.03) = 0.875, v = 1.0960 V
+    current = 100e-6 * (1 - np.exp((volts - 1.10) / 0.03)) - 12.5e-6
+    assert pump.output_top(volts, current) == pytest.approx(1.0960, abs=1e-3)
+
+
+@pytest.mark.parametrize("current", [np.full(601, 1e-6), np.full(601, -1e-6),
+                                     1e-6 * np.cos(np.arange(601) / 40.0)])
+def test_output_top_needs_one_fall_through_zero(current):
+    volts = np.arange(0.0, 1.2001, 0.002)
+    with pytest.raises(pump.PumpError):
+        pump.output_top(volts, current)
+
+
+def held_record(path, stop=pump.HELD_STOP, vdd=1.2):
+    t = np.arange(0.0, stop + 1e-15, 1e-9)
+    vctrl = np.where(t < pump.RELEASE, 0.5, 0.22 + 0.02 * np.sin(2 * math.pi * t / 20e-9))
+    vctrl[(t > 20e-9) & (t < 25e-9)] = 0.07  # first approach
+    vtune = np.where(t < 30e-9, 0.5, 0.21)
+    vtune[(t > 30e-9) & (t < 40e-9)] = 0.19
+    tune_ok = np.where(t < 12e-9, vdd, 0.0)
+    np.savetxt(path, np.column_stack([t, vctrl, vtune, tune_ok]))
+
+
+def test_held_record_gives_floor_dip_and_vtune(tmp_path):
+    path = tmp_path / "held.txt"
+    held_record(path)
+    found = pump.analyse_held(path, 1.2)
+    assert found["vctrl_floor_v"] == pytest.approx(0.20, abs=1e-3)
+    assert found["vctrl_dip_v"] == pytest.approx(0.07, abs=1e-9)
+    assert found["vtune_floor_v"] == pytest.approx(0.19, abs=1e-9)
+    assert found["tune_ok_on_floor"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_held_tune_ok_high_on_the_floor_is_seen(tmp_path):
+    path = tmp_path / "held.txt"
+    held_record(path)
+    data = np.loadtxt(path)
+    data[-5:, 3] = 1.2
+    np.savetxt(path, data)
+    assert pump.analyse_held(path, 1.2)["tune_ok_on_floor"] == pytest.approx(1.0)
+
+
+def test_cut_held_record_fails(tmp_path):
+    path = tmp_path / "held.txt"
+    held_record(path, stop=pump.HELD_SETTLED)
+    with pytest.raises(MeasureError):
+        pump.analyse_held(path, 1.2)
+
+
+def test_held_deck_holds_dn_on_and_up_off():
+    deck = pump.held_deck("* header\n", "* blocks\n", 1.2, 0.4e-12)
+    assert "Vup up 0 0\n" in deck and "Vupb upb 0 1.2\n" in deck
+    assert source_points(deck, "Vdn")[-1] == (pytest.approx(pump.RELEASE + 60e-12), 1.2)
+    assert source_points(deck, "Vdnb")[-1] == (pytest.approx(pump.RELEASE + 60e-12), 0.0)
+    assert source_points(deck, "Vpre")[-1][1] == 0.0
+    assert f"tran 1n {pump.HELD_STOP:.6g}" in deck
