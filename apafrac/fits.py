@@ -353,20 +353,27 @@ def window(vctrl, flag, vdd):
 
 
 # OUTPUT LIMITS
+# Under its floor the pump lets go of vctrl, so a free output with DN held has no operating
+# point but the one that leakage gives. The floor is read instead as the vctrl under which the
+# held DN and offset sink pull less than FLOOR_SHARE of their current at vmid, and the top as
+# the vctrl at which a held UP no longer outruns the offset sink.
 LIMIT_CODES = (0, 31)
 LIMIT_MODES = {"floor": (0, 1), "top": (1, 0)}  # (UP, DN) held
+LIMIT_STEP = 2e-3
+FLOOR_SHARE = 0.01
 
 
 def limits_deck(header_text, netlist_text, vdd, codes=LIMIT_CODES):
-    """Operating point of a free vctrl with DN held on and UP off, then the reverse, at each
-    trim code."""
+    """DC sweeps of a held vctrl with DN held on and UP off, then the reverse, at each trim
+    code."""
     runs = []
     for code in codes:
         runs += [f"alter Vtrim{bit} dc = {level}" for bit, level in enumerate(_bits(code, vdd))]
         for mode, (up, dn) in LIMIT_MODES.items():
             runs += [f"alter Vup dc = {vdd * up}", f"alter Vupb dc = {vdd * (1 - up)}",
                      f"alter Vdn dc = {vdd * dn}", f"alter Vdnb dc = {vdd * (1 - dn)}",
-                     "op", f"let limit_{mode}_{code} = v(vctrl)", f"print limit_{mode}_{code}"]
+                     f"dc Vctrl 0 {vdd:.6g} {LIMIT_STEP:.6g}",
+                     f"wrdata limit_{mode}_{code}.txt i(Vctrl)"]
     trims = "".join(f"Vtrim{bit} trimset{bit} 0 0\nRtrim{bit} trimset{bit} trim{bit} 1k\n"
                     for bit in range(5))
     newline = "\n"
@@ -393,12 +400,13 @@ Rdn dn_src dn 100
 Rdnb dnb_src dnb 100
 Vpre preset 0 0
 {trims}
-* FREE OUTPUT
+* HELD OUTPUT
+Vctrl vctrl 0 0.5
 xpump up upb dn dnb ibg_cp trim0 trim1 trim2 trim3 trim4 en preset vmid vctrl tune_ok vdd vss pump
-Cw_vctrl vctrl vss 20f
 
 .options rshunt=1e12
 .control
+set wr_singlescale
 op
 let limit_vmid = v(vmid)
 print limit_vmid
@@ -408,36 +416,68 @@ print limit_vmid
 """
 
 
-def read_limits(found, vdd, codes=LIMIT_CODES):
+def floor_of(volts, current, vmid, share=FLOOR_SHARE):
+    """Highest vctrl under vmid at which a held DN pulls less than share of its pull at vmid.
+
+    current is the pump's current into vctrl, negative while it pulls."""
+    volts, pull = _limit_sweep(volts, -np.asarray(current, dtype=float), vmid, "DN")
+    least = share * float(np.interp(vmid, volts, pull))
+    under = np.nonzero((volts < vmid) & (pull < least))[0]
+    if under.size == 0:
+        raise FitError(f"a held DN pulls vctrl down all the way to {volts[0]:.3f} V")
+    k = int(under[-1])
+    return float(volts[k] + (least - pull[k]) * (volts[k + 1] - volts[k]) / (pull[k + 1] - pull[k]))
+
+
+def top_of(volts, current, vmid):
+    """Lowest vctrl over vmid at which a held UP no longer pushes current into vctrl."""
+    volts, push = _limit_sweep(volts, np.asarray(current, dtype=float), vmid, "UP")
+    over = np.nonzero((volts > vmid) & (push <= 0))[0]
+    if over.size == 0:
+        raise FitError(f"a held UP still pushes vctrl at {volts[-1]:.3f} V")
+    k = int(over[0])
+    return float(volts[k - 1] + push[k - 1] * (volts[k] - volts[k - 1]) / (push[k - 1] - push[k]))
+
+
+def _limit_sweep(volts, current, vmid, name):
+    volts = np.asarray(volts, dtype=float)
+    if volts.ndim != 1 or volts.size < 3 or volts.shape != current.shape:
+        raise FitError(f"the held {name} sweep needs matching vctrl and current points")
+    if not (np.all(np.isfinite(volts)) and np.all(np.isfinite(current))):
+        raise FitError(f"the held {name} sweep holds non-finite values")
+    if np.any(np.diff(volts) <= 0) or not volts[0] < vmid < volts[-1]:
+        raise FitError(f"the held {name} sweep must rise through vmid {vmid:.3f} V")
+    if not float(np.interp(vmid, volts, current)) > 0:
+        raise FitError(f"a held {name} moves no current the right way at vmid")
+    return volts, current
+
+
+def read_limits(folder, found, vdd, codes=LIMIT_CODES):
     """Lowest floor and highest top over the trim codes, each with its code, and vmid."""
-    values = {}
-    for name in ["limit_vmid"] + [f"limit_{mode}_{code}" for code in codes for mode in LIMIT_MODES]:
-        value = found.get(name)
-        if value is None:
-            raise FitError(f"pump limits run printed no {name}")
-        if not math.isfinite(value) or not -0.05 <= value <= vdd + 0.05:
-            raise FitError(f"pump limits run gave {name} = {value}, outside the supply")
-        values[name] = value
-    vmid = values["limit_vmid"]
+    vmid = found.get("limit_vmid")
+    if vmid is None or not math.isfinite(vmid) or not 0 < vmid < vdd:
+        raise FitError(f"pump limits run gave no plausible vmid ({vmid})")
+    floors, tops = {}, {}
     for code in codes:
-        floor, top = values[f"limit_floor_{code}"], values[f"limit_top_{code}"]
-        if not floor < vmid < top:
-            raise FitError(f"pump limits {floor:.4f} and {top:.4f} V at trim code {code} do not "
-                           f"hold vmid {vmid:.4f} V between them")
-    floor_code = min(codes, key=lambda code: values[f"limit_floor_{code}"])
-    top_code = max(codes, key=lambda code: values[f"limit_top_{code}"])
-    floor, top = values[f"limit_floor_{floor_code}"], values[f"limit_top_{top_code}"]
-    return {"floor": floor, "floor_code": floor_code, "top": top, "top_code": top_code,
-            "vmid": vmid}
+        volts, current = measure.read_table(Path(folder) / f"limit_floor_{code}.txt", columns=2,
+                                            stop=vdd - LIMIT_STEP / 2)
+        floors[code] = floor_of(volts, current, vmid)
+        volts, current = measure.read_table(Path(folder) / f"limit_top_{code}.txt", columns=2,
+                                            stop=vdd - LIMIT_STEP / 2)
+        tops[code] = top_of(volts, current, vmid)
+    floor_code = min(codes, key=floors.get)
+    top_code = max(codes, key=tops.get)
+    return {"floor": floors[floor_code], "floor_code": floor_code, "top": tops[top_code],
+            "top_code": top_code, "vmid": vmid}
 
 
 def pump_limits(corner, folder):
-    """The pump's output limits at the corner from one operating-point run."""
+    """The pump's output limits at the corner from DC sweeps of bias and pump."""
     header_text = spice.header(corner)
     vdd = oscillator.supply(header_text)
     found, _ = spice.run(limits_deck(header_text, spice.netlist(PUMP_BLOCKS), vdd), folder,
                          "limits")
-    return read_limits(found, vdd)
+    return read_limits(folder, found, vdd)
 
 
 # VTUNE PIN

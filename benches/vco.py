@@ -155,9 +155,10 @@ def main():
 
     worst = max(results, key=lambda r: r["device_v"])
     print(f"# lock window {LOW} to {HIGH} V, vtune preset {MID} V")
-    print(f"# pump output limits from its operating point, bias and pump on transistors: DN held "
-          f"{limits['floor']:.4f} V at trim code {limits['floor_code']}, UP held "
-          f"{limits['top']:.4f} V at trim code {limits['top_code']}, vmid {limits['vmid']:.4f} V")
+    print(f"# pump output limits from DC sweeps of bias and pump on transistors: floor with DN "
+          f"held {limits['floor']:.4f} V at trim code {limits['floor_code']} (pull under "
+          f"{fits.FLOOR_SHARE:.0%} of that at vmid), top with UP held {limits['top']:.4f} V at "
+          f"trim code {limits['top_code']}, vmid {limits['vmid']:.4f} V")
     print("# max_device_v counts gate-source, gate-drain and drain-source of every thin-oxide "
           "device in tank and amplifier over the lock window, start-up included, and at both "
           "pump limits; varactor gate-to-bulk is for information")

@@ -1,5 +1,6 @@
 import math
 import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -568,51 +569,78 @@ def test_a_garbled_anchor_fails(case):
 
 # PUMP OUTPUT LIMITS
 
-def limit_figures(floor=(0.26, 0.24), top=(1.19, 1.18), vmid=0.5):
-    return {"limit_vmid": vmid, "limit_floor_0": floor[0], "limit_floor_31": floor[1],
-            "limit_top_0": top[0], "limit_top_31": top[1]}
+def held_sweeps(folder, floors=(0.222, 0.216), tops=(1.19, 1.18), vdd=1.2):
+    """Held DN and UP sweeps of two trim codes: DN pulls 64 or 285 uA down to its floor and
+    nothing under it, UP pushes until it falls through zero at its top."""
+    volts = np.round(np.arange(0.0, vdd + 1e-9, fits.LIMIT_STEP), 6)
+    for code, floor, top, icp in zip(fits.LIMIT_CODES, floors, tops, (64e-6, 285e-6)):
+        pull = np.where(volts > floor, icp, 0.0)
+        push = icp * (top - volts) / (top - 0.5)
+        np.savetxt(Path(folder) / f"limit_floor_{code}.txt", np.column_stack((volts, -pull)))
+        np.savetxt(Path(folder) / f"limit_top_{code}.txt", np.column_stack((volts, push)))
+    return volts
 
 
-def test_limits_deck_holds_dn_then_up_at_each_code():
+def test_limits_deck_sweeps_dn_then_up_at_each_code():
     text = fits.limits_deck("* tt\n", "", 1.2)
-    lines = [line for line in text.splitlines()]
-    assert not any(line.lower().startswith("vctrl") for line in lines)
-    assert "Vpre preset 0 0" in lines
+    lines = text.splitlines()
+    assert "Vctrl vctrl 0 0.5" in lines and "Vpre preset 0 0" in lines
     assert "xpump up upb dn dnb ibg_cp trim0 trim1 trim2 trim3 trim4 en preset vmid vctrl " \
            "tune_ok vdd vss pump" in lines
     control = lines[lines.index(".control"):]
-    points = [k for k, line in enumerate(control) if line == "op"]
-    assert len(points) == 5  # vmid, then floor and top at two codes
+    assert sum(line.startswith("dc Vctrl 0 1.2 ") for line in control) == 4
     code31 = control.index("alter Vtrim4 dc = 1.2")
-    floor = control.index("let limit_floor_31 = v(vctrl)")
+    floor = control.index("wrdata limit_floor_31.txt i(Vctrl)")
     assert code31 < floor
-    held = control[floor - 5:floor - 1]
-    assert held == ["alter Vup dc = 0.0", "alter Vupb dc = 1.2", "alter Vdn dc = 1.2",
-                    "alter Vdnb dc = 0.0"]
-    top = control.index("let limit_top_31 = v(vctrl)")
+    assert control[floor - 5:floor - 1] == ["alter Vup dc = 0.0", "alter Vupb dc = 1.2",
+                                            "alter Vdn dc = 1.2", "alter Vdnb dc = 0.0"]
+    top = control.index("wrdata limit_top_31.txt i(Vctrl)")
     assert control[top - 5:top - 1] == ["alter Vup dc = 1.2", "alter Vupb dc = 0.0",
                                         "alter Vdn dc = 0.0", "alter Vdnb dc = 1.2"]
 
 
-@pytest.mark.parametrize("floor, top, codes", [((0.26, 0.24), (1.19, 1.18), (31, 0)),
-                                               ((0.24, 0.26), (1.18, 1.19), (0, 31))])
-def test_limits_take_the_lowest_floor_and_highest_top(floor, top, codes):
-    found = fits.read_limits(limit_figures(floor, top), 1.2)
-    assert found["floor"] == pytest.approx(0.24) and found["floor_code"] == codes[0]
-    assert found["top"] == pytest.approx(1.19) and found["top_code"] == codes[1]
+def test_floor_and_top_of_known_sweeps():
+    volts = np.round(np.arange(0.0, 1.2 + 1e-9, 0.002), 6)
+    # a sink in triode under 0.1 V: 1 % of 100 uA is reached at 1 mV
+    triode = -100e-6 * np.clip(volts / 0.1, 0.0, 1.0)
+    assert fits.floor_of(volts, triode, 0.5) == pytest.approx(1e-3, abs=1e-6)
+    assert fits.floor_of(volts, 2 * triode, 0.5) == pytest.approx(1e-3, abs=1e-6)
+    cut = np.where(volts > 0.231, -100e-6, 0.0)
+    assert fits.floor_of(volts, cut, 0.5) == pytest.approx(0.23, abs=2e-3)
+    push = 50e-6 * (1.19 - volts)
+    assert fits.top_of(volts, push, 0.5) == pytest.approx(1.19, abs=1e-9)
+    assert fits.top_of(volts, 2 * push, 0.5) == pytest.approx(1.19, abs=1e-9)
+
+
+@pytest.mark.parametrize("floors, tops, codes", [((0.222, 0.216), (1.19, 1.18), (31, 0)),
+                                                 ((0.216, 0.222), (1.18, 1.19), (0, 31))])
+def test_limits_take_the_lowest_floor_and_highest_top(tmp_path, floors, tops, codes):
+    held_sweeps(tmp_path, floors, tops)
+    found = fits.read_limits(tmp_path, {"limit_vmid": 0.5}, 1.2)
+    assert found["floor"] == pytest.approx(0.216, abs=2e-3) and found["floor_code"] == codes[0]
+    assert found["top"] == pytest.approx(1.19, abs=1e-6) and found["top_code"] == codes[1]
     assert found["vmid"] == pytest.approx(0.5)
 
 
-@pytest.mark.parametrize("change", [
-    {"limit_floor_31": None}, {"limit_top_0": math.nan}, {"limit_vmid": None},
-    {"limit_floor_0": 0.6}, {"limit_top_31": 1.4}, {"limit_top_0": 0.45, "limit_top_31": 0.4},
-])
-def test_a_missing_or_garbled_limit_fails(change):
-    found = limit_figures()
-    for name, value in change.items():
-        if value is None:
-            del found[name]
-        else:
-            found[name] = value
-    with pytest.raises(fits.FitError):
-        fits.read_limits(found, 1.2)
+@pytest.mark.parametrize("case", ["missing", "cut", "nan", "sign", "no vmid", "no top"])
+def test_a_missing_or_garbled_limit_fails(tmp_path, case):
+    volts = held_sweeps(tmp_path)
+    found = {"limit_vmid": 0.5}
+    path = tmp_path / "limit_floor_31.txt"
+    if case == "missing":
+        path.unlink()
+    elif case == "cut":
+        path.write_text("\n".join(path.read_text().splitlines()[:300]) + "\n")
+    elif case == "nan":
+        data = np.loadtxt(path)
+        data[400, 1] = np.nan
+        np.savetxt(path, data)
+    elif case == "sign":
+        data = np.loadtxt(path)
+        np.savetxt(path, np.column_stack((data[:, 0], -data[:, 1])))
+    elif case == "no vmid":
+        found = {}
+    elif case == "no top":
+        np.savetxt(tmp_path / "limit_top_0.txt", np.column_stack((volts, np.full(volts.size, 1e-6))))
+    with pytest.raises((fits.FitError, measure.MeasureError)):
+        fits.read_limits(tmp_path, found, 1.2)
