@@ -132,6 +132,17 @@ def check(fit):
         up = _finite_array("up", fit.up, (CODES, grid.size))
         dn = _finite_array("dn", fit.dn, (CODES, grid.size))
         sink = _finite_array("sink", fit.sink, (CODES, grid.size))
+    if "floor" in values:
+        # The tables' points under the floor read the pump cut off, and a straight line from
+        # one of them would weaken DN and the sink above the floor too. They take the first
+        # point at or over the floor instead, since the cut is sharp.
+        under = grid < values["floor"]
+        if np.all(under):
+            raise ModelError("fit field floor lies over every pump table point")
+        first = int(np.argmin(under))
+        dn, sink = dn.copy(), sink.copy()
+        dn[:, under] = dn[:, [first]]
+        sink[:, under] = sink[:, [first]]
     if fit.pulse_lead is None:
         if fit.pulse_excess is not None:
             raise ModelError("fit field pulse_excess needs its leads in pulse_lead")

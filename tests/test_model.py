@@ -287,6 +287,33 @@ def test_filter_step_holds_vctrl_at_the_floor(floor):
     assert lifted[1] > 0.4 + 1e-3
 
 
+def test_tables_cut_under_the_floor_keep_their_pull_over_it():
+    full = synthetic()
+    cut_at = full.vctrl < 0.35  # 0 to 0.3 V read the pump cut off
+    dn, sink = full.dn.copy(), full.sink.copy()
+    dn[:, cut_at] = 0.0
+    sink[:, cut_at] = 0.0
+    cut = full._replace(dn=dn, sink=sink)
+    checked = model.check(cut._replace(floor=0.32))
+    assert np.array_equal(checked.dn, full.dn) and np.array_equal(checked.sink, full.sink)
+    assert np.array_equal(checked.up, full.up)
+
+    # a floor on a table point keeps that point
+    on_point = model.check(cut._replace(floor=0.3))
+    assert np.all(on_point.dn[:, full.vctrl == 0.3] == 0.0)
+    assert np.array_equal(on_point.dn[:, full.vctrl < 0.3], on_point.dn[:, full.vctrl == 0.3]
+                          .repeat(3, axis=1))
+
+    # DN pulls from 0.45 V down to the floor as hard as with the uncut tables
+    state = [0.45, 0.45, 0.45]
+    want = model.filter_step(full._replace(floor=0.32), state, 0.0, 1e-9, 8, 8e-9)
+    got = model.filter_step(cut._replace(floor=0.32), state, 0.0, 1e-9, 8, 8e-9)
+    assert got == pytest.approx(want, abs=1e-9)
+    assert got[1] < 0.45 - 1e-3
+    with pytest.raises(ModelError):
+        model.check(cut._replace(floor=0.32, vctrl=full.vctrl * 0.2, vmid=0.6))
+
+
 # LATE BIAS
 
 def test_a_bias_settled_before_the_first_window_leaves_the_cold_start():
