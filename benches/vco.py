@@ -75,6 +75,17 @@ def split(result, count):
     return own, rest
 
 
+def device_figures(results, at_limits):
+    """Device voltage over the lock window and at the pump limits, and the worst of both."""
+    if not results or not at_limits:
+        raise oscillator.OscillatorError("device voltage needs runs over the lock window and "
+                                         "at the pump's limits")
+    window = max(r["device_v"] for r in results)
+    limits = max(point[2][0] for point in at_limits)
+    return {"max_device_v": max(window, limits), "max_device_window_v": window,
+            "max_device_limits_v": limits}
+
+
 def main():
     parser = argparse.ArgumentParser(description="Oscillator bands at one corner.")
     args = spice.bench_arguments(parser, "vco")
@@ -92,8 +103,7 @@ def main():
                               else len(result["vtunes"]))
             results.append(own)
             at_limits += [(result["band"], *point) for point in rest]
-        if not at_limits:
-            raise oscillator.OscillatorError("no oscillator run reached the pump's limits")
+        devices = device_figures(results, at_limits)
         limit_worst = max(at_limits, key=lambda point: point[2][0])
         limit_gate_bulk = max(at_limits, key=lambda point: point[3])
         push = pushing(args.corner, folder / "push")
@@ -119,9 +129,7 @@ def main():
             "f_low_ghz": curves[oscillator.BANDS - 1][0] / 1e9,
             "f_high_ghz": curves[0][-1] / 1e9,
             "overlap_pct": oscillator.overlap_pct(curves),
-            "max_device_v": max(max(r["device_v"] for r in results), limit_worst[2][0]),
-            "max_device_window_v": max(r["device_v"] for r in results),
-            "max_device_limits_v": limit_worst[2][0],
+            **devices,
             "vtune_floor_v": limits["floor"],
             "vtune_top_v": limits["top"],
             "max_device_steady_v": max(r["device_v_steady"] for r in results),

@@ -460,3 +460,19 @@ def test_limit_steps_read_apart_from_the_window(window, limits):
     assert [point[1][0] for point in rest] == pytest.approx([limits - 0.1, limits + 0.01, 0.9])
     assert rest[1][1][1] == "m4 gs"
     assert bench.limit_points({"floor": 0.25004, "top": 1.19})[:2] == [0.25, 0.25]
+
+
+@pytest.mark.parametrize("window, limits", [(1.18, 1.27), (1.27, 1.18)])
+def test_device_voltage_takes_the_worst_of_window_and_limits(window, limits):
+    bench = vco_bench()
+    results = [{"device_v": window - 0.05}, {"device_v": window}, {"device_v": 1.0}]
+    at_limits = [(0, 0.2302, (limits, "m1 ds"), 1.4, 6.4e9, 0.8),
+                 (15, 1.19, (limits - 0.1, "m2 gs"), 1.3, 5.9e9, 0.7)]
+    figures = bench.device_figures(results, at_limits)
+    assert figures["max_device_v"] == pytest.approx(max(window, limits))
+    assert figures["max_device_window_v"] == pytest.approx(window)
+    assert figures["max_device_limits_v"] == pytest.approx(limits)
+    with pytest.raises(OscillatorError):
+        bench.device_figures(results, [])
+    with pytest.raises(OscillatorError):
+        bench.device_figures([], at_limits)
