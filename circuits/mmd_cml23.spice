@@ -1,7 +1,20 @@
 .subckt mmd_cml23 inp inn p modin modout outp outn ibias vdd vss
 
 * BIAS
-XM1 ibias ibias vss vss sg13_lv_nmos w=4u l=0.26u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; unit of the bias mirrors, 50 uA
+* The clock sits low, so the clock pairs reach the edge of saturation at their peaks and the
+* latch tails sit near 0.1 V in triode. The tails' mirror unit therefore takes its current
+* through a replica of a clock device whose gate is at the clock's common mode, so the unit's
+* drain sits where the tails' drains do. The clock buffer's tail keeps the plain unit, because
+* its current sets the clock's common mode and a replica would feed back on it.
+XM1 ibias ibias vss vss sg13_lv_nmos w=4u l=0.26u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; unit of the clock buffer's mirror, 50 uA
+XMu pb ibias vss vss sg13_lv_nmos w=4u l=0.26u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMp1 pb pb vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; long, so the copy holds 50 uA whatever the replica's drain
+XMp2 ibl pb vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XRc1 ckp vck vss rppd w=0.5u l=40u ; 20 kohm, light load on the clock
+XRc2 ckn vck vss rppd w=0.5u l=40u
+XCv vck vss cap_cmim w=4u l=4u ; filters the 6 GHz ripple of the common mode
+XMr ibl vck xr vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; a clock device at the density of a balanced pair
+XMl xr ibl vss vss sg13_lv_nmos w=4u l=0.26u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; unit of the latch tails, 50 uA
 * Vref sits half a swing below vdd, taken as the mean of the two output phases.
 XRr1 outp vref vss rppd w=0.5u l=80u ; 40 kohm, light load on the outputs
 XRr2 outn vref vss rppd w=0.5u l=80u
@@ -9,14 +22,14 @@ XCr vref vss cap_cmim w=6u l=6u ; filters the 1.5 GHz ripple
 
 * CLOCK BUFFER
 * The I buffer is DC-coupled to a pair of its own here. Its loads hang from a common-mode
-* resistor, so the clock reaches the latches 0.3 V below the I buffer's common mode with a
-* larger swing, and the I buffer and its Q dummy see two 8 um gates.
+* resistor, so the clock reaches the latches about 0.35 V below vdd at its peaks, and the I
+* buffer and its Q dummy see two 8 um gates.
 XMk1 ckn inp tk vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; small, it loads the I buffer and its Q dummy
 XMk2 ckp inn tk vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 XMk3 tk ibias vss vss sg13_lv_nmos w=64u l=0.26u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u ; 16 units, 800 uA
-XRk1 vtop ckp vss rppd w=1.0u l=1.5u ; 450 ohm, 0.36 V swing into the four clock gates at 3 GHz
-XRk2 vtop ckn vss rppd w=1.0u l=1.5u
-XRkc vdd vtop vss rppd w=2.0u l=1.15u ; common-mode shift of about 0.15 V
+XRk1 vtop ckp vss rppd w=1.0u l=2.2u ; about 0.4 V swing into the four clock gates at 3 GHz
+XRk2 vtop ckn vss rppd w=1.0u l=2.2u
+XRkc vdd vtop vss rppd w=2.0u l=3.4u ; common-mode shift of about 0.35 V at tt
 
 * SWALLOW ENABLE
 * en = modin p in CMOS, so the swallow leg of the end-of-cycle master has one switch.
@@ -35,9 +48,9 @@ XMa2 an modout sta vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u
 XMa9 ap vref sta vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 XMa3 an ap sha vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; holds for half a 3 GHz period
 XMa4 ap an sha vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-XMa5 sta ckn tla vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-XMa6 sha ckp tla vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-XMa7 tla ibias vss vss sg13_lv_nmos w=36u l=0.26u ng=9 as=7.44p ad=7.44p ps=43.72u pd=43.72u ; 9 units, 450 uA
+XMa5 sta ckn tla vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; 16 um: the low overdrive keeps the tail node off ground with the clock this low
+XMa6 sha ckp tla vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+XMa7 tla ibl vss vss sg13_lv_nmos w=36u l=0.26u ng=9 as=7.44p ad=7.44p ps=43.72u pd=43.72u ; 9 units, about 500 uA at tt: the tails sit about 10 mV above the replica's drain, where a unit carries 11 % more
 
 * PRESCALER SLAVE
 XRbp vdd outp vss rppd w=1.0u l=4u ; 1.1 kohm, swing I*R near 0.45 V
@@ -46,9 +59,9 @@ XMb1 outp ap stb vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u p
 XMb2 outn an stb vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 XMb3 outn outp shb vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; holds for half a 3 GHz period
 XMb4 outp outn shb vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-XMb5 stb ckp tlb vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-XMb6 shb ckn tlb vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-XMb7 tlb ibias vss vss sg13_lv_nmos w=36u l=0.26u ng=9 as=7.44p ad=7.44p ps=43.72u pd=43.72u
+XMb5 stb ckp tlb vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+XMb6 shb ckn tlb vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+XMb7 tlb ibl vss vss sg13_lv_nmos w=36u l=0.26u ng=9 as=7.44p ad=7.44p ps=43.72u pd=43.72u
 
 * END-OF-CYCLE MASTER, D = Q1 en
 * en is taken in the master, so it may move at any time except near the end of a master phase
@@ -63,9 +76,9 @@ XMc2 cp outn stc vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u p
 XMc9 cp enb stc vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; bypass with en low
 XMc3 cn cp shc vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; holds for half a 3 GHz period
 XMc4 cp cn shc vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-XMc5 stc ckn tlc vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-XMc6 shc ckp tlc vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-XMc7 tlc ibias vss vss sg13_lv_nmos w=36u l=0.26u ng=9 as=7.44p ad=7.44p ps=43.72u pd=43.72u
+XMc5 stc ckn tlc vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+XMc6 shc ckp tlc vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+XMc7 tlc ibl vss vss sg13_lv_nmos w=36u l=0.26u ng=9 as=7.44p ad=7.44p ps=43.72u pd=43.72u
 
 * END-OF-CYCLE SLAVE, Q2 = c
 XRdp vdd modout vss rppd w=1.0u l=4u ; 1.1 kohm, swing I*R near 0.45 V
@@ -74,9 +87,9 @@ XMd1 q2n cp std vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd
 XMd2 modout cn std vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 XMd3 q2n modout shd vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u ; holds for half a 3 GHz period
 XMd4 modout q2n shd vss sg13_lv_nmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
-XMd5 std ckp tld vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-XMd6 shd ckn tld vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
-XMd7 tld ibias vss vss sg13_lv_nmos w=36u l=0.26u ng=9 as=7.44p ad=7.44p ps=43.72u pd=43.72u
+XMd5 std ckp tld vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+XMd6 shd ckn tld vss sg13_lv_nmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
+XMd7 tld ibl vss vss sg13_lv_nmos w=36u l=0.26u ng=9 as=7.44p ad=7.44p ps=43.72u pd=43.72u
 
 * WIRE LOADS
 Cw_ckp ckp vss 4f
