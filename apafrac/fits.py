@@ -352,6 +352,134 @@ def window(vctrl, flag, vdd):
     return float(rises[0]), float(falls[0])
 
 
+# OUTPUT LIMITS
+# Under its floor the pump lets go of vctrl, so a free output with DN held has no operating
+# point but the one that leakage gives. The floor is read instead as the vctrl under which the
+# held DN and offset sink pull less than FLOOR_SHARE of their current at vmid, and the top as
+# the vctrl at which a held UP no longer outruns the offset sink.
+LIMIT_CODES = (0, 31)
+LIMIT_MODES = {"floor": (0, 1), "top": (1, 0)}  # (UP, DN) held
+LIMIT_STEP = 2e-3
+FLOOR_SHARE = 0.01
+
+
+def limits_deck(header_text, netlist_text, vdd, codes=LIMIT_CODES):
+    """DC sweeps of a held vctrl with DN held on and UP off, then the reverse, at each trim
+    code."""
+    runs = []
+    for code in codes:
+        runs += [f"alter Vtrim{bit} dc = {level}" for bit, level in enumerate(_bits(code, vdd))]
+        for mode, (up, dn) in LIMIT_MODES.items():
+            runs += [f"alter Vup dc = {vdd * up}", f"alter Vupb dc = {vdd * (1 - up)}",
+                     f"alter Vdn dc = {vdd * dn}", f"alter Vdnb dc = {vdd * (1 - dn)}",
+                     f"dc Vctrl 0 {vdd:.6g} {LIMIT_STEP:.6g}",
+                     f"wrdata limit_{mode}_{code}.txt i(Vctrl)"]
+    trims = "".join(f"Vtrim{bit} trimset{bit} 0 0\nRtrim{bit} trimset{bit} trim{bit} 1k\n"
+                    for bit in range(5))
+    newline = "\n"
+    return f"""pump output limits
+{header_text}
+.include {spice.STDCELL}
+{netlist_text}
+* SUPPLIES
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+
+* BIAS BLOCK, enabled, its other outputs into diodes as in the core
+Ven en 0 {vdd}
+xbias en ibg_cp ibg_vco ibg_cml ibg_mmd vmid vvar0 vvar1 vvar2 vdd vss bias
+{BIAS_LOADS}
+* PUMP CONTROLS through 100 ohm, as from the PFD's drivers
+Vup up_src 0 0
+Vupb upb_src 0 {vdd}
+Vdn dn_src 0 0
+Vdnb dnb_src 0 {vdd}
+Rup up_src up 100
+Rupb upb_src upb 100
+Rdn dn_src dn 100
+Rdnb dnb_src dnb 100
+Vpre preset 0 0
+{trims}
+* HELD OUTPUT
+Vctrl vctrl 0 0.5
+xpump up upb dn dnb ibg_cp trim0 trim1 trim2 trim3 trim4 en preset vmid vctrl tune_ok vdd vss pump
+
+.options rshunt=1e12
+.control
+set wr_singlescale
+op
+let limit_vmid = v(vmid)
+print limit_vmid
+{newline.join(runs)}
+.endc
+.end
+"""
+
+
+def floor_of(volts, current, vmid, share=FLOOR_SHARE):
+    """Highest vctrl under vmid at which a held DN pulls less than share of its pull at vmid.
+
+    current is the pump's current into vctrl, negative while it pulls."""
+    volts, pull = _limit_sweep(volts, -np.asarray(current, dtype=float), vmid, "DN")
+    least = share * float(np.interp(vmid, volts, pull))
+    under = np.nonzero((volts < vmid) & (pull < least))[0]
+    if under.size == 0:
+        raise FitError(f"a held DN pulls vctrl down all the way to {volts[0]:.3f} V")
+    k = int(under[-1])
+    return float(volts[k] + (least - pull[k]) * (volts[k + 1] - volts[k]) / (pull[k + 1] - pull[k]))
+
+
+def top_of(volts, current, vmid):
+    """Lowest vctrl over vmid at which a held UP no longer pushes current into vctrl."""
+    volts, push = _limit_sweep(volts, np.asarray(current, dtype=float), vmid, "UP")
+    over = np.nonzero((volts > vmid) & (push <= 0))[0]
+    if over.size == 0:
+        raise FitError(f"a held UP still pushes vctrl at {volts[-1]:.3f} V")
+    k = int(over[0])
+    return float(volts[k - 1] + push[k - 1] * (volts[k] - volts[k - 1]) / (push[k - 1] - push[k]))
+
+
+def _limit_sweep(volts, current, vmid, name):
+    volts = np.asarray(volts, dtype=float)
+    if volts.ndim != 1 or volts.size < 3 or volts.shape != current.shape:
+        raise FitError(f"the held {name} sweep needs matching vctrl and current points")
+    if not (np.all(np.isfinite(volts)) and np.all(np.isfinite(current))):
+        raise FitError(f"the held {name} sweep holds non-finite values")
+    if np.any(np.diff(volts) <= 0) or not volts[0] < vmid < volts[-1]:
+        raise FitError(f"the held {name} sweep must rise through vmid {vmid:.3f} V")
+    if not float(np.interp(vmid, volts, current)) > 0:
+        raise FitError(f"a held {name} moves no current the right way at vmid")
+    return volts, current
+
+
+def read_limits(folder, found, vdd, codes=LIMIT_CODES):
+    """Lowest floor and highest top over the trim codes, each with its code, and vmid."""
+    vmid = found.get("limit_vmid")
+    if vmid is None or not math.isfinite(vmid) or not 0 < vmid < vdd:
+        raise FitError(f"pump limits run gave no plausible vmid ({vmid})")
+    floors, tops = {}, {}
+    for code in codes:
+        volts, current = measure.read_table(Path(folder) / f"limit_floor_{code}.txt", columns=2,
+                                            stop=vdd - LIMIT_STEP / 2)
+        floors[code] = floor_of(volts, current, vmid)
+        volts, current = measure.read_table(Path(folder) / f"limit_top_{code}.txt", columns=2,
+                                            stop=vdd - LIMIT_STEP / 2)
+        tops[code] = top_of(volts, current, vmid)
+    floor_code = min(codes, key=floors.get)
+    top_code = max(codes, key=tops.get)
+    return {"floor": floors[floor_code], "floor_code": floor_code, "top": tops[top_code],
+            "top_code": top_code, "vmid": vmid}
+
+
+def pump_limits(corner, folder):
+    """The pump's output limits at the corner from DC sweeps of bias and pump."""
+    header_text = spice.header(corner)
+    vdd = oscillator.supply(header_text)
+    found, _ = spice.run(limits_deck(header_text, spice.netlist(PUMP_BLOCKS), vdd), folder,
+                         "limits")
+    return read_limits(folder, found, vdd)
+
+
 # VTUNE PIN
 
 def pin_deck(header_text, netlist_text, vdd):
@@ -755,6 +883,7 @@ def block_fit(corner, folder, codes, power=None):
         power = power_up(corner, folder / "power")
     pump = pump_tables(corner, folder / "pump")
     grid, up, dn, sink, leak, vmid, tune_low, tune_high = pump
+    limits = pump_limits(corner, folder / "limits")
     pin_vtune, pin_c = pin_capacitance(corner, folder / "pin")
     elements = filter_values(corner, folder / "filter")
     pin = float(np.interp(vmid, pin_vtune, pin_c))
@@ -778,7 +907,7 @@ def block_fit(corner, folder, codes, power=None):
         up=up, dn=dn, sink=sink, pin_vtune=pin_vtune, pin_c=pin_c, corner=corner,
         bias_settle_s=bias_settle(power), osc_settle_s=power["osc_s"],
         search_offset_hz=power["group_error_hz"], reset_s=reset, pulse_lead=leads,
-        pulse_excess=excess))
+        pulse_excess=excess, floor=limits["floor"]))
     return fit, tables, checked
 
 
