@@ -8,10 +8,10 @@ MODULUS_BASE = 16
 
 
 def moduli(edges, t, bits, level, delay):
-    """Modulus of each divider cycle, from the p bits sampled a fixed delay after its edge.
+    """16 + p, with p sampled from its bits a fixed delay after each edge.
 
-    bits is a list of waveforms, least significant first; the MASH moves p just after the
-    rising edge of fdiv, and the divider takes it later in the same cycle.
+    bits is a list of waveforms, least significant first. The logic moves p just after the
+    rising edge of fdiv, so this is the p given after each edge.
     """
     edges = np.asarray(edges, dtype=float)
     t = np.asarray(t, dtype=float)
@@ -26,6 +26,18 @@ def moduli(edges, t, bits, level, delay):
             raise MeasureError(f"modulus bit {weight} is missing or garbled")
         value += (np.interp(edges + delay, t, wave) > level).astype(int) << weight
     return MODULUS_BASE + value
+
+
+def registered_moduli(edges, t, bits, level, delay):
+    """Cycles that start at edges[1:] and the modulus of each.
+
+    The MMD registers p on the fall of fdiv, so the p given after edge k sets the cycle that
+    starts at edge k + 1. The cycle at the first edge has no modulus in the record.
+    """
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 2:
+        raise MeasureError("fewer than two divider edges")
+    return edges[1:], moduli(edges[:-1], t, bits, level, delay)
 
 
 def divided_frequency(edges, counts, start, stop):

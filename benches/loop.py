@@ -25,6 +25,9 @@ PHASE_ERROR = 0.4e-9
 SETTLE_SPAN = 4.0e-6
 WINDOW = 1.0e-6
 MODULUS_DELAY = 2.0e-9  # p is read this long after each fdiv edge
+# The MMD registers p on the fall of fdiv, so the p given after one edge sets the cycle that
+# starts at the next. The settling run's fitted divider still takes p in the cycle under way.
+SETTLE_REGISTERED = False
 TRANSISTOR_CYCLES = 6  # comparisons over which the settling run is placed
 PROBE_CYCLES = 4  # comparisons in the settling probe
 # The transistor run's comparisons, late of the prior equilibrium and then early. Three late
@@ -593,19 +596,21 @@ def probe_plan(corner, t, wave, rises, targets, ratio=(NINT, FRAC)):
     is the mean lag over a placed run's comparisons, so the first comparison is placed
     against the MASH's own wander of fdiv over the run.
     """
-    timing = release_timing(corner, t, wave, rises, ratio=ratio)
+    timing = release_timing(corner, t, wave, rises, ratio=ratio, registered=SETTLE_REGISTERED)
     own = own_equilibrium(corner, t, wave, timing["release"])
     return {**timing, "equilibrium": own["equilibrium"], "slope": own["slope"],
             "plans": place(timing, own["equilibrium"], targets)}
 
 
-def release_timing(corner, t, wave, rises, paused=False, ratio=(NINT, FRAC)):
+def release_timing(corner, t, wave, rises, paused=False, ratio=(NINT, FRAC),
+                   registered=SETTLE_REGISTERED):
     """The PFD release of a run that reached it, the ref step that lands on it, and the fdiv
     edges foretold after it from the last edge before it, the MASH moduli and the clock.
 
     With paused, the record ends where the logic let the PFD reset go, as a placed run pauses
     there, and the release is foretold: the first scheduled fall of ref at least
-    RELEASE_SETUP later, at the pin with the ref buffer's own fall delay.
+    RELEASE_SETUP later, at the pin with the ref buffer's own fall delay. registered tells
+    whether the run's divider registers p (see divider).
     """
     vdd = vdd_of(corner)
     half = vdd / 2
@@ -632,7 +637,7 @@ def release_timing(corner, t, wave, rises, paused=False, ratio=(NINT, FRAC)):
         raise LoopError("the PFD release is not on a scheduled falling edge of ref")
 
     # divider up to the release, and the MASH moduli from there on
-    edges, counts = divider(corner, t, wave)
+    edges, counts = divider(corner, t, wave, registered)
     last, departed, future = mash_moduli(edges, counts, release_time - MIN_CLEAR, ratio)
     clock_period = float((edges[last] - edges[departed]) / np.sum(counts[departed:last]))
     predicted = edges[last] + clock_period * np.concatenate(([0], np.cumsum(future)))
@@ -682,12 +687,19 @@ def place(timing, balance, targets, cycles=TRANSISTOR_CYCLES,
     return plans
 
 
-def divider(corner, t, wave):
-    """fdiv rising edges and the modulus given to each cycle."""
+def divider(corner, t, wave, registered=True):
+    """fdiv rising edges and the modulus of the cycle that starts at each.
+
+    With registered, the MMD runs the p given after one edge in the cycle that starts at the
+    next, and the first edge of the record drops. Without it, p sets the cycle under way.
+    """
     half = vdd_of(corner) / 2
     edges = measure.crossings(t, wave["fdiv"], half)
+    bits = [wave[f"p{k}"] for k in range(4)]
+    if registered:
+        return loop.registered_moduli(edges, t, bits, half, MODULUS_DELAY)
     edges = edges[edges + MODULUS_DELAY < t[-1]]
-    return edges, loop.moduli(edges, t, [wave[f"p{k}"] for k in range(4)], half, MODULUS_DELAY)
+    return edges, loop.moduli(edges, t, bits, half, MODULUS_DELAY)
 
 
 def mash_moduli(edges, counts, before, ratio=(NINT, FRAC)):
@@ -750,7 +762,7 @@ def model_lags(corner, fit, band, t, wave, release_time, cycles, ratio=(NINT, FR
     ref_first = float(refs[refs > release_time][0])
     start = ref_first - PERIOD / 2
     state = [float(np.interp(start, t, wave[name])) for name in ("nz", "vctrl", "vtune")]
-    edges, counts = divider(corner, t, wave)
+    edges, counts = divider(corner, t, wave, SETTLE_REGISTERED)
     last, _, future = mash_moduli(edges, counts, start, ratio)
     frequency = float(model.vco_frequency(fit, band, state[2]))
     threshold = (edges[last + 1] - start) * frequency
@@ -821,9 +833,7 @@ def settle(corner, fit, band, vpreset, folder, ratio):
 def analyse_settling(corner, planned, plan, t, wave, fit, ratio=(NINT, FRAC)):
     half = vdd_of(corner) / 2
     stop = plan["stop"]
-    edges = measure.crossings(t, wave["fdiv"], half)
-    edges = edges[edges + MODULUS_DELAY < t[-1]]
-    counts = loop.moduli(edges, t, [wave[f"p{k}"] for k in range(4)], half, MODULUS_DELAY)
+    edges, counts = divider(corner, t, wave, SETTLE_REGISTERED)
     f_out = loop.divided_frequency(edges, counts, stop - WINDOW, stop)
     lock_high = measure.crossings(t, wave["lock"], half)
     ref_edges, lag = loop.pairs_after(t, wave["ref"], wave["fdiv"], half, PERIOD, plan["release"])
@@ -857,7 +867,8 @@ def transistor(corner, core, band, folder):
 
     def pause(where):
         t, wave = record(Path(where) / PAUSE_RECORD, PROBE_HOLD, CORE_NODES)
-        timing = release_timing(corner, t, wave, rises, paused=True, ratio=core["ratio"])
+        timing = release_timing(corner, t, wave, rises, paused=True, ratio=core["ratio"],
+                                registered=True)
         if timing["trim"] != core["trim"]:
             raise LoopError(f"the logic gave trim {timing['trim']} to the transistor run, the "
                             f"preset was solved at {core['trim']}")
@@ -971,11 +982,10 @@ def count_figures(corner, t, wave, release_time):
     so is every reference cycle after the release that passed without an fdiv edge.
     """
     half = vdd_of(corner) / 2
-    edges = measure.crossings(t, wave["fdiv"], half)
-    edges = edges[edges + MODULUS_DELAY < t[-1]][CHECK_FROM_EDGE:]
+    edges, counts = divider(corner, t, wave)
+    edges, counts = edges[CHECK_FROM_EDGE - 1:], counts[CHECK_FROM_EDGE - 1:]
     if edges.size < 2:
         raise LoopError("fewer than two fdiv edges after the oscillator's start-up")
-    counts = loop.moduli(edges, t, [wave[f"p{k}"] for k in range(4)], half, MODULUS_DELAY)
     errors = loop.count_errors(clock_edges(t, wave), edges, counts)
     ref_edges = measure.crossings(t, wave["ref"], half)
     expected = np.count_nonzero(ref_edges > release_time) - 1

@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from apafrac.loop import count_errors, divided_frequency, drift_per_cycle, held_high, moduli
+from apafrac.loop import (count_errors, divided_frequency, drift_per_cycle, held_high, moduli,
+                          registered_moduli)
 from apafrac.measure import MeasureError
 from apafrac import spice
 
@@ -51,6 +52,25 @@ def test_moduli_read_least_significant_bit_first():
         moduli([9.8e-9], t, [p0, p1, p2, p3], 0.6, 0.5e-9)
     with pytest.raises(MeasureError):
         moduli([1e-9], t, [p0[:10], p1, p2, p3], 0.6, 0.5e-9)
+
+
+def test_registered_moduli_run_one_cycle_late():
+    t = np.linspace(0, 30e-9, 3001)
+    edges = np.array([1e-9, 9e-9, 17e-9, 25e-9])
+    given = [5, 13, 0, 8]  # given after each edge
+    bits = [np.zeros_like(t) for _ in range(4)]
+    for edge, code in zip(edges, given):
+        for k in range(4):
+            bits[k][t > edge + 0.1e-9] = 1.2 * (code >> k & 1)
+    starts, found = registered_moduli(edges, t, bits, 0.6, 2e-9)
+    assert starts.tolist() == edges[1:].tolist()
+    assert list(found) == [21, 29, 16]
+    # the same record read as the cycle under way gives every code one edge early
+    assert list(moduli(edges, t, bits, 0.6, 2e-9)) == [21, 29, 16, 24]
+    with pytest.raises(MeasureError):
+        registered_moduli(edges[:1], t, bits, 0.6, 2e-9)
+    with pytest.raises(MeasureError):
+        registered_moduli(edges, t, bits[:3] + [bits[3][:100]], 0.6, 2e-9)
 
 
 def test_held_high_needs_every_sample():
@@ -379,10 +399,11 @@ def test_band_search_takes_the_nearest_band_at_the_preset():
 
 
 def synthetic_probe(loop_bench, balance, slope, reset_fall=94.3e-9, at_16=9, up=None,
-                    schedule=None, shift=0.0, stop=150e-9):
+                    schedule=None, shift=0.0, stop=150e-9, registered=False):
     """A probe record: the MMD at 16 until it leaves, a release, and a pump of known balance;
     with up, UP-first cycles take that current and DN-first ones take slope. With schedule,
-    the ref follows it and the release moves by shift, as in a placed run."""
+    the ref follows it and the release moves by shift, as in a placed run. With registered,
+    p is given one edge ahead of the cycle it sets, as the MMD's register needs."""
     from apafrac import mash
     period, clock, delay = loop_bench.PERIOD, 1 / 3.07e9, 80e-12
     t = np.arange(0, stop, 4e-12)
@@ -396,7 +417,7 @@ def synthetic_probe(loop_bench, balance, slope, reset_fall=94.3e-9, at_16=9, up=
     edges = timeline[timeline < t[-1]]
     fdiv = square(t, edges, 2e-9)
     bits = {f"p{k}": np.zeros_like(t) for k in range(4)}
-    for edge, modulus in zip(edges, moduli):
+    for edge, modulus in zip(edges, moduli[1:] if registered else moduli):
         for k in range(4):
             bits[f"p{k}"][t > edge + 0.1e-9] = 1.2 * ((modulus - 16) >> k & 1)
     reset = 1.2 * (t < reset_fall)
@@ -531,6 +552,33 @@ def test_a_paused_record_foretells_the_release_and_the_placement():
     with pytest.raises(loop_bench.LoopError, match="paused before"):
         loop_bench.release_timing("tt", t[early], {k: v[early] for k, v in wave.items()},
                                   rises, paused=True)
+
+
+def test_a_registered_divider_foretells_the_same_edges():
+    loop_bench = bench()
+    t, wave, rises, edges, delay = synthetic_probe(loop_bench, 1.12e-9, 80e-6)
+    plain = loop_bench.release_timing("tt", t, wave, rises, registered=False)
+    t, wave, rises, edges, delay = synthetic_probe(loop_bench, 1.12e-9, 80e-6, registered=True)
+    ahead = loop_bench.release_timing("tt", t, wave, rises, registered=True)
+    assert ahead["predicted"][:20] == pytest.approx(plain["predicted"][:20], abs=1e-15)
+    assert ahead["predicted"][:20] == pytest.approx(edges[edges > plain["predicted"][0] - 1e-12][:20],
+                                                   abs=2e-12)
+    assert ahead["clock_period"] == pytest.approx(plain["clock_period"], rel=1e-12)
+    # read as the cycle under way, the same record foretells the edges a cycle off
+    wrong = loop_bench.release_timing("tt", t, wave, rises, registered=False)
+    assert np.max(np.abs(wrong["predicted"][:20] - plain["predicted"][:20])) > 1e-9
+
+
+def test_registered_counts_need_the_moduli_one_edge_late():
+    loop_bench = bench()
+    t, wave, rises, edges, delay = synthetic_probe(loop_bench, 1.12e-9, 80e-6, registered=True)
+    starts, counts = loop_bench.divider("tt", t, wave)
+    timeline = edges[edges < t[-1]]
+    assert starts[0] == pytest.approx(timeline[1], abs=1e-12)
+    periods = np.diff(starts) * 3.07e9
+    assert np.round(periods).astype(int).tolist() == counts[:-1].tolist()
+    _, ahead = loop_bench.divider("tt", t, wave, registered=False)
+    assert np.count_nonzero(np.round(np.diff(timeline[:ahead.size]) * 3.07e9) != ahead[:-1]) > 5
 
 
 def test_placed_lines_keep_the_reference_before_its_step():
