@@ -5,7 +5,7 @@
 * p1 at 4 to 4.6, p0 at 4.3 to 4.8 (when its modin rises), p2 at 5 to 8 and p3 at 5.4 to 10.4,
 * later when a faster cell has swallowed. p must therefore settle within 4 input periods
 * (1.27 ns at 3.15 GHz) after fdiv rises and hold to the end of the cycle.
-xcell0 inp inn p0 mod1d mod0 q1p q1n ibias vdd vss mmd_cml23
+xcell0 inp inn pr0 mod1d mod0 q1p q1n ibias vdd vss mmd_cml23
 * modin of cell 0 is retimed on the falling edge of clk1. Taken straight from cell 1 it rose
 * about 3.3 input periods after fdiv, before p, so an odd modulus followed by an even one
 * swallowed on the old p0, and its phase against the cell's master closings moved by 1.1 input
@@ -32,9 +32,9 @@ XMm5 mod1d mod1y vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.6
 XMm6 mod1d mod1y vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * Cell 1 clocks on the falling edge of Q1 of cell 0.
 xcvt1 q1n q1p clk1 clk1_opp vdd vss cml2cmos
-xcell1 clk1 p1 mod2 mod1 clk2 vdd vss mmd_tspc23
-xcell2 clk2 p2 mod3 mod2 clk3 vdd vss mmd_tspc23
-xcell3 clk3 p3 vdd mod3 last vdd vss mmd_tspc23
+xcell1 clk1 pr1 mod2 mod1 clk2 vdd vss mmd_tspc23
+xcell2 clk2 pr2 mod3 mod2 clk3 vdd vss mmd_tspc23
+xcell3 clk3 pr3 vdd mod3 last vdd vss mmd_tspc23
 
 * RETIME
 * mod3 rises at a fixed place in the cycle, before the cells take p.
@@ -89,6 +89,21 @@ XMo2 lateb late vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68
 XMo3 fdiv lateb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; drives the phase detector and the loop logic clock
 XMo4 fdiv lateb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
+* P REGISTER
+* p is taken on the falling edge of fdiv, after every cell has read its bit for the cycle under
+* way and at least 12 input periods before the first reads of the next one. The logic's p must
+* settle within 8 input periods of the fdiv rising edge (2.5 ns at 3.15 GHz) and hold to the
+* falling edge, and a p given after one rising edge of fdiv sets the modulus of the cycle that
+* starts at the next one.
+XMp1 pckn lateb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMp2 pckn lateb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMp3 pck pckn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMp4 pck pckn vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; drives the four flops
+xflop0 p0 pr0 pck pckn vdd vss mmd_flop
+xflop1 p1 pr1 pck pckn vdd vss mmd_flop
+xflop2 p2 pr2 pck pckn vdd vss mmd_flop
+xflop3 p3 pr3 pck pckn vdd vss mmd_flop
+
 * WIRE LOADS
 Cw_q1p q1p vss 5f
 Cw_q1n q1n vss 5f
@@ -109,4 +124,33 @@ Cw_clk1d clk1d vss 2f
 Cw_clkl clkl vss 2f
 Cw_early early vss 2f
 Cw_late late vss 2f
+Cw_pck pck vss 4f
+Cw_pckn pckn vss 2f
+Cw_pr0 pr0 vss 2f
+Cw_pr1 pr1 vss 3f
+Cw_pr2 pr2 vss 3f
+Cw_pr3 pr3 vss 4f
 .ends mmd
+
+.subckt mmd_flop d q ck ckn vdd vss
+
+* MASTER, OPEN WITH CK LOW
+XM1 m ckn d vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XM2 m ck d vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XM3 mb m vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XM4 mb m vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM5 mf mb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XM6 mf mb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XM7 m ck mf vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XM8 m ckn mf vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* SLAVE, OPEN WITH CK HIGH
+XM9 s ck mb vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XM10 s ckn mb vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XM11 q s vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM12 q s vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; drives a cell's p input
+XM13 sf q vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XM14 sf q vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XM15 s ckn sf vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XM16 s ck sf vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+.ends mmd_flop

@@ -61,15 +61,16 @@ def test_clock_record_must_span_the_divider_edges():
 
 
 def test_cut_record_fails(tmp_path):
+    columns = 1 + len(mmd.RECORD[0]) + len(mmd.RECORD[1])
     t = np.linspace(0, 10e-9, 2001)
-    table = np.column_stack([t, np.sin(2 * np.pi * F_IN * t)] * 10)
+    table = np.column_stack([t] + [np.sin(2 * np.pi * F_IN * t)] * (columns - 1))
     path = tmp_path / "mmd.dat"
     np.savetxt(path, table[:1500])
     with pytest.raises(MeasureError):
-        read_table(path, columns=mmd.COLUMNS, stop=10e-9)
+        read_table(path, columns=columns, stop=10e-9)
     path.write_text("0 1 2\n1e-12 x y\n")
     with pytest.raises(MeasureError):
-        read_table(path, columns=mmd.COLUMNS, stop=10e-9)
+        read_table(path, columns=columns, stop=10e-9)
 
 
 def test_p_bits_are_weighted_in_order():
@@ -99,9 +100,39 @@ def test_ripple_is_taken_from_the_edge_before_the_taking_edge():
 
 
 def test_state_file_steps_and_holds():
-    lines = mmd.state_file([5, 13]).splitlines()
-    assert lines[0] == "0 0s 1s 0s 1s 0 -> 1"
-    assert lines[1] == "1 1s 1s 0s 1s 0 -> 1"
+    lines = mmd.state_file([5, 13], [True, False]).splitlines()
+    assert lines[0] == "0 0s 1s 0s 1s 1s 0 -> 1"
+    assert lines[1] == "1 1s 1s 0s 1s 0s 0 -> 1"
+    with pytest.raises(mmd.BenchError):
+        mmd.state_file([5, 13], [True])
+
+
+def test_sequence_plays_every_case_after_the_warmup():
+    codes, names, late = mmd.sequence()
+    assert codes[:len(mmd.WARMUP)] == mmd.WARMUP
+    static = [code for code, name in zip(codes, names) if name == "static"]
+    assert sorted(16 + code for code in static) == [16] + list(range(21, 30))
+    toggle = [code for code, name in zip(codes, names) if name == "toggle"]
+    assert set(toggle) == {7, 8} and all(a != b for a, b in zip(toggle, toggle[1:]))
+    assert len([name for name in names if name == "mash"]) == mmd.MASH_CYCLES
+    # each case starts on the late player and ends on the early one
+    for case in mmd.CASES:
+        chosen = [slow for slow, name in zip(late, names) if name == case]
+        assert chosen[0] and not chosen[-1]
+    assert names[-1] == "tail" and codes[-1] == codes[-2]
+    with pytest.raises(mmd.BenchError):
+        mmd.sequence(["static", "nocase"])
+
+
+def test_errors_are_split_by_case():
+    counts = [21, 29, 24, 23, 16]
+    played = [21, 28, 24, 24, 16]
+    cases = ["static", "static", "toggle", "mash", "mash"]
+    found = mmd.errors_by_case(counts, played, cases)
+    assert found == {"static": 1, "toggle": 0, "mash": 1}
+    assert mmd.errors_by_case(counts[:2], played[:2], cases[:2])["toggle"] is None
+    with pytest.raises(MeasureError):
+        mmd.errors_by_case(counts, played, cases[:4])
 
 
 def test_edge_delay_folds_around_one_period():
@@ -125,3 +156,100 @@ def test_only_closings_with_q1_high_are_taken():
     assert np.all(mmd.taking_closings(t, clock, -q1) > 2 * PERIOD)
     with pytest.raises(MeasureError):
         mmd.taking_closings(t[:50], clock[:50], q1[:50])
+
+
+def square_wave(t, period, high_from, high_to, level=1.2):
+    phase = np.mod(t, period) / period
+    return np.where((phase >= high_from) & (phase < high_to), level, 0.0)
+
+
+def test_cell_reads_are_rising_clocks_with_modout_high():
+    t = np.linspace(0, 10e-9, 100001)
+    clock = square_wave(t, 1e-9, 0.0, 0.5)  # rises at every whole ns
+    modulus = np.where((t > 3.5e-9) & (t < 5.5e-9), 1.2, 0.0)
+    reads, ends = mmd.reading_edges(t, clock, modulus, 1.2)
+    assert reads == pytest.approx([4e-9, 5e-9], abs=1e-12)
+    assert ends == pytest.approx([5.5e-9, 5.5e-9], abs=1e-12)
+    # a modout that rises exactly at a clock edge is not read there
+    late = np.where((t > 4.0e-9) & (t < 5.5e-9), 1.2, 0.0)
+    assert mmd.reading_edges(t, clock, late, 1.2)[0] == pytest.approx([5e-9], abs=1e-12)
+    with pytest.raises(MeasureError):
+        mmd.reading_edges(t, clock, np.zeros_like(t), 1.2)
+    with pytest.raises(MeasureError):
+        mmd.reading_edges(t, clock, np.where(t > 8.5e-9, 1.2, 0.0), 1.2)
+
+
+def test_first_cell_reads_with_q1_high_and_modin_high():
+    t = np.linspace(0, 8 * PERIOD, 8001)
+    clock = np.sin(2 * np.pi * F_IN * t + 0.1)
+    q1 = np.where(t < 4 * PERIOD, 1.0, -1.0)
+    modin = np.where(t > 2 * PERIOD, 1.2, 0.0)
+    reads, _ = mmd.first_cell_reads(t, clock, q1, modin, 1.2)
+    assert reads.size == 2 and np.all((reads > 2 * PERIOD) & (reads < 4 * PERIOD))
+    with pytest.raises(MeasureError):
+        mmd.first_cell_reads(t, clock, q1, np.where(t > 5 * PERIOD, 1.2, 0.0), 1.2)
+
+
+def test_delays_after_edges_and_margins():
+    edges = np.array([0.0, 10.0, 20.0])
+    assert mmd.after_edges([3.0, 12.5, 27.0, -1.0], edges).tolist() == [3.0, 2.5, 7.0]
+    reads = np.array([5.0, 15.0])
+    changes = np.array([1.0, 4.0, 12.0])
+    assert mmd.setup_margins(reads, changes).tolist() == [1.0, 3.0]
+    assert mmd.setup_margins(reads[::-1], changes).tolist() == [3.0, 1.0]
+    # a change is held from the latest read end before it
+    assert mmd.hold_margins([3.0, 9.0], changes).tolist() == [1.0, 3.0]
+
+
+def test_bit_changes_take_both_edges():
+    t = np.linspace(0, 10e-9, 1001)
+    level = np.where((t > 2e-9) & (t < 6e-9), 1.2, 0.0)
+    assert mmd.bit_changes(t, level, 1.2) == pytest.approx([2e-9, 6e-9], abs=2e-11)
+
+
+def test_overlap_share_known_and_symmetric():
+    t = np.linspace(0, 20 * PERIOD, 200001)
+    clock = np.sin(2 * np.pi * F_IN * t)
+    master = square_wave(t, PERIOD, 0.0, 0.6, 1.0)  # both carry over 0.2 for 30 % of a period
+    slave = square_wave(t, PERIOD, 0.3, 1.0, 1.0)
+    share = mmd.overlap_share(t, master, slave, clock, PERIOD)
+    assert share == pytest.approx(0.3, abs=2e-3)
+    assert mmd.overlap_share(t, slave, master, clock, PERIOD) == pytest.approx(share, abs=1e-9)
+    apart = square_wave(t, PERIOD, 0.6, 1.0, 1.0)
+    assert mmd.overlap_share(t, master, apart, clock, PERIOD) == pytest.approx(0.0, abs=2e-3)
+    # the largest period counts
+    wide = np.where(t > 10 * PERIOD, square_wave(t, PERIOD, 0.1, 1.0, 1.0), slave)
+    assert mmd.overlap_share(t, master, wide, clock, PERIOD) == pytest.approx(0.5, abs=2e-3)
+    with pytest.raises(MeasureError):
+        mmd.overlap_share(t, master, slave, clock, 19.5 * PERIOD)
+
+
+def test_saturation_margin_is_least_while_carrying():
+    t = np.linspace(0, 10e-9, 1001)
+    share = np.where((t > 2e-9) & (t < 4e-9), 0.9, 0.1)
+    margin = 0.3 + 0.1 * np.sin(2 * np.pi * t / 10e-9)  # least at 7.5 ns, outside the window
+    found = mmd.saturation_margin(margin, share, 1e-9, t)
+    assert found == pytest.approx(float(np.min(margin[(t > 2e-9) & (t < 4e-9)])), abs=1e-12)
+    assert found == pytest.approx(0.3 + 0.1 * np.sin(0.8 * np.pi), abs=1e-3)
+    assert mmd.saturation_margin(-margin, share, 1e-9, t) == pytest.approx(-0.4, abs=1e-3)
+    with pytest.raises(MeasureError):
+        mmd.saturation_margin(margin, share, 5e-9, t)
+
+
+def test_clock_pair_vectors_name_both_legs_of_every_latch():
+    lines = mmd.device_vectors()
+    for latch in mmd.LATCHES:
+        share = next(line for line in lines if line.startswith(f"let share_{latch} ="))
+        assert f"xm{latch}5" in share and f"xm{latch}6" in share
+        for leg, drain in ((5, "st"), (6, "sh")):
+            margin = next(line for line in lines if line.startswith(f"let margin_{latch}{leg} ="))
+            assert f"v(xmmd.xcell0.{drain}{latch})-v(xmmd.xcell0.tl{latch})" in margin
+            assert f"xm{latch}{leg}.nsg13_lv_nmos[vdss]" in margin
+    assert len(mmd.saved_parameters()) == 2 * 2 * len(mmd.LATCHES)
+
+
+def test_the_deck_must_hold_the_mmd_and_its_dummy():
+    body = "xmmd ip in p0 p1 p2 p3 ibg_mmd fdiv vddm vss mmd\nxq_cell qp qn vss vss a b c ibg_mmd vddq vss mmd_cml23\n"
+    assert len(mmd.instances(body)) == 2
+    with pytest.raises(mmd.BenchError):
+        mmd.instances(body.splitlines()[0])
