@@ -235,9 +235,17 @@ def setup_margins(reads, changes):
     return reads[keep] - changes[index[keep]]
 
 
-def hold_margins(ends, changes):
-    """Time from each change back to the latest read end before it (changes with none drop)."""
-    return setup_margins(changes, ends)
+def hold_margins(reads, ends, changes):
+    """Time from the end of each read to the first change after it began, negative when the
+    bit moves inside the read; reads with no later change drop."""
+    reads = np.asarray(reads, dtype=float)
+    ends = np.asarray(ends, dtype=float)
+    changes = np.asarray(changes, dtype=float)
+    if reads.shape != ends.shape or np.any(ends < reads):
+        raise MeasureError("each read needs an end at or after it")
+    index = np.searchsorted(changes, reads, side="right")
+    keep = index < changes.size
+    return changes[index[keep]] - ends[keep]
 
 
 def bit_changes(t, level, vdd):
@@ -436,11 +444,11 @@ def measure(run):
         if at.size == 0:
             raise MeasureError(f"cell {bit} read no bit inside the counted cycles")
         offsets = after_edges(at, edges)
-        windows.append((float(np.min(offsets)), float(np.max(after_edges(ends, edges)))))
+        windows.append((float(np.min(offsets) * 1e9), float(np.max(after_edges(ends, edges)) * 1e9)))
         changes = bit_changes(t, wave[f"xmmd.pr{bit}"], vdd)
         changes = changes[changes > window_start]
         read_setup.append(np.min(setup_margins(at, changes)))
-        read_hold.append(np.min(hold_margins(ends, changes)))
+        read_hold.append(np.min(hold_margins(at, ends, changes)))
     result["windows"] = windows
     result["p_read_setup_ps"] = float(min(read_setup) * 1e12)
     result["p_read_hold_ps"] = float(min(read_hold) * 1e12)
@@ -454,7 +462,7 @@ def measure(run):
     result["register_ns"] = (float(np.min(offsets) * 1e9), float(np.max(offsets) * 1e9))
     result["pins_ns"] = (float(np.min(pin_offsets) * 1e9), float(np.max(pin_offsets) * 1e9))
     result["p_register_setup_ps"] = float(np.min(setup_margins(register, changes)) * 1e12)
-    result["p_register_hold_ps"] = float(np.min(hold_margins(register, changes)) * 1e12)
+    result["p_register_hold_ps"] = float(np.min(hold_margins(register, register, changes)) * 1e12)
     result["p_settle_by_ns"] = float((np.min(offsets) - FLOP_SETUP) * 1e9)
     result["p_hold_ns"] = float((np.max(offsets) + FLOP_HOLD) * 1e9)
 

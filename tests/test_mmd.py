@@ -197,8 +197,14 @@ def test_delays_after_edges_and_margins():
     changes = np.array([1.0, 4.0, 12.0])
     assert mmd.setup_margins(reads, changes).tolist() == [1.0, 3.0]
     assert mmd.setup_margins(reads[::-1], changes).tolist() == [3.0, 1.0]
-    # a change is held from the latest read end before it
-    assert mmd.hold_margins([3.0, 9.0], changes).tolist() == [1.0, 3.0]
+    # a change is held from the end of the read before it, and one inside a read is negative
+    assert mmd.hold_margins([0.0, 2.0, 10.0], [3.0, 3.0, 11.0], changes).tolist() == [-2.0, 1.0, 1.0]
+    assert mmd.hold_margins([2.0, 0.0], [3.0, 3.0], changes).tolist() == [1.0, -2.0]
+    assert mmd.hold_margins([2.0], [2.0], changes).tolist() == [2.0]
+    with pytest.raises(MeasureError):
+        mmd.hold_margins([2.0, 5.0], [3.0], changes)
+    with pytest.raises(MeasureError):
+        mmd.hold_margins([2.0], [1.0], changes)
 
 
 def test_bit_changes_take_both_edges():
