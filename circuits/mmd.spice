@@ -1,10 +1,9 @@
 .subckt mmd inp inn p0 p1 p2 p3 ibias fdiv vdd vss
 
 * CELL CHAIN
-* N = 16 + 8 p3 + 4 p2 + 2 p1 + p0. Counted in input periods after fdiv rises, the cells take
-* p1 at 4 to 4.6, p0 at 4.3 to 4.8 (when its modin rises), p2 at 5 to 8 and p3 at 5.4 to 10.4,
-* later when a faster cell has swallowed. p must therefore settle within 4 input periods
-* (1.27 ns at 3.15 GHz) after fdiv rises and hold to the end of the cycle.
+* N = 16 + 8 p3 + 4 p2 + 2 p1 + p0. At 3.15 GHz the cells read their bits from the p register
+* 1.3 to 1.9 ns after fdiv rises, and p2 and p3 stay in use up to 2.3 and 4.0 ns after it when
+* a faster cell has swallowed.
 xcell0 inp inn pr0 mod1d mod0 q1p q1n ibias vdd vss mmd_cml23
 * modin of cell 0 is retimed on the falling edge of clk1. Taken straight from cell 1 it rose
 * about 3.3 input periods after fdiv, before p, so an odd modulus followed by an even one
@@ -62,6 +61,12 @@ XMa6 ya clk1d vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u 
 XMa7 early ba vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; drives the next flop or the output buffer
 XMa8 early clk1d za vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; weak against the precharged node, small dip
 XMa9 za ba vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* early and late float high while their clock is low, so each is held there as modout is in
+* the cells.
+XMk1 earlyb early vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMk2 earlyb early vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMk3 xk clk1d vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMk4 early earlyb xk vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * clkr is delayed by two inverters to centre the early edge between two of its edges at every corner.
 XMr1 clkrb clkr vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMr2 clkrb clkr vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -84,17 +89,18 @@ XMb6 yb clkl vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u p
 XMb7 late bb vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; drives the next flop or the output buffer
 XMb8 late clkl zb vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; weak against the precharged node, small dip
 XMb9 zb bb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMk5 xl clkl vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMk6 late lateb xl vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMo1 lateb late vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; low threshold, so the dips of late on clkr edges never pass
 XMo2 lateb late vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMo3 fdiv lateb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; drives the phase detector and the loop logic clock
 XMo4 fdiv lateb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * P REGISTER
-* p is taken on the falling edge of fdiv, after every cell has read its bit for the cycle under
-* way and at least 12 input periods before the first reads of the next one. The logic's p must
-* settle within 8 input periods of the fdiv rising edge (2.5 ns at 3.15 GHz) and hold to the
-* falling edge, and a p given after one rising edge of fdiv sets the modulus of the cycle that
-* starts at the next one.
+* p is taken on the falling edge of fdiv, 2.7 to 5.2 ns after it rises and at least 0.8 ns after
+* the last read of the cycle, so a p given after one rising edge of fdiv sets the modulus of the
+* cycle that starts at the next. The logic's p must settle at the pins within 2.6 ns of the
+* rising edge and hold for 5.4 ns after it.
 XMp1 pckn lateb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMp2 pckn lateb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMp3 pck pckn vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -124,6 +130,7 @@ Cw_clk1d clk1d vss 2f
 Cw_clkl clkl vss 2f
 Cw_early early vss 2f
 Cw_late late vss 2f
+Cw_earlyb earlyb vss 1f
 Cw_pck pck vss 4f
 Cw_pckn pckn vss 2f
 Cw_pr0 pr0 vss 2f

@@ -30,6 +30,14 @@ XM16 modout c vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u 
 XM17 modout clk y6 vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XM18 y6 c vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 
+* MODOUT KEEPER
+* modout floats while clk is low, and c rising under XM16 pushed it 0.3 to 0.4 V over the
+* supply. It is held high through the low half of clk and left free while the cell evaluates.
+XM21 modoutb modout vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XM22 modoutb modout vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XM23 x2 clk vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; clocked device away from modout
+XM24 modout modoutb x2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
 * OUTPUT
 * Static drive for the next cell clock, and a filter for the dip on r.
 XM19 out r vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; low threshold, so the dip on r never reaches out
