@@ -26,9 +26,9 @@ RSHUNTS = ("1e12", "1e11", "1e13")
 # MMD's p register. Every modulus runs once, with the extremes next to each other.
 WARMUP = [8, 8]
 STATIC = [5, 13, 6, 12, 7, 11, 8, 10, 9, 0]
-TOGGLE = [7, 8, 7, 8]
+TOGGLE = [7, 8, 7]
 # The MASH part is taken where the sequence swings widest, 6 to 11 from cycle to cycle.
-MASH_NINT, MASH_FRAC, MASH_FROM, MASH_CYCLES = 24, 0.37, 18, 5
+MASH_NINT, MASH_FRAC, MASH_FROM, MASH_CYCLES = 24, 0.37, 18, 4
 CASES = ("static", "toggle", "mash")
 
 # PLAYER TIMING
@@ -63,15 +63,16 @@ def sequence(cases=CASES):
     parts = {"static": STATIC, "toggle": TOGGLE,
              "mash": [int(p) for p in mash.sequence(mash.frac_code(MASH_FRAC), MASH_NINT,
                                                     MASH_FROM + MASH_CYCLES)[MASH_FROM:]]}
-    codes, names, late = list(WARMUP), ["warmup"] * len(WARMUP), [True] * len(WARMUP)
+    codes, names = list(WARMUP), ["warmup"] * len(WARMUP)
     for case in cases:
         if case not in parts:
             raise BenchError(f"unknown case {case}, expected one of {CASES}")
         part = parts[case]
         codes += part
         names += [case] * len(part)
-        # first half of each case from the late player, second half from the early one
-        late += [k < len(part) // 2 for k in range(len(part))]
+    # The players take turns, so that the late one also gives the p that the register takes
+    # at its earliest fall (N = 16, 24 and 25).
+    late = [k % 2 == 1 for k in range(len(codes))]
     codes.append(codes[-1])
     names.append("tail")
     late.append(False)

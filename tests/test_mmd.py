@@ -115,10 +115,12 @@ def test_sequence_plays_every_case_after_the_warmup():
     toggle = [code for code, name in zip(codes, names) if name == "toggle"]
     assert set(toggle) == {7, 8} and all(a != b for a, b in zip(toggle, toggle[1:]))
     assert len([name for name in names if name == "mash"]) == mmd.MASH_CYCLES
-    # each case starts on the late player and ends on the early one
+    # the players take turns, and each case hears both
+    assert all(a != b for a, b in zip(late[:-1], late[1:-1]))
     for case in mmd.CASES:
-        chosen = [slow for slow, name in zip(late, names) if name == case]
-        assert chosen[0] and not chosen[-1]
+        assert {slow for slow, name in zip(late, names) if name == case} == {True, False}
+    # the late player gives the p of a cycle that follows the earliest falls (N = 16 and 24)
+    assert any(slow and code in (0, 8) for slow, code in zip(late, codes))
     assert names[-1] == "tail" and codes[-1] == codes[-2]
     with pytest.raises(mmd.BenchError):
         mmd.sequence(["static", "nocase"])
