@@ -47,7 +47,8 @@ SHARE_SHARE = 0.2  # a latch is taken to conduct above this share of its tail
 LATCHES = ("a", "b", "c", "d")  # prescaler master and slave, end-of-cycle master and slave
 RECORD = (["fdiv", "ip", "in", "p0", "p1", "p2", "p3", "xmmd.pr0", "xmmd.pr1", "xmmd.pr2",
            "xmmd.pr3", "xmmd.pck", "xmmd.clk1", "xmmd.clk2", "xmmd.clk3", "xmmd.mod1",
-           "xmmd.mod2", "xmmd.mod3", "xmmd.mod1d", "xmmd.xcell0.en", "xmmd.q1p", "xmmd.q1n"],
+           "xmmd.mod2", "xmmd.mod3", "xmmd.mod1d", "xmmd.xcell0.en", "xmmd.q1p", "xmmd.q1n",
+           "xmmd.early", "xmmd.clkl"],
           [f"share_{latch}" for latch in LATCHES]
           + [f"margin_{latch}{leg}" for latch in LATCHES for leg in (5, 6)])
 
@@ -254,6 +255,13 @@ def bit_changes(t, level, vdd):
                                    crossings(t, level, vdd / 2, "fall"))))
 
 
+def flop_margin(t, data, clock, vdd, start):
+    """Least time between a change of data after start and the nearest rising clock edge."""
+    changes = bit_changes(t, data, vdd)
+    changes = changes[changes > start]
+    return float(np.min(nearest_distance(changes, crossings(t, clock, vdd / 2, "rise"))))
+
+
 def overlap_share(t, master, slave, clock, start, share=SHARE_SHARE):
     """Largest share of a clock period in which master and slave both carry over share of
     their tails, over the whole periods after start."""
@@ -434,6 +442,9 @@ def measure(run):
     enable_edges = enable_edges[enable_edges > counted[0]]
     result["modin_margin_ps"] = float(np.min(nearest_distance(enable_edges, taking_closings(t, clock_wave, q1))) * 1e12)
 
+    result["early_margin_ps"] = flop_margin(t, wave["xmmd.early"], wave["xmmd.clkl"], vdd,
+                                            counted[0]) * 1e12
+
     # p reads of each cell against the retimed bits, and the register against the pins
     window_start, window_stop = counted[0], counted[-1]
     reads = [first_cell_reads(t, clock_wave, q1, wave["xmmd.mod1d"], vdd)]
@@ -520,6 +531,7 @@ def main():
     print(f"ripple_periods = {result['ripple_periods']:.4g}")
     print(f"retime_setup_ps = {result['retime_setup_ps']:.4g}")
     print(f"modin_margin_ps = {result['modin_margin_ps']:.4g}")
+    print(f"early_margin_ps = {result['early_margin_ps']:.4g}")
     for name in ("p_settle_by_ns", "p_hold_ns", "p_register_setup_ps", "p_register_hold_ps",
                  "p_read_setup_ps", "p_read_hold_ps", "clock_pair_margin_v", "latch_overlap_share"):
         print(f"{name} = {result[name]:.4g}")

@@ -261,3 +261,16 @@ def test_the_deck_must_hold_the_mmd_and_its_dummy():
     assert len(mmd.instances(body)) == 2
     with pytest.raises(mmd.BenchError):
         mmd.instances(body.splitlines()[0])
+
+
+def test_flop_margin_looks_at_both_data_edges():
+    t = np.linspace(0, 10e-9, 100001)
+    clock = square_wave(t, 1e-9, 0.0, 0.5)  # rises at every whole ns
+    data = np.where((t > 3.3e-9) & (t < 6.9e-9), 1.2, 0.0)
+    assert mmd.flop_margin(t, data, clock, 1.2, 0.5e-9) == pytest.approx(0.1e-9, abs=1e-12)
+    data = np.where((t > 3.8e-9) & (t < 6.4e-9), 1.2, 0.0)
+    assert mmd.flop_margin(t, data, clock, 1.2, 0.5e-9) == pytest.approx(0.2e-9, abs=1e-12)
+    # changes before start are left out
+    assert mmd.flop_margin(t, data, clock, 1.2, 5e-9) == pytest.approx(0.4e-9, abs=1e-12)
+    with pytest.raises(MeasureError):
+        mmd.flop_margin(t, data, clock, 1.2, 8e-9)
