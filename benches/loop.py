@@ -25,9 +25,6 @@ PHASE_ERROR = 0.4e-9
 SETTLE_SPAN = 4.0e-6
 WINDOW = 1.0e-6
 MODULUS_DELAY = 2.0e-9  # p is read this long after each fdiv edge
-# The MMD registers p on the fall of fdiv, so the p given after one edge sets the cycle that
-# starts at the next. The settling run's fitted divider still takes p in the cycle under way.
-SETTLE_REGISTERED = False
 TRANSISTOR_CYCLES = 6  # comparisons over which the settling run is placed
 PROBE_CYCLES = 4  # comparisons in the settling probe
 # The transistor run's comparisons, late of the prior equilibrium and then early. Three late
@@ -596,14 +593,13 @@ def probe_plan(corner, t, wave, rises, targets, ratio=(NINT, FRAC)):
     is the mean lag over a placed run's comparisons, so the first comparison is placed
     against the MASH's own wander of fdiv over the run.
     """
-    timing = release_timing(corner, t, wave, rises, ratio=ratio, registered=SETTLE_REGISTERED)
+    timing = release_timing(corner, t, wave, rises, ratio=ratio)
     own = own_equilibrium(corner, t, wave, timing["release"])
     return {**timing, "equilibrium": own["equilibrium"], "slope": own["slope"],
             "plans": place(timing, own["equilibrium"], targets)}
 
 
-def release_timing(corner, t, wave, rises, paused=False, ratio=(NINT, FRAC),
-                   registered=SETTLE_REGISTERED):
+def release_timing(corner, t, wave, rises, paused=False, ratio=(NINT, FRAC), registered=True):
     """The PFD release of a run that reached it, the ref step that lands on it, and the fdiv
     edges foretold after it from the last edge before it, the MASH moduli and the clock.
 
@@ -762,7 +758,7 @@ def model_lags(corner, fit, band, t, wave, release_time, cycles, ratio=(NINT, FR
     ref_first = float(refs[refs > release_time][0])
     start = ref_first - PERIOD / 2
     state = [float(np.interp(start, t, wave[name])) for name in ("nz", "vctrl", "vtune")]
-    edges, counts = divider(corner, t, wave, SETTLE_REGISTERED)
+    edges, counts = divider(corner, t, wave)
     last, _, future = mash_moduli(edges, counts, start, ratio)
     frequency = float(model.vco_frequency(fit, band, state[2]))
     threshold = (edges[last + 1] - start) * frequency
@@ -833,7 +829,7 @@ def settle(corner, fit, band, vpreset, folder, ratio):
 def analyse_settling(corner, planned, plan, t, wave, fit, ratio=(NINT, FRAC)):
     half = vdd_of(corner) / 2
     stop = plan["stop"]
-    edges, counts = divider(corner, t, wave, SETTLE_REGISTERED)
+    edges, counts = divider(corner, t, wave)
     f_out = loop.divided_frequency(edges, counts, stop - WINDOW, stop)
     lock_high = measure.crossings(t, wave["lock"], half)
     ref_edges, lag = loop.pairs_after(t, wave["ref"], wave["fdiv"], half, PERIOD, plan["release"])
@@ -867,8 +863,7 @@ def transistor(corner, core, band, folder):
 
     def pause(where):
         t, wave = record(Path(where) / PAUSE_RECORD, PROBE_HOLD, CORE_NODES)
-        timing = release_timing(corner, t, wave, rises, paused=True, ratio=core["ratio"],
-                                registered=True)
+        timing = release_timing(corner, t, wave, rises, paused=True, ratio=core["ratio"])
         if timing["trim"] != core["trim"]:
             raise LoopError(f"the logic gave trim {timing['trim']} to the transistor run, the "
                             f"preset was solved at {core['trim']}")

@@ -75,6 +75,7 @@ endmodule
 // start moves on at the fall, past a full modulus, and the fall count moves on four cycles
 // before the next start, so neither moves while its own edge could be under way. Both start
 // at zero, because d_cosim passes on a change of its outputs and never their first values.
+// As the MMD's p register, p is taken at the fall and sets the cycle after the one under way.
 module fitted_count (
     input  wire        fall,       // count has reached fall_at + 8
     input  wire        arm,        // count is four cycles short of start
@@ -84,18 +85,27 @@ module fitted_count (
 );
 
     reg [15:0] fall_base;
+    reg [3:0]  p_held;
+    reg [2:0]  fall_half;
 
     initial begin
         start     = 16'd0;
         fall_base = 16'd0;
+        p_held    = 4'd0;
+        fall_half = 3'd0;
     end
 
-    always @(posedge fall) start <= start + 16'd16 + {12'd0, p};
+    always @(posedge fall) begin
+        start  <= start + 16'd16 + {12'd0, p_held};
+        p_held <= p;
+    end
 
-    always @(posedge arm) fall_base <= start;
+    always @(posedge arm) begin
+        fall_base <= start;
+        fall_half <= p_held[3:1];
+    end
 
-    // p moves just after the rise, while the fall is still eight cycles away
-    assign fall_at = fall_base + {13'd0, p[3:1]};
+    assign fall_at = fall_base + {13'd0, fall_half};
 
 endmodule
 

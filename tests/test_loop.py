@@ -399,7 +399,7 @@ def test_band_search_takes_the_nearest_band_at_the_preset():
 
 
 def synthetic_probe(loop_bench, balance, slope, reset_fall=94.3e-9, at_16=9, up=None,
-                    schedule=None, shift=0.0, stop=150e-9, registered=False):
+                    schedule=None, shift=0.0, stop=150e-9, registered=True, first_edge=3e-9):
     """A probe record: the MMD at 16 until it leaves, a release, and a pump of known balance;
     with up, UP-first cycles take that current and DN-first ones take slope. With schedule,
     the ref follows it and the release moves by shift, as in a placed run. With registered,
@@ -413,7 +413,7 @@ def synthetic_probe(loop_bench, balance, slope, reset_fall=94.3e-9, at_16=9, up=
         ref += 1.2 * (np.clip((t - rise - delay) / 50e-12, 0, 1)
                       - np.clip((t - fall - delay) / 50e-12, 0, 1))
     moduli = np.concatenate((np.full(at_16, 16), mash.sequence(loop_bench.FRAC, loop_bench.NINT, 60) + 16))
-    timeline = 3e-9 + clock * np.concatenate(([0], np.cumsum(moduli)))
+    timeline = first_edge + clock * np.concatenate(([0], np.cumsum(moduli)))
     edges = timeline[timeline < t[-1]]
     fdiv = square(t, edges, 2e-9)
     bits = {f"p{k}": np.zeros_like(t) for k in range(4)}
@@ -462,12 +462,15 @@ def test_probe_finds_its_own_equilibrium_and_places_both_cases():
 
 
 def test_quick_close_places_from_a_short_preamble():
-    # the MMD leaves 16 after one cycle and the reset falls at 30 ns, as the bench's
-    # pll_cosim does when it starts the MASH on reset release and takes its ready flag at once
+    # the logic leaves 16 after one cycle and the reset falls at 30 ns, as the bench's
+    # pll_cosim does when it starts the MASH on reset release and takes its ready flag at once;
+    # the MMD's register adds its power-up cycle at 16 ahead of that, and the first edge comes
+    # one ref period less that cycle later, so every compared cycle stays DN first
     loop_bench = bench()
     # every compared cycle is DN first here, so the UP side is the nominal current at trim 5
     up = (loop_bench.PUMP_BASE + 5 * loop_bench.PUMP_STEP) * (1 - loop_bench.UP_LOSS)
-    t, wave, rises, edges, delay = synthetic_probe(loop_bench, 1.12e-9, 80e-6, 30.3e-9, 1, up)
+    t, wave, rises, edges, delay = synthetic_probe(loop_bench, 1.12e-9, 80e-6, 30.3e-9, 2, up,
+                                                   first_edge=3e-9 + 8e-9 - 16 / 3.07e9)
     plan = loop_bench.probe_plan("tt", t, wave, rises, {"late": 0.4e-9, "early": -0.4e-9})
     assert plan["release"] == pytest.approx(rises[4] + 4e-9 + delay + 25e-12, abs=5e-12)
     assert plan["equilibrium"] == pytest.approx(1.12e-9, abs=5e-12)
@@ -556,7 +559,7 @@ def test_a_paused_record_foretells_the_release_and_the_placement():
 
 def test_a_registered_divider_foretells_the_same_edges():
     loop_bench = bench()
-    t, wave, rises, edges, delay = synthetic_probe(loop_bench, 1.12e-9, 80e-6)
+    t, wave, rises, edges, delay = synthetic_probe(loop_bench, 1.12e-9, 80e-6, registered=False)
     plain = loop_bench.release_timing("tt", t, wave, rises, registered=False)
     t, wave, rises, edges, delay = synthetic_probe(loop_bench, 1.12e-9, 80e-6, registered=True)
     ahead = loop_bench.release_timing("tt", t, wave, rises, registered=True)

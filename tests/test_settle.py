@@ -10,7 +10,8 @@ ROOT = Path(__file__).resolve().parent.parent
 CURVE = ([0.2, 0.6, 1.0], [6.0e9, 6.2e9, 6.4e9])
 VTUNE = 0.3  # a quarter of the way up the first segment: 6.05 GHz, so 3.025 GHz after the divide-by-2
 CLOCK = 3.025e9
-# p moves to these at the rises of the modulus_sequence case, from 0, and then holds at 8
+# p moves to these at the rises of the modulus_sequence case, from 0, and then holds at 8;
+# each sets the cycle after the one under way
 SEQUENCE = [3, 13, 0, 15, 5, 1, 14] + [8] * 9
 VDD = 1.2
 
@@ -71,16 +72,19 @@ def test_fitted_divider_divides_by_the_modulus_the_logic_gives(divider_run):
     starts = measure.crossings(t, rise, 0.0)  # fdiv_drv at half vdd
     falls = measure.crossings(t, -left, 0.0)
     starts = starts[starts + loop_bench.MODULUS_DELAY < t[-1]]
-    counts = loop.moduli(starts, t, bits, VDD / 2, loop_bench.MODULUS_DELAY)
+    # as the MMD's register, the p given after one start sets the cycle from the next
+    later, counts = loop.registered_moduli(starts, t, bits, VDD / 2, loop_bench.MODULUS_DELAY)
     expected = [16 + p for p in SEQUENCE]
     assert list(counts[:len(expected)]) == expected
-    # every cycle, the first included, lasts its modulus of clock periods
-    periods = np.diff(starts)
+    # the power-up cycle holds 16, and every cycle after lasts its modulus of clock periods
+    assert starts[1] - starts[0] == pytest.approx(16 / CLOCK, abs=1e-12)
+    periods = np.diff(later)
     assert periods.size >= 30
     assert np.max(np.abs(periods - counts[:-1] / CLOCK)) < 1e-12
     # fdiv falls after half the modulus, rounded down, as the MMD's retimed output
+    every = np.concatenate(([16], counts))
     highs = falls[:starts.size] - starts[:falls.size]
-    assert np.max(np.abs(highs - (counts[:highs.size] // 2) / CLOCK)) < 1e-12
+    assert np.max(np.abs(highs - (every[:highs.size] // 2) / CLOCK)) < 1e-12
 
 
 def test_fdiv_after_its_kit_buffer_keeps_the_cycle_lengths(divider_run):
@@ -88,8 +92,8 @@ def test_fdiv_after_its_kit_buffer_keeps_the_cycle_lengths(divider_run):
     bits = rest[:4]
     edges = measure.crossings(t, fdiv, VDD / 2)
     edges = edges[edges + loop_bench.MODULUS_DELAY < t[-1]]
-    counts = loop.moduli(edges, t, bits, VDD / 2, loop_bench.MODULUS_DELAY)
-    assert np.max(np.abs(np.diff(edges) - counts[:-1] / CLOCK)) < 5e-12
+    later, counts = loop.registered_moduli(edges, t, bits, VDD / 2, loop_bench.MODULUS_DELAY)
+    assert np.max(np.abs(np.diff(later) - counts[:-1] / CLOCK)) < 5e-12
     # no clock edge is an event: a few tens of time points a divider cycle
     assert loop_bench.run_cost(log) < 200 * edges.size
 
