@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from apafrac import fits, measure, oscillator, spice  # noqa: E402
+from apafrac import fits, measure, oscillator, spice, stress  # noqa: E402
 
 BLOCKS = ["bias", "pfd", "pump", "loop_filter"]
 F_REF = 125e6
@@ -35,6 +35,7 @@ RANGE_LOSS = 0.10
 RANGE_STEP = 0.002
 OUTPUT_DB = 20 * math.log10(2)  # the 3 GHz output carries half the VCO's phase
 LOCK_SAVED = "v(vtune) v(vctrl) i(Vmeter) v(up) v(dn) v(ref) v(fdiv)"
+BLOCK_INSTANCES = ("xbias ", "xpfd ", "xpump ", "xfilter ")  # the kit buffers are the bench's
 MAX_STEP = 100e-12  # at 250 ps the net charge a cycle moved by 2 fC at tt
 # truncation-error tolerance 1 at reltol 1e-3, as the loop's pulse and settling runs: at tt
 # the spur moved by 0.007 dB from reltol 1e-4
@@ -163,8 +164,12 @@ def range_deck(header_text, netlist_text, vdd):
             + ".control\nset wr_singlescale\n" + "".join(sweeps) + "quit\n.endc\n.end\n")
 
 
-def lock_deck(header_text, netlist_text, vdd, lead, cycles, cpin, name):
-    """PFD, pump and filter in lock: fdiv trails ref by lead at the sources."""
+def lock_deck(header_text, netlist_text, vdd, lead, cycles, cpin, name, checked=None):
+    """PFD, pump and filter in lock: fdiv trails ref by lead at the sources.
+
+    checked, the thin-oxide devices from block_devices, adds their terminals to the record
+    and their voltages after the release to the log.
+    """
     stop = FIRST_COMPARE + cycles * PERIOD
     edge = 60e-12
     high = PERIOD / 2 - edge
@@ -195,10 +200,29 @@ def lock_deck(header_text, netlist_text, vdd, lead, cycles, cpin, name):
         + OPTIONS
         + ".control\n"
         f"save {LOCK_SAVED}\n"
-        f"tran 10p {stop:.9e} 0 {MAX_STEP:.3g}\n"
+        + ("" if checked is None else f"save {' '.join(terminals(checked))}\n")
+        + f"tran 10p {stop:.9e} 0 {MAX_STEP:.3g}\n"
         "set wr_singlescale\n"
         f"wrdata {name}.txt {LOCK_SAVED}\n"
-        "quit\n.endc\n.end\n")
+        + ("" if checked is None else "".join(line + "\n" for line in
+                                              stress.control_lines(checked, RELEASE)))
+        + "quit\n.endc\n.end\n")
+
+
+def block_devices(deck_text, netlist_text):
+    """Thin-oxide devices of the deck's own blocks, the pump's kit NOR included."""
+    lines = [line for line in deck_text.splitlines() if line.lower().startswith(BLOCK_INSTANCES)]
+    if len(lines) != len(BLOCK_INSTANCES):
+        raise PumpError(f"the lock deck holds {len(lines)} block instances, not "
+                        f"{len(BLOCK_INSTANCES)}")
+    return stress.flatten(netlist_text + "\n" + Path(spice.STDCELL).read_text(), lines)
+
+
+def terminals(devices):
+    """Every drain, gate and source node of the devices, once, as vectors to save."""
+    nodes = sorted({node for _, drain, gate, source, _ in devices
+                    for node in (drain, gate, source) if node != "0"})
+    return [f"v({node})" for node in nodes]
 
 
 def held_deck(header_text, netlist_text, vdd, cpin):
@@ -303,9 +327,18 @@ def oscillator_load(corner, folder):
     return kvco, float(np.mean(pins))
 
 
-def lock_run(header_text, netlist_text, vdd, lead, cycles, cpin, folder, name, settled):
-    spice.run(lock_deck(header_text, netlist_text, vdd, lead, cycles, cpin, name), folder, name)
-    return analyse_lock(Path(folder) / f"{name}.txt", vdd, cycles, settled)
+def lock_run(header_text, netlist_text, vdd, lead, cycles, cpin, folder, name, settled,
+             check=False):
+    checked = None
+    if check:
+        checked = block_devices(lock_deck(header_text, netlist_text, vdd, lead, cycles, cpin,
+                                          name), netlist_text)
+    _, log = spice.run(lock_deck(header_text, netlist_text, vdd, lead, cycles, cpin, name,
+                                 checked), folder, name)
+    found = analyse_lock(Path(folder) / f"{name}.txt", vdd, cycles, settled)
+    if check:
+        found["stress"] = stress.worst(log, checked)
+    return found
 
 
 def analyse_lock(path, vdd, cycles, settled):
@@ -364,7 +397,7 @@ def main():
             raise PumpError(f"equilibrium lead {lead * 1e9:.3f} ns is outside 0.2 to 3 ns")
 
         run = lock_run(header_text, netlist_text, vdd, lead, CYCLES, cpin, folder / "lock",
-                       "lock", SETTLED)
+                       "lock", SETTLED, check=True)
         # a pump that cannot balance its offset within a few percent is not in lock
         i_offset = float(np.interp(run["vctrl"], volts, offset))
         if abs(run["charge"]) > LOCK_CHARGE * i_offset * PERIOD:
@@ -373,7 +406,8 @@ def main():
         amplitudes = ripple_harmonics(run["t"], run["vtune"], F_REF, run["start"], run["count"])
         spurs = spur_dbc(kvco, amplitudes, F_REF)
         spur, harmonic = reference_spur(kvco, amplitudes, F_REF)
-    except (spice.SimError, measure.MeasureError, oscillator.OscillatorError, PumpError) as error:
+    except (spice.SimError, measure.MeasureError, oscillator.OscillatorError, PumpError,
+            stress.StressError) as error:
         print(f"pump bench failed: {error}", file=sys.stderr)
         return 1
 
@@ -381,6 +415,8 @@ def main():
     i_dn = float(np.interp(run["vctrl"], volts, dn))
     for k, (amplitude, level) in enumerate(zip(amplitudes, spurs), start=1):
         print(f"# harmonic {k}: vtune ripple {amplitude * 1e6:.3f} uV peak, {level - OUTPUT_DB:.1f} dBc at 3 GHz")
+    for line in stress.report("bias, PFD, pump and filter in lock", run["stress"]):
+        print(line)
     figures.update({
         "ref_spur_dbc": spur - OUTPUT_DB,
         "ref_spur_vco_dbc": spur,
@@ -398,6 +434,7 @@ def main():
         "mismatch_pct": 100 * (i_up - i_dn) / ((i_up + i_dn) / 2),
         "ioffset_ua": i_offset * 1e6,
         "offset_ratio": i_offset / ((i_up + i_dn) / 2),
+        "block_device_v": run["stress"][0],
     })
     # charge per unit lead between the probe and the run, the UP current the filter really gets
     if abs(lead - LEAD) > 50e-12:

@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from apafrac import spice
 from apafrac.measure import MeasureError
 
 BENCH = Path(__file__).resolve().parent.parent / "benches" / "pump.py"
@@ -183,6 +184,40 @@ def test_lock_deck_records_what_the_analysis_reads():
     # time and seven vectors: the eight columns analyse_lock reads
     assert len(written.split()[2:]) == 7
     assert saved.split()[1] == "v(vtune)"
+
+
+def test_block_devices_cover_the_blocks_and_the_kit_nor_only():
+    netlist = spice.netlist(pump.BLOCKS)
+    deck = pump.lock_deck("* header\n", netlist, 1.2, 1.0e-9, 20, 0.4e-12, "lock")
+    devices = pump.block_devices(deck, netlist)
+    names = {name for name, *_ in devices}
+    assert {"xpfd.xlk9", "xpfd.xrs3", "xpump.xsuv", "xpump.xtw.xp1"} <= names
+    assert not any(name.startswith(("xbref", "xbfdiv", "xbrst", "xbpre")) for name in names)
+    assert ("xpfd.xlk9", "xpfd.lnext", "xpfd.refb", "xpfd.lkd", "vdd") in devices
+    assert ("xpump.xtw.xp1", "tune_ok", "xpump.above_hi", "xpump.xtw.net1", "vdd") in devices
+
+
+def test_block_devices_refuse_a_missing_block():
+    netlist = spice.netlist(pump.BLOCKS)
+    deck = pump.lock_deck("* header\n", netlist, 1.2, 1.0e-9, 20, 0.4e-12, "lock")
+    cut = "\n".join(line for line in deck.splitlines() if not line.startswith("xfilter "))
+    with pytest.raises(pump.PumpError, match="3 block instances"):
+        pump.block_devices(cut, netlist)
+
+
+def test_checked_lock_deck_saves_the_terminals_and_prints_their_voltages():
+    devices = [("xpfd.xa", "xpfd.n1", "ref", "vss", "vss"),
+               ("xpfd.xb", "xpfd.n1", "xpfd.n2", "vdd", "vdd")]
+    assert pump.terminals(devices) == ["v(ref)", "v(vdd)", "v(vss)", "v(xpfd.n1)", "v(xpfd.n2)"]
+    deck = pump.lock_deck("* header\n", "* blocks\n", 1.2, 1.0e-9, 20, 0.4e-12, "lock", devices)
+    lines = deck.splitlines()
+    saves = [line for line in lines if line.startswith("save ")]
+    assert saves[1] == "save v(ref) v(vdd) v(vss) v(xpfd.n1) v(xpfd.n2)"
+    assert lines.index(saves[1]) < next(k for k, line in enumerate(lines) if line.startswith("tran "))
+    assert f"let stress_window = time ge {pump.RELEASE:.6g}" in lines
+    assert sum(line.startswith('echo "stress_') for line in lines) == 2
+    plain = pump.lock_deck("* header\n", "* blocks\n", 1.2, 1.0e-9, 20, 0.4e-12, "lock")
+    assert "stress" not in plain and sum(line.startswith("save ") for line in plain.splitlines()) == 1
 
 
 def test_spur_window_clears_the_filter_start():
