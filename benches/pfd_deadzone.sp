@@ -58,8 +58,10 @@ end
 * nominal offset sink put back
 let offset = charge + 12.5e-6*8e-9
 * slopes by least squares over eleven cycles, because single cycles scatter by about 1 fC
-let xs = phase[0,10]
-let ys = offset[0,10]
+* The lead window starts at the second cycle, because the first one starts the PFD from its DC
+* state and alone turned the lead slope negative.
+let xs = phase[1,11]
+let ys = offset[1,11]
 let lo = mean((xs - mean(xs))*(ys - mean(ys)))/mean((xs - mean(xs))^2)
 let xs = phase[25,35]
 let ys = offset[25,35]

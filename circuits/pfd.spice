@@ -53,22 +53,23 @@ XDN16 dn dnb vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u
 XDN17 dn dnb vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u  ; skew pair
 
 * DELAYED RESET
-* The long-channel rd1 stage and its capacitor hold both outputs high for about 0.43 ns at ff and
-* 0.61 ns at tt, well above the 150 ps that keeps the pump out of its dead zone. The capacitor
-* also keeps rd1 within the rails when rstn rises. The fall of clr only rearms the flops, so its
-* pull-down stack is weak and takes about 0.2 ns. The clear devices then turn off slowly enough
-* that their channel charge drains to vss instead of pushing upre and dnre below ground.
-XRS1 rstn up vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; light load on up, and rstn rises slowly so rd1 stays inside the rails
-XRS2 rstn dn vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; light load on dn
+* A minimum PMOS charging XCRD holds both outputs high for about 0.42 ns at ff, 0.59 ns at tt and
+* 0.86 ns at ss, well above the 150 ps that keeps the pump out of its dead zone. A long-channel
+* device here would couple enough of the rise of rstn onto rd1 to lift it 60 mV over vdd at ff.
+* The fall of clr only rearms the flops, so its pull-down stack is weak and takes about 0.2 ns.
+* The clear devices then turn off slowly enough that their channel charge drains to vss instead
+* of pushing upre and dnre below ground.
+XRS1 rstn up vdd vdd sg13_lv_pmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u  ; light load on up, rstn rises only to rearm
+XRS2 rstn dn vdd vdd sg13_lv_pmos w=0.2u l=0.13u ng=1 as=0.068p ad=0.068p ps=1.08u pd=1.08u  ; light load on dn
 XRS3 rstn up rss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; light load on up
 XRS4 rss dn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; light load on dn
 XRS15 rss upb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; holds rss while up is low
 XRS16 vss dnb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; the load of XRS15 on dnb
-XRS5 rd1 rstn vdd vdd sg13_lv_pmos w=0.3u l=0.3u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; long channel and XCRD set the delay
-XRS6 rd1 rstn vss vss sg13_lv_nmos w=0.15u l=0.3u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; long channel sets the delay
+XRS5 rd1 rstn vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; minimum, sets the delay with XCRD
+XRS6 rd1 rstn vss vss sg13_lv_nmos w=0.15u l=0.3u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; slow, rd1 falls only to rearm
 XRS7 rd2 rd1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; short, rd1 sets the delay
 XRS8 rd2 rd1 vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; short, rd1 sets the delay
-XRS9 clr rd2 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u  ; drives the four reset gates, wide to win back the delay of XCRD
+XRS9 clr rd2 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u  ; drives the four reset gates, the clear devices at 1.2u
 XRS10 clr rd2 rsa vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; three in series for a slow fall
 XRS11 clr armed vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; static, switches only at release
 XRS12 rsa armed rsb vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; three in series
@@ -103,18 +104,22 @@ XRT22 rs1 armed vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=
 * second takes NOR(dn held, up) while ref is high and holds it from the falling edge, the third
 * passes that on from the falling edge and holds it across the next rising edge. Every node is
 * driven by a gate or a keeper.
-* The first latch reads dnn, two gates ahead of dn, so a feedback edge that leads ref by more
-* than 0.1 to 0.3 ns (ff to ss) counts as DN high even though dn itself is still rising.
+* The first latch reads dnn, a gate ahead of dn, and closes two inverter delays after ref rises,
+* so a feedback edge that leads ref by more than about 0.1 ns at ff and 0.17 ns at ss counts as
+* DN high even though dn itself is still rising. Its keeper has a low trip point and is the
+* weakest, so a rising dheld wins before the latch closes.
 XLK1 refb ref vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; clocks three latches
 XLK2 refb ref vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; clocks three latches
-XLK3 dnd dnn vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; light load on the dynamic dnn
-XLK6 dnd dnn vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; light load on the dynamic dnn
-XLK4 dheld ref dnd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; closes on the rising edge of ref
-XLK5 dheld refb dnd vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; closes on the rising edge of ref
-XLK19 dhb dheld vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; keeper loop only
-XLK20 dhb dheld vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; keeper loop only
-XLK21 dheld dhb vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; weak keeper, the pass gate overrides it
-XLK22 dheld dhb vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; weak keeper
+XLK27 refd refb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; delays the close of the first latch
+XLK28 refd refb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; minimum
+XLK3 dnd dnn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; fast, so DN reaches dheld before the latch closes
+XLK6 dnd dnn vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; half of XLK3
+XLK4 dheld refd dnd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u  ; passes a rising DN, closes after the rising edge of ref
+XLK5 dheld refb dnd vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u  ; half of XLK4, closes on the rising edge of ref
+XLK19 dhb dheld vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u  ; four times XLK20 for a low trip point
+XLK20 dhb dheld vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; minimum, keeper loop only
+XLK21 dheld dhb vdd vdd sg13_lv_pmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; weakest keeper, the pass gate overrides it at once
+XLK22 dheld dhb vss vss sg13_lv_nmos w=0.15u l=1u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u  ; weak keeper
 XLK7 lkc dheld vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u  ; two in series, wide for setup
 XLK8 lnor up lkc vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u  ; two in series, and the load on up that XUP10 allows for
 XLK11 lnor dheld vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u  ; minimum, pull-down is not timing
@@ -140,15 +145,14 @@ XCUA upa vss cap_cmim w=2u l=2u  ; 6 fF, upa stays under vdd + 50 mV at ff while
 XCDA dna vss cap_cmim w=2u l=2u  ; as XCUA
 XCUR upre vss cap_cmim w=2u l=2u  ; 6 fF against the precharge device's charge at each ref edge
 XCDR dnre vss cap_cmim w=2u l=2u  ; as XCUR
-XCRD rd1 vss cap_cmim w=1.5u l=1.5u  ; 3.4 fF, the least that holds rd1 at ff, part of the reset delay
+XCRD rd1 vss cap_cmim w=1.8u l=1.8u  ; 5.1 fF, sets the reset pulse with XRS5
 XCM rm1 vss cap_cmim w=2u l=2u  ; 6 fF, the master closes with a wider PMOS than NMOS
 XCS rs1 vss cap_cmim w=1.5u l=1.5u  ; 3.4 fF, the slave's gate also loads rs1
-XCDH dheld vss cap_cmim w=1.2u l=1.2u  ; 2.2 fF, small so the first lock latch keeps its setup
-XCLN lnext vss cap_cmim w=1.2u l=1.2u  ; as XCDH
-XCLB lockb vss cap_cmim w=1.2u l=1.2u  ; as XCDH
+XCLN lnext vss cap_cmim w=1.5u l=1.5u  ; 3.4 fF, the second and third latches have time to spare
+XCLB lockb vss cap_cmim w=1.5u l=1.5u  ; as XCLN
 XCRB refb vss cap_cmim w=1.5u l=1.5u  ; slows refb so ref's fast edge does not lift it over vdd
 XCRC refc vss cap_cmim w=1.5u l=1.5u  ; as XCRB
-XCFB fb vss cap_cmim w=1.5u l=1.5u  ; brings fb near the load of ref, and holds its overshoot
+XCFB fb vss cap_cmim w=2u l=2u  ; brings fb near the load of ref, and holds its overshoot
 
 * WIRE LOADS
 Cw_up up vss 12f
@@ -177,6 +181,7 @@ Cw_rsb rsb vss 0.5f
 Cw_ref ref vss 4f
 Cw_fb fb vss 2f
 Cw_refb refb vss 3f
+Cw_refd refd vss 0.5f
 Cw_dnd dnd vss 0.5f
 Cw_dheld dheld vss 0.5f
 Cw_lnor lnor vss 0.5f
