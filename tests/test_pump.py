@@ -193,7 +193,7 @@ def test_block_devices_cover_the_blocks_and_the_kit_nor_only():
     names = {name for name, *_ in devices}
     assert {"xpfd.xlk9", "xpfd.xrs3", "xpump.xsuv", "xpump.xtw.xp1"} <= names
     assert not any(name.startswith(("xbref", "xbfdiv", "xbrst", "xbpre")) for name in names)
-    assert ("xpfd.xlk9", "xpfd.lnext", "xpfd.refb", "xpfd.lkd", "vdd") in devices
+    assert ("xpfd.xlk9", "xpfd.lnext", "xpfd.refb", "xpfd.lnor", "vdd") in devices
     assert ("xpump.xtw.xp1", "tune_ok", "xpump.above_hi", "xpump.xtw.net1", "vdd") in devices
 
 
