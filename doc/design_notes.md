@@ -214,6 +214,49 @@ Each entry is a failure met while building the design, with its cause and the fi
   the bench read −68.14 dBc in 1.9 CPU-minutes (−68.1 dBc in the sign-off run of commit
   d74cf11).
 
+- **PFD nodes beyond the rails.** With every thin-oxide node recorded in the pump bench's lock
+  run, the PFD reached 1.645 V drain-source at ff (1.482 V at tt). The causes and fixes were:
+  - `rss` at −0.29 V. UP and DN falling together left the reset NAND's stack node floating
+    after a channel-charge kick. An NMOS on `upb` now holds `rss` whenever UP is low, with a
+    matching dummy on `dnb`.
+  - The release flop's clocked-inverter stacks (−0.38 V) and the lock check's `lnext` (1.54 V),
+    `lka` (1.44 V) and `dheld` (−0.13 V). These are now pass-gate latches with weak keepers that
+    are always on, with 3 to 6 fF MIM capacitors on the latch nodes.
+  - `upa` and `dna` at 1.47 V, kicked by the `clr` gate while isolated, and `upre`/`dnre` at
+    −0.20 and +1.39 V from the keeper's and precharge device's charge at ref edges. They now
+    carry 6 fF MIM capacitors, the short keeper device is the one on ref, and `clr` falls
+    slowly, so the clear device's charge drains to vss.
+  - `rd1` at 1.377 V, coupled from the fast rise of `rstn` through the long delay PMOS. The
+    delay is now a minimum PMOS charging 5.1 fF.
+  - `fdiv` overshot to 1.324 V from its kit buffer. A 6 fF capacitor on `fb` takes it down and
+    brings the input's load near ref's.
+
+  After the change `block_device_v` reads 1.315, 1.288 and 1.229 V at ff, tt and ss (pump
+  bench, schematic, development runs of commit dae6e60). Every device within 10 mV of the
+  limit at ff has a gate on `ref`, `fdiv` or `rst`, which the bench's kit buffers overshoot to
+  1.31 to 1.32 V by themselves. The reset pulse is 0.40, 0.57 and 0.86 ns at ff, tt and ss, and
+  the spur moved by under 0.1 dB.
+- **The lock check's threshold moved to 0.25 to 0.5 ns with the static latches.** The extra
+  inverter, the latch capacitor and the keeper fight delayed it. A wider DN copy and pass gate,
+  the first latch closing on a delayed ref, a weaker keeper with a low trip point and no
+  capacitor on `dheld` bring the smallest feedback lead that clears `lock_ok` to 0.125, 0.15
+  and 0.175 ns at ff, tt and ss (same runs).
+- **The dead-zone deck read a negative lead slope.** `benches/pfd_deadzone.sp` fitted its lead
+  slope from the first cycle, which starts from the PFD's DC state. It now fits from the second.
+- **vtune dipped to 0.05 V after loop close.** The top varactor group then saw 1.42 V at ff.
+  A second low comparator in the pump now cuts the DN cascode and the offset sink when vctrl
+  falls under about 0.23 V, so vctrl holds a floor there, and the sequencer holds `preset` in
+  FAIL. The `vco` bench reads the device voltage at the pump's output limits as well as over
+  the lock window: at ff 1.279 V at the top limit (vtune 1.253 V, band 15) and 1.297 V in the
+  window (vco bench, schematic, development run of commit 83cb597). The model's cold starts
+  at tt then dipped no lower than vctrl 0.218 V and vtune 0.224 V and locked in 14.98 µs
+  (model bench, model on the schematic's block fits, same commit).
+- **Under the floor a free output with DN held has no operating point but leakage's.** The
+  pump fit now finds the floor from DC sweeps of a held vctrl, where the held pull falls under
+  1 % of its value at vmid, and the model's DN and sink tables take their first point at or
+  over the floor for every point under it, because a straight line from a cut-off reading
+  weakened the pull just above the floor.
+
 ## Dividers and output gate
 
 The divide-by-2 is a master and a slave CML latch that see only each other and their own
