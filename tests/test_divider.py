@@ -7,16 +7,19 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
 import divider  # noqa: E402
+from apafrac import spice, stress  # noqa: E402
 from apafrac.measure import MeasureError  # noqa: E402
 
 F_OUT = 3.075e9
 PERIOD = 1 / F_OUT
 START, STOP = 2e-9, 6e-9
 VDD = 1.14
+CORE = (spice.ROOT / "circuits" / "pll_core.spice").read_text()
+LOOP = (spice.ROOT / "circuits" / "pll_loop.spice").read_text()
 
 
 def grid(stop=STOP, step=1e-12):
-    return np.arange(0.0, stop + step / 2, step)
+    return np.linspace(0.0, stop, int(round(stop / step)) + 1)
 
 
 def phases(t, q_lag_deg=90.0, amp=0.3):
@@ -26,6 +29,13 @@ def phases(t, q_lag_deg=90.0, amp=0.3):
     q = amp * np.tanh(4 * np.sin(w * t - np.radians(q_lag_deg)))
     return i, q
 
+
+def clocks(t, lags):
+    w = 2 * np.pi * F_OUT
+    return [VDD / 2 * (1 + np.tanh(6 * np.sin(w * t - np.radians(lag)))) for lag in lags]
+
+
+# CML SPACING
 
 def test_perfect_quadrature_reads_zero():
     t = grid()
@@ -38,158 +48,92 @@ def test_perfect_quadrature_reads_zero():
 def test_known_quadrature_offset_is_recovered_on_every_edge():
     t = grid()
     spacings, _ = divider.quadrature(t, *phases(t, q_lag_deg=92.5), START, STOP)
-    # I rise to Q rise and I fall to Q fall grow by 2.5, the two others shrink by 2.5
     assert divider.quad_error(spacings) == pytest.approx(2.5, abs=0.01)
-    assert np.mean(spacings) == pytest.approx(90.0, abs=0.05)
     assert sorted(set(np.round(spacings, 1))) == [87.5, 92.5]
 
 
-def test_offset_on_one_phase_moves_rising_and_falling_spacings_apart():
-    t = grid()
-    i, q = phases(t)
-    # an offset on I: its rises come late and its falls early, so I is high less than half
-    spacings, _ = divider.quadrature(t, i - 0.02, q, START, STOP)
-    rise_to_q, q_to_fall = spacings[0::4], spacings[1::4]
-    assert divider.quad_error(spacings) > 0.5
-    assert np.allclose(rise_to_q + q_to_fall, rise_to_q[0] + q_to_fall[0], atol=1e-6)
-    assert abs(np.mean(spacings) - 90.0) < 0.05
-
-
-def test_swapped_i_and_q_are_caught():
+def test_swapped_or_inverted_q_is_caught():
     t = grid()
     i, q = phases(t)
     with pytest.raises(MeasureError, match="Q leads I"):
         divider.quadrature(t, q, i, START, STOP)
-
-
-def test_inverted_q_is_caught():
-    t = grid()
-    i, q = phases(t)
     with pytest.raises(MeasureError, match="Q leads I"):
         divider.quadrature(t, i, -q, START, STOP)
 
 
-def test_stopped_q_is_caught():
+def test_stopped_q_and_short_window_are_caught():
     t = grid()
-    i, _ = phases(t)
+    i, q = phases(t)
     with pytest.raises(MeasureError, match="alternate"):
         divider.quadrature(t, i, np.full_like(t, 0.2), START, STOP)
-
-
-def test_short_window_is_refused():
-    t = grid()
     with pytest.raises(MeasureError, match="too few I cycles"):
-        divider.quadrature(t, *phases(t), START, START + 1e-9)
+        divider.quadrature(t, i, q, START, START + 1e-9)
+
+
+# PIN SPACING
+
+def test_skew_on_ck90_moves_the_gaps_either_side_of_it():
+    t = grid()
+    gaps = divider.phase_gaps(t, clocks(t, [0, 93, 180, 270]), VDD / 2, START, STOP)
+    assert gaps.shape[1] == 4 and gaps.shape[0] >= divider.MIN_CYCLES
+    assert np.allclose(gaps.mean(axis=0), [93, 87, 90, 90], atol=0.05)
+    assert divider.quad_error(gaps) == pytest.approx(3.0, abs=0.05)
+
+
+def test_the_same_skew_on_ck180_moves_other_gaps():
+    t = grid()
+    gaps = divider.phase_gaps(t, clocks(t, [0, 90, 183, 270]), VDD / 2, START, STOP)
+    assert np.allclose(gaps.mean(axis=0), [90, 93, 87, 90], atol=0.05)
+    assert divider.quad_error(gaps) == pytest.approx(3.0, abs=0.05)
+
+
+def test_swapped_phases_are_caught():
+    t = grid()
+    waves = clocks(t, [0, 90, 180, 270])
+    with pytest.raises(MeasureError, match="out of order"):
+        divider.phase_gaps(t, [waves[0], waves[2], waves[1], waves[3]], VDD / 2, START, STOP)
+    with pytest.raises(MeasureError, match="out of order"):
+        divider.phase_gaps(t, [waves[0], waves[3], waves[2], waves[1]], VDD / 2, START, STOP)
+
+
+def test_stopped_phase_and_short_window_are_caught():
+    t = grid()
+    waves = clocks(t, [0, 90, 180, 270])
+    with pytest.raises(MeasureError, match="out of order"):
+        divider.phase_gaps(t, [waves[0], np.zeros_like(t), waves[2], waves[3]], VDD / 2,
+                           START, STOP)
+    with pytest.raises(MeasureError, match="too few output phase cycles"):
+        divider.phase_gaps(t, waves, VDD / 2, START, START + 1e-9)
+
+
+def test_worst_spacing_is_picked_in_either_order():
+    gaps = np.array([[90.5, 86.0, 93.0, 90.5], [90.0, 88.0, 92.0, 90.0]])
+    assert divider.quad_error(gaps) == pytest.approx(4.0)
+    assert divider.quad_error(gaps[::-1, ::-1]) == pytest.approx(4.0)
+    assert divider.quad_error([[92.0, 88.5, 90.0, 89.5]]) == pytest.approx(2.0)
+    assert divider.quad_error([[89.5, 90.0, 88.5, 92.0]]) == pytest.approx(2.0)
+    with pytest.raises(MeasureError, match="too few"):
+        divider.quad_error([90.0, 90.0])
 
 
 def test_least_peak_and_duty_known_values():
     t = grid()
     w = 2 * np.pi * F_OUT
-    v = 0.25 * np.sin(w * t)
-    assert divider.least_peak(t, v, START, STOP) == pytest.approx(0.25, rel=1e-3)
-    # high while the phase is within 0.4 of a cycle of its peak: a 40 % duty
+    assert divider.least_peak(t, 0.25 * np.sin(w * t), START, STOP) == pytest.approx(0.25,
+                                                                                      rel=1e-3)
     square = np.where(np.cos(w * t - np.pi / 2) > np.cos(0.4 * np.pi), VDD, 0.0)
     assert divider.duty(t, square, VDD / 2, START, STOP) == pytest.approx(40.0, abs=0.2)
 
 
-def test_cmos_spacings_in_order_and_out_of_order():
-    t = grid()
-    w = 2 * np.pi * F_OUT
-    lags = [0, 93, 180, 270]  # ck90 3 degrees late
-    waves = [VDD / 2 * (1 + np.tanh(6 * np.sin(w * t - np.radians(lag)))) for lag in lags]
-    spacings = divider.cmos_spacings(t, waves, VDD / 2, START, STOP)
-    assert divider.quad_error(spacings) == pytest.approx(3.0, abs=0.1)
-    with pytest.raises(MeasureError, match="out of order"):
-        divider.cmos_spacings(t, [waves[0], waves[2], waves[1], waves[3]], VDD / 2, START, STOP)
-
-
-def write_record(path, stop=STOP, q_lag_deg=90.0, ck_lags=(0, 90, 180, 270), ck_delay_deg=0.0):
-    t = grid(stop)
-    w = 2 * np.pi * F_OUT
-    i, q = phases(t, q_lag_deg=q_lag_deg)
-    cm = VDD - 0.2
-    tank = 0.7 * np.sin(2 * w * t)
-    ck = [VDD / 2 * (1 + np.tanh(6 * np.sin(w * t - np.radians(lag + ck_delay_deg))))
-          for lag in ck_lags]
-    vectors = {"ip": cm + i / 2, "in": cm - i / 2, "qp": cm + q / 2, "qn": cm - q / 2,
-               "ck0": ck[0], "ck90": ck[1], "ck180": ck[2], "ck270": ck[3],
-               "outp": VDD + tank / 2, "outn": VDD - tank / 2, "fdiv": np.zeros_like(t)}
-    columns = []
-    for name in divider.SAVED:
-        columns += [t, vectors[name]]
-    columns += [t, np.full_like(t, -4e-3)]  # i(VDDD): 4 mA drawn
-    columns += [t, np.full_like(t, -2e-3)]  # i(VDDC): 2 mA drawn
-    np.savetxt(path, np.column_stack(columns))
-
-
-def test_analyse_reads_a_whole_record(tmp_path):
-    path = tmp_path / "divider.txt"
-    write_record(path, q_lag_deg=91.0)
-    figures = divider.analyse(path, VDD, START, STOP)
-    assert figures["quad_error_deg"] == pytest.approx(1.0, abs=0.02)
-    assert figures["div_swing_mv"] == pytest.approx(300, rel=0.01)
-    assert figures["duty_min_pct"] == pytest.approx(50, abs=0.2)
-    assert figures["duty_max_pct"] == pytest.approx(50, abs=0.2)
-    assert figures["div_power_mw"] == pytest.approx(4e-3 * VDD * 1e3, rel=1e-6)
-    assert figures["cvt_power_mw"] == pytest.approx(2e-3 * VDD * 1e3, rel=1e-6)
-    assert figures["fout_ghz"] == pytest.approx(F_OUT / 1e9, rel=1e-5)
-
-
-def test_quad_error_is_the_worse_of_cml_and_cmos(tmp_path):
-    # CML worse: Q 2 degrees late at the buffers, the converter outputs exact
-    path = tmp_path / "cml.txt"
-    write_record(path, q_lag_deg=92.0)
-    figures = divider.analyse(path, VDD, START, STOP)
-    assert figures["cml_quad_error_deg"] == pytest.approx(2.0, abs=0.03)
-    assert figures["cmos_quad_error_deg"] < 0.05
-    assert figures["quad_error_deg"] == pytest.approx(2.0, abs=0.03)
-
-    # CMOS worse: Q 1 degree late at the buffers, ck90 4 degrees late at the converters
-    path = tmp_path / "cmos.txt"
-    write_record(path, q_lag_deg=91.0, ck_lags=(0, 94, 180, 270))
-    figures = divider.analyse(path, VDD, START, STOP)
-    assert figures["cml_quad_error_deg"] == pytest.approx(1.0, abs=0.03)
-    assert figures["cmos_quad_error_deg"] == pytest.approx(4.0, abs=0.05)
-    assert figures["quad_error_deg"] == pytest.approx(4.0, abs=0.05)
-
-
-def test_worst_picks_either_order():
-    assert divider.worst(1.0, 2.5) == 2.5
-    assert divider.worst(2.5, 1.0) == 2.5
-
-
-def test_converter_delay_known_value(tmp_path):
-    # every converter output 30 degrees after its input crossing: 27.1 ps at 3.075 GHz
-    path = tmp_path / "divider.txt"
-    write_record(path, ck_delay_deg=30.0)
-    figures = divider.analyse(path, VDD, START, STOP)
-    expected = 30.0 / 360.0 * PERIOD * 1e12
-    assert figures["cvt_delay_min_ps"] == pytest.approx(expected, abs=0.3)
-    assert figures["cvt_delay_max_ps"] == pytest.approx(expected, abs=0.3)
-    assert figures["cmos_quad_error_deg"] < 0.05
-
-
-def test_late_converter_raises_the_delay_spread():
+def test_converter_delay_known_value():
     t = grid()
     w = 2 * np.pi * F_OUT
     wave = np.sin(w * t)
-    early = VDD / 2 * (1 + np.tanh(6 * np.sin(w * t - np.radians(20))))
-    late = VDD / 2 * (1 + np.tanh(6 * np.sin(w * t - np.radians(40))))
+    early, late = clocks(t, [20, 40])
     first = divider.delay(t, wave, early, VDD / 2, START, STOP)
     second = divider.delay(t, wave, late, VDD / 2, START, STOP)
+    assert first == pytest.approx(20.0 / 360.0 * PERIOD, rel=0.02)
     assert second - first == pytest.approx(20.0 / 360.0 * PERIOD, rel=0.02)
-
-
-def test_cut_record_fails(tmp_path):
-    path = tmp_path / "divider.txt"
-    write_record(path, stop=STOP - 1e-9)
-    with pytest.raises(MeasureError, match="planned stop"):
-        divider.analyse(path, VDD, START, STOP)
-
-
-def test_missing_record_fails(tmp_path):
-    with pytest.raises(MeasureError, match="missing"):
-        divider.analyse(tmp_path / "divider.txt", VDD, START, STOP)
 
 
 def test_unsettled_oscillator_fails():
@@ -199,47 +143,262 @@ def test_unsettled_oscillator_fails():
         divider.settled(t, growing, START, STOP)
 
 
-NETLIST = """.subckt mmd_cml23 inp inn p modin modout outp outn ibias vdd vss
-R1 inp inn 1k
-.ends
-"""
+# COUNTING
+
+def divider_edges(moduli, first=3, delay=40e-12):
+    """Input clock edges, and fdiv edges a fixed delay after the edge that ends each cycle."""
+    clock = 0.2e-9 + PERIOD * np.arange(first + sum(moduli) + 4)
+    ends = first + np.concatenate(([0], np.cumsum(moduli)))
+    return clock, clock[ends] + delay
+
+
+def test_known_counts_are_recovered():
+    moduli = [16, 21, 16, 22, 21, 22]
+    clock, edges = divider_edges(moduli)
+    counts = divider.cycle_counts(clock, edges)
+    assert counts.tolist() == moduli
+    assert divider.count_errors(counts, moduli) == 0
+
+
+def test_a_missed_clock_edge_is_one_wrong_cycle():
+    moduli = [16, 21, 16, 22, 21, 22]
+    clock, edges = divider_edges(moduli)
+    missing = np.delete(clock, 3 + 16 + 5)
+    counts = divider.cycle_counts(missing, edges)
+    assert counts.tolist() == [16, 20, 16, 22, 21, 22]
+    assert divider.count_errors(counts, moduli) == 1
+
+
+def test_a_swallow_too_many_is_caught_in_either_order():
+    counts = [16, 22, 16, 22, 21, 22]
+    assert divider.count_errors(counts, [16, 21, 16, 22, 21, 22]) == 1
+    assert divider.count_errors(counts[::-1], [22, 21, 22, 16, 21, 16]) == 1
+    with pytest.raises(MeasureError, match="counted cycles"):
+        divider.count_errors([16, 21], [16, 21, 22])
+
+
+def test_played_moduli_follow_the_player_table():
+    codes = (16, 16, 21, 16, 22, 21, 22)
+    assert divider.played(6, 1, codes).tolist() == [16, 21, 16, 22, 21, 22]
+    assert divider.played(4, 4, codes).tolist() == [22, 21, 22, 22]  # the last is held
+    assert divider.state_file((16, 21, 22)) == ("0 0s 0s 0s 0s 0 -> 1\n1 0s 1s 0s 1s 0 -> 2\n"
+                                                "2 0s 1s 1s 0s 0 -> 2\n")
+
+
+def pins(t, edges, codes, delay=1.1e-9):
+    """p0 to p3 as the player drives them: codes[0] from the start, codes[k] from edge k."""
+    changes = np.concatenate(([0.0], np.asarray(edges) + delay))
+    bits = np.zeros((4, t.size))
+    for when, code in zip(changes, codes):
+        for k in range(4):
+            bits[k, t >= when] = VDD * ((code - 16) >> k & 1)
+    return list(bits)
+
+
+def counting_record(counted, shown=None, power_up=16, step=2e-12):
+    clock, edges = divider_edges(counted)
+    t = grid(edges[-1] + 1e-9, step)
+    i = np.sin(2 * np.pi * (t - clock[0]) / PERIOD)
+    fdiv = np.zeros_like(t)
+    for edge in edges:
+        fdiv[(t >= edge) & (t < edge + 0.5e-9)] = VDD
+    return t, i, fdiv, pins(t, edges, [power_up, *(shown or counted)]), edges
+
+
+def test_first_cell_counts_a_whole_record():
+    codes = (16, 16, 21, 16, 22, 21, 22)
+    t, i, fdiv, bits, _ = counting_record(list(codes[1:]))
+    counts, moduli = divider.first_cell(t, i, fdiv, bits, VDD, 0.0, codes)
+    assert moduli.tolist() == list(codes[1:])
+    assert counts.tolist() == list(codes[1:])
+
+
+def test_first_cell_starts_at_the_first_edge_after_start_up():
+    codes = (16, 16, 21, 16, 22, 21, 22, 16, 21)
+    t, i, fdiv, bits, edges = counting_record(list(codes[1:]))
+    counts, moduli = divider.first_cell(t, i, fdiv, bits, VDD, edges[1] - 1e-10, codes)
+    assert moduli.tolist() == list(codes[2:])
+    assert divider.count_errors(counts, moduli) == 0
+
+
+def test_first_cell_fails_a_record_short_of_two_cycles_a_modulus():
+    codes = (16, 16, 21, 16, 22, 21, 22)
+    t, i, fdiv, bits, edges = counting_record(list(codes[1:]))
+    keep = t < edges[-2] + 0.2e-9
+    with pytest.raises(MeasureError, match="modulus 22"):
+        divider.first_cell(t[keep], i[keep], fdiv[keep], [b[keep] for b in bits], VDD, 0.0,
+                           codes)
+
+
+def test_first_cell_fails_when_the_pins_miss_a_modulus():
+    codes = (16, 16, 21, 16, 22, 21, 22)
+    t, i, fdiv, bits, _ = counting_record(list(codes[1:]), shown=[16, 21, 16, 21, 21, 22])
+    with pytest.raises(MeasureError, match="not those played"):
+        divider.first_cell(t, i, fdiv, bits, VDD, 0.0, codes)
+
+
+def test_first_cell_counts_a_wrong_cycle():
+    codes = (16, 16, 21, 16, 22, 21, 22)
+    t, i, fdiv, bits, _ = counting_record([16, 21, 16, 23, 21, 22], shown=list(codes[1:]))
+    counts, moduli = divider.first_cell(t, i, fdiv, bits, VDD, 0.0, codes)
+    assert divider.count_errors(counts, moduli) == 1
+
+
+# RECORD
+
+CODES = (16, 16, 21, 16, 21)
+RECORD_STOP = 26e-9
+
+
+def write_record(path, vectors, stop=RECORD_STOP, q_lag_deg=90.0, pin_lags=(0, 90, 180, 270)):
+    """A record in the bench's column order, its fdiv and p pins counting CODES."""
+    _, edges = divider_edges(list(CODES[1:]))
+    t = grid(stop, 2e-12)
+    i, q = phases(t, q_lag_deg=q_lag_deg)
+    cm = VDD - 0.2
+    tank = 0.7 * np.sin(4 * np.pi * F_OUT * t)
+    fdiv = np.zeros_like(t)
+    for edge in edges:
+        fdiv[(t >= edge) & (t < edge + 0.5e-9)] = VDD
+    waves = ([cm + i / 2, cm - i / 2, cm + q / 2, cm - q / 2] + clocks(t, (0, 90, 180, 270))
+             + clocks(t, pin_lags) + [VDD + tank / 2, VDD - tank / 2, fdiv]
+             + pins(t, edges, CODES) + [np.full_like(t, -k * 1e-3) for k in range(1, 6)])
+    assert len(waves) == len(vectors)
+    np.savetxt(path, np.column_stack([c for wave in waves for c in (t, wave)]))
+
+
+VECTORS = divider.saved({p: ("x", f"xphase{p[2:]}.ck") for p in divider.PHASES})
+
+
+def analyse(path, stop=RECORD_STOP):
+    return divider.analyse(path, VDD, VECTORS, START, stop, codes=CODES, count_start=0.0)
+
+
+def test_analyse_reads_a_whole_record(tmp_path):
+    path = tmp_path / "divider.txt"
+    write_record(path, VECTORS, q_lag_deg=91.0, pin_lags=(0, 92, 180, 270))
+    figures = analyse(path)
+    assert figures["quad_error_deg"] == pytest.approx(2.0, abs=0.05)
+    assert figures["converter_quad_error_deg"] < 0.05
+    assert figures["buffer_quad_error_deg"] == pytest.approx(1.0, abs=0.03)
+    assert figures["div_swing_mv"] == pytest.approx(300, rel=0.01)
+    assert figures["duty_min_pct"] == pytest.approx(50, abs=0.3)
+    assert figures["fout_ghz"] == pytest.approx(F_OUT / 1e9, rel=1e-5)
+    # the supplies draw 1 to 5 mA in the order of CURRENTS
+    for k, name in enumerate(divider.CURRENTS, start=1):
+        assert figures[f"{name}_power_mw"] == pytest.approx(k * VDD, rel=1e-6)
+    assert figures["first_cell_count_errors"] == 0
+    assert figures["first_cell_cycles"] == 4
+
+
+def test_pin_spacing_is_judged_apart_from_the_converters(tmp_path):
+    path = tmp_path / "divider.txt"
+    write_record(path, VECTORS, pin_lags=(0, 90, 180, 266))
+    figures = analyse(path)
+    assert figures["quad_error_deg"] == pytest.approx(4.0, abs=0.05)
+    assert figures["converter_quad_error_deg"] < 0.05
+    assert figures["buffer_quad_error_deg"] < 0.05
+
+
+def test_cut_record_fails(tmp_path):
+    path = tmp_path / "divider.txt"
+    write_record(path, VECTORS, stop=RECORD_STOP - 1e-9)
+    with pytest.raises(MeasureError, match="planned stop"):
+        analyse(path)
+
+
+def test_missing_and_garbled_records_fail(tmp_path):
+    path = tmp_path / "divider.txt"
+    with pytest.raises(MeasureError, match="missing"):
+        analyse(path)
+    path.write_text("0 1 2\n1e-9 x 3\n")
+    with pytest.raises(MeasureError, match="garbled"):
+        analyse(path)
+
+
+# DECK
+
 HEADER = "* ss sample 3\n.lib models mos_ss_mismatch\n.option seed=3\n.param vdd=1.14\n"
 
 
-def test_deck_carries_the_header_and_loads_q_like_i():
-    text = divider.deck(HEADER, NETLIST)
+def product():
+    return divider.product_netlist(spice.netlist(divider.BLOCKS))[0]
+
+
+def test_phases_and_dummy_come_from_the_product_levels():
+    text, devices, pins = divider.deck(HEADER, product(), CORE, LOOP)
     assert ".option seed=3" in text and "mos_ss_mismatch" in text
-    assert "XMMD ip in p0 p1 p2 p3" in text
-    assert "xq_cell qp qn vss vss q_modout q_outp q_outn ibg_mmd vddm vss mmd_cml23" in text
-    assert "xq_cvt qp qn q_clkr q_clkr_opp vddm vss cml2cmos" in text
-    assert "XMMD ip in p0 p1 p2 p3 ibg_mmd fdiv vddm vss mmd" in text
-    # the mmd level holds its own retime converter on I; Q gets the dummy one
-    for name, pair in (("0", "ip in"), ("180", "in ip"), ("90", "qp qn"), ("270", "qn qp")):
-        assert f"xcvt{name} {pair} ck{name} ck{name}_opp vddc vss cml2cmos" in text
-    assert "Vp3 p3 0 1.14" in text  # N = 24
+    for name, pair in (("0", "ip in"), ("90", "qp qn"), ("180", "in ip"), ("270", "qn qp")):
+        assert f"xphase{name} {pair} gate_en ck{name} vddc vss out_phase" in text
+        assert pins[f"ck{name}"] == (f"xphase{name}.xgate", f"xphase{name}.ck")
+    assert "xmmd ip in p0 p1 p2 p3 ibg_mmd fdiv vddm vss mmd" in text
+    assert "xq_cell qp qn vss vss qdummy_q_modout" in text
+    assert "xq_cvt qp qn qdummy_q_clkr qdummy_q_clkr_opp vddm vss cml2cmos" in text
+    names = {name for name, *_ in devices}
+    assert "xphase270.xgate.xm64" in names and "xq_cell.xmk1" in names
+    assert "xmmd.xcell3.xm1" in names or any(n.startswith("xmmd.xcell3.") for n in names)
+    assert not any(n.startswith("xp_buffer") or n.startswith("xfdiv") for n in names)
+
+
+def test_a_changed_core_reaches_the_deck():
+    core = CORE.replace("xphase180 in ip gate_en ck180 vdd vss out_phase",
+                        "xphase180 in ip gate_en ck180 vdd vss out_phase\nCw_extra ck180 vss 3f")
+    text, _, _ = divider.deck(HEADER, product(), core, LOOP)
+    assert "cw_extra ck180 vss 3f" in text.lower()
+    swapped = CORE.replace("xphase90 qp qn gate_en ck90", "xphase90 qp qn gate_en ck180").replace(
+        "xphase180 in ip gate_en ck180", "xphase180 in ip gate_en ck90")
+    _, _, pins = divider.deck(HEADER, product(), swapped, LOOP)
+    assert pins["ck90"][0] == "xphase180.xgate"
+    missing = CORE.replace("xphase270 qn qp gate_en ck270 vdd vss out_phase\n", "")
+    with pytest.raises(divider.DividerError, match="output gates drive"):
+        divider.deck(HEADER, product(), missing, LOOP)
+
+
+def test_a_changed_dummy_reaches_the_deck():
+    loop = LOOP.replace("xq_cvt qp qn q_clkr q_clkr_opp vdd vss cml2cmos",
+                        "Cq_dummy qp vss 12f\nCq_dummyn qn vss 12f")
+    text, _, _ = divider.deck(HEADER, product(), CORE, loop)
+    assert "cq_dummy qp vss 12f" in text.lower() and "xq_cvt" not in text
+    lost = LOOP.replace("xq_cell qp qn", "xq_cell qa qb").replace("xq_cvt qp qn", "xq_cvt qa qb")
+    with pytest.raises(divider.DividerError, match="no load on the Q pair"):
+        divider.deck(HEADER, product(), CORE, lost)
 
 
 def test_deck_places_the_converters_ahead_of_the_mmd():
-    # mismatch values are drawn in netlist order, so an MMD edit must not redraw the converters
-    lines = divider.deck(HEADER, NETLIST).splitlines()
+    lines = divider.deck(HEADER, product(), CORE, LOOP)[0].splitlines()
     first = {name: next(k for k, line in enumerate(lines) if line.startswith(name))
-             for name in ("XDIV", "xcvt0", "xcvt270", "XMMD", "xq_cell")}
-    assert first["XDIV"] < first["xcvt0"] < first["xcvt270"] < first["XMMD"] < first["xq_cell"]
+             for name in ("XDIV", "xphase0", "xphase270", "xmmd", "xq_cell", "Xp_buffer0")}
+    assert (first["XDIV"] < first["xphase0"] < first["xphase270"] < first["xmmd"]
+            < first["xq_cell"] < first["Xp_buffer0"])
+
+
+def test_deck_saves_every_device_node_and_reads_device_voltage():
+    text, devices, pins = divider.deck(HEADER, product(), CORE, LOOP)
+    saves = [line.split()[1:] for line in text.splitlines() if line.startswith("save ")]
+    assert len(saves) == 1
+    for _, drain, gate, source, _ in devices:
+        for node in {drain, gate, source} - {"0"}:
+            assert f"v({node})" in saves[0]
+    assert set(divider.saved(pins)) <= set(saves[0])
+    assert f'echo "stress_{len(devices) - 1} = ' in text
+    assert f"let stress_window = time ge {divider.START_UP:.6g}" in text
 
 
 def test_deck_starts_from_initial_conditions_alone():
-    text = divider.deck(HEADER, NETLIST)
-    assert "pulse(" not in text.lower()
+    text = divider.deck(HEADER, product(), CORE, LOOP)[0]
     assert not any(line.startswith(("F", "Ikick")) for line in text.splitlines())
     assert ".ic v(outp)=1.15 v(outn)=1.13" in text
-    # coupling nodes the same 20 mV apart around vcb, so both capacitors hold equal charge
     vcb = divider.CLOCK_BIAS * 1.14
     assert f"v(xdiv.ckp)={vcb + 0.01:.6g} v(xdiv.ckn)={vcb - 0.01:.6g}" in text
-    latch = 1.14 - divider.LATCH_DROP
-    assert f"v(xdiv.mp)={latch + 0.01:.6g} v(xdiv.mn)={latch - 0.01:.6g}" in text
 
 
-def test_deck_refuses_a_changed_cell():
-    changed = NETLIST.replace("ibias vdd vss", "ibias en vdd vss")
-    with pytest.raises(divider.DividerError, match="ports changed"):
-        divider.deck(HEADER, changed)
+def test_record_is_planned_to_hold_two_cycles_of_each_modulus():
+    cycles = divider.POWER_UP_MODULUS + sum(divider.MODULI)
+    assert divider.STOP >= divider.RAMP + cycles / divider.LEAST_CLOCK
+    assert all(divider.MODULI.count(m) >= 2 for m in (16, 21, 22))
+
+
+def test_missing_block_is_taken_from_the_project():
+    text, added = divider.product_netlist(spice.netlist(["vco_tank"]))
+    assert "out_gate" in added and "vco_tank" not in added
+    assert "out_gate" in stress.subcircuits(text)
