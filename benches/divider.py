@@ -32,13 +32,15 @@ SETTLED_SWING = 0.05  # the tank swing may move by this share across the window
 PIN_LOAD = 40e-15
 
 # MODULI
-# The player's state 0 covers the first cycle after power-up, whose count is arbitrary.
+# The player's state 0 covers the first cycle after power-up, whose count is arbitrary. It
+# took 21 input periods at ss without mismatch, and the record allows 28.
 MODULI = (16, 21, 16, 22, 21, 22)  # counted in this order, odd to even both ways
 POWER_UP_MODULUS = 16
+POWER_UP_PERIODS = 28
 LEAST_CLOCK = 2.95e9  # below the I clock of band 8 at mid-window at every corner
 P_DELAY = 1.1e-9  # fdiv to the p pins, 3.3 to 3.5 input periods at 2.98 to 3.15 GHz
 PATH_DELAY = 0.1e-9  # bridge and kit buffer between the player and the p pins
-STOP = float(f"{RAMP + (POWER_UP_MODULUS + sum(MODULI) + 8) / LEAST_CLOCK:.4e}")
+STOP = float(f"{RAMP + (POWER_UP_PERIODS + sum(MODULI)) / LEAST_CLOCK:.4e}")
 
 # rshunt gives every node a DC path (TSPC and latch nodes float in DC). The bias cell's varactor
 # outputs pass 16 Mohm pseudo-resistors, so the shunt must be far larger than that; the

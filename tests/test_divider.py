@@ -393,7 +393,7 @@ def test_deck_starts_from_initial_conditions_alone():
 
 
 def test_record_is_planned_to_hold_two_cycles_of_each_modulus():
-    cycles = divider.POWER_UP_MODULUS + sum(divider.MODULI)
+    cycles = divider.POWER_UP_PERIODS + sum(divider.MODULI)
     assert divider.STOP >= divider.RAMP + cycles / divider.LEAST_CLOCK
     assert all(divider.MODULI.count(m) >= 2 for m in (16, 21, 22))
 
