@@ -8,17 +8,22 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from apafrac import measure, oscillator, spice  # noqa: E402
+from apafrac import measure, oscillator, spice, stress  # noqa: E402
 
 BLOCKS = ["vco_tank", "vco_amp", "coil", "bias", "div2_quad", "cml2cmos", "mmd_cml23",
           "mmd_tspc23", "out_gate"]
 LOOP_ONLY = ("xpfd", "xpump", "xfilter", "cw_ref")  # the loop around the clock path
 CLOCK_PATH = ("xbias", "xcoil", "xtank", "xamp", "xdiv2", "xmmd")
 PHASES = ("ck0", "ck90", "ck180", "ck270")
+PHASE_CELL = "out_phase"
+GATE_CELL = "out_gate"
 SURVEY_PATH = ("xbias", "xcoil", "xtank", "xamp", "xdiv2", "cw_vtune")
 # Each divider output drives a first MMD cell or the Q dummy (about 25 fF), a retime or dummy
 # converter (15 fF) and two output converters (30 fF). The buffers keep these off the latches.
 SURVEY_LOAD = 70e-15
+# The operating point of the whole chain converges with one shunt and not another, so a
+# failed one is tried again with the next.
+RSHUNTS = ("1e10", "1e11", "1e12")
 
 STEP = 3e-12
 SETTLE = 5.5e-9  # tank start-up and amplitude loop before the first event
@@ -96,8 +101,57 @@ def _subckt(lines, name):
     raise GateError(f"subcircuit {name} missing")
 
 
+def _phase_lines(core_lines):
+    phases = [line for line in _subckt(core_lines, "pll_core") if line.lower().startswith("xphase")]
+    if not phases:
+        raise GateError("pll_core has no output phases")
+    extra = [line for line in phases if line.split()[-1].lower() != PHASE_CELL]
+    if extra:
+        raise GateError(f"unexpected output phase cell: {extra[0]}")
+    return phases
+
+
+def pin_clocks(core_text):
+    """Gate clock node of every pin, as ngspice names it (xphase0.ck), from pll_core's text.
+
+    Each pin must be driven by exactly one output gate.
+    """
+    core_lines = _logical(core_text)
+    phase_lines = _phase_lines(core_lines)
+    cell = _subckt(core_lines, PHASE_CELL)
+    ports = [word.lower() for word in cell[0].split()[2:]]
+    gates = []
+    for line in cell[1:-1]:
+        words = line.lower().split()
+        if words[0].startswith("x") and words[-1] == GATE_CELL:
+            if len(words) != 7:
+                raise GateError(f"{PHASE_CELL}: {words[0]} needs ck, en, q, vdd and vss")
+            gates.append((words[1], words[3]))
+    if not gates:
+        raise GateError(f"{PHASE_CELL} holds no {GATE_CELL}")
+    found = {}
+    for line in phase_lines:
+        words = line.lower().split()
+        nodes = words[1:-1]
+        if len(nodes) != len(ports):
+            raise GateError(f"{words[0]}: {PHASE_CELL} has {len(ports)} ports, given {len(nodes)}")
+        connected = dict(zip(ports, nodes))
+        for clock, output in gates:
+            if output not in connected:
+                raise GateError(f"{PHASE_CELL}: the output {output} of a gate is not a port")
+            pin = connected[output]
+            if pin in found:
+                raise GateError(f"pin {pin} is driven by two output gates")
+            node = connected.get(clock, f"{words[0]}.{clock}")
+            found[pin] = node
+    missing = [pin for pin in PHASES if pin not in found]
+    if missing:
+        raise GateError(f"pll_core drives no gate onto {missing}")
+    return {pin: found[pin] for pin in PHASES}
+
+
 def chain():
-    """Oscillator, quadrature divider, MMD and the four output phases, as the core connects them."""
+    """Oscillator, quadrature divider, MMD and the output phases, as the core connects them."""
     loop_text = (spice.ROOT / "circuits" / "pll_loop.spice").read_text()
     core_text = (spice.ROOT / "circuits" / "pll_core.spice").read_text()
     loop_lines = _subckt(_logical(loop_text), "pll_loop")
@@ -106,14 +160,41 @@ def chain():
     missing = set(CLOCK_PATH) - {line.split()[0].lower() for line in parts}
     if missing:
         raise GateError(f"pll_loop lacks {sorted(missing)}")
-    phases = [line for line in _subckt(core_lines, "pll_core") if line.lower().startswith("xphase")]
-    if len(phases) != 4:
-        raise GateError(f"pll_core has {len(phases)} output phases, expected 4")
-    extra = [line for line in phases if line.split()[-1].lower() != "out_phase"]
-    if extra:
-        raise GateError(f"unexpected output phase cell: {extra[0]}")
+    pin_clocks(core_text)
+    phases = _phase_lines(core_lines)
     return ("\n".join(parts) + "\n" + "\n".join(phases) + "\n\n"
-            + "\n".join(_subckt(core_lines, "out_phase")) + "\n")
+            + "\n".join(_subckt(core_lines, PHASE_CELL)) + "\n")
+
+
+def block_instances(text):
+    """X lines of the project's own blocks in the chain, outside any subcircuit."""
+    found, inside = [], False
+    for line in _logical(text):
+        words = line.lower().split()
+        if words[0] == ".subckt":
+            inside = True
+        elif words[0].startswith(".ends"):
+            inside = False
+        elif not inside and words[0].startswith("x"):
+            found.append(line)
+    if not found:
+        raise GateError("the chain holds no block instances")
+    return found
+
+
+def devices(chain_text):
+    """Every thin-oxide transistor under the chain's block instances."""
+    library = "\n".join([spice.netlist(BLOCKS), (spice.ROOT / "circuits" / "mmd.spice").read_text(),
+                         chain_text, spice.STDCELL.read_text()])
+    return stress.flatten(library, block_instances(chain_text))
+
+
+def saved_nodes(devices, recorded):
+    """Every node that a device voltage needs, and the recorded vectors, as save lines."""
+    nodes = sorted({node for _, *terminals in devices for node in terminals[:3] if node != "0"})
+    vectors = recorded.split() + [f"v({node})" for node in nodes]
+    unique = list(dict.fromkeys(vectors))
+    return [f"save {' '.join(unique[k:k + 16])}" for k in range(0, len(unique), 16)]
 
 
 def pwl(points):
@@ -151,7 +232,7 @@ def register(changes):
     return waves
 
 
-def circuit(corner, vdd, changes, tune, reset):
+def circuit(corner, vdd, changes, tune, reset, chain_text, rshunt=RSHUNTS[0]):
     """Chain, loads, modulus, band register and the lock flop that drives the enables."""
     return [
         spice.header(corner),
@@ -164,7 +245,7 @@ def circuit(corner, vdd, changes, tune, reset):
         "Rbias_en vdd bias_en 10",
         "",
         "* CHAIN",
-        chain(),
+        chain_text,
         "* LOADS OUTSIDE THE CHAIN",
         "Rload_cp ibg_cp vss 12k",
         "Cload_vmid vmid vss 2p",
@@ -193,9 +274,7 @@ def circuit(corner, vdd, changes, tune, reset):
         "Cw_gate_en gate_en vss 8f",
         "",
         f".ic v(outp)={vdd + oscillator.KICK / 2:.6g} v(outn)={vdd - oscillator.KICK / 2:.6g}",
-        "* rshunt gives every node a DC path, which the operating point needs at one corner or",
-        "* another as the bias block changes.",
-        ".option method=trap rshunt=1e10",
+        f".option method=trap rshunt={rshunt}",
     ]
 
 
@@ -236,33 +315,38 @@ def survey_circuit(corner, vdd, changes, tune):
     ]
 
 
-def deck(corner, band, vtune):
+def deck(corner, band, vtune, rshunt=RSHUNTS[0]):
+    """The run's text, its planned stop and the transistors whose voltages it prints."""
     vdd = oscillator.supply(spice.header(corner))
     toggles, band_one, band_two, lor, stop = slots()
     changes = [(0, band), (band_one, neighbour(band)), (band_two, band)]
     reset = [(0, 0), (1e-9, 0), (1e-9 + EDGE, "{vdd}"), (lor, "{vdd}"), (lor + EDGE, 0),
              (lor + LOR_HOLD, 0), (lor + LOR_HOLD + EDGE, "{vdd}")]
+    clocks = pin_clocks((spice.ROOT / "circuits" / "pll_core.spice").read_text())
+    chain_text = chain()
+    found = devices(chain_text)
     recorded = ("v(gate_en) " + " ".join(f"v({n})" for n in PHASES) + " "
-                + " ".join(f"v(xphase{n[2:]}.ck)" for n in PHASES) + " v(band0) v(band1) v(reset)")
+                + " ".join(f"v({clocks[n]})" for n in PHASES) + " v(band0) v(band1) v(reset)")
     lines = [
         "* gate: output gates on the real clock path",
-        *circuit(corner, vdd, changes, [(0, f"{vtune:.6g}")], reset),
+        *circuit(corner, vdd, changes, [(0, f"{vtune:.6g}")], reset, chain_text, rshunt),
         ".control",
         "set num_threads=1",
-        f"save {recorded}",
-        *placement(vdd, toggles, stop),
+        *saved_nodes(found, recorded),
+        *placement(vdd, toggles, stop, clocks[PHASES[0]]),
         "resume",
         "rusage traniter tranpoints",
+        *stress.control_lines(found, SETTLE),
         "set wr_singlescale",
         f"wrdata gate.txt {recorded}",
         "quit",
         ".endc",
         ".end",
     ]
-    return "\n".join(lines) + "\n", stop
+    return "\n".join(lines) + "\n", stop, found
 
 
-def placement(vdd, toggles, stop):
+def placement(vdd, toggles, stop, reference):
     """Control lines that run the transient and place each event clock at its phase of ck0.
 
     The run stops before each slot and counts the phase from the latest edge of ck0, so a
@@ -273,8 +357,8 @@ def placement(vdd, toggles, stop):
     lines = [f"stop when time > {SETTLE:.6g}",
              f"tran {STEP:.4g} {stop:.6g} 0 {STEP:.4g}",
              "delete all",
-             f"meas tran first when v(xphase0.ck)={half} rise=1 td={SETTLE - LOOKBACK:.6g}",
-             f"meas tran last when v(xphase0.ck)={half} rise={PERIOD_CYCLES + 1} "
+             f"meas tran first when v({reference})={half} rise=1 td={SETTLE - LOOKBACK:.6g}",
+             f"meas tran last when v({reference})={half} rise={PERIOD_CYCLES + 1} "
              f"td={SETTLE - LOOKBACK:.6g}",
              f"let period = (last - first) / {PERIOD_CYCLES}",
              f"let wave = vector({points})"]
@@ -285,7 +369,7 @@ def placement(vdd, toggles, stop):
         look = slot - REANCHOR
         if k:
             lines += [f"stop when time > {look:.6g}", "resume", "delete all"]
-        lines += [f"meas tran edge when v(xphase0.ck)={half} rise=1 td={look - 2 * MAX_PERIOD:.6g}",
+        lines += [f"meas tran edge when v({reference})={half} rise=1 td={look - 2 * MAX_PERIOD:.6g}",
                   f"let cycles = ceil(({slot:.6g} - edge) / period - {phase})",
                   f"let rise = edge + (cycles + {phase}) * period",
                   f"let wave[{8 * k + 2}] = rise", f"let wave[{8 * k + 3}] = 0",
@@ -575,17 +659,26 @@ def analyse(t, en, outputs, clocks, vdd):
 
 def run(corner, folder):
     band, vtune = choose(corner, folder)
-    text, stop = deck(corner, band, vtune)
     vdd = oscillator.supply(spice.header(corner))
-    found, _ = spice.run(text, folder, "gate")
+    for rshunt in RSHUNTS:
+        text, stop, transistors = deck(corner, band, vtune, rshunt)
+        try:
+            found, log = spice.run(text, folder, "gate")
+            break
+        except spice.SimError as error:
+            if "operating point" not in str(error).lower() or rshunt == RSHUNTS[-1]:
+                raise
+            print(f"# operating point failed with rshunt {rshunt}, trying again", file=sys.stderr)
     if "event_period_ps" not in found:
         raise GateError("the run printed no clock period")
     results = analyse(*read_record(Path(folder) / "gate.txt", stop), vdd)
+    worst = stress.worst(log, transistors)
+    results["block_device_v"] = worst[0]
     if results["clock_ghz"] > TARGET / 1e9:
         raise GateError(f"band {band} at vtune {vtune:.3f} V clocked the gate at "
                         f"{results['clock_ghz']:.4f} GHz, above {TARGET / 1e9:.3g} GHz")
     results.update(band=band, vtune_v=vtune, step_band=neighbour(band))
-    return results
+    return results, stress.report("block_device_v", worst)
 
 
 def main():
@@ -593,10 +686,13 @@ def main():
     args = spice.bench_arguments(parser, "gate")
     started = time.time()
     try:
-        results = run(args.corner, args.run)
-    except (spice.SimError, measure.MeasureError, oscillator.OscillatorError, GateError) as error:
+        results, notes = run(args.corner, args.run)
+    except (spice.SimError, measure.MeasureError, oscillator.OscillatorError, GateError,
+            stress.StressError) as error:
         print(f"gate bench failed: {error}", file=sys.stderr)
         return 1
+    for line in notes:
+        print(line)
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
     print(f"run_time_s = {time.time() - started:.1f}")

@@ -4,9 +4,9 @@
 * ckp clocks the AND and the latch. The flops open one and two inverters later, on ckb and
 * ckd, so the second flop can move only after the latch has shut.
 XM1 cka ck vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; small load on the converter
-XM2 cka ck vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM2 cka ck vdd vdd sg13_lv_pmos w=8u l=0.26u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; pull-ups on the clock path at twice minimum length, because the kit draws its length mismatch once a device
 XM3 ckp cka vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; drives the AND and the latch
-XM4 ckp cka vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XM4 ckp cka vdd vdd sg13_lv_pmos w=16u l=0.26u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 XM5 ckb ckp vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; fanout near 2 into the latch pull-down, keeper and flop clocks
 XM6 ckb ckp vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 XM7 ckd ckb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; flop clocks only
@@ -60,25 +60,29 @@ XM47 t2 ckb d2n vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 XM48 d2n s2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * LATCH, TRANSPARENT WHILE CKP IS LOW, hold = en
-* It drives the AND with no inverter between, which saves a stage that ss cannot spare.
-XM49 lp s2 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; drives the AND directly, so hold settles within the low phase at ss
-XM50 hold ckp lp vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XM51 hold ckb ln vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM52 ln s2 vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XM53 hk hold vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; sense of the keeper
-XM54 hk hold vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM55 kp hk vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; weak keeper while the latch is shut
-XM56 hold ckb kp vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XM57 hold ckp kn vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XM58 kn hk vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+* A pass gate into ln and a static inverter onto hold, so hold is always driven. The clocked
+* inverter that drove hold before floated between the ckp and ckb edges, and the channel
+* charge of its clocked PMOS lifted hold to 1.43 V at ff. Each switch of ln is doubled on the
+* earliest and latest clock (cka and ckb), so the keeper takes ln before the pass gate lets go
+* and the pass gate takes it before the keeper lets go: ln never floats.
+XM49 ln ckp s2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; pass gate
+XM50 ln ckb s2 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM57 ln cka s2 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM51 hold ln vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; drives the AND, so hold settles within the low phase at ss
+XM52 hold ln vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XM53 kp hold vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; keeper, weaker than the pass gate
+XM54 ln cka kp vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM58 ln ckb kp vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM55 ln ckp kn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM56 kn hold vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * AND
 XM59 qb ckp x7 vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; ckp next to qb, since hold there gave a shorter first pulse at ss
 XM60 x7 hold vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XM61 qb ckp vdd vdd sg13_lv_pmos w=3.5u l=0.13u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u ; sets the duty of q equal to that of ck
+XM61 qb ckp vdd vdd sg13_lv_pmos w=7u l=0.26u ng=1 as=2.38p ad=2.38p ps=14.68u pd=14.68u ; sets the duty of q equal to that of ck
 XM62 qb hold vdd vdd sg13_lv_pmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u ; only holds qb while the gate is shut
 XM63 q qb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; drives 40 fF at 3.15 GHz
-XM64 q qb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XM64 q qb vdd vdd sg13_lv_pmos w=16u l=0.26u ng=2 as=5.44p ad=3.04p ps=33.36u pd=16.76u
 
 * WIRE LOADS
 Cw_ck ck vss 1f
@@ -86,6 +90,7 @@ Cw_cka cka vss 1f
 Cw_ckp ckp vss 3f
 Cw_ckb ckb vss 2f
 Cw_ckd ckd vss 2f
+Cw_ln ln vss 1f
 Cw_hold hold vss 1f
 Cw_q q vss 3f
 .ends out_gate

@@ -229,3 +229,95 @@ def test_survey_without_the_divider_fails(monkeypatch):
         line for line in whole.splitlines() if not line.lower().startswith("xdiv2")))
     with pytest.raises(gate.GateError):
         gate.survey_deck("tt", [(3, 0.5), (3, 0.55)], 2.5e-9, 1.2e-9, "x")
+
+
+# OUTPUT PHASES AND DEVICE VOLTAGE
+
+PAIRS = """.subckt pll_core a b ck0 ck90 ck180 ck270 vdd vss
+xloop a b ip in qp qn vdd vss pll_loop
+xphase0 ip in en ck0 ck180 vdd vss out_phase
+xphase90 qp qn en ck90 ck270 vdd vss out_phase
+.ends pll_core
+.subckt out_phase inp inn en q qb vdd vss
+xcvt inp inn ck ckb vdd vss cml2cmos
+xgate ck en q vdd vss out_gate
+xgateb ckb en qb vdd vss out_gate
+.ends out_phase
+"""
+
+SINGLES = """.subckt pll_core ck0 ck90 ck180 ck270 vdd vss
+xphase0 ip in en ck0 vdd vss out_phase
+xphase90 qp qn en ck90 vdd vss out_phase
+xphase180 in ip en ck180 vdd vss out_phase
+xphase270 qn qp en ck270 vdd vss out_phase
+.ends pll_core
+.subckt out_phase inp inn en q vdd vss
+xcvt inp inn ck ck_opp vdd vss cml2cmos
+xgate ck en q vdd vss out_gate
+.ends out_phase
+"""
+
+
+def test_pin_clocks_follow_both_sides_of_a_converter():
+    assert gate.pin_clocks(PAIRS) == {"ck0": "xphase0.ck", "ck90": "xphase90.ck",
+                                      "ck180": "xphase0.ckb", "ck270": "xphase90.ckb"}
+    swapped = PAIRS.replace("xphase0 ip in en ck0 ck180", "xphase0 ip in en ck180 ck0")
+    assert gate.pin_clocks(swapped)["ck0"] == "xphase0.ckb"
+    assert gate.pin_clocks(swapped)["ck180"] == "xphase0.ck"
+
+
+def test_pin_clocks_of_one_converter_a_phase():
+    assert gate.pin_clocks(SINGLES) == {"ck0": "xphase0.ck", "ck90": "xphase90.ck",
+                                        "ck180": "xphase180.ck", "ck270": "xphase270.ck"}
+
+
+def test_pin_clocks_of_the_project_core():
+    text = (gate.spice.ROOT / "circuits" / "pll_core.spice").read_text()
+    assert set(gate.pin_clocks(text)) == set(gate.PHASES)
+
+
+def test_pin_clocks_fail_on_a_missing_twice_driven_or_foreign_pin():
+    with pytest.raises(gate.GateError, match="drives no gate"):
+        gate.pin_clocks(PAIRS.replace("ck90 ck270 vdd vss out_phase", "ck90 spare vdd vss out_phase"))
+    with pytest.raises(gate.GateError, match="two output gates"):
+        gate.pin_clocks(PAIRS.replace("ck90 ck270 vdd vss out_phase", "ck90 ck180 vdd vss out_phase"))
+    with pytest.raises(gate.GateError, match="unexpected output phase cell"):
+        gate.pin_clocks(PAIRS.replace("ck270 vdd vss out_phase", "ck270 vdd vss other_phase"))
+    with pytest.raises(gate.GateError, match="ports"):
+        gate.pin_clocks(PAIRS.replace("xphase90 qp qn en", "xphase90 qp qn"))
+
+
+def test_block_instances_leave_out_subcircuit_bodies():
+    text = "xa 1 2 cell\n.subckt cell p q\nxinner p q other\n.ends cell\nXB 3 4 cell\nC1 1 0 1f\n"
+    assert gate.block_instances(text) == ["xa 1 2 cell", "XB 3 4 cell"]
+    with pytest.raises(gate.GateError):
+        gate.block_instances(".subckt cell p q\nxinner p q other\n.ends cell\n")
+
+
+def test_saved_nodes_cover_every_terminal_once():
+    found = [("x1", "a", "b", "0", "0"), ("x2", "b", "c", "vdd", "vdd"), ("x3", "a", "c", "d", "0")]
+    lines = gate.saved_nodes(found, "v(q) v(a)")
+    vectors = " ".join(line.removeprefix("save ") for line in lines).split()
+    assert all(line.startswith("save ") for line in lines)
+    assert vectors[:2] == ["v(q)", "v(a)"]
+    assert sorted(vectors) == sorted(["v(q)", "v(a)", "v(b)", "v(c)", "v(d)", "v(vdd)"])
+    many = [(f"x{k}", f"n{k}", "g", "0", "0") for k in range(40)]
+    assert len(gate.saved_nodes(many, "v(q)")) == 3
+
+
+def test_deck_prints_the_voltage_of_every_block_device(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    text, _, found = gate.deck("tt", 3, 0.5)
+    tops = {name.split(".")[0] for name, *_ in found}
+    for block in ("xbias", "xtank", "xamp", "xdiv2", "xmmd", "xphase0", "xphase90"):
+        assert block in tops
+    assert not any(name.startswith(("xband", "xlock", "xenable")) for name, *_ in found)
+    gate_devices = sum(1 for line in (gate.spice.ROOT / "circuits" / "out_gate.spice")
+                       .read_text().splitlines() if line.lower().startswith("xm"))
+    assert sum(1 for name, *_ in found if ".xgate" in name) == 4 * gate_devices
+    assert text.count('echo "stress_') == len(found)
+    saved = " ".join(line for line in text.splitlines() if line.startswith("save "))
+    for _, drain, gate_node, source, _ in found:
+        for node in (drain, gate_node, source):
+            assert node == "0" or f"v({node})" in saved
