@@ -126,8 +126,9 @@ def output_phases(core_text):
 def feedback(loop_text):
     """The MMD instance of pll_loop and every element that loads the Q pair, on vddm.
 
-    The Q dummy is every line that touches qp or qn, other than the divide-by-2, and every line
-    on a net that only those lines use. Its own nets are prefixed by qdummy_.
+    The Q dummy is every line that touches qp or qn, other than the divide-by-2, every line
+    on a net that only those lines use, and every line on ibg_mmd and the supplies alone (the
+    dummy's share of the bias mirror). Its own nets are prefixed by qdummy_.
     """
     ports, body = _body(loop_text, "pll_loop")
     parsed = [(line, *_nodes(line.split())) for line in body]
@@ -140,6 +141,8 @@ def feedback(loop_text):
              if line not in divider and {"qp", "qn"} & set(nodes)}
     if not dummy:
         raise DividerError("pll_loop holds no load on the Q pair")
+    dummy |= {line for line, nodes, _ in parsed
+              if "ibg_mmd" in nodes and set(nodes) <= {"ibg_mmd", "vdd", "vss", "0"}}
     while True:
         private = {n for line, nodes, _ in parsed if line in dummy for n in nodes} - shared
         joined = {line for line, nodes, _ in parsed

@@ -328,38 +328,49 @@ def product():
 def test_phases_and_dummy_come_from_the_product_levels():
     text, devices, pins = divider.deck(HEADER, product(), CORE, LOOP)
     assert ".option seed=3" in text and "mos_ss_mismatch" in text
-    for name, pair in (("0", "ip in"), ("90", "qp qn"), ("180", "in ip"), ("270", "qn qp")):
-        assert f"xphase{name} {pair} gate_en ck{name} vddc vss out_phase" in text
-        assert pins[f"ck{name}"] == (f"xphase{name}.xgate", f"xphase{name}.ck")
+    assert "xphase0 ip in gate_en ck0 ck180 vddc vss out_phase" in text
+    assert "xphase90 qp qn gate_en ck90 ck270 vddc vss out_phase" in text
+    assert pins == {"ck0": ("xphase0.xgate", "xphase0.ck"),
+                    "ck90": ("xphase90.xgate", "xphase90.ck"),
+                    "ck180": ("xphase0.xgateb", "xphase0.ckb"),
+                    "ck270": ("xphase90.xgateb", "xphase90.ckb")}
     assert "xmmd ip in p0 p1 p2 p3 ibg_mmd fdiv vddm vss mmd" in text
-    assert "xq_cell qp qn vss vss qdummy_q_modout" in text
-    assert "xq_cvt qp qn qdummy_q_clkr qdummy_q_clkr_opp vddm vss cml2cmos" in text
+    assert "xmqk1 qdummy_q_ckn qp qdummy_q_tk vss sg13_lv_nmos" in text
+    assert "xmqp2 qdummy_q_db qp qdummy_q_sp vss sg13_lv_nmos" in text
+    assert "xrqkc vddm qdummy_q_vtop" in text
     names = {name for name, *_ in devices}
-    assert "xphase270.xgate.xm64" in names and "xq_cell.xmk1" in names
-    assert "xmmd.xcell3.xm1" in names or any(n.startswith("xmmd.xcell3.") for n in names)
+    assert "xphase90.xgateb.xm64" in names and "xmqk1" in names
+    assert any(n.startswith("xmmd.xcell3.") for n in names)
     assert not any(n.startswith("xp_buffer") or n.startswith("xfdiv") for n in names)
 
 
+def test_the_dummy_takes_its_share_of_the_mmd_bias():
+    _, dummy = divider.feedback(LOOP)
+    assert sum(line.startswith("xmqb ibg_mmd ibg_mmd vss vss") for line in dummy) == 1
+    assert not any(" fdiv " in f" {line} " or line.startswith("cw_vtune") for line in dummy)
+
+
 def test_a_changed_core_reaches_the_deck():
-    core = CORE.replace("xphase180 in ip gate_en ck180 vdd vss out_phase",
-                        "xphase180 in ip gate_en ck180 vdd vss out_phase\nCw_extra ck180 vss 3f")
+    core = CORE.replace("xphase90 qp qn gate_en ck90 ck270 vdd vss out_phase",
+                        "xphase90 qp qn gate_en ck90 ck270 vdd vss out_phase\nCw_extra ck270 vss 3f")
     text, _, _ = divider.deck(HEADER, product(), core, LOOP)
-    assert "cw_extra ck180 vss 3f" in text.lower()
-    swapped = CORE.replace("xphase90 qp qn gate_en ck90", "xphase90 qp qn gate_en ck180").replace(
-        "xphase180 in ip gate_en ck180", "xphase180 in ip gate_en ck90")
+    assert "cw_extra ck270 vss 3f" in text.lower()
+    swapped = CORE.replace("xphase90 qp qn gate_en ck90 ck270", "xphase90 qp qn gate_en ck270 ck90")
     _, _, pins = divider.deck(HEADER, product(), swapped, LOOP)
-    assert pins["ck90"][0] == "xphase180.xgate"
-    missing = CORE.replace("xphase270 qn qp gate_en ck270 vdd vss out_phase\n", "")
+    assert pins["ck90"] == ("xphase90.xgateb", "xphase90.ckb")
+    assert pins["ck270"] == ("xphase90.xgate", "xphase90.ck")
+    missing = CORE.replace("xgateb ckb en qb vdd vss out_gate", "")
     with pytest.raises(divider.DividerError, match="output gates drive"):
         divider.deck(HEADER, product(), missing, LOOP)
 
 
 def test_a_changed_dummy_reaches_the_deck():
-    loop = LOOP.replace("xq_cvt qp qn q_clkr q_clkr_opp vdd vss cml2cmos",
-                        "Cq_dummy qp vss 12f\nCq_dummyn qn vss 12f")
+    start = LOOP.index("XMqk1")
+    end = LOOP.index("* WIRE LOADS")
+    loop = LOOP[:start] + "Cq_dummy qp vss 12f\nCq_dummyn qn vss 12f\n" + LOOP[end:]
     text, _, _ = divider.deck(HEADER, product(), CORE, loop)
-    assert "cq_dummy qp vss 12f" in text.lower() and "xq_cvt" not in text
-    lost = LOOP.replace("xq_cell qp qn", "xq_cell qa qb").replace("xq_cvt qp qn", "xq_cvt qa qb")
+    assert "cq_dummy qp vss 12f" in text.lower() and "xmqk1" not in text.lower()
+    lost = LOOP.replace(" qp ", " qa ").replace(" qn ", " qb ")
     with pytest.raises(divider.DividerError, match="no load on the Q pair"):
         divider.deck(HEADER, product(), CORE, lost)
 
@@ -367,9 +378,9 @@ def test_a_changed_dummy_reaches_the_deck():
 def test_deck_places_the_converters_ahead_of_the_mmd():
     lines = divider.deck(HEADER, product(), CORE, LOOP)[0].splitlines()
     first = {name: next(k for k, line in enumerate(lines) if line.startswith(name))
-             for name in ("XDIV", "xphase0", "xphase270", "xmmd", "xq_cell", "Xp_buffer0")}
-    assert (first["XDIV"] < first["xphase0"] < first["xphase270"] < first["xmmd"]
-            < first["xq_cell"] < first["Xp_buffer0"])
+             for name in ("XDIV", "xphase0", "xphase90", "xmmd", "xmqk1", "Xp_buffer0")}
+    assert (first["XDIV"] < first["xphase0"] < first["xphase90"] < first["xmmd"]
+            < first["xmqk1"] < first["Xp_buffer0"])
 
 
 def test_deck_saves_every_device_node_and_reads_device_voltage():
