@@ -346,6 +346,28 @@ def deck(corner, band, vtune, rshunt=RSHUNTS[0]):
     return "\n".join(lines) + "\n", stop, found
 
 
+def block_notes(log, devices):
+    """Worst device of every block instance, as note lines; the phases split into their cells."""
+    values = {int(m.group(1)): [float(m.group(k)) for k in (2, 3, 4)]
+              for m in stress.LINE.finditer(log)}
+    worst = {}
+    for index, (name, *_) in enumerate(devices):
+        if index not in values:
+            raise stress.StressError(f"{name} has no stress line")
+        parts = name.split(".")
+        if len(parts) == 1:
+            block = "pll_loop"
+        elif parts[0].startswith("xphase") and len(parts) > 2:
+            block = ".".join(parts[:2])
+        else:
+            block = parts[0]
+        for pair, value in zip(stress.PAIRS, values[index]):
+            if block not in worst or value > worst[block][0]:
+                worst[block] = (value, name, pair)
+    return [f"# worst in {block}: {name} {pair} {value:.3f} V"
+            for block, (value, name, pair) in sorted(worst.items())]
+
+
 def placement(vdd, toggles, stop, reference):
     """Control lines that run the transient and place each event clock at its phase of ck0.
 
@@ -678,7 +700,7 @@ def run(corner, folder):
         raise GateError(f"band {band} at vtune {vtune:.3f} V clocked the gate at "
                         f"{results['clock_ghz']:.4f} GHz, above {TARGET / 1e9:.3g} GHz")
     results.update(band=band, vtune_v=vtune, step_band=neighbour(band))
-    return results, stress.report("block_device_v", worst)
+    return results, stress.report("block_device_v", worst) + block_notes(log, transistors)
 
 
 def main():

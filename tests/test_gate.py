@@ -321,3 +321,21 @@ def test_deck_prints_the_voltage_of_every_block_device(monkeypatch):
     for _, drain, gate_node, source, _ in found:
         for node in (drain, gate_node, source):
             assert node == "0" or f"v({node})" in saved
+
+
+def test_block_notes_pick_the_worst_of_each_block_in_either_order():
+    found = [("xphase0.xgate.xm36", "a", "b", "c", "d"), ("xphase0.xgate.xm2", "a", "b", "c", "d"),
+             ("xphase0.xcvt.xm21", "a", "b", "c", "d"), ("xmmd.xcell2.xm14", "a", "b", "c", "d"),
+             ("xmqk1", "a", "b", "c", "d")]
+    log = ("stress_0 = 0.5 1.52 0.2\nstress_1 = 1.1 0.3 0.2\nstress_2 = 0.1 0.2 1.346\n"
+           "stress_3 = 1.639 0.1 0.1\nstress_4 = 0.8 0.2 0.1\n")
+    assert gate.block_notes(log, found) == [
+        "# worst in pll_loop: xmqk1 gs 0.800 V",
+        "# worst in xmmd: xmmd.xcell2.xm14 gs 1.639 V",
+        "# worst in xphase0.xcvt: xphase0.xcvt.xm21 ds 1.346 V",
+        "# worst in xphase0.xgate: xphase0.xgate.xm36 gd 1.520 V"]
+    swapped = log.replace("stress_0 = 0.5 1.52 0.2", "stress_0 = 1.0 0.3 0.2").replace(
+        "stress_1 = 1.1 0.3 0.2", "stress_1 = 1.52 0.5 0.2")
+    assert "# worst in xphase0.xgate: xphase0.xgate.xm2 gs 1.520 V" in gate.block_notes(swapped, found)
+    with pytest.raises(gate.stress.StressError):
+        gate.block_notes(log.replace("stress_4 = 0.8 0.2 0.1\n", ""), found)
