@@ -82,6 +82,7 @@ XM56 hk hold vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u p
 * AND
 XM59 qb ckp x7 vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; ckp next to qb, since hold there gave a shorter first pulse at ss
 XM60 x7 hold vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XM65 x7 ln vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds x7 down while the gate is shut, since ckp alone pumped it below ground at ff
 XM61 qb ckp vdd vdd sg13_lv_pmos w=3.5u l=0.13u ng=1 as=1.19p ad=1.19p ps=7.68u pd=7.68u ; sets the duty of q equal to that of ck
 XM62 qb hold vdd vdd sg13_lv_pmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u ; only holds qb while the gate is shut
 XM63 q qb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; drives 40 fF at 3.15 GHz
