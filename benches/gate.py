@@ -24,6 +24,8 @@ SURVEY_LOAD = 70e-15
 # The operating point of the whole chain converges with one shunt and not another, so a
 # failed one is tried again with the next.
 RSHUNTS = ("1e10", "1e11", "1e12")
+FEEDBACK = "xmmd"
+RAMP = 0.5e-9  # power-up of the feedback divider, well ahead of the first event
 
 STEP = 3e-12
 SETTLE = 5.5e-9  # tank start-up and amplitude loop before the first event
@@ -166,6 +168,22 @@ def chain():
             + "\n".join(_subckt(core_lines, PHASE_CELL)) + "\n")
 
 
+def ramped(chain_text):
+    """The chain with the feedback divider moved onto its own supply, vddm."""
+    lines, moved = [], 0
+    for line in chain_text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == FEEDBACK:
+            if len(words) < 4 or words[-3].lower() != "vdd":
+                raise GateError(f"{FEEDBACK} has no vdd port before vss and its cell name")
+            words[-3] = "vddm"
+            line, moved = " ".join(words), moved + 1
+        lines.append(line)
+    if moved != 1:
+        raise GateError(f"the chain holds {moved} instances of {FEEDBACK}, not one")
+    return "\n".join(lines) + "\n"
+
+
 def block_instances(text):
     """X lines of the project's own blocks in the chain, outside any subcircuit."""
     found, inside = [], False
@@ -241,6 +259,9 @@ def circuit(corner, vdd, changes, tune, reset, chain_text, rshunt=RSHUNTS[0]):
         spice.levels(["mmd"]),
         "* SUPPLY",
         "VDD vdd 0 {vdd}",
+        "* The feedback divider powers up while the oscillator starts, because with the MMD's",
+        "* flops and latches powered no operating point converged at tt, not even by stepping.",
+        f"VDDM vddm 0 pwl(0 0 {RAMP:.4g} {{vdd}})",
         "VSS vss 0 0",
         "Rbias_en vdd bias_en 10",
         "",
@@ -323,7 +344,7 @@ def deck(corner, band, vtune, rshunt=RSHUNTS[0]):
     reset = [(0, 0), (1e-9, 0), (1e-9 + EDGE, "{vdd}"), (lor, "{vdd}"), (lor + EDGE, 0),
              (lor + LOR_HOLD, 0), (lor + LOR_HOLD + EDGE, "{vdd}")]
     clocks = pin_clocks((spice.ROOT / "circuits" / "pll_core.spice").read_text())
-    chain_text = chain()
+    chain_text = ramped(chain())
     found = devices(chain_text)
     recorded = ("v(gate_en) " + " ".join(f"v({n})" for n in PHASES) + " "
                 + " ".join(f"v({clocks[n]})" for n in PHASES) + " v(band0) v(band1) v(reset)")

@@ -339,3 +339,22 @@ def test_block_notes_pick_the_worst_of_each_block_in_either_order():
     assert "# worst in xphase0.xgate: xphase0.xgate.xm2 gs 1.520 V" in gate.block_notes(swapped, found)
     with pytest.raises(gate.stress.StressError):
         gate.block_notes(log.replace("stress_4 = 0.8 0.2 0.1\n", ""), found)
+
+
+def test_feedback_divider_alone_moves_onto_its_ramped_supply(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    text = gate.deck("tt", 3, 0.5)[0]
+    lines = text.splitlines()
+    assert "xmmd ip in p0 p1 p2 p3 ibg_mmd fdiv vddm vss mmd" in lines
+    assert "VDDM vddm 0 pwl(0 0 5e-10 {vdd})" in lines
+    others = [line for line in lines if line.lower().startswith(("xdiv2", "xphase", "xamp"))]
+    assert others and all(" vddm " not in line for line in others)
+
+
+def test_feedback_divider_missing_twice_or_without_vdd_fails():
+    line = "xmmd ip in p0 p1 p2 p3 ibg_mmd fdiv vdd vss mmd"
+    assert gate.ramped(f"xdiv2 a b vdd vss div\n{line}\n").splitlines()[1].split()[-3] == "vddm"
+    for text in ("xdiv2 a b vdd vss div\n", f"{line}\n{line}\n", line.replace(" vdd ", " vdda ")):
+        with pytest.raises(gate.GateError):
+            gate.ramped(text)
