@@ -33,14 +33,17 @@ PIN_LOAD = 40e-15
 
 # MODULI
 # The player's state 0 covers the first cycle after power-up, whose count is arbitrary. It
-# took 21 input periods at ss without mismatch, and the record allows 28.
+# took 21 input periods at ss without mismatch, and the record allows 28. The cycle after it
+# runs with the p register's power-up state and is not counted either. The moduli played
+# from the first fdiv edge on set the cycles from the second edge on.
 MODULI = (16, 21, 16, 22, 21, 22)  # counted in this order, odd to even both ways
 POWER_UP_MODULUS = 16
 POWER_UP_PERIODS = 28
+REGISTER_PERIODS = 31  # the largest modulus the register can hold at power-up
 LEAST_CLOCK = 2.95e9  # below the I clock of band 8 at mid-window at every corner
 P_DELAY = 1.1e-9  # fdiv to the p pins, 3.3 to 3.5 input periods at 2.98 to 3.15 GHz
 PATH_DELAY = 0.1e-9  # bridge and kit buffer between the player and the p pins
-STOP = float(f"{RAMP + (POWER_UP_PERIODS + sum(MODULI)) / LEAST_CLOCK:.4e}")
+STOP = float(f"{RAMP + (POWER_UP_PERIODS + REGISTER_PERIODS + sum(MODULI)) / LEAST_CLOCK:.4e}")
 
 # rshunt gives every node a DC path (TSPC and latch nodes float in DC). The bias cell's varactor
 # outputs pass 16 Mohm pseudo-resistors, so the shunt must be far larger than that; the
@@ -482,11 +485,15 @@ def cycle_counts(clock_edges, divider_edges):
 
 
 def played(edge_count, start_index, codes):
-    """Modulus of each cycle that follows divider edge start_index, start_index + 1, ...
+    """Modulus of each cycle that starts at divider edge start_index, start_index + 1, ...
 
-    The player takes state k at the k-th rising edge of fdiv (counted from 1), and the cycle
-    after that edge runs with codes[k]; past the table it holds the last code.
+    Edges are counted from 0. The player gives codes[k + 1] after edge k, the MMD registers it
+    on the fall of fdiv that follows, and the cycle that starts at edge k + 1 runs with it.
+    Past the table the last code is held. The cycle that starts at edge 0 runs with the
+    register's power-up state, so it has no modulus here.
     """
+    if start_index < 1:
+        raise MeasureError("the cycle that starts at the first divider edge has no played modulus")
     index = np.arange(start_index, start_index + edge_count)
     return np.asarray(codes)[np.minimum(index, len(codes) - 1)]
 
@@ -500,29 +507,33 @@ def count_errors(counts, moduli):
 
 
 def first_cell(t, i, fdiv, p_bits, vdd, start, codes):
-    """Counts of every fdiv cycle after start against the moduli played and seen at the pins.
+    """Counts of every fdiv cycle that starts after start, and at the second edge or later,
+    against the moduli played and seen at the pins.
 
     Every modulus of codes must be counted at least twice, so a short record fails.
     """
     edges = measure.crossings(t, fdiv, vdd / 2, "rise")
     after = np.nonzero(edges >= start)[0]
+    after = after[after >= 1]
     if after.size < 2:
-        raise MeasureError(f"{after.size} fdiv edges after {start:.3g} s")
-    used = edges[after[0]:]
-    last = min(used.size - 1, len(codes) - 1 - after[0])
+        raise MeasureError(f"{after.size} fdiv edges after {start:.3g} s and the first edge")
+    first = after[0]
+    used = edges[first:]
+    last = min(used.size - 1, len(codes) - first)
     if last < 1:
         raise MeasureError("the record ends before the moduli are played")
     used = used[:last + 1]
-    moduli = played(used.size - 1, after[0] + 1, codes)
+    moduli = played(used.size - 1, first, codes)
     for modulus in sorted(set(codes[1:])):
         if np.count_nonzero(moduli == modulus) < 2:
             raise MeasureError(f"the record holds {np.count_nonzero(moduli == modulus)} cycles of "
                                f"modulus {modulus} after start-up, need 2")
     clock = measure.crossings(t, i, 0.0, "rise")
     counts = cycle_counts(clock, used)
-    # p is held to the end of its cycle, so it is read half an input period before the next edge
+    # The register takes p in the cycle before the one it sets, so p is read half an input
+    # period before the edge that starts each counted cycle.
     period = (clock[-1] - clock[0]) / (clock.size - 1)
-    at = used[1:] - period / 2
+    at = used[:-1] - period / 2
     seen = 16 + sum((np.interp(at, t, bit) > vdd / 2).astype(int) << k
                     for k, bit in enumerate(p_bits))
     if not np.array_equal(seen, moduli):

@@ -185,8 +185,13 @@ def test_played_moduli_follow_the_player_table():
                                                 "2 0s 1s 1s 0s 0 -> 2\n")
 
 
+def test_the_cycle_from_the_first_edge_has_no_played_modulus():
+    with pytest.raises(MeasureError, match="first divider edge"):
+        divider.played(6, 0, (16, 16, 21, 16, 22, 21, 22))
+
+
 def pins(t, edges, codes, delay=1.1e-9):
-    """p0 to p3 as the player drives them: codes[0] from the start, codes[k] from edge k."""
+    """p0 to p3 as the player drives them: codes[0] from the start, codes[k] from edge k - 1."""
     changes = np.concatenate(([0.0], np.asarray(edges) + delay))
     bits = np.zeros((4, t.size))
     for when, code in zip(changes, codes):
@@ -195,19 +200,21 @@ def pins(t, edges, codes, delay=1.1e-9):
     return list(bits)
 
 
-def counting_record(counted, shown=None, power_up=16, step=2e-12):
-    clock, edges = divider_edges(counted)
+def counting_record(codes, counted=None, shown=None, register=19, step=2e-12):
+    """I, fdiv and p of a divider that registers p: the code given after edge k sets the cycle
+    from edge k + 1, and the cycle from edge 0 counts the register's power-up state."""
+    clock, edges = divider_edges([register, *(counted or codes[1:])])
     t = grid(edges[-1] + 1e-9, step)
     i = np.sin(2 * np.pi * (t - clock[0]) / PERIOD)
     fdiv = np.zeros_like(t)
     for edge in edges:
-        fdiv[(t >= edge) & (t < edge + 0.5e-9)] = VDD
-    return t, i, fdiv, pins(t, edges, [power_up, *(shown or counted)]), edges
+        fdiv[(t >= edge) & (t < edge + 2.5e-9)] = VDD
+    return t, i, fdiv, pins(t, edges, shown or codes), edges
 
 
 def test_first_cell_counts_a_whole_record():
     codes = (16, 16, 21, 16, 22, 21, 22)
-    t, i, fdiv, bits, _ = counting_record(list(codes[1:]))
+    t, i, fdiv, bits, _ = counting_record(codes)
     counts, moduli = divider.first_cell(t, i, fdiv, bits, VDD, 0.0, codes)
     assert moduli.tolist() == list(codes[1:])
     assert counts.tolist() == list(codes[1:])
@@ -215,15 +222,33 @@ def test_first_cell_counts_a_whole_record():
 
 def test_first_cell_starts_at_the_first_edge_after_start_up():
     codes = (16, 16, 21, 16, 22, 21, 22, 16, 21)
-    t, i, fdiv, bits, edges = counting_record(list(codes[1:]))
-    counts, moduli = divider.first_cell(t, i, fdiv, bits, VDD, edges[1] - 1e-10, codes)
+    t, i, fdiv, bits, edges = counting_record(codes)
+    counts, moduli = divider.first_cell(t, i, fdiv, bits, VDD, edges[2] - 1e-10, codes)
     assert moduli.tolist() == list(codes[2:])
     assert divider.count_errors(counts, moduli) == 0
 
 
+def test_first_cell_leaves_out_the_cycle_of_the_power_up_register():
+    codes = (16, 16, 21, 16, 22, 21, 22)
+    for register in (16, 31):
+        t, i, fdiv, bits, edges = counting_record(codes, register=register)
+        counts, moduli = divider.first_cell(t, i, fdiv, bits, VDD, 0.0, codes)
+        assert counts.tolist() == list(codes[1:])
+        assert divider.count_errors(counts, moduli) == 0
+
+
+def test_a_divider_that_takes_p_in_the_cycle_it_is_given_is_caught():
+    codes = (16, 16, 21, 16, 22, 21, 22)
+    unregistered = [*codes[2:], codes[-1]]
+    t, i, fdiv, bits, _ = counting_record(codes, counted=unregistered)
+    counts, moduli = divider.first_cell(t, i, fdiv, bits, VDD, 0.0, codes)
+    assert counts.tolist() == [21, 16, 22, 21, 22, 22]
+    assert divider.count_errors(counts, moduli) == 5
+
+
 def test_first_cell_fails_a_record_short_of_two_cycles_a_modulus():
     codes = (16, 16, 21, 16, 22, 21, 22)
-    t, i, fdiv, bits, edges = counting_record(list(codes[1:]))
+    t, i, fdiv, bits, edges = counting_record(codes)
     keep = t < edges[-2] + 0.2e-9
     with pytest.raises(MeasureError, match="modulus 22"):
         divider.first_cell(t[keep], i[keep], fdiv[keep], [b[keep] for b in bits], VDD, 0.0,
@@ -232,14 +257,14 @@ def test_first_cell_fails_a_record_short_of_two_cycles_a_modulus():
 
 def test_first_cell_fails_when_the_pins_miss_a_modulus():
     codes = (16, 16, 21, 16, 22, 21, 22)
-    t, i, fdiv, bits, _ = counting_record(list(codes[1:]), shown=[16, 21, 16, 21, 21, 22])
+    t, i, fdiv, bits, _ = counting_record(codes, shown=(16, 16, 21, 16, 21, 21, 22))
     with pytest.raises(MeasureError, match="not those played"):
         divider.first_cell(t, i, fdiv, bits, VDD, 0.0, codes)
 
 
 def test_first_cell_counts_a_wrong_cycle():
     codes = (16, 16, 21, 16, 22, 21, 22)
-    t, i, fdiv, bits, _ = counting_record([16, 21, 16, 23, 21, 22], shown=list(codes[1:]))
+    t, i, fdiv, bits, _ = counting_record(codes, counted=[16, 21, 16, 23, 21, 22])
     counts, moduli = divider.first_cell(t, i, fdiv, bits, VDD, 0.0, codes)
     assert divider.count_errors(counts, moduli) == 1
 
@@ -247,12 +272,12 @@ def test_first_cell_counts_a_wrong_cycle():
 # RECORD
 
 CODES = (16, 16, 21, 16, 21)
-RECORD_STOP = 26e-9
+RECORD_STOP = 32e-9
 
 
 def write_record(path, vectors, stop=RECORD_STOP, q_lag_deg=90.0, pin_lags=(0, 90, 180, 270)):
     """A record in the bench's column order, its fdiv and p pins counting CODES."""
-    _, edges = divider_edges(list(CODES[1:]))
+    _, edges = divider_edges([16, *CODES[1:]])
     t = grid(stop, 2e-12)
     i, q = phases(t, q_lag_deg=q_lag_deg)
     cm = VDD - 0.2
@@ -404,7 +429,7 @@ def test_deck_starts_from_initial_conditions_alone():
 
 
 def test_record_is_planned_to_hold_two_cycles_of_each_modulus():
-    cycles = divider.POWER_UP_PERIODS + sum(divider.MODULI)
+    cycles = divider.POWER_UP_PERIODS + divider.REGISTER_PERIODS + sum(divider.MODULI)
     assert divider.STOP >= divider.RAMP + cycles / divider.LEAST_CLOCK
     assert all(divider.MODULI.count(m) >= 2 for m in (16, 21, 22))
 
