@@ -29,11 +29,14 @@ XMqb ibg_mmd ibg_mmd vss vss sg13_lv_nmos w=4u l=0.26u ng=1 as=1.36p ad=1.36p ps
 XMqk1 q_ckn qp q_tk vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; the cell's clock pair
 XMqk2 q_ckp qn q_tk vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 XMqk3 q_tk ibg_mmd vss vss sg13_lv_nmos w=64u l=0.26u ng=16 as=13.36p ad=12.16p ps=78.68u pd=70.08u ; 800 uA, as in the cell
-XRqk1 q_vtop q_ckp vss rppd w=1.0u l=1.5u
-XRqk2 q_vtop q_ckn vss rppd w=1.0u l=1.5u
-XRqkc vdd q_vtop vss rppd w=2.0u l=1.15u
-XCqkp q_ckp vss cap_cmim w=5u l=5u ; four latch clock gates, about 37 fF
-XCqkn q_ckn vss cap_cmim w=5u l=5u
+XRqk1 q_vtop q_ckp vss rppd w=1.0u l=2.2u
+XRqk2 q_vtop q_ckn vss rppd w=1.0u l=2.2u
+XRqkc vdd q_vtop vss rppd w=2.0u l=3.4u
+XCqkp q_ckp vss cap_cmim w=7u l=7u ; four 16 um latch clock gates, about 72 fF
+XCqkn q_ckn vss cap_cmim w=7u l=7u
+XRqc1 q_ckp q_vck vss rppd w=0.5u l=40u ; the replica's common-mode tap
+XRqc2 q_ckn q_vck vss rppd w=0.5u l=40u
+XCqv q_vck vss cap_cmim w=4u l=4u
 XMqp1 q_da qn q_sp vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; the retime converter's preamp
 XMqp2 q_db qp q_sp vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u
 XRqla vdd q_da vss rppd w=1u l=3.75u
