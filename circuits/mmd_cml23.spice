@@ -32,13 +32,23 @@ XRk2 vtop ckn vss rppd w=1.0u l=2.2u
 XRkc vdd vtop vss rppd w=2.0u l=3.4u ; common-mode shift of about 0.35 V at tt
 
 * SWALLOW ENABLE
-* en = modin p in CMOS, so the swallow leg of the end-of-cycle master has one switch.
+* en = modin p in CMOS, so the swallow leg of the end-of-cycle master has one switch. The stack
+* node is held at vdd while p is low. Left floating it took about 0.9 V from enb while modin was
+* high, and modin's falling edge then kicked it to -0.24 V, 1.5 V across XMg1 at ff.
 XMg1 enb modin xg vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; fast both ways, so en keeps the phase of modin
-XMg2 xg p vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMg3 enb modin vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMg4 enb p vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMg5 en enb vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XMg6 en enb vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; drives the 8 um switch and the bypass
+XMg2 xg p vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; p is static, so only its width counts, against the stack's delay
+XMg7 xg p vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; holds xg only while p is low
+XMg3 enb modin vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; holds enb against the kicks of modin
+XMg4 enb p vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMg5 en enb vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMg6 en enb vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; drives the 8 um switch, the bypass and XCe
+* The driven edges of modin, p and en overshot the rails by 60 to 80 mV at ff, through the
+* Miller charge of the gates they drive. Capacitance on each node holds them inside, and on xg
+* it takes up the charge of the p edges.
+XCm modin vss cap_cmim w=2u l=2u ; about 6 fF, costs modin about 20 ps at ss
+XCp p vss cap_cmim w=2u l=2u
+XCe en vss cap_cmim w=2.5u l=2.5u ; about 9 fF
+XCg xg vss cap_cmim w=4u l=4u ; about 24 fF
 
 * PRESCALER MASTER, D = NOR(Q1, Q2)
 XRap vdd ap vss rppd w=1.0u l=4u ; 1.1 kohm, swing I*R near 0.45 V
