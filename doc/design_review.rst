@@ -254,10 +254,9 @@ Review of the corners
 ---------------------
 
 The loop with the logic, the model and the corner benches was read again from the sign-off
-run's records at tt, ss and ff. Rows M1 to M4, M13, M16 and M17 are covered below. M5, M6,
-M7, M8, M9, M10, M11, M12, M14, M15, M18 and M19 concern the divider chain, the logic and the
-tank's biases. Their fixes are not built yet, and they stand together in ``signoff/pending``
-(``review_corners_open``).
+run's records at tt, ss and ff. Rows M1 to M8, M13, M16, M17 and M19 are covered below. M9,
+M10, M11, M12, M14, M15 and M18 concern the logic and the tank's biases. Their fixes are not
+built yet, and they stand together in ``signoff/pending`` (``review_corners_open``).
 
 .. list-table::
    :header-rows: 1
@@ -314,6 +313,54 @@ tank's biases. Their fixes are not built yet, and they stand together in ``signo
        the README from ``scripts/cpu_table.py``. Earlier runs of nearly the same benches took
        up to 150.5 CPU-minutes on a slower host, so the budget holds without margin for that
        speed (``loop_cpu_share`` in ``signoff/pending``).
+   * - M5
+     - The quadrature row was judged at the buffers and converters, not at the IP's pins, the
+       output gates' outputs. Each converter had a 1.13 ps delay σ at ss, most of it from the
+       first inverter's NMOS threshold and the length of its minimum-length PMOS, because the
+       kit draws its length mismatch once a device.
+     - serious
+     - The converter's output PMOS is at twice minimum length and twice the width and its
+       first NMOS at twice the area, behind a stronger preamp. Single-device runs at ss moved
+       the pin by 0.74 ps for 2 nm of PMOS length (1.51 ps before) and 0.75 ps for 1σ of NMOS
+       threshold (1.05 ps before). The gate's pull-ups stay at minimum length, because at
+       0.26 µm the gate's first stage swung only 0.17 to 0.90 V at ss. The row is now judged at
+       the gates' outputs, each loaded with 40 fF, and the buffer and converter spacing are
+       printed for information.
+     - ``divider`` bench, 20 samples at ss (``quadrature`` row); the fourth attempt in
+       ``doc/attempts/quadrature.md``. The row is unmet and stands in ``signoff/pending``.
+   * - M6
+     - The last TSPC cell's ``mod3`` reached 1.58 V at ff while it floated, and no bench read
+       device voltage outside the oscillator.
+     - serious
+     - Each TSPC cell's modulus output, and the retime's ``early`` and ``late``, are held high
+       through the low half of their clock, which took ``mod1`` to ``mod3`` from 1.59 to
+       1.31 V at tt. Every bench that runs a block records every thin-oxide device under its
+       block instances and prints the largest gate-source, gate-drain and drain-source voltage
+       with its device (``apafrac/stress.py``).
+     - ``device_voltage_blocks_pump``, ``_mmd``, ``_divider`` and ``_gate`` rows at every corner;
+       ``tests/test_stress.py`` (a deck with a known 1.40 V, missing and garbled lines fail).
+       The MMD's other stack nodes are still over the limit (``signoff/pending``).
+   * - M7
+     - The first MMD cell counted right only through its timing. Its clock pairs ran in triode
+       and master and slave conducted together for 28 to 39 % of the period, and its bench
+       drove it from ideal sines without mismatch.
+     - serious
+     - The latch tails take their current through a replica of a clock device at the clock's
+       common mode, with the clock 0.25 V lower into 16 µm pairs. The ``mmd`` bench drives the
+       MMD from the real oscillator and divide-by-2, and the first cell runs in the divider
+       bench's 20 mismatch samples at ss counting moduli 16, 21 and 22. The clock pairs are
+       still in triode by 0.19 to 0.24 V at the worst peaks, because one clock pair drives both
+       latches and both carry half the tail at every crossing.
+     - ``mmd_counts`` at every corner; ``mmd_first_cell_mismatch`` at ss over 20 samples;
+       ``mmd_clock_region`` in ``signoff/pending`` with its figures.
+   * - M8
+     - Power was 32.3 mW at tt against 35 mW. The Q dummy was a whole first MMD cell and
+       converter, and each output converter's second side ran unused.
+     - moderate
+     - ck180 and ck270 come from the second side of the ck0 and ck90 converters. The Q dummy is
+       cut to copies of the input stages that the I pair drives (the first cell's clock pair
+       and the retime converter's preamp) with capacitors for what lies beyond them.
+     - ``power`` row on the loop bench at tt.
    * - M13
      - ``make bench BLOCK=rtl`` failed, a bad run folder ended in a traceback, results landed
        under a doubled path, a missing kit was reported by ngspice only.
@@ -338,3 +385,75 @@ tank's biases. Their fixes are not built yet, and they stand together in ``signo
        attempts at the settling run's cost are recorded in ``doc/attempts/settling_cpu.md``,
        and its share stays in ``signoff/pending`` (``loop_cpu_share``).
      - ``core_cpu_minutes`` of the loop bench; CPU table in the README.
+   * - M19
+     - The modulus signal runs from the last 2/3 cell to the first, so the cells read p over
+       several ns. A p that changed about 1 ns after fdiv could be read half-changed (7 to 8
+       read as 0 gives 16 for a cycle), and the ``mmd`` bench held p static.
+     - serious
+     - p is registered inside the MMD by four static flops on the fall of fdiv, after every
+       cell has read its bit. A p given after one rising edge of fdiv sets the cycle that starts
+       at the next. The logic's p must settle at the pins within 2.6 ns of the fdiv rise (ff)
+       and hold 5.6 ns after it (ss). The loop bench, the settling run's fitted divider and the
+       logic bench's plant take the same timing.
+     - ``mmd`` bench with p static over 21 to 29 and 16, toggling 7 and 8 and following the
+       MASH of FRAC 0.37, from early and late players (``mmd_counts``); ``tests/test_loop.py``
+       and ``tests/test_settle.py`` (moduli read one edge late).
+
+Review of the two-core sign-off
+-------------------------------
+
+The sign-off after the cut to two cores was read again with every node of the blocks' decks
+saved. Rows N5, N6, N12 and the filter's part of N8 are covered below. N1 to N4, N7, N9 to N11,
+N13 and N14 and the tank's part of N8 are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N5
+     - Dynamic nodes outside the oscillator floated beyond the rails: in the PFD ``lnext``
+       1.53 V, ``lka`` 1.44 V and ``rss`` −0.29 V at ff, in the MMD ``mod1`` to ``mod3`` and
+       the retime's ``xa`` and ``early``, and in every output gate the latch node ``hold``.
+     - serious
+     - The PFD's release flop and lock check are pass-gate latches with weak keepers, its
+       precharge and latch nodes carry MIM capacitors and ``rss`` is held by an NMOS on
+       ``upb``. The output gate drives ``hold`` from a static inverter behind a pass gate and
+       every clocked stage of its flops is a static inverter into a pass gate. The MMD's
+       modulus outputs and retime nodes carry keepers.
+     - One row a bench at every corner: ``device_voltage_blocks_pump``, ``_mmd``,
+       ``_divider`` and ``_gate``, each printing its device. The pump bench read 1.315, 1.288
+       and 1.229 V at ff, tt and ss (schematic, development runs of commit dae6e60). The MMD's
+       stack nodes and the converters' and gates' driven nodes still pass the limit and stand
+       in ``signoff/pending`` with their figures.
+   * - N6
+     - The top varactor group saw 1.42 V at ff when vtune dipped to 0.05 V after loop close,
+       and 1.33 V at the pump's low limit, where FAIL left the loop closed.
+     - serious
+     - A second low comparator cuts the pump's DN cascode and offset sink below about 0.23 V,
+       so vctrl holds a floor there, and the sequencer holds ``preset`` in FAIL. The ``vco``
+       bench reads the device voltage at the pump's output limits, measured from the pump's
+       own operating point with DN and UP held, as well as over 0.25 to 0.75 V.
+     - ``device_voltage`` at every corner (the worst of the window and the limits);
+       ``tests/rtl/sequencer_fail_tb.sv``; the model bench's cold starts, whose lowest vtune
+       and lock time it prints (``lock_time`` row).
+   * - N8
+     - (the filter's part) The loop filter's C1 units, 78.4 µm squares, exceeded the kit's
+       largest MIM capacitor of 5,625 µm².
+     - serious
+     - C1 is eleven units of 74.75 µm square, 92.3 pF with the perimeter, sized by the filter's
+       own rule (``apafrac/loopfilter.py``). The tank's part of N8 waits for the drawn tank.
+     - ``tests/test_loopfilter.py`` (every ``cap_cmim`` in the circuits under the kit's largest);
+       the planted fault ``model_filter_c1_decade`` follows the new line.
+   * - N12
+     - An ``mmd`` bench driving p from the old register would either fail or certify a timing
+       the product would not have.
+     - serious
+     - The register is retimed with the MMD repairs (M19) and its timing window printed
+       (``p_settle_by_ns``, ``p_hold_ns``). The flow's output-delay constraint on p waits for
+       the flow.
+     - ``mmd`` bench's toggling and MASH cases at every corner (``mmd_counts``).
