@@ -393,7 +393,43 @@ match far better than the inverter stages it replaced. The earlier chain of four
 - **mod3 rises above the supply** (1.58 V at ff) while the last cell's output floats with clk3
   low and the gates it drives couple it upward. A weak keeper shortened the time above 1.36 V
   but left the peak at 1.47 V, so it was taken out (schematic, development runs of commit
-  87986c9). This is open.
+  87986c9). Keepers that hold each cell's modulus output high through the low half of its
+  clock later took `mod1` to `mod3` from 1.59 to 1.31 V at tt, but their own series middle
+  nodes reach 1.43 to 1.44 V, and the retime setup at ss fell from 75.6 to 61.3 ps (MMD bench,
+  schematic, development runs of commit 82fdd98). Moving the modulus device to the bottom of
+  its stack drove the cell's internal nodes to −0.47 V and was dropped. Every dynamic and
+  stacked node of the TSPC cells goes past a rail, by −0.2 to −0.28 V at the internal nodes
+  and 0.17 V over the supply between series PMOS, so the MMD's device voltage stays open.
+- **The first cell's clock pairs sat in triode.** The latch tails now take their current
+  through a replica of a clock device whose gate sits at the clock's common mode, averaged
+  from ckp and ckn through 20 kΩ and a capacitor, and the clock runs 0.25 V lower into 16 µm
+  pairs. Two tries failed first. With the clock buffer on the same mirror the loop latched up
+  and drove every tail off, so the buffer keeps its plain mirror. A replica gate from a divider
+  of vdd did not follow the clock and gave 260 to 375 µA instead of 450 µA. The median
+  saturation margin at the peaks went from −0.12 to −0.17 V to about 0 V at tt and ff, but the
+  worst peaks still read −0.19 V, and master and slave still both carry over 20 % of the tail
+  for 30 % of the period, because one clock pair drives both and each carries half at every
+  crossing. The MMD draws 0.5 mW more (MMD bench, schematic, development runs of commit
+  2e5abbb).
+- **The swallow-enable gate saw 1.43 V at tt and 1.51 V at ff.** Its NAND stack node floated
+  while p was low, charged from enb and kicked below ground by modin's fall. A PMOS on p now
+  holds it at vdd, and 6 to 24 fF of MIM capacitance on the stack node, modin, p and en takes
+  the kicks, with wider pull-ups to keep en's timing. The cell's worst device reads 1.248,
+  1.313 and 1.192 V at tt, ff and ss, and the modin margin at ss fell from 143 to 103 ps (MMD
+  bench, schematic, development runs of commit 1c4baed). A 9 fF capacitor on enb made en 50 ps
+  late at ss and was dropped.
+- **p changed while the cells read it.** The cells read p from the last to the first over
+  several ns after fdiv rises. Four static flops inside the MMD now take p on the fall of
+  fdiv, after every cell has read its bit, and the cells read the registered bits 1.0 to 1.9 ns
+  after the rise. The logic's p must settle at the pins within 2.6 ns of the fdiv rise (ff) and
+  hold 5.6 ns after it (ss). A p given after one rise sets the cycle that starts at the next,
+  so the loop bench, the settling run's fitted divider and the logic bench's plant read the
+  moduli one edge late. In the logic bench the far DN-first case can then no longer place its
+  first edge within a VCO cycle of the release: over wake-up counts 0 to 63 at tt the first
+  edge came 0.53 to 5.65 ns after it, so that case is a listed miss.
+- **The MMD bench on the real oscillator costs 12.5 to 16.5 CPU-minutes a corner**, about 4 to
+  6 CPU-seconds per simulated ns at a 1.7 ps mean step with about 470 PSP devices. Its
+  sequence was cut to 17 counted cycles to fit the sign-off's time.
 - **The gate bench clocked the gate faster than the loop ever runs.** It took band 0 at the top
   of the lock window, which gives 3.31 GHz at ss, 1.14 V, 125 °C with bcs passives, and there
   the converter's ordinary high pulses fell to 36.3 % (`make crossings` run of commit aff2bd8).
