@@ -34,16 +34,20 @@ PIN_LOAD = 40e-15
 # MODULI
 # The player's state 0 covers the first cycle after power-up, whose count is arbitrary. It
 # took 21 input periods at ss without mismatch, and the record allows 28. The cycle after it
-# runs with the p register's power-up state and is not counted either. The moduli played
-# from the first fdiv edge on set the cycles from the second edge on.
+# is not counted either. It runs with the p register's power-up state, and the retime can
+# still place the edge that starts it an input period late (15 counts with p at 16 in 17 of
+# 20 samples at ss, every cell counting right). State 1 repeats the power-up modulus, so the
+# counted cycles hold every modulus twice whether or not the MMD gives an extra edge while
+# its supply ramps.
 MODULI = (16, 21, 16, 22, 21, 22)  # counted in this order, odd to even both ways
 POWER_UP_MODULUS = 16
 POWER_UP_PERIODS = 28
-REGISTER_PERIODS = 31  # the largest modulus the register can hold at power-up
+UNCOUNTED_PERIODS = 31  # the largest modulus the register can hold at power-up
 LEAST_CLOCK = 2.95e9  # below the I clock of band 8 at mid-window at every corner
 P_DELAY = 1.1e-9  # fdiv to the p pins, 3.3 to 3.5 input periods at 2.98 to 3.15 GHz
 PATH_DELAY = 0.1e-9  # bridge and kit buffer between the player and the p pins
-STOP = float(f"{RAMP + (POWER_UP_PERIODS + REGISTER_PERIODS + sum(MODULI)) / LEAST_CLOCK:.4e}")
+CODES = (POWER_UP_MODULUS, POWER_UP_MODULUS, *MODULI)
+STOP = float(f"{RAMP + (POWER_UP_PERIODS + UNCOUNTED_PERIODS + sum(CODES[1:])) / LEAST_CLOCK:.4e}")
 
 # rshunt gives every node a DC path (TSPC and latch nodes float in DC). The bias cell's varactor
 # outputs pass 16 Mohm pseudo-resistors, so the shunt must be far larger than that; the
@@ -507,16 +511,15 @@ def count_errors(counts, moduli):
 
 
 def first_cell(t, i, fdiv, p_bits, vdd, start, codes):
-    """Counts of every fdiv cycle that starts after start, and at the second edge or later,
-    against the moduli played and seen at the pins.
+    """Counts of every fdiv cycle from the second edge after start on, against the moduli
+    played and seen at the pins.
 
     Every modulus of codes must be counted at least twice, so a short record fails.
     """
     edges = measure.crossings(t, fdiv, vdd / 2, "rise")
-    after = np.nonzero(edges >= start)[0]
-    after = after[after >= 1]
+    after = np.nonzero(edges >= start)[0][1:]
     if after.size < 2:
-        raise MeasureError(f"{after.size} fdiv edges after {start:.3g} s and the first edge")
+        raise MeasureError(f"{after.size} fdiv edges after {start:.3g} s and the first one")
     first = after[0]
     used = edges[first:]
     last = min(used.size - 1, len(codes) - first)
@@ -542,7 +545,7 @@ def first_cell(t, i, fdiv, p_bits, vdd, start, codes):
     return counts, moduli
 
 
-def analyse(path, vdd, vectors, start, stop, codes=(POWER_UP_MODULUS, *MODULI),
+def analyse(path, vdd, vectors, start, stop, codes=CODES,
             count_start=START_UP):
     columns = measure.read_table(path, columns=2 * len(vectors), stop=stop)
     t = columns[0]
@@ -610,7 +613,7 @@ def main():
         parser.error(f"the window needs {START_UP} < settle ({args.settle}) < stop ({args.stop})")
     folder = args.run
     started = time.time()
-    codes = (POWER_UP_MODULUS, *MODULI)
+    codes = CODES
     try:
         header_text = spice.header(args.corner)
         vdd = oscillator.supply(header_text)
@@ -629,7 +632,7 @@ def main():
         print(f"# {', '.join(added)} taken from circuits/, because the given netlist lacks it")
     print("# quad_error_deg is the worst spacing at the clock pins (q of each out_gate, 40 fF); "
           "buffer_quad_error_deg and converter_quad_error_deg are for information")
-    print(f"# moduli counted: {' '.join(str(m) for m in codes[1:])}")
+    print(f"# moduli played after power-up: {' '.join(str(m) for m in codes[1:])}")
     for line in stress.report("divider", found):
         print(line)
     figures["block_device_v"] = found[0]

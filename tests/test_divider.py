@@ -220,17 +220,17 @@ def test_first_cell_counts_a_whole_record():
     assert counts.tolist() == list(codes[1:])
 
 
-def test_first_cell_starts_at_the_first_edge_after_start_up():
+def test_first_cell_starts_at_the_second_edge_after_start_up():
     codes = (16, 16, 21, 16, 22, 21, 22, 16, 21)
     t, i, fdiv, bits, edges = counting_record(codes)
     counts, moduli = divider.first_cell(t, i, fdiv, bits, VDD, edges[2] - 1e-10, codes)
-    assert moduli.tolist() == list(codes[2:])
+    assert moduli.tolist() == list(codes[3:])
     assert divider.count_errors(counts, moduli) == 0
 
 
-def test_first_cell_leaves_out_the_cycle_of_the_power_up_register():
+def test_first_cell_leaves_out_the_cycle_after_power_up():
     codes = (16, 16, 21, 16, 22, 21, 22)
-    for register in (16, 31):
+    for register in (15, 16, 31):
         t, i, fdiv, bits, edges = counting_record(codes, register=register)
         counts, moduli = divider.first_cell(t, i, fdiv, bits, VDD, 0.0, codes)
         assert counts.tolist() == list(codes[1:])
@@ -429,9 +429,12 @@ def test_deck_starts_from_initial_conditions_alone():
 
 
 def test_record_is_planned_to_hold_two_cycles_of_each_modulus():
-    cycles = divider.POWER_UP_PERIODS + divider.REGISTER_PERIODS + sum(divider.MODULI)
+    cycles = divider.POWER_UP_PERIODS + divider.UNCOUNTED_PERIODS + sum(divider.CODES[1:])
     assert divider.STOP >= divider.RAMP + cycles / divider.LEAST_CLOCK
     assert all(divider.MODULI.count(m) >= 2 for m in (16, 21, 22))
+    # counting starts at the player's state 1, or state 2 after an extra edge while vddm ramps
+    for first in (1, 2):
+        assert all(divider.CODES[first:].count(m) >= 2 for m in set(divider.MODULI))
 
 
 def test_missing_block_is_taken_from_the_project():
