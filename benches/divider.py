@@ -24,8 +24,7 @@ STEP = oscillator.STEP
 START_UP = 4.0e-9  # tank swing within 1 % of its final value at ss
 # The converters' coupling capacitors charge to the divider's static outputs in the operating
 # point and relax once the clock runs. Without mismatch at ss the pin spacing still carried
-# 0.12 degrees of that at 8 ns and 0.02 degrees at 16 ns, so the window opens at 16 ns. The
-# record runs on for the MMD's moduli in any case.
+# 0.12 degrees of that at 8 ns and 0.02 degrees at 16 ns, so the window opens at 16 ns.
 SETTLE = 16.0e-9
 MIN_CYCLES = 6  # whole output cycles the quadrature window must hold
 SETTLED_SWING = 0.05  # the tank swing may move by this share across the window
@@ -47,7 +46,10 @@ LEAST_CLOCK = 2.95e9  # below the I clock of band 8 at mid-window at every corne
 P_DELAY = 1.1e-9  # fdiv to the p pins, 3.3 to 3.5 input periods at 2.98 to 3.15 GHz
 PATH_DELAY = 0.1e-9  # bridge and kit buffer between the player and the p pins
 CODES = (POWER_UP_MODULUS, POWER_UP_MODULUS, *MODULI)
-STOP = float(f"{RAMP + (POWER_UP_PERIODS + UNCOUNTED_PERIODS + sum(CODES[1:])) / LEAST_CLOCK:.4e}")
+COUNT_STOP = float(f"{RAMP + (POWER_UP_PERIODS + UNCOUNTED_PERIODS + sum(CODES[1:])) / LEAST_CLOCK:.4e}")
+# The sign-off's run ends after the quadrature window. Counting the moduli takes the longer
+# record, 3.5 times the CPU, so it runs only when asked for.
+STOP = SETTLE + 4.5e-9
 
 # rshunt gives every node a DC path (TSPC and latch nodes float in DC). The bias cell's varactor
 # outputs pass 16 Mohm pseudo-resistors, so the shunt must be far larger than that; the
@@ -546,7 +548,7 @@ def first_cell(t, i, fdiv, p_bits, vdd, start, codes):
 
 
 def analyse(path, vdd, vectors, start, stop, codes=CODES,
-            count_start=START_UP):
+            count_start=START_UP, count=True):
     columns = measure.read_table(path, columns=2 * len(vectors), stop=stop)
     t = columns[0]
     wave = dict(zip(vectors, columns[1::2]))
@@ -566,13 +568,10 @@ def analyse(path, vdd, vectors, start, stop, codes=CODES,
     pin_duties = [duty(t, v, vdd / 2, start, stop) for v in pins]
     cvt_duties = [duty(t, v, vdd / 2, start, stop) for v in converters]
     delays = [delay(t, d, ck, vdd / 2, start, stop) for d, ck in zip(inputs, converters)]
-    counts, moduli = first_cell(t, i, fdiv, p_bits, vdd, count_start, codes)
     figures = {
         "quad_error_deg": quad_error(phase_gaps(t, pins, vdd / 2, start, stop)),
         "converter_quad_error_deg": quad_error(phase_gaps(t, converters, vdd / 2, start, stop)),
         "buffer_quad_error_deg": quad_error(spacings),
-        "first_cell_count_errors": count_errors(counts, moduli),
-        "first_cell_cycles": counts.size,
         "div_swing_mv": 1e3 * min(least_peak(t, i, start, stop), least_peak(t, q, start, stop)),
         "duty_min_pct": min(pin_duties),
         "duty_max_pct": max(pin_duties),
@@ -586,6 +585,10 @@ def analyse(path, vdd, vectors, start, stop, codes=CODES,
     }
     for name, drawn in current.items():
         figures[f"{name}_power_mw"] = measure.mean_power(t, drawn, vdd, start, stop) * 1e3
+    if count:
+        counts, moduli = first_cell(t, i, fdiv, p_bits, vdd, count_start, codes)
+        figures["first_cell_count_errors"] = count_errors(counts, moduli)
+        figures["first_cell_cycles"] = counts.size
     return figures
 
 
@@ -607,8 +610,13 @@ def simulate(header_text, netlist_text, core_text, loop_text, folder, stop, code
 def main():
     parser = argparse.ArgumentParser(description="Quadrature divider under its real loads")
     parser.add_argument("--settle", type=float, default=SETTLE)
-    parser.add_argument("--stop", type=float, default=STOP)
+    parser.add_argument("--stop", type=float, default=None,
+                        help=f"end of the record (default {STOP:.4g} s, {COUNT_STOP:.4g} s with --count)")
+    parser.add_argument("--count", action="store_true",
+                        help="also count the first cell's moduli 16, 21 and 22 over a longer record")
     args = spice.bench_arguments(parser, "divider")
+    if args.stop is None:
+        args.stop = COUNT_STOP if args.count else STOP
     if not START_UP < args.settle < args.stop:
         parser.error(f"the window needs {START_UP} < settle ({args.settle}) < stop ({args.stop})")
     folder = args.run
@@ -622,7 +630,8 @@ def main():
         loop_text = (spice.ROOT / "circuits" / "pll_loop.spice").read_text()
         log, devices, pins = simulate(header_text, netlist_text, core_text, loop_text, folder,
                                       args.stop, codes)
-        figures = analyse(folder / "divider.txt", vdd, saved(pins), args.settle, args.stop, codes)
+        figures = analyse(folder / "divider.txt", vdd, saved(pins), args.settle, args.stop, codes,
+                          count=args.count)
         found = stress.worst(log, devices)
     except (spice.SimError, MeasureError, oscillator.OscillatorError, DividerError,
             stress.StressError) as error:
@@ -632,7 +641,10 @@ def main():
         print(f"# {', '.join(added)} taken from circuits/, because the given netlist lacks it")
     print("# quad_error_deg is the worst spacing at the clock pins (q of each out_gate, 40 fF); "
           "buffer_quad_error_deg and converter_quad_error_deg are for information")
-    print(f"# moduli played after power-up: {' '.join(str(m) for m in codes[1:])}")
+    if args.count:
+        print(f"# moduli played after power-up: {' '.join(str(m) for m in codes[1:])}")
+    else:
+        print("# the first cell's moduli are not counted in this run (see --count)")
     for line in stress.report("divider", found):
         print(line)
     figures["block_device_v"] = found[0]

@@ -25,6 +25,8 @@ PHASE_ERROR = 0.4e-9
 SETTLE_SPAN = 4.0e-6
 WINDOW = 1.0e-6
 MODULUS_DELAY = 2.0e-9  # p is read this long after each fdiv edge
+FEEDBACK = "xmmd"  # the MMD's instance in pll_loop
+MMD_RAMP = 0.5e-9  # power-up of the MMD's own supply in the transistor run
 TRANSISTOR_CYCLES = 6  # comparisons over which the settling run is placed
 PROBE_CYCLES = 4  # comparisons in the settling probe
 # The transistor run's comparisons, late of the prior equilibrium and then early. Three late
@@ -486,8 +488,28 @@ def control(stop, wave, nodes, step, probe_cycles=None, vdd=None, placed=False):
 
 def extra_record(nodes):
     if "ip" in nodes:
-        return [f"v({nodes['ip']})", f"v({nodes['in']})", "i(vvdda)", "v(ck0)"]
+        return [f"v({nodes['ip']})", f"v({nodes['in']})", "i(vvdda)", "i(vvddm)", "v(ck0)"]
     return []
+
+
+def ramped_levels(loop_text=None):
+    """The level cells with pll_loop's MMD on vddm, a supply of its own that ramps up while
+    the oscillator starts."""
+    if loop_text is None:
+        loop_text = (spice.ROOT / "circuits" / "pll_loop.spice").read_text()
+    lines, moved = [], 0
+    for line in loop_text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == FEEDBACK:
+            if len(words) < 4 or words[-3].lower() != "vdd" or words[-1].lower() != "mmd":
+                raise LoopError(f"{FEEDBACK} has no vdd port before vss and its cell name")
+            words[-3] = "vddm"
+            line, moved = " ".join(words), moved + 1
+        lines.append(line)
+    if moved != 1:
+        raise LoopError(f"pll_loop holds {moved} instances of {FEEDBACK}, not one")
+    return (spice.levels(["mmd"]) + ".global vddm\n" + "\n".join(lines) + "\n"
+            + spice.levels(["pll_core"]))
 
 
 def settling_deck(corner, fit, band, vpreset, schedule, stop, image, probe_cycles=None,
@@ -537,8 +559,11 @@ def transistor_deck(corner, vpreset, schedule, stop, image, trim, band):
         + spice.header(corner)
         + f".include {spice.STDCELL}\n"
         + spice.netlist()
-        + spice.levels()
+        + ramped_levels()
         + supplies()
+        + "* The MMD powers up while the oscillator starts, because with its flops and latches\n"
+        "* powered no operating point of the core converged, not even by stepping.\n"
+        f"vvddm vddm 0 pwl(0 0 {MMD_RAMP:.4g} {{vdd}})\n"
         + reference(*schedule)
         + "* bias and pump run from the start, as after the sequencer's bias wait\n"
         "rbias_en bias_en vdda 10\nrpump_en pump_en vdda 10\n"
@@ -565,7 +590,7 @@ def transistor_deck(corner, vpreset, schedule, stop, image, trim, band):
 def record(path, stop, nodes):
     columns = measure.read_table(path, columns=len(RECORD) + len(extra_record(nodes)), stop=stop)
     t = columns[0]
-    names = RECORD + (["ip", "in", "current", "ck0"] if "ip" in nodes else [])
+    names = RECORD + (["ip", "in", "current", "current_mmd", "ck0"] if "ip" in nodes else [])
     return t, dict(zip(names, columns[1:]))
 
 
@@ -1065,7 +1090,8 @@ def core_model(corner, fit, band, core, placed, t, wave, compared):
 def analyse_power(corner, t, wave):
     half = vdd_of(corner) / 2
     start = t[-1] - POWER_CYCLES * PERIOD
-    figures = {"power_mw": 1e3 * measure.mean_power(t, -wave["current"], 2 * half, start, t[-1])}
+    drawn = -(wave["current"] + wave["current_mmd"])
+    figures = {"power_mw": 1e3 * measure.mean_power(t, drawn, 2 * half, start, t[-1])}
     try:
         figures["core_out_ghz"] = 1e-9 * measure.frequency(t, wave["ck0"], half, start, t[-1])
     except measure.MeasureError:

@@ -316,6 +316,20 @@ def test_analyse_reads_a_whole_record(tmp_path):
     assert figures["first_cell_cycles"] == 4
 
 
+def test_quadrature_run_leaves_the_counts_out(tmp_path):
+    path = tmp_path / "divider.txt"
+    write_record(path, VECTORS, pin_lags=(0, 92, 180, 270))
+    figures = divider.analyse(path, VDD, VECTORS, START, RECORD_STOP, codes=CODES, count=False)
+    assert figures["quad_error_deg"] == pytest.approx(2.0, abs=0.05)
+    assert "first_cell_count_errors" not in figures
+
+
+def test_quadrature_window_holds_its_cycles():
+    # a dozen output cycles at the least clock after the window opens
+    assert (divider.STOP - divider.SETTLE) * divider.LEAST_CLOCK >= 2 * divider.MIN_CYCLES
+    assert divider.STOP < divider.COUNT_STOP
+
+
 def test_pin_spacing_is_judged_apart_from_the_converters(tmp_path):
     path = tmp_path / "divider.txt"
     write_record(path, VECTORS, pin_lags=(0, 90, 180, 266))
@@ -428,9 +442,9 @@ def test_deck_starts_from_initial_conditions_alone():
     assert f"v(xdiv.ckp)={vcb + 0.01:.6g} v(xdiv.ckn)={vcb - 0.01:.6g}" in text
 
 
-def test_record_is_planned_to_hold_two_cycles_of_each_modulus():
+def test_counting_record_is_planned_to_hold_two_cycles_of_each_modulus():
     cycles = divider.POWER_UP_PERIODS + divider.UNCOUNTED_PERIODS + sum(divider.CODES[1:])
-    assert divider.STOP >= divider.RAMP + cycles / divider.LEAST_CLOCK
+    assert divider.COUNT_STOP >= divider.RAMP + cycles / divider.LEAST_CLOCK
     assert all(divider.MODULI.count(m) >= 2 for m in (16, 21, 22))
     # counting starts at the player's state 1, or state 2 after an extra edge while vddm ramps
     for first in (1, 2):

@@ -1,3 +1,4 @@
+from pathlib import Path
 import numpy as np
 import pytest
 
@@ -865,3 +866,30 @@ def test_the_transistor_deck_solves_its_start_at_the_logic_outputs(tmp_path):
     assert "v(pfd_rst)={vdd*1}" in levels
     assert "v(xcore.xloop.vctrl)=0.48860" in deck
     assert spice.PAUSE_LINES in deck
+
+
+def test_the_transistor_run_ramps_the_mmd_alone():
+    loop_bench = bench()
+    text = loop_bench.ramped_levels()
+    moved = [line for line in text.splitlines() if line.split()[:1] == ["xmmd"]]
+    assert len(moved) == 1 and moved[0].split()[-3] == "vddm"
+    assert ".global vddm" in text and "pll_core.spice" in text and "mmd.spice" in text
+    # nothing else in pll_loop moves off vdd
+    plain = (spice.ROOT / "circuits" / "pll_loop.spice").read_text()
+    assert text.count(" vdd ") == plain.count(" vdd ") - 1
+    deck = loop_bench.transistor_deck("tt", 0.48, loop_bench.ref_schedule(2e-7), 2e-7,
+                                      Path("pll_cosim.vvp"), 10, 8)
+    assert "vvddm vddm 0 pwl(0 0 5e-10 {vdd})" in deck
+    assert "i(vvddm)" in deck
+
+
+def test_a_loop_netlist_without_one_plain_mmd_fails():
+    loop_bench = bench()
+    line = "xmmd ip in p0 p1 p2 p3 ibg_mmd fdiv vdd vss mmd"
+    assert "vddm vss mmd" in loop_bench.ramped_levels(line + "\n")
+    with pytest.raises(loop_bench.LoopError, match="not one"):
+        loop_bench.ramped_levels("* no divider\n")
+    with pytest.raises(loop_bench.LoopError, match="not one"):
+        loop_bench.ramped_levels(line + "\n" + line + "\n")
+    with pytest.raises(loop_bench.LoopError, match="no vdd port"):
+        loop_bench.ramped_levels("xmmd ip in p0 p1 p2 p3 ibg_mmd fdiv vss vdd mmd\n")
