@@ -97,8 +97,11 @@ CORE_OPTIONS = ".option rshunt=1e11 xtrtol=7\n"
 # The settling run keeps the truncation-error tolerance at 1. At 7 and reltol 1e-3 the PFD
 # and pump lost about 5 fC a comparison at ff, which moved the run's equilibrium lag by about
 # 50 ps. A pulse run at ff with a 1.3 ns lead gave the charge of reltol 1e-4 within 0.1 fC at
-# trtol 1, in 0.8 of the time.
-SETTLE_OPTIONS = ".option rshunt=1e10 xtrtol=1\n"
+# trtol 1, in 0.8 of the time. abstol 10 pA and vntol 10 uV: with the defaults the run at ff
+# stopped on a time step too small at 2.68 us, 1 ns into an UP pulse, with ngspice naming no
+# device, and so did gear, xmu 0.4, itl4 50 and 100, reltol 1e-4 and gmin 1e-11; with these it
+# ran through in the same CPU.
+SETTLE_OPTIONS = ".option rshunt=1e10 xtrtol=1 abstol=1e-11 vntol=1e-5\n"
 
 LOGIC_SOURCES = [BENCHES / "loop_logic.sv"] + rtlsim.PLL_LOGIC
 LOGIC_INPUTS = ["fdiv", "ref", "rstn", "lock_ok", "tune_ok"]
