@@ -488,6 +488,32 @@ match far better than the inverter stages it replaced. The earlier chain of four
   ss (was 101 to 144), 98.7 to 98.8 ps at tt and 321.3 to 321.4 ps at ff, and every modulus is
   counted right at all three (schematic, development runs of commit efe67a3).
 
+- **The static rework of the output gate glitched at ss.** Driving `hold` from a static
+  inverter behind a pass gate, and turning every clocked stage of the flops into a static
+  inverter into a pass gate, kept every stacked node within the rails, but the enable's
+  shortest pulse at ss fell to 24.5 % of a period (0 % with the flops' rework alone), against
+  45.9 % with the earlier gate (gate bench, schematic, development runs of commits 2aba636,
+  fdf471c and aa4d346). The earlier gate is back, so `hold` floats again and the gate's device
+  voltage stays open. At ff the gate's driven storage node reached 1.409 V and the converter's
+  output 1.374 V through coupling from fast edges, not floating.
+- **Longer pull-ups in the gate stopped the pins at ss.** At 0.26 µm and twice the width the
+  gate's first stage swung only 0.17 to 0.90 V. The gate's pull-ups stay at minimum length.
+- **No operating point with the MMD powered.** With the larger converter coupling, and with
+  the MMD's static p register and keepers, neither the gate bench nor the loop's transistor
+  run found an operating point: gmin and source stepping failed at every shunt tried, and the
+  transient operating point ran for over 30 minutes. Swapping back one block at a time (the
+  converter, the MMD, its cells, the PFD, the pump, the gate) did not help, while the whole
+  core with the MMD's supply at zero converged in seconds. Both decks now power the MMD up on
+  a supply of its own over the first 0.5 ns, while the oscillator starts, and the loop's
+  power counts both supplies.
+- **The divider bench's counting run cost too much.** With the whole output path and the MMD
+  on transistors at a 3 ps step, the record that counts the first cell's moduli took about
+  350 CPU-seconds a sample. The sign-off run now ends after the quadrature window (about 112
+  CPU-seconds at ss), and the counting runs with `--count`. The first counted cycle after
+  power-up read 15 in 17 of 20 samples at ss, with every cell toggling right: the first fdiv
+  edge comes 1.12 ns after `mod3` against 0.69 ns later on, so counting starts at the second
+  edge.
+
 ## Logic and co-simulation
 
 - **Plusargs through d_cosim were ignored.** ngspice lower-cases every string on a `.model` and
@@ -859,6 +885,14 @@ match far better than the inverter stages it replaced. The earlier chain of four
   sources, so each point starts from the last. It takes 20,883 iterations. The currents agree with the 98 sweeps within
   1 pA and the fit took 11 s instead of 24 s at tt (pump fit alone, schematic, development runs
   of commit 46ed0c2).
+
+- **The settling run stopped at ff on a time step too small** at 2.68 µs, 1 ns into an UP
+  pulse, with ngspice naming no device, after the PFD, the pump's floor and the fitted
+  divider's p register came in. Gear integration, xmu 0.4, itl4 50 and 100, reltol 1e-4, gmin
+  1e-11 and 10 to 30 fF on the bandgap's diode nodes each stopped there or earlier (at 0.34 to
+  2.85 µs, most naming the bandgap's Q1). With abstol 10 pA and vntol 10 µV the deck ran
+  through in about the same CPU (746 CPU-seconds, schematic, development runs of commit
+  af00755), so the settling run takes them at every corner.
 
 ## Loop model
 
