@@ -83,3 +83,7 @@ taken from the converter output with the latch closed by the converter's other s
 only one PMOS lies on the pin's rising path, and a smaller spread in the divide-by-2, whose
 buffers alone reached 4.10° in this run. The row stays unmet.
 
+After the 20-sample run the static rework of the output gate, which attempt 4 ran with, was
+taken back because it cut the enable's shortest pulse at ss to 24.5 % of a period. The gate
+of attempts 0 to 3 is in place with attempt 4's converter, and the sign-off run in the README
+gives the pins' figure for that pair.
