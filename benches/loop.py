@@ -72,8 +72,10 @@ REVERSAL_LIMIT = 100e-12
 
 # FITTED DIVIDER
 # The settling run's oscillator and dividers are smooth functions of the clock cycles counted
-# since the start, so no 3 GHz edge is an event.
-SETTLE_STEP = 0.5e-9
+# since the start, so no 3 GHz edge is an event. The step is capped at 100 ps: at 0.5 ns the
+# run at ff stopped on a time step too small wherever the tolerances put it, and the run
+# takes about 40 ps a step on average anyway.
+SETTLE_STEP = 0.1e-9
 DEV_SCALE = 1e-9  # F of the deviation node, and A per Hz of its current
 COUNT_BITS = 16  # the counts wrap after 65536 clock cycles, about 21 us
 EDGE_CYCLES = 0.07  # tanh scale of the fitted fdiv edges, about 50 ps 10-90 %
@@ -97,11 +99,14 @@ CORE_OPTIONS = ".option rshunt=1e11 xtrtol=7\n"
 # The settling run keeps the truncation-error tolerance at 1. At 7 and reltol 1e-3 the PFD
 # and pump lost about 5 fC a comparison at ff, which moved the run's equilibrium lag by about
 # 50 ps. A pulse run at ff with a 1.3 ns lead gave the charge of reltol 1e-4 within 0.1 fC at
-# trtol 1, in 0.8 of the time. abstol 10 pA and vntol 10 uV: with the defaults the run at ff
-# stopped on a time step too small at 2.68 us, 1 ns into an UP pulse, with ngspice naming no
-# device, and so did gear, xmu 0.4, itl4 50 and 100, reltol 1e-4 and gmin 1e-11; with these it
-# ran through in the same CPU.
-SETTLE_OPTIONS = ".option rshunt=1e10 xtrtol=1 abstol=1e-11 vntol=1e-5\n"
+# trtol 1, in 0.8 of the time.
+# The settling run at ff stops on a time step too small at places that follow the exact
+# placement of its events (2.68 us with the defaults, 1.66 us with abstol 10 pA and vntol
+# 10 uV once a subcircuit the deck does not use had changed). A run that stops so is run
+# again with the next set of tolerances, and the bench prints how many it took.
+SETTLE_OPTIONS = (".option rshunt=1e10 xtrtol=1\n",
+                  ".option rshunt=1e10 xtrtol=1 abstol=1e-11 vntol=1e-5\n",
+                  ".option rshunt=1e10 xtrtol=1 abstol=1e-10 vntol=1e-5\n")
 
 LOGIC_SOURCES = [BENCHES / "loop_logic.sv"] + rtlsim.PLL_LOGIC
 LOGIC_INPUTS = ["fdiv", "ref", "rstn", "lock_ok", "tune_ok"]
@@ -516,7 +521,7 @@ def ramped_levels(loop_text=None):
 
 
 def settling_deck(corner, fit, band, vpreset, schedule, stop, image, probe_cycles=None,
-                  ratio=(NINT, FRAC)):
+                  ratio=(NINT, FRAC), options=SETTLE_OPTIONS[0]):
     """Settling run; fit is the band's tuning curve and the tank's vtune pin capacitance."""
     vtunes, frequencies, pin = fit
     return (
@@ -542,7 +547,7 @@ def settling_deck(corner, fit, band, vpreset, schedule, stop, image, probe_cycle
         + settle_logic(image)
         + f".ic v(vctrl)={vpreset:.5f} v(vtune)={vpreset:.5f} v(xfilter.nz)={vpreset:.5f} "
         "v(fit_dev)=0\n"
-        + SETTLE_OPTIONS
+        + options
         + control(stop, "settle.txt", SETTLE_NODES, SETTLE_STEP, probe_cycles, vdd_of(corner)))
 
 
@@ -826,6 +831,19 @@ def check_counts(stop, frequencies):
                         f"{COUNT_BITS}-bit counts")
 
 
+def run_tolerant(make_deck, folder, name):
+    """Run the deck that make_deck(options) gives with each set of SETTLE_OPTIONS in turn
+    until one runs through; only a time step too small moves on to the next."""
+    for tries, options in enumerate(SETTLE_OPTIONS, start=1):
+        try:
+            found, log = spice.run(make_deck(options), folder, name,
+                                   reversal_limit=REVERSAL_LIMIT)
+            return found, log, tries
+        except spice.SimError as error:
+            if "timestep too small" not in str(error).lower() or tries == len(SETTLE_OPTIONS):
+                raise
+
+
 def settle(corner, fit, band, vpreset, folder, ratio):
     """Settling run at the transistor run's ratio and preset, so that it starts in lock."""
     started = time.time()
@@ -845,8 +863,10 @@ def settle(corner, fit, band, vpreset, folder, ratio):
     image = logic_image(run, "pll_settle", band, ratio)
     schedule = ref_schedule(plan["stop"], plan["step_index"], plan["shift"])
     with SLOTS:
-        found, log = spice.run(settling_deck(corner, fit, band, vpreset, schedule, plan["stop"],
-                                             image, ratio=ratio), run, "settle", reversal_limit=REVERSAL_LIMIT)
+        found, log, tries = run_tolerant(
+            lambda options: settling_deck(corner, fit, band, vpreset, schedule, plan["stop"],
+                                          image, ratio=ratio, options=options), run, "settle")
+    found["settle_tries"] = tries
     found["settle_points"] = run_cost(log)
     found["settle_cpu_minutes"] = (found["deck_cpu_s"] + probe_cpu) / 60
     found["probe_points"] = probe_points
@@ -1153,6 +1173,7 @@ def main():
             settled["settle_minutes"] = settle_seconds / 60
             settled["settle_cpu_minutes"] = found["settle_cpu_minutes"]
             settled["settle_points"] = found["settle_points"]
+            settled["settle_tries"] = found["settle_tries"]
             report("* freq_error_ppm and settle_*: settling run with bias, PFD, pump and filter "
                    "on transistors, oscillator and dividers fitted at this corner, pll_logic in "
                    "d_cosim", settled)

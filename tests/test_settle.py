@@ -43,7 +43,7 @@ def divider_deck(loop_bench, image):
             f"asequence [sq_fdiv fit_fall_d fit_arm_d] [{' '.join(outputs)}] sequence\n"
             "ap [sq_p3 sq_p2 sq_p1 sq_p0] [p3 p2 p1 p0] to_analog\n"
             ".ic v(fit_dev)=0\n"
-            + loop_bench.SETTLE_OPTIONS
+            + loop_bench.SETTLE_OPTIONS[0]
             + ".control\n"
             f"save {names}\n"
             f"tran 10p 300n 0 {loop_bench.SETTLE_STEP:.1e}\n"
@@ -161,3 +161,39 @@ def test_the_transistor_run_takes_pin_loads_and_the_settling_run_kit_buffers(tmp
         assert f"xll_in_{net} ll_{net} {net} vdd vss sg13g2_buf_1" in settle
     assert settle.count("sg13g2_buf") == (len(loop_bench.LOGIC_INPUTS)
                                           + len(loop_bench.SETTLE_LOADED))
+
+
+def test_a_settling_run_that_stops_on_its_time_step_tries_the_next_tolerances(monkeypatch):
+    loop_bench = bench()
+    tried = []
+
+    def run(deck, folder, name, reversal_limit):
+        tried.append(deck)
+        if len(tried) < 2:
+            raise spice.SimError("settle: doAnalyses: TRAN:  Timestep too small; time = 1e-6")
+        return {"deck_cpu_s": 1.0}, "log"
+
+    monkeypatch.setattr(loop_bench.spice, "run", run)
+    found, log, tries = loop_bench.run_tolerant(lambda options: options, "folder", "settle")
+    assert tries == 2 and tried == list(loop_bench.SETTLE_OPTIONS[:2]) and log == "log"
+
+
+def test_a_settling_run_fails_on_any_other_error_or_when_every_set_stops(monkeypatch):
+    loop_bench = bench()
+
+    def other(deck, folder, name, reversal_limit):
+        raise spice.SimError("settle: no operating point")
+
+    monkeypatch.setattr(loop_bench.spice, "run", other)
+    with pytest.raises(spice.SimError, match="operating point"):
+        loop_bench.run_tolerant(lambda options: options, "folder", "settle")
+    tried = []
+
+    def stops(deck, folder, name, reversal_limit):
+        tried.append(deck)
+        raise spice.SimError("settle: Timestep too small")
+
+    monkeypatch.setattr(loop_bench.spice, "run", stops)
+    with pytest.raises(spice.SimError, match="too small"):
+        loop_bench.run_tolerant(lambda options: options, "folder", "settle")
+    assert len(tried) == len(loop_bench.SETTLE_OPTIONS)
