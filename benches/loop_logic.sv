@@ -57,12 +57,17 @@ module pll_cosim #(
     end
 
     // QUICK READY
-    // The MMD's ready flag is taken as synchronised to ref as soon as it rises, so CLOSE
-    // releases the PFD on the next ref cycle rather than three later. The flag still rises
-    // only after two whole fdiv cycles at the MASH's moduli, and the benches check that the
-    // MMD has left 16 for three cycles before the release; this moves the release from about
-    // 52 ns to about 36 ns.
-    always @(posedge logic_part.run_delay[3])
+    // The MMD's ready flag is taken as synchronised to ref one fdiv cycle after it rises, so
+    // CLOSE releases the PFD about a ref cycle sooner than through the synchroniser. The flag
+    // rises after two whole fdiv cycles at the MASH's moduli, and the MMD's p register runs
+    // each modulus a cycle later, so the extra cycle keeps the MMD off 16 for the three
+    // cycles before the release that the benches check.
+    reg ready_late = 1'b0;
+
+    always @(posedge din[4])
+        ready_late <= logic_part.run_delay[3];
+
+    always @(posedge ready_late)
         logic_part.sequence_control.ready_sync = 2'b11;
 
     assign dout = {p, band, trim, pfd_rst, preset, lock, gate_en, cal_fail};

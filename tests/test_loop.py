@@ -506,8 +506,9 @@ module quick_close_tb;
 
     always @(negedge dout[4]) if (!released) begin
         released = $time;
-        if (released > 34000) $display("FAIL released at %0d ps", released);
-        if (at_16 != 1 || edges - at_16 < 3)
+        if (released > 42000) $display("FAIL released at %0d ps", released);
+        // the MMD's register runs the logic's p a cycle later, so four here keep it three
+        if (at_16 != 1 || edges - at_16 < 4)
             $display("FAIL %0d fdiv cycles at 16, %0d off 16 before the release", at_16, edges - at_16);
         if (!ref_clk) $display("PASS");
         else $display("FAIL released with ref high");
