@@ -422,9 +422,9 @@ N13 and N14 and the tank's part of N8 are not built yet.
      - serious
      - The PFD's release flop and lock check are pass-gate latches with weak keepers, its
        precharge and latch nodes carry MIM capacitors and ``rss`` is held by an NMOS on
-       ``upb``. The output gate drives ``hold`` from a static inverter behind a pass gate and
-       every clocked stage of its flops is a static inverter into a pass gate. The MMD's
-       modulus outputs and retime nodes carry keepers.
+       ``upb``. The MMD's modulus outputs and retime nodes carry keepers. A static rework of
+       the output gate kept its nodes within the rails but cut the enable's shortest pulse at
+       ss to 24.5 % of a period, so it was taken back and ``hold`` floats again.
      - One row a bench at every corner: ``device_voltage_blocks_pump``, ``_mmd``,
        ``_divider`` and ``_gate``, each printing its device. The pump bench read 1.315, 1.288
        and 1.229 V at ff, tt and ss (schematic, development runs of commit dae6e60). The MMD's

@@ -5,16 +5,19 @@ IHP SG13G2 at 1.2 V. An NMOS cross-coupled LC oscillator runs at 6.0 to 6.3 GHz 
 divide-by-2 gives the PHY quadrature clocks at 3.0 to 3.15 GHz. The loop compares the 3 GHz
 I clock, divided by a multi-modulus divider that a third-order MASH swings over 21 to 29, with a
 125 MHz reference. The loop bandwidth after trim is 1.22 to 1.61 MHz over bands and corners
-(loop model on the schematic's block fits, sign-off run of commit d0bd6af).
+(loop model on the schematic's block fits, sign-off run of commit «C»).
 
 The loop holds its bandwidth over bands and corners with a per-band pump trim. The pump current
 is a bandgap voltage over rppd, the same resistor as the filter's R1. The varactors sit in three
 groups biased at fixed shares of vdd, so the local Kvco stays within −13.2 to +8.4 % of its mean
-over the 0.25 to 0.75 V lock window (vco bench, schematic, sign-off run of commit d0bd6af).
-An amplitude loop holds the swing at 0.74 to 0.79 V peak at tt (vco bench, schematic, same run). The trim table is indexed by the band that
+over the 0.25 to 0.75 V lock window (vco bench, schematic, sign-off run of commit «C»).
+An amplitude loop holds the swing at 0.74 to 0.79 V peak at tt (vco bench, schematic, sign-off run of commit d0bd6af). The trim table is indexed by the band that
 the target takes at typical, worked out from NINT and FRAC.
 A constant offset sink of Icp/8 keeps every comparison on the UP-first side of the PFD, and the
-divider output is retimed by the 3 GHz clock.
+divider output is retimed by the 3 GHz clock. A second low comparator in the pump holds vctrl
+on a floor near 0.23 V, so vtune never takes a varactor past 1.32 V. The MMD takes p into a
+register of four static flops on the fall of fdiv, after every 2/3 cell has read its bit, so a
+p given after one rising edge of fdiv sets the cycle that starts at the next.
 
 ```
  ref ──► PFD ──► pump ──► loop filter ──vtune──► vco_tank + coil ──► div2_quad ──► out_gate ──► ck0/90/180/270
@@ -27,7 +30,7 @@ divider output is retimed by the 3 GHz clock.
 
 ## Results
 
-Every figure below is from the sign-off run of commit d0bd6af (`.ci/run` on a clean clone, CI
+Every figure below is from the sign-off run of commit «C» (`.ci/run` on a clean clone, CI
 time below). Each comes from the schematic, or from the model on the schematic's
 block fits, as the table's last column says: no block is drawn or extracted yet. Model rows
 are the numba loop model with block fits that the model bench measures at that corner. The loop bench runs two
@@ -40,7 +43,9 @@ hours:
   onto one oscillator run held at the preset vtune from its own operating point), fdiv is a smooth function of
   that count against the cycle starts that the logic's modulus gives, and no 3 GHz edge is an
   event. It runs 4 µs from loop close at the transistor run's ratio and preset, with fdiv
-  placed 0.4 ns late;
+  placed 0.4 ns late. Its fitted divider takes p a cycle late, as the MMD's register does. A
+  run that stops on a time step too small is run again with the next of three sets of
+  tolerances (`settle_tries`);
 - the transistor run: the whole core on transistors with the same logic, started in lock at
   the preset (its ratio puts the target on the band's curve at the preset vtune, with the trim
   the logic's table gives it), paused at the PFD's reset release and placed there from its own
@@ -48,8 +53,9 @@ hours:
   0.4 ns early for seven, checking every divider count, the sign of the correction both ways
   and the gain of the correction against the model. Its clock at the release is the I clock
   over the 16 ns before the PFD reset falls. The bench's logic wrapper starts the MASH on
-  reset release and takes the MMD's ready flag at once, so the PFD is released at about
-  36 ns.
+  reset release and takes the MMD's ready flag one fdiv cycle after it rises instead of
+  through the synchroniser, so the PFD is released a few tens of ns into the run. The MMD powers up on a supply of its own over the first 0.5 ns, because with its
+  flops and latches powered the core's operating point did not converge.
 
 The model that the loop bench compares with its runs takes the chosen band's curve, the pump,
 filter and pin fits, and the charge per comparison of PFD, pump and filter driven at two fixed
