@@ -5,12 +5,12 @@ IHP SG13G2 at 1.2 V. An NMOS cross-coupled LC oscillator runs at 6.0 to 6.3 GHz 
 divide-by-2 gives the PHY quadrature clocks at 3.0 to 3.15 GHz. The loop compares the 3 GHz
 I clock, divided by a multi-modulus divider that a third-order MASH swings over 21 to 29, with a
 125 MHz reference. The loop bandwidth after trim is 1.22 to 1.61 MHz over bands and corners
-(loop model on the schematic's block fits, sign-off run of commit «C»).
+(loop model on the schematic's block fits, sign-off run of commit fcc8fe9).
 
 The loop holds its bandwidth over bands and corners with a per-band pump trim. The pump current
 is a bandgap voltage over rppd, the same resistor as the filter's R1. The varactors sit in three
 groups biased at fixed shares of vdd, so the local Kvco stays within −13.2 to +8.4 % of its mean
-over the 0.25 to 0.75 V lock window (vco bench, schematic, sign-off run of commit «C»).
+over the 0.25 to 0.75 V lock window (vco bench, schematic, sign-off run of commit fcc8fe9).
 An amplitude loop holds the swing at 0.74 to 0.79 V peak at tt (vco bench, schematic, sign-off run of commit d0bd6af). The trim table is indexed by the band that
 the target takes at typical, worked out from NINT and FRAC.
 A constant offset sink of Icp/8 keeps every comparison on the UP-first side of the PFD, and the
@@ -30,7 +30,7 @@ p given after one rising edge of fdiv sets the cycle that starts at the next.
 
 ## Results
 
-Every figure below is from the sign-off run of commit «C» (`.ci/run` on a clean clone, CI
+Every figure below is from the sign-off run of commit fcc8fe9 (`.ci/run` on a clean clone, CI
 time below). Each comes from the schematic, or from the model on the schematic's
 block fits, as the table's last column says: no block is drawn or extracted yet. Model rows
 are the numba loop model with block fits that the model bench measures at that corner. The loop bench runs two
@@ -65,56 +65,66 @@ a + b·k + g·c_k, with c_k the model's own correction, and the figure is |g −
 
 | Row | tt | ss | ff | Limit | Bench | From |
 |---|---|---|---|---|---|---|
-| Frequency error after settling (ppm) | −0.55 | +1.43 | −1.73 | ±10 | loop, settling run | schematic |
+| Frequency error after settling (ppm) | +1.99 | −1.45 | −4.29 | ±10 | loop, settling run | schematic |
 | Lock flag held, no lost edge, transistor checks right | 1 | 1 | 1 | 1 | loop | schematic |
-| Transistor run's clock at the release against its target (ppm) | +83 | +103 | +60 | ±300 | loop, transistor run | schematic |
+| Transistor run's clock at the release against its target (ppm) | +67 | +88 | +51 | ±300 | loop, transistor run | schematic |
 | Divider cycles counted wrong on transistors | 0 | 0 | 0 | 0 | loop, transistor run | schematic |
 | Sign of the correction on transistors | right | right | right | right | loop, transistor run | schematic |
-| Model against the loop's runs, worse of the two (%) | 7.12 | 7.10 | 15.90 | ≤ 20 | loop and model | model against schematic |
-| Supply power, output phases running (mW) | 32.65 | 27.57 | 39.30 | ≤ 35 at tt | loop, transistor run | schematic |
+| Model against the loop's runs, worse of the two (%) | 11.36 | 6.16 | 5.40 | ≤ 20 | loop and model | model against schematic |
+| Supply power, output phases running (mW) | 31.60 | 26.41 | 38.00 | ≤ 35 at tt | loop, transistor run | schematic |
 | Lowest frequency, band 15 (GHz) | 5.809 | 5.663 | 5.925 | ≤ 6.0 | vco | schematic |
 | Highest frequency, band 0 (GHz) | 6.477 | 6.365 | 6.546 | ≥ 6.3 | vco | schematic |
 | Least band overlap (%) | 69.0 | 66.8 | 71.2 | ≥ 10 | vco | schematic |
 | Local Kvco over the lock window, against its mean (%) | −9.7 / +6.4 | −9.1 / +6.7 | −13.2 / +8.4 | ±14 | vco | schematic |
 | Calibration reach margin (%) | 33.3 | 27.6 | 34.4 | ≥ 10 | vco | schematic |
-| Largest thin-oxide voltage (V) | 1.232 | 1.169 | 1.297 | ≤ 1.32 | vco | schematic |
+| Largest thin-oxide voltage, oscillator, lock window and pump limits (V) | 1.232 | 1.169 | 1.297 | ≤ 1.32 | vco | schematic |
 | Start-up loop gain, worst band, −40 / 125 °C | 4.45 / 2.77 | 3.80 / 2.38 | 5.15 / 3.23 | ≥ 2 | startup | schematic |
-| Bandwidth after trim, least and greatest (MHz) | 1.32 / 1.56 | 1.43 / 1.61 | 1.22 / 1.47 | 0.975 to 2.025 | model | model on the schematic's block fits |
-| Peaking (dB) | 1.32 | 1.22 | 1.57 | ≤ 2 | model | model on the schematic's block fits |
-| Lock time from cold start, worst of 4 targets and 32 phases (µs) | 15.28 | 15.54 | 13.98 | ≤ 20 | model | model on the schematic's block fits |
-| Fractional spur, stretch (dBc) | −53.3 | −53.5 | −57.4 | ≤ −50 | model | model on the schematic's block fits |
-| Reference spur at 3 GHz (dBc) | −70.6 | −73.4 | −68.1 | ≤ −40 | pump | schematic |
-| Quadrature spacing error, worst of 20 samples (°) | | 4.77 | | ≤ 3 | divider | schematic |
-| Shortest output pulse (% of period) | 48.2 | 46.2 | 49.6 | ≥ 40 | gate | schematic |
+| Bandwidth after trim, least and greatest (MHz) | 1.30 / 1.54 | 1.41 / 1.59 | 1.21 / 1.45 | 0.975 to 2.025 | model | model on the schematic's block fits |
+| Peaking (dB) | 1.33 | 1.21 | 1.58 | ≤ 2 | model | model on the schematic's block fits |
+| Lock time from cold start, worst of 4 targets and 32 phases (µs) | 15.28 | 15.55 | 13.86 | ≤ 20 | model | model on the schematic's block fits |
+| Fractional spur, stretch (dBc) | −58.5 | −54.5 | −60.6 | ≤ −50 | model | model on the schematic's block fits |
+| Reference spur at 3 GHz (dBc) | −70.7 | −73.5 | −68.3 | ≤ −40 | pump | schematic |
+| Quadrature spacing error at the clock pins, worst of 20 samples (°) |  | 11.98 |  | ≤ 3 | divider | schematic |
+| Shortest output pulse (% of period) | 49.1 | 46.0 | 48.1 | ≥ 40 | gate | schematic |
+| MMD cycles counted wrong, p static, toggling and MASH | 0 | 0 | 1 | 0 | mmd | schematic |
+| Largest thin-oxide voltage, PFD and pump in lock (V) | 1.288 | 1.229 | 1.315 | ≤ 1.32 | pump | schematic |
+| Largest thin-oxide voltage, MMD (V) | 1.508 | 1.478 | 1.532 | ≤ 1.32 | mmd | schematic |
+| Largest thin-oxide voltage, divider chain, worst of 20 samples (V) |  | 1.357 |  | ≤ 1.32 | divider | schematic |
+| Largest thin-oxide voltage, whole core in the gate bench (V) | 1.479 | 1.349 | 1.527 | ≤ 1.32 | gate | schematic |
 
-The settling run met the model within 1.0, 6.2 and 2.4 % of the step at tt, ss and ff, and the
-transistor run's fitted gain was 0.929, 0.929 and 0.841. The transistor run found its own
-equilibrium lag at 1.08, 1.05 and 1.11 ns, and its clock sat +30, +49 and +13 ppm from the
-band's curve. The three late comparisons gained +0.15, +0.13 and +0.18 pC and the seven early
-ones lost 0.18, 0.14 and 0.19 pC. The specification states power at tt, and ff draws 39.3 mW
-(loop bench, schematic, same run).
+The settling run met the model within 2.12, 6.16 and 5.40 % of the step at tt, ss and ff, and the
+transistor run's fitted gain lay 11.4, 0.2 and 4.2 % from the model's (|g − 1|). The transistor run's
+clock sat +26, +44 and +16 ppm from the band's curve. The specification states power at tt, and ss and ff
+draw 26.4 and 38.0 mW (loop bench, schematic, same run). The MMD draws 8.63, 6.74 and 10.95 mW at tt, ss and ff
+(mmd bench, schematic, same run).
 
 The model's pump now delivers its charge from a table over leads of 0.3 to 1.7 ns, measured at
 the trim table's end codes. The table bows by about 0.5 fC, which lifts the fractional spur
 at tt from −74.2 dBc with a linear pump to −53.1 dBc (loop model on the schematic's block
-fits, development runs in the design notes; the sign-off run above reads −53.3 dBc). Its rounds scatter by 1.5 to 2.7 fC, so part
+fits, development runs in the design notes; the sign-off run above reads −58.5 dBc at tt). Its rounds scatter by 1.5 to 2.7 fC, so part
 of that bow may be the order of the leads rather than the pump (design notes, Loop model).
 
-The logic bench (cocotb on Verilator around the model) passed all 18 cases, loss of reference
-closed the gate and dropped the flag within 0.534 µs, and the Icarus reset test found no
-unknown output (logic bench, model, same run).
+The logic bench (cocotb on Verilator around the model) ran its 18 cases with no failure. One of
+them, the far DN-first start, is a listed miss that is expected to fail: since the MMD
+registers p, the logic's release never comes within 0.53 ns before the first fdiv edge. Loss
+of reference closed the gate and dropped the flag within 0.535 µs, and the Icarus reset test
+found no unknown output (logic bench, model, same run).
 
 The loop is locked on transistors at tt, ss and ff in the sense of the lock rows: the settling
 run settles and holds the lock flag, and the transistor run starts within 300 ppm of its
-target, counts every cycle right and corrects with the right sign both ways. The quadrature
-row is unmet after three recorded attempts (`doc/attempts/quadrature.md`), and the jitter rows
-and the logic's flow are not built yet. Every such row stands with its reason in
+target, counts every cycle right and corrects with the right sign both ways. The MMD counts
+every modulus right at tt and ss with p static, toggling and following the MASH, but at ff
+the first counted cycle after the warm-up ran with the warm-up's modulus (24 for 21), which is
+not traced yet and stands on the pending list. The
+quadrature row, now judged at the clock pins, is unmet after four recorded attempts
+(`doc/attempts/quadrature.md`). The MMD's stack nodes and the output path's driven nodes
+still pass 1.32 V, and the jitter rows and the logic's flow are not built yet. Every such row stands with its reason in
 `signoff/pending`, which `.ci/run` prints. The crossings beyond the three corners are in
 `doc/crossings.md`.
 
 ![Lock transient](doc/lock_transient_tt.png)
 
-The lock transient above is the settling run at tt of the same sign-off run (schematic, with the
+The lock transient above is the settling run at tt of the sign-off run of commit d0bd6af (schematic, with the
 oscillator and dividers fitted at typical), drawn by `scripts/plot_lock.py`. The lag of fdiv
 behind the reference takes one of several values in each cycle because the MASH moves the
 modulus.
@@ -131,15 +141,15 @@ make bench BLOCK=divider CORNER=typical
 ```
 
 `make test` runs the tests of the measurements, the model, the logic (in Icarus) and the loop
-filter in under a minute (20 s in the sign-off run of commit d0bd6af). The divider bench at
-typical is one transient of the oscillator, divide-by-2 and converters, about half a
-CPU-minute (its 20 samples at ss took 8.7 CPU-minutes in the same run, schematic). Every bench checks its corner, the kit and
+filter in under a minute (39 s in the sign-off run of commit fcc8fe9). The divider bench at
+typical is one transient of the oscillator, divide-by-2, MMD and output path to the end of
+its quadrature window, about two CPU-minutes (its 20 samples at ss took «DIVCPU» CPU-minutes in
+the sign-off run of commit fcc8fe9, schematic). Every bench checks its corner, the kit and
 its run folder before any deck runs, and a bad one ends it with a one-line message.
 
-The loop bench is the long one. At one corner it used 22 to 25 CPU-minutes in the sign-off
-run of commit d0bd6af (28 to 31 in that of d716759 on a slower host), and at tt it takes about
-13 minutes of wall time, because its settling and transistor runs go side by side on two
-cores (development run of commit 947602f).
+The loop bench is the long one. At one corner it used 34.7 to 36.9 CPU-minutes in the sign-off
+run of commit fcc8fe9 (22 to 25 in that of d0bd6af), because its settling and transistor runs go
+side by side on two cores.
 
 | Target | What it runs |
 |---|---|
@@ -165,16 +175,15 @@ line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that fail
 pending list. `.ci/run` installs the Python packages, runs `make test`, prints the pending list,
 runs `signoff run` on each configuration and prints its own wall and CPU time.
 
-The sign-off run of commit d0bd6af, `.ci/run` with an empty HOME in a clean clone beside the
-project's shared folder, ended SIGNOFF OPEN with every failure on the pending list and passed
-the lock check. A second run of the same kind on commit ada5fa6, which changed only
-documents and the pending list, and a third, `bash .ci/run` in a clone under a fresh temporary
-folder on commit 7f0a1cc, which added a test and mended a comment, gave the same figure for
-every row. The third had no shared folder beside it, so its lock check was not applicable and
-compared nothing. Earlier runs are listed below them for their CPU.
+The sign-off run of commit fcc8fe9, `.ci/run` with an empty HOME in a clean clone beside the
+project's shared folder on this host (8 cores of an AMD EPYC, as /proc/cpuinfo names it), ended «END»
+and passed the lock check. The runs of commits d0bd6af, ada5fa6 and 7f0a1cc before it ended
+SIGNOFF OPEN with every failure on the pending list and gave the same figure for every row.
+Earlier runs are listed below them for their CPU.
 
 | Commit | Wall time | CPU-minutes (bash `times`: user + system) | Spec check | Faults |
 |---|---|---|---|---|
+| fcc8fe9 | «W» s | «CPU» («U» + «S») | «SPEC» s | «FAULT» s |
 | d0bd6af | 1,269 s | 113.3 (112.2 + 1.1) | 1,060 s | 186 s |
 | ada5fa6 | 1,287 s | 116.6 (115.5 + 1.1) | 1,068 s | 195 s |
 | 7f0a1cc | 1,352 s | 121.1 (120.0 + 1.1) | 1,136 s | 192 s |
@@ -182,13 +191,13 @@ compared nothing. Earlier runs are listed below them for their CPU.
 | e346c4e | 1,540 s | 148.4 (147.2 + 1.2) | 1,217 s | 294 s |
 | e3c72c1 | 1,330 s | 123.8 (122.9 + 0.9) | 1,007 s | 301 s |
 
-The run of d0bd6af took 21 minutes on 8 cores, within the aim of 30, and 113.3 CPU-minutes,
-within the budget of 140 (170 once the tank, jitter and flow are in). On a 2-core machine it
-would take at least 57 minutes of the 120 allowed. The run of 7f0a1cc took 23 minutes and
-121.1 CPU-minutes, at least 61 minutes on 2 cores. The host's speed varies. The settling run's
-deck was the same in the runs of d716759 and d0bd6af and took 11.6 and 8.9 CPU-minutes at tt,
-so at the slower speed the run of d0bd6af would have needed about 147 CPU-minutes. The budget
-has no margin for that, which `loop_cpu_share` in `signoff/pending` records.
+The run of fcc8fe9 took «WM» minutes on 8 cores against the aim of 30, and «CPU» CPU-minutes
+against the 155 that this revision may use of the architecture's 170. «CPUTEXT» On a 2-core
+machine it would take at least «TWO» minutes of the 120 allowed. Most of the growth since
+d0bd6af is the `mmd` bench on the real oscillator and divide-by-2 at every corner (12.5 to
+16.5 CPU-minutes a corner against the architecture's 3, `mmd_cpu_share` in `signoff/pending`)
+and the divider's 20 samples with the whole output path on transistors (about 112
+CPU-seconds a sample against 26). The loop bench's share stays in `loop_cpu_share`.
 
 Since d716759 the model bench reads four single-bit bands and a check band instead of fourteen
 one-point bands, its charge tables settle over seven comparisons instead of ten, and its
@@ -196,9 +205,7 @@ power-up tank runs are 14 ns instead of 20 ns. The transistor run has the logic'
 their pin loads and its held outputs through resistors instead of kit buffers.
 
 The benches' own CPU figures (`cpu_s`, gathered by `scripts/cpu_table.py`) give the split by
-bench and corner in CPU-minutes for the run of commit d0bd6af. The faults' share is 8.2
-CPU-minutes, most of it the model bench run again at every corner for the planted filter
-fault.
+bench and corner in CPU-minutes for the run of commit fcc8fe9.
 
 | Bench | tt | ss | ff | All |
 |---|---|---|---|---|
@@ -215,11 +222,12 @@ fault.
 | startup, fault `tank_tail_short` | 0.2 | 0.2 | 0.1 | 0.4 |
 | all benches | | | | 112.5 |
 
-Within the loop bench the settling run took 8.9, 8.6 and 9.2 CPU-minutes at tt, ss and ff
-(115,519 time points at tt) against the architecture's aim of about 3, the transistor run 11.6,
-12.3 and 13.4 (the PFD is released at about 36 ns) and the fits the rest. These are each
-ngspice process's own CPU (`wait4`), since ngspice's analysis time is wall-clock time. The
-settling run's attempts are in `doc/attempts/settling_cpu.md`.
+Within the loop bench the settling run took 15.1, 14.9 and 15.9 CPU-minutes at tt, ss and ff
+against the architecture's aim of about 3, since its step is capped at 100 ps, and the
+transistor run 16.9, 16.9 and 17.7 with the MMD's register and keepers and the output path's
+converters (sign-off run of commit fcc8fe9). These are each ngspice process's own CPU
+(`wait4`), since ngspice's analysis time is wall-clock time. The settling run's attempts are
+in `doc/attempts/settling_cpu.md`.
 
 ## Layout of the repository
 

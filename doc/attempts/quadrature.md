@@ -85,5 +85,6 @@ buffers alone reached 4.10° in this run. The row stays unmet.
 
 After the 20-sample run the static rework of the output gate, which attempt 4 ran with, was
 taken back because it cut the enable's shortest pulse at ss to 24.5 % of a period. The gate
-of attempts 0 to 3 is in place with attempt 4's converter, and the sign-off run in the README
-gives the pins' figure for that pair.
+of attempts 0 to 3 is in place with attempt 4's converter. With them the sign-off run of
+commit fcc8fe9 read 11.98° worst and 7.18° mean at the pins over the 20 samples at ss, with the
+converter outputs at 3.35° worst and the buffers at 4.15° (schematic). The row stays unmet.
