@@ -143,7 +143,7 @@ make bench BLOCK=divider CORNER=typical
 `make test` runs the tests of the measurements, the model, the logic (in Icarus) and the loop
 filter in under a minute (39 s in the sign-off run of commit fcc8fe9). The divider bench at
 typical is one transient of the oscillator, divide-by-2, MMD and output path to the end of
-its quadrature window, about two CPU-minutes (its 20 samples at ss took «DIVCPU» CPU-minutes in
+its quadrature window, about two CPU-minutes (its 20 samples at ss took 51.6 CPU-minutes in
 the sign-off run of commit fcc8fe9, schematic). Every bench checks its corner, the kit and
 its run folder before any deck runs, and a bad one ends it with a one-line message.
 
@@ -176,14 +176,14 @@ pending list. `.ci/run` installs the Python packages, runs `make test`, prints t
 runs `signoff run` on each configuration and prints its own wall and CPU time.
 
 The sign-off run of commit fcc8fe9, `.ci/run` with an empty HOME in a clean clone beside the
-project's shared folder on this host (8 cores of an AMD EPYC, as /proc/cpuinfo names it), ended «END»
+project's shared folder on this host (8 cores of an AMD EPYC, as /proc/cpuinfo names it), ended SIGNOFF FAIL on one row, mmd_counts at ff, which was not on the pending list then and is listed since; every other failure was on the list. No run has been made since that listing
 and passed the lock check. The runs of commits d0bd6af, ada5fa6 and 7f0a1cc before it ended
 SIGNOFF OPEN with every failure on the pending list and gave the same figure for every row.
 Earlier runs are listed below them for their CPU.
 
 | Commit | Wall time | CPU-minutes (bash `times`: user + system) | Spec check | Faults |
 |---|---|---|---|---|
-| fcc8fe9 | «W» s | «CPU» («U» + «S») | «SPEC» s | «FAULT» s |
+| fcc8fe9 | 2,735 s | 256.0 (254.5 + 1.5) | 2,433 s | 262 s |
 | d0bd6af | 1,269 s | 113.3 (112.2 + 1.1) | 1,060 s | 186 s |
 | ada5fa6 | 1,287 s | 116.6 (115.5 + 1.1) | 1,068 s | 195 s |
 | 7f0a1cc | 1,352 s | 121.1 (120.0 + 1.1) | 1,136 s | 192 s |
@@ -191,13 +191,13 @@ Earlier runs are listed below them for their CPU.
 | e346c4e | 1,540 s | 148.4 (147.2 + 1.2) | 1,217 s | 294 s |
 | e3c72c1 | 1,330 s | 123.8 (122.9 + 0.9) | 1,007 s | 301 s |
 
-The run of fcc8fe9 took «WM» minutes on 8 cores against the aim of 30, and «CPU» CPU-minutes
-against the 155 that this revision may use of the architecture's 170. «CPUTEXT» On a 2-core
-machine it would take at least «TWO» minutes of the 120 allowed. Most of the growth since
+The run of fcc8fe9 took 46 minutes on 8 cores against the aim of 30, and 256.0 CPU-minutes
+against the 155 that this revision may use of the architecture's 170. That is over both, and over the 170 of the whole design, which `ci_cpu_budget` in `signoff/pending` records. On a 2-core
+machine it would take at least 128 minutes, more than the 120 allowed. Most of the growth since
 d0bd6af is the `mmd` bench on the real oscillator and divide-by-2 at every corner (12.5 to
 16.5 CPU-minutes a corner against the architecture's 3, `mmd_cpu_share` in `signoff/pending`)
-and the divider's 20 samples with the whole output path on transistors (about 112
-CPU-seconds a sample against 26). The loop bench's share stays in `loop_cpu_share`.
+and the divider's 20 samples with the whole output path on transistors (about 155
+CPU-seconds a sample in this run, against 26). The loop bench's share stays in `loop_cpu_share`.
 
 Since d716759 the model bench reads four single-bit bands and a check band instead of fourteen
 one-point bands, its charge tables settle over seven comparisons instead of ten, and its
@@ -207,20 +207,43 @@ their pin loads and its held outputs through resistors instead of kit buffers.
 The benches' own CPU figures (`cpu_s`, gathered by `scripts/cpu_table.py`) give the split by
 bench and corner in CPU-minutes for the run of commit fcc8fe9.
 
-| Bench | tt | ss | ff | All |
+| Part | Bench | Corner | Runs | CPU-minutes |
 |---|---|---|---|---|
-| loop | 22.4 | 22.7 | 24.6 | 69.7 |
-| model | 2.4 | 2.3 | 2.8 | 7.5 |
-| vco | 2.6 | 2.5 | 2.7 | 7.8 |
-| gate | 2.0 | 1.9 | 2.2 | 6.1 |
-| pump | 1.1 | 1.1 | 1.3 | 3.5 |
-| startup (−40 and 125 °C) | 0.2 | 0.1 | 0.2 | 0.5 |
-| divider (20 samples) | | 8.7 | | 8.7 |
-| rtl | 0.5 | | | 0.5 |
-| model, fault `model_filter_c1_decade` | 2.6 | 2.5 | 2.3 | 7.4 |
-| rtl, fault `logic_lock_before_close` | 0.4 | | | 0.4 |
-| startup, fault `tank_tail_short` | 0.2 | 0.2 | 0.1 | 0.4 |
-| all benches | | | | 112.5 |
+| spec | divider | ss | 20 | 51.6 |
+| spec | gate | ff | 1 | 2.9 |
+| spec | gate | ss | 1 | 2.7 |
+| spec | gate | tt | 1 | 2.9 |
+| spec | loop | ff | 1 | 36.9 |
+| spec | loop | ss | 1 | 34.7 |
+| spec | loop | tt | 1 | 34.9 |
+| spec | mmd | ff | 1 | 17.3 |
+| spec | mmd | ss | 1 | 12.7 |
+| spec | mmd | tt | 1 | 15.5 |
+| spec | model | ff | 1 | 4.4 |
+| spec | model | ss | 1 | 3.7 |
+| spec | model | tt | 1 | 3.7 |
+| spec | pump | ff | 1 | 2.3 |
+| spec | pump | ss | 1 | 2.0 |
+| spec | pump | tt | 1 | 2.1 |
+| spec | rtl | tt | 1 | 0.8 |
+| spec | startup | ff | 2 | 0.2 |
+| spec | startup | ss | 2 | 0.2 |
+| spec | startup | tt | 2 | 0.2 |
+| spec | vco | ff | 1 | 4.1 |
+| spec | vco | ss | 1 | 3.8 |
+| spec | vco | tt | 1 | 3.8 |
+| faults/logic_lock_before_close/run | rtl | tt | 1 | 0.7 |
+| faults/model_filter_c1_decade/run | model | ff | 1 | 3.5 |
+| faults/model_filter_c1_decade/run | model | ss | 1 | 3.1 |
+| faults/model_filter_c1_decade/run | model | tt | 1 | 3.2 |
+| faults/tank_tail_short/run | startup | ff | 2 | 0.2 |
+| faults/tank_tail_short/run | startup | ss | 2 | 0.2 |
+| faults/tank_tail_short/run | startup | tt | 2 | 0.2 |
+| spec | all | | | 243.7 |
+| faults/logic_lock_before_close/run | all | | | 0.7 |
+| faults/model_filter_c1_decade/run | all | | | 9.8 |
+| faults/tank_tail_short/run | all | | | 0.5 |
+| all | all | | | 254.7 |
 
 Within the loop bench the settling run took 15.1, 14.9 and 15.9 CPU-minutes at tt, ss and ff
 against the architecture's aim of about 3, since its step is capped at 100 ps, and the
