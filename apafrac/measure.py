@@ -87,3 +87,26 @@ def mean_power(t, current, vdd, start, stop):
     grid = np.concatenate(([start], t[(t > start) & (t < stop)], [stop]))
     sampled = np.interp(grid, t, current)
     return float(vdd * np.trapezoid(sampled, grid) / (stop - start))
+
+
+def cycle_counts(clock_edges, divider_edges):
+    """Input clock edges in each divider cycle (edge k, edge k + 1]."""
+    clock_edges = np.asarray(clock_edges, dtype=float)
+    divider_edges = np.asarray(divider_edges, dtype=float)
+    if divider_edges.size < 2:
+        raise MeasureError("fewer than two divider edges")
+    if np.any(np.diff(divider_edges) <= 0) or np.any(np.diff(clock_edges) <= 0):
+        raise MeasureError("edge times do not increase")
+    if (clock_edges.size == 0 or clock_edges[0] > divider_edges[0]
+            or clock_edges[-1] < divider_edges[-1]):
+        raise MeasureError("the clock record does not span the divider edges")
+    upper = np.searchsorted(clock_edges, divider_edges, side="right")
+    return np.diff(upper)
+
+
+def count_errors(counts, moduli):
+    """Divider cycles whose count differs from their modulus."""
+    counts, moduli = np.asarray(counts), np.asarray(moduli)
+    if counts.shape != moduli.shape or counts.size == 0:
+        raise MeasureError(f"{counts.size} counted cycles against {moduli.size} moduli")
+    return int(np.count_nonzero(counts != moduli))

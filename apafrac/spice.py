@@ -355,3 +355,21 @@ def main():
 
 if __name__ == "__main__":
     main()
+
+
+def own_supply(text, instance, node, error=SimError, cell=None):
+    """text with the one top-level instance of that name moved from vdd onto node; the
+    instance's vdd port must come before vss and its cell name, which must be cell if given."""
+    lines, moved = [], 0
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == instance:
+            if (len(words) < 4 or words[-3].lower() != "vdd"
+                    or (cell is not None and words[-1].lower() != cell)):
+                raise error(f"{instance} has no vdd port before vss and its cell name")
+            words[-3] = node
+            line, moved = " ".join(words), moved + 1
+        lines.append(line)
+    if moved != 1:
+        raise error(f"the netlist holds {moved} instances of {instance}, not one")
+    return "\n".join(lines) + "\n"

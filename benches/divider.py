@@ -9,7 +9,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from apafrac import measure, oscillator, spice, stress  # noqa: E402
-from apafrac.measure import MeasureError  # noqa: E402
+from apafrac.measure import MeasureError, count_errors, cycle_counts  # noqa: E402
 
 BLOCKS = ["vco_tank", "vco_amp", "coil", "bias", "div2_quad", "cml2cmos", "mmd_cml23",
           "mmd_tspc23", "out_gate"]
@@ -475,21 +475,6 @@ def settled(t, diff, start, stop, share=SETTLED_SWING):
 
 # COUNTING
 
-def cycle_counts(clock_edges, divider_edges):
-    """Input clock edges in each divider cycle (edge k, edge k + 1]."""
-    clock_edges = np.asarray(clock_edges, dtype=float)
-    divider_edges = np.asarray(divider_edges, dtype=float)
-    if divider_edges.size < 2:
-        raise MeasureError("fewer than two divider edges")
-    if np.any(np.diff(divider_edges) <= 0) or np.any(np.diff(clock_edges) <= 0):
-        raise MeasureError("edge times do not increase")
-    if (clock_edges.size == 0 or clock_edges[0] > divider_edges[0]
-            or clock_edges[-1] < divider_edges[-1]):
-        raise MeasureError("the clock record does not span the divider edges")
-    upper = np.searchsorted(clock_edges, divider_edges, side="right")
-    return np.diff(upper)
-
-
 def played(edge_count, start_index, codes):
     """Modulus of each cycle that starts at divider edge start_index, start_index + 1, ...
 
@@ -502,14 +487,6 @@ def played(edge_count, start_index, codes):
         raise MeasureError("the cycle that starts at the first divider edge has no played modulus")
     index = np.arange(start_index, start_index + edge_count)
     return np.asarray(codes)[np.minimum(index, len(codes) - 1)]
-
-
-def count_errors(counts, moduli):
-    """Divider cycles whose count differs from their modulus."""
-    counts, moduli = np.asarray(counts), np.asarray(moduli)
-    if counts.shape != moduli.shape or counts.size == 0:
-        raise MeasureError(f"{counts.size} counted cycles against {moduli.size} moduli")
-    return int(np.count_nonzero(counts != moduli))
 
 
 def first_cell(t, i, fdiv, p_bits, vdd, start, codes):

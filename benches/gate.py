@@ -170,18 +170,7 @@ def chain():
 
 def ramped(chain_text):
     """The chain with the feedback divider moved onto its own supply, vddm."""
-    lines, moved = [], 0
-    for line in chain_text.splitlines():
-        words = line.split()
-        if words and words[0].lower() == FEEDBACK:
-            if len(words) < 4 or words[-3].lower() != "vdd":
-                raise GateError(f"{FEEDBACK} has no vdd port before vss and its cell name")
-            words[-3] = "vddm"
-            line, moved = " ".join(words), moved + 1
-        lines.append(line)
-    if moved != 1:
-        raise GateError(f"the chain holds {moved} instances of {FEEDBACK}, not one")
-    return "\n".join(lines) + "\n"
+    return spice.own_supply(chain_text, FEEDBACK, "vddm", GateError)
 
 
 def block_instances(text):

@@ -505,18 +505,8 @@ def ramped_levels(loop_text=None):
     the oscillator starts."""
     if loop_text is None:
         loop_text = (spice.ROOT / "circuits" / "pll_loop.spice").read_text()
-    lines, moved = [], 0
-    for line in loop_text.splitlines():
-        words = line.split()
-        if words and words[0].lower() == FEEDBACK:
-            if len(words) < 4 or words[-3].lower() != "vdd" or words[-1].lower() != "mmd":
-                raise LoopError(f"{FEEDBACK} has no vdd port before vss and its cell name")
-            words[-3] = "vddm"
-            line, moved = " ".join(words), moved + 1
-        lines.append(line)
-    if moved != 1:
-        raise LoopError(f"pll_loop holds {moved} instances of {FEEDBACK}, not one")
-    return (spice.levels(["mmd"]) + ".global vddm\n" + "\n".join(lines) + "\n"
+    moved = spice.own_supply(loop_text, FEEDBACK, "vddm", LoopError, cell="mmd")
+    return (spice.levels(["mmd"]) + ".global vddm\n" + moved
             + spice.levels(["pll_core"]))
 
 

@@ -276,3 +276,17 @@ def test_a_deck_reports_its_own_cpu(tmp_path):
             ".control\ntran 10p 2u\n.endc\n.end\n")
     found, _ = spice.run(deck, tmp_path, "rc")
     assert found["deck_cpu_s"] > 0
+
+
+def test_own_supply_moves_one_instance_and_refuses_the_rest():
+    text = "xa n1 vdd vss buf\nxmmd ip in fdiv vdd vss mmd\n"
+    moved = spice.own_supply(text, "xmmd", "vddm", cell="mmd")
+    assert moved.splitlines() == ["xa n1 vdd vss buf", "xmmd ip in fdiv vddm vss mmd"]
+    with pytest.raises(spice.SimError, match="not one"):
+        spice.own_supply(text + "xmmd ip in fdiv vdd vss mmd\n", "xmmd", "vddm")
+    with pytest.raises(spice.SimError, match="not one"):
+        spice.own_supply("xa n1 vdd vss buf\n", "xmmd", "vddm")
+    with pytest.raises(spice.SimError, match="no vdd port"):
+        spice.own_supply("xmmd ip in fdiv vss vdd mmd\n", "xmmd", "vddm")
+    with pytest.raises(spice.SimError, match="no vdd port"):
+        spice.own_supply(text, "xmmd", "vddm", cell="mmd_old")
