@@ -403,8 +403,9 @@ Review of the two-core sign-off
 -------------------------------
 
 The sign-off after the cut to two cores was read again with every node of the blocks' decks
-saved. Rows N5, N6, N12 and the filter's part of N8 are covered below. N1 to N4, N7, N9 to N11,
-N13 and N14 and the tank's part of N8 are not built yet.
+saved. Rows N5, N6, N12 and the filter's part of N8 are covered below, and N2, N3 and N10 are
+named with their fixes, which are not built yet. N1, N4, N7, N9, N11, N13 and N14 and the
+tank's part of N8 are not built yet either.
 
 .. list-table::
    :header-rows: 1
@@ -415,6 +416,27 @@ N13 and N14 and the tank's part of N8 are not built yet.
      - Severity
      - Fix
      - Covered by
+   * - N2
+     - The gain comparison passes a wrong oscillator gain: refitted from each run's recorded
+       state, the model with the gain ×0.5 still gives g within 20 %.
+     - serious
+     - The prior placed at the model's own equilibrium lead, c_k from the charge table, and
+       refits with the gain ×0.5 and ×2 in every run, the comparison undecided unless both
+       fall outside 20 %. Not built yet.
+     - ``step_error_pct``, which still rests on the unrefitted comparison (``model_agreement``).
+   * - N3
+     - The model compared with the transistor run is not the model behind the signed-off rows:
+       c_k comes from a two-point pulse fit, the rows from the charge table.
+     - serious
+     - c_k from the same charge table at the run's trim, from the preset. Not built yet.
+     - ``step_error_pct`` on the present two-point fit.
+   * - N10
+     - Centring the bank for equal margins at band 0 ss and band 15 ff leaves the crossing of
+       fast devices and worst-case passives about 25 MHz under 6.3 GHz.
+     - serious
+     - XCF sized on the extracted tank with that crossing in view. Not built yet; the crossing
+       stands in ``signoff/pending`` (``crossing_vco_range``).
+     - ``make crossings`` with the ``vco`` bench, not in the sign-off.
    * - N5
      - Dynamic nodes outside the oscillator floated beyond the rails: in the PFD ``lnext``
        1.53 V, ``lka`` 1.44 V and ``rss`` −0.29 V at ff, in the MMD ``mod1`` to ``mod3`` and
