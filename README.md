@@ -4,7 +4,7 @@ apafrac is a fractional-N clock PLL for the clock and strobe timing of a DRAM in
 IHP SG13G2 at 1.2 V. An NMOS cross-coupled LC oscillator runs at 6.0 to 6.3 GHz and a CML
 divide-by-2 gives the PHY quadrature clocks at 3.0 to 3.15 GHz. The loop compares the 3 GHz
 I clock, divided by a multi-modulus divider that a third-order MASH swings over 21 to 29, with a
-125 MHz reference. The loop bandwidth after trim is 1.22 to 1.61 MHz over bands and corners
+125 MHz reference. The loop bandwidth after trim is 1.21 to 1.59 MHz over bands and corners
 (loop model on the schematic's block fits, sign-off run of commit fcc8fe9).
 
 The loop holds its bandwidth over bands and corners with a per-band pump trim. The pump current
