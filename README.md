@@ -176,7 +176,7 @@ pending list. `.ci/run` installs the Python packages, runs `make test`, prints t
 runs `signoff run` on each configuration and prints its own wall and CPU time.
 
 The sign-off run of commit fcc8fe9, `.ci/run` with an empty HOME in a clean clone beside the
-project's shared folder on this host (8 cores of an AMD EPYC, as /proc/cpuinfo names it), ended SIGNOFF FAIL on one row, mmd_counts at ff, which was not on the pending list then and is listed since; every other failure was on the list. No run has been made since that listing
+project's shared folder on this host (8 cores of an AMD EPYC, as /proc/cpuinfo names it), ended SIGNOFF FAIL on one row, mmd_counts at ff, which was not on the pending list then and is listed since; every other failure was on the list. No run has been made since that listing, nor since the later commits that moved the divider and mmd benches' cycle counting and the gate and loop benches' supply move into shared helpers (their unit tests pass)
 and passed the lock check. The runs of commits d0bd6af, ada5fa6 and 7f0a1cc before it ended
 SIGNOFF OPEN with every failure on the pending list and gave the same figure for every row.
 Earlier runs are listed below them for their CPU.
