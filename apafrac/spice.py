@@ -186,6 +186,10 @@ PAUSED = "paused"
 PLACED = "placed.txt"
 WAITER = "wait.sh"
 PAUSE_LINES = f"shell sh {WAITER}\nsource {PLACED}\n"
+# A steered deck runs STEER_LINES instead, which pause again after every script the bench
+# places, until a script sets steering to 0.
+STEER_LINES = f"let steering = 1\nwhile steering > 0\n{PAUSE_LINES}shell rm -f {PLACED}\nend\n"
+STEER_END = "let steering = 0"
 POLL = 0.5  # s between looks at a paused run
 REAP_POLL = 0.05  # s between looks at a run with a time limit
 
@@ -211,7 +215,7 @@ def place(folder, lines):
     os.replace(partial, path)
 
 
-def run(deck, folder, name="deck", timeout=None, reversal_limit=None, pause=None):
+def run(deck, folder, name="deck", timeout=None, reversal_limit=None, pause=None, steer=None):
     """Run one deck in batch mode in its own folder; return printed figures and the log.
 
     The Icarus shim of d_cosim cannot step back when ngspice rejects a time step, and says
@@ -220,6 +224,9 @@ def run(deck, folder, name="deck", timeout=None, reversal_limit=None, pause=None
 
     With pause, the deck runs PAUSE_LINES once: pause(folder) is called when ngspice has
     paused there and returns the control lines that it runs before it goes on.
+
+    With steer, the deck runs STEER_LINES: steer(folder) is called at every pause and returns
+    the control lines and whether they are the last, after which the deck goes on to its end.
     """
     check_kit()
     folder = Path(folder)
@@ -228,9 +235,13 @@ def run(deck, folder, name="deck", timeout=None, reversal_limit=None, pause=None
     # a failed rerun must not leave the last run's record beside its own log
     clear(folder, [f"{name}.log", f"{name}.out", f"{name}.err"] + OUTPUT.findall(deck))
     path = folder / f"{name}.sp"
-    if pause is not None:
-        if PAUSE_LINES not in deck:
-            raise SimError(f"{name}: a paused run needs the pause lines in its control section")
+    if pause is not None and steer is not None:
+        raise SimError(f"{name}: a run is paused once or steered, not both")
+    if pause is not None or steer is not None:
+        needed = PAUSE_LINES if pause is not None else STEER_LINES
+        if needed not in deck:
+            raise SimError(f"{name}: a {'paused' if pause else 'steered'} run needs the "
+                           f"{'pause' if pause else 'steering'} lines in its control section")
         for stale in (PAUSED, PLACED):
             (folder / stale).unlink(missing_ok=True)
         (folder / WAITER).write_text(waiter(os.getpid()))
@@ -242,6 +253,8 @@ def run(deck, folder, name="deck", timeout=None, reversal_limit=None, pause=None
         try:
             if pause is not None:
                 _pause(process, folder, pause)
+            if steer is not None:
+                _steer(process, folder, steer)
             cpu = reap(process, timeout)
         except subprocess.TimeoutExpired as error:
             process.kill()
@@ -305,6 +318,23 @@ def _pause(process, folder, pause):
     lines = pause(folder)
     clear(folder, OUTPUT.findall("\n".join(lines)))
     place(folder, lines)
+
+
+def _steer(process, folder, steer):
+    marker = folder / PAUSED
+    while True:
+        while running(process) and not marker.exists():
+            time.sleep(REAP_POLL)
+        if not running(process):
+            return  # it ended at no pause; the log says why
+        marker.unlink()
+        lines, last = steer(folder)
+        if last:
+            lines = list(lines) + [STEER_END]
+        clear(folder, OUTPUT.findall("\n".join(lines)))
+        place(folder, lines)
+        if last:
+            return
 
 
 def clear(folder, names):

@@ -1,7 +1,10 @@
 #!/usr/bin/env python3
 import argparse
+import re
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -44,6 +47,25 @@ MODULUS = 24
 LATENCY_CYCLES = 6  # en edge to the first or last pulse at q
 RUNT = 0.25  # an excursion past this share of vdd from a rail counts as a pulse
 PHASE_GAP = 1.5 / 16  # widest gap allowed between enable phases of one polarity
+
+# DISABLE SCAN
+SCAN_PHASES = 8  # disable phases of ck0 over one period, which the other gates see a quarter apart
+SCAN_RESOLUTION = 0.1e-12  # widest interval left around a change of pulse count
+SCAN_EVENTS = 72  # most enable and disable events in one scan run
+SCAN_MISSES = 3  # placements that fall outside their interval before it is given up
+SCAN_FIT = 8  # clock edges in the line that gives a disable its phase
+PLACE_FIT = 16  # clock edges in the line that places the next event
+START_EDGES = 24  # rising edges of every gate clock before the first event
+START_WAIT, START_LIMIT = 1e-9, 20e-9  # pauses while the clock starts, and the latest start
+SCAN_LEAD = 0.1e-9  # least time from a pause to the next enable edge
+FIRST_HOLD, FIRST_CLOSE = 8.5, 8.0  # periods of the first event, before any latency is known
+HOLD_MARGIN = 1.0  # periods after the slowest opening seen, so the synchroniser has settled
+CLOSE_MARGIN = 1.0  # periods after the slowest closing seen
+CLOSED = 1.0  # periods below the runt level that end an event
+EXTENSIONS = 6  # most extensions of an event whose gates have not closed
+SCAN_STOP = 1e-6  # end of the steered transient, which the last pause never lets it reach
+SCAN_RECORD = "scan.txt"
+DUMMY = re.compile(r"^(x[mrc]q|cw_q)", re.I)  # the Q dummy's instances in pll_loop
 
 # CLOCK CHOICE
 # The gate is clocked at the fastest output clock the loop runs (VCO at 6.3 GHz). The band is
@@ -632,6 +654,414 @@ def choose(corner, folder):
     return pick(band, vtunes, clocks, mids)
 
 
+# DISABLE SCAN
+# A second run drives the output phases from the clock path alone, with the Q dummy's input
+# stages copied onto I in place of the MMD. It steps the disable of gate_en over one period of
+# ck0, then bisects every pair of neighbouring phases between which a gate gives one pulse more
+# or less, so a deciding window far narrower than the step cannot hide between the points.
+
+@dataclass
+class Interval:
+    """Phases either side of a change of pulse count at one gate; hi may pass 1 (wrapped)."""
+    gate: int
+    low: float
+    low_count: int
+    high: float
+    high_count: int
+    tries: int = 0
+    misses: int = 0
+
+    def width(self, period):
+        return (self.high - self.low) * period
+
+
+@dataclass
+class ScanEvent:
+    target: tuple
+    enable: float
+    disable: float
+    end: float
+    extensions: int = 0
+    phases: list = field(default_factory=list)
+    counts: list = field(default_factory=list)
+    shortest: list = field(default_factory=list)
+
+
+def dummy_on_i(loop_lines):
+    """The Q dummy's lines again on the I pair, standing in for the MMD's input stages."""
+    copies = []
+    for line in loop_lines:
+        words = line.split()
+        if not DUMMY.match(words[0]):
+            continue
+        renamed = [words[0] + "_i"]
+        for word in words[1:]:
+            low = word.lower()
+            if low in ("qp", "qn"):
+                word = "i" + low[1:]
+            elif low.startswith("q_"):
+                word = "i_" + word[2:]
+            renamed.append(word)
+        copies.append(" ".join(renamed))
+    if not copies:
+        raise GateError("pll_loop holds no Q dummy load")
+    if not any(word in ("ip", "in") for line in copies for word in line.lower().split()):
+        raise GateError("the Q dummy load is not connected to qp and qn")
+    return copies
+
+
+def scan_chain():
+    """Clock path and output phases as the core connects them, the MMD replaced by a dummy."""
+    loop_text = (spice.ROOT / "circuits" / "pll_loop.spice").read_text()
+    core_text = (spice.ROOT / "circuits" / "pll_core.spice").read_text()
+    loop_lines = _subckt(_logical(loop_text), "pll_loop")[1:-1]
+    core_lines = _logical(core_text)
+    parts = [line for line in loop_lines
+             if line.split()[0].lower() not in LOOP_ONLY + (FEEDBACK,)]
+    missing = set(CLOCK_PATH) - {FEEDBACK} - {line.split()[0].lower() for line in parts}
+    if missing:
+        raise GateError(f"pll_loop lacks {sorted(missing)}")
+    pin_clocks(core_text)
+    return ("\n".join(parts + dummy_on_i(loop_lines) + _phase_lines(core_lines)) + "\n\n"
+            + "\n".join(_subckt(core_lines, PHASE_CELL)) + "\n")
+
+
+def scan_deck(corner, band, vtune, rshunt=RSHUNTS[0]):
+    """The steered run's text, the vectors that each pause writes and its transistors."""
+    vdd = oscillator.supply(spice.header(corner))
+    clocks = pin_clocks((spice.ROOT / "circuits" / "pll_core.spice").read_text())
+    chain_text = scan_chain()
+    found = devices(chain_text)
+    recorded = (" ".join(f"v({n})" for n in PHASES) + " "
+                + " ".join(f"v({clocks[n]})" for n in PHASES))
+    lines = [
+        "* gate scan: disable phases bisected on the clock path",
+        spice.header(corner),
+        f".include {spice.STDCELL}",
+        spice.netlist(BLOCKS),
+        "* SUPPLY",
+        "VDD vdd 0 {vdd}",
+        "VSS vss 0 0",
+        "Rbias_en vdd bias_en 10",
+        "",
+        "* CLOCK PATH",
+        chain_text,
+        "* LOADS OUTSIDE THE CHAIN",
+        "Rload_cp ibg_cp vss 12k",
+        "Cload_vmid vmid vss 2p",
+        *[f"Cload_{name} {name} vss 40f" for name in PHASES],
+        "",
+        *tuning_input([(0, f"{vtune:.6g}")]),
+        "",
+        "* BAND REGISTER",
+        *[f"Vband{bit} bandset{bit} 0 pwl({pwl(points)})"
+          for bit, points in enumerate(register([(0, band)]))],
+        *[f"Xband{bit} band{bit} bandset{bit} vdd vss sg13g2_buf_2" for bit in range(4)],
+        "",
+        "* ENABLE",
+        "* The bench places every edge of this source while the run is paused.",
+        "Vscan scanset 0 pwl(0 0)",
+        "Rscan scanset scan 200",
+        "Xenable gate_en scan vdd vss sg13g2_buf_2",
+        "Cw_gate_en gate_en vss 8f",
+        "",
+        f".ic v(outp)={vdd + oscillator.KICK / 2:.6g} v(outn)={vdd - oscillator.KICK / 2:.6g}",
+        f".option method=trap rshunt={rshunt}",
+        ".control",
+        "set num_threads=1",
+        *saved_nodes(found, recorded),
+        "set wr_singlescale",
+        f"stop when time > {SETTLE:.6g}",
+        f"tran {STEP:.4g} {SCAN_STOP:.6g} 0 {STEP:.4g}",
+        f"wrdata {SCAN_RECORD} {recorded}",
+        spice.STEER_LINES.rstrip("\n"),
+        "rusage traniter tranpoints",
+        *stress.control_lines(found, SETTLE),
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", recorded, found
+
+
+def steer_lines(wave, end, recorded):
+    """Control lines that set the enable source, run to end and write the record."""
+    values = " ".join(f"{t:.12g} {v:.6g}" for t, v in wave)
+    return ["delete all", f"compose scan_wave values {values}", "alter @vscan[pwl] = scan_wave",
+            f"stop when time > {end:.12g}", "resume", f"wrdata {SCAN_RECORD} {recorded}"]
+
+
+def read_scan_record(path):
+    """Time, the four outputs and the four gate clocks of a paused scan run."""
+    columns = measure.read_table(path, columns=1 + 2 * len(PHASES))
+    count = len(PHASES)
+    return columns[0], columns[1:1 + count], columns[1 + count:1 + 2 * count]
+
+
+def edge_line(rises, before, count):
+    """Intercept and slope of the last count rising edges at or before a time."""
+    chosen = np.asarray(rises, dtype=float)
+    chosen = chosen[chosen <= before]
+    if chosen.size < count:
+        raise measure.MeasureError(f"{chosen.size} clock edges before {before:.6g} s, "
+                                   f"{count} needed")
+    chosen = chosen[-count:]
+    slope, intercept = np.polyfit(np.arange(count), chosen, 1)
+    if not slope > 0:
+        raise measure.MeasureError("the clock edges do not advance")
+    return intercept, slope
+
+
+def disable_phase(rises, when, count=SCAN_FIT):
+    """Phase of a time after the clock's last rising edge, from a line through the edges
+    before it, with that edge's time and the period."""
+    intercept, slope = edge_line(rises, when, count)
+    position = (when - intercept) / slope
+    index = np.floor(position)
+    return position - index, intercept + index * slope, slope
+
+
+def pulses_after(found, reference):
+    """High pulses (runts included) that start after the reference clock edge."""
+    return sum(1 for when, _, kind in found if kind == "high" and when > reference)
+
+
+def change_intervals(gate, points):
+    """Every pair of neighbouring phases, the last with the first a period on, between which
+    the pulse count differs. A count taken a period later is one more."""
+    if len(points) < 2:
+        raise GateError(f"gate {gate}: a scan needs two or more phases, got {len(points)}")
+    ordered = sorted(points)
+    phases = [phase for phase, _ in ordered]
+    if any(not 0 <= phase < 1 for phase in phases) or len(set(phases)) != len(phases):
+        raise GateError(f"gate {gate}: scan phases must be distinct and within one period")
+    ordered.append((ordered[0][0] + 1, ordered[0][1] + 1))
+    return [Interval(gate, low, low_count, high, high_count)
+            for (low, low_count), (high, high_count) in zip(ordered[:-1], ordered[1:])
+            if low_count != high_count]
+
+
+def narrow(interval, phase, count):
+    """The interval (or the two) left after a point at (phase, count); None if it lies outside."""
+    for shift in (-1, 0, 1):
+        place = phase + shift
+        if interval.low < place < interval.high:
+            break
+    else:
+        return None
+    value = count + shift
+    if value == interval.low_count:
+        return [replace(interval, low=place)]
+    if value == interval.high_count:
+        return [replace(interval, high=place)]
+    return [replace(interval, high=place, high_count=value, tries=0, misses=0),
+            replace(interval, low=place, low_count=value, tries=0, misses=0)]
+
+
+class DisableScan:
+    """The events of a scan run, placed one at a time at the run's pauses."""
+
+    def __init__(self, vdd, phases=SCAN_PHASES, resolution=SCAN_RESOLUTION, limit=SCAN_EVENTS):
+        self.vdd = vdd
+        self.resolution = resolution
+        self.limit = limit
+        self.queue = [(0, k / phases) for k in range(phases)]
+        self.wave = [(0.0, 0.0)]
+        self.events = []
+        self.current = None
+        self.intervals = None
+        self.periods = [None] * len(PHASES)
+        self.hold, self.close = FIRST_HOLD, FIRST_CLOSE
+        self.enable_latency = self.disable_latency = 0.0
+        self.aimed = None
+        self.unsettled = []
+
+    def step(self, t, outputs, clocks):
+        """Time of the next pause, placing the next event if the last has closed; None when
+        the scan is over."""
+        now = float(t[-1])
+        event = self.current
+        if event is not None:
+            if not self.closed(event, t, outputs, now):
+                if event.extensions >= EXTENSIONS:
+                    raise GateError(f"a gate still gave pulses {EXTENSIONS} extensions after the "
+                                    f"disable at {event.disable:.6g} s")
+                event.extensions += 1
+                return now + 2 * self.periods[0]
+            self.finish(event, t, outputs, clocks)
+            self.current = None
+        if not self.events:
+            half = self.vdd / 2
+            fewest = min(measure.crossings(t, clock, half, "rise").size for clock in clocks)
+            if fewest < START_EDGES:
+                if now >= START_LIMIT:
+                    raise GateError(f"a gate clock gave {fewest} rising edges by {now:.3g} s")
+                return now + START_WAIT
+        target = self.next_target()
+        if target is None:
+            return None
+        self.current = self.place(target, now, t, clocks)
+        return self.current.end
+
+    def closed(self, event, t, outputs, now):
+        period = self.periods[0]
+        if now < event.disable + period:
+            return False
+        recent = t >= now - CLOSED * period
+        return all(np.max(q[recent]) < RUNT * self.vdd for q in outputs)
+
+    def place(self, target, now, t, clocks):
+        gate, phase = target
+        half = self.vdd / 2
+        for index, clock in enumerate(clocks):
+            self.periods[index] = edge_line(measure.crossings(t, clock, half, "rise"), now,
+                                            PLACE_FIT)[1]
+        intercept, period = edge_line(measure.crossings(t, clocks[gate], half, "rise"), now,
+                                      PLACE_FIT)
+        earliest = now + SCAN_LEAD + self.hold * period
+        disable = intercept + (np.ceil((earliest - intercept) / period - phase) + phase) * period
+        enable = disable - self.hold * period
+        self.wave += [(enable, 0.0), (enable + EDGE, self.vdd), (disable, self.vdd),
+                      (disable + EDGE, 0.0)]
+        return ScanEvent(target, enable, disable, disable + self.close * period)
+
+    def finish(self, event, t, outputs, clocks):
+        half = self.vdd / 2
+        settled = True
+        for gate, (q, clock) in enumerate(zip(outputs, clocks)):
+            rises = measure.crossings(t, clock, half, "rise")
+            phase, reference, period = disable_phase(rises, event.disable)
+            found = pulses(t, q, clock, self.vdd, start=event.enable)
+            opened = measure.crossings(t, q, half, "rise")
+            opened = opened[opened > event.enable]
+            if opened.size == 0:
+                raise GateError(f"{PHASES[gate]} never opened for the enable at "
+                                f"{event.enable:.6g} s")
+            settled = settled and opened[0] <= event.disable - period
+            shut = measure.crossings(t, q, half, "fall")
+            self.enable_latency = max(self.enable_latency, (opened[0] - event.enable) / period)
+            self.disable_latency = max(self.disable_latency, (shut[-1] - event.disable) / period)
+            event.phases.append(float(phase))
+            event.counts.append(pulses_after(found, reference))
+            event.shortest.append(shortest(found))
+        self.hold = np.ceil(self.enable_latency + HOLD_MARGIN) + 0.5
+        self.close = self.disable_latency + CLOSE_MARGIN
+
+        # A gate that opened less than a period before the disable had not settled, so the
+        # event's pulses are judged but its counts are not used, and its phase is run again.
+        if not settled:
+            self.unsettled.append(event)
+            self.queue.insert(0, event.target)
+            if len(self.unsettled) > SCAN_MISSES:
+                raise GateError(f"{len(self.unsettled)} disables came before every gate had "
+                                f"opened")
+            return
+        self.events.append(event)
+        if self.intervals is not None:
+            for gate in range(len(PHASES)):
+                self.add_point(gate, event.phases[gate], event.counts[gate],
+                               event.target[0] == gate)
+
+    def add_point(self, gate, phase, count, aimed):
+        kept = []
+        for interval in self.intervals:
+            if interval.gate != gate:
+                kept.append(interval)
+                continue
+            parts = narrow(interval, phase, count)
+            if parts is None:
+                if aimed and interval.tries and interval is self.aimed:
+                    interval.misses += 1
+                kept.append(interval)
+            else:
+                kept += parts
+        self.intervals = kept
+
+    def next_target(self):
+        if self.queue:
+            return self.queue.pop(0)
+        if self.intervals is None:
+            self.intervals = []
+            for gate in range(len(PHASES)):
+                points = [(event.phases[gate], event.counts[gate]) for event in self.events]
+                self.intervals += change_intervals(gate, points)
+        if len(self.events) + len(self.unsettled) >= self.limit:
+            return None
+        open_ones = [interval for interval in self.open()
+                     if interval.misses < SCAN_MISSES]
+        if not open_ones:
+            return None
+        chosen = min(open_ones, key=lambda interval: (interval.tries,
+                                                       -interval.width(self.periods[interval.gate])))
+        chosen.tries += 1
+        self.aimed = chosen
+        return chosen.gate, ((chosen.low + chosen.high) / 2) % 1.0
+
+    def open(self):
+        return [interval for interval in self.intervals or []
+                if interval.width(self.periods[interval.gate]) >= self.resolution]
+
+    def results(self):
+        if not self.events or self.intervals is None:
+            raise GateError("the scan ended before its phases were stepped")
+        per_gate = {PHASES[gate]: [interval for interval in self.intervals if interval.gate == gate]
+                    for gate in range(len(PHASES))}
+        missing = [name for name, found in per_gate.items() if not found]
+        if missing:
+            raise GateError(f"the scan found no change of pulse count at {missing}")
+        widths = [interval.width(self.periods[interval.gate]) for interval in self.intervals]
+        results = {"disable_scan_events": len(self.events) + len(self.unsettled),
+                   "disable_scan_changes": len(self.intervals),
+                   "disable_scan_open": len(self.open()),
+                   "disable_scan_width_ps": 1e12 * max(widths)}
+        if not self.open():
+            results["disable_scan_min_pct"] = 100 * min(min(event.shortest)
+                                                        for event in self.events + self.unsettled)
+        return results
+
+    def notes(self):
+        lines = []
+        for interval in self.intervals or []:
+            period = self.periods[interval.gate]
+            lines.append(f"# scan {PHASES[interval.gate]}: {interval.low_count} to "
+                         f"{interval.high_count} pulses between phases {interval.low % 1:.6f} and "
+                         f"{interval.high % 1:.6f} ({1e12 * interval.width(period):.3f} ps)")
+        worst = min(self.events + self.unsettled, key=lambda event: min(event.shortest),
+                    default=None)
+        if worst is not None:
+            gate = int(np.argmin(worst.shortest))
+            lines.append(f"# scan shortest: {PHASES[gate]} {100 * worst.shortest[gate]:.2f} % "
+                         f"with the disable at phase {worst.phases[gate]:.6f} of its clock")
+        return lines
+
+
+def scan(corner, band, vtune, folder):
+    """Scan figures, the worst device of the run and its note lines."""
+    vdd = oscillator.supply(spice.header(corner))
+    plan = None
+    for rshunt in RSHUNTS:
+        text, recorded, transistors = scan_deck(corner, band, vtune, rshunt)
+        plan = DisableScan(vdd)
+
+        def steer(where, plan=plan, recorded=recorded):
+            end = plan.step(*read_scan_record(Path(where) / SCAN_RECORD))
+            if end is None:
+                return [], True
+            return steer_lines(plan.wave, end, recorded), False
+
+        try:
+            _, log = spice.run(text, folder, "scan", steer=steer)
+            break
+        except spice.SimError as error:
+            if "operating point" not in str(error).lower() or rshunt == RSHUNTS[-1]:
+                raise
+            print(f"# scan operating point failed with rshunt {rshunt}, trying again",
+                  file=sys.stderr)
+    results = plan.results()
+    worst = stress.worst(log, transistors)
+    return results, worst, plan.notes() + block_notes(log, transistors)
+
+
 # BENCH
 
 def read_record(path, stop):
@@ -689,8 +1119,7 @@ def analyse(t, en, outputs, clocks, vdd):
     return results
 
 
-def run(corner, folder):
-    band, vtune = choose(corner, folder)
+def events(corner, band, vtune, folder):
     vdd = oscillator.supply(spice.header(corner))
     for rshunt in RSHUNTS:
         text, stop, transistors = deck(corner, band, vtune, rshunt)
@@ -704,13 +1133,26 @@ def run(corner, folder):
     if "event_period_ps" not in found:
         raise GateError("the run printed no clock period")
     results = analyse(*read_record(Path(folder) / "gate.txt", stop), vdd)
-    worst = stress.worst(log, transistors)
-    results["block_device_v"] = worst[0]
     if results["clock_ghz"] > TARGET / 1e9:
         raise GateError(f"band {band} at vtune {vtune:.3f} V clocked the gate at "
                         f"{results['clock_ghz']:.4f} GHz, above {TARGET / 1e9:.3g} GHz")
+    return results, stress.worst(log, transistors), block_notes(log, transistors)
+
+
+def run(corner, folder):
+    band, vtune = choose(corner, folder)
+
+    # the events run and the scan run side by side
+    with ThreadPoolExecutor(max_workers=min(2, oscillator.jobs())) as pool:
+        running = pool.submit(events, corner, band, vtune, folder)
+        scanned = pool.submit(scan, corner, band, vtune, Path(folder) / "scan")
+        results, worst, notes = running.result()
+        scan_results, scan_worst, scan_notes = scanned.result()
+    results.update(scan_results)
+    results["block_device_v"] = max(worst[0], scan_worst[0])
     results.update(band=band, vtune_v=vtune, step_band=neighbour(band))
-    return results, stress.report("block_device_v", worst) + block_notes(log, transistors)
+    return results, (stress.report("block_device_v", max(worst, scan_worst))
+                     + notes + stress.report("scan_device_v", scan_worst) + scan_notes)
 
 
 def main():

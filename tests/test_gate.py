@@ -358,3 +358,204 @@ def test_feedback_divider_missing_twice_or_without_vdd_fails():
     for text in ("xdiv2 a b vdd vss div\n", f"{line}\n{line}\n", line.replace(" vdd ", " vdda ")):
         with pytest.raises(gate.GateError):
             gate.ramped(text)
+
+
+# DISABLE SCAN
+SCAN_PERIOD = 1 / 3.148e9
+APERTURES = (0.23, 0.19, 0.27, 0.21)  # periods before its clock rise at which a fake gate samples
+
+
+def ramps(t, rises, falls, edge=EDGE):
+    """Rail-to-rail wave high from each rise to its fall, by interpolation."""
+    points = [(0.0, 0.0)]
+    for rise, fall in zip(rises, falls):
+        points += [(rise - edge / 2, 0.0), (rise + edge / 2, VDD), (fall - edge / 2, VDD),
+                   (fall + edge / 2, 0.0)]
+    x, y = zip(*points)
+    return np.interp(t, x, y)
+
+
+def fake_record(wave, stop, window, offsets=(0.0, 0.25, 0.5, 0.75)):
+    """Four gates a quarter period apart that sample the enable source a little before each
+    clock rise (APERTURES) and pulse two periods later. A sample within window of the source's
+    mid-supply crossing gives a pulse shortened in proportion."""
+    t = np.arange(0.0, stop, 2e-12)
+    times, levels = zip(*wave)
+    crossings = [(a + b) / 2 for a, b, va, vb in zip(times[:-1], times[1:], levels[:-1], levels[1:])
+                 if va != vb]
+    outputs, clocks = [], []
+    for offset, aperture in zip(offsets, APERTURES):
+        rises = (np.arange(int(stop / SCAN_PERIOD) + 1) + offset + 0.1) * SCAN_PERIOD
+        clocks.append(ramps(t, rises, rises + SCAN_PERIOD / 2))
+        q_rises, q_falls = [], []
+        for k, rise in enumerate(rises[:-2]):
+            sample = rise - aperture * SCAN_PERIOD
+            if np.interp(sample, times, levels) <= VDD / 2:
+                continue
+            gap = min((abs(sample - c) for c in crossings), default=1.0)
+            share = 0.5 * (0.1 + 0.9 * gap / window) if gap < window else 0.5
+            start = rises[k + 2] + 40e-12
+            if start + share * SCAN_PERIOD < stop:
+                q_rises.append(start)
+                q_falls.append(start + share * SCAN_PERIOD)
+        outputs.append(ramps(t, np.array(q_rises), np.array(q_falls)))
+    return t, outputs, clocks
+
+
+def run_scan(window):
+    scan = gate.DisableScan(VDD)
+    now = 5.5e-9
+    for _ in range(400):
+        end = scan.step(*fake_record(scan.wave, now, window))
+        if end is None:
+            return scan
+        assert end > now
+        now = end
+    raise AssertionError("the scan never ended")
+
+
+def deciding_phase(aperture):
+    return (-aperture - gate.EDGE / 2 / SCAN_PERIOD) % 1.0
+
+
+def test_scan_bisects_each_gate_to_its_deciding_phase_and_finds_the_short_pulse():
+    scan = run_scan(window=0.3e-12)
+    results = scan.results()
+    assert results["disable_scan_open"] == 0
+    assert results["disable_scan_width_ps"] < 0.1
+    assert results["disable_scan_changes"] == 4
+    for interval, aperture in zip(sorted(scan.intervals, key=lambda i: i.gate), APERTURES):
+        truth = deciding_phase(aperture)
+        low, high = interval.low, interval.high
+        assert any(low <= truth + shift <= high for shift in (-1, 0, 1))
+        assert interval.high_count == interval.low_count + 1
+    # a point within 0.1 ps of the deciding phase gives a pulse under a fifth of a period
+    assert results["disable_scan_min_pct"] < 20
+    assert results["disable_scan_events"] < gate.SCAN_EVENTS
+
+
+def test_scan_of_a_clean_gate_reads_half_a_period():
+    results = run_scan(window=1e-18).results()
+    assert results["disable_scan_min_pct"] == pytest.approx(50, abs=0.5)
+
+
+def test_scan_that_runs_out_of_events_prints_no_figure():
+    scan = gate.DisableScan(VDD, limit=12)
+    now = 5.5e-9
+    while (end := scan.step(*fake_record(scan.wave, now, 0.3e-12))) is not None:
+        now = end
+    results = scan.results()
+    assert results["disable_scan_open"] > 0 and "disable_scan_min_pct" not in results
+
+
+def test_scan_waits_for_the_clock_and_fails_on_a_dead_one():
+    scan = gate.DisableScan(VDD)
+    t = np.arange(0.0, 3e-9, 2e-12)
+    ticking = ramps(t, np.arange(1, 4) * SCAN_PERIOD, np.arange(1, 4) * SCAN_PERIOD + 0.1e-9)
+    end = scan.step(t, [np.zeros_like(t)] * 4, [ticking] * 4)
+    assert end == pytest.approx(t[-1] + gate.START_WAIT)
+    late = np.arange(0.0, gate.START_LIMIT + 1e-9, 2e-12)
+    with pytest.raises(gate.GateError, match="rising edges"):
+        scan.step(late, [np.zeros_like(late)] * 4, [np.zeros_like(late)] * 4)
+
+
+def test_change_intervals_include_the_wrap_round_the_period():
+    found = gate.change_intervals(0, [(0.6, 4), (0.1, 3), (0.9, 4), (0.4, 3)])
+    assert [(i.low, i.low_count, i.high, i.high_count) for i in found] == [(0.4, 3, 0.6, 4)]
+    wrapped = gate.change_intervals(1, [(0.2, 5), (0.5, 5), (0.8, 5)])
+    assert [(i.low, i.low_count, i.high, i.high_count) for i in wrapped] == [(0.8, 5, 1.2, 6)]
+    with pytest.raises(gate.GateError):
+        gate.change_intervals(0, [(0.2, 5)])
+    with pytest.raises(gate.GateError):
+        gate.change_intervals(0, [(0.2, 5), (1.2, 6)])
+
+
+def test_narrow_keeps_the_change_inside_from_either_side():
+    interval = gate.Interval(0, 0.4, 3, 0.6, 4)
+    below = gate.narrow(interval, 0.45, 3)
+    above = gate.narrow(interval, 0.55, 4)
+    assert [(i.low, i.high) for i in below] == [(0.45, 0.6)]
+    assert [(i.low, i.high) for i in above] == [(0.4, 0.55)]
+    assert gate.narrow(interval, 0.7, 4) is None
+    split = gate.narrow(interval, 0.5, 5)
+    assert [(i.low, i.low_count, i.high, i.high_count) for i in split] == [
+        (0.4, 3, 0.5, 5), (0.5, 5, 0.6, 4)]
+
+
+def test_narrow_takes_a_wrapped_point_with_one_pulse_more():
+    interval = gate.Interval(2, 0.9, 5, 1.1, 6)
+    assert [(i.low, i.high) for i in gate.narrow(interval, 0.05, 5)] == [(0.9, pytest.approx(1.05))]
+    assert [(i.low, i.high) for i in gate.narrow(interval, 0.95, 5)] == [(0.95, 1.1)]
+    assert [(i.low, i.high) for i in gate.narrow(interval, 0.02, 4)] == [(pytest.approx(1.02), 1.1)]
+
+
+def test_disable_phase_counts_from_the_last_clock_rise():
+    rises = (np.arange(20) + 0.3) * SCAN_PERIOD
+    phase, reference, period = gate.disable_phase(rises, rises[12] + 0.37 * SCAN_PERIOD)
+    assert phase == pytest.approx(0.37, abs=1e-6)
+    assert reference == pytest.approx(rises[12], abs=1e-15)
+    assert period == pytest.approx(SCAN_PERIOD)
+    late, _, _ = gate.disable_phase(rises, rises[12] + 0.97 * SCAN_PERIOD)
+    assert late == pytest.approx(0.97, abs=1e-6)
+    with pytest.raises(MeasureError):
+        gate.disable_phase(rises, rises[3])
+
+
+def test_pulses_after_count_the_runts_but_not_the_low_pulses():
+    found = [(1e-9, 0.5, "high"), (1.2e-9, 0.5, "low"), (1.3e-9, 0.0, "high"),
+             (1.5e-9, 0.48, "high"), (0.9e-9, 0.5, "high")]
+    assert gate.pulses_after(found, 1.1e-9) == 2
+    assert gate.pulses_after(found, 0.95e-9) == 3
+
+
+def test_dummy_copy_moves_onto_the_i_pair():
+    lines = ["XMqk1 q_ckn qp q_tk vss sg13_lv_nmos w=8u", "XMqb ibg_mmd ibg_mmd vss vss sg13_lv_nmos",
+             "Cw_q_ckp q_ckp vss 4f", "xdiv2 outp outn ibg_cml ip in qp qn vdd vss div2_quad"]
+    assert gate.dummy_on_i(lines) == ["XMqk1_i i_ckn ip i_tk vss sg13_lv_nmos w=8u",
+                                      "XMqb_i ibg_mmd ibg_mmd vss vss sg13_lv_nmos",
+                                      "Cw_q_ckp_i i_ckp vss 4f"]
+    with pytest.raises(gate.GateError):
+        gate.dummy_on_i(lines[3:])
+
+
+def test_scan_deck_runs_the_clock_path_without_the_mmd_and_is_steered():
+    text, recorded, found = gate.scan_deck("tt", 3, 0.5)
+    words = [line.split()[0].lower() for line in text.splitlines() if line.split()]
+    assert "xmmd" not in words and "xdiv2" in words and "xphase0" in words
+    assert "xmqk1_i" in words and "xmqk1" in words
+    assert gate.spice.STEER_LINES.strip() in text
+    assert recorded.split()[:4] == [f"v({name})" for name in gate.PHASES]
+    assert not any(name.startswith("xmmd") for name, *_ in found)
+    assert any(name.startswith("xphase90.xgateb") for name, *_ in found)
+
+
+def test_garbled_scan_record_fails(tmp_path):
+    path = tmp_path / "scan.txt"
+    with pytest.raises(MeasureError, match="missing"):
+        gate.read_scan_record(path)
+    path.write_text("0 1 2\n1e-12 1 x\n")
+    with pytest.raises(MeasureError):
+        gate.read_scan_record(path)
+    path.write_text("0 1 2\n1e-12 1 2\n")
+    with pytest.raises(MeasureError, match="columns"):
+        gate.read_scan_record(path)
+
+
+def test_scan_gives_up_on_a_gate_that_never_closes():
+    scan = gate.DisableScan(VDD)
+    now = 5.5e-9
+    with pytest.raises(gate.GateError, match="still gave pulses"):
+        for _ in range(60):
+            t, _, clocks = fake_record(scan.wave, now, 0.3e-12)
+            now = scan.step(t, clocks, clocks)
+
+
+def test_a_disable_before_the_gates_open_is_run_again():
+    scan = gate.DisableScan(VDD)
+    scan.hold = 1.5  # the fake gates open two to three periods after the enable
+    now = 5.5e-9
+    while not scan.unsettled and not scan.events:
+        now = scan.step(*fake_record(scan.wave, now, 0.3e-12))
+    assert len(scan.unsettled) == 1 and not scan.events
+    assert scan.current.target == (0, 0.0) and scan.queue[0] == (0, 0.125)
+    assert scan.hold >= 3.5

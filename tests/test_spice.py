@@ -133,6 +133,65 @@ def test_a_paused_run_needs_its_pause_lines(tmp_path):
         spice.run(PAUSED_DECK.format(pause=""), tmp_path, "paused", pause=lambda folder: [])
 
 
+STEERED_DECK = """* steered steps
+v1 a 0 pwl(0 0)
+r1 a b 1k
+c1 b 0 1p
+.control
+stop when time > 2n
+tran 10p 40n
+wrdata seen.txt v(a)
+{steer}let reached = time[length(time) - 1]
+echo "steered_to = $&reached"
+wrdata last.txt v(a)
+quit
+.endc
+.end
+"""
+
+
+def test_a_steered_run_pauses_after_every_script_until_the_last(tmp_path):
+    ends = []
+
+    def steer(folder):
+        ends.append(float((folder / "seen.txt").read_text().split()[-2]))
+        step = len(ends)
+        # one more volt at every pause, each level held until the next
+        wave = " ".join(f"{2 * k + 2.1}n {k} {2 * k + 2.2}n {k + 1}" for k in range(step))
+        lines = ["delete all", f"compose w values 0 0 {wave}", "alter @v1[pwl] = w",
+                 f"stop when time > {2 * step + 2}n", "resume", "wrdata seen.txt v(a)"]
+        return lines, step == 3
+
+    found, _ = spice.run(STEERED_DECK.format(steer=spice.STEER_LINES), tmp_path, "steered",
+                         steer=steer)
+    assert ends == pytest.approx([2e-9, 4e-9, 6e-9], abs=0.05e-9)
+    # the last script ran, and the deck went on from where it stopped
+    assert found["steered_to"] == pytest.approx(8e-9, abs=0.05e-9)
+    last = tmp_path / "last.txt"
+    assert float(_level(last, 3e-9)) == pytest.approx(1.0)
+    assert float(_level(last, 5e-9)) == pytest.approx(2.0)
+    assert float(_level(last, 7.5e-9)) == pytest.approx(3.0)
+
+
+def test_a_failed_steer_ends_the_run(tmp_path):
+    def steer(folder):
+        raise RuntimeError("no plan")
+
+    with pytest.raises(RuntimeError, match="no plan"):
+        spice.run(STEERED_DECK.format(steer=spice.STEER_LINES), tmp_path, "steered",
+                  steer=steer)
+    assert not (tmp_path / "last.txt").exists()
+
+
+def test_a_steered_run_needs_its_steering_lines(tmp_path):
+    with pytest.raises(spice.SimError, match="steering lines"):
+        spice.run(STEERED_DECK.format(steer=spice.PAUSE_LINES), tmp_path, "steered",
+                  steer=lambda folder: ([], True))
+    with pytest.raises(spice.SimError, match="not both"):
+        spice.run(STEERED_DECK.format(steer=spice.STEER_LINES), tmp_path, "steered",
+                  steer=lambda folder: ([], True), pause=lambda folder: [])
+
+
 # BAD INPUTS
 BENCHES = spice.ROOT / "benches"
 
