@@ -479,3 +479,23 @@ tank's part of N8 are not built yet either.
        (``p_settle_by_ns``, ``p_hold_ns``). The flow's output-delay constraint on p waits for
        the flow.
      - ``mmd`` bench's toggling and MASH cases at every corner (``mmd_counts``).
+
+Faults found after the sign-off
+-------------------------------
+
+Faults found in the design after the review of the two-core sign-off, one row each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - A disable within 1 ps of the first flop's deciding phase gave runts and 7.8 % pulses at ss.
+     - serious
+     - A third synchroniser flop. Runts remain within 40 fs of that phase at ss.
+     - ``glitch_free_disable_scan`` at every corner, listed as unmet.

@@ -317,8 +317,26 @@ match far better than the inverter stages it replaced. The earlier chain of four
   writes near a clock edge still land, replaced them.
 - **The synchroniser has little time to resolve at ss.** At 3.15 GHz a period is about six stage
   delays. An earlier version gave one 21.4 % pulse (schematic, development runs of commit 7028138)
-  when an enable edge landed at 0.1 of a ck90 period and both flops stayed undecided in turn. The
-  final gate showed no such pulse in any run, but its resolution rate has not been estimated.
+  when an enable edge landed at 0.1 of a ck90 period and both flops stayed undecided in turn.
+- **A disable near the first flop's deciding phase gave runts at ss.** With two flops, a
+  disable within about 1 ps of the end of the first master's open phase left m1 near
+  mid-supply. The first slave then changed half a cycle late, the second master had reached only
+  about 0.8 V when it shut, and s2 was still rising when ckp shut the latch, so `hold` stayed
+  near 0.8 V and the next pulse at q started late. The events run's disables, 20 ps apart, read
+  46.0 % at ss, and the disable scan found a runt (gate bench at ss, schematic, development run
+  of commit 23b08b0). A third flop, a copy of the first, now lies between them, so a late
+  sample has a period more to settle before it reaches the latch. The gate alone at ss (ideal
+  clock at 3.148 GHz with 30 ps edges, 40 fF) gave pulses under 40 % out to 1.24 ps either side
+  of the deciding phase with two flops, and out to 39 fs with three. In the gate bench the three
+  flops read 49.31, 0 and 48.24 % in the disable scan at tt, ss and ff, where the ss runt lay
+  within 4 fs of a deciding phase, and 49.16, 45.28 and 48.20 % in the events run (schematic,
+  development runs of commit 842ed4a with the third flop). The four gates draw 0.24 mW more at
+  tt. The miss stays listed with its attempts in `doc/attempts/gate_disable.md`.
+- **The synchroniser's flops write slowly at ss.** Even with a clean input a master can reach
+  only 0.5 to 0.8 V in its open phase at ss and finish in the next, because ckd follows ckb by
+  about 60 ps and both edges take about 80 ps. A late sample therefore travels the chain as a
+  slow level rather than resolving in one stage (gate alone at ss, development runs of commit
+  842ed4a with the third flop).
 
 - **At ss the divider chain stops in the whole core.** With the MMD and four converters on its
   outputs the divide-by-2 swings too little at ss; the MMD gave 2 fdiv edges in ten reference
