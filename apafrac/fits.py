@@ -363,17 +363,19 @@ LIMIT_STEP = 2e-3
 FLOOR_SHARE = 0.01
 
 
-def limits_deck(header_text, netlist_text, vdd, codes=LIMIT_CODES):
+def limits_deck(header_text, netlist_text, vdd, codes=LIMIT_CODES, window=False):
     """DC sweeps of a held vctrl with DN held on and UP off, then the reverse, at each trim
-    code."""
+    code, and with window the tune_ok flag over vctrl with neither held."""
+    modes = dict(LIMIT_MODES, window=(0, 0)) if window else LIMIT_MODES
     runs = []
     for code in codes:
         runs += [f"alter Vtrim{bit} dc = {level}" for bit, level in enumerate(_bits(code, vdd))]
-        for mode, (up, dn) in LIMIT_MODES.items():
+        for mode, (up, dn) in modes.items():
+            saved = "v(tune_ok)" if mode == "window" else "i(Vctrl)"
             runs += [f"alter Vup dc = {vdd * up}", f"alter Vupb dc = {vdd * (1 - up)}",
                      f"alter Vdn dc = {vdd * dn}", f"alter Vdnb dc = {vdd * (1 - dn)}",
                      f"dc Vctrl 0 {vdd:.6g} {LIMIT_STEP:.6g}",
-                     f"wrdata limit_{mode}_{code}.txt i(Vctrl)"]
+                     f"wrdata limit_{mode}_{code}.txt {saved}"]
     trims = "".join(f"Vtrim{bit} trimset{bit} 0 0\nRtrim{bit} trimset{bit} trim{bit} 1k\n"
                     for bit in range(5))
     newline = "\n"
@@ -471,13 +473,31 @@ def read_limits(folder, found, vdd, codes=LIMIT_CODES):
             "top_code": top_code, "vmid": vmid}
 
 
-def pump_limits(corner, folder):
-    """The pump's output limits at the corner from DC sweeps of bias and pump."""
+def read_window(folder, vdd, codes=LIMIT_CODES):
+    """Highest low and lowest high tune_ok threshold over the trim codes, each with its
+    code."""
+    lows, highs = {}, {}
+    for code in codes:
+        volts, flag = measure.read_table(Path(folder) / f"limit_window_{code}.txt", columns=2,
+                                         stop=vdd - LIMIT_STEP / 2)
+        lows[code], highs[code] = window(volts, flag, vdd)
+    low_code = max(codes, key=lows.get)
+    high_code = min(codes, key=highs.get)
+    return {"tune_low": lows[low_code], "tune_low_code": low_code, "tune_high": highs[high_code],
+            "tune_high_code": high_code}
+
+
+def pump_limits(corner, folder, window=False):
+    """The pump's output limits at the corner from DC sweeps of bias and pump, and with window
+    the tune_ok thresholds that bound the vtune the loop can hold."""
     header_text = spice.header(corner)
     vdd = oscillator.supply(header_text)
-    found, _ = spice.run(limits_deck(header_text, spice.netlist(PUMP_BLOCKS), vdd), folder,
-                         "limits")
-    return read_limits(folder, found, vdd)
+    deck = limits_deck(header_text, spice.netlist(PUMP_BLOCKS), vdd, window=window)
+    found, _ = spice.run(deck, folder, "limits")
+    limits = read_limits(folder, found, vdd)
+    if window:
+        limits.update(read_window(folder, vdd))
+    return limits
 
 
 # VTUNE PIN

@@ -14,8 +14,8 @@ BLOCKS = ["vco_tank", "vco_amp", "coil", "bias", "div2_quad", "cml2cmos", "mmd_c
 
 # CLOCK
 # Band and held vtune that put the I clock near 3.148 GHz, as the gate bench's survey of the
-# same chain chose them. The band map does not reach higher at ss.
-CLOCK = {"tt": (3, 0.5319), "ss": (0, 0.4808), "ff": (5, 0.4845)}
+# same chain chose them.
+CLOCK = {"tt": (3, 0.4231), "ss": (1, 0.4868), "ff": (5, 0.4195)}
 FIN_LOW, FIN_HIGH = 3.0e9, 3.16e9  # the run must clock the MMD inside this range
 STEP = oscillator.STEP
 START = 8e-9  # oscillator start-up and amplitude loop, MMD running

@@ -6,6 +6,8 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from apafrac import fits, measure, oscillator, spice  # noqa: E402
@@ -22,16 +24,49 @@ FINE_BANDS = (0, oscillator.MID_BAND, oscillator.BANDS - 1)
 PUSH = 0.03  # supply offset either side for the pushing runs, V
 TUNE_OUTSIDE = 1.4e-12  # the bench's C3 on the vtune pin
 # The end bands carry on from the top of the window to the pump's floor, held for two steps
-# while the varactor gates settle, and then to its top. The limits are steps rather than
-# points held from their own operating point, because the group biases follow vtune over 40
-# to 130 us, longer than any dip in a start-up. Held at the floor, the top group read 49 mV
-# lower at ff.
+# while the varactor gates settle, and then to its top. Band 15 then ends with two steps at
+# the lowest vtune the loop can hold. The limits are steps rather than points held from their
+# own operating point, because the group biases follow vtune over 40 to 130 us, longer than
+# any dip in a start-up. Held at the floor, the top group read 49 mV lower at ff.
 LIMIT_BANDS = (0, oscillator.BANDS - 1)
+HOLD_BAND = oscillator.BANDS - 1
 
 
-def limit_points(limits):
+def hold_vtune(limits):
+    """Lowest vtune the loop can hold, the higher of the pump's floor and tune_ok's low
+    threshold, under which the calibration fails after loop close."""
+    try:
+        floor, low, high = (float(limits[name]) for name in ("floor", "tune_low", "tune_high"))
+    except (KeyError, TypeError, ValueError):
+        raise oscillator.OscillatorError("the lowest held vtune needs the pump's floor and the "
+                                         "tune_ok thresholds") from None
+    hold = max(floor, low)
+    if not (np.all(np.isfinite([floor, low, high])) and 0 < hold < min(high, HIGH)):
+        raise oscillator.OscillatorError(f"no vtune can be held: floor {floor} V, tune_ok "
+                                         f"{low} to {high} V")
+    return round(hold, 4)
+
+
+def limit_points(limits, band=0):
     floor, top = round(limits["floor"], 4), round(limits["top"], 4)
-    return [floor, floor, top]
+    points = [floor, floor, top]
+    if band == HOLD_BAND:
+        hold = hold_vtune(limits)
+        points += [hold, hold]
+    return points
+
+
+def held_point(vtunes, frequencies, vtune):
+    """Frequency of the last of two closing steps held at vtune."""
+    if len(vtunes) < 2 or len(vtunes) != len(frequencies):
+        raise oscillator.OscillatorError("a held point needs two closing steps")
+    if any(abs(v - vtune) > 1e-9 for v in vtunes[-2:]):
+        raise oscillator.OscillatorError(f"the staircase does not close with two steps at "
+                                         f"{vtune} V (ends {list(vtunes[-2:])})")
+    frequency = float(frequencies[-1])
+    if not (np.isfinite(frequency) and frequency > 0):
+        raise oscillator.OscillatorError(f"the held point reads {frequency} Hz")
+    return frequency
 
 
 def pushed(header_text, offset):
@@ -93,10 +128,10 @@ def main():
     started = time.time()
 
     try:
-        limits = fits.pump_limits(args.corner, folder / "limits")
-        ends = limit_points(limits)
-        cases = [(band, (FINE + ends if band in LIMIT_BANDS else FINE) if band in FINE_BANDS
-                  else COARSE) for band in range(oscillator.BANDS)]
+        limits = fits.pump_limits(args.corner, folder / "limits", window=True)
+        hold = hold_vtune(limits)
+        cases = [(band, (FINE + limit_points(limits, band) if band in LIMIT_BANDS else FINE)
+                  if band in FINE_BANDS else COARSE) for band in range(oscillator.BANDS)]
         results, at_limits = [], []
         for result in oscillator.sweep(args.corner, cases, folder):
             own, rest = split(result, len(FINE) if result["band"] in LIMIT_BANDS
@@ -104,6 +139,8 @@ def main():
             results.append(own)
             at_limits += [(result["band"], *point) for point in rest]
         devices = device_figures(results, at_limits)
+        held = [point for point in at_limits if point[0] == HOLD_BAND]
+        f_hold = held_point([point[1] for point in held], [point[4] for point in held], hold)
         limit_worst = max(at_limits, key=lambda point: point[2][0])
         limit_gate_bulk = max(at_limits, key=lambda point: point[3])
         push = pushing(args.corner, folder / "push")
@@ -129,6 +166,9 @@ def main():
             "f_low_ghz": curves[oscillator.BANDS - 1][0] / 1e9,
             "f_high_ghz": curves[0][-1] / 1e9,
             "overlap_pct": oscillator.overlap_pct(curves),
+            "f_low_hold_ghz": f_hold / 1e9,
+            "vtune_hold_v": hold,
+            "tune_ok_low_v": limits["tune_low"],
             **devices,
             "vtune_floor_v": limits["floor"],
             "vtune_top_v": limits["top"],
@@ -167,6 +207,9 @@ def main():
           f"held {limits['floor']:.4f} V at trim code {limits['floor_code']} (pull under "
           f"{fits.FLOOR_SHARE:.0%} of that at vmid), top with UP held {limits['top']:.4f} V at "
           f"trim code {limits['top_code']}, vmid {limits['vmid']:.4f} V")
+    print(f"# band {HOLD_BAND} gives {f_hold / 1e9:.4f} GHz at {hold:.4f} V, the lowest vtune the "
+          f"loop holds, which is the higher of the floor and tune_ok's low threshold of "
+          f"{limits['tune_low']:.4f} V at trim code {limits['tune_low_code']}")
     print("# max_device_v counts gate-source, gate-drain and drain-source of every thin-oxide "
           "device in tank and amplifier over the lock window, start-up included, and at both "
           "pump limits; varactor gate-to-bulk is for information")

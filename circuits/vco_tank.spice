@@ -37,29 +37,32 @@ XCD2 vvar2 vss cap_cmim w=73u l=73u ; 8 pF, as XCD0
 * SWITCHED BANK
 * The upper bits are smaller than the area ratio gives. They are sized from the measured steps,
 * because with their switches they changed the frequency 9 to 23 % more than binary.
-XCB0p outp bank0p cap_cmim w=3.85u l=3.85u ; LSB, 40 MHz a step at mid band
+* Every bit is about 11.7 % larger in area than a bank centred for the three sign-off corners
+* alone, because passives at the corner opposite the transistors move the whole range by 280
+* to 360 MHz, and band 15 must still reach 6.0 GHz and band 0 6.3 GHz there.
+XCB0p outp bank0p cap_cmim w=4.07u l=4.07u ; LSB, 41 MHz a step at mid band at tt
 XRB0p bank0p vss vss rppd w=0.5u l=77u ; 40 kohm, holds the open bank at ground
-XCB0n outn bank0n cap_cmim w=3.85u l=3.85u ; LSB, 40 MHz a step at mid band
+XCB0n outn bank0n cap_cmim w=4.07u l=4.07u ; LSB, 41 MHz a step at mid band at tt
 XRB0n bank0n vss vss rppd w=0.5u l=77u ; 40 kohm, holds the open bank at ground
 XMB0 bank0p band0 bank0n vss sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u ; on-state Q near 25
-XCB1p outp bank1p cap_cmim w=5.32u l=5.32u ; 2 x LSB in step
+XCB1p outp bank1p cap_cmim w=5.62u l=5.62u ; 2 x LSB in step, scaled with the LSB
 XRB1p bank1p vss vss rppd w=0.5u l=77u ; 40 kohm, holds the open bank at ground
-XCB1n outn bank1n cap_cmim w=5.32u l=5.32u ; 2 x LSB in step
+XCB1n outn bank1n cap_cmim w=5.62u l=5.62u ; 2 x LSB in step, scaled with the LSB
 XRB1n bank1n vss vss rppd w=0.5u l=77u ; 40 kohm, holds the open bank at ground
 XMB1 bank1p band1 bank1n vss sg13_lv_nmos w=16u l=0.13u ng=8 as=3.64p ad=3.04p ps=23.64u pd=19.04u ; scaled with its capacitor
-XCB2p outp bank2p cap_cmim w=7.41u l=7.41u ; 4 x LSB in step
+XCB2p outp bank2p cap_cmim w=7.83u l=7.83u ; 4 x LSB in step, scaled with the LSB
 XRB2p bank2p vss vss rppd w=0.5u l=77u ; 40 kohm, holds the open bank at ground
-XCB2n outn bank2n cap_cmim w=7.41u l=7.41u ; 4 x LSB in step
+XCB2n outn bank2n cap_cmim w=7.83u l=7.83u ; 4 x LSB in step, scaled with the LSB
 XRB2n bank2n vss vss rppd w=0.5u l=77u ; 40 kohm, holds the open bank at ground
 XMB2 bank2p band2 bank2n vss sg13_lv_nmos w=32u l=0.13u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u ; scaled with its capacitor
-XCB3p outp bank3p cap_cmim w=10.43u l=10.43u ; 8 x LSB in step
+XCB3p outp bank3p cap_cmim w=11.02u l=11.02u ; 8 x LSB in step, scaled with the LSB
 XRB3p bank3p vss vss rppd w=0.5u l=77u ; 40 kohm, holds the open bank at ground
-XCB3n outn bank3n cap_cmim w=10.43u l=10.43u ; 8 x LSB in step
+XCB3n outn bank3n cap_cmim w=11.02u l=11.02u ; 8 x LSB in step, scaled with the LSB
 XRB3n bank3n vss vss rppd w=0.5u l=77u ; 40 kohm, holds the open bank at ground
 XMB3 bank3p band3 bank3n vss sg13_lv_nmos w=64u l=0.13u ng=32 as=12.76p ad=12.16p ps=80.76u pd=76.16u ; scaled with its capacitor
 
 * FIXED CAPACITANCE
-XCF outp outn cap_cmim w=13.7u l=13.7u ; centres the bands on 6.15 GHz with the divider's input on the tank
+XCF outp outn cap_cmim w=13.46u l=13.46u ; centres the bands on 6.15 GHz at tt with the divider's input on the tank, which leaves both passive crossings about 13 MHz past their limits
 
 * WIRE LOADS
 Cw_outp outp vss 10f

@@ -40,7 +40,7 @@ Plan review
        at ss and 6.0 GHz at ff.
      - fatal
      - Coverage at typical 5.74 to 6.60 GHz, 16 bands of about 47 MHz step.
-     - ``vco`` bench rows at every corner. The crossing runs are not done yet.
+     - ``vco`` bench rows at every corner, and ``make crossings`` at the passive crossings.
    * - R4
      - A fixed tail gives 1.4 V across a thin oxide at ff and −40 °C and 0.68 V of swing at ss.
      - serious
@@ -254,9 +254,10 @@ Review of the corners
 ---------------------
 
 The loop with the logic, the model and the corner benches was read again from the sign-off
-run's records at tt, ss and ff. Rows M1 to M8, M13, M16, M17 and M19 are covered below. M9,
-M10, M11, M12, M14, M15 and M18 concern the logic and the tank's biases. Their fixes are not
-built yet, and they stand together in ``signoff/pending`` (``review_corners_open``).
+run's records at tt, ss and ff. Rows M1 to M8, M13, M16, M17 and M19 are covered below. M15,
+the band centring at the crossings, is covered as N10 of the next review. M9, M10, M11, M12,
+M14 and M18 concern the logic and the tank's biases. Their fixes are not built yet, and they
+stand together in ``signoff/pending`` (``review_corners_open``).
 
 .. list-table::
    :header-rows: 1
@@ -403,9 +404,9 @@ Review of the two-core sign-off
 -------------------------------
 
 The sign-off after the cut to two cores was read again with every node of the blocks' decks
-saved. Rows N5, N6, N12 and the filter's part of N8 are covered below, and N2, N3 and N10 are
-named with their fixes, which are not built yet. N1, N4, N7, N9, N11, N13 and N14 and the
-tank's part of N8 are not built yet either.
+saved. Rows N5, N6, N12 and the filter's part of N8 are covered below, N10 on the schematic,
+and N2 and N3 are named with their fixes, which are not built yet. N1, N4, N7, N9, N11, N13
+and N14 and the tank's part of N8 are not built yet either.
 
 .. list-table::
    :header-rows: 1
@@ -431,12 +432,12 @@ tank's part of N8 are not built yet either.
      - c_k from the same charge table at the run's trim, from the preset. Not built yet.
      - ``step_error_pct`` on the present two-point fit.
    * - N10
-     - Centring the bank for equal margins at band 0 ss and band 15 ff leaves the crossing of
-       fast devices and worst-case passives about 25 MHz under 6.3 GHz.
+     - Bands centred for the three corners missed 6.3 GHz at ``ff_passive_wcs`` and 6.0 GHz at
+       ``ss_passive_bcs``.
      - serious
-     - XCF sized on the extracted tank with that crossing in view. Not built yet; the crossing
-       stands in ``signoff/pending`` (``crossing_vco_range``).
-     - ``make crossings`` with the ``vco`` bench, not in the sign-off.
+     - Bank capacitors 11.7 % larger, XCF 3.5 % smaller, on the schematic. The extracted tank
+       is not drawn yet.
+     - ``crossing_vco_low`` and ``crossing_vco_high`` in ``make crossings``.
    * - N5
      - Dynamic nodes outside the oscillator floated beyond the rails: in the PFD ``lnext``
        1.53 V, ``lka`` 1.44 V and ``rss`` −0.29 V at ff, in the MMD ``mod1`` to ``mod3`` and

@@ -644,3 +644,54 @@ def test_a_missing_or_garbled_limit_fails(tmp_path, case):
         np.savetxt(tmp_path / "limit_top_0.txt", np.column_stack((volts, np.full(volts.size, 1e-6))))
     with pytest.raises((fits.FitError, measure.MeasureError)):
         fits.read_limits(tmp_path, found, 1.2)
+
+
+# TUNE_OK WINDOW AT THE LIMIT CODES
+
+def window_sweeps(folder, lows=(0.239, 0.245), highs=(0.909, 0.907), vdd=1.14):
+    volts = np.round(np.arange(0.0, vdd + 1e-9, fits.LIMIT_STEP), 6)
+    for code, low, high in zip(fits.LIMIT_CODES, lows, highs):
+        flag = np.where((volts > low) & (volts < high), vdd, 0.0)
+        np.savetxt(Path(folder) / f"limit_window_{code}.txt", np.column_stack((volts, flag)))
+    return volts
+
+
+def test_limits_deck_sweeps_the_window_with_neither_held():
+    text = fits.limits_deck("* tt\n", "", 1.2, window=True)
+    control = text.splitlines()[text.splitlines().index(".control"):]
+    assert sum(line.startswith("dc Vctrl 0 1.2 ") for line in control) == 6
+    for code in fits.LIMIT_CODES:
+        at = control.index(f"wrdata limit_window_{code}.txt v(tune_ok)")
+        assert control[at - 5:at - 1] == ["alter Vup dc = 0.0", "alter Vupb dc = 1.2",
+                                          "alter Vdn dc = 0.0", "alter Vdnb dc = 1.2"]
+    assert "limit_window" not in fits.limits_deck("* tt\n", "", 1.2)
+
+
+@pytest.mark.parametrize("lows, highs, codes", [((0.239, 0.245), (0.909, 0.907), (31, 31)),
+                                                ((0.245, 0.239), (0.907, 0.909), (0, 0)),
+                                                ((0.245, 0.239), (0.909, 0.907), (0, 31))])
+def test_window_takes_the_highest_low_and_lowest_high(tmp_path, lows, highs, codes):
+    window_sweeps(tmp_path, lows, highs)
+    found = fits.read_window(tmp_path, 1.14)
+    assert found["tune_low"] == pytest.approx(0.245, abs=2e-3)
+    assert found["tune_high"] == pytest.approx(0.907, abs=2e-3)
+    assert (found["tune_low_code"], found["tune_high_code"]) == codes
+
+
+@pytest.mark.parametrize("case", ["missing", "cut", "garbled", "no window", "two windows"])
+def test_a_missing_or_garbled_window_fails(tmp_path, case):
+    volts = window_sweeps(tmp_path)
+    path = tmp_path / "limit_window_0.txt"
+    if case == "missing":
+        path.unlink()
+    elif case == "cut":
+        path.write_text("\n".join(path.read_text().splitlines()[:300]) + "\n")
+    elif case == "garbled":
+        path.write_text(path.read_text().replace("e", "x", 5))
+    elif case == "no window":
+        np.savetxt(path, np.column_stack((volts, np.zeros(volts.size))))
+    elif case == "two windows":
+        flag = np.where((volts > 0.25) & (volts < 0.4) | (volts > 0.6) & (volts < 0.9), 1.14, 0.0)
+        np.savetxt(path, np.column_stack((volts, flag)))
+    with pytest.raises((fits.FitError, measure.MeasureError)):
+        fits.read_window(tmp_path, 1.14)

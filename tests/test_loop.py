@@ -755,11 +755,12 @@ def test_preset_voltage_wires_the_trim_code(monkeypatch, tmp_path):
 
 
 def model_lags(fit, steps, gain=1.0, trim=7, nint=24, frac=10066330):
-    """The model's lag over len(steps) comparisons from lock, the ref placed steps[k] early of
-    the equilibrium; gain scales the band's curve about its frequency there."""
+    """The model's lag over len(steps) comparisons from lock on the band that the search
+    takes, the ref placed steps[k] early of the equilibrium; gain scales the band's curve about
+    its frequency there."""
     from apafrac import model
     target = 2 * fit.f_ref * (nint + frac / 2**24)
-    band = next(b for b in range(model.BANDS) if model.vtune_for(fit, b, target) is not None)
+    band, _ = model.search(fit, nint, frac)
     vstart = model.vtune_for(fit, band, target)
     lead = model.equilibrium_lead(fit, trim, vstart)
     frequency = float(model.vco_frequency(fit, band, vstart))

@@ -476,3 +476,38 @@ def test_device_voltage_takes_the_worst_of_window_and_limits(window, limits):
         bench.device_figures(results, [])
     with pytest.raises(OscillatorError):
         bench.device_figures([], at_limits)
+
+
+@pytest.mark.parametrize("floor, low, hold", [(0.223, 0.245, 0.245), (0.258, 0.232, 0.258)])
+def test_hold_vtune_is_the_higher_of_floor_and_tune_ok(floor, low, hold):
+    bench = vco_bench()
+    limits = {"floor": floor, "top": 0.93, "tune_low": low, "tune_high": 0.907}
+    assert bench.hold_vtune(limits) == pytest.approx(hold, abs=1e-4)
+    assert bench.limit_points(limits, bench.HOLD_BAND) == pytest.approx(
+        [floor, floor, 0.93, hold, hold], abs=1e-4)
+    assert bench.limit_points(limits, 0) == pytest.approx([floor, floor, 0.93], abs=1e-4)
+
+
+@pytest.mark.parametrize("limits", [{"floor": 0.223, "tune_high": 0.9},
+                                    {"floor": 0.223, "tune_low": float("nan"), "tune_high": 0.9},
+                                    {"floor": 0.223, "tune_low": 0.95, "tune_high": 0.9},
+                                    {"floor": 0.8, "tune_low": 0.24, "tune_high": 0.9},
+                                    {"floor": 0.223, "tune_low": "garbled", "tune_high": 0.9}])
+def test_hold_vtune_fails_without_a_holdable_point(limits):
+    with pytest.raises(OscillatorError):
+        vco_bench().hold_vtune(limits)
+
+
+def test_held_point_reads_the_last_of_two_closing_steps():
+    bench = vco_bench()
+    vtunes = [0.223, 0.223, 0.93, 0.245, 0.245]
+    frequencies = [6.01e9, 6.012e9, 6.31e9, 6.03e9, 6.0185e9]
+    assert bench.held_point(vtunes, frequencies, 0.245) == pytest.approx(6.0185e9, rel=1e-9)
+    with pytest.raises(OscillatorError):
+        bench.held_point(vtunes[:-1], frequencies[:-1], 0.245)
+    with pytest.raises(OscillatorError):
+        bench.held_point(vtunes, frequencies[:-1], 0.245)
+    with pytest.raises(OscillatorError):
+        bench.held_point(vtunes, frequencies[:-1] + [float("nan")], 0.245)
+    with pytest.raises(OscillatorError):
+        bench.held_point([0.245], [6.0e9], 0.245)

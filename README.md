@@ -156,7 +156,7 @@ side by side on two cores.
 | `make test` | the unit tests |
 | `make bench BLOCK=divider CORNER=fast` | one bench at a corner: `vco`, `startup`, `pump`, `divider`, `mmd`, `gate`, `model`, or `rtl` (the logic bench, which has no corners) |
 | `make loop CORNER=slow` | the loop bench at a corner: block fits, settling run, transistor run |
-| `make crossings` | the shortest bench of each block at the four crossings of `doc/crossings.md` |
+| `make crossings` | the shortest bench of each block at the four crossings of `doc/crossings.md`, and the `vco` bench at the two passive crossings, judged by the rows `crossing_vco_low` and `crossing_vco_high`; it fails on a failed bench or a missed row |
 | `make plot` | the lock transient of the last `make loop` run at that corner, under `build/` |
 | `make clean` | removes `build/` |
 

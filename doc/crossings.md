@@ -1,8 +1,11 @@
 # Crossings
 
 Beyond the three sign-off corners, each block's shortest bench was run once at the crossings
-that the specification's ranges allow. `make crossings` runs them (scripts/crossings.py); the
-corners are defined in `apafrac/spice.py`.
+that the specification's ranges allow. The `vco` bench also runs at the two passive crossings,
+where the passives pull the band range one way and the transistors the other. `make crossings`
+runs them all (scripts/crossings.py) and judges the rows below. It fails when a bench fails or
+a row is missed, and a row whose figure is missing counts as missed. The corners are defined
+in `apafrac/spice.py`.
 
 | Crossing | Process | Supply | Temperature | Resistors, capacitors, bipolars |
 |---|---|---|---|---|
@@ -10,6 +13,17 @@ corners are defined in `apafrac/spice.py`.
 | `ff_hot_low` | ff | 1.14 V | 125 °C | bcs |
 | `ss_passive_bcs` | ss | 1.14 V | 125 °C | bcs |
 | `ff_passive_wcs` | ff | 1.26 V | −40 °C | wcs |
+
+| Row | Figure of the `vco` bench | Limit | Crossings |
+|---|---|---|---|
+| `crossing_vco_low` | band 15 at the lowest vtune the loop holds, `f_low_hold_ghz` | ≤ 6.0 GHz | `ss_passive_bcs`, `ff_passive_wcs` |
+| `crossing_vco_high` | band 0 at the top of the lock window (0.75 V), `f_high_ghz` | ≥ 6.3 GHz | `ss_passive_bcs`, `ff_passive_wcs` |
+
+The lowest vtune the loop holds is the higher of the pump's floor and the low tune_ok
+threshold. Below that threshold tune_ok falls, which fails the calibration after loop close.
+The bench reads both from its own DC sweeps of bias and pump at trim codes 0 and 31, and takes
+the higher of the two codes' thresholds. Band 15's staircase ends with two steps at that vtune,
+and the second is read.
 
 ## Results
 
@@ -63,6 +77,39 @@ At `ff_passive_wcs` band 0 reaches only 3.133 GHz at the top of the lock window 
 the operating point of the first survey run failed its gmin and source stepping, and its
 transient operating point had not finished after 74 minutes, when the run was stopped.
 
+### Band range
+
+The `vco` bench was run by `scripts/crossings.py --bench vco` at both passive crossings,
+schematic, one sample each, without mismatch, in development runs on commit 842ed4a with the
+present `vco` bench: before with that commit's bank, after with the present one, in which every
+bank capacitor is about 11.7 % larger and the fixed capacitor 3.5 % smaller.
+
+| Figure | `ss_passive_bcs` before | `ss_passive_bcs` after | `ff_passive_wcs` before | `ff_passive_wcs` after | Limit |
+|---|---|---|---|---|---|
+| lowest vtune the loop holds (V) | 0.245 | 0.245 | 0.255 | 0.255 | |
+| band 15 there (GHz) | **6.0185** | 5.9872 | 5.5994 | 5.5684 | ≤ 6.0 |
+| band 0 at 0.75 V (GHz) | 6.6725 | 6.7190 | **6.2641** | 6.3127 | ≥ 6.3 |
+| least band overlap (%) | 71.5 | 67.9 | 65.6 | 60.6 | ≥ 10 |
+| largest band step (MHz) | 38.8 | 45.5 | 41.9 | 49.1 | |
+| local Kvco against its mean (%) | −12.5 / +9.1 | −12.7 / +9.1 | **−27.2 / +17.4** | **−28.0 / +17.9** | ±14 |
+| calibration reach margin (%) | 48.0 | 34.0 | **−1.9** | **−13.1** | ≥ 10 |
+| largest thin-oxide voltage (V) | 1.174 | 1.175 | 1.295 | 1.297 | ≤ 1.32 |
+
+At both crossings the lowest held vtune is set by the tune_ok threshold, at trim code 31. The
+pump's floor in the same sweep lies lower, at 0.194 and 0.220 V. Beside the two crossing rows,
+the limits are those of the sign-off corners, given for comparison.
+
+The `startup` bench was run again at every crossing by `scripts/crossings.py --bench startup`
+in a development run on commit 842ed4a with the present bank, schematic, one sample each,
+without mismatch.
+
+| Figure | `ss_cold` | `ff_hot_low` | `ss_passive_bcs` | `ff_passive_wcs` | Limit |
+|---|---|---|---|---|---|
+| loop gain, worst band | 3.73 | 2.99 | 2.67 | 4.46 | ≥ 2 |
+| largest device voltage (V) | 1.167 | 1.176 | 1.170 | 1.296 | ≤ 1.32 |
+
+The gate runs above were made with the earlier bank, so the bands they name are that bank's.
+
 ## Misses
 
 - **The gate bench did not run at `ss_cold` and `ff_passive_wcs`.** Its operating point failed
@@ -71,9 +118,23 @@ transient operating point had not finished after 74 minutes, when the run was st
   `ss_cold` gmin and source stepping still fail, also with ideal sources in place of the bias,
   and the transient operating point had not finished after an hour. This is listed as
   `crossing_gate_operating_point`.
-- **Band 0 does not reach the top of the range at `ff_passive_wcs`.** At the top of the lock
-  window it gives a 3.133 GHz output, a VCO at 6.27 GHz, as the gate bench's band survey read
-  it. The vco bench was not run at this crossing. This is listed as `crossing_vco_range`.
+- **Band 0 did not reach the top of the range at `ff_passive_wcs`, and band 15 did not reach
+  the bottom at `ss_passive_bcs`.** Band 0 gave 6.2641 GHz at the top of the lock window, and
+  band 15 gave 6.0185 GHz at 0.245 V, the lowest vtune the loop holds there, so outputs from
+  3.000 to about 3.009 GHz could not be made. The passives move the whole range by 280 to
+  360 MHz against the transistors, and the bank was sized for the three sign-off corners.
+  Every bank capacitor is now about 11.7 % larger and the fixed capacitor 3.5 % smaller. Band 0
+  reaches 6.3127 GHz and band 15 5.9872 GHz (Band range, above). This miss was listed as
+  `crossing_vco_range`.
+- **At `ff_passive_wcs` the lock window's Kvco is far from flat, and the calibration reach falls
+  short.** Local Kvco lies −28.0 to +17.9 % from its mean, against ±14 % at the sign-off
+  corners, and the reach margin is −13.1 % against at least 10 %. On every band Kvco dips
+  between 0.5 and 0.55 V, where the low and top varactor groups hand over, to 140 MHz/V on
+  band 15 against a mean of 194 MHz/V. At ff with bcs passives the same dip is −13.7 %, and we
+  have not traced why wcs passives deepen it. The larger bank took the reach margin from
+  −1.9 % to −13.1 %, because the largest step grew from 41.9 to 49.1 MHz. A target that the
+  band search leaves far from its band's mid-tune may then rail vtune at this crossing. This
+  is listed as `crossing_vco_gain`.
 - **The gate's shortest pulse was 36.3 % at `ss_passive_bcs`.** The bench clocked the gate from
   band 0 at the top of the lock window, which at this crossing is 3.31 GHz, above the 3.15 GHz
   that the loop ever runs. The short pulses were the ordinary high pulses of the converter

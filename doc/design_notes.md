@@ -118,6 +118,59 @@ Each entry is a failure met while building the design, with its cause and the fi
   3 the staircase's slope was 2.8 % above that of two held runs at tt and 0.1 % below at ss
   (schematic, same commit). That bench is unchanged.
 
+- **The bands did not cover 6.0 to 6.3 GHz at the passive crossings.** At `ff_passive_wcs`
+  band 0 reached 6.2641 GHz at the top of the lock window. At `ss_passive_bcs` band 15 gave
+  6.0185 GHz at 0.245 V, the lowest vtune the loop holds there, so outputs from 3.000 to about
+  3.009 GHz could not be made. Passives at the corner opposite the transistors move the whole
+  range by 280 to 360 MHz, and the bank had been centred for the three sign-off corners, so
+  over both crossings together it covered only 6.019 to 6.264 GHz (`vco` bench, schematic,
+  development run on commit 842ed4a with the present bench).
+- The `vco` bench now reads band 15 at the lowest vtune the loop holds, which is the higher of
+  the pump's floor and the low tune_ok threshold. At both passive crossings the threshold sets
+  it (0.245 and 0.255 V), 51 and 35 mV above the floor that the same sweep gives.
+- We widened the bank and moved the centre. Every bank capacitor is 11.6 to 11.8 % larger in
+  area (sides of XCB0 to XCB3 4.07, 5.62, 7.83 and 11.02 µm, from 3.85, 5.32, 7.41 and
+  10.43 µm), XCF is 3.5 % smaller in area (13.46 µm from 13.7 µm), and the switches are
+  unchanged.
+  Band 15 now gives 5.9872 GHz at `ss_passive_bcs` and band 0 6.3127 GHz at `ff_passive_wcs`.
+  At the sign-off corners (`vco` bench, schematic, development runs on commit 842ed4a with
+  the present bench, before with that commit's bank and after with the present one):
+
+  | Figure | tt before | tt after | ss before | ss after | ff before | ff after | Limit |
+  |---|---|---|---|---|---|---|---|
+  | band 15 at 0.25 V (GHz) | 5.809 | 5.777 | 5.663 | 5.630 | 5.925 | 5.895 | ≤ 6.0 |
+  | band 0 at 0.75 V (GHz) | 6.477 | 6.525 | 6.365 | 6.416 | 6.546 | 6.590 | ≥ 6.3 |
+  | least band overlap (%) | 69.0 | 64.7 | 66.8 | 62.0 | 71.2 | 67.1 | ≥ 10 |
+  | largest band step (MHz) | 41.0 | 48.0 | 44.0 | 51.5 | 37.2 | 43.5 | |
+  | local Kvco against its mean (%) | −9.7 / +6.4 | −10.5 / +7.3 | −9.1 / +6.7 | −10.3 / +7.0 | −13.2 / +8.4 | −13.7 / +9.0 | ±14 |
+  | calibration reach margin (%) | 33.3 | 18.6 | 27.6 | 12.9 | 34.4 | 20.5 | ≥ 10 |
+  | largest thin-oxide voltage (V) | 1.232 | 1.234 | 1.169 | 1.171 | 1.297 | 1.299 | ≤ 1.32 |
+
+  The start-up loop gain at the worst band is 4.39 / 2.73, 3.73 / 2.33 and 5.09 / 3.20 at
+  −40 / 125 °C at tt, ss and ff (`startup` bench, schematic, development runs on commit 842ed4a with the present bank).
+- The calibration reach at ss bounds the bank. Each percent of bank area cost about 1.2 points
+  of it, because the largest step, band 0's at ss where the capacitors are at wcs, grows with
+  the bank while the least Kvco, at band 15, falls. A bank 18 % larger in area with XCF at
+  13.36 µm left 5.5 % at ss (largest step 55.4 MHz, least Kvco 183 MHz/V), under the 10 % the
+  row needs. A bank 13.4 to 13.7 % larger with XCF at 13.44 µm met every row, but with 10.7 %
+  at ss and a Kvco flatness of −13.97 % at ff, while the crossings cleared their limits by 21
+  and 17 MHz. The present
+  sizing leaves both crossings about 13 MHz past their limits for 2.2 points more reach and
+  0.3 points more flatness (`vco` bench, schematic, development runs on commit
+  842ed4a with each bank).
+- Band 8 at mid-window, where the divider bench measures the quadrature, moved by 34 to
+  81 ppm. The mmd bench's held points, which put the I clock near 3.148 GHz, would have clocked
+  the MMD at about 3.161 and 3.171 GHz at tt and ss by the `vco` bench's curves, above the
+  bench's 3.16 GHz limit. They were chosen again by the gate bench's survey of the same chain,
+  which gave the old points back on the earlier tank. On the new points the MMD ran at 3.1483,
+  3.1472 and 3.1489 GHz at tt, ss and ff and drew 8.63, 6.74 and 10.95 mW, its worst device saw
+  1.508, 1.478 and 1.532 V, and at ff the first counted cycle again counted 24 for 21, as in
+  the sign-off run of commit fcc8fe9 (`mmd` bench, schematic, development runs on commit 842ed4a
+  with the present bank).
+- At `ff_passive_wcs` Kvco dips 28.0 % under its mean between 0.5 and 0.55 V and the reach
+  margin is −13.1 %, against −27.2 % and −1.9 % with the earlier bank. That stands as a miss
+  of the crossing (doc/crossings.md).
+
 ## Phase detector, pump and filter
 
 - **Icp 15 % high.** The NMOS DAC units sat at 0.65 V drain against a 0.31 V reference diode.
