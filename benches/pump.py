@@ -48,7 +48,9 @@ HELD_CODE = 31
 HELD_STOP = 3e-6
 HELD_SETTLED = 2e-6  # the floor window runs from here to the stop
 HELD_SAVED = "v(vctrl) v(vtune) v(tune_ok)"
-HELD_OPTIONS = ".option rshunt=1e10 method=trap\n"
+# A run that stops on a time step too small at the bandgap is run again with gear, which at
+# tt after the bank change stopped at 496 ns with trap and ran with gear.
+HELD_OPTIONS = (".option rshunt=1e10 method=trap\n", ".option rshunt=1e10 method=gear\n")
 
 
 class PumpError(RuntimeError):
@@ -225,7 +227,7 @@ def terminals(devices):
     return [f"v({node})" for node in nodes]
 
 
-def held_deck(header_text, netlist_text, vdd, cpin):
+def held_deck(header_text, netlist_text, vdd, cpin, options=HELD_OPTIONS[0]):
     """Pump and filter with DN held on and UP off from the release."""
     on, off = f"{RELEASE:.6g}", f"{RELEASE + 60e-12:.6g}"
     return (
@@ -241,7 +243,7 @@ def held_deck(header_text, netlist_text, vdd, cpin):
         "xfilter vctrl vtune vdd vss loop_filter\n"
         f"Cpin vtune vss {cpin:.4e}\n"
         f".ic v(vctrl)={VTUNE} v(xfilter.nz)={VTUNE} v(vtune)={VTUNE}\n"
-        + HELD_OPTIONS
+        + options
         + ".control\n"
         f"save {HELD_SAVED}\n"
         f"tran 1n {HELD_STOP:.6g} 0 2n\n"
@@ -273,8 +275,16 @@ def output_top(volts, current):
 
 
 def held_run(header_text, netlist_text, vdd, cpin, folder):
-    spice.run(held_deck(header_text, netlist_text, vdd, cpin), folder, "held")
-    return analyse_held(Path(folder) / "held.txt", vdd)
+    for tries, options in enumerate(HELD_OPTIONS, 1):
+        try:
+            spice.run(held_deck(header_text, netlist_text, vdd, cpin, options), folder, "held")
+            break
+        except spice.SimError as error:
+            if "Timestep too small" not in str(error) or tries == len(HELD_OPTIONS):
+                raise
+    found = analyse_held(Path(folder) / "held.txt", vdd)
+    found["held_tries"] = float(tries)
+    return found
 
 
 # RUNS

@@ -297,3 +297,39 @@ def test_held_deck_holds_dn_on_and_up_off():
     assert source_points(deck, "Vdnb")[-1] == (pytest.approx(pump.RELEASE + 60e-12), 0.0)
     assert source_points(deck, "Vpre")[-1][1] == 0.0
     assert f"tran 1n {pump.HELD_STOP:.6g}" in deck
+
+
+def fake_held_runs(monkeypatch, errors):
+    decks = []
+
+    def run(deck, folder, name):
+        decks.append(deck)
+        if len(decks) <= len(errors):
+            raise spice.SimError(errors[len(decks) - 1])
+        held_record(Path(folder) / "held.txt")
+        return {}, ""
+
+    monkeypatch.setattr(pump.spice, "run", run)
+    return decks
+
+
+def test_held_run_on_a_small_time_step_runs_again_with_gear(monkeypatch, tmp_path):
+    decks = fake_held_runs(monkeypatch, ["held: doAnalyses: TRAN:  Timestep too small; time = 4.96e-07"])
+    found = pump.held_run("* header\n", "* blocks\n", 1.2, 0.4e-12, tmp_path)
+    assert found["held_tries"] == 2
+    assert "method=trap" in decks[0] and "method=gear" in decks[1]
+    assert found["vctrl_dip_v"] == pytest.approx(0.07, abs=1e-9)
+
+
+def test_held_run_first_try_is_trap(monkeypatch, tmp_path):
+    decks = fake_held_runs(monkeypatch, [])
+    assert pump.held_run("* header\n", "* blocks\n", 1.2, 0.4e-12, tmp_path)["held_tries"] == 1
+    assert len(decks) == 1 and "method=trap" in decks[0]
+
+
+@pytest.mark.parametrize("errors", [["held: no convergence in the operating point"],
+                                    ["held: Timestep too small", "held: Timestep too small"]])
+def test_held_run_other_failures_or_a_second_small_step_fail(monkeypatch, tmp_path, errors):
+    fake_held_runs(monkeypatch, errors)
+    with pytest.raises(spice.SimError):
+        pump.held_run("* header\n", "* blocks\n", 1.2, 0.4e-12, tmp_path)

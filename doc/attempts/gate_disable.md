@@ -30,10 +30,12 @@ travels the chain as a slow level and reaches the latch late at any depth.
 | 7 | attempt 2 with every flop input, loop inverter and clock inverter twice as wide | 22.1 % at 39 fs, runt at 4.8 fs | |
 
 Attempt 2 is the design. Attempts 1 and 3 were run as development scans of the gate bench on
-the clock path, the others on the gate alone. Every attempt from 2 on still gave a pulse under
-40 % within 40 fs of a deciding phase at ss, while a disable more than 1.24 ps away gave full
-pulses with three flops as with two. A scan that lands a disable that close to the deciding
-phase at ss will still read a runt.
+the clock path, the others on the gate alone. Every attempt from 2 on that wrote right gave a
+pulse under 40 % within 40 fs of a deciding phase at ss, while a disable more than 1.24 ps away
+gave full pulses with three flops as with two. A scan that lands a disable that close to the
+deciding phase at ss will still read a runt. With the simulator's tolerances a thousand times
+tighter (reltol 1e-6, vntol 1 nV, abstol 1 fA) the three-flop gate alone still gave 27.1 % at
+9.7 fs and runts within 4.8 fs, so the window is the circuit's and not the simulator's.
 
 What has not been tried: clocks for the flops that do not overlap, so that a keeper as strong
 as the input can regenerate, and a synchroniser clocked from a divided clock, which gives each
