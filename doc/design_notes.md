@@ -383,8 +383,14 @@ match far better than the inverter stages it replaced. The earlier chain of four
   of the deciding phase with two flops, and out to 39 fs with three. In the gate bench the three
   flops read 49.31, 0 and 48.24 % in the disable scan at tt, ss and ff, where the ss runt lay
   within 4 fs of a deciding phase, and 49.16, 45.28 and 48.20 % in the events run (schematic,
-  development runs of commit 842ed4a with the third flop). The four gates draw 0.24 mW more at
-  tt. The miss stays listed with its attempts in `doc/attempts/gate_disable.md`.
+  development runs of commit 842ed4a with the third flop). The sign-off run of commit 7e7dd5a
+  read 49.31, 35.24 and 48.24 % in the scan. The four gates draw 0.24 mW more at tt. The
+  quadrature at the pins read 15.72° worst and 7.59° mean of 20 samples at ss in that run,
+  against 12.00° and 7.18° for the same samples with two flops. The same three-flop gate with
+  its second flop placed after the AND in the netlist gave 13.10° and 7.28°, so most of that
+  move is the mismatch draws that ngspice takes in netlist order (divider bench, schematic,
+  development runs of commit 7e7dd5a). The miss
+  stays listed with its attempts in `doc/attempts/gate_disable.md`.
 - **The synchroniser's flops write slowly at ss.** Even with a clean input a master can reach
   only 0.5 to 0.8 V in its open phase at ss and finish in the next, because ckd follows ckb by
   about 60 ps and both edges take about 80 ps. A late sample therefore travels the chain as a
