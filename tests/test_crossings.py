@@ -1,15 +1,10 @@
-import importlib.util
-from pathlib import Path
-
 import pytest
+
+from loader import script
 
 
 def crossings_script():
-    spec = importlib.util.spec_from_file_location(
-        "crossings_script", Path(__file__).resolve().parent.parent / "scripts" / "crossings.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return script("scripts/crossings.py", "crossings_script")
 
 
 def vco_run(corner, code=0, **figures):

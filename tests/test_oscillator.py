@@ -1,12 +1,10 @@
-import importlib.util
-from pathlib import Path
-
 import numpy as np
 import pytest
 
 from apafrac import oscillator as osc
 from apafrac import spice
 from apafrac.oscillator import OscillatorError
+from loader import script
 
 NETLIST = """.subckt vco_amp outp outn iref itail vdd vss
 XMN0 iref iref vss vss sg13_lv_nmos w=1u l=0.5u ng=1
@@ -306,13 +304,7 @@ def test_step_charges_and_pin_capacitance():
 # CORE AGAINST THE CURVE
 
 def core_offset_bench():
-    import importlib.util
-    from pathlib import Path
-    path = Path(__file__).resolve().parent.parent / "benches" / "core_offset.py"
-    spec = importlib.util.spec_from_file_location("core_offset_bench", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return script("benches/core_offset.py", "core_offset_bench")
 
 
 def write_core_record(path, f_i=3.05e9, f_tank=6.1e9, vtune=0.48, stop=30e-9):
@@ -428,11 +420,7 @@ def test_step_spans_start_at_the_record_and_follow_each_window():
 
 
 def vco_bench():
-    spec = importlib.util.spec_from_file_location(
-        "vco_bench", Path(__file__).resolve().parent.parent / "benches" / "vco.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return script("benches/vco.py", "vco_bench")
 
 
 def staircase_result(step_volts, window_volts):
