@@ -30,7 +30,8 @@ p given after one rising edge of fdiv sets the cycle that starts at the next.
 
 ## Results
 
-Every figure below is from the sign-off run of commit 7e7dd5a (`.ci/run` on a clean clone, CI
+Every figure below is from the sign-off run of commit 7e7dd5a, and the run of commit 855b125
+(tests only changed) gave every figure the same (`.ci/run` on a clean clone, CI
 time below). Each comes from the schematic, or from the model on the schematic's
 block fits, as the table's last column says: no block is drawn or extracted yet. Model rows
 are the numba loop model with block fits that the model bench measures at that corner. The loop bench runs two
@@ -188,10 +189,16 @@ SIGNOFF OPEN with every failure on the pending list, and passed the lock check. 
 commit 7c41902 before it ended SIGNOFF FAIL: the pump bench's held-DN run at tt stopped on a
 time step too small and the gate bench at ss ran past its 20 minutes, both mended in 7e7dd5a.
 The run of fcc8fe9 ended SIGNOFF FAIL on mmd_counts at ff, which is listed since, and those of
-d0bd6af, ada5fa6 and 7f0a1cc ended SIGNOFF OPEN. Earlier runs are listed below for their CPU.
+d0bd6af, ada5fa6 and 7f0a1cc ended SIGNOFF OPEN. The run of commit 855b125, which changed only
+tests, was made in a clean clone under /tmp with an empty HOME on the same host, with nothing
+else running: it ended SIGNOFF OPEN with every figure as in the run of 7e7dd5a, and its lock
+check was not applicable there, because no shared folder lies beside that clone. It took
+2,888 s and 292.4 CPU-minutes, against the 170 allowed with everything built, so a 2-core
+machine would need at least 146 minutes of the 120. Earlier runs are listed below for their CPU.
 
 | Commit | Wall time | CPU-minutes (bash `times`: user + system) | Spec check | Faults |
 |---|---|---|---|---|
+| 855b125 | 2,888 s | 292.4 (290.6 + 1.8) | 2,564 s | 284 s |
 | 7e7dd5a | 3,332 s | 336.9 (334.9 + 2.0) | 2,965 s | 324 s |
 | 7c41902 | 3,600 s | 324.7 (322.7 + 2.0) | 3,174 s | 381 s |
 | fcc8fe9 | 2,735 s | 256.0 (254.5 + 1.5) | 2,433 s | 262 s |
