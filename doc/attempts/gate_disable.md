@@ -6,7 +6,10 @@ every change of pulse count bisected to under 0.1 ps. The gate bench's scan runs
 clock path. The attempts below were first run on the gate alone at ss, which takes a few
 seconds a point: ideal clock at 3.148 GHz with 30 ps edges, en with 30 ps edges, 40 fF on q,
 the disable stepped over 16 phases of a period and every change of pulse count bisected to
-0.01 fs. The figure is how far from the deciding phase a pulse under 40 % was still found.
+0.01 fs. Attempts 8 to 14 step 17 phases, so that the scan's last interval closes on the
+next period, and use the simulator's default tolerances, under which attempt 2 gives the
+same figures as before (under 40 % out to 39 fs, runts out to 2.4 fs). The figure is how
+far from the deciding phase a pulse under 40 % was still found.
 
 With two flops a disable near the end of the first master's open phase leaves m1 near
 mid-supply, and s2 arrives at the latch as it shuts. Waveforms of the three-flop gate show why
@@ -28,15 +31,39 @@ travels the chain as a slow level and reaches the latch late at any depth.
 | 5 | attempt 2 with ckb's and ckd's inverters 1.5 and 2 times as wide | runt at 9.7 fs | |
 | 6 | four flops with the clocks of attempt 5 | 36.6 % at 4.8 fs, first pulse 45.6 % | |
 | 7 | attempt 2 with every flop input, loop inverter and clock inverter twice as wide | 22.1 % at 39 fs, runt at 4.8 fs | |
+| 8 | cross-coupled (jamb) latches written by nmos stacks, masters on ckb and slaves on ckd | each flop took two periods, since the rising side of a latch climbs through the pair's 1 µm pmos in about 110 ps and the next write failed and recovered | |
+| 9 | jamb masters written by nmos on ckb, jamb slaves written by pmos on ckb alone | the last slave's falling side, through a 0.4 µm nmos, did not finish in its half period, so r3 fell back before it flipped | |
+| 10 | jamb latches written by nmos stacks on ckb and ckp, with buffered outputs | a shared write tail fed charge into the stored node, and with a stack on each side both sides of a slave were pulled low together while the previous latch's rising side was still high | |
+| 11 | three sense-amplifier flops, a StrongARM latch on ckd and a set-reset stage | push-pull set-reset stage: under 40 % out to 1.2 fs. Cross-coupled set-reset stage with a precharge too weak to reset the latch between samples: out to 0.15 fs, and 0.61 fs with four flops, but its s3 reached the gate's latch 1 ps after ckp rose at tt | |
+| 12 | attempt 11 with a full precharge | runts out to 1.24 ps, because s3 reached the gate's latch about 25 ps before ckp rose at ss, as the latch shut | |
+| 13 | attempt 12 clocked two inverters ahead of ckp (ck, cka, cks, ckm, ckp) | s3 96 to 141 ps after ckp rose at ss and 53 to 67 ps at ff; runts out to 155 fs, 4.85 fs and 0.30 fs in three sizings; plain pulses 46.0, 45.5 and 43.4 % from the longer clock chain | |
+| 14 | six flops, the new ones copies of the second, ckb and ckd drivers 1.5 and 2 times wider | each flop passed a disable in two periods, so the gate shut 12 periods after the disable and the scan's window of 13 periods could not judge it | |
 
 Attempt 2 is the design. Attempts 1 and 3 were run as development scans of the gate bench on
-the clock path, the others on the gate alone. Every attempt from 2 on that wrote right gave a
+the clock path, the others on the gate alone. Every attempt from 2 to 7 that wrote right gave a
 pulse under 40 % within 40 fs of a deciding phase at ss, while a disable more than 1.24 ps away
 gave full pulses with three flops as with two. A scan that lands a disable that close to the
 deciding phase at ss will still read a runt. With the simulator's tolerances a thousand times
 tighter (reltol 1e-6, vntol 1 nV, abstol 1 fA) the three-flop gate alone still gave 27.1 % at
 9.7 fs and runts within 4.8 fs, so the window is the circuit's and not the simulator's.
 
-What has not been tried: clocks for the flops that do not overlap, so that a keeper as strong
-as the input can regenerate, and a synchroniser clocked from a divided clock, which gives each
-stage several periods to settle.
+Attempts 8 to 14 were run on the gate alone at ss with the design of commit 794912c around
+them (schematic, development runs). Their waveforms show why no stage gains much at ss:
+
+- A static flop of the design passes a disable in two periods. s1, s2 and s3 move 0.61,
+  1.25 and 1.90 ns after en falls. With the master's pmos side on ckp instead of ckd, m1
+  reached 0.47 V in its open phase, was restored by its keeper and was written in the next.
+  With 4 µm pmos write stacks the nmos side slowed and enables also took two periods a flop.
+- A sense-amplifier flop decides a full-swing input in 80 to 110 ps at ss, but the first
+  evaluation after en changes is weaker. Its inner nodes keep charge from the previous
+  decision, so the loser dips to 0.75 V and the winner takes about 130 ps. The set-reset stage
+  is then left near mid-supply and each following flop passes the weak state on. A fourth flop
+  in attempt 11 gained nothing either.
+- A clock tapped ahead of ckp puts s3 inside the latch's window at ss and ff, but the extra
+  inverters shorten the plain pulses.
+
+At 3.15 GHz and ss neither kind of flop settles in half a period with margin, so an added stage
+buys little. Not tried yet: a synchroniser on a divided clock, which needs a divider that
+toggles at 3.15 GHz at ss (the flops here cannot), for example a CML divide-by-2 from the I
+clock shared by the four gates, with one full-rate stage that hands its output to the latch
+right after ckp rises.
