@@ -65,5 +65,6 @@ them (schematic, development runs). Their waveforms show why no stage gains much
 At 3.15 GHz and ss neither kind of flop settles in half a period with margin, so an added stage
 buys little. Not tried yet: a synchroniser on a divided clock, which needs a divider that
 toggles at 3.15 GHz at ss (the flops here cannot), for example a CML divide-by-2 from the I
-clock shared by the four gates, with one full-rate stage that hands its output to the latch
-right after ckp rises.
+clock shared by the four gates. Its last stage must still move s3 inside the latch's window at
+every corner, across a delay spread from ff to ss that was about 60 ps for the
+sense-amplifier flops of attempt 13.
