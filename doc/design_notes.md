@@ -396,11 +396,12 @@ match far better than the inverter stages it replaced. The earlier chain of four
   about 60 ps and both edges take about 80 ps. A disable therefore takes two periods a flop
   (s1, s2 and s3 move 0.61, 1.25 and 1.90 ns after en falls), and a late sample travels the
   chain as a slow level rather than resolving in one stage. Cross-coupled latches written by
-  nmos stacks and sense-amplifier flops were tried in its place. The best left pulses under
-  40 % within 0.15 fs of a deciding phase, but put s3 at the latch as it shut at tt, and the
-  others failed writes, kept charge from one decision to the next or shortened the plain
-  pulses (gate alone at ss, schematic, development runs of commit 794912c; attempts 8 to 14 in
-  `doc/attempts/gate_disable.md`).
+  nmos stacks, sense-amplifier flops, transmission-gate flops and a divided clock were tried in
+  its place. The best sense-amplifier flop left pulses under 40 % within 0.15 fs of a deciding
+  phase but put s3 at the latch as it shut at tt. Transmission-gate flops and the divided
+  clock step once a period, but at ss they bring s3 to the latch too late for hold to settle
+  before the next ckp edge (gate alone, schematic, development runs of commit 794912c;
+  attempts 8 to 17 in `doc/attempts/gate_disable.md`).
 
 - **At ss the divider chain stops in the whole core.** With the MMD and four converters on its
   outputs the divide-by-2 swings too little at ss; the MMD gave 2 fdiv edges in ten reference

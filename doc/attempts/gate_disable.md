@@ -38,6 +38,9 @@ travels the chain as a slow level and reaches the latch late at any depth.
 | 12 | attempt 11 with a full precharge | runts out to 1.24 ps, because s3 reached the gate's latch about 25 ps before ckp rose at ss, as the latch shut | |
 | 13 | attempt 12 clocked two inverters ahead of ckp (ck, cka, cks, ckm, ckp) | s3 96 to 141 ps after ckp rose at ss and 53 to 67 ps at ff; runts out to 155 fs, 4.85 fs and 0.30 fs in three sizings; plain pulses 46.0, 45.5 and 43.4 % from the longer clock chain | |
 | 14 | six flops, the new ones copies of the second, ckb and ckd drivers 1.5 and 2 times wider | each flop passed a disable in two periods, so the gate shut 12 periods after the disable and the scan's window of 13 periods could not judge it | |
+| 15 | the three flops on a TSPC divide-by-2 of a clock beside ckp | each flop stepped once a slow period (0.60 to 0.66 ns) at tt, ss and ff, but s3 reached the latch 370 to 406 ps after the launching ckp edge at ss, 274 to 298 ps at tt and 199 to 219 ps at ff, a spread wider than the latch's window. At tt hold moved a period late. With the last slave opened by ckp on the divider's parity, s3 came 105 to 166 ps after ckp at tt and ff, but at ss the slave missed its window and s3 moved two periods late | not scanned |
+| 16 | transmission-gate flops at full rate, masters on ckb and ckp | every flop passed enables and disables in one period at tt, ss and ff. s3 reached the latch 176 to 260 ps after ckp rose at ss against 66 to 135 ps at ff, whichever clock opened the last slave, so at ss hold moved within a few ps of the next ckp edge or a period late | not scanned |
+| 17 | two transmission-gate flops ahead of the design's third flop | s3 211 to 264 ps after ckp rose at ss, and hold crossed mid-supply three times | not scanned |
 
 Attempt 2 is the design. Attempts 1 and 3 were run as development scans of the gate bench on
 the clock path, the others on the gate alone. Every attempt from 2 to 7 that wrote right gave a
@@ -47,8 +50,9 @@ deciding phase at ss will still read a runt. With the simulator's tolerances a t
 tighter (reltol 1e-6, vntol 1 nV, abstol 1 fA) the three-flop gate alone still gave 27.1 % at
 9.7 fs and runts within 4.8 fs, so the window is the circuit's and not the simulator's.
 
-Attempts 8 to 14 were run on the gate alone at ss with the design of commit 794912c around
-them (schematic, development runs). Their waveforms show why no stage gains much at ss:
+Attempts 8 to 17 were run on the gate alone with the design of commit 794912c around them,
+at ss and, where the table gives them, at tt and ff (schematic, development runs). Their
+waveforms show why no stage gains much at ss:
 
 - A static flop of the design passes a disable in two periods. s1, s2 and s3 move 0.61,
   1.25 and 1.90 ns after en falls. With the master's pmos side on ckp instead of ckd, m1
@@ -61,10 +65,14 @@ them (schematic, development runs). Their waveforms show why no stage gains much
   in attempt 11 gained nothing either.
 - A clock tapped ahead of ckp puts s3 inside the latch's window at ss and ff, but the extra
   inverters shorten the plain pulses.
+- Transmission-gate flops step once a period at every corner, and a divided clock gives the
+  static flops a full slow period. Either way two or three stages lie between the last clock
+  edge and s3, and at ss they take longer than the latch allows. At ss hold follows s3 by
+  about 80 ps, so s3 must arrive between about 60 ps after ckp rises, when ckb has fallen and
+  the latch is shut, and about 230 ps.
 
-At 3.15 GHz and ss neither kind of flop settles in half a period with margin, so an added stage
-buys little. Not tried yet: a synchroniser on a divided clock, which needs a divider that
-toggles at 3.15 GHz at ss (the flops here cannot), for example a CML divide-by-2 from the I
-clock shared by the four gates. Its last stage must still move s3 inside the latch's window at
-every corner, across a delay spread from ff to ss that was about 60 ps for the
-sense-amplifier flops of attempt 13.
+At 3.15 GHz and ss neither the design's flops nor the sense-amplifier flops settle in half a
+period with margin, so an added stage buys little, and the faster flops miss the latch's window
+at ss. Not tried yet: a hand-off to the latch with a single stage after a full-rate clock edge,
+for example transmission-gate flops whose last slave drives the latch's input stack directly,
+or a latch that settles hold faster so that its window at ss widens.
