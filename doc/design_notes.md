@@ -401,7 +401,7 @@ match far better than the inverter stages it replaced. The earlier chain of four
   phase but put s3 at the latch as it shut at tt. Transmission-gate flops and the divided
   clock step once a period, but at ss they bring s3 to the latch too late for hold to settle
   before the next ckp edge (gate alone, schematic, development runs of commit 794912c;
-  attempts 8 to 17 in `doc/attempts/gate_disable.md`).
+  attempts 8 to 18 in `doc/attempts/gate_disable.md`).
 
 - **At ss the divider chain stops in the whole core.** With the MMD and four converters on its
   outputs the divide-by-2 swings too little at ss; the MMD gave 2 fdiv edges in ten reference

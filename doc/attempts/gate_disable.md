@@ -41,6 +41,7 @@ travels the chain as a slow level and reaches the latch late at any depth.
 | 15 | the three flops on a TSPC divide-by-2 of a clock beside ckp | each flop stepped once a slow period (0.60 to 0.66 ns) at tt, ss and ff, but s3 reached the latch 370 to 406 ps after the launching ckp edge at ss, 274 to 298 ps at tt and 199 to 219 ps at ff, a spread wider than the latch's window. At tt hold moved a period late. With the last slave opened by ckp on the divider's parity, s3 came 105 to 166 ps after ckp at tt and ff, but at ss the slave missed its window and s3 moved two periods late | not scanned |
 | 16 | transmission-gate flops at full rate, masters on ckb and ckp | every flop passed enables and disables in one period at tt, ss and ff. s3 reached the latch 176 to 260 ps after ckp rose at ss against 66 to 135 ps at ff, whichever clock opened the last slave, so at ss hold moved within a few ps of the next ckp edge or a period late | not scanned |
 | 17 | two transmission-gate flops ahead of the design's third flop | s3 211 to 264 ps after ckp rose at ss, and hold crossed mid-supply three times | not scanned |
+| 18 | three transmission-gate flops on en inverted, the last slave's output inverter driving the latch's input stack | s3 160 to 189 ps after ckp rose at ss and 80 to 98 ps at ff, plain pulses 48.4 %, but under 40 % out to 310 fs and runts out to 77 fs at ss. With two flops every run of the scan held a runt (not traced) | |
 
 Attempt 2 is the design. Attempts 1 and 3 were run as development scans of the gate bench on
 the clock path, the others on the gate alone. Every attempt from 2 to 7 that wrote right gave a
@@ -50,7 +51,7 @@ deciding phase at ss will still read a runt. With the simulator's tolerances a t
 tighter (reltol 1e-6, vntol 1 nV, abstol 1 fA) the three-flop gate alone still gave 27.1 % at
 9.7 fs and runts within 4.8 fs, so the window is the circuit's and not the simulator's.
 
-Attempts 8 to 17 were run on the gate alone with the design of commit 794912c around them,
+Attempts 8 to 18 were run on the gate alone with the design of commit 794912c around them,
 at ss and, where the table gives them, at tt and ff (schematic, development runs). Their
 waveforms show why no stage gains much at ss:
 
@@ -73,6 +74,7 @@ waveforms show why no stage gains much at ss:
 
 At 3.15 GHz and ss neither the design's flops nor the sense-amplifier flops settle in half a
 period with margin, so an added stage buys little, and the faster flops miss the latch's window
-at ss. Not tried yet: a hand-off to the latch with a single stage after a full-rate clock edge,
-for example transmission-gate flops whose last slave drives the latch's input stack directly,
-or a latch that settles hold faster so that its window at ss widens.
+at ss. Transmission-gate flops that meet the window (attempt 18) regenerate through a feedback
+inverter of 0.5 µm, and leave a wider window of short pulses than the design. Not tried yet: a
+latch that settles hold faster, so that its window at ss widens for flops that step once a
+period.
