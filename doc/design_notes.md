@@ -400,7 +400,8 @@ match far better than the inverter stages it replaced. The earlier chain of four
   its place. The best sense-amplifier flop left pulses under 40 % within 0.15 fs of a deciding
   phase but put s3 at the latch as it shut at tt. Transmission-gate flops and the divided
   clock step once a period, but at ss they bring s3 to the latch too late for hold to settle
-  before the next ckp edge (gate alone, schematic, development runs of commit 794912c;
+  before the next ckp edge, or, with the last slave driving the latch, regenerate too slowly
+  (runts out to 77 fs at ss) (gate alone, schematic, development runs of commit 794912c;
   attempts 8 to 18 in `doc/attempts/gate_disable.md`).
 
 - **At ss the divider chain stops in the whole core.** With the MMD and four converters on its
