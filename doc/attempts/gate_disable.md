@@ -6,7 +6,7 @@ every change of pulse count bisected to under 0.1 ps. The gate bench's scan runs
 clock path. The attempts below were first run on the gate alone at ss, which takes a few
 seconds a point: ideal clock at 3.148 GHz with 30 ps edges, en with 30 ps edges, 40 fF on q,
 the disable stepped over 16 phases of a period and every change of pulse count bisected to
-0.01 fs. Attempts 8 to 14 step 17 phases, so that the scan's last interval closes on the
+0.01 fs. Attempts 8 to 18 step 17 phases, so that the scan's last interval closes on the
 next period, and use the simulator's default tolerances, under which attempt 2 gives the
 same figures as before (under 40 % out to 39 fs, runts out to 2.4 fs). The figure is how
 far from the deciding phase a pulse under 40 % was still found.
@@ -38,9 +38,9 @@ travels the chain as a slow level and reaches the latch late at any depth.
 | 12 | attempt 11 with a full precharge | runts out to 1.24 ps, because s3 reached the gate's latch about 25 ps before ckp rose at ss, as the latch shut | |
 | 13 | attempt 12 clocked two inverters ahead of ckp (ck, cka, cks, ckm, ckp) | s3 96 to 141 ps after ckp rose at ss and 53 to 67 ps at ff; runts out to 155 fs, 4.85 fs and 0.30 fs in three sizings; plain pulses 46.0, 45.5 and 43.4 % from the longer clock chain | |
 | 14 | six flops, the new ones copies of the second, ckb and ckd drivers 1.5 and 2 times wider | each flop passed a disable in two periods, so the gate shut 12 periods after the disable and the scan's window of 13 periods could not judge it | |
-| 15 | the three flops on a TSPC divide-by-2 of a clock beside ckp | each flop stepped once a slow period (0.60 to 0.66 ns) at tt, ss and ff, but s3 reached the latch 370 to 406 ps after the launching ckp edge at ss, 274 to 298 ps at tt and 199 to 219 ps at ff, a spread wider than the latch's window. At tt hold moved a period late. With the last slave opened by ckp on the divider's parity, s3 came 105 to 166 ps after ckp at tt and ff, but at ss the slave missed its window and s3 moved two periods late | not scanned |
-| 16 | transmission-gate flops at full rate, masters on ckb and ckp | every flop passed enables and disables in one period at tt, ss and ff. s3 reached the latch 176 to 260 ps after ckp rose at ss against 66 to 135 ps at ff, whichever clock opened the last slave, so at ss hold moved within a few ps of the next ckp edge or a period late | not scanned |
-| 17 | two transmission-gate flops ahead of the design's third flop | s3 211 to 264 ps after ckp rose at ss, and hold crossed mid-supply three times | not scanned |
+| 15 | the three flops on a TSPC divide-by-2 of a clock beside ckp | each flop stepped once a slow period (0.60 to 0.66 ns) at tt, ss and ff, but s3 reached the latch 370 to 406 ps after the launching ckp edge at ss, 274 to 298 ps at tt and 199 to 219 ps at ff, a spread wider than the latch's window. At tt hold moved a period late. With the last slave opened by ckp on the divider's parity, s3 came 105 to 166 ps after ckp at tt and ff, but at ss the slave missed its window and s3 moved two periods late. Not scanned | |
+| 16 | transmission-gate flops at full rate, masters on ckb and ckp | every flop passed enables and disables in one period at tt, ss and ff. s3 reached the latch 176 to 260 ps after ckp rose at ss against 66 to 135 ps at ff, whichever clock opened the last slave, so at ss hold moved within a few ps of the next ckp edge or a period late. Not scanned | |
+| 17 | two transmission-gate flops ahead of the design's third flop | s3 211 to 264 ps after ckp rose at ss, and hold crossed mid-supply three times. Not scanned | |
 | 18 | three transmission-gate flops on en inverted, the last slave's output inverter driving the latch's input stack | s3 160 to 189 ps after ckp rose at ss and 80 to 98 ps at ff, plain pulses 48.4 %, but under 40 % out to 310 fs and runts out to 77 fs at ss. With two flops every run of the scan held a runt (not traced) | |
 
 Attempt 2 is the design. Attempts 1 and 3 were run as development scans of the gate bench on
