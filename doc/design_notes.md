@@ -395,14 +395,9 @@ match far better than the inverter stages it replaced. The earlier chain of four
   only 0.5 to 0.8 V in its open phase at ss and finish in the next, because ckd follows ckb by
   about 60 ps and both edges take about 80 ps. A disable therefore takes two periods a flop
   (s1, s2 and s3 move 0.61, 1.25 and 1.90 ns after en falls), and a late sample travels the
-  chain as a slow level rather than resolving in one stage. Cross-coupled latches written by
-  nmos stacks, sense-amplifier flops, transmission-gate flops and a divided clock were tried in
-  its place. The best sense-amplifier flop left pulses under 40 % within 0.15 fs of a deciding
-  phase but put s3 at the latch as it shut at tt. Transmission-gate flops and the divided
-  clock step once a period, but at ss they bring s3 to the latch too late for hold to settle
-  before the next ckp edge, or, with the last slave driving the latch, regenerate too slowly
-  (runts out to 77 fs at ss) (gate alone, schematic, development runs of commit 794912c;
-  attempts 8 to 18 in `doc/attempts/gate_disable.md`).
+  chain as a slow level rather than resolving in one stage. Faster flops and a divided clock
+  step once a period but bring s3 to the latch too late at ss (gate alone, schematic,
+  development runs of commit 794912c; attempts 8 to 18 in `doc/attempts/gate_disable.md`).
 
 - **At ss the divider chain stops in the whole core.** With the MMD and four converters on its
   outputs the divide-by-2 swings too little at ss; the MMD gave 2 fdiv edges in ten reference

@@ -3,8 +3,8 @@
 The row `glitch_free_disable_scan` asks that every pulse at the clock pins after a disable is
 at least 40 % of a period, runts counted, with the disable stepped over a period of ck0 and
 every change of pulse count bisected to under 0.1 ps. The gate bench's scan runs the whole
-clock path. The attempts below were first run on the gate alone at ss, which takes a few
-seconds a point: ideal clock at 3.148 GHz with 30 ps edges, en with 30 ps edges, 40 fF on q,
+clock path. The attempts below were first run on the gate alone at ss, which takes 15 to 45 s
+a point: ideal clock at 3.148 GHz with 30 ps edges, en with 30 ps edges, 40 fF on q,
 the disable stepped over 16 phases of a period and every change of pulse count bisected to
 0.01 fs. Attempts 8 to 18 step 17 phases, so that the scan's last interval closes on the
 next period, and use the simulator's default tolerances, under which attempt 2 gives the
