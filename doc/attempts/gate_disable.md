@@ -9,7 +9,12 @@ the disable stepped over 16 phases of a period and every change of pulse count b
 0.01 fs. Attempts 8 to 18 step 17 phases, so that the scan's last interval closes on the
 next period, and use the simulator's default tolerances, under which attempt 2 gives the
 same figures as before (under 40 % out to 39 fs, runts out to 2.4 fs). The figure is how
-far from the deciding phase a pulse under 40 % was still found.
+far from the deciding phase a pulse under 40 % was still found. Attempts 19 to 21 drive en from 200 Ω with
+50 ps edges through an `sg13g2_buf_2` with 12 fF for the other three gates, judge every pulse
+from the enable on, and step 18 phases over two periods, since a stage on a divided clock
+decides once in two periods; each step of the bisection runs 8 points, down to 0.004 fs. On
+that deck the design gives a runt within 26 fs of one deciding phase and 37.0 % at 2.8 fs,
+with runts within 0.32 fs, of the other.
 
 With two flops a disable near the end of the first master's open phase leaves m1 near
 mid-supply, and s2 arrives at the latch as it shuts. Waveforms of the three-flop gate show why
@@ -42,6 +47,9 @@ travels the chain as a slow level and reaches the latch late at any depth.
 | 16 | transmission-gate flops at full rate, masters on ckb and ckp | every flop passed enables and disables in one period at tt, ss and ff. s3 reached the latch 176 to 260 ps after ckp rose at ss against 66 to 135 ps at ff, whichever clock opened the last slave, so at ss hold moved within a few ps of the next ckp edge or a period late. Not scanned | |
 | 17 | two transmission-gate flops ahead of the design's third flop | s3 211 to 264 ps after ckp rose at ss, and hold crossed mid-supply three times. Not scanned | |
 | 18 | three transmission-gate flops on en inverted, the last slave's output inverter driving the latch's input stack | s3 160 to 189 ps after ckp rose at ss and 80 to 98 ps at ff, plain pulses 48.4 %, but under 40 % out to 310 fs and runts out to 77 fs at ss. With two flops every run of the scan held a runt (not traced) | |
+| 19 | transmission-gate flops whose feedback is opened one inverter ahead of the write (writes on ckb and ckd, feedback on ckp and ckb) | at ss the master's loop did not flip in its open phase: m1 stalled at 0.72 V, since the feedback, switched on by ckp one inverter before the write shut, pulled it back while mb1 still held the old state, and s1 moved a period late | |
+| 20 | a first flop on a divided clock: a TSPC divide-by-2 of cka clocks the design's first flop, with 2 µm keepers, at half rate, and a retime flop whose slave opens on ckp in alternate periods (NAND of ckp and the divided clock) drives the latch | plain pulses 47.9 % at ss, s3 144 to 177 ps after ckp rose and hold 55 to 65 ps before the next rise; under 40 % out to 26 fs and runts out to 2.8 fs at ss, as the design on the same deck. The first flop's output reached the retime only about 200 ps ahead of its sample at ss, and a late one left the retime's slave near mid-supply for about 300 ps | |
+| 21 | attempt 20 with a StrongARM sampler of en against its inverse and a set-reset latch as the first stage, evaluating on the retime's gated clock, or on the divided clock retimed to ckp by a TSPC flop | gated clock: plain pulses 48.3 %, under 40 % out to 26 fs and runts out to 2.8 fs at ss. At a deciding phase the sampler decided 150 to 200 ps into its evaluation, the set-reset latch was left part-set when the precharge came and took about 250 ps to resolve, and the retime sampled it late. Retimed clock: the same window, and the enable's first pulse 31.8 % | |
 
 Attempt 2 is the design. Attempts 1 and 3 were run as development scans of the gate bench on
 the clock path, the others on the gate alone. Every attempt from 2 to 7 that wrote right gave a
@@ -75,6 +83,13 @@ waveforms show why no stage gains much at ss:
 At 3.15 GHz and ss neither the design's flops nor the sense-amplifier flops settle in half a
 period with margin, so an added stage buys little, and the faster flops miss the latch's window
 at ss. Transmission-gate flops that meet the window (attempt 18) regenerate through a feedback
-inverter of 0.5 µm, and leave a wider window of short pulses than the design. Not tried yet: a
-latch that settles hold faster, so that its window at ss widens for flops that step once a
-period.
+inverter of 0.5 µm, and leave a wider window of short pulses than the design.
+
+Attempts 19 to 21 were run on the gate alone with the design of commit 9bdeaa6 around them
+(schematic, development runs). A first stage on a divided clock, a static flop or a StrongARM
+sampler, gives its output two periods, but the retime that brings it back to ckp samples it
+200 to 290 ps after its nominal arrival at ss, and every latch in that path, the set-reset
+latch included, resolves a part-set state over 100 to 300 ps at ss. So the window at ss stayed
+where the design has it. With the retime, hold settled 55 to 65 ps before ckp rose at ss in plain
+runs, and the short pulses came from a retime slave left near mid-supply, upstream of the latch. Not tried yet: a second stage on the
+divided clock, which adds two periods of latency to every enable and disable.
