@@ -124,7 +124,7 @@ every modulus right at tt and ss with p static, toggling and following the MASH,
 the first counted cycle after the warm-up ran with the warm-up's modulus (24 for 21), which is
 not traced yet and stands on the pending list. The
 quadrature row, judged at the clock pins, is unmet after four recorded attempts
-(`doc/attempts/quadrature.md`), and the gate's disable at ss after twenty-one
+(`doc/attempts/quadrature.md`), and the gate's disable at ss after twenty-two
 (`doc/attempts/gate_disable.md`). The MMD's stack nodes and the output path's driven nodes
 still pass 1.32 V, and the jitter rows and the logic's flow are not built yet. Every such row stands with its reason in
 `signoff/pending`, which `.ci/run` prints. The crossings beyond the three corners are in

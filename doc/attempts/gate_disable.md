@@ -9,7 +9,7 @@ the disable stepped over 16 phases of a period and every change of pulse count b
 0.01 fs. Attempts 8 to 18 step 17 phases, so that the scan's last interval closes on the
 next period, and use the simulator's default tolerances, under which attempt 2 gives the
 same figures as before (under 40 % out to 39 fs, runts out to 2.4 fs). The figure is how
-far from the deciding phase a pulse under 40 % was still found. Attempts 19 to 21 drive en from 200 Ω with
+far from the deciding phase a pulse under 40 % was still found. Attempts 19 to 22 drive en from 200 Ω with
 50 ps edges through an `sg13g2_buf_2` with 12 fF for the other three gates, judge every pulse
 from the enable on, and step 18 phases over two periods, since a stage on a divided clock
 decides once in two periods; each step of the bisection runs 8 points, down to 0.004 fs. On
@@ -50,6 +50,7 @@ travels the chain as a slow level and reaches the latch late at any depth.
 | 19 | transmission-gate flops whose feedback is opened one inverter ahead of the write (writes on ckb and ckd, feedback on ckp and ckb) | at ss the master's loop did not flip in its open phase: m1 stalled at 0.72 V, since the feedback, switched on by ckp one inverter before the write shut, pulled it back while mb1 still held the old state, and s1 moved a period late | |
 | 20 | a first flop on a divided clock: a TSPC divide-by-2 of cka clocks the design's first flop, with 2 µm keepers, at half rate, and a retime flop whose slave opens on ckp in alternate periods (NAND of ckp and the divided clock) drives the latch | plain pulses 47.9 % at ss, s3 144 to 177 ps after ckp rose and hold 55 to 65 ps before the next rise; under 40 % out to 26 fs and runts out to 2.8 fs at ss, as the design on the same deck. The first flop's output reached the retime only about 200 ps ahead of its sample at ss, and a late one left the retime's slave near mid-supply for about 300 ps | |
 | 21 | attempt 20 with a StrongARM sampler of en against its inverse and a set-reset latch as the first stage, evaluating on the retime's gated clock, or on the divided clock retimed to ckp by a TSPC flop | gated clock: plain pulses 48.3 %, under 40 % out to 26 fs and runts out to 2.8 fs at ss. At a deciding phase the sampler decided 150 to 200 ps into its evaluation, the set-reset latch was left part-set when the precharge came and took about 250 ps to resolve, and the retime sampled it late. Retimed clock: the same window, and the enable's first pulse 31.8 % | |
+| 22 | attempt 20's retime fed straight from a StrongARM sampler that evaluates for the whole period pair but for the retime's open phase (a second NAND of ckp and the divided clock), with no set-reset latch | the sampler's decision reached the retime 306 to 313 ps ahead of its sample at ss, 335 at tt and 370 at ff; but at ss s3 fell 187 ps after ckp and the enable's first pulse was a runt, hold stalling at 0.7 to 0.8 V. With the retime's pull-up opened by cka and the undivided phase instead, plain pulses 56.1, 52.6 and 50.6 % at ss, tt and ff, but at ss runts within 230 fs of four deciding phases, where the pulse count also fell as the disable moved later (not traced) | |
 
 Attempt 2 is the design. Attempts 1 and 3 were run as development scans of the gate bench on
 the clock path, the others on the gate alone. Every attempt from 2 to 7 that wrote right gave a
@@ -85,11 +86,13 @@ period with margin, so an added stage buys little, and the faster flops miss the
 at ss. Transmission-gate flops that meet the window (attempt 18) regenerate through a feedback
 inverter of 0.5 µm, and leave a wider window of short pulses than the design.
 
-Attempts 19 to 21 were run on the gate alone with the design of commit 9bdeaa6 around them
+Attempts 19 to 22 were run on the gate alone with the design of commit 9bdeaa6 around them
 (schematic, development runs). A first stage on a divided clock, a static flop or a StrongARM
-sampler, gives its output two periods, but the retime that brings it back to ckp samples it
-200 to 290 ps after its nominal arrival at ss, and every latch in that path, the set-reset
-latch included, resolves a part-set state over 100 to 300 ps at ss. So the window at ss stayed
-where the design has it. With the retime, hold settled 55 to 65 ps before ckp rose at ss in plain
-runs, and the short pulses came from a retime slave left near mid-supply, upstream of the latch. Not tried yet: a second stage on the
-divided clock, which adds two periods of latency to every enable and disable.
+sampler, gives its output two periods, but the retime that brings it back to ckp samples it 200
+to 310 ps after its nominal arrival at ss, and every latch in that path, the set-reset latch
+included, resolves a part-set state over 100 to 300 ps at ss. So the window at ss stayed where
+the design has it. With the retime, hold settled 55 to 65 ps before ckp rose at ss in plain
+runs, and in attempts 20 and 21 the short pulses came from a retime slave left near
+mid-supply, upstream of the latch. Not tried yet: a second stage on the divided clock, which adds two periods of latency to
+every enable and disable, where the gate bench allows six periods from an edge of gate_en to
+the first or last pulse.
