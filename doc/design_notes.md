@@ -398,10 +398,8 @@ match far better than the inverter stages it replaced. The earlier chain of four
   chain as a slow level rather than resolving in one stage. Faster flops and a divided clock
   step once a period but bring s3 to the latch too late at ss (gate alone, schematic,
   development runs of commit 794912c; attempts 8 to 18 in `doc/attempts/gate_disable.md`).
-  A first stage on a divided clock, a static flop or a StrongARM sampler, left the window at ss
-  where it was, because the retime back to ckp samples it only 200 to 310 ps after its nominal
-  arrival and each latch on the way resolves slowly at ss (gate alone, schematic, development
-  runs of commit 9bdeaa6; attempts 19 to 22).
+  A first stage on a divided clock left the window at ss where it was (gate alone, schematic,
+  development runs of commit 9bdeaa6; attempts 19 to 22 there).
 
 - **At ss the divider chain stops in the whole core.** With the MMD and four converters on its
   outputs the divide-by-2 swings too little at ss; the MMD gave 2 fdiv edges in ten reference

@@ -3,18 +3,18 @@
 The row `glitch_free_disable_scan` asks that every pulse at the clock pins after a disable is
 at least 40 % of a period, runts counted, with the disable stepped over a period of ck0 and
 every change of pulse count bisected to under 0.1 ps. The gate bench's scan runs the whole
-clock path. The attempts below were first run on the gate alone at ss, which takes 15 to 45 s
-a point: ideal clock at 3.148 GHz with 30 ps edges, en with 30 ps edges, 40 fF on q,
-the disable stepped over 16 phases of a period and every change of pulse count bisected to
-0.01 fs. Attempts 8 to 18 step 17 phases, so that the scan's last interval closes on the
-next period, and use the simulator's default tolerances, under which attempt 2 gives the
-same figures as before (under 40 % out to 39 fs, runts out to 2.4 fs). The figure is how
-far from the deciding phase a pulse under 40 % was still found. Attempts 19 to 22 drive en from 200 Ω with
-50 ps edges through an `sg13g2_buf_2` with 12 fF for the other three gates, judge every pulse
-from the enable on, and step 18 phases over two periods, since a stage on a divided clock
-decides once in two periods; each step of the bisection runs 8 points, down to 0.004 fs. On
-that deck the design gives a runt within 26 fs of one deciding phase and 37.0 % at 2.8 fs,
-with runts within 0.32 fs, of the other.
+clock path. The attempts below were first run on the gate alone at ss, which takes 15 to 45 s a
+point: ideal clock at 3.148 GHz with 30 ps edges, en with 30 ps edges, 40 fF on q, the disable
+stepped over 16 phases of a period and every change of pulse count bisected to 0.01 fs.
+Attempts 8 to 18 step 17 phases, so that the scan's last interval closes on the next period,
+and use the simulator's default tolerances, under which attempt 2 gives the same figures as
+before (under 40 % out to 39 fs, runts out to 2.4 fs). The figure is how far from the deciding
+phase a pulse under 40 % was still found. Attempts 19 to 22 drive en from 200 Ω with 50 ps
+edges through an `sg13g2_buf_2` with 12 fF for the other three gates, judge every pulse from
+the enable on, and step 18 phases over two periods, since a stage on a divided clock decides
+once in two periods; each step of the bisection runs 8 points, down to 0.004 fs. On that deck
+the design gives a runt within 26 fs of one deciding phase and 37.0 % at 2.8 fs, with runts
+within 0.32 fs, of the other.
 
 With two flops a disable near the end of the first master's open phase leaves m1 near
 mid-supply, and s2 arrives at the latch as it shuts. Waveforms of the three-flop gate show why
