@@ -31,8 +31,8 @@ p given after one rising edge of fdiv sets the cycle that starts at the next.
 ## Results
 
 Every figure below is from the sign-off run of commit 7e7dd5a, and the runs of commits 855b125
-(tests only changed) and 73d57c2 (documents only changed) gave every figure the same (`.ci/run`
-on a clean clone, CI time below). Each comes from the schematic, or from the model on the schematic's
+(tests only changed), 73d57c2 and 907022d (documents only changed) gave every figure the same
+(`.ci/run` on a clean clone, CI time below). Each comes from the schematic, or from the model on the schematic's
 block fits, as the table's last column says: no block is drawn or extracted yet. Model rows
 are the numba loop model with block fits that the model bench measures at that corner. The loop bench runs two
 kinds of deck at a corner, because the whole loop on PSP transistors for microseconds would take
@@ -193,16 +193,18 @@ d0bd6af, ada5fa6 and 7f0a1cc ended SIGNOFF OPEN. The run of commit 855b125, whic
 tests, was made in a clean clone under /tmp with an empty HOME on the same host, with nothing
 else running: it ended SIGNOFF OPEN with every figure as in the run of 7e7dd5a, and its lock
 check was not applicable there, because no shared folder lies beside that clone. It took
-2,888 s and 292.4 CPU-minutes. The latest run, of commit 73d57c2 (documents only changed since
-855b125), was made the same way on the same host with nothing else running. It ended SIGNOFF
-OPEN with every figure as before, faults 3 of 3, and `make test` gave 626 passed and 1 xfailed.
-It took 2,419 s (40 minutes) on 8 cores and 244.0 CPU-minutes by bash `times`. That is over
-the 170 allowed with everything built. A 2-core machine would need at least 122 minutes, over
-the 120 allowed, and hosts differ by about a quarter. Earlier runs are listed below for their
-CPU.
+2,888 s and 292.4 CPU-minutes, and the run of commit 73d57c2 (documents only changed) 2,419 s
+and 244.0. The latest run, of commit 907022d (documents only changed since 73d57c2), was made
+the same way on the same host with nothing else running. It ended SIGNOFF OPEN with every
+figure as before, faults 3 of 3, and `make test` gave 626 passed and 1 xfailed. It took
+2,980 s (50 minutes) on 8 cores and 296.1 CPU-minutes by bash `times`, a fifth more than the
+run of 73d57c2; the benches and their figures were the same, so the difference lies in the
+host. That is over the 170 allowed with everything built. A 2-core machine would need at
+least 148 minutes, over the 120 allowed. Earlier runs are listed below for their CPU.
 
 | Commit | Wall time | CPU-minutes (bash `times`: user + system) | Spec check | Faults |
 |---|---|---|---|---|
+| 907022d | 2,980 s | 296.1 (294.2 + 1.8) | 2,603 s | 337 s |
 | 73d57c2 | 2,419 s | 244.0 (242.5 + 1.5) | 2,137 s | 248 s |
 | 855b125 | 2,888 s | 292.4 (290.6 + 1.8) | 2,564 s | 284 s |
 | 7e7dd5a | 3,332 s | 336.9 (334.9 + 2.0) | 2,965 s | 324 s |
